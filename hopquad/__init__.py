@@ -1,0 +1,1 @@
+"""hopquad bench and measurement code."""

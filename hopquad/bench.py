@@ -1,0 +1,79 @@
+"""Shared set-up of the command benches."""
+
+import os
+from pathlib import Path
+
+from . import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# leaf blocks and the files that hold them
+BLOCK_FILES = {
+    "refbuf": ["refbuf.sp"],
+    "pfd": ["pfd.sp"],
+    "cp": ["cp.sp"],
+    "lpf": ["lpf.sp"],
+    "vi": ["vi.sp"],
+    "bias": ["bias.sp"],
+    "wincomp": ["wincomp.sp"],
+    "ring": ["ring.sp", "band_dac.sp", "delay_cell.sp", "replica_bias.sp", "duty_buffer.sp"],
+    "div2": ["div2.sp"],
+    "iq_driver": ["iq_driver.sp"],
+    "divn": ["divn.sp"],
+    "monitor": ["monitor.sp"],
+}
+
+# feedback divide ratio of the hardest target at each corner
+TARGET_N = {"tt": 18, "ss": 20, "ff": 16}
+NSEL = {16: (0, 0), 18: (0, 1), 20: (1, 0)}
+
+
+class Setup:
+    """Corner, run folder, header and cell netlist of one bench run."""
+
+    def __init__(self, bench):
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        process, vdd, temp, _ = spice.CORNERS[self.corner]
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", vdd))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", temp))
+        if "SIGNOFF_DIR" in os.environ:
+            self.dir = Path(os.environ["SIGNOFF_DIR"])
+        else:
+            self.dir = ROOT / "build" / "work" / bench / f"{self.corner}_{self.temp:g}"
+        self.dir.mkdir(parents=True, exist_ok=True)
+        spice.prepare(self.dir)
+
+        # take the tool's files where it runs us, else write our own
+        if "SIGNOFF_HEADER" in os.environ:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            for path in (self.header, self.netlist):
+                if not path.is_file():
+                    raise FileNotFoundError(f"missing {path}")
+        else:
+            self.header = self.dir / "header.spice"
+            self.header.write_text(spice.header(self.corner, temp=self.temp, vdd=self.vdd))
+            self.netlist = self.dir / "cells.spice"
+            parts = []
+            for files in BLOCK_FILES.values():
+                for name in files:
+                    parts.append((ROOT / "circuits" / name).read_text())
+            self.netlist.write_text("\n".join(parts))
+
+    def header_at(self, temp):
+        """The header with another die temperature, for drift runs."""
+        lines = []
+        for line in self.header.read_text().splitlines():
+            if line.strip().lower().startswith(".temp"):
+                line = f".temp {temp}"
+            lines.append(line)
+        path = self.dir / f"header_{temp:g}.spice"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def includes(self, header=None, top=False):
+        lines = [f".include {header or self.header}", f".include {self.netlist}"]
+        if top:
+            lines.append(f".include {ROOT / 'circuits' / 'hopquad.sp'}")
+        lines.append(f".include {spice.STDCELL}")
+        return "\n".join(lines)
