@@ -37,6 +37,10 @@ Cw_up up vss 5f
 Cw_upb upb vss 5f
 Cw_dn dn vss 5f
 Cw_dnb dnb vss 5f
+Cw_i i vss 5f
+Cw_ib ib vss 5f
+Cw_q q vss 5f
+Cw_qb qb vss 5f
 
 * supply decoupling, 4 x 5.4 pF of MIM beside the ring and dividers
 XCdec1 vdd vss cap_cmim w=60e-6 l=60e-6

@@ -11,8 +11,8 @@ Xcell2 b bb c cb vbp vbn vdd vss delay_cell
 Xcell3 c cb ab a vbp vbn vdd vss delay_cell
 
 * clock buffers
-Xbufck a ab vbn ck vdd vss duty_buffer
-Xbufckb ab a vbn ckb vdd vss duty_buffer
+Xbufck a ab vbn ckpre ckbpre ck vdd vss duty_buffer
+Xbufckb ab a vbn ckbpre ckpre ckb vdd vss duty_buffer
 
 * wire estimates
 Cw_a a vss 4f $ wire estimate

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by reading and arithmetic and simulated nothing. A second reading of the plan and the specification added cases S1 to S4. The table keeps each fault that held, its fix, and the test or run that covers it. A row whose covering test is not built yet says so, and its key in ``signoff/pending`` keeps it open.
+Before design work the plan was checked against the specification and the locked limits alone, by working concrete cases through it by reading and arithmetic, with nothing simulated. A second reading of the plan and the specification added cases S1 to S4. The table keeps each fault that held, its fix, and the test or run that covers it. A row whose covering test is not built yet says so, and its key in ``signoff/pending`` keeps it open.
 
 .. list-table::
    :header-rows: 1

@@ -29,10 +29,10 @@ Rref ref_src ref_in 50
 Cpin ref_in 0 0.5p
 
 * serializer inputs
-xload_i out_i load_i vload 0 vload 0 sg13g2_inv_8
-xload_ib out_ib load_ib vload 0 vload 0 sg13g2_inv_8
-xload_q out_q load_q vload 0 vload 0 sg13g2_inv_8
-xload_qb out_qb load_qb vload 0 vload 0 sg13g2_inv_8
+xload_i load_i out_i vload 0 sg13g2_inv_8
+xload_ib load_ib out_ib vload 0 sg13g2_inv_8
+xload_q load_q out_q vload 0 sg13g2_inv_8
+xload_qb load_qb out_qb vload 0 sg13g2_inv_8
 Cw_out_i out_i 0 20f
 Cw_out_ib out_ib 0 20f
 Cw_out_q out_q 0 20f
@@ -153,7 +153,8 @@ def find_lock_voltage(setup, target):
     raise RuntimeError(f"lock voltage not found in {SEARCH_RUNS} runs")
 
 
-def main():
+def main(argv):
+    stop = float(argv[argv.index("--stop-us") + 1]) * 1e-6 if "--stop-us" in argv else STOP
     setup = Setup("loop")
     setup.filter_nodes = lpf_nodes(setup.netlist)
     n = TARGET_N[setup.corner]
@@ -184,13 +185,13 @@ def main():
     # align the reference to fb, then step it by 100 ps where the pump starts
     first = anchor - math.floor((anchor - RELEASE) / PERIOD) * PERIOD
     rising = []
-    for k in range(int(STOP / PERIOD) + 2):
+    for k in range(int(stop / PERIOD) + 2):
         edge = first + k * PERIOD - buffer_delay
         rising.append(edge + (STEP if edge >= anchor - PERIOD / 2 - buffer_delay else 0.0))
     enable_at = anchor - PERIOD / 2
     step_max = 1 / (50 * target)
     save = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(xtop.vctrl)", "v(vdd)", "i(vsupply)"]
-    deck = loop_deck(setup, band, n, vlock, rising, enable_at, STOP, step_max, save)
+    deck = loop_deck(setup, band, n, vlock, rising, enable_at, stop, step_max, save)
     log = spice.run(deck, setup.dir, "loop")
     stats = measure.run_stats(log)
 
@@ -227,4 +228,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -5,8 +5,7 @@ import sys
 from . import bandplan, oscillator
 from .bench import Setup
 
-WINDOW = (0.38, 0.44, 0.50, 0.56, 0.62)
-DRIFT_POINTS = (0.38, 0.50, 0.62)
+WINDOW = (0.38, 0.50, 0.62)
 DRIFT_TEMPS = (-40.0, 125.0)
 
 
@@ -20,9 +19,13 @@ def main():
     print(f"osc: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, in {setup.dir}", flush=True)
 
     # sweep every band over the control range
-    points = [(band, v) for band in range(8) for v in volts]
+    # Every other band runs downward, so each step of the staircase stays small.
+    points = []
+    for band in range(8):
+        points += [(band, v) for v in (volts if band % 2 == 0 else volts[::-1])]
     freqs, _ = oscillator.sweep(setup, points, "sweep")
-    curves = {band: (volts, freqs[band * len(volts):(band + 1) * len(volts)]) for band in range(8)}
+    found = dict(zip(points, freqs))
+    curves = {band: (volts, [found[(band, v)] for v in volts]) for band in range(8)}
     for band, (_, f) in curves.items():
         print(f"band {band}: " + " ".join(f"{x / 1e6:7.1f}" for x in f) + " MHz", flush=True)
 
@@ -47,22 +50,25 @@ def main():
         windows = [(f[0], f[-1]) for _, f in window.values()]
         print(f"window_coverage_pct = {bandplan.coverage_pct(windows, 800e6, 1000e6):.2f}")
     else:
-        print("osc: gain figures skipped because a band does not tune", flush=True)
+        print("osc: no gain figures, because a band does not tune", flush=True)
 
-    # drift over temperature at a fixed band and control voltage
+    # drift over temperature at a fixed band, from this run and one at the other end
     middle = volts.index(round(0.5 * setup.vdd, 5))
     band = min(range(8), key=lambda b: abs(curves[b][1][middle] - 900e6))
-    drift_volts = [round(share * setup.vdd, 5) for share in DRIFT_POINTS]
     ends = {}
     for temp in DRIFT_TEMPS:
-        header = setup.header_at(temp)
-        ends[temp], _ = oscillator.sweep(setup, [(band, v) for v in drift_volts], f"drift{temp:g}", header)
+        if temp == setup.temp:
+            ends[temp] = curves[band][1][1:-1]
+        else:
+            ends[temp], _ = oscillator.sweep(setup, [(band, v) for v in volts[1:-1]],
+                                             f"drift{temp:g}", setup.header_at(temp))
+    cold, hot = ends[DRIFT_TEMPS[0]], ends[DRIFT_TEMPS[1]]
     print(f"drift_band = {band}")
-    for share, cold, hot in zip(DRIFT_POINTS, ends[DRIFT_TEMPS[0]], ends[DRIFT_TEMPS[1]]):
-        if cold <= 0 or hot <= 0:
+    for share, f_cold, f_hot in zip(WINDOW, cold, hot):
+        if f_cold <= 0 or f_hot <= 0:
             print(f"osc: band {band} stops at {share} vdd at a temperature end", flush=True)
             return 1
-        print(f"drift_{round(share * 100):03d}_pct = {100.0 * (hot - cold) / cold:.2f}")
+        print(f"drift_{round(share * 100):03d}_pct = {100.0 * (f_hot - f_cold) / f_cold:.2f}")
     return 0
 
 

@@ -1,5 +1,7 @@
 """Oscillator runs: the V-I and ring with the loads they see in the loop."""
 
+import numpy as np
+
 from . import measure, spice
 
 CHAIN = """\
@@ -8,67 +10,78 @@ xbias ib_cp ib_vi ib_ring ib_cmp ib_mon vdd 0 bias
 xvi vctrl ib_vi iin vdd 0 vi
 xring iin ib_ring band2 band1 band0 ck ckb vdd 0 ring
 
-* loads as in the loop
-xwin vctrl ib_cmp vmid hi lo vdd 0 wincomp
+* clock loads as in the loop
 xdiv2 ck ckb rstb i ib q qb ti tib tq tqb vdd 0 div2
-xiq i ib q qb out_i out_ib out_q out_qb vdd 0 iq_driver
-xdivn ti nsel1 nsel0 rstb fb vdd 0 divn
 xmon ti tib tq tqb 0 0 vdd 0 0 0 0 0 cmp ib_mon vdd 0 monitor
-xload_i out_i load_i vload 0 vload 0 sg13g2_inv_8
-xload_ib out_ib load_ib vload 0 vload 0 sg13g2_inv_8
-xload_q out_q load_q vload 0 vload 0 sg13g2_inv_8
-xload_qb out_qb load_qb vload 0 vload 0 sg13g2_inv_8
-Cw_out_i out_i 0 20f
-Cw_out_ib out_ib 0 20f
-Cw_out_q out_q 0 20f
-Cw_out_qb out_qb 0 20f
-Cw_vctrl vctrl 0 20f
+Cw_i i 0 5f
+Cw_ib ib 0 5f
+Cw_q q 0 5f
+Cw_qb qb 0 5f
+Cw_ti ti 0 25f
 Cw_iin iin 0 10f
-Cw_fb fb 0 15f
 Rcp_bias ib_cp vdd 10k
+Rcmp_bias ib_cmp vdd 10k
 
 * supplies and controls
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 1
-Vload vload 0 {vdd}
-Vcontrol vcontrol 0 0.6
+Vcontrol vcontrol 0 PWL({control})
 Rcontrol vcontrol vctrl 1k
-Vband2 band2 0 0
-Vband1 band1 0 0
-Vband0 band0 0 0
-Vnsel1 nsel1 0 0
-Vnsel0 nsel0 0 {vdd}
+Vband2 band2 0 PWL({band2})
+Vband1 band1 0 PWL({band1})
+Vband0 band0 0 PWL({band0})
 Vrstb rstb 0 {vdd}
 """
 
-SETTLE_NS = 15.0
-SPAN_NS = 30.0
+# The ring's bias lines settle with about 8 ns time constants after a step.
+FIRST_NS = 50.0
+HOLD_NS = 45.0
+MEASURE_NS = 8.0
+EDGE_NS = 0.1
+
+
+def schedule(points):
+    """Start and end of each point's hold, in seconds."""
+    starts, stops, start = [], [], 0.0
+    for index in range(len(points)):
+        hold = FIRST_NS if index == 0 else HOLD_NS
+        starts.append(start)
+        stops.append(start + hold * 1e-9)
+        start += hold * 1e-9
+    return starts, stops
+
+
+def staircase(levels, starts):
+    """PWL text that holds each level from its start, with short ramps between."""
+    words = [f"0 {levels[0]:.5f}"]
+    for level, start in zip(levels[1:], starts[1:]):
+        words.append(f"{start * 1e9:.4f}n {words[-1].split()[1]}")
+        words.append(f"{start * 1e9 + EDGE_NS:.4f}n {level:.5f}")
+    return " ".join(words)
 
 
 def deck(setup, points, prefix, header=None):
-    """One deck that runs each (band, vctrl) point and writes ck to a file."""
-    lines = ["* oscillator sweep", setup.includes(header), CHAIN,
-             ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, (band, vctrl) in enumerate(points):
-        for bit in range(3):
-            level = setup.vdd if (band >> bit) & 1 else 0.0
-            lines.append(f"alter vband{bit} dc={level}")
-        lines.append(f"alter vcontrol dc={vctrl:.5f}")
-        lines.append(f"tran 20p {SPAN_NS}n 0 20p")
-        lines.append(f"wrdata {prefix}_{index}.txt v(ck)")
-        lines.append("destroy all")
-    lines += ["quit", ".endc", ".end"]
+    """One transient that steps through the (band, vctrl) points and writes ck."""
+    starts, stops = schedule(points)
+    values = {"control": staircase([v for _, v in points], starts), "vdd": setup.vdd}
+    for bit in range(3):
+        levels = [setup.vdd if (band >> bit) & 1 else 0.0 for band, _ in points]
+        values[f"band{bit}"] = staircase(levels, starts)
+    lines = ["* oscillator sweep", setup.includes(header), CHAIN.format(**values),
+             ".option method=trap", ".save v(ck)", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 20p {stops[-1] * 1e9:.3f}n 0 20p", f"wrdata {prefix}.txt v(ck)",
+             "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def frequency(path, vdd):
-    """Mean frequency of ck after start-up, or 0 when it doesn't oscillate."""
-    table = measure.read_table(path)
-    time, ck = table["time"], table["v(ck)"]
-    late = time >= SETTLE_NS * 1e-9
-    swing = ck[late].max() - ck[late].min()
-    rising = measure.edges(time[late], ck[late], vdd / 2, "rise")
-    if swing < 0.8 * vdd or len(rising) < 6:
+def frequency(time, ck, vdd, start, stop):
+    """Mean frequency of ck between start and stop, or 0 when it doesn't oscillate."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise measure.MeasureError(f"too few samples between {start:.3e} and {stop:.3e} s")
+    swing = ck[inside].max() - ck[inside].min()
+    rising = measure.edges(time[inside], ck[inside], vdd / 2, "rise")
+    if swing < 0.8 * vdd or len(rising) < 3:
         return 0.0
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
@@ -76,7 +89,9 @@ def frequency(path, vdd):
 def sweep(setup, points, name, header=None):
     """Frequencies in Hz of the (band, vctrl) points, in order."""
     log = spice.run(deck(setup, points, name, header), setup.dir, name)
+    table = measure.read_table(setup.dir / f"{name}.txt")
+    _, stops = schedule(points)
     result = []
-    for index in range(len(points)):
-        result.append(frequency(setup.dir / f"{name}_{index}.txt", setup.vdd))
+    for stop in stops:
+        result.append(frequency(table["time"], table["v(ck)"], setup.vdd, stop - MEASURE_NS * 1e-9, stop))
     return result, log

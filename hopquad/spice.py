@@ -72,9 +72,9 @@ def run(deck, rundir, name="run", timeout=None):
                           capture_output=True, text=True, timeout=timeout)
     log = proc.stdout + proc.stderr
     (rundir / f"{name}.log").write_text(log)
+    # gmin and source stepping print warnings on their way to an operating point
     problems = [line for line in log.splitlines()
-                if re.search(r"\berror\b|failed|singular|timestep too small|not found", line, re.I)
-                and "Note:" not in line]
+                if re.search(r"^\s*error|error:|aborted|timestep too small|not found|unknown subckt", line, re.I)]
     if proc.returncode != 0 or problems:
         detail = "\n".join(problems[:10]) or log[-2000:]
         raise SpiceError(f"ngspice failed on {path}:\n{detail}")

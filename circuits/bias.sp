@@ -1,0 +1,85 @@
+* Bias currents
+
+.subckt bias ib_cp ib_vi ib_ring ib_cmp ib_mon vdd vss
+
+* beta multiplier core, 10 uA a branch
+XMP1 pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52e-06 ps=1.412e-05 $ 2.5 uA fingers, long for matching
+XMP2 nb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52e-06 ps=1.412e-05 $ 1:1 with XMP1
+XMN1 nb nb vss vss sg13_lv_nmos w=12u l=4u ng=4 ad=2.28e-12 as=3.18e-12 pd=1.352e-05 ps=2.012e-05 $ 3 um fingers at 2.5 uA
+XMC2 pb vcasn pbc vss sg13_lv_nmos w=48u l=1u ng=16 ad=9.12e-12 as=1.002e-11 pd=5.408e-05 ps=6.068e-05 $ cascode cuts the vdd dependence
+XMN2 pbc nb rs vss sg13_lv_nmos w=48u l=4u ng=16 ad=9.12e-12 as=1.002e-11 pd=5.408e-05 ps=6.068e-05 $ four times XMN1
+XRS rs vss vss rppd w=2u l=61.07u b=0 $ sets gm of XMN1 near 1/rs
+
+* start-up
+* XMSW holds start high while the core is off, and XMSS then pulls pb down.
+XMSW start vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ about 1 uA pull-up
+XMSD start nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ holds start low once nb is up
+XMSS pb start vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ small, only has to pull pb off vdd
+
+* wide-swing nmos reference for the outputs
+XMP3 nm pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52e-06 ps=1.412e-05 $ 10 uA copy of the core
+XMCM nm vcasn nmc vss sg13_lv_nmos w=12u l=2u ng=4 ad=2.28e-12 as=3.18e-12 pd=1.352e-05 ps=2.012e-05 $ gives XMNM the drain voltage of the outputs
+XMNM nmc nm vss vss sg13_lv_nmos w=12u l=4u ng=4 ad=2.28e-12 as=3.18e-12 pd=1.352e-05 ps=2.012e-05 $ same fingers as the outputs
+
+* cascode bias
+* Half of this current is vdd/R, so the drop on XRK and the output floor move
+* little with temperature, and the core share starts the cascodes at power-up.
+XMP4 vcasn pb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ 2.5 uA of the core
+XMKR vcasn gcp vdd vdd sg13_lv_pmos w=5u l=1u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ 2.5 uA of vdd/R
+XRK vcasn nk vss rppd w=1u l=154.5u b=0 $ puts the mains about 0.2 V above vss
+XMNK nk nk vss vss sg13_lv_nmos w=6u l=4u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05 $ same finger density as the mains
+
+* ib_cmp, 10 uA
+XC_ib_cmp ib_cmp vcasn ib_cmp_c vss sg13_lv_nmos w=12u l=2u ng=4 ad=2.28e-12 as=3.18e-12 pd=1.352e-05 ps=2.012e-05 $ cascode keeps the current from 0.4 V up
+XM_ib_cmp ib_cmp_c nm vss vss sg13_lv_nmos w=12u l=4u ng=4 ad=2.28e-12 as=3.18e-12 pd=1.352e-05 ps=2.012e-05 $ 2.5 uA fingers
+
+* ib_mon, 10 uA
+XC_ib_mon ib_mon vcasn ib_mon_c vss sg13_lv_nmos w=12u l=2u ng=4 ad=2.28e-12 as=3.18e-12 pd=1.352e-05 ps=2.012e-05 $ cascode keeps the current from 0.4 V up
+XM_ib_mon ib_mon_c nm vss vss sg13_lv_nmos w=12u l=4u ng=4 ad=2.28e-12 as=3.18e-12 pd=1.352e-05 ps=2.012e-05 $ 2.5 uA fingers
+
+* vdd/R pump current
+* The voltage across XRCP is 0.285 vdd, so ib_cp times the filter resistor
+* (same rppd width and length) tracks vdd and cancels the process spread of R.
+XRD1 vdd vref vss rppd w=1u l=553u b=0 $ 0.715 of the divider
+XRD2 vref vss vss rppd w=1u l=220.3u b=0 $ 0.285 of the divider
+XRCP scp vss vss rppd w=1u l=73.68u b=0 $ matches the loop filter resistor
+XMCP scp gcp vdd vdd sg13_lv_pmos w=36u l=1u ng=36 ad=6.84e-12 as=7.14e-12 pd=4.968e-05 ps=5.228e-05 $ 18 uA in 0.5 uA fingers
+XMPD gcp gcp vdd vdd sg13_lv_pmos w=36u l=1u ng=36 ad=6.84e-12 as=7.14e-12 pd=4.968e-05 ps=5.228e-05 $ diode that every vdd/R copy mirrors
+XMGD gcp aout vss vss sg13_lv_nmos w=4u l=2u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06 $ second stage, low gm for a stable loop
+
+* error amplifier, 5 uA
+* The amplifier drives the diode branch rather than XMCP, because a 0.3 V input
+* level leaves no headroom to reach the XMCP gate directly at 1.14 V.
+XMAT atail pb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06 $ two core fingers
+XMAA amir vref atail vdd sg13_lv_pmos w=4u l=1u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06 $ reference input
+XMAB aout scp atail vdd sg13_lv_pmos w=4u l=1u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06 $ feedback input
+XMAM amir amir vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ near zero tempco density, so amir stays at aout
+XMAO aout amir vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ mirror load
+XCCP aout vss cap_cmim w=2.58e-05 l=2.58e-05 $ dominant pole of the loop
+
+* ib_cp output
+XMCQ ncp gcp vdd vdd sg13_lv_pmos w=36u l=1u ng=36 ad=6.84e-12 as=7.14e-12 pd=4.968e-05 ps=5.228e-05 $ copy of XMCP
+XMCC ncp vcasn ncpc vss sg13_lv_nmos w=18u l=2u ng=6 ad=3.42e-12 as=4.32e-12 pd=2.028e-05 ps=2.688e-05 $ gives XMCN the drain voltage of the output
+XMCN ncpc ncp vss vss sg13_lv_nmos w=18u l=4u ng=6 ad=3.42e-12 as=4.32e-12 pd=2.028e-05 ps=2.688e-05 $ 3 uA fingers
+XC_ib_cp ib_cp vcasn ib_cp_c vss sg13_lv_nmos w=18u l=2u ng=6 ad=3.42e-12 as=4.32e-12 pd=2.028e-05 ps=2.688e-05 $ cascode keeps the current from 0.4 V up
+XM_ib_cp ib_cp_c ncp vss vss sg13_lv_nmos w=18u l=4u ng=6 ad=3.42e-12 as=4.32e-12 pd=2.028e-05 ps=2.688e-05 $ 1:1 copy of XMCN
+
+* ring and V-I reference, 17.5 uA of vdd/R and 2.5 uA of the core
+* At a fixed current the ring slows a few percent from -40 C to 125 C, while the
+* core current more than doubles over that range. Most of this reference is
+* therefore the nearly flat vdd/R current, with just enough of the core current
+* to cancel the ring. Trim the mix by the two finger counts.
+XMZR nz gcp vdd vdd sg13_lv_pmos w=35u l=1u ng=35 ad=6.84e-12 as=6.76e-12 pd=4.968e-05 ps=4.952e-05 $ vdd/R share
+XMZG nz pb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ core share
+XMZC nz vcasn nzc vss sg13_lv_nmos w=24u l=2u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ gives XMZN the drain voltage of the outputs
+XMZN nzc nz vss vss sg13_lv_nmos w=24u l=4u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ 2.5 uA fingers
+
+* ib_vi, 20 uA
+XC_ib_vi ib_vi vcasn ib_vi_c vss sg13_lv_nmos w=24u l=2u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ cascode keeps the current from 0.4 V up
+XM_ib_vi ib_vi_c nz vss vss sg13_lv_nmos w=24u l=4u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ 1:1 copy of XMZN
+
+* ib_ring, 20 uA
+XC_ib_ring ib_ring vcasn ib_ring_c vss sg13_lv_nmos w=24u l=2u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ cascode keeps the current from 0.4 V up
+XM_ib_ring ib_ring_c nz vss vss sg13_lv_nmos w=24u l=4u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ 1:1 copy of XMZN
+
+.ends bias

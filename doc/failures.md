@@ -1,0 +1,71 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that went in. Figures name the bench and corner that showed them.
+
+## Monitor comparator remembered its last decision
+
+`cmp` stayed at its previous value for six codes of input in the monitor's own skew bench at tt. The set-reset NAND gates loaded the two StrongARM outputs unequally, about 1 fF apart depending on their state, which biased every decision toward the last one. Equal inverters now buffer both StrongARM outputs, and the latch is a NOR set-reset pair behind them.
+
+## Monitor averages started off by 5 to 10 mV
+
+The first decisions of the monitor bench saw averages 5 to 10 mV off because `ib` and `qb` started low at time zero, so both XOR gates sat high for the first cycle and charged the filters. The bench now starts the complement sources high. The logic must still wait about 20 reference cycles after the I/Q clocks start before its first decision, which the RC time constants set.
+
+## Single-ended XOR and a single ladder tap were dropped
+
+A single-ended XOR showed -0.5° of edge asymmetry at tt, beyond the 0.3° budget, so the monitor uses a mirrored XOR and XNOR pair whose averages are compared. A single ladder tap against a fixed vdd/2 leaves the square-law term of a four-input comparator uncancelled, estimated at about 3° at the span ends, so two mirrored ladders give the tap and its complement.
+
+## Divide-by-2 duty at 47.6 %
+
+The first `div2` gave 47.6 % duty at `i` (46.4 % at `out_i`) in its I/Q bench at tt with 50 % clocks. The reset switch made the pull-up of each latch node three transistors high against a two-high pull-down, so `i` rose slowly. Each node now carries an always-on copy of the opposite node's reset switch, so every stack is three high, and the latch P/N ratio went to 2.3. Duty is now 49.8 %.
+
+## Divide-by-2 edges too slow with the kit's P/N ratio
+
+With the standard cells' 1.5 P/N ratio the latch edges at `i` took 198 ps to rise at tt. The latch devices were widened (NMOS 2.22 µm, PMOS 5.04 µm), and the rise time is now 113 ps.
+
+## Divide-by-N fired just after reset
+
+`divn` gave an `fb` edge about 0.3 ns after `rstb` rose while `clk` was high, and a release near the falling clock edge could leave a runt. The clear cut only the output stage, so the first flip-flop released the value it had already taken. The feedback input of the first flip-flop is now held low during reset.
+
+## First ring ran at 2.38 GHz
+
+The first sizing of the delay cell ran at 2.38 GHz in band 3 at tt, because the node capacitance was far below the estimate. The symmetric loads went from 12/0.26 µm to 44.8/0.55 µm, longer and wider, which also lowers their flicker noise.
+
+## Duty buffer at 51.5 to 52.5 %
+
+The plain differential-amplifier buffer gave 51.5 to 52.5 % duty at `ck` because its pull-down path has one more mirror, about 20 ps later. The two buffers' first inverters are now cross-coupled by a weaker inverter pair (the `own` and `mate` ports), and the last 0.4 % was trimmed with the output NMOS width (2 to 2.34 µm). Duty is 49.7 to 50.1 % over the three corners and both temperature ends at tt.
+
+## Band 7 compressed at ss
+
+At ss band 7 tuned only 1.31:1 and ran 25 % below tt at 75 µA, because the large load swing pushed `vbp` to 0.27 V and the tail went into triode. The tail went from 32 to 64 µm with its `vbn` diode scaled, and the loads got a higher W/L. Band 7 now tunes 1.43:1 at ss and runs 21 % below tt at 75 µA.
+
+## Ring frequency fell 10 % when hot at high current
+
+With an 8 µm input pair the ring lost about 10 % of frequency between -40 and 125 °C at high current, because the pair no longer switched fully when hot. The pair is now 16 µm, which brought band 3 at 75 µA to -5 %. The drift still reaches +10 % at band 0 with 30 µA and -11 % at band 7 with 75 µA, outside the range the loop uses.
+
+## Mirrored down current mismatched by 7 to 14 %
+
+A plain NMOS mirror for the pump's down current gave 17.7 to 23.9 µA over `vctrl` from 0.25 to 0.95 V at tt, even at 2 µm length, because the kit's NMOS output resistance is low. A half-size replica of both pump paths is now held at `vctrl` by an amplifier that sets the down current's gate bias. Mismatch is 0.5 to 1.1 % over the three corners.
+
+## Pump replica lost control above 0.65 V
+
+The replica amplifier had an NMOS input and its output could not reach down to the bias node once its tail rose with `vctrl`. Its output is now folded through mirrors.
+
+## Scaled pump replica switches mismatched by 10 to 16 %
+
+Quarter-size replica switches, narrower or longer than the main ones, did not copy the main switches' voltage drop. The replica is now half size, built from one finger of each two-finger switch.
+
+## Aligned pump switch edges cost 60 ps of static phase error
+
+With the true and complement steering signals aligned, both switches of a pair turned off together at each crossing, which gave -61 ps of equivalent static phase error at tt. The PFD output drivers are skewed so that one switch of each pair is always on through a transition (upb leads up by 44 ps at turn-on, dnb leads dn by 46 ps at turn-off). The open-loop equivalent error is now +21 to +42 ps over the three corners.
+
+## RC reset delay gave 480 ps pulses
+
+An RC in the PFD reset path stretched the reset pulse to 480 ps because its slow edge slowed the gates after it. The delay is now a NAND and one inverter. Because that delay is gate delay, the pulse tracks the corner (175 ps at tt, 250 ps at ss, 130 ps at ff), and at ff it falls below the 150 ps the plan asks for.
+
+## Window comparator `hi` never switched
+
+The tail bias node of the `hi` comparator was left undriven by the netlist generator, so `hi` never switched in the window bench. The bias mirror is now connected.
+
+## Oscillator sweep read unsettled frequencies
+
+The first `osc` bench stepped `vctrl` and the band in one transient with 14 ns holds. At tt the first point of each band read higher than the next one (band 1 read 766 MHz at 0.25 V and 629 MHz at 0.38·vdd), so the bench counted one band as tuning. A step response at band 4 showed the ring's `vbn` and `vbp` lines settling with a time constant of about 8 ns after a `vctrl` step, through the MIM that filters them. The bench now holds each point for 45 ns (50 ns for the first) and measures over the last 8 ns, and every other band runs downward so each step stays small.
