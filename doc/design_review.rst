@@ -77,3 +77,8 @@ Before design work the plan was checked against the specification and the locked
      - wrong reading
      - ``cmp`` is 1 when the XOR average is above the ladder with ``swap`` low, and below it with ``swap`` high. The logic inverts the swapped pass. Code 0 is 82°.
      - ``monitor`` is built to this convention. The ``monitor`` bench and a run that joins the RTL to the transistor monitor are not built yet (pending).
+   * - D1
+     - Found in design, not in the review of the plan. The plan fed the ring and the V-I from the constant-gm core, so that ring frequency would hold over temperature. With this ring the core current rises about 2.2 times from -40 to 125 °C and band 3 moved by 56 % at a fixed ``vctrl``.
+     - blocks drift_lock
+     - ``ib_ring`` and ``ib_vi`` are mostly the vdd/R current (17.5 of 20 µA). This change to the plan has not had a review of its own yet.
+     - ``osc`` drift figures at every corner. ``model.drift_locked`` is not built yet (pending).

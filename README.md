@@ -1,6 +1,6 @@
 # hopquad
 
-hopquad is a quadrature transmit-clock PLL in IHP SG13G2 for the quarter-rate serializer of a 1.6 to 2.0 Gb/s serial-link transmitter. A 50 MHz reference, fed through 50 Ω, is multiplied by N = 16, 18 or 20 in a three-stage differential ring that runs at 800 to 1000 MHz in one of eight bands. A master-slave divide-by-2 gives differential I and Q clocks at 400, 450 or 500 MHz, and a TSPC divide-by-8/9/10 closes the loop. Between the loop filter and the ring sits a current-pumping V-I converter: segments switch in extra current where the ring's tuning curve flattens, and a band DAC multiplies that current by one gain per band, so the oscillator gain stays near 0.52/V as a fraction of frequency in every band. A monitor reads the I/Q quadrature error by XOR averaging against an rppd ladder.
+hopquad is a quadrature transmit-clock PLL in IHP SG13G2 for the quarter-rate serializer of a 1.6 to 2.0 Gb/s serial-link transmitter. A 50 MHz reference, fed through 50 Ω, is multiplied by N = 16, 18 or 20 in a three-stage differential ring that runs at 800 to 1000 MHz in one of eight bands. A master-slave divide-by-2 gives differential I and Q clocks at 400, 450 or 500 MHz, and a TSPC divide-by-8/9/10 closes the loop. Between the loop filter and the ring sits a current-pumping V-I converter: segments switch in extra current where the ring's tuning curve flattens, and a band DAC multiplies that current by one gain per band, so the oscillator gain, as a fraction of frequency, is nearly the same in every band (0.43 to 0.73/V inside the window over the three corners at -40 and 125 °C, against the 0.46 to 0.58/V aimed at). A monitor reads the I/Q quadrature error by XOR averaging against an rppd ladder.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd and cap_cmim. The control logic, the real-number model, the jitter budget and the ring layout are not built yet (see the open items below).
 
@@ -77,7 +77,7 @@ Each block is one subcircuit in `circuits/`, with the reason for each size besid
 | `div2` | `ck ckb rstb i ib q qb ti tib tq tqb vdd vss` | Master-slave C2MOS divide-by-2, with one identical tap buffer on each phase. |
 | `iq_driver` | `i ib q qb out_i out_ib out_q out_qb vdd vss` | Four matched inverter chains into the serializer inputs. |
 | `divn` | `clk nsel1 nsel0 rstb fb vdd vss` | TSPC Johnson counter dividing by 8, 9 or 10 (`nsel` 00, 01, 10; 11 gives 10). |
-| `bias` | `ib_cp ib_vi ib_ring ib_cmp ib_mon vdd vss` | Constant-gm core with start-up. `ib_cp` is vdd over an rppd, so Icp·R tracks the filter resistor. |
+| `bias` | `ib_cp ib_vi ib_ring ib_cmp ib_mon vdd vss` | Constant-gm core with start-up, and a vdd/R reference that forces 0.285·vdd across a 19 kΩ rppd matched to the filter resistor. `ib_cp` (18 µA) is that vdd/R current, so Icp·R tracks. `ib_ring` and `ib_vi` (20 µA) are 17.5 µA of vdd/R and 2.5 µA of the core, because the core current alone rises about 2.2 times from -40 to 125 °C. `ib_cmp` and `ib_mon` (10 µA) are core currents. |
 | `wincomp` | `vctrl ibias vmid hi lo vdd vss` | Two comparators with hysteresis against an rppd ladder at 0.38 and 0.62·vdd. `vmid` is the 0.50·vdd tap. |
 | `monitor` | `i ib q qb clk swap code5..code0 cmp ibias vdd vss` | Mirrored XOR and XNOR, RC averages, a StrongARM comparator, and two mirrored rppd ladders from 82° (code 0) to 97.75° (code 63). With `swap` low, `cmp` is 1 when the XOR average is above the ladder; `swap` inverts that. |
 

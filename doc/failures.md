@@ -69,3 +69,19 @@ The tail bias node of the `hi` comparator was left undriven by the netlist gener
 ## Oscillator sweep read unsettled frequencies
 
 The first `osc` bench stepped `vctrl` and the band in one transient with 14 ns holds. At tt the first point of each band read higher than the next one (band 1 read 766 MHz at 0.25 V and 629 MHz at 0.38·vdd), so the bench counted one band as tuning. A step response at band 4 showed the ring's `vbn` and `vbp` lines settling with a time constant of about 8 ns after a `vctrl` step, through the MIM that filters them. The bench now holds each point for 45 ns (50 ns for the first) and measures over the last 8 ns, and every other band runs downward so each step stays small.
+
+## Constant-gm bias made the ring drift 56 % over temperature
+
+With the constant-gm core feeding the ring and the V-I directly, band 3 at 0.50·vdd went from 679 to 1061 MHz between -40 and 125 °C in the V-I and ring chain bench at tt. The core current rises about 2.2 times over that range, while the ring at a fixed current moves only from 879 to 828 MHz. `ib_ring` and `ib_vi` are now 17.5 µA of the vdd/R current plus 2.5 µA of the core, set by two finger counts, and `ib_cmp` and `ib_mon` stay core currents. The cost is that `ib_ring` and `ib_vi` follow vdd (about ±4.5 % over 1.14 to 1.26 V) and the rppd spread. The drift at a fixed band and `vctrl` is now 1.1 to 6.1 % over the three corners in `osc`.
+
+## Unequal PMOS fingers mirrored 0.63 of the intended current
+
+A 21.6 µm single-finger PMOS mirroring 8 µm fingers gave 0.63 of the intended current in the V-I's first bench at tt. Every V-I mirror is now built from identical 0.5 µA unit fingers, so each weight is a finger count.
+
+## V-I segment tails moved with drain voltage
+
+The lv NMOS current rises about 15 % from 0.45 V to 1 V of drain even at 4 µm length, so the V-I segment tails moved with temperature as the common source moved. The tails are cascoded from a wide-swing reference, and the `iout` mirror, which had 0.35 V on its diode against 0.6 V on `iout` (11 to 17 % error), is a wide-swing cascode too.
+
+## `ib_cp` amplifier ran out of headroom when hot
+
+The amplifier that forces 0.285·vdd across the 19 kΩ rppd drove the output device's gate directly and ran out of headroom at 125 °C (55 mV offset, `ib_cp` 12 % high). It now drives a diode branch that every copy mirrors, and its load is sized at the near-zero-tempco current density, which took a further 10 mV of offset at 125 °C away. A cascode bias taken from the core alone doubled its resistor drop at 125 °C, so half of that current is now vdd/R.
