@@ -72,13 +72,18 @@ def run(deck, rundir, name="run", timeout=None):
                           capture_output=True, text=True, timeout=timeout)
     log = proc.stdout + proc.stderr
     (rundir / f"{name}.log").write_text(log)
-    # gmin and source stepping print warnings on their way to an operating point
-    problems = [line for line in log.splitlines()
-                if re.search(r"^\s*error|error:|aborted|timestep too small|not found|unknown subckt", line, re.I)]
-    if proc.returncode != 0 or problems:
-        detail = "\n".join(problems[:10]) or log[-2000:]
+    found = problems(log)
+    if proc.returncode != 0 or found:
+        detail = "\n".join(found[:10]) or log[-2000:]
         raise SpiceError(f"ngspice failed on {path}:\n{detail}")
     return log
+
+
+def problems(log):
+    """Lines of an ngspice log that mean the run failed."""
+    # gmin and source stepping print warnings on their way to an operating point
+    pattern = re.compile(r"^\s*error\b|error:|aborted|timestep too small|not found|unknown subckt", re.I)
+    return [line for line in log.splitlines() if pattern.search(line)]
 
 
 def figures(log):
