@@ -49,7 +49,7 @@ Whole transistor loop (`loop`) at tt, N = 18:
 | Time points a second | 100 (plan) | 36.8 |
 | CPU minutes (transient alone) | | 53.3 |
 
-The whole transistor loop runs at 36.8 time points a second, well under the 100 the plan assumed, so one corner takes about an hour. Lock at the typical corner is still judged on the whole transistor run. The linear model (`make linear`) gives 1.99 MHz bandwidth, 0.87 dB peaking and 66° phase margin for the nominal loop. It also shows that the loop is not overdamped: after a 100 ps step the phase error swings through about 11 % of the step before it settles.
+The whole transistor loop runs at 36.8 time points a second, well under the 100 the plan assumed, so one corner takes about an hour. Lock at the typical corner is still judged on the whole transistor run. The linear model (`make linear`) gives 1.99 MHz bandwidth, 0.87 dB peaking and 66° phase margin for the nominal loop. It also shows that the loop is not overdamped: after a 100 ps step the phase error swings through about 11 % of the step before it settles. The behavioural loop (`make behavioural`, tt) falls below 5 ps 1.08 µs after the step and below 2 ps after 1.84 µs, against 1.076 and 1.828 µs in the linear model, and the two differ by at most 5.9 % of the step, early in the transient.
 
 ## Running it
 
