@@ -33,23 +33,23 @@ Oscillator bench (`osc`), each corner at -40 and 125 °C:
 
 Between -40 and 125 °C, at the band nearest 900 MHz and a fixed `vctrl`, the frequency rises by 4.6, 2.7 and 1.2 % at 0.38, 0.50 and 0.62·vdd at tt (band 4), by 6.1, 4.0 and 2.5 % at ss (band 6) and by 4.7, 2.8 and 1.1 % at ff (band 1). The plan allows 6 %.
 
-Whole transistor loop (`loop`) at tt, N = 18:
+Whole transistor loop (`loop`), N = 18 at tt, 20 at ss and 16 at ff. The tt column is from `make`, and the ss and ff columns are from `signoff run signoff/hopquad.toml` in a clean clone, whose tt figures were the same apart from the run time (37.6 points a second, 52.2 CPU minutes).
 
-| Figure | Limit | tt |
-|---|---|---|
-| Locked (5 ps band over 25 cycles, period within 0.01 %) | 1 | 1 |
-| Reference spur (dBc) | -35 | -67.5 |
-| Supply power (mW) | 20 | 3.77 |
-| Static phase error (ps) | 80 (stretch) | 32.3 (`fb` leads `ref`) |
-| Offset spread over the last 25 cycles (ps) | 5 | 2.6 |
-| Mean `fb` period (ns) | 20 ± 0.002 | 19.99989 |
-| Preset band and lock voltage | | band 3, 0.6724 V |
-| Settling within 5 ps of the final offset after the 100 ps step (µs) | | 1.46 |
-| Time points | | 117,898 |
-| Time points a second | 100 (plan) | 36.8 |
-| CPU minutes (transient alone) | | 53.3 |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Locked (5 ps band over 25 cycles, period within 0.01 %) | 1 | 1 | 1 | 1 |
+| Reference spur (dBc) | -35 | -67.5 | -74.5 | -69.5 |
+| Supply power (mW) | 20 at tt | 3.77 | 4.22 | 3.42 |
+| Static phase error (ps), `fb` leading | 80 (stretch) | 32.3 | 54.4 | 26.4 |
+| Offset spread over the last 25 cycles (ps) | 5 | 2.6 | 2.7 | 1.8 |
+| Mean `fb` period (ns) | 20 ± 0.002 | 19.99989 | 19.99989 | 20.00005 |
+| Preset band and lock voltage | | band 3, 0.6724 V | band 7, 0.5424 V | band 0, 0.6137 V |
+| Settling within 5 ps of the final offset after the 100 ps step (µs) | | 1.46 | 1.48 | 0.36 |
+| Time points | | 117,898 | 126,521 | 113,798 |
+| Time points a second | 100 (plan) | 36.8 | 37.4 | 35.4 |
+| CPU minutes (transient alone) | | 53.3 | 56.4 | 53.6 |
 
-The whole transistor loop runs at 36.8 time points a second, well under the 100 the plan assumed, so one corner takes about an hour. Lock at the typical corner is still judged on the whole transistor run. The linear model (`make linear`) gives 1.99 MHz bandwidth, 0.87 dB peaking and 66° phase margin for the nominal loop. It also shows that the loop is not overdamped: after a 100 ps step the phase error swings through about 11 % of the step before it settles. The behavioural loop (`make behavioural`, tt) falls below 5 ps 1.08 µs after the step and below 2 ps after 1.84 µs, against 1.076 and 1.828 µs in the linear model, and the two differ by at most 5.9 % of the step, early in the transient.
+The whole transistor loop runs at 35 to 37 time points a second, well under the 100 the plan assumed, so one corner takes about an hour and a whole sign-off run about an hour and a half on 8 cores. Lock is still judged on the whole transistor run at every corner. The static phase error follows the pump's charge offset at zero phase error, which the pump's own bench put at +21 to +42 ps. The linear model (`make linear`) gives 1.99 MHz bandwidth, 0.87 dB peaking and 66° phase margin for the nominal loop. It also shows that the loop is not overdamped: after a 100 ps step the phase error swings through about 11 % of the step before it settles. The behavioural loop (`make behavioural`, tt) falls below 5 ps 1.08 µs after the step and below 2 ps after 1.84 µs, against 1.076 and 1.828 µs in the linear model, and the two differ by at most 5.9 % of the step, early in the transient.
 
 ## Running it
 
