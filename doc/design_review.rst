@@ -16,7 +16,7 @@ Before design work the plan was checked against the specification and the locked
      - At 1.14 V and 320 MHz/V the 0.40 to 0.60·vdd window held 7.3 % of frequency, less than an 8 % band step, and eight 8 % steps spanned 1.71:1 against about 1.79:1 needed for N = 20 at ss and N = 16 at ff. The search ended in error on a reachable target.
      - blocks lock
      - Window 0.38 to 0.62·vdd from the ``wincomp`` ladder, 9 % geometric band steps in ``band_dac``, gain held as K/f, ring spread at a fixed code within ±18 %.
-     - ``osc`` (window coverage and K/f in the window, every corner and both temperature ends). ``loop`` at ss (N = 20) and ff (N = 16), and ``model.calibrated``, are not built yet (pending).
+     - ``osc`` (window coverage and K/f in the window, every corner and both temperature ends). ``loop`` at ss (N = 20) and ff (N = 16) on transistors. ``model.calibrated`` is not built yet (pending).
    * - R2
      - The binary search always tries the band above its result, so the first ``hi`` step returned to a band it had left and raised ``error`` on a reachable target.
      - blocks lock, wrong flag
@@ -46,7 +46,7 @@ Before design work the plan was checked against the specification and the locked
      - The transistor loop needed about 7 µs from a ``vmid`` preset and about 87 minutes a corner.
      - overruns CI
      - The ``loop`` bench presets C1 and C2 to a lock voltage from its own short oscillator sweep, starts with a 100 ps phase error and runs 2.5 µs. It logs its time-point rate.
-     - ``loop`` at tt (lock_typical). The rate and CPU time are in the README.
+     - ``loop`` at every corner (lock_typical and lock_corners). The rate and CPU time are in the README.
    * - R8
      - The lock detector sampled the ``fb`` count on the ``ref`` edge that the loop aligns, so counts read 127 to 129 and four 128-cycle windows took 10.2 µs.
      - degrades margin, misses lock_time
