@@ -16,7 +16,7 @@ bias ─ ib_cp, ib_vi, ib_ring, ib_cmp, ib_mon                       monitor ◀
 
 ## Results
 
-The figures below are from the schematic (transistor netlists with junction areas and estimated wire loads, no layout). The oscillator figures at tt are from `signoff sim signoff/hopquad.toml osc --corner tt`, those at ss and ff from the same bench run directly (`SIGNOFF_CORNER=ss SIGNOFF_TEMP=125 python3 -m hopquad.osc`, and so on), and the loop figures from `signoff sim signoff/hopquad.toml loop --corner tt` (`make`). No figure here comes from the model, which is not built yet, and no random jitter or phase noise has been estimated yet.
+The figures below are from the schematic (transistor netlists with junction areas and estimated wire loads, no layout). The oscillator figures at tt are from `signoff sim signoff/hopquad.toml osc --corner tt`, those at ss and ff from the same bench run directly (`SIGNOFF_CORNER=ss SIGNOFF_TEMP=125 python3 -m hopquad.osc`, and so on), and the loop figures from the runs named above the loop table. No figure here comes from the model, which is not built yet, and no random jitter or phase noise has been estimated yet.
 
 Oscillator bench (`osc`), each corner at -40 and 125 °C:
 
@@ -89,7 +89,7 @@ The benches are command benches that `signoff` runs at each corner. They read th
 
 - `osc` (`hopquad/osc.py`) sweeps `vctrl` over 0.25 V, 0.38, 0.50 and 0.62·vdd and vdd - 0.25 V on all eight bands, in one transient per run, with the ring loaded by `div2`, its tap buffers and the monitor as in the loop. Each point is held for 45 ns, because the ring's bias lines settle with a time constant of about 8 ns, and the frequency is measured over the last 8 ns. It runs at -40 and 125 °C at each corner. Besides the rows, it prints the oscillator gain K/f inside the window and over the whole range, the coverage of the windows alone, and the frequency change at a fixed band for `vctrl` of 0.38, 0.50 and 0.62·vdd between -40 and 125 °C.
 - `loop` (`hopquad/loop.py`) targets N = 18 at tt, 20 at ss and 16 at ff. It picks the band whose frequency at 0.50·vdd is nearest the target, finds the lock voltage by a short secant search on the same oscillator deck, and presets C1 and C2 to it. A probe run with the pump off finds the `fb` phase and the reference buffer delay. The whole transistor loop then runs for 2.5 µs with the reference, fed through 50 Ω with 300 ps edges, 100 ps late from the first pumped edge onward. The loop counts as locked when the ref-to-fb offset stays within a 5 ps band over the last 25 reference cycles and the mean `fb` period is 20 ns within 0.01 %. The spur comes from an FFT of `ck` over the last 20 reference cycles, and the power from the supply, which is fed through 1 Ω, over the same cycles.
-- `benches/loop_behavioural.sp` is the loop on behavioural blocks (`make behavioural`). It confirmed the loop numbers before the transistor blocks existed, and it is the settling run of the two-run form for corners where the whole transistor loop is too slow.
+- `benches/loop_behavioural.sp` is the loop on behavioural blocks (`make behavioural`). It confirmed the loop numbers while the transistor blocks were designed. Once its oscillator and dividers are fitted to their benches at each corner, it serves as the settling run of the two-run form.
 
 ## Open items
 
