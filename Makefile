@@ -36,3 +36,6 @@ check: test
 
 clean:
 	rm -rf build spec
+
+# targets of the block and bench owners
+-include mk/*.mk
