@@ -1,5 +1,6 @@
 # hopquad
 
+SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -25,14 +26,19 @@ linear:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# tests, then every sign-off configuration whole
+# tests, then every sign-off configuration whole, side by side
+# Each line of a run carries its configuration's name, and the exit code of each
+# run is kept, so one failing configuration fails the target.
 check: test
-	@for config in $(CONFIGS); do \
+	@set -o pipefail; pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
-	@echo "== open items (signoff/pending)"
-	@cat signoff/pending
+		( $(SIGNOFF) run $$config 2>&1 | sed -u "s/^/[$$name] /" ) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build spec
