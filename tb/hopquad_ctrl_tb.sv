@@ -1,0 +1,825 @@
+// hopquad control logic testbench
+
+`timescale 1ps/1fs
+
+module hopquad_ctrl_tb;
+
+  localparam real REF_HALF = 10000.0;
+  localparam real REF_PERIOD = 20000.0;
+  localparam int CASES = 18;
+  localparam int OUTPUT_BITS = 28;
+  localparam int CALIBRATION_LIMIT = 4000;
+
+  // Case stimulus and its margins
+  localparam real TARGET_HZ = 900.0e6;
+  localparam real TEMP_C = 27.0;
+  localparam int STEP_BAND = 3;
+  localparam real COUNT_MARGIN = 2.0 / 128.0;
+  localparam real THRESHOLD_MARGIN = 0.02;
+  localparam real UNREACHABLE_MARGIN = 0.15;
+
+  localparam logic [2:0] ADDR_CTRL = 3'd0;
+  localparam logic [2:0] ADDR_STATUS = 3'd1;
+  localparam logic [2:0] ADDR_BAND = 3'd2;
+  localparam logic [2:0] ADDR_MONITOR = 3'd3;
+  localparam logic [2:0] ADDR_ID = 3'd4;
+
+  localparam logic [7:0] STATUS_LOCK = 8'h01;
+  localparam logic [7:0] STATUS_LOL = 8'h02;
+  localparam logic [7:0] STATUS_REF_LOST = 8'h04;
+  localparam logic [7:0] STATUS_DRIFT = 8'h08;
+  localparam logic [7:0] STATUS_ERROR = 8'h10;
+  localparam logic [7:0] STATUS_BUSY = 8'h20;
+
+  // Design signals
+  logic clk_ref;
+  logic rst_n;
+  logic fb;
+  logic win_hi;
+  logic win_lo;
+  logic mon_cmp;
+  logic [2:0] band;
+  logic [1:0] nsel;
+  logic cp_en;
+  logic preset;
+  logic div_rstb;
+  logic [5:0] mon_code;
+  logic mon_swap;
+  logic mon_clk;
+  logic [2:0] addr;
+  logic [7:0] wdata;
+  logic wr;
+  logic [7:0] rdata;
+  logic lock;
+  logic lol;
+  logic drift;
+  logic error;
+
+  // Model signals
+  logic model_fb;
+  logic model_hi;
+  logic model_lo;
+  logic model_cmp;
+  real vctrl;
+  real phase_error;
+  real temp_c;
+  real freq_scale;
+
+  // Stimulus overrides
+  logic ref_running;
+  logic synth_on;
+  logic synth_fb;
+  real synth_period;
+  real synth_start;
+  int synth_jitter;
+  logic win_forced;
+  logic forced_hi;
+  logic forced_lo;
+  int gap_mode;
+  logic [2:0] gap_band;
+  logic monitor_on;
+  logic tb_cmp;
+  real skew_deg;
+  real offset_deg;
+
+  assign fb = synth_on ? synth_fb : model_fb;
+  assign win_hi = win_forced ? forced_hi : model_hi;
+  assign win_lo = win_forced ? forced_lo : model_lo;
+  assign mon_cmp = monitor_on ? tb_cmp : model_cmp;
+
+  // Force a window gap at gap_band
+  always @* begin
+    forced_hi = gap_mode == 1 ? band <= gap_band : gap_mode == 2 ? band < gap_band : 1'b0;
+    forced_lo = gap_mode == 1 ? band > gap_band : gap_mode == 2 ? band >= gap_band : 1'b0;
+  end
+
+  hopquad_analog analog (
+    .\ref (clk_ref),
+    .band(band),
+    .nsel(nsel),
+    .cp_en(cp_en),
+    .preset(preset),
+    .div_rstb(div_rstb),
+    .temp_c(temp_c),
+    .freq_scale(freq_scale),
+    .fb(model_fb),
+    .win_hi(model_hi),
+    .win_lo(model_lo),
+    .mon_cmp(model_cmp),
+    .vctrl(vctrl),
+    .phase_error(phase_error),
+    .mon_clk(mon_clk),
+    .mon_swap(mon_swap),
+    .mon_code(mon_code),
+    .lock(lock)
+  );
+
+  hopquad_ctrl dut (
+    .clk_ref(clk_ref),
+    .rst_n(rst_n),
+    .fb(fb),
+    .win_hi(win_hi),
+    .win_lo(win_lo),
+    .mon_cmp(mon_cmp),
+    .band(band),
+    .nsel(nsel),
+    .cp_en(cp_en),
+    .preset(preset),
+    .div_rstb(div_rstb),
+    .mon_code(mon_code),
+    .mon_swap(mon_swap),
+    .mon_clk(mon_clk),
+    .addr(addr),
+    .wdata(wdata),
+    .wr(wr),
+    .rdata(rdata),
+    .lock(lock),
+    .lol(lol),
+    .drift(drift),
+    .error(error)
+  );
+
+  // Reference clock
+  initial begin
+    clk_ref = 1'b0;
+    forever begin
+      #(REF_HALF);
+      clk_ref = ref_running ? !clk_ref : 1'b0;
+    end
+  end
+
+  // Synthetic feedback clock
+  // Jitter is drawn from a fixed seed, and every fourth edge lands exactly on
+  // its nominal time to keep the simulator's own race in the case.
+  int jitter_seed;
+  int edge_index;
+  real next_edge;
+  real edge_time;
+
+  initial begin
+    synth_fb = 1'b0;
+    jitter_seed = 7;
+    forever begin
+      @(posedge synth_on);
+      next_edge = synth_start;
+      edge_index = 0;
+      while (synth_on) begin
+        edge_time = next_edge;
+        if (synth_jitter > 0 && edge_index % 4 != 0)
+          edge_time = edge_time + $dist_uniform(jitter_seed, -synth_jitter, synth_jitter);
+        if (edge_time > $realtime) #(edge_time - $realtime);
+        synth_fb = 1'b1;
+        #(synth_period / 2.0);
+        synth_fb = 1'b0;
+        next_edge = next_edge + synth_period;
+        edge_index = edge_index + 1;
+      end
+    end
+  end
+
+  // Compare like the monitor, with an offset
+  real ladder_deg;
+
+  always @(posedge mon_clk) begin
+    ladder_deg = 82.0 + 0.25 * mon_code;
+    if (!mon_swap) tb_cmp <= 90.0 + skew_deg - ladder_deg + offset_deg > 0.0;
+    else tb_cmp <= ladder_deg - 90.0 - skew_deg + offset_deg > 0.0;
+  end
+
+  // Bookkeeping
+  string case_name;
+  int model_failures;
+  int model_flat_uses;
+  int case_checks;
+  int case_misses;
+  int cases_run;
+  int total_failures;
+  logic [OUTPUT_BITS-1:0] unknown_bits;
+  logic [OUTPUT_BITS-1:0] outputs;
+
+  assign outputs = {band, nsel, cp_en, preset, div_rstb, mon_code, mon_swap, mon_clk,
+                    rdata, lock, lol, drift, error};
+
+  task automatic check(input logic ok, input string what);
+    case_checks = case_checks + 1;
+    if (ok !== 1'b1) begin
+      case_misses = case_misses + 1;
+      $display("miss %s: %s", case_name, what);
+    end
+  endtask
+
+  task automatic begin_case(input string name);
+    case_name = name;
+    model_failures = hopquad_model::failures;
+    model_flat_uses = hopquad_model::flat_uses;
+    case_checks = 0;
+    case_misses = 0;
+    synth_on = 1'b0;
+    synth_jitter = 0;
+    win_forced = 1'b0;
+    gap_mode = 0;
+    monitor_on = 1'b0;
+    ref_running = 1'b1;
+    freq_scale = 1.0;
+    temp_c = 27.0;
+  endtask
+
+  task automatic end_case();
+    check(hopquad_model::failures == model_failures,
+          $sformatf("%0d model assertions failed", hopquad_model::failures - model_failures));
+    check(hopquad_model::flat_uses == model_flat_uses,
+          $sformatf("%0d uses of a band swept at one point", hopquad_model::flat_uses - model_flat_uses));
+    cases_run = cases_run + 1;
+    total_failures = total_failures + case_misses;
+    if (case_misses == 0) $display("case %s: pass, %0d checks", case_name, case_checks);
+    else $display("case %s: miss, %0d of %0d checks failed", case_name, case_misses, case_checks);
+    $fflush();
+  endtask
+
+  // Mark output bits that are not 0 or 1
+  task automatic note_unknowns();
+    for (int i = 0; i < OUTPUT_BITS; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits[i] = 1'b1;
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge clk_ref);
+  endtask
+
+  task automatic write_register(input logic [2:0] where, input logic [7:0] value);
+    @(negedge clk_ref);
+    addr = where;
+    wdata = value;
+    wr = 1'b1;
+    @(negedge clk_ref);
+    wr = 1'b0;
+    wdata = 8'h00;
+  endtask
+
+  task automatic read_register(input logic [2:0] where, output logic [7:0] value);
+    @(negedge clk_ref);
+    addr = where;
+    #1000;
+    value = rdata;
+  endtask
+
+  // Reset, then wait out the two cycles of the reset synchroniser
+  task automatic apply_reset();
+    @(negedge clk_ref);
+    rst_n = 1'b0;
+    cycles(4);
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+    cycles(2);
+  endtask
+
+  // Bounded waits, by reference cycles
+  function automatic logic level_of(input int which);
+    case (which)
+      0: return lock;
+      1: return error;
+      2: return lol;
+      3: return drift;
+      4: return cp_en;
+      5: return div_rstb;
+      default: return 1'bx;
+    endcase
+  endfunction
+
+  task automatic wait_level(input int which, input logic level, input int limit, output int waited);
+    waited = 0;
+    while (level_of(which) !== level && waited < limit) begin
+      @(posedge clk_ref);
+      waited = waited + 1;
+    end
+    #1;
+  endtask
+
+  task automatic calibrate(input string what, output int waited);
+    wait_level(0, 1'b1, CALIBRATION_LIMIT, waited);
+    check(lock === 1'b1, $sformatf("%s: no lock within %0d cycles", what, CALIBRATION_LIMIT));
+  endtask
+
+  // Check that lock and band hold
+  task automatic hold_lock(input string what, input int count);
+    logic [2:0] held_band;
+    int dropped;
+    int moved;
+    held_band = band;
+    dropped = 0;
+    moved = 0;
+    repeat (count) begin
+      @(posedge clk_ref);
+      if (lock !== 1'b1) dropped = dropped + 1;
+      if (band !== held_band) moved = moved + 1;
+    end
+    check(dropped == 0, $sformatf("%s: lock low in %0d of %0d cycles", what, dropped, count));
+    check(moved == 0, $sformatf("%s: band moved while locked", what));
+  endtask
+
+  // Note the band when the loop closes
+  task automatic searched_band(output logic [2:0] found, output int waited);
+    wait_level(4, 1'b1, CALIBRATION_LIMIT, waited);
+    found = band;
+  endtask
+
+  // Derive the case stimulus from the model's curves
+  real scale_search;
+  real scale_step;
+  real scale_top;
+  real scale_bottom;
+  real scale_high;
+  real scale_low;
+  int band_up;
+  real model_skew;
+  real model_offset;
+
+  function automatic real ring(input int which, input real v);
+    return hopquad_model::ring_frequency(which, v, TEMP_C);
+  endfunction
+
+  task automatic derive_stimulus();
+    real vmid;
+    real window_point;
+    wait (hopquad_model::loaded);
+    vmid = hopquad_model::vmid;
+    window_point = 0.5 * (vmid + hopquad_model::hi_off);
+
+    // search midway between two bands, then a ring slowed so the target sits
+    // inside the upper band's window and above the lower band's window
+    band_up = STEP_BAND;
+    scale_search = TARGET_HZ / $sqrt(ring(STEP_BAND, vmid) * ring(STEP_BAND + 1, vmid));
+    scale_step = TARGET_HZ / ring(STEP_BAND + 1, window_point);
+
+    // end bands, halfway between vmid and the window edge
+    scale_top = TARGET_HZ / ring(7, window_point);
+    scale_bottom = TARGET_HZ / ring(0, 0.5 * (vmid + hopquad_model::lo_off));
+
+    // targets that band 7 or band 0 cannot bring inside the window
+    scale_high = (1.0 - UNREACHABLE_MARGIN) * TARGET_HZ / ring(7, hopquad_model::hi_on + THRESHOLD_MARGIN);
+    scale_low = (1.0 + UNREACHABLE_MARGIN) * TARGET_HZ / ring(0, hopquad_model::lo_on - THRESHOLD_MARGIN);
+  endtask
+
+  // Cases
+  logic [7:0] value;
+  logic [7:0] previous;
+  int waited;
+  int edges;
+  logic [2:0] found;
+  logic [2:0] first_band;
+
+  task automatic case_reset();
+    begin_case("reset");
+    unknown_bits = '0;
+    rst_n = 1'b0;
+    addr = 3'd0;
+    wdata = 8'h00;
+    wr = 1'b0;
+    cycles(3);
+    for (int a = 0; a < 8; a++) begin
+      addr = a[2:0];
+      #1000;
+      note_unknowns();
+    end
+    check(div_rstb === 1'b0 && preset === 1'b1 && cp_en === 1'b0, "loop controls in reset");
+    check(lock === 1'b0 && lol === 1'b0 && drift === 1'b0 && error === 1'b0, "flags in reset");
+    check(band === 3'd0 && nsel === 2'b01, "band and nsel in reset");
+    check(mon_clk === 1'b0 && mon_swap === 1'b0 && mon_code === 6'd32, "monitor outputs in reset");
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+
+    // walk every read address through start-up and the search
+    for (int i = 0; i < 600; i++) begin
+      @(negedge clk_ref);
+      addr = i[2:0];
+      #1000;
+      note_unknowns();
+      if (i == 40) check(div_rstb === 1'b0 && preset === 1'b1, "start-up holds the divider and preset");
+      if (i == 100) check(div_rstb === 1'b1 && preset === 1'b1 && cp_en === 1'b0, "search at vmid");
+    end
+    check(unknown_bits == '0, $sformatf("unknown output bits %b", unknown_bits));
+    end_case();
+  endtask
+
+  task automatic case_registers();
+    begin_case("registers");
+    apply_reset();
+
+    read_register(ADDR_ID, value);
+    check(value == 8'h51, $sformatf("ID reads %h", value));
+    read_register(ADDR_CTRL, value);
+    check(value == 8'h01, $sformatf("CTRL after reset reads %h", value));
+
+    // CTRL fields, with start and clear reading as zero
+    write_register(ADDR_CTRL, 8'h79);
+    read_register(ADDR_CTRL, value);
+    check(value == 8'h79, $sformatf("CTRL wrote 79, reads %h", value));
+    write_register(ADDR_CTRL, 8'h86);
+    read_register(ADDR_CTRL, value);
+    check(value == 8'h02, $sformatf("CTRL wrote 86, reads %h", value));
+    write_register(ADDR_CTRL, 8'h05);
+    read_register(ADDR_CTRL, value);
+    check(value == 8'h01, $sformatf("CTRL wrote 05, reads %h", value));
+
+    // read-only registers ignore writes
+    read_register(ADDR_STATUS, previous);
+    write_register(ADDR_STATUS, 8'hff);
+    read_register(ADDR_STATUS, value);
+    check(value == previous && value == STATUS_BUSY, $sformatf("STATUS after write reads %h", value));
+    read_register(ADDR_BAND, previous);
+    write_register(ADDR_BAND, 8'hff);
+    read_register(ADDR_BAND, value);
+    check(value == previous, $sformatf("BAND after write reads %h", value));
+    write_register(ADDR_ID, 8'h00);
+    read_register(ADDR_ID, value);
+    check(value == 8'h51, $sformatf("ID after write reads %h", value));
+    for (int a = 5; a < 8; a++) begin
+      write_register(a[2:0], 8'hff);
+      read_register(a[2:0], value);
+      check(value == 8'h00, $sformatf("address %0d reads %h", a, value));
+    end
+
+    // BAND follows the search
+    cycles(120);
+    read_register(ADDR_BAND, value);
+    check(value == {5'b0, band} && band == 3'd4, $sformatf("BAND reads %h during the first try", value));
+
+    // MONITOR starts on a write and reports valid
+    monitor_on = 1'b1;
+    skew_deg = 1.1;
+    offset_deg = 0.3;
+    write_register(ADDR_MONITOR, 8'h00);
+    read_register(ADDR_MONITOR, value);
+    check(value[7] == 1'b0, "MONITOR valid cleared by a write");
+    cycles(200);
+    read_register(ADDR_MONITOR, value);
+    check(value[7] == 1'b1, "MONITOR valid within 200 cycles");
+    check($signed(value[6:0]) >= 7 && $signed(value[6:0]) <= 9,
+          $sformatf("MONITOR reads %0d eighths of a degree for 1.1 degrees", $signed(value[6:0])));
+    end_case();
+  endtask
+
+  task automatic case_calibrate();
+    begin_case("calibrate");
+    apply_reset();
+    calibrate("N = 18", waited);
+    $display("note: locked on band %0d after %0d cycles, vctrl %.3f V", band, waited, vctrl);
+    read_register(ADDR_STATUS, value);
+    check(value == STATUS_LOCK, $sformatf("STATUS reads %h when locked", value));
+    read_register(ADDR_BAND, value);
+    check(value == {5'b0, band}, "BAND reads the locked band");
+    check(cp_en === 1'b1 && preset === 1'b0 && div_rstb === 1'b1, "loop closed when locked");
+    hold_lock("N = 18", 2048);
+    check(phase_error < 1.0e-9 && phase_error > -1.0e-9,
+          $sformatf("phase error %.1f ps after 2048 locked cycles", phase_error * 1.0e12));
+    end_case();
+  endtask
+
+  // Slow the ring as the loop closes, past the searched band's window
+  task automatic case_step_up();
+    begin_case("step_up");
+    check(scale_search * ring(band_up, hopquad_model::vmid) <= TARGET_HZ * (1.0 - COUNT_MARGIN),
+          "stimulus: the lower band is within two counts of the target in the search");
+    check(scale_search * ring(band_up + 1, hopquad_model::vmid) >= TARGET_HZ * (1.0 + COUNT_MARGIN),
+          "stimulus: the upper band is within two counts of the target in the search");
+    check(scale_step * ring(band_up, hopquad_model::hi_on + THRESHOLD_MARGIN) < TARGET_HZ,
+          "stimulus: the lower band reaches the target inside its window after the slow-down");
+    freq_scale = scale_search;
+    apply_reset();
+    searched_band(first_band, waited);
+    freq_scale = scale_step;
+    check(first_band == band_up[2:0], $sformatf("search ends on band %0d, expected %0d", first_band, band_up));
+    calibrate("first window step up", waited);
+    check(band == band_up[2:0] + 3'd1, $sformatf("locked on band %0d, expected %0d", band, band_up + 1));
+    check(drift === 1'b0 && error === 1'b0, "no drift or error after one step up");
+    hold_lock("after the step", 512);
+    end_case();
+  endtask
+
+  task automatic case_unreachable(input string name, input real scale, input logic [2:0] end_band);
+    begin_case(name);
+    freq_scale = scale;
+    apply_reset();
+    wait_level(1, 1'b1, CALIBRATION_LIMIT, waited);
+    check(error === 1'b1, $sformatf("no error within %0d cycles", CALIBRATION_LIMIT));
+    check(band == end_band, $sformatf("error on band %0d, expected %0d", band, end_band));
+    cycles(512);
+    check(error === 1'b1 && cp_en === 1'b0 && preset === 1'b1, "error holds with the pump off and preset on");
+    check(lock === 1'b0, "no lock in error");
+    read_register(ADDR_STATUS, value);
+    check(value == STATUS_ERROR, $sformatf("STATUS reads %h in error", value));
+
+    // leave the error by a start
+    write_register(ADDR_CTRL, 8'h05);
+    check(error === 1'b0 && div_rstb === 1'b0, "start does not leave the error");
+    end_case();
+  endtask
+
+  task automatic case_end_band(input string name, input real scale, input logic [2:0] end_band);
+    begin_case(name);
+    if (end_band == 3'd7)
+      check(scale * ring(7, hopquad_model::vmid) <= TARGET_HZ * (1.0 - COUNT_MARGIN),
+            "stimulus: band 7 is within two counts of the target in the search");
+    else
+      check(scale * ring(1, hopquad_model::vmid) >= TARGET_HZ * (1.0 + COUNT_MARGIN),
+            "stimulus: band 1 is within two counts of the target in the search");
+    freq_scale = scale;
+    apply_reset();
+    calibrate(name, waited);
+    check(band == end_band, $sformatf("locked on band %0d, expected %0d", band, end_band));
+    check(error === 1'b0 && drift === 1'b0, "no error or drift at an end band");
+    hold_lock(name, 512);
+    end_case();
+  endtask
+
+  // Force a gap between two bands' windows
+  task automatic case_window_gap();
+    begin_case("window_gap");
+
+    // up first, then back down
+    apply_reset();
+    searched_band(first_band, waited);
+    gap_band = first_band == 3'd7 ? 3'd6 : first_band;
+    gap_mode = 1;
+    win_forced = 1'b1;
+    wait_level(0, 1'b1, CALIBRATION_LIMIT, waited);
+    check(lock === 1'b1, "no lock after a step up and back");
+    check(band == gap_band + 3'd1, $sformatf("up and back ends on band %0d, expected %0d", band, gap_band + 1));
+    check(drift === 1'b1 && error === 1'b0, "up and back sets drift without error");
+
+    // down first, then back up
+    win_forced = 1'b0;
+    gap_mode = 0;
+    apply_reset();
+    searched_band(first_band, waited);
+    gap_band = first_band == 3'd0 ? 3'd1 : first_band;
+    gap_mode = 2;
+    win_forced = 1'b1;
+    wait_level(0, 1'b1, CALIBRATION_LIMIT, waited);
+    check(lock === 1'b1, "no lock after a step down and back");
+    check(band == gap_band - 3'd1, $sformatf("down and back ends on band %0d, expected %0d", band, gap_band - 1));
+    check(drift === 1'b1 && error === 1'b0, "down and back sets drift without error");
+    end_case();
+  endtask
+
+  // Align feedback edges to reference edges
+  task automatic case_aligned_fb();
+    begin_case("aligned_fb");
+    win_forced = 1'b1;
+    apply_reset();
+    @(posedge clk_ref);
+    synth_period = REF_PERIOD;
+    synth_jitter = 40;
+    synth_start = $realtime + REF_PERIOD;
+    synth_on = 1'b1;
+    wait_level(0, 1'b1, 64 + 3 * 136 + 256 + 5 * 32 + 8, waited);
+    check(lock === 1'b1, $sformatf("aligned feedback: no lock within %0d cycles", waited));
+    $display("note: aligned feedback locked after %0d cycles on band %0d", waited, band);
+    check(band == 3'd7, $sformatf("aligned feedback reads 128 at every try, band %0d", band));
+    hold_lock("aligned feedback", 64 * 32);
+    check(lol === 1'b0, "no loss of lock with aligned feedback");
+    end_case();
+  endtask
+
+  task automatic case_ref_stop();
+    logic [2:0] held_band;
+    begin_case("ref_stop");
+    apply_reset();
+    calibrate("before the stop", waited);
+    cycles(256);
+    held_band = band;
+
+    // stop, and count feedback edges until lock falls
+    @(negedge clk_ref);
+    ref_running = 1'b0;
+    edges = 0;
+    while (lock === 1'b1 && edges < 40) begin
+      @(posedge fb);
+      edges = edges + 1;
+    end
+    check(lock === 1'b0, "lock still high 40 feedback cycles after the reference stopped");
+    check(edges >= 8 && edges <= 12, $sformatf("lock fell %0d feedback cycles after the stop", edges));
+    $display("note: lock fell %0d feedback cycles after the reference stopped", edges);
+    #2000000;
+    check(lock === 1'b0, "lock low while the reference is away");
+
+    // restart and read the sticky bits
+    ref_running = 1'b1;
+    cycles(16);
+    read_register(ADDR_STATUS, value);
+    check((value & (STATUS_LOCK | STATUS_LOL | STATUS_REF_LOST)) == (STATUS_LOL | STATUS_REF_LOST),
+          $sformatf("STATUS reads %h after the reference returns", value));
+    calibrate("after the reference returns", waited);
+    check(band == held_band, "band kept through the reference loss");
+    write_register(ADDR_CTRL, 8'h81);
+    read_register(ADDR_STATUS, value);
+    check(value == STATUS_LOCK, $sformatf("STATUS reads %h after clear", value));
+    end_case();
+  endtask
+
+  // Slow the feedback by a steady fraction after lock
+  task automatic case_slip(input string name, input real error_fraction);
+    int limit;
+    int longest;
+    int run;
+    begin_case(name);
+    apply_reset();
+    calibrate("before the error", waited);
+    cycles(256);
+    synth_period = REF_PERIOD / (1.0 - error_fraction);
+    @(posedge model_fb);
+    synth_start = $realtime + synth_period;
+    synth_on = 1'b1;
+    limit = $rtoi(2.0 / error_fraction) + 64;
+    wait_level(0, 1'b0, limit, waited);
+    check(lock === 1'b0, $sformatf("lock held %0d cycles with a steady error", limit));
+    check(lol === 1'b1, "loss of lock not flagged");
+    $display("note: lock dropped %0d cycles after the error began", waited);
+
+    // lock may return between slips, but never for long
+    longest = 0;
+    run = 0;
+    repeat (4096) begin
+      @(posedge clk_ref);
+      run = lock === 1'b1 ? run + 1 : 0;
+      if (run > longest) longest = run;
+    end
+    check(longest < limit, $sformatf("lock held %0d cycles at a stretch", longest));
+    check(lol === 1'b1, "loss of lock flag cleared by itself");
+    end_case();
+  endtask
+
+  task automatic case_nsel_change();
+    begin_case("nsel_change");
+    apply_reset();
+    calibrate("N = 18", waited);
+    write_register(ADDR_CTRL, 8'h01);
+    hold_lock("same nsel written", 64);
+
+    write_register(ADDR_CTRL, 8'h00);
+    cycles(1);
+    check(lock === 1'b0 && div_rstb === 1'b0 && preset === 1'b1, "no restart on a new nsel");
+    check(nsel == 2'b00, "nsel not applied");
+    calibrate("N = 16", waited);
+    hold_lock("N = 16", 256);
+
+    write_register(ADDR_CTRL, 8'h02);
+    cycles(1);
+    check(div_rstb === 1'b0, "no restart on the second nsel change");
+    calibrate("N = 20", waited);
+    hold_lock("N = 20", 256);
+    read_register(ADDR_STATUS, value);
+    check(value == STATUS_LOCK, $sformatf("STATUS reads %h after two changes", value));
+    end_case();
+  endtask
+
+  // Skip the search with a manual band
+  task automatic case_manual_band();
+    logic [2:0] chosen;
+    int moved;
+    begin_case("manual_band");
+    apply_reset();
+    calibrate("search", waited);
+    chosen = band;
+    write_register(ADDR_CTRL, {1'b0, chosen, 1'b1, 1'b1, 2'b01});
+    cycles(1);
+    check(div_rstb === 1'b0, "start bit did not restart the sequence");
+    moved = 0;
+    while (div_rstb !== 1'b1 && moved < 100) begin
+      @(posedge clk_ref);
+      moved = moved + 1;
+    end
+    #1;
+    check(band == chosen && cp_en === 1'b1 && preset === 1'b0, "loop not closed on the manual band after start-up");
+    moved = 0;
+    waited = 0;
+    while (lock !== 1'b1 && waited < CALIBRATION_LIMIT) begin
+      @(posedge clk_ref);
+      waited = waited + 1;
+      if (band !== chosen) moved = moved + 1;
+    end
+    check(lock === 1'b1, "no lock on the manual band");
+    check(moved == 0, "band left the manual choice");
+    read_register(ADDR_CTRL, value);
+    check(value == {1'b0, chosen, 1'b1, 1'b0, 2'b01}, $sformatf("CTRL reads %h in manual mode", value));
+    end_case();
+  endtask
+
+  task automatic case_reset_in_lock();
+    begin_case("reset_in_lock");
+    apply_reset();
+    calibrate("before reset", waited);
+    cycles(100);
+    #3700;
+    rst_n = 1'b0;
+    #1000;
+    note_unknowns();
+    check(lock === 1'b0 && div_rstb === 1'b0 && preset === 1'b1 && cp_en === 1'b0,
+          "reset does not reach the outputs at once");
+    check(band === 3'd0 && error === 1'b0 && lol === 1'b0, "band or flags kept through reset");
+    cycles(5);
+    note_unknowns();
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+    calibrate("after reset", waited);
+    check(unknown_bits == '0, $sformatf("unknown output bits %b", unknown_bits));
+    end_case();
+  endtask
+
+  task automatic measure_monitor(input real skew, input real offset);
+    real reading;
+    skew_deg = skew;
+    offset_deg = offset;
+    write_register(ADDR_MONITOR, 8'h00);
+    cycles(200);
+    read_register(ADDR_MONITOR, value);
+    reading = $signed(value[6:0]) * 0.125;
+    check(value[7] === 1'b1, "reading not valid");
+    check(reading - skew <= 0.25 && skew - reading <= 0.25,
+          $sformatf("skew %.2f with offset %.2f reads %.3f degrees", skew, offset, reading));
+  endtask
+
+  task automatic case_monitor();
+    begin_case("monitor");
+    monitor_on = 1'b1;
+    apply_reset();
+    measure_monitor(3.3, 0.7);
+    measure_monitor(-5.2, -0.9);
+    measure_monitor(0.0, 0.45);
+    measure_monitor(5.9, -1.3);
+    measure_monitor(-0.6, 1.1);
+
+    // the model's comparator, with the skew and offset of its parameter file
+    monitor_on = 1'b0;
+    measure_monitor(model_skew, model_offset);
+    end_case();
+  endtask
+
+  // Slow the ring in small steps until vctrl leaves the window
+  task automatic case_drift_after_lock();
+    logic [2:0] held_band;
+    real start_scale;
+    begin_case("drift_after_lock");
+    apply_reset();
+    calibrate("before the ramp", waited);
+    held_band = band;
+    start_scale = freq_scale;
+    for (int i = 1; i <= 100; i++) begin
+      freq_scale = start_scale * (1.0 - 0.0012 * i);
+      cycles(10);
+    end
+    wait_level(3, 1'b1, 1024, waited);
+    $display("note: vctrl %.3f V after the ramp", vctrl);
+    check(drift === 1'b1, "drift not set with vctrl outside the window");
+    check(lock === 1'b1 && lol === 1'b0, "lock lost during the slow ramp");
+    check(band == held_band, "band changed while locked");
+    end_case();
+  endtask
+
+  // Run every case
+  initial begin
+    ref_running = 1'b1;
+    cases_run = 0;
+    total_failures = 0;
+    if (!$value$plusargs("model_skew=%f", model_skew)) $fatal(1, "give +model_skew");
+    if (!$value$plusargs("model_offset=%f", model_offset)) $fatal(1, "give +model_offset");
+    derive_stimulus();
+    $display("plan: %0d cases", CASES);
+    $display("stimulus: band_up %0d, scale_search %.5f, scale_step %.5f, scale_top %.5f, scale_bottom %.5f",
+             band_up, scale_search, scale_step, scale_top, scale_bottom);
+    $display("stimulus: scale_high %.5f, scale_low %.5f, model_skew %.3f, model_offset %.3f",
+             scale_high, scale_low, model_skew, model_offset);
+    $fflush();
+
+    case_reset();
+    case_registers();
+    case_calibrate();
+    case_step_up();
+    case_unreachable("unreachable_high", scale_high, 3'd7);
+    case_unreachable("unreachable_low", scale_low, 3'd0);
+    case_end_band("band7_target", scale_top, 3'd7);
+    case_end_band("band0_target", scale_bottom, 3'd0);
+    case_window_gap();
+    case_aligned_fb();
+    case_ref_stop();
+    case_slip("slip_0p5", 0.005);
+    case_slip("slip_1p5", 0.015);
+    case_nsel_change();
+    case_manual_band();
+    case_reset_in_lock();
+    case_monitor();
+    case_drift_after_lock();
+
+    $display("summary: cases %0d, failures %0d, reset unknowns %0d",
+             cases_run, total_failures, $countones(unknown_bits));
+    $finish;
+  end
+
+  // Bound the run in simulated time
+  initial begin
+    #(20.0e9);
+    $display("timeout: %0d cases finished", cases_run);
+    $finish;
+  end
+
+endmodule
