@@ -64,13 +64,12 @@ XMCN ncpc ncp vss vss sg13_lv_nmos w=18u l=4u ng=6 ad=3.42e-12 as=4.32e-12 pd=2.
 XC_ib_cp ib_cp vcasn ib_cp_c vss sg13_lv_nmos w=18u l=2u ng=6 ad=3.42e-12 as=4.32e-12 pd=2.028e-05 ps=2.688e-05 $ cascode keeps the current from 0.4 V up
 XM_ib_cp ib_cp_c ncp vss vss sg13_lv_nmos w=18u l=4u ng=6 ad=3.42e-12 as=4.32e-12 pd=2.028e-05 ps=2.688e-05 $ 1:1 copy of XMCN
 
-* ring and V-I reference, 17.5 uA of vdd/R and 2.5 uA of the core
-* At a fixed current the ring slows a few percent from -40 C to 125 C, while the
-* core current more than doubles over that range. Most of this reference is
-* therefore the nearly flat vdd/R current, with just enough of the core current
-* to cancel the ring. Trim the mix by the two finger counts.
-XMZR nz gcp vdd vdd sg13_lv_pmos w=35u l=1u ng=35 ad=6.84e-12 as=6.76e-12 pd=4.968e-05 ps=4.952e-05 $ vdd/R share
-XMZG nz pb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ core share
+* V-I reference, 15 uA of vdd/R and 5 uA of the core
+* The core share makes the V-I segment currents, and with them the tuning
+* slope, rise about 21 % from -40 C to 125 C. That offsets the fall of the
+* ring's frequency-to-current exponent (0.68 to 0.56) over the same range.
+XMZR nz gcp vdd vdd sg13_lv_pmos w=30u l=1u ng=30 ad=5.7e-12 as=6e-12 pd=4.14e-05 ps=4.4e-05 $ vdd/R share
+XMZG nz pb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06 $ core share
 XMZC nz vcasn nzc vss sg13_lv_nmos w=24u l=2u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ gives XMZN the drain voltage of the outputs
 XMZN nzc nz vss vss sg13_lv_nmos w=24u l=4u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ 2.5 uA fingers
 
@@ -78,8 +77,19 @@ XMZN nzc nz vss vss sg13_lv_nmos w=24u l=4u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.70
 XC_ib_vi ib_vi vcasn ib_vi_c vss sg13_lv_nmos w=24u l=2u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ cascode keeps the current from 0.4 V up
 XM_ib_vi ib_vi_c nz vss vss sg13_lv_nmos w=24u l=4u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ 1:1 copy of XMZN
 
-* ib_ring, 20 uA
-XC_ib_ring ib_ring vcasn ib_ring_c vss sg13_lv_nmos w=24u l=2u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ cascode keeps the current from 0.4 V up
-XM_ib_ring ib_ring_c nz vss vss sg13_lv_nmos w=24u l=4u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ 1:1 copy of XMZN
+* ring reference, vdd/R less a core share
+* Taking core current away makes ib_ring fall about 12 % from -40 C to 125 C.
+* ib_ring is the fixed part of the ring current, so the lower ib_ring and the
+* larger V-I slope turn the tuning curve about the window while the frequency
+* at a fixed band and vctrl holds within a few percent.
+XMRR nr gcp vdd vdd sg13_lv_pmos w=75u l=1u ng=75 ad=1.444e-11 as=1.436e-11 pd=0.0001049 ps=0.0001047 $ 37.5 uA of vdd/R
+XMRK nr vcasn nrk vss sg13_lv_nmos w=6u l=2u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05 $ cascode for the core sink
+XMRS nrk nm vss vss sg13_lv_nmos w=6u l=4u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05 $ 5 uA of the core taken away
+XMRC nr vcasn nrc vss sg13_lv_nmos w=39u l=2u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ gives XMRN the drain voltage of the output
+XMRN nrc nr vss vss sg13_lv_nmos w=39u l=4u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ 2.5 uA fingers
+
+* ib_ring, 32.5 uA
+XC_ib_ring ib_ring vcasn ib_ring_c vss sg13_lv_nmos w=39u l=2u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ cascode keeps the current from 0.4 V up
+XM_ib_ring ib_ring_c nr vss vss sg13_lv_nmos w=39u l=4u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ 1:1 copy of XMRN
 
 .ends bias

@@ -14,13 +14,32 @@ Xcell3 c cb ab a vbp vbn vdd vss delay_cell
 Xbufck a ab vbn ckpre ckbpre ck vdd vss duty_buffer
 Xbufckb ab a vbn ckbpre ckpre ckb vdd vss duty_buffer
 
-* wire estimates
-Cw_a a vss 4f $ wire estimate
-Cw_ab ab vss 4f $ wire estimate
-Cw_b b vss 4f $ wire estimate
-Cw_bb bb vss 4f $ wire estimate
-Cw_c c vss 4f $ wire estimate
-Cw_cb cb vss 4f $ wire estimate
-Cw_ck ck vss 10f $ wire estimate
-Cw_ckb ckb vss 10f $ wire estimate
+* wire loads of the drawn cell
+* The cell is one row: band_dac and replica_bias at the left end, the three
+* delay cells side by side (about 40 um each, loads above the pair and tail),
+* and both duty buffers at the right end beside cell 3. Each true and
+* complement pair runs on metal 2 at 1 um spacing, and vbn and vbp run the
+* length of the row under their MIMs. Wire is counted at 0.08 fF/um to ground
+* and 0.04 fF/um to the other wire of the pair, from the kit's extraction
+* coefficients for metal 2, and includes the drain and gate straps in the cells.
+*   node      length    to ground   to its pair
+*   b, c      75 um     6 fF        3 fF
+*   a         130 um    10.4 fF     5.2 fF (return from cell 3 to cell 1)
+*   ck        100 um    8 fF        4 fF (on to div2)
+*   vbn       200 um    16 fF
+*   vbp       150 um    12 fF
+Cw_a a vss 10.4f
+Cw_ab ab vss 10.4f
+Cc_a a ab 5.2f
+Cw_b b vss 6f
+Cw_bb bb vss 6f
+Cc_b b bb 3f
+Cw_c c vss 6f
+Cw_cb cb vss 6f
+Cc_c c cb 3f
+Cw_ck ck vss 8f
+Cw_ckb ckb vss 8f
+Cc_ck ck ckb 4f
+Cw_vbn vbn vss 16f
+Cw_vbp vbp vss 12f
 .ends ring

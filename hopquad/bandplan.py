@@ -92,3 +92,14 @@ def kf_limits(window_curves):
     _check(window_curves)
     values = np.concatenate([gains(v, f)[1] for v, f in window_curves.values()])
     return float(values.min()), float(values.max())
+
+
+def window_margins_pct(window_curves, low, high):
+    """Room of the top band's window above high and the bottom band's below low, in percent."""
+    _check(window_curves)
+    bands = sorted(window_curves)
+    top = float(np.max(window_curves[bands[-1]][1]))
+    bottom = float(np.min(window_curves[bands[0]][1]))
+    if top <= 0 or bottom <= 0:
+        raise BandPlanError("a window edge does not oscillate")
+    return 100.0 * (top / high - 1.0), 100.0 * (1.0 - bottom / low)

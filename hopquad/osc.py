@@ -19,10 +19,7 @@ def main():
     print(f"osc: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, in {setup.dir}", flush=True)
 
     # sweep every band over the control range
-    # Every other band runs downward, so each step of the staircase stays small.
-    points = []
-    for band in range(8):
-        points += [(band, v) for v in (volts if band % 2 == 0 else volts[::-1])]
+    points = [(band, v) for band in range(8) for v in volts]
     freqs, _ = oscillator.sweep(setup, points, "sweep")
     found = dict(zip(points, freqs))
     curves = {band: (volts, [found[(band, v)] for v in volts]) for band in range(8)}
@@ -49,6 +46,9 @@ def main():
         print(f"kf_full_max = {high:.4f}")
         windows = [(f[0], f[-1]) for _, f in window.values()]
         print(f"window_coverage_pct = {bandplan.coverage_pct(windows, 800e6, 1000e6):.2f}")
+        top, bottom = bandplan.window_margins_pct(window, 800e6, 1000e6)
+        print(f"window_top_margin_pct = {top:.2f}")
+        print(f"window_bottom_margin_pct = {bottom:.2f}")
     else:
         print("osc: no gain figures, because a band does not tune", flush=True)
 

@@ -25,52 +25,56 @@ Rcmp_bias ib_cmp vdd 10k
 * supplies and controls
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 1
-Vcontrol vcontrol 0 PWL({control})
+Vcontrol vcontrol 0 {control}
 Rcontrol vcontrol vctrl 1k
-Vband2 band2 0 PWL({band2})
-Vband1 band1 0 PWL({band1})
-Vband0 band0 0 PWL({band0})
+Vband2 band2 0 {band2}
+Vband1 band1 0 {band1}
+Vband0 band0 0 {band0}
 Vrstb rstb 0 {vdd}
 """
 
-# The ring's bias lines settle with about 8 ns time constants after a step.
-FIRST_NS = 50.0
-HOLD_NS = 45.0
-MEASURE_NS = 8.0
-EDGE_NS = 0.1
+# Each point is a transient of its own from its own operating point, so no bias
+# line has to settle after a step. One ring node is held off balance while the
+# operating point is found, which starts the ring at once instead of from
+# rounding noise. Every node gets a 1 Tohm shunt, because the monitor's gate
+# nodes float while its clock is held and the singular matrix then stopped the
+# operating point at xbias.pb on two of forty points (ss, -40 C).
+STEP_PS = 20.0
+RUN_NS = 13.0
+MEASURE_NS = 9.0
 
 
-def schedule(points):
-    """Start and end of each point's hold, in seconds."""
-    starts, stops, start = [], [], 0.0
-    for index in range(len(points)):
-        hold = FIRST_NS if index == 0 else HOLD_NS
-        starts.append(start)
-        stops.append(start + hold * 1e-9)
-        start += hold * 1e-9
-    return starts, stops
-
-
-def staircase(levels, starts):
-    """PWL text that holds each level from its start, with short ramps between."""
-    words = [f"0 {levels[0]:.5f}"]
-    for level, start in zip(levels[1:], starts[1:]):
-        words.append(f"{start * 1e9:.4f}n {words[-1].split()[1]}")
-        words.append(f"{start * 1e9 + EDGE_NS:.4f}n {level:.5f}")
-    return " ".join(words)
+def controls(point, vdd):
+    """Source levels of one (band, vctrl) point."""
+    band, volts = point
+    if not 0 <= band <= 7:
+        raise ValueError(f"band {band} is not a 3-bit code")
+    levels = {"control": float(volts)}
+    for bit in range(3):
+        levels[f"band{bit}"] = vdd if (band >> bit) & 1 else 0.0
+    return levels
 
 
 def deck(setup, points, prefix, header=None):
-    """One transient that steps through the (band, vctrl) points and writes ck."""
-    starts, stops = schedule(points)
-    values = {"control": staircase([v for _, v in points], starts), "vdd": setup.vdd}
-    for bit in range(3):
-        levels = [setup.vdd if (band >> bit) & 1 else 0.0 for band, _ in points]
-        values[f"band{bit}"] = staircase(levels, starts)
+    """One ngspice run with a short transient for each (band, vctrl) point."""
+    if not points:
+        raise ValueError("no points to sweep")
+    first = controls(points[0], setup.vdd)
+    values = {name: f"{level:.5f}" for name, level in first.items()}
+    values["vdd"] = setup.vdd
     lines = ["* oscillator sweep", setup.includes(header), CHAIN.format(**values),
-             ".option method=trap", ".save v(ck)", ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran 20p {stops[-1] * 1e9:.3f}n 0 20p", f"wrdata {prefix}.txt v(ck)",
-             "quit", ".endc", ".end"]
+             f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f}",
+             ".option method=trap", ".options klu rshunt=1e12", ".save v(ck)", ".control",
+             "set wr_singlescale", "set wr_vecnames"]
+
+    # step the sources, then run each point from its own operating point
+    for index, point in enumerate(points):
+        for name, level in controls(point, setup.vdd).items():
+            lines.append(f"alter v{name} dc = {level:.5f}")
+        lines.append(f"tran {STEP_PS:g}p {RUN_NS:g}n 0 {STEP_PS:g}p")
+        lines.append(f"wrdata {prefix}_{index}.txt v(ck)")
+        lines.append(f"echo point {index} band {point[0]} vctrl {point[1]:.5f} done")
+    lines += ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -88,10 +92,12 @@ def frequency(time, ck, vdd, start, stop):
 
 def sweep(setup, points, name, header=None):
     """Frequencies in Hz of the (band, vctrl) points, in order."""
+    for index in range(len(points)):
+        (setup.dir / f"{name}_{index}.txt").unlink(missing_ok=True)
     log = spice.run(deck(setup, points, name, header), setup.dir, name)
-    table = measure.read_table(setup.dir / f"{name}.txt")
-    _, stops = schedule(points)
+    stop = RUN_NS * 1e-9
     result = []
-    for stop in stops:
+    for index in range(len(points)):
+        table = measure.read_table(setup.dir / f"{name}_{index}.txt")
         result.append(frequency(table["time"], table["v(ck)"], setup.vdd, stop - MEASURE_NS * 1e-9, stop))
     return result, log

@@ -84,3 +84,20 @@ def test_garbled_curves_raise(curves):
 def test_empty_target_range_raises():
     with pytest.raises(bandplan.BandPlanError):
         bandplan.coverage_pct([(1, 2)], 5, 5)
+
+
+def test_window_margins_of_top_and_bottom_bands():
+    window = {0: ([0.456, 0.744], [760e6, 860e6]), 1: ([0.456, 0.744], [840e6, 950e6]),
+              2: ([0.456, 0.744], [930e6, 1050e6])}
+    top, bottom = bandplan.window_margins_pct(window, 800e6, 1000e6)
+    assert top == pytest.approx(5.0)
+    assert bottom == pytest.approx(5.0)
+    short = {0: ([0.456, 0.744], [820e6, 900e6]), 1: ([0.456, 0.744], [880e6, 980e6])}
+    top, bottom = bandplan.window_margins_pct(short, 800e6, 1000e6)
+    assert top == pytest.approx(-2.0)
+    assert bottom == pytest.approx(-2.5)
+
+
+def test_window_margins_of_a_stopped_edge_fail():
+    with pytest.raises(bandplan.BandPlanError):
+        bandplan.window_margins_pct({0: ([0.456, 0.744], [0.0, 900e6])}, 800e6, 1000e6)

@@ -38,13 +38,38 @@ def test_window_outside_the_record_fails():
         oscillator.frequency(time, ck, 1.2, 20e-9, 30e-9)
 
 
-def test_staircase_holds_each_level_from_its_start():
-    points = [(0, 0.25), (0, 0.6), (3, 0.95)]
-    starts, stops = oscillator.schedule(points)
-    assert starts == pytest.approx([0, 50e-9, 95e-9])
-    assert stops == pytest.approx([50e-9, 95e-9, 140e-9])
-    words = oscillator.staircase([v for _, v in points], starts).split()
-    times = [float(w.rstrip("n")) * (1e-9 if w.endswith("n") else 1) for w in words[0::2]]
-    levels = [float(w) for w in words[1::2]]
-    grid = np.array([10e-9, 60e-9, 120e-9])
-    assert np.interp(grid, times, levels) == pytest.approx([0.25, 0.6, 0.95])
+def test_controls_set_the_band_bits():
+    assert oscillator.controls((5, 0.6), 1.2) == {"control": 0.6, "band0": 1.2, "band1": 0.0, "band2": 1.2}
+    assert oscillator.controls((2, 0.3), 1.14) == {"control": 0.3, "band0": 0.0, "band1": 1.14, "band2": 0.0}
+
+
+@pytest.mark.parametrize("band", [-1, 8])
+def test_controls_refuse_a_band_outside_three_bits(band):
+    with pytest.raises(ValueError):
+        oscillator.controls((band, 0.6), 1.2)
+
+
+class FakeSetup:
+    vdd = 1.2
+
+    def includes(self, header=None):
+        return f".include {header or 'header.spice'}"
+
+
+def test_deck_runs_each_point_once_in_order():
+    points = [(0, 0.25), (6, 0.6), (1, 0.95)]
+    text = oscillator.deck(FakeSetup(), points, "sweep").splitlines()
+    trans = [n for n, line in enumerate(text) if line.startswith("tran ")]
+    assert len(trans) == 3
+    for index, ((band, volts), at) in enumerate(zip(points, trans)):
+        alters = {line.split()[1]: float(line.split()[-1]) for line in text[at - 4:at]}
+        assert alters["vcontrol"] == pytest.approx(volts)
+        assert alters["vband2"] == pytest.approx(1.2 * (band >> 2 & 1))
+        assert alters["vband1"] == pytest.approx(1.2 * (band >> 1 & 1))
+        assert alters["vband0"] == pytest.approx(1.2 * (band & 1))
+        assert text[at + 1] == f"wrdata sweep_{index}.txt v(ck)"
+
+
+def test_deck_without_points_fails():
+    with pytest.raises(ValueError):
+        oscillator.deck(FakeSetup(), [], "sweep")
