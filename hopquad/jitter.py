@@ -1,0 +1,686 @@
+"""Random-jitter bench."""
+
+import math
+import sys
+
+import numpy as np
+
+from . import linear, loop, measure, noise_budget, oscillator, spice
+from .bench import NSEL, TARGET_N, Setup
+
+F_REF = 50e6
+ICP = 18e-6
+GAIN_STEP = 0.02
+KF_GUESS = 0.52
+SEARCH_RUNS = 4
+SETTLE_NS = 30.0
+KICKS = 20
+CYCLES_PER_KICK = 4
+SETTLE_CYCLES = 2
+STEPS_PER_CYCLE = 200
+KICK_CHARGE = 2e-15
+KICK_RISE = 2e-12
+KICK_FLAT = 6e-12
+RING_TOLERANCE = 1e-2
+NOISE_PHASES = 12
+RING_NODES = ("a", "ab", "b", "bb", "c", "cb", "vbn", "vbp")
+NOISE_SWEEP = "dec 10 1k 10g"
+FIT_HIGHEST = 1e9
+SPECTRUM = np.geomspace(1e3, 1e9, 601)
+PD_CYCLES = 3
+PD_STEP = 5e-12
+
+
+# Every copy of the oscillator carries its own bias, supply and loads, so a kick
+# in one copy reaches the other through nothing.
+CHAIN = """\
+* oscillator copy{suffix}
+xbias{suffix} ib_cp{suffix} ib_vi{suffix} ib_ring{suffix} ib_cmp{suffix} ib_mon{suffix} vdd{suffix} 0 bias
+xvi{suffix} vctrl{suffix} ib_vi{suffix} iin{suffix} vdd{suffix} 0 vi
+xring{suffix} iin{suffix} ib_ring{suffix} band2 band1 band0 ck{suffix} ckb{suffix} vdd{suffix} 0 ring
+xdiv2{suffix} ck{suffix} ckb{suffix} rstb i{suffix} ib{suffix} q{suffix} qb{suffix} ti{suffix} tib{suffix} tq{suffix} tqb{suffix} vdd{suffix} 0 div2
+Cw_i{suffix} i{suffix} 0 5f
+Cw_ib{suffix} ib{suffix} 0 5f
+Cw_q{suffix} q{suffix} 0 5f
+Cw_qb{suffix} qb{suffix} 0 5f
+Cw_iin{suffix} iin{suffix} 0 10f
+Rcp_bias{suffix} ib_cp{suffix} vdd{suffix} 10k
+Rcmp_bias{suffix} ib_cmp{suffix} vdd{suffix} 10k
+Vsupply{suffix} vsupply{suffix} 0 {vdd}
+Rsupply{suffix} vsupply{suffix} vdd{suffix} 1
+Vcontrol{suffix} vctrl{suffix} 0 {vctrl} ac 1
+"""
+
+
+# The tap loads sit on the reference copy alone, which gives the divider edges.
+# Both rings drive the same div2. The loads past the taps get their own supply,
+# because their current through the shared 1 ohm moved the reference ring by
+# 60 ppm against the kicked one.
+TAP_LOADS = """\
+* tap loads of the reference copy, on a supply of their own
+xdivn_ref ti_ref nsel1 nsel0 rstb fb_ref vdd_tap 0 divn
+xmon_ref ti_ref tib_ref tq_ref tqb_ref 0 0 vdd_tap 0 0 0 0 0 cmp_ref ib_mon_ref vdd_tap 0 monitor
+Cw_fb_ref fb_ref 0 25f
+Vsupply_tap vsupply_tap 0 {vdd}
+Rsupply_tap vsupply_tap vdd_tap 1
+"""
+
+
+CONTROLS = """\
+* static controls
+Vband2 band2 0 {band2}
+Vband1 band1 0 {band1}
+Vband0 band0 0 {band0}
+Vnsel1 nsel1 0 {nsel1}
+Vnsel0 nsel0 0 {nsel0}
+Vrstb rstb 0 {vdd}
+"""
+
+
+def controls(setup, band, n):
+    nsel1, nsel0 = NSEL[n]
+    return CONTROLS.format(band2=setup.vdd * ((band >> 2) & 1), band1=setup.vdd * ((band >> 1) & 1),
+                           band0=setup.vdd * (band & 1), nsel1=setup.vdd * nsel1,
+                           nsel0=setup.vdd * nsel0, vdd=setup.vdd)
+
+
+# Lock point
+
+def lock_point(setup, target, runs=SEARCH_RUNS):
+    """Band, control voltage, frequency and gain that put the ring on target.
+
+    Two bands at mid-supply give the band step, which picks the band. Each
+    further run holds two points GAIN_STEP either side of the estimate, so the
+    last run also gives the gain at the lock point.
+    """
+    middle = 0.5 * setup.vdd
+    (f3, f4), _ = oscillator.sweep(setup, [(3, middle), (4, middle)], "bands")
+    print(f"jitter: bands 3 and 4 at {middle:.3f} V run at {f3 / 1e6:.1f} and {f4 / 1e6:.1f} MHz", flush=True)
+    if not 0 < f3 < f4:
+        raise RuntimeError("bands 3 and 4 do not run in order")
+    step = math.log(f4 / f3)
+    band = int(min(max(3 + round(math.log(target / f3) / step), 0), 7))
+    estimate = f3 * math.exp(step * (band - 3))
+    volts = middle + math.log(target / estimate) / KF_GUESS
+    low, high = 0.25 + GAIN_STEP, setup.vdd - 0.25 - GAIN_STEP
+    for run in range(runs):
+        volts = min(max(volts, low), high)
+        (f_low, f_high), _ = oscillator.sweep(setup, [(band, volts - GAIN_STEP), (band, volts + GAIN_STEP)],
+                                              f"search{run}")
+        print(f"jitter: band {band} at {volts:.4f} V +- {GAIN_STEP} V runs at {f_low / 1e6:.3f} "
+              f"and {f_high / 1e6:.3f} MHz", flush=True)
+        if not 0 < f_low < f_high:
+            raise RuntimeError(f"band {band} does not tune near {volts:.4f} V")
+        gain = math.log(f_high / f_low) / (2 * GAIN_STEP)
+        centre = math.sqrt(f_low * f_high)
+        move = math.log(target / centre) / gain
+        if abs(move) <= GAIN_STEP / 2:
+            return band, volts + move, target, (f_high - f_low) / (2 * GAIN_STEP)
+        volts += move
+    raise RuntimeError(f"lock point not found in {runs} runs")
+
+
+# Impulse sensitivity
+
+def kick_times(period, start, kicks=KICKS, cycles=CYCLES_PER_KICK):
+    """Start of each kick pulse, stepping through the cycle by 1/kicks each time."""
+    return np.array([start + (k * cycles + (k + 0.5) / kicks) * period for k in range(kicks)])
+
+
+def kick_pwl(starts, charge=KICK_CHARGE, rise=KICK_RISE, flat=KICK_FLAT):
+    """PWL of trapezoidal current pulses that each carry the given charge."""
+    peak = charge / (rise + flat)
+    words = ["0 0"]
+    for t in starts:
+        for time, level in ((t, 0.0), (t + rise, peak), (t + rise + flat, peak),
+                            (t + 2 * rise + flat, 0.0)):
+            words.append(f"{time * 1e9:.6f}n {level:.6e}")
+    return " ".join(words)
+
+
+def isf_deck(setup, band, n, vlock, period, starts, stop, step, extra=()):
+    lines = ["* ring sensitivity by charge kicks", setup.includes(), controls(setup, band, n)]
+    for suffix in ("", "_ref"):
+        lines.append(CHAIN.format(suffix=suffix, vdd=setup.vdd, vctrl=f"{vlock:.5f}"))
+    lines.append(TAP_LOADS.format(vdd=setup.vdd))
+    lines.append(f"Ikick 0 xring.a PWL({kick_pwl(starts)})")
+    save = ["v(xring.a)", "v(xring.ab)", "v(xring_ref.a)", "v(ti_ref)", "v(fb_ref)"]
+    save += [f"v(xring_ref.{node})" for node in RING_NODES if node != "a"]
+    save += [f"v({node})" for node in extra if f"v({node})" not in save]
+    lines += [".option method=trap", ".save " + " ".join(save), ".control", "set wr_singlescale",
+              "set wr_vecnames", f"tran {step * 1e12:.4f}p {stop * 1e9:.4f}n 0 {step * 1e12:.4f}p",
+              "wrdata isf.txt " + " ".join(save), "rusage all", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_isf(setup, band, n, vlock, f_lock, kicks=KICKS, name="isf", extra=()):
+    period = 1 / f_lock
+    step = period / STEPS_PER_CYCLE
+    starts = kick_times(period, SETTLE_NS * 1e-9, kicks)
+    stop = starts[-1] + (CYCLES_PER_KICK + 0.5) * period
+    log = spice.run(isf_deck(setup, band, n, vlock, period, starts, stop, step, extra), setup.dir, name)
+    waves = measure.read_table(setup.dir / "isf.txt")
+    if waves["time"][-1] < stop * (1 - 1e-6):
+        raise RuntimeError(f"sensitivity run ended at {waves['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    return waves, starts, period, measure.run_stats(log)
+
+
+def measure_isf(setup, waves, starts, period):
+    """Phase sensitivity of node a, its kick charge share and the settled spread of each kick."""
+    time = waves["time"]
+    rising = noise_budget.fine_crossings(time, waves["v(xring_ref.a)"] - waves["v(xring_ref.ab)"])
+    kicked = noise_budget.fine_crossings(time, waves["v(xring.a)"] - waves["v(xring.ab)"])
+    shifts, spreads = noise_budget.kick_shifts(rising, kicked, starts, period, SETTLE_CYCLES)
+
+    # place each kick centre in the kicked ring's own cycle
+    centres = starts + KICK_RISE + KICK_FLAT / 2
+    phases = noise_budget.kick_phases(centres, kicked)
+    phases, values = noise_budget.isf(phases, shifts, period, KICK_CHARGE)
+
+    # estimate node capacitance from the step each kick leaves on a
+    difference = waves["v(xring.a)"] - waves["v(xring_ref.a)"]
+    jump = np.interp(starts + 2 * KICK_RISE + KICK_FLAT, time, difference) - np.interp(starts, time, difference)
+    capacitance = KICK_CHARGE / float(np.median(jump))
+    settled = time > starts[0] - 5 * period
+    swing = float(np.ptp(waves["v(xring_ref.a)"][settled]))
+    return phases, values, spreads, capacitance, swing, rising
+
+
+def ring_states(waves, rising, phases):
+    """Voltages of the ring nodes at the given phases of the last unkicked cycle before the first kick."""
+    start, stop = rising[-2], rising[-1]
+    times = start + np.asarray(phases) * (stop - start)
+    return [{node: float(np.interp(t, waves["time"], waves[f"v(xring_ref.{node})"]))
+             for node in RING_NODES} for t in times]
+
+
+# Device noise at frozen states
+
+def noise_header(setup, band, n):
+    return "\n".join([setup.includes(), controls(setup, band, n)])
+
+
+def ring_noise_deck(setup, band, n, vlock, states):
+    """Short-circuit noise currents into a, into ab and into both, at each frozen state.
+
+    The ring nodes and its bias lines are held by sources at their values from the
+    transient, so the DC operating point is the ring's state at that phase. The
+    sources short the nodes, so each one carries the noise current that the
+    devices inject there. The bias lines are held too, because their noise is
+    counted once, through the control path.
+    """
+    lines = ["* ring noise at frozen states", noise_header(setup, band, n),
+             CHAIN.format(suffix="", vdd=setup.vdd, vctrl=f"{vlock:.5f}")]
+    for node in RING_NODES:
+        lines.append(f"Vhold_{node} xring.{node} 0 {states[0][node]:.6f}")
+    lines += ["Hsense_node sense_node 0 Vhold_a 1", "Hsense_comp sense_comp 0 Vhold_ab 1",
+              "Hsense_half sense_half 0 Vhold_a 1", "Hsense_both sense_both sense_half Vhold_ab 1",
+              ".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames"]
+    plot = 0
+    for index, state in enumerate(states):
+        for node in RING_NODES:
+            lines.append(f"alter Vhold_{node} dc = {state[node]:.6f}")
+        for output in ("node", "comp", "both"):
+            lines.append(f"noise v(sense_{output}) Vcontrol {NOISE_SWEEP}")
+            plot += 1
+            lines.append(f"wrdata ring_{index}_{output}.txt noise{2 * plot - 1}.onoise_spectrum")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def control_noise_deck(setup, band, n, vlock, state):
+    """Noise of the V-I, bias and band current on vbn, and the same referred to vctrl."""
+    lines = ["* control path noise", noise_header(setup, band, n),
+             CHAIN.format(suffix="", vdd=setup.vdd, vctrl=f"{vlock:.5f}")]
+    for node in RING_NODES[:6]:
+        lines.append(f"Vhold_{node} xring.{node} 0 {state[node]:.6f}")
+    lines += [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
+              f"noise v(xring.vbn) Vcontrol {NOISE_SWEEP}",
+              "wrdata control.txt noise1.onoise_spectrum noise1.inoise_spectrum", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+PUMP = """\
+* pump with both currents on, into a held control node
+xbias ib_cp ib_vi ib_ring ib_cmp ib_mon vdd 0 bias
+xcp up upb dn dnb en preset vmid ib_cp vctrl vdd 0 cp
+Rvi_bias ib_vi vdd 10k
+Rring_bias ib_ring vdd 10k
+Rcmp_bias ib_cmp vdd 10k
+Rmon_bias ib_mon vdd 10k
+Vsupply vdd 0 {vdd}
+Vup up 0 {vdd}
+Vupb upb 0 0
+Vdn dn 0 {vdd}
+Vdnb dnb 0 0
+Ven en 0 {vdd}
+Vpreset preset 0 0
+Vmid vmid 0 {vmid} ac 1
+Vhold vctrl 0 {vlock}
+Hsense sense 0 Vhold 1
+
+* filter alone, for its resistor noise on an open control node
+xlpf free 0 lpf
+Iprobe 0 free 0 ac 1
+"""
+
+
+def pump_noise_deck(setup, vlock):
+    lines = ["* pump and filter noise", setup.includes(),
+             PUMP.format(vdd=setup.vdd, vmid=0.5 * setup.vdd, vlock=f"{vlock:.5f}"),
+             ".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
+             f"noise v(sense) Vmid {NOISE_SWEEP}", "wrdata pump.txt noise1.onoise_spectrum",
+             f"noise v(free) Iprobe {NOISE_SWEEP}", "wrdata filter.txt noise3.onoise_spectrum",
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_spectrum(path, column):
+    """Frequencies and one noise column of a wrdata file written after a noise run."""
+    table = measure.read_table(path)
+    names = [name for name in table if name.split(".")[-1] == column]
+    if len(names) != 1:
+        raise measure.MeasureError(f"{path}: no single column {column} in {sorted(table)}")
+    freqs, density = table[list(table)[0]], table[names[0]]
+    if freqs[0] > 1.01e3 or freqs[-1] < 1e9:
+        raise measure.MeasureError(f"{path}: spectrum spans {freqs[0]:g} to {freqs[-1]:g} Hz")
+    return freqs, density
+
+
+def control_referred(path):
+    """Noise on vbn referred to vctrl through the low-frequency gain between them.
+
+    Noise that enters after the V-I's own pole moves the ring through vbn alone,
+    so dividing it by the gain at its own frequency would overstate it.
+    """
+    freqs, output = read_spectrum(path, "onoise_spectrum")
+    _, referred = read_spectrum(path, "inoise_spectrum")
+    if np.any(referred <= 0) or np.any(output <= 0):
+        raise measure.MeasureError(f"{path}: noise density is zero or negative")
+    return freqs, output * referred[0] / output[0]
+
+
+def fit_below(freqs, density, highest=FIT_HIGHEST):
+    """White and flicker parts of a spectrum, fitted below the frequency where gate noise lifts it."""
+    inside = freqs <= highest * (1 + 1e-9)
+    return noise_budget.fit_white_flicker(freqs[inside], density[inside])
+
+
+def on_grid(freqs, density, grid=SPECTRUM):
+    """A density resampled on the budget's grid, log-log."""
+    if np.any(density <= 0):
+        raise measure.MeasureError("noise density is zero or negative")
+    return np.exp(np.interp(np.log(grid), np.log(freqs), np.log(density)))
+
+
+# Edge jitter of the reference, phase detector and divider paths
+
+EDGE_PATHS = (
+    ("reference", "refbuf", "ref", "10f"),
+    ("pump", "pfd", "up", "5f"),
+    ("pump", "pfd", "dn", "5f"),
+    ("divider", "div2", "ti", "25f"),
+    ("divider", "divn", "fb", "25f"),
+)
+
+
+def block_ports(netlist, block):
+    for line in netlist.read_text().lower().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0] == ".subckt" and words[1] == block:
+            return words[2:]
+    raise RuntimeError(f"no {block} subcircuit in {netlist}")
+
+
+def inverter_chain(netlist, block, port, longest=3):
+    """Nodes of the inverters that drive a port, earliest first, ending at the port.
+
+    A node counts as an inverter output when every MOS whose drain is on it shares
+    one gate and both device types are there. The chain stops at a node driven any
+    other way (a latch or a clocked stage) or at a port of the block.
+    """
+    lines, ports, inside = [], None, False
+    for line in netlist.read_text().lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == block:
+            inside, ports = True, words[2:]
+        elif inside and words[0].startswith(".ends"):
+            break
+        elif inside and words[0].startswith("x") and len(words) > 5:
+            lines.append(words)
+    if ports is None:
+        raise RuntimeError(f"no {block} subcircuit in {netlist}")
+    if port not in ports:
+        raise RuntimeError(f"{block} has no port {port}")
+    chain = [port]
+    while len(chain) <= longest:
+        drivers = [w for w in lines if w[1] == chain[0] and "mos" in w[5]]
+        gates = {w[2] for w in drivers}
+        kinds = {"n" if "nmos" in w[5] else "p" for w in drivers}
+        if len(gates) != 1 or kinds != {"n", "p"}:
+            break
+        chain.insert(0, gates.pop())
+        if chain[0] in ports:
+            break
+    if len(chain) < 2:
+        raise RuntimeError(f"{block}.{port} is not driven by an inverter")
+    return chain
+
+
+def edge_stages(netlist):
+    """One entry per inverter on each edge path: group, block, port, input and output node."""
+    stages = []
+    for group, block, port, load in EDGE_PATHS:
+        chain = inverter_chain(netlist, block, port)
+        for node_in, node_out in zip(chain[:-1], chain[1:]):
+            stages.append({"group": group, "block": block, "port": port, "load": load,
+                           "input": node_in, "output": node_out})
+    return stages
+
+
+def edge_harness(setup, stage):
+    """The stage's block with its input held, its other ports on their own nodes.
+
+    Only the inverter between the held input and its output matters, so the
+    other ports are left to the shunt conductance.
+    """
+    ports = block_ports(setup.netlist, stage["block"])
+    nodes = ["0" if p == "vss" else p if p == "vdd" else f"e_{p}" for p in ports]
+    node = (lambda name: f"e_{name}" if name in ports else f"xe.{name}")
+    stage["hold"], stage["probe"] = node(stage["input"]), node(stage["output"])
+    return "\n".join([setup.includes(), f"Vsupply vdd 0 {setup.vdd}", ".option rshunt=1e12",
+                      f"xe {' '.join(nodes)} {stage['block']}",
+                      f"Cload e_{stage['port']} 0 {stage['load']}",
+                      f"Vhold {stage['hold']} 0 {{hold}} ac 1"])
+
+
+def switching_point(setup, stage, name):
+    """Input voltage that puts the stage's output at vdd/2, from a DC sweep."""
+    harness = edge_harness(setup, stage).format(hold=setup.vdd / 2)
+    lines = ["* edge stage, switching point", harness, ".control", "set wr_singlescale", "set wr_vecnames",
+             f"dc Vhold 0 {setup.vdd} 5m", f"wrdata {name}.txt v({stage['probe']})",
+             "quit", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", setup.dir, name)
+    table = measure.read_table(setup.dir / f"{name}.txt")
+    sweep, out = table[list(table)[0]], table[f"v({stage['probe']})"]
+    level = setup.vdd / 2
+    crossing = np.flatnonzero(np.diff(np.sign(out - level)) != 0)
+    if crossing.size != 1:
+        raise RuntimeError(f"{stage['block']}.{stage['output']} crosses vdd/2 {crossing.size} times "
+                           f"in its DC sweep")
+    k = crossing[0]
+    return float(sweep[k] + (level - out[k]) * (sweep[k + 1] - sweep[k]) / (out[k + 1] - out[k]))
+
+
+def edge_noise(setup, stage, name):
+    """Output noise density of the stage with its input held at the switching point."""
+    harness = edge_harness(setup, stage).format(hold=f"{stage['trip']:.6f}")
+    lines = ["* edge stage, output noise", harness, ".control", "set sqrnoise", "set wr_singlescale",
+             "set wr_vecnames", f"noise v({stage['probe']}) Vhold {NOISE_SWEEP}",
+             f"wrdata {name}.txt noise1.onoise_spectrum", "quit", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", setup.dir, name)
+    return read_spectrum(setup.dir / f"{name}.txt", "onoise_spectrum")
+
+
+PHASE_DETECTOR = """\
+* reference and feedback through matched buffers, so the phase error is zero
+xbias ib_cp ib_vi ib_ring ib_cmp ib_mon vdd 0 bias
+Vref ref_src 0 PWL({pwl})
+Rref ref_src ref_in 50
+Cpin ref_in 0 0.5p
+xrefbuf ref_in ref vdd 0 refbuf
+Vfb fb_src 0 PWL({pwl})
+Rfb fb_src fb_in 50
+Cpin_fb fb_in 0 0.5p
+xfbbuf fb_in fb vdd 0 refbuf
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb en preset vmid ib_cp vctrl vdd 0 cp
+Cw_ref ref 0 10f
+Cw_fb fb 0 25f
+Cw_up up 0 5f
+Cw_upb upb 0 5f
+Cw_dn dn 0 5f
+Cw_dnb dnb 0 5f
+Rvi_bias ib_vi vdd 10k
+Rring_bias ib_ring vdd 10k
+Rcmp_bias ib_cmp vdd 10k
+Rmon_bias ib_mon vdd 10k
+Vsupply vsupply 0 {vdd}
+Rsupply vsupply vdd 1
+Ven en 0 {vdd}
+Vpreset preset 0 0
+Vmid vmid 0 {vmid}
+Vhold vctrl 0 {vlock}
+"""
+
+
+def phase_detector_run(setup, vlock, saves):
+    """Pump pulse widths at zero phase error and the waveforms of the edge stages."""
+    rising = [2e-9 + k / F_REF for k in range(PD_CYCLES)]
+    stop = PD_CYCLES / F_REF
+    deck = ["* phase detector at zero phase error", setup.includes(),
+            PHASE_DETECTOR.format(pwl=loop.reference_pwl(rising, setup.vdd, stop), vdd=setup.vdd,
+                                  vmid=0.5 * setup.vdd, vlock=f"{vlock:.5f}"),
+            ".option method=trap", ".save " + " ".join(saves), ".control", "set wr_singlescale",
+            "set wr_vecnames", f"tran {PD_STEP * 1e12:.1f}p {stop * 1e9:.3f}n 0 {PD_STEP * 1e12:.1f}p",
+            "wrdata pd.txt " + " ".join(saves), "rusage all", "quit", ".endc", ".end"]
+    log = spice.run("\n".join(deck) + "\n", setup.dir, "pd")
+    return measure.read_table(setup.dir / "pd.txt"), measure.run_stats(log)
+
+
+def pulse_widths(time, value, level, after):
+    """Width of every high pulse that starts after a given time."""
+    rises = measure.edges(time, value, level, "rise")
+    falls = measure.edges(time, value, level, "fall")
+    widths = []
+    for rise in rises[rises > after]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if len(widths) < 2:
+        raise measure.MeasureError(f"only {len(widths)} pulses after {after * 1e9:.1f} ns")
+    return np.array(widths)
+
+
+def top_node(instance_line, ports, node):
+    """Name in the deck of a block's node, given the instance line that places it."""
+    words = instance_line.split()
+    if node in ports:
+        return words[1 + ports.index(node)]
+    return f"{words[0]}.{node}"
+
+
+def instance_line(deck, instance):
+    for line in deck.splitlines():
+        if line.split()[:1] == [instance]:
+            return line
+    raise RuntimeError(f"no instance {instance} in the deck")
+
+
+def crossing_slopes(time, value, level):
+    """Times and |dv/dt| of every crossing of level, both directions."""
+    before, after = value[:-1], value[1:]
+    index = np.flatnonzero((before - level) * (after - level) < 0)
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    dt = time[index + 1] - time[index]
+    return time[index] + fraction * dt, np.abs(value[index + 1] - value[index]) / dt
+
+
+def edge_slope(time, value, level, events, window):
+    """Mean |dv/dt| of the crossing nearest before each event, within window."""
+    times, slopes = crossing_slopes(np.asarray(time), np.asarray(value), level)
+    picked = []
+    for event in events:
+        near = np.flatnonzero((times <= event + 1e-12) & (times >= event - window))
+        if near.size:
+            picked.append(slopes[near[-1]])
+    if len(picked) < max(1, len(events) // 2):
+        raise measure.MeasureError(f"only {len(picked)} of {len(events)} edges found")
+    return float(np.mean(picked))
+
+
+def stage_jitter(stage, slope, vdd):
+    """rms edge jitter of one stage from its output noise and its slope.
+
+    The noise is integrated up to half the inverse of the full-swing edge time,
+    because an edge only sees the noise that changes during its own transition.
+    """
+    f_edge = slope / (2 * vdd)
+    inside = stage["freqs"] <= f_edge
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasureError(f"{stage['block']}.{stage['output']}: edge band {f_edge:g} Hz "
+                                   f"holds too few noise points")
+    sigma_v = math.sqrt(float(np.trapezoid(stage["density"][inside], stage["freqs"][inside])))
+    return sigma_v / slope
+
+
+# Budget
+
+def loop_parameters(kvco, n):
+    return {"icp": ICP, "r": 19e3, "c1": 50e-12, "c2": 2.0e-12, "kvco": kvco, "n": n}
+
+
+def write_spectra(path, f_carrier, spectra):
+    names = list(spectra)
+    total = np.sum([spectra[name] for name in names], axis=0)
+    table = np.column_stack([SPECTRUM, total] + [spectra[name] for name in names])
+    header = "\n".join(["hopquad output timing noise by source, one-sided, s^2/Hz",
+                        "estimate from .noise at frozen states and the ring's impulse sensitivity",
+                        f"carrier_hz {f_carrier:.6e}",
+                        " ".join(["frequency_hz", "total"] + names)])
+    np.savetxt(path, table, header=header, fmt="%.6e")
+
+
+def main():
+    setup = Setup("jitter")
+    n = TARGET_N[setup.corner]
+    target = n * F_REF
+    print(f"jitter: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, N = {n}, in {setup.dir}", flush=True)
+    cpu = {}
+
+    # find the lock point and the gain there
+    band, vlock, f_lock, kvco = lock_point(setup, target)
+    print(f"band = {band}")
+    print(f"vlock = {vlock:.4f}")
+    print(f"f_lock_mhz = {f_lock / 1e6:.3f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"kf_per_v = {kvco / f_lock:.4f}", flush=True)
+
+    # kick node a against an unkicked copy
+    stages = edge_stages(setup.netlist)
+    deck = isf_deck(setup, band, n, vlock, 1 / f_lock, kick_times(1 / f_lock, SETTLE_NS * 1e-9), 1e-9, 1e-12)
+    divider_nodes = {}
+    for stage in stages:
+        if stage["group"] == "divider":
+            line = instance_line(deck, f"x{stage['block']}_ref")
+            divider_nodes[id(stage)] = top_node(line, block_ports(setup.netlist, stage["block"]), stage["output"])
+    print(f"jitter: {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC into xring.a, "
+          f"{STEPS_PER_CYCLE} steps a cycle", flush=True)
+    waves, starts, period, stats = run_isf(setup, band, n, vlock, f_lock, extra=sorted(set(divider_nodes.values())))
+    cpu["isf"] = stats["cpu_s"]
+    phases, isf_values, spreads, capacitance, swing, rising = measure_isf(setup, waves, starts, period)
+    before = rising[rising < starts[0]][-9:]
+    f_ring = (before.size - 1) / (before[-1] - before[0]) if before.size == 9 else 0.0
+    print(f"f_ring_mhz = {f_ring / 1e6:.3f}")
+    if abs(f_ring / f_lock - 1) > RING_TOLERANCE:
+        raise RuntimeError(f"the kicked ring runs at {f_ring / 1e6:.3f} MHz, not at its lock point")
+    charge_swing = capacitance * swing
+    gamma = isf_values * charge_swing
+    print(f"node_capacitance_ff = {capacitance * 1e15:.2f}")
+    print(f"node_swing_v = {swing:.4f}")
+    print(f"kick_share_pct = {100 * KICK_CHARGE / charge_swing:.3f}")
+    print(f"isf_rms = {math.sqrt(float(np.mean(gamma ** 2))):.4f}")
+    print(f"isf_dc = {float(np.mean(gamma)):.4f}")
+    print(f"kick_spread_fs_max = {np.max(spreads) * 1e15:.2f}", flush=True)
+    for phase, value in zip(phases, gamma):
+        print(f"jitter: isf at phase {phase:.3f} is {value:+.4f}")
+
+    # measure ring noise at frozen states across the cycle
+    noise_phases = (np.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES
+    states = ring_states(waves, rising[rising < starts[0]], noise_phases)
+    spice.run(ring_noise_deck(setup, band, n, vlock, states), setup.dir, "ring_noise")
+    white = np.zeros((NOISE_PHASES, 3))
+    flicker = np.zeros((NOISE_PHASES, 3))
+    for index in range(NOISE_PHASES):
+        for column, output in enumerate(("node", "comp", "both")):
+            spectrum = read_spectrum(setup.dir / f"ring_{index}_{output}.txt", "onoise_spectrum")
+            white[index, column], flicker[index, column] = fit_below(*spectrum)
+    s_white, s_flicker = noise_budget.ring_frequency_noise(phases, isf_values, noise_phases, white, flicker)
+    corner_hz = s_flicker / s_white if s_white > 0 else float("inf")
+    print(f"ring_white_current_pa = {math.sqrt(float(np.mean(white[:, 0]))) * 1e12:.3f}")
+    print(f"ring_flicker_corner_khz = {corner_hz / 1e3:.2f}", flush=True)
+
+    # measure control path, pump and filter noise
+    spice.run(control_noise_deck(setup, band, n, vlock, states[0]), setup.dir, "control_noise")
+    control = on_grid(*control_referred(setup.dir / "control.txt"))
+    spice.run(pump_noise_deck(setup, vlock), setup.dir, "pump_noise")
+    pump_white, pump_flicker = fit_below(*read_spectrum(setup.dir / "pump.txt", "onoise_spectrum"))
+    print(f"pump_white_current_pa = {math.sqrt(max(pump_white, 0.0)) * 1e12:.3f}")
+    resistor = on_grid(*read_spectrum(setup.dir / "filter.txt", "onoise_spectrum"))
+
+    # estimate edge jitter of the reference, phase detector and divider paths
+    for index, stage in enumerate(stages):
+        stage["trip"] = switching_point(setup, stage, f"trip{index}")
+        stage["freqs"], stage["density"] = edge_noise(setup, stage, f"edge{index}")
+    pd_line = {"refbuf": "xrefbuf ref_in ref vdd 0 refbuf", "pfd": "xpfd ref fb up upb dn dnb vdd 0 pfd"}
+    pd_nodes = {}
+    for stage in stages:
+        if stage["block"] in pd_line:
+            pd_nodes[id(stage)] = top_node(pd_line[stage["block"]], block_ports(setup.netlist, stage["block"]),
+                                           stage["output"])
+    pd_saves = [f"v({node})" for node in sorted(set(pd_nodes.values()) | {"ref", "up", "dn"})]
+    pd, _ = phase_detector_run(setup, vlock, pd_saves)
+    level = setup.vdd / 2
+    width_up = pulse_widths(pd["time"], pd["v(up)"], level, 1 / F_REF)
+    width_dn = pulse_widths(pd["time"], pd["v(dn)"], level, 1 / F_REF)
+    duty = float(np.mean(width_up) + np.mean(width_dn)) / 2 * F_REF
+    print(f"pump_pulse_up_ps = {np.mean(width_up) * 1e12:.1f}")
+    print(f"pump_pulse_dn_ps = {np.mean(width_dn) * 1e12:.1f}", flush=True)
+
+    sigma = {"reference": 0.0, "pump": 0.0, "divider": 0.0}
+    for stage in stages:
+        if stage["group"] == "divider":
+            table, node = waves, divider_nodes[id(stage)]
+            events = measure.edges(table["time"], table[f"v({stage['port']}_ref)"], level, "rise")
+        else:
+            table, node = pd, pd_nodes[id(stage)]
+            events = measure.edges(table["time"], table[f"v({stage['port']})"], level, "rise")
+        slope = edge_slope(table["time"], table[f"v({node})"], level, events[1:], 400e-12)
+        jitter = stage_jitter(stage, slope, setup.vdd)
+        sigma[stage["group"]] = math.hypot(sigma[stage["group"]], jitter)
+        print(f"jitter: {stage['block']} {stage['input']} to {stage['output']}: "
+              f"{slope * 1e-9:.2f} V/ns, {jitter * 1e15:.1f} fs", flush=True)
+    for group, value in sigma.items():
+        print(f"edge_{group}_fs = {value * 1e15:.1f}")
+
+    # combine the sources through the loop
+    p = loop_parameters(kvco, n)
+    loop_figures = linear.figures(p)
+    print(f"bandwidth_mhz = {loop_figures['bandwidth_mhz']:.3f}")
+    sources = {
+        "ring": ("oscillator", noise_budget.from_angular(SPECTRUM, s_white + s_flicker / SPECTRUM, f_lock)),
+        "control": ("oscillator", noise_budget.from_control(SPECTRUM, control, kvco, f_lock)),
+        "pump": ("reference", noise_budget.from_pump(SPECTRUM, pump_white, pump_flicker, duty, ICP, F_REF)
+                 + noise_budget.from_edges(sigma["pump"], F_REF)),
+        "resistor": ("oscillator", noise_budget.from_control(SPECTRUM, resistor, kvco, f_lock)),
+        "reference": ("reference", noise_budget.from_edges(sigma["reference"], F_REF) * np.ones_like(SPECTRUM)),
+        "divider": ("reference", noise_budget.from_edges(sigma["divider"], F_REF) * np.ones_like(SPECTRUM)),
+    }
+    spectra = noise_budget.combine(SPECTRUM, sources, p)
+    total = np.sum(list(spectra.values()), axis=0)
+    write_spectra(setup.dir / "phase_noise.txt", f_lock, spectra)
+    for name, density in spectra.items():
+        print(f"rj_{name}_ps = {noise_budget.integrate(SPECTRUM, density) * 1e12:.3f}")
+    at_1mhz = float(np.interp(math.log(1e6), np.log(SPECTRUM), total))
+    print(f"phase_noise_1mhz_dbc = {noise_budget.single_sideband_dbc(at_1mhz, f_lock):.2f}")
+    print(f"cpu_minutes_isf = {cpu['isf'] / 60:.2f}")
+    print(f"rj_ps = {noise_budget.integrate(SPECTRUM, total) * 1e12:.3f}")
+    print("jitter: random jitter is an estimate from .noise at frozen states and the ring's "
+          "impulse sensitivity, not from a noisy transient", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,369 @@
+"""Jitter bench measurements and noise budget."""
+
+import math
+
+import numpy as np
+import pytest
+
+from hopquad import jitter, linear, measure, noise_budget
+
+PERIOD = 1.1e-9
+
+
+def edge_lists(shifts, cycles=4, kicks_at=0.3, lag=0.0):
+    """Reference edges, kicked edges that move by each shift after its kick, and the kick times.
+
+    The kicked ring runs lag seconds behind the reference, and a kick moves
+    every kicked edge after it.
+    """
+    count = (len(shifts) + 1) * cycles + 3
+    reference = 5e-9 + PERIOD * np.arange(count)
+    kicked = reference + lag
+    kicks = kicked[cycles // 2] + PERIOD * (kicks_at + cycles * np.arange(len(shifts)))
+    start = kicked.copy()
+    for kick, shift in zip(kicks, shifts):
+        kicked[start > kick] += shift
+    return reference, kicked, kicks
+
+
+# Impulse sensitivity from edge lists
+
+def test_kick_shifts_recover_known_steps():
+    print("kick shifts against known edge moves")
+    shifts = [1.5e-12, -0.7e-12, 0.2e-12, 2.4e-12]
+    reference, kicked, kicks = edge_lists(shifts)
+    found, spreads = noise_budget.kick_shifts(reference, kicked, kicks, PERIOD, settle_cycles=2)
+    assert found == pytest.approx(shifts, abs=1e-18)
+    assert np.all(spreads < 1e-18)
+
+
+def test_kick_shifts_ignore_drift_and_start_up():
+    print("kick shifts with a steady drift and a start-up offset before the first kick")
+    shifts = [1.5e-12, -0.7e-12, 0.2e-12]
+    reference, kicked, kicks = edge_lists(shifts)
+    kicked = kicked + 70e-15 * (reference - reference[0]) / PERIOD
+    kicked[0] -= 30e-12
+    found, spreads = noise_budget.kick_shifts(reference, kicked, kicks, PERIOD, settle_cycles=2)
+    assert found == pytest.approx(shifts, abs=1e-15)
+    assert np.all(spreads < 1e-15)
+
+
+def test_kick_shifts_with_the_reference_ahead():
+    print("kick shifts when the reference ring runs 0.45 of a cycle ahead")
+    shifts = [1.5e-12, -2.7e-12, 0.4e-12]
+    reference, kicked, kicks = edge_lists(shifts, kicks_at=0.9, lag=0.45 * PERIOD)
+    found, spreads = noise_budget.kick_shifts(reference, kicked, kicks, PERIOD, settle_cycles=2)
+    assert found == pytest.approx(shifts, abs=1e-18)
+    assert np.all(spreads < 1e-18)
+
+
+def test_kick_shifts_see_which_copy_is_kicked():
+    print("kick shifts change sign when the copies are swapped")
+    shifts = [1.0e-12, 3.0e-12]
+    reference, kicked, kicks = edge_lists(shifts)
+    found, _ = noise_budget.kick_shifts(kicked, reference, kicks, PERIOD, settle_cycles=2)
+    assert found == pytest.approx([-1.0e-12, -3.0e-12], abs=1e-18)
+
+
+def test_kick_shifts_reject_bad_input():
+    print("kick shifts with unpaired, short or unordered input")
+    reference, kicked, kicks = edge_lists([1e-12, 2e-12])
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.kick_shifts(reference, np.delete(kicked, 6), kicks, PERIOD)
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.kick_shifts(reference[:3], kicked[:3], kicks, PERIOD)
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.kick_shifts(reference, kicked, kicks[::-1], PERIOD)
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.kick_shifts(reference, kicked, kicks, PERIOD, settle_cycles=4)
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.kick_shifts(reference, np.where(kicked > 8e-9, np.nan, kicked), kicks, PERIOD)
+
+
+def test_isf_sign_and_scale():
+    print("earlier edges give a positive sensitivity of 2 pi dt / (T q)")
+    phases, values = noise_budget.isf([0.6, 0.1], [2e-12, -1e-12], PERIOD, 1e-15)
+    assert list(phases) == [0.1, 0.6]
+    assert values[0] == pytest.approx(2 * math.pi * 1e-12 / (PERIOD * 1e-15))
+    assert values[1] == pytest.approx(-2 * values[0])
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.isf([0.1], [1e-12, 2e-12], PERIOD, 1e-15)
+
+
+def test_kick_phases():
+    print("kick phase from the rising crossing before it")
+    rising = np.array([0.0, 1.0, 2.1, 3.1])
+    phases = noise_budget.kick_phases([1.25, 2.65, 3.3], rising)
+    assert phases == pytest.approx([0.25, 0.5, 0.2])
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.kick_phases([0.5], rising)
+
+
+def test_periodic_interpolation_wraps():
+    print("interpolation across the end of the cycle")
+    value = noise_budget.periodic_interp([0.25, 0.75], [1.0, 3.0], [0.0, 0.5, 1.25])
+    assert value == pytest.approx([2.0, 2.0, 1.0])
+
+
+# Device noise
+
+def test_fit_white_flicker():
+    print("white level and flicker coefficient of A + B/f")
+    freqs = np.geomspace(1e3, 1e10, 71)
+    white, flicker = noise_budget.fit_white_flicker(freqs, 4e-24 + 2e-18 / freqs)
+    assert white == pytest.approx(4e-24, rel=1e-6)
+    assert flicker == pytest.approx(2e-18, rel=1e-6)
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.fit_white_flicker(freqs[:2], [1.0, 2.0])
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.fit_white_flicker(freqs, np.full(freqs.shape, np.nan))
+
+
+def cycle(points=48):
+    phases = (np.arange(points) + 0.5) / points
+    return phases, np.cos(2 * math.pi * phases)
+
+
+def test_ring_white_noise_uncorrelated_and_opposed():
+    print("ring white noise: independent node currents, then opposed ones")
+    phases, g = cycle()
+    level = 1e-23
+    rows = np.tile([level, level, 2 * level], (phases.size, 1))
+    s_white, _ = noise_budget.ring_frequency_noise(phases, g, phases, rows, np.zeros_like(rows))
+    assert s_white == pytest.approx(3 * level, rel=1e-3)
+
+    # equal and opposite currents add, since the complement's sensitivity is opposite
+    rows[:, 2] = 0.0
+    s_white, _ = noise_budget.ring_frequency_noise(phases, g, phases, rows, np.zeros_like(rows))
+    assert s_white == pytest.approx(6 * level, rel=1e-3)
+
+
+def test_ring_flicker_follows_the_mean_sensitivity():
+    print("ring flicker through the cycle mean of the sensitivity")
+    phases, g = cycle()
+    level = 4e-18
+    rows = np.tile([level, 0.0, level], (phases.size, 1))
+    _, s_flicker = noise_budget.ring_frequency_noise(phases, 1 + g, phases, np.zeros_like(rows), rows)
+    assert s_flicker == pytest.approx(3 * level, rel=1e-3)
+    _, s_flicker = noise_budget.ring_frequency_noise(phases, g, phases, np.zeros_like(rows), rows)
+    assert s_flicker == pytest.approx(0.0, abs=1e-6 * level)
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.ring_frequency_noise(phases, g, phases, rows[:, :2], rows[:, :2])
+
+
+# Conversions and integration
+
+def test_integrate_white_and_falling_densities():
+    print("rms of a flat and of a 1/f^2 density")
+    freqs = np.geomspace(1e3, 1e9, 301)
+    assert noise_budget.integrate(freqs, np.full(freqs.shape, 4e-30)) == pytest.approx(
+        math.sqrt(4e-30 * (25e6 - 10e3)), rel=1e-6)
+    assert noise_budget.integrate(freqs, 1e-20 / freqs ** 2) == pytest.approx(
+        math.sqrt(1e-20 * (1 / 10e3 - 1 / 25e6)), rel=1e-4)
+
+
+def test_integrate_rejects_bad_input():
+    print("integration outside the data, negative or unordered")
+    freqs = np.geomspace(1e5, 1e9, 101)
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.integrate(freqs, np.ones_like(freqs))
+    freqs = np.geomspace(1e3, 1e9, 101)
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.integrate(freqs, -np.ones_like(freqs))
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.integrate(freqs[::-1], np.ones_like(freqs))
+
+
+def test_white_edge_jitter_comes_back():
+    print("white edge jitter sampled at the reference integrates back to itself")
+    freqs = np.geomspace(1e3, 1e9, 301)
+    density = noise_budget.from_edges(2e-12, 50e6) * np.ones_like(freqs)
+    assert noise_budget.integrate(freqs, density, 1e3, 25e6) == pytest.approx(2e-12, rel=1e-4)
+
+
+def test_oscillator_conversions_agree():
+    print("angular frequency noise and control noise give the same timing noise")
+    freqs = np.geomspace(1e3, 1e9, 11)
+    kvco, carrier, volts = 500e6, 900e6, 1e-16
+    from_control = noise_budget.from_control(freqs, volts, kvco, carrier)
+    from_angular = noise_budget.from_angular(freqs, (2 * math.pi * kvco) ** 2 * volts, carrier)
+    assert from_control == pytest.approx(from_angular, rel=1e-12)
+    assert from_control[0] == pytest.approx(kvco ** 2 * volts / (1e3 ** 2 * (2 * math.pi * carrier) ** 2))
+
+
+def test_pump_noise_as_reference_time():
+    print("pump noise referred to the reference as time, white and flicker")
+    scale = 1 / (18e-6 * 50e6) ** 2
+    freqs = np.array([1e4, 1e6])
+    assert noise_budget.from_pump(freqs, 1.0, 0.0, 1.0, 18e-6, 50e6) == pytest.approx([scale, scale])
+    assert noise_budget.from_pump(freqs, 1.0, 0.0, 0.01, 18e-6, 50e6) == pytest.approx([0.01 * scale] * 2)
+    assert noise_budget.from_pump(freqs, 0.0, 1e6, 0.01, 18e-6, 50e6) == pytest.approx(
+        [1e-4 * 100 * scale, 1e-4 * 1 * scale])
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.from_pump(freqs, 1.0, 0.0, 0.0, 18e-6, 50e6)
+
+
+def test_single_sideband():
+    print("L(f) of a known phase density")
+    carrier = 1e9
+    density = 2e-10 / (2 * math.pi * carrier) ** 2
+    assert noise_budget.single_sideband_dbc(density, carrier) == pytest.approx(-100.0)
+
+
+# Loop transfer
+
+def test_transfers_at_the_ends():
+    print("loop transfers at DC and far above the bandwidth")
+    p = jitter.loop_parameters(470e6, 18)
+    reference, oscillator = noise_budget.transfers(np.array([1e3, 1e9]), p)
+    assert reference[0] == pytest.approx(1.0, abs=1e-4)
+    assert oscillator[0] < 1e-6
+    assert reference[1] < 1e-4
+    assert oscillator[1] == pytest.approx(1.0, abs=1e-3)
+    assert np.all(reference + oscillator >= 0)
+
+
+def test_combine_takes_each_path():
+    print("each source through its own transfer")
+    p = jitter.loop_parameters(470e6, 18)
+    freqs = np.array([1e3, 1e9])
+    result = noise_budget.combine(freqs, {"ref": ("reference", 1.0), "osc": ("oscillator", 1.0)}, p)
+    reference, oscillator = noise_budget.transfers(freqs, p)
+    assert result["ref"] == pytest.approx(reference)
+    assert result["osc"] == pytest.approx(oscillator)
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.combine(freqs, {"x": ("nowhere", 1.0)}, p)
+
+
+def test_loop_parameters_use_the_plan_filter():
+    print("loop parameters with the measured gain")
+    p = jitter.loop_parameters(470e6, 18)
+    assert linear.figures(p)["bandwidth_mhz"] == pytest.approx(
+        linear.figures(linear.nominal(gain=470e6 / (18 * 50e6)))["bandwidth_mhz"])
+
+
+# Waveform helpers of the bench
+
+def test_kick_pulses_carry_the_charge():
+    print("kick pulses carry their charge")
+    text = jitter.kick_pwl([1e-9, 3e-9], charge=2e-15)
+    pairs = text.split()
+    times = np.array([float(w.rstrip("n")) * 1e-9 for w in pairs[0::2]])
+    levels = np.array([float(w) for w in pairs[1::2]])
+    assert np.trapezoid(levels, times) == pytest.approx(4e-15, rel=1e-6)
+
+
+def test_kick_times_step_through_the_cycle():
+    print("kicks step through the cycle")
+    starts = jitter.kick_times(PERIOD, 20e-9, kicks=4, cycles=4)
+    phases = np.mod((starts - 20e-9) / PERIOD, 1.0)
+    assert phases == pytest.approx([0.125, 0.375, 0.625, 0.875])
+
+
+def test_edge_slope_and_pulses():
+    print("slope and pulse width of a known waveform")
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.clip((time % 2e-9 - 0.5e-9) * 2e9, 0, 1.2) * ((time % 2e-9) < 1.5e-9)
+    events = measure.edges(time, value, 0.6, "rise")
+    assert jitter.edge_slope(time, value, 0.6, events, 100e-12) == pytest.approx(2e9, rel=1e-6)
+    widths = jitter.pulse_widths(time, value, 0.6, 0.0)
+    assert widths == pytest.approx(np.full(widths.shape, 0.7e-9), rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        jitter.edge_slope(time, value, 0.6, events + 1e-9, 100e-12)
+
+
+def test_stage_jitter_from_flat_noise():
+    print("edge jitter of a stage with flat output noise")
+    freqs = np.geomspace(1e3, 1e10, 71)
+    stage = {"block": "inv", "output": "y", "freqs": freqs, "density": np.full(freqs.shape, 1e-16)}
+    slope = 1.2e10
+    f_edge = slope / 2.4
+    inside = freqs[freqs <= f_edge]
+    expected = math.sqrt(1e-16 * (inside[-1] - inside[0])) / slope
+    assert jitter.stage_jitter(stage, slope, 1.2) == pytest.approx(expected, rel=1e-3)
+
+
+# Netlist reading
+
+NETLIST = """\
+.subckt chain a y vdd vss
+XN1 m a vss vss sg13_lv_nmos w=1u l=0.13u
+XP1 m a vdd vdd sg13_lv_pmos w=2u l=0.13u
+XN2 y m vss vss sg13_lv_nmos w=1u l=0.13u
+XP2 y m vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends chain
+.subckt latch d clk q vdd vss
+XN1 x d vss vss sg13_lv_nmos w=1u l=0.13u
+XP1 x clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XN2 q x vss vss sg13_lv_nmos w=1u l=0.13u
+XP2 q x vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends latch
+"""
+
+
+def test_inverter_chain(tmp_path):
+    print("inverter chains back from a port")
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    assert jitter.inverter_chain(path, "chain", "y") == ["a", "m", "y"]
+    assert jitter.inverter_chain(path, "latch", "q") == ["x", "q"]
+    with pytest.raises(RuntimeError):
+        jitter.inverter_chain(path, "latch", "x")
+    with pytest.raises(RuntimeError):
+        jitter.inverter_chain(path, "nothing", "y")
+    with pytest.raises(RuntimeError):
+        jitter.inverter_chain(path, "chain", "a")
+
+
+def test_top_node_names():
+    print("node names of a placed block")
+    line = "xdiv2_ref ck_ref ckb_ref i_ref div2"
+    assert jitter.top_node(line, ["ck", "ckb", "i"], "i") == "i_ref"
+    assert jitter.top_node(line, ["ck", "ckb", "i"], "tap_i") == "xdiv2_ref.tap_i"
+
+
+def test_read_spectrum_missing_and_garbled(tmp_path):
+    print("noise spectra that are missing, garbled or short")
+    with pytest.raises(measure.MeasureError):
+        jitter.read_spectrum(tmp_path / "none.txt", "onoise_spectrum")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("frequency onoise_spectrum\n1e3 1e-16\n1e6 x\n1e10 1e-17\n")
+    with pytest.raises(measure.MeasureError):
+        jitter.read_spectrum(garbled, "onoise_spectrum")
+    short = tmp_path / "short.txt"
+    short.write_text("frequency onoise_spectrum\n1e3 1e-16\n1e6 1e-17\n")
+    with pytest.raises(measure.MeasureError):
+        jitter.read_spectrum(short, "onoise_spectrum")
+    with pytest.raises(measure.MeasureError):
+        jitter.read_spectrum(short, "inoise_spectrum")
+
+
+def test_fine_crossings_of_a_coarse_sine():
+    print("cubic crossings of a sine at 20 samples a cycle")
+    period = 1.1e-9
+    time = np.arange(0, 10 * period, period / 20) + 0.013e-9
+    value = np.sin(2 * math.pi * time / period - 0.3)
+    found = noise_budget.fine_crossings(time, value)
+    expected = (0.3 / (2 * math.pi) + np.arange(1, 10)) * period
+    expected = expected[(expected > time[1]) & (expected < time[-3])]
+    assert found == pytest.approx(expected, abs=1e-4 * period)
+    linear = measure.edges(time, value, 0.0, "rise")
+    linear = linear[linear > expected[0] - period / 2][:len(expected)]
+    assert np.max(np.abs(linear - expected)) > 10 * np.max(np.abs(found - expected))
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.fine_crossings(time, value[:-1])
+
+
+def test_control_noise_referred_through_the_low_frequency_gain(tmp_path):
+    print("control noise referred through the gain at the lowest frequency")
+    path = tmp_path / "control.txt"
+    freqs = np.geomspace(1e3, 1e10, 8)
+    gain = 0.4 / (1 + (freqs / 1e8) ** 2)
+    output = np.full(freqs.shape, 1e-14)
+    rows = "\n".join(f"{f:.6e} {o:.6e} {o / g:.6e}" for f, o, g in zip(freqs, output, gain))
+    path.write_text("frequency noise1.onoise_spectrum noise1.inoise_spectrum\n" + rows + "\n")
+    _, referred = jitter.control_referred(path)
+    assert referred == pytest.approx(output / gain[0], rel=1e-5)
+    path.write_text("frequency noise1.onoise_spectrum\n" + "\n".join(f"{f:.6e} 1e-14" for f in freqs) + "\n")
+    with pytest.raises(measure.MeasureError):
+        jitter.control_referred(path)
