@@ -64,10 +64,18 @@ XMP1E qb1 rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd
 XMN1G q1 qb1 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 $ output inverter, minimum
 XMP1G q1 qb1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 $ output inverter, minimum
 
-* flip-flop 2
-XMP2A a2 q1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 $ pull-up of x, minimum
-XMP2B x2 clk_int a2 vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 $ pull-up of x, minimum
+* flip-flop 2, input q1 or (q0 and q2)
+* The extra term is zero on every state of the count. Elsewhere it fills a
+* zero that sits between ones at q0 and q2, which merges the runs, so an upset
+* returns to the count within one cycle of it (five clocks at 8, four at 9,
+* ten at 10).
+XMP2A a2 q1 vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=4.256e-13 as=7.616e-13 pd=3e-06 ps=5.84e-06 $ 2x for the three-high stack
+XMP2K a2c q0 a2 vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=4.256e-13 as=7.616e-13 pd=3e-06 ps=5.84e-06 $ 2x for the three-high stack
+XMP2L a2c q2 a2 vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=4.256e-13 as=7.616e-13 pd=3e-06 ps=5.84e-06 $ 2x for the three-high stack
+XMP2B x2 clk_int a2c vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=4.256e-13 as=7.616e-13 pd=3e-06 ps=5.84e-06 $ 2x for the three-high stack
 XMN2A x2 q1 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 $ minimum
+XMN2K x2 q0 m2 vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=2.812e-13 as=5.032e-13 pd=2.24e-06 ps=4.32e-06 $ 2x for the two-high stack
+XMN2L m2 q2 vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=2.812e-13 as=5.032e-13 pd=2.24e-06 ps=4.32e-06 $ 2x for the two-high stack
 XMP2C y2 clk_int vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 $ precharge of y, minimum
 XMN2B y2 x2 b2 vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=2.812e-13 as=5.032e-13 pd=2.24e-06 ps=4.32e-06 $ 2x, y must fall before the output stage acts
 XMN2C b2 clk_int vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=2.812e-13 as=5.032e-13 pd=2.24e-06 ps=4.32e-06 $ 2x, as above

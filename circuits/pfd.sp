@@ -51,9 +51,6 @@ XLatchDnN q_dn nb_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4000e-13 as=3.4
 XLatchDnP q_dn nb_dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8000e-13 as=6.8000e-13 pd=4.6800e-06 ps=4.6800e-06 $ drives keeper, reset gate and outputs
 
 * dn and dnb, one inverter against one transmission gate
-* The drivers are skewed on purpose so that one switch of each pump pair is on
-* through every transition (crossing low for the PMOS pair, high for the NMOS
-* pair). Aligned edges leave both switches off for a moment and cost about 60 ps
 * Skewed as for up, with the crossing high for the NMOS pair.
 XSplitDnN qa_dn q_dn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.3600e-13 as=1.3600e-13 pd=1.4800e-06 ps=1.4800e-06 $ weak pull-down, strong pull-up
 XSplitDnP qa_dn q_dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8000e-13 as=6.8000e-13 pd=4.6800e-06 ps=4.6800e-06 $ weak pull-down, strong pull-up

@@ -68,8 +68,8 @@ XHiIn1 xh1 vctrl th vss sg13_lv_nmos w=1u l=1u ng=1 ad=3.4000e-13 as=3.4000e-13 
 XHiIn2 xh2 taphi th vss sg13_lv_nmos w=1u l=1u ng=1 ad=3.4000e-13 as=3.4000e-13 pd=2.6800e-06 ps=2.6800e-06 $ matches HiIn1
 XHiLoad1 xh1 xh1 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=3.4000e-13 as=3.4000e-13 pd=2.6800e-06 ps=2.6800e-06 $ diode load
 XHiLoad2 xh2 xh2 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=3.4000e-13 as=3.4000e-13 pd=2.6800e-06 ps=2.6800e-06 $ diode load
-XHiCross1 xh1 xh2 vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=4.0800e-13 as=4.0800e-13 pd=3.0800e-06 ps=3.0800e-06 $ 1.2 times the diode, a few mV of hysteresis
-XHiCross2 xh2 xh1 vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 ad=4.0800e-13 as=4.0800e-13 pd=3.0800e-06 ps=3.0800e-06 $ 1.2 times the diode, a few mV of hysteresis
+XHiCross1 xh1 xh2 vdd vdd sg13_lv_pmos w=1.14u l=1u ng=1 ad=3.876e-13 as=3.876e-13 pd=2.96e-06 ps=2.96e-06 $ 1.14 times the diode, 11 to 13 mV of hysteresis
+XHiCross2 xh2 xh1 vdd vdd sg13_lv_pmos w=1.14u l=1u ng=1 ad=3.876e-13 as=3.876e-13 pd=2.96e-06 ps=2.96e-06 $ 1.14 times the diode, 11 to 13 mV of hysteresis
 XHiOut1 yh xh1 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=3.4000e-13 as=3.4000e-13 pd=2.6800e-06 ps=2.6800e-06 $ copies the left branch
 XHiOut2 oh xh2 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=3.4000e-13 as=3.4000e-13 pd=2.6800e-06 ps=2.6800e-06 $ copies the right branch
 XHiMirror1 yh yh vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=1.7000e-13 as=1.7000e-13 pd=1.6800e-06 ps=1.6800e-06 $ mirror
@@ -82,8 +82,8 @@ XLoIn1 xl1 vctrl tl vdd sg13_lv_pmos w=1u l=1u ng=1 ad=3.4000e-13 as=3.4000e-13 
 XLoIn2 xl2 taplo tl vdd sg13_lv_pmos w=1u l=1u ng=1 ad=3.4000e-13 as=3.4000e-13 pd=2.6800e-06 ps=2.6800e-06 $ matches LoIn1
 XLoLoad1 xl1 xl1 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=1.7000e-13 as=1.7000e-13 pd=1.6800e-06 ps=1.6800e-06 $ diode load
 XLoLoad2 xl2 xl2 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=1.7000e-13 as=1.7000e-13 pd=1.6800e-06 ps=1.6800e-06 $ diode load
-XLoCross1 xl1 xl2 vss vss sg13_lv_nmos w=0.6u l=1u ng=1 ad=2.0400e-13 as=2.0400e-13 pd=1.8800e-06 ps=1.8800e-06 $ 1.2 times the diode
-XLoCross2 xl2 xl1 vss vss sg13_lv_nmos w=0.6u l=1u ng=1 ad=2.0400e-13 as=2.0400e-13 pd=1.8800e-06 ps=1.8800e-06 $ 1.2 times the diode
+XLoCross1 xl1 xl2 vss vss sg13_lv_nmos w=0.57u l=1u ng=1 ad=1.938e-13 as=1.938e-13 pd=1.82e-06 ps=1.82e-06 $ 1.14 times the diode, 11 to 15 mV of hysteresis
+XLoCross2 xl2 xl1 vss vss sg13_lv_nmos w=0.57u l=1u ng=1 ad=1.938e-13 as=1.938e-13 pd=1.82e-06 ps=1.82e-06 $ 1.14 times the diode, 11 to 15 mV of hysteresis
 XLoOut1 yl xl1 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=1.7000e-13 as=1.7000e-13 pd=1.6800e-06 ps=1.6800e-06 $ copies the left branch
 XLoOut2 ol xl2 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=1.7000e-13 as=1.7000e-13 pd=1.6800e-06 ps=1.6800e-06 $ copies the right branch
 XLoMirror1 yl yl vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=3.4000e-13 as=3.4000e-13 pd=2.6800e-06 ps=2.6800e-06 $ mirror

@@ -1,0 +1,19 @@
+# block testbenches, one corner a run (make bench-cp CORNER=ss)
+
+CORNER ?= tt
+BLOCK_BENCHES := cp pfd div2 wincomp monitor divn
+
+.PHONY: $(addprefix bench-,$(BLOCK_BENCHES)) bench-blocks bench-decks
+
+$(addprefix bench-,$(BLOCK_BENCHES)): bench-%:
+	$(PYTHON) -m hopquad.blockbench $* --corner $(CORNER)
+
+# every block bench at tt, ss and ff in turn, failing at the end if any failed
+bench-blocks:
+	@status=0; for corner in tt ss ff; do for bench in $(BLOCK_BENCHES); do \
+		$(PYTHON) -m hopquad.blockbench $$bench --corner $$corner || status=1; \
+	done; done; exit $$status
+
+# rewrite the generated decks (divn upset copies, monitor code steps)
+bench-decks:
+	$(PYTHON) -m hopquad.blockbench --write-divn --write-monitor

@@ -1,0 +1,353 @@
+"""Tests of the block testbench runner and its measurements."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hopquad import blockbench as bb
+from hopquad.blockbench import BenchFailure
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.2
+
+
+def square(t, period, delay=0.0, duty=0.5, rise=40e-12, high=VDD):
+    """Trapezoidal clock that starts rising at delay."""
+    phase = (t - delay) % period
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - duty * period) / rise, 0, 1)
+    return high * (up - down)
+
+
+# deck assembly
+
+def test_assemble_keeps_title_first():
+    deck = bb.assemble("* title\nR1 a 0 1k\n.end\n", "/h.spice", "/c.spice")
+    lines = deck.splitlines()
+    assert lines[0] == "* title"
+    assert lines[1] == ".include /h.spice"
+    assert lines[2] == ".include /c.spice"
+    assert lines[4] == "R1 a 0 1k"
+
+
+@pytest.mark.parametrize("text", ["", "\n* late title\n", "* t\n.lib x mos_tt\n", "* t\n.temp 27\n"])
+def test_assemble_rejects_bad_decks(text):
+    with pytest.raises(BenchFailure):
+        bb.assemble(text, "h", "c")
+
+
+def test_failed_measures_found():
+    log = "x = 1\n meas tran bad when v(a)=2 rise=1 failed!\nError: measure  bad  when(WHEN) : out of interval\n"
+    assert len(bb.failed_measures(log)) == 2
+    assert bb.failed_measures("tap_hi = 7.44e-01\n") == []
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(BenchFailure):
+        bb.run_bench("nobench")
+    with pytest.raises(BenchFailure):
+        bb.run_bench("cp", corner="nokit")
+
+
+# divn logic and its deck
+
+@pytest.mark.parametrize("mode", bb.DIVN_MODES)
+def test_divn_count_length(mode):
+    assert len(bb.divn_cycle(mode)) == mode
+
+
+@pytest.mark.parametrize("mode", bb.DIVN_MODES)
+def test_divn_upsets_recover_within_one_count(mode):
+    upsets = bb.divn_upsets(mode)
+    assert len(upsets) == 32 - mode
+    assert max(bb.divn_recovery(state, mode) for state in upsets) <= mode
+
+
+def test_divn_two_cycle_is_an_upset():
+    for state in ((0, 1, 0, 1, 0), (1, 0, 1, 0, 1)):
+        assert state in bb.divn_upsets(10)
+        assert 0 < bb.divn_recovery(state, 10) <= 10
+
+
+def test_divn_deck_is_current():
+    committed = (ROOT / "benches" / "divn.sp").read_text()
+    assert committed == bb.divn_deck()
+    assert committed.count(" divn\n") == 3 + sum(len(bb.divn_upsets(mode)) for mode in bb.DIVN_MODES)
+    assert " uic" in committed
+
+
+def divn_waves(broken=None):
+    """Waveforms of a working divn bench, or one with a wrong ratio on one copy."""
+    clock = 2e-9
+    t = np.arange(0, 60e-9, 5e-12)
+    waves = {"time": t, "v(ti)": square(t, clock, 1e-9)}
+    for mode in bb.DIVN_MODES:
+        waves[f"v(fb{mode})"] = square(t, mode * clock, 7.3e-9, duty=0.3)
+        for state in bb.divn_upsets(mode):
+            name = f"v(fbu{mode}_{bb.state_name(state)})"
+            ratio = mode if name != broken else 2
+            waves[name] = square(t, ratio * clock, 1.3e-9, duty=0.3)
+    return waves
+
+
+def test_check_divn_passes_right_ratios():
+    figures, failures = bb.check_divn(divn_waves(), VDD, 2e-9, 1e-9, 5.3e-9)
+    assert failures == []
+    assert figures["ratio_10_min"] == pytest.approx(10, abs=0.01)
+    assert figures["upset_failures_9"] == 0
+    assert figures["release_fb_delay_8_ps"] == pytest.approx(300, abs=5)
+
+
+def test_check_divn_catches_a_two_cycle():
+    figures, failures = bb.check_divn(divn_waves("v(fbu10_01010)"), VDD, 2e-9, 1e-9, 5.3e-9)
+    assert figures["upset_failures_10"] == 1
+    assert any("01010" in failure for failure in failures)
+
+
+def test_check_divn_catches_a_wrong_clock():
+    waves = divn_waves()
+    waves["v(ti)"] = square(waves["time"], 2.1e-9, 1e-9)
+    _, failures = bb.check_divn(waves, VDD, 2e-9, 1e-9, 5.3e-9)
+    assert any("applied clock" in failure for failure in failures)
+
+
+def test_check_divn_missing_copy_fails():
+    waves = divn_waves()
+    del waves["v(fbu9_10101)"]
+    with pytest.raises(BenchFailure):
+        bb.check_divn(waves, VDD, 2e-9, 1e-9, 5.3e-9)
+
+
+# phase sweep
+
+def sweep_waves(offset=20e-12, dead=0.0, reset=150e-12, cycles=12):
+    """Reference and feedback stepping 5 ps a cycle, pump current with a charge offset."""
+    t = np.arange(0, 10e-9 + cycles * 20e-9, 1e-12)
+    ref = np.zeros_like(t)
+    fb = np.zeros_like(t)
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    current = np.zeros_like(t)
+    for k in range(cycles):
+        edge = 10e-9 + 20e-9 * k
+        skew = (bb.SWEEP_START_PS + bb.SWEEP_STEP_PS * k) * 1e-12 + 40e-12
+        ref += square(t, 1.0, edge - 20e-12, rise=40e-12) * (t < edge + 10e-9)
+        fb += square(t, 1.0, edge + skew - 20e-12, rise=40e-12) * (t < edge + skew + 10e-9)
+        early, late = min(edge, edge + skew), max(edge, edge + skew)
+        up += VDD * ((t >= edge) & (t < late + reset))
+        dn += VDD * ((t >= edge + skew) & (t < late + reset))
+        effective = skew + offset
+        if abs(effective) > dead:
+            start = edge + 1e-9
+            current += bb.ICP * np.sign(effective) * ((t >= start) & (t < start + abs(effective)))
+    return {"time": t, "v(ref)": ref, "v(fb)": fb, "v(upb)": VDD - up, "v(dn)": dn, "@rsense[i]": current}
+
+
+def test_phase_cycles_read_the_applied_skew_and_charge():
+    rows = bb.phase_cycles(sweep_waves(), VDD, with_pulses=True, with_charge=True)
+    assert [row["cycle"] for row in rows] == list(range(bb.SWEEP_WARMUP, 12))
+    assert rows[0]["skew"] * 1e12 == pytest.approx(-20, abs=0.5)
+    assert rows[-1]["skew"] * 1e12 == pytest.approx(20, abs=0.5)
+    assert rows[0]["charge"] == pytest.approx(bb.ICP * 0e-12, abs=0.02e-15)
+    assert rows[-1]["charge"] == pytest.approx(bb.ICP * 40e-12, rel=0.02)
+    assert rows[0]["dn_width"] * 1e12 == pytest.approx(170, abs=2)
+    assert rows[0]["up_width"] * 1e12 == pytest.approx(150, abs=2)
+
+
+def test_check_sweep_flags_a_wrong_stimulus():
+    rows = [{"cycle": k, "skew": (-60 + 5 * k) * 1e-12} for k in range(25)]
+    assert bb.check_sweep(rows) == []
+    uneven = [dict(row, skew=row["skew"] + (3e-12 if row["cycle"] == 10 else 0)) for row in rows]
+    assert len(bb.check_sweep(uneven)) == 2
+    short = [row for row in rows if row["skew"] < 40e-12]
+    assert bb.check_sweep(short)
+    assert bb.check_sweep(bb.phase_cycles(sweep_waves(), VDD))
+
+
+def charge_rows(offset_ps=30.0, dead_ps=0.0, gain=1.0):
+    rows = []
+    for skew_ps in np.arange(-60.0, 61.0, 5.0):
+        effective = skew_ps + offset_ps
+        charge = 0.0 if abs(effective) <= dead_ps else gain * bb.ICP * effective * 1e-12
+        rows.append({"skew": skew_ps * 1e-12, "charge": charge})
+    return rows
+
+
+def test_check_charge_finds_offset_and_gain():
+    figures, failures = bb.check_charge(charge_rows(30.0))
+    assert failures == []
+    assert figures["charge_offset_ps"] == pytest.approx(30.0, abs=0.01)
+    assert figures["balance_error_ps"] == pytest.approx(-30.0, abs=0.01)
+    assert figures["balance_gain"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["charge_gain_min"] == pytest.approx(1.0, abs=1e-6)
+    figures, _ = bb.check_charge(charge_rows(-12.0))
+    assert figures["charge_offset_ps"] == pytest.approx(-12.0, abs=0.01)
+
+
+def test_check_charge_does_not_depend_on_row_order():
+    forward, _ = bb.check_charge(charge_rows(21.0))
+    backward, _ = bb.check_charge(charge_rows(21.0)[::-1])
+    assert forward == backward
+
+
+def test_check_charge_catches_a_dead_zone_and_half_gain():
+    _, failures = bb.check_charge(charge_rows(0.0, dead_ps=12.0))
+    assert failures
+    _, failures = bb.check_charge(charge_rows(0.0, gain=0.4))
+    assert failures
+
+
+def test_check_charge_scales_by_the_measured_current():
+    figures, failures = bb.check_charge(charge_rows(10.0, gain=1.4), icp=1.4 * bb.ICP)
+    assert failures == []
+    assert figures["charge_gain_max"] == pytest.approx(1.0, abs=1e-6)
+    _, failures = bb.check_charge(charge_rows(10.0, gain=2.2))
+    assert any("2.20" in failure for failure in failures)
+
+
+def test_check_charge_catches_no_sign_change():
+    _, failures = bb.check_charge(charge_rows(80.0))
+    assert any("sign" in failure for failure in failures)
+
+
+def test_at_zero_needs_a_crossing():
+    assert bb.at_zero([-1e-12, 1e-12], [1.0, 3.0]) == pytest.approx(2.0)
+    with pytest.raises(BenchFailure):
+        bb.at_zero([1e-12, 2e-12], [1.0, 3.0])
+
+
+def pfd_rows(reset_ps=150.0, slope=1.0, weak=None):
+    rows = []
+    for skew_ps in np.arange(-60.0, 61.0, 5.0):
+        difference = slope * skew_ps
+        up = reset_ps + max(difference, 0)
+        dn = reset_ps + max(-difference, 0)
+        peak = 0.5 if skew_ps == weak else VDD
+        rows.append({"skew": skew_ps * 1e-12, "up_width": up * 1e-12, "dn_width": dn * 1e-12,
+                     "up_peak": peak, "dn_peak": VDD})
+    return rows
+
+
+def test_check_pfd_reads_the_reset():
+    figures, failures = bb.check_pfd(pfd_rows(130.0), VDD)
+    assert failures == []
+    assert figures["reset_zero_ps"] == pytest.approx(130.0)
+    assert figures["width_slope"] == pytest.approx(1.0)
+
+
+def test_check_pfd_catches_a_runt_and_a_wrong_slope():
+    _, failures = bb.check_pfd(pfd_rows(weak=0.0), VDD)
+    assert failures
+    _, failures = bb.check_pfd(pfd_rows(slope=0.5), VDD)
+    assert failures
+
+
+# pump currents
+
+def test_check_currents_reports_mismatch_either_way():
+    hold = np.linspace(0.25, 0.95, 8)
+    up = np.full(8, 18e-6)
+    for down in (17e-6, 19e-6):
+        figures, failures = bb.check_currents({"v-sweep": hold, "i(vup)": up, "i(vdn)": -np.full(8, down)})
+        expected = 100 * abs(18e-6 - down) / ((18e-6 + down) / 2)
+        assert figures["mismatch_max_pct"] == pytest.approx(expected, rel=1e-6)
+        assert failures
+    figures, failures = bb.check_currents({"v-sweep": hold, "i(vup)": up, "i(vdn)": -up * 1.01})
+    assert failures == []
+    assert figures["icp_mid_ua"] == pytest.approx(18.09, abs=0.001)
+
+
+def test_check_currents_dead_pump_fails():
+    hold = np.linspace(0.25, 0.95, 4)
+    with pytest.raises(BenchFailure):
+        bb.check_currents({"v-sweep": hold, "i(vup)": np.full(4, 18e-6), "i(vdn)": np.zeros(4)})
+
+
+# div2 and wincomp
+
+def test_duty_and_quadrature():
+    t = np.arange(0, 40e-9, 1e-12)
+    lead = square(t, 2e-9, 0.1e-9, duty=0.48)
+    lag = square(t, 2e-9, 0.1e-9 + 2e-9 * 95 / 360)
+    assert bb.duty(t, lead, VDD / 2, 5e-9, 35e-9) == pytest.approx(0.48, abs=1e-3)
+    assert bb.quadrature_error(t, lead, lag, VDD / 2, 5e-9, 35e-9) == pytest.approx(5.0, abs=0.05)
+    early = square(t, 2e-9, 0.1e-9 + 2e-9 * 85 / 360)
+    assert bb.quadrature_error(t, lead, early, VDD / 2, 5e-9, 35e-9) == pytest.approx(-5.0, abs=0.05)
+
+
+def test_duty_without_edges_fails():
+    t = np.arange(0, 40e-9, 1e-12)
+    with pytest.raises(BenchFailure):
+        bb.duty(t, np.zeros_like(t), VDD / 2, 5e-9, 35e-9)
+
+
+def wincomp_figures(width=16.0, offset=0.0):
+    figures = {"tap_lo_ratio": 0.38, "vmid_ratio": 0.5, "tap_hi_ratio": 0.62}
+    for side in ("hi", "lo"):
+        figures[f"{side}_up_mv"] = offset + width / 2
+        figures[f"{side}_down_mv"] = offset - width / 2
+    return figures
+
+
+def test_check_wincomp():
+    extra, failures = bb.check_wincomp(wincomp_figures())
+    assert failures == []
+    assert extra["hi_width_mv"] == pytest.approx(16.0)
+    assert bb.check_wincomp(wincomp_figures(width=26.0))[1]
+    assert bb.check_wincomp(wincomp_figures(offset=15.0))[1]
+    assert bb.check_wincomp(wincomp_figures(width=-4.0))[1]
+
+
+def test_check_wincomp_missing_figure_fails():
+    figures = wincomp_figures()
+    del figures["lo_down_mv"]
+    with pytest.raises(BenchFailure):
+        bb.check_wincomp(figures)
+
+
+# monitor
+
+def test_monitor_schedule_centres_on_the_skew():
+    slots = bb.monitor_schedule(3)
+    judged = [(code, swap) for _, code, swap, keep in slots if keep]
+    assert [code for code, swap in judged if swap == 0] == list(range(41, 48))
+    assert [code for code, swap in judged if swap == 1] == list(range(41, 48))
+    assert slots[0][0] == pytest.approx(bb.MONITOR_SETTLE)
+    assert not slots[0][3] and not slots[8][3]
+
+
+def test_monitor_reading_known_answer():
+    codes = list(range(29, 36))
+    # 90.4 degrees lies in code 33 (90.25 to 90.5)
+    first = [1, 1, 1, 1, 1, 0, 0]
+    second = [0, 0, 0, 0, 0, 1, 1]
+    assert bb.monitor_reading(codes, first, second) == pytest.approx(90.375)
+    # an offset moves the two passes apart and cancels in the mean
+    first = [1, 1, 1, 1, 1, 1, 0]
+    second = [0, 0, 0, 0, 1, 1, 1]
+    assert bb.monitor_reading(codes, first, second) == pytest.approx(90.375)
+
+
+@pytest.mark.parametrize("first, second", [
+    ([1, 1, 0, 1, 0, 0, 0], [0, 0, 0, 1, 1, 1, 1]),
+    ([1, 1, 1, 1, 1, 1, 1], [0, 0, 0, 1, 1, 1, 1]),
+    ([0, 0, 0, 1, 1, 1, 1], [0, 0, 0, 1, 1, 1, 1]),
+    ([1, 1, 1, 0, 0, 0], [0, 0, 0, 1, 1, 1, 1]),
+])
+def test_monitor_reading_rejects_bad_passes(first, second):
+    with pytest.raises(BenchFailure):
+        bb.monitor_reading(list(range(7)), first, second)
+
+
+def test_true_angle_uses_both_edges():
+    t = np.arange(0, 40e-9, 1e-12)
+    lead = square(t, 2e-9, 0.1e-9) - VDD / 2
+    lag = square(t, 2e-9, 0.1e-9 + 2e-9 * 93 / 360) - VDD / 2
+    assert bb.true_angle(t, lead, lag, 0.0, 5e-9, 35e-9) == pytest.approx(93.0, abs=0.05)
+
+
+def test_monitor_deck_is_current():
+    committed = (ROOT / "benches" / "monitor.sp").read_text()
+    assert committed == bb.monitor_deck()
+    assert committed.count(" monitor\n") == len(bb.MONITOR_SKEWS)
