@@ -1,0 +1,16 @@
+# real-number model
+
+.PHONY: model model-nominal model-test
+
+# model bench at one corner and temperature, for example make model CORNER=ss TEMP=-40
+CORNER ?= tt
+TEMP ?= 27
+model:
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) SIGNOFF_DIR=build/model/$(CORNER)_$(TEMP) $(PYTHON) -m hopquad.model
+
+# nominal parameter file for the logic testbench (tt, 1.2 V, 27 C)
+model-nominal:
+	$(PYTHON) -m hopquad.model --nominal
+
+model-test:
+	$(PYTHON) -m pytest -q tests/test_model.py tests/test_pump.py

@@ -1,0 +1,263 @@
+"""Parameter file, curve reading, loop response and lock judgement of the model bench."""
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from hopquad import linear, measure, model
+
+PERIOD = 20e-9
+
+
+def example_params():
+    params = {"vdd": 1.2, "pfd_reset": 175e-12, "filter_r": 19e3, "filter_c1": 50e-12,
+              "filter_c2": 3e-12, "preset_r": 4e3, "vmid": 0.6, "hi_on": 0.748, "hi_off": 0.738,
+              "lo_on": 0.452, "lo_off": 0.462,
+              "pump": [(v / 10, 18e-6, 18e-6) for v in range(13)],
+              "offset": [(0.6, 0.0)], "curves": {}}
+    for band in range(8):
+        for temp in (-40.0, 27.0, 125.0):
+            params["curves"][(band, temp)] = [
+                (v, 900e6 * 1.09 ** (band - 3.5) * math.exp(0.52 * (v - 0.6)) * (1 + 2e-4 * (temp - 27)))
+                for v in (0.25, 0.456, 0.6, 0.744, 0.95)]
+    return params
+
+
+# Parameter file
+
+def test_params_round_trip(tmp_path):
+    path = tmp_path / "a.params"
+    model.write_params(path, example_params(), "test")
+    back = model.read_params(path)
+    assert back["filter_c2"] == pytest.approx(3e-12)
+    assert back["curves"][(5, 125.0)][2][1] == pytest.approx(example_params()["curves"][(5, 125.0)][2][1])
+    assert len(back["pump"]) == 13
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("filter_c1", "filter_cx"), "unknown key"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vmid")), "no vmid"),
+    (lambda text: text.replace("offset 0.6 0", "offset 0.6"), "needs 2 values"),
+    (lambda text: text.replace("preset_r 4000", "preset_r four"), "not a number"),
+    (lambda text: text.replace("curve 3 27 0.744", "curve 3 27 0.1"), "must rise"),
+    (lambda text: text.replace("curve 3 27", "curve 9 27"), "no band"),
+])
+def test_garbled_params_fail(tmp_path, edit, message):
+    path = tmp_path / "a.params"
+    model.write_params(path, example_params(), "test")
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(model.ModelError, match=message):
+        model.read_params(path)
+
+
+def test_missing_params_fail(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_params(tmp_path / "none.params")
+
+
+# Tuning curves
+
+def test_curve_is_log_linear_and_extends_its_ends():
+    points = [(0.4, 800e6), (0.6, 900e6), (0.8, 1000e6)]
+    assert model.curve_frequency(points, 0.6) == pytest.approx(900e6)
+    assert model.curve_frequency(points, 0.5) == pytest.approx(math.sqrt(800e6 * 900e6))
+    assert model.curve_frequency(points, 0.2) == pytest.approx(800e6 * (800 / 900))
+    assert model.curve_frequency(points, 1.0) == pytest.approx(1000e6 * (1000 / 900))
+    assert model.curve_voltage(points, 950e6) == pytest.approx(0.6 + 0.2 * math.log(950 / 900) / math.log(1000 / 900))
+
+
+def test_curve_voltage_fails_on_a_falling_curve():
+    with pytest.raises(model.ModelError):
+        model.curve_voltage([(0.4, 900e6), (0.6, 800e6)], 850e6)
+
+
+def test_search_keeps_the_highest_band_at_or_below_the_target():
+    middle = [900e6 * 1.09 ** (band - 3.5) for band in range(8)]
+    # 825.7 and 900.0 MHz are bands 3 and 4 at vmid
+    assert model.search_band(middle, 17) == 2
+    assert model.search_band(middle, 18) == 3
+    assert model.search_band(middle, 19) == 4
+    assert model.search_band([2e9] * 8, 18) == 0
+    assert model.search_band([100e6] * 8, 18) == 7
+    assert model.bracket(middle, 18) == [3, 4]
+
+
+def test_one_point_band_takes_the_nearest_full_shape(tmp_path):
+    class FakeSetup:
+        vdd = 1.2
+    store = model.Curves(FakeSetup())
+    volts = store.volts
+    store.found[27.0] = {(2, v): 800e6 * math.exp(0.5 * (v - 0.6)) for v in volts}
+    store.found[27.0][(6, volts[2])] = 1100e6
+    curves = store.curves()
+    assert model.curve_frequency(curves[(6, 27.0)], 0.6) == pytest.approx(1100e6)
+    assert model.curve_frequency(curves[(6, 27.0)], 0.7) == pytest.approx(1100e6 * math.exp(0.05), rel=1e-9)
+    assert not store.has_full(6, 27.0) and store.has_full(2, 27.0)
+
+
+# Loop response
+
+def linear_offsets(p, cycles=600, base=20, step=10e-12, static=-30e-12):
+    times = np.arange(cycles) * PERIOD
+    offsets = np.full(cycles, static)
+    offsets[base:] = static - linear.step_error(p, times[:cycles - base], step)
+    return offsets
+
+
+@pytest.mark.parametrize("icp", [18e-6, 36e-6])
+def test_bandwidth_and_peaking_of_the_linear_loop(icp):
+    p = linear.nominal()
+    p["icp"] = icp
+    bandwidth, peaking = model.bandwidth_peaking(model.step_transfer(linear_offsets(p), 10e-12))
+    expected = linear.figures(p)
+    assert bandwidth / 1e6 == pytest.approx(expected["bandwidth_mhz"], rel=0.02)
+    assert peaking == pytest.approx(expected["peaking_db"], abs=0.05)
+
+
+def test_step_response_of_the_wrong_sign_or_unsettled_fails():
+    p = linear.nominal()
+    with pytest.raises(measure.MeasureError):
+        model.step_transfer(linear_offsets(p), -10e-12)
+    with pytest.raises(measure.MeasureError):
+        model.step_transfer(linear_offsets(p, cycles=60), 10e-12)
+
+
+# Lock judgement
+
+def steady(cycles=200, offset=-30e-12):
+    return np.arange(cycles) * PERIOD, np.full(cycles, offset)
+
+
+def test_clean_record_holds_lock():
+    times, offsets = steady()
+    assert model.held_lock(times, offsets) == (1, 0, pytest.approx(30e-12))
+
+
+def test_missing_pair_and_wrap_are_slips():
+    times, offsets = steady()
+    assert model.cycle_slips(np.delete(times, 50), np.delete(offsets, 50)) == 1
+    wrapped = offsets.copy()
+    wrapped[120:] += PERIOD * 0.98
+    assert model.cycle_slips(times, wrapped) == 1
+    assert model.held_lock(times, wrapped)[0] == 0
+
+
+def test_bounded_phase_error_is_judged_on_both_signs():
+    times, offsets = steady()
+    for sign in (1, -1):
+        drifting = offsets.copy()
+        drifting[80] = sign * 1.2e-9
+        assert model.held_lock(times, drifting)[0] == 0
+
+
+def test_lock_time_of_a_known_decay():
+    times = np.arange(400) * PERIOD
+    offsets = -30e-12 + 1e-9 * np.exp(-times / 1e-6)
+    # 1 ns decays to 100 ps after ln(10) us
+    assert model.lock_time(times, offsets, 0.0) == pytest.approx(math.log(10) * 1e-6, abs=PERIOD)
+    assert model.lock_time(times, offsets, 1e-6) == pytest.approx(math.log(10) * 1e-6 - 1e-6, abs=PERIOD)
+
+
+def test_lock_time_of_an_unsettled_record_fails():
+    times = np.arange(100) * PERIOD
+    with pytest.raises(measure.MeasureError):
+        model.lock_time(times, 1e-9 * np.exp(-times / 10e-6), 0.0)
+
+
+# Simulator output
+
+def test_garbled_pair_line_fails(tmp_path):
+    path = tmp_path / "pairs.txt"
+    path.write_text("pair 2.0e-08 -1.0e-11 0.6\npair 4.0e-08 oops 0.6\n")
+    with pytest.raises(model.ModelError):
+        model.read_pairs(path)
+
+
+def test_calibration_report_needs_its_settled_line():
+    line = ("calibration_tb: settled band 3 lock 1 error 0 drift 0 vctrl 0.68000 hi 0 lo 0 "
+            "cycles 957 temp 27.00 time 1.929000e-05")
+    assert model.calibration_reports(line)["settled"]["band"] == 3
+    with pytest.raises(model.ModelError):
+        model.calibration_reports(line.replace("settled", "search"))
+
+
+# The model itself
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
+
+
+@needs_icarus
+def test_model_settles_at_the_pump_offset_and_the_linear_bandwidth(tmp_path):
+    # 0.5 fC of net up charge a cycle at 18 uA is 27.8 ps, so fb must lead by that much
+    params = example_params()
+    params["offset"] = [(0.6, 0.5e-15)]
+    runner = model.Runner(tmp_path, params, "test")
+    curves = params["curves"]
+    vlock = model.lock_point(curves, 3, 27.0, 18)
+    times, offsets, stepped = model.stepped_run(runner, 3, 18, vlock, 27.0, 10e-12, 5e-6, 10e-6, "case")
+    assert np.mean(offsets[stepped - 20:stepped]) == pytest.approx(-0.5e-15 / 18e-6, abs=0.5e-12)
+
+    # compare with the linear loop at the curve's local gain and the same filter
+    bandwidth, peaking = model.bandwidth_peaking(model.step_transfer(offsets[stepped - 20:], 10e-12))
+    p = {"icp": 18e-6, "r": 19e3, "c1": 50e-12, "c2": 3e-12, "kvco": 0.52 * 900e6, "n": 18}
+    expected = linear.figures(p)
+    assert bandwidth / 1e6 == pytest.approx(expected["bandwidth_mhz"], rel=0.05)
+    assert peaking == pytest.approx(expected["peaking_db"], abs=0.15)
+
+
+@needs_icarus
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("filter_r ", "filter_x "),
+    lambda text: text.replace("preset_r 4000", "preset_r"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("hi_on")),
+])
+def test_model_stops_on_a_garbled_parameter_file(tmp_path, edit):
+    runner = model.Runner(tmp_path, example_params(), "test")
+    runner.path.write_text(edit(runner.path.read_text()))
+    with pytest.raises(model.ModelError):
+        runner.loop_case("garbled", 3, 18, ["stop_ps=100000"])
+
+
+def test_predicted_picks_step_up_only_above_the_window():
+    params = example_params()
+    curves = {key: points for key, points in params["curves"].items() if key[1] == 27.0}
+    middle = [model.curve_frequency(curves[(band, 27.0)], 0.6) for band in range(8)]
+    # 18 x 50 MHz sits at 0.6 V in band 3.5, so band 3 locks near 0.686 V, inside the window
+    assert model.predicted_picks(curves, middle, 18, 27.0, 0.748) == {3}
+    # a window top at 0.66 V sends the search one band up
+    assert model.predicted_picks(curves, middle, 18, 27.0, 0.66, margin=0.01) == {4}
+    # near the top both bands stay possible
+    assert model.predicted_picks(curves, middle, 18, 27.0, 0.70) == {3, 4}
+
+
+@needs_icarus
+def test_model_reads_curve_temperatures_in_any_order(tmp_path):
+    results = []
+    for order in ("rising", "mixed"):
+        folder = tmp_path / order
+        folder.mkdir()
+        runner = model.Runner(folder, example_params(), "test")
+        if order == "mixed":
+            lines = runner.path.read_text().splitlines()
+            curves = [line for line in lines if line.startswith("curve")]
+            others = [line for line in lines if not line.startswith("curve")]
+            hot = [line for line in curves if line.split()[2] == "125"]
+            runner.path.write_text("\n".join(others + hot + [l for l in curves if l not in hot]) + "\n")
+        pairs, _ = runner.loop_case("case", 3, 18, ["temp_c=60", "vctrl_start=0.65", "stop_ps=2000000"])
+        results.append(pairs)
+    assert results[0].shape == results[1].shape and results[0].size > 0
+    assert np.array_equal(results[0], results[1])
+
+
+@needs_icarus
+def test_pump_compliance_holds_vctrl_inside_the_supply(tmp_path):
+    # With no reference, dn stays high and only the pump's own compliance stops vctrl
+    params = example_params()
+    params["pump"] = [(v / 10, 18e-6 * min(1.0, (1.2 - v / 10) / 0.1), 18e-6 * min(1.0, v / 10 / 0.1))
+                      for v in range(13)]
+    runner = model.Runner(tmp_path, params, "test")
+    _, fb = runner.loop_case("case", 3, 18, ["vctrl_start=0.3", "first_ps=1e9", "stop_ps=3000000"])
+    assert fb.shape[0] > 50
+    assert fb[-1, 1] == pytest.approx(0.0, abs=0.01)

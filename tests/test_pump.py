@@ -1,0 +1,98 @@
+"""Pump charge, filter fit and window thresholds from known signals."""
+
+import numpy as np
+import pytest
+
+from hopquad import measure, pump
+
+
+def test_schedule_counts_whole_cycles_after_each_level_settles():
+    rising, control, windows = pump.offset_schedule([0.4, 0.6], period=20e-9, hold=7, counted=4)
+    assert len(rising) == 15
+    assert rising[0] == pytest.approx(20e-9)
+    assert windows == [pytest.approx((50e-9, 130e-9)), pytest.approx((190e-9, 270e-9))]
+    # the second level starts half a period into its hold, away from the edges
+    assert control.split() == ["0", "0.40000", "149.9000n", "0.40000", "150.0000n", "0.60000"]
+
+
+def test_schedule_rejects_counting_the_whole_hold():
+    with pytest.raises(pump.PumpError):
+        pump.offset_schedule([0.6], hold=4, counted=4)
+    with pytest.raises(pump.PumpError):
+        pump.offset_schedule([], hold=6, counted=4)
+
+
+def test_clock_edges_cross_mid_supply_on_time():
+    text = pump.clock_pwl([20e-9, 40e-9], 1.2, 60e-9, period=20e-9, edge=300e-12)
+    values = text.split()
+    times = np.array([float(word[:-1]) * 1e-9 for word in values[0::2]])
+    levels = np.array([float(word) for word in values[1::2]])
+    rises = measure.edges(times, levels, 0.6, "rise")
+    falls = measure.edges(times, levels, 0.6, "fall")
+    assert rises == pytest.approx([20e-9, 40e-9], abs=1e-15)
+    assert falls == pytest.approx([30e-9, 50e-9], abs=1e-15)
+
+
+def test_charge_of_a_known_pulse():
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.where((time >= 5e-9) & (time < 5.2e-9), 18e-6, 0.0)
+    assert pump.charge(time, current, 0, 20e-9) == pytest.approx(18e-6 * 200e-12, rel=0.06)
+    assert pump.charge(time, -current, 0, 20e-9) == pytest.approx(-18e-6 * 200e-12, rel=0.06)
+    assert pump.charge(time, np.full_like(time, 1e-6), 2e-9, 12e-9) == pytest.approx(1e-14, rel=1e-9)
+
+
+def test_charge_outside_the_record_fails():
+    time = np.linspace(0, 20e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        pump.charge(time, np.zeros_like(time), 0, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        pump.charge(time, np.zeros(5), 0, 10e-9)
+
+
+def test_pulse_widths_of_up_and_dn():
+    time = np.linspace(0, 100e-9, 100001)
+    wave = np.zeros_like(time)
+    for start, width in ((10e-9, 175e-12), (30e-9, 205e-12), (50e-9, 190e-12)):
+        wave[(time >= start) & (time < start + width)] = 1.2
+    widths = pump.pulse_widths(time, wave, 0.6, 20e-9, 60e-9)
+    assert widths == pytest.approx([205e-12, 190e-12], abs=2e-12)
+
+
+def admittance(freqs, r, c1, c2, g):
+    s = 2j * np.pi * freqs
+    return g + s * c2 + s * c1 / (1 + s * r * c1)
+
+
+@pytest.mark.parametrize("r, c1, c2", [(19e3, 50e-12, 3e-12), (38e3, 25e-12, 6e-12)])
+def test_filter_fit_recovers_known_values(r, c1, c2):
+    freqs = np.geomspace(1e4, 1e8, 81)
+    found = pump.fit_filter(freqs, 1 / admittance(freqs, r, c1, c2, 1e-7))
+    assert found["r"] == pytest.approx(r, rel=1e-3)
+    assert found["c1"] == pytest.approx(c1, rel=1e-3)
+    assert found["c2"] == pytest.approx(c2, rel=1e-3)
+    assert found["g"] == pytest.approx(1e-7, rel=0.05)
+
+
+def test_filter_fit_fails_on_garbled_input():
+    freqs = np.geomspace(1e4, 1e8, 41)
+    impedance = 1 / admittance(freqs, 19e3, 50e-12, 3e-12, 0)
+    impedance[7] = np.nan
+    with pytest.raises(pump.PumpError):
+        pump.fit_filter(freqs, impedance)
+    with pytest.raises(pump.PumpError):
+        pump.fit_filter(freqs[:4], impedance[:4])
+
+
+def test_window_thresholds_with_hysteresis():
+    time = np.linspace(0, 2e-6, 20001)
+    control = np.where(time < 1e-6, 0.3 + 0.6 * time / 1e-6, 0.9 - 0.6 * (time - 1e-6) / 1e-6)
+    high = np.where(time < 1e-6, control > 0.75, control > 0.735) * 1.2
+    on, off = pump.thresholds(time, control, high, 0.6)
+    assert on == pytest.approx(0.75, abs=1e-3)
+    assert off == pytest.approx(0.735, abs=1e-3)
+
+
+def test_window_without_a_switch_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(pump.PumpError):
+        pump.thresholds(time, time, np.zeros_like(time), 0.6)

@@ -1,0 +1,67 @@
+# hopquad real-number model
+
+The model in `hopquad_analog.sv` stands for `circuits/hopquad.sp` around the control logic. It is event-driven SystemVerilog with real numbers, so it runs at the reference rate in Icarus Verilog 13 (`iverilog -g2012`) and takes well under a second for 10 µs of loop time. Every value in it comes from a parameter file that `hopquad.model` writes from block runs at one corner.
+
+## Blocks
+
+| Module | Stands for | Behaviour |
+|---|---|---|
+| `hopquad_pfd` | `pfd` | Tri-state detector. `up` rises on `ref`, `dn` on `fb`, and both clear `pfd_reset` after they overlap. Edges during the reset are lost. |
+| `hopquad_pump` | `cp` | While `cp_en` is high, the measured `Iup(vctrl)` or `Idn(vctrl)` flows while `up` or `dn` is high alone. Over their overlap the pump delivers the net charge measured at zero phase error, which holds the switching charge and the current mismatch. |
+| `hopquad_filter` | `lpf` and the preset gate | R in series with C1, and C2 across, solved exactly between events. While `preset` is high, both capacitors settle toward `vmid` through `preset_r`. The state is also advanced every 1 ns so that the ring sees `vctrl` move. |
+| `hopquad_ring` | `vi` and `ring` | Frequency from the band's tuning curve, interpolated in log frequency against `vctrl` and linearly in temperature, times `freq_scale`. |
+| `hopquad_dividers` | `div2` and `divn` | Counts ring cycles in the phase domain and toggles `fb` every 8, 9 or 10 of them, so `fb` runs at f/16, f/18 or f/20. The frequency is held between updates of `vctrl`, and each edge is scheduled exactly for the frequency in force. `div_rstb` low holds `fb` low and clears the count. |
+| `hopquad_window` | `wincomp` | `win_hi` is set above `hi_on` and cleared below `hi_off`. `win_lo` is set below `lo_on` and cleared above `lo_off`. |
+| `hopquad_monitor` | `monitor` | Ideal quadrature of 90° plus `monitor_skew_deg`, compared on `mon_clk` with the ladder at 82° + 0.25°·code. `mon_swap` exchanges the inputs, so the offset `monitor_offset_deg` changes sign and the decision inverts. |
+
+Note that a tuning curve is extended beyond its swept span with its end segments, so the ring keeps its gain when `vctrl` overshoots. A band that was swept at one point only holds that frequency, and each use of it more than 20 mV away is counted in `hopquad_model::flat_uses`.
+
+## Ports
+
+The port order is fixed. `ref` is a keyword of SystemVerilog, so the port is the escaped name `\ref ` (connect it as `.\ref (clock)`, with the space).
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `\ref ` | input logic | 50 MHz reference as the logic sees it |
+| `band[2:0]`, `nsel[1:0]`, `cp_en`, `preset`, `div_rstb` | input logic | loop controls from `hopquad_ctrl` |
+| `temp_c` | input real | die temperature in °C (27 when left open) |
+| `freq_scale` | input real | multiplies the ring frequency (1.0 when left open) |
+| `fb` | output logic | feedback clock |
+| `win_hi`, `win_lo` | output logic | window comparator outputs |
+| `mon_cmp` | output logic | monitor comparator |
+| `vctrl` | output real | control voltage |
+| `phase_error` | output real | t_fb − t_ref in seconds of the latest pair of edges, set at the later edge of the pair, so it is negative while `fb` leads (the sign of `hopquad.measure.pair_offsets`) |
+| `mon_clk`, `mon_swap`, `mon_code[5:0]` | input logic | monitor controls (low and code 0 when left open) |
+| `lock` | input logic | the logic's lock flag, for the band assertion (low when left open) |
+
+## Checks
+
+The model counts its own failures in `hopquad_model::failures` and prints each one with `$error`:
+- `vctrl` must stay inside the supply (10 mV of margin). The pump current follows `vctrl` during a pulse, so the measured compliance holds it there.
+- `band` must never change while `lock` is asserted. The check is made 1 ps after the change, because a reset clears both in the same time step.
+
+A testbench should read both counters at the end and fail on any count above zero. The loader stops the run with `$fatal` on a missing file, an unknown key, a line with the wrong number of values, a table that does not rise in `vctrl`, or a missing value.
+
+## Parameter file
+
+The file is named by the plusarg `+model_params=PATH` and read at time zero. Lines starting with `#` are comments. Values are in SI units.
+
+| Key | Values | Meaning |
+|---|---|---|
+| `vdd` | V | supply |
+| `pfd_reset` | s | overlap of `up` and `dn` at zero phase error |
+| `filter_r`, `filter_c1`, `filter_c2` | Ω, F, F | filter, fitted to the AC impedance of `vctrl` with every block that loads it, so `filter_c2` includes the device load |
+| `preset_r`, `vmid` | Ω, V | preset path and its voltage |
+| `hi_on`, `hi_off`, `lo_on`, `lo_off` | V | comparator thresholds |
+| `monitor_skew_deg`, `monitor_offset_deg` | ° | optional, 0 when absent |
+| `pump` | vctrl, Iup, Idn | pump currents, one line a point, both positive |
+| `offset` | vctrl, charge | net pump charge a cycle at zero phase error, positive into `vctrl` |
+| `curve` | band, temperature, vctrl, frequency | tuning curve points, one line a point |
+
+`nominal.params` is the file for tt, 1.2 V and 27 °C with every band swept over the control range. It is written by `make model-nominal` (`python3 -m hopquad.model --nominal`) and says so in its first line. Regenerate it after a change to the circuits.
+
+## Running it
+
+`python3 -m hopquad.model` is the `model` bench. At its corner and temperature it runs the pump, filter, window and oscillator block benches, writes `model.params` into its run folder, and runs `loop_tb.sv` (the model alone from a preset) and `calibration_tb.sv` (the model with `rtl/hopquad_ctrl.sv`). `make model CORNER=ss TEMP=-40` runs it with its own run folder under `build/model/`.
+
+For a comparison with the transistor loop, `hopquad.model.phase_step(setup, band, n, vlock, step_s, stop_s, curve=None)` fits the model at the setup's corner, presets C1 and C2 to `vlock`, lines the reference up with `fb`, delays the reference by `step_s` from the first pumped edge on, and returns the reference times (zero at the first stepped edge) and the offsets t_fb − t_ref up to `stop_s`.
