@@ -1,30 +1,33 @@
 * differential to CMOS duty buffer
 .subckt duty_buffer inp inn vbn own mate out vdd vss
 
-* input pair
-XN1 left inp tail vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=3.8000e-13 as=6.8000e-13 pd=2.7600e-06 ps=5.3600e-06 $ small, light load on the ring
-XN2 right inn tail vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=3.8000e-13 as=6.8000e-13 pd=2.7600e-06 ps=5.3600e-06 $ small, light load on the ring
-XN3 tail vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.0400e-12 as=4.2400e-12 pd=1.7520e-05 ps=2.6120e-05 $ twice the band current, so speed tracks the ring
-XP1 left left vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=3.8000e-13 as=6.8000e-13 pd=2.7600e-06 ps=5.3600e-06 $ low gain, fast
-XP2 right right vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=3.8000e-13 as=6.8000e-13 pd=2.7600e-06 ps=5.3600e-06 $ low gain, fast
+* input pair and tail
+XN1 left inp tail vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=7.6000e-13 as=1.0600e-12 pd=5.5200e-06 ps=8.1200e-06 $ wide and short: low overdrive keeps the mirror errors small at the input, and each ring node gains only about 3 fF
+XN2 right inn tail vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=7.6000e-13 as=1.0600e-12 pd=5.5200e-06 ps=8.1200e-06 $ as N1
+XN3 tail vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=16 ad=1.2160e-11 as=1.3360e-11 pd=7.0080e-05 ps=7.8680e-05 $ eight times the band current, so the wide mirrors below stay fast
+XP1 left left vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8 ad=3.0400e-12 as=3.6400e-12 pd=1.9040e-05 ps=2.3640e-05 $ twice the minimum length and 16 times the area of the first design, for matching to P3
+XP2 right right vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8 ad=3.0400e-12 as=3.6400e-12 pd=1.9040e-05 ps=2.3640e-05 $ as P1, matched to P4
 
 * cross-driven output stage
 * The form follows Design of a CMOS PLL with a Current Pumping Algorithm for Clock
 * Synchronization, section II (figure 4).
-XP3 mid left vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=3.8000e-13 as=6.8000e-13 pd=2.7600e-06 ps=5.3600e-06 $ 1:1 pull-up from the left half
-XP4 mirror right vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=3.8000e-13 as=6.8000e-13 pd=2.7600e-06 ps=5.3600e-06 $ 1:1 copy of the right half
-XN4 mirror mirror vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4000e-13 as=3.4000e-13 pd=2.6800e-06 ps=2.6800e-06 $ 1:1 with N5
-XN5 mid mirror vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4000e-13 as=3.4000e-13 pd=2.6800e-06 ps=2.6800e-06 $ pull-down, 1:1 with N4 so it matches the P3 pull-up
+* The mid node compares the P3 and N5 copies of the two branch currents, so any
+* error in those copies moves its crossing and the duty. Their mismatch set most of
+* the quadrature error, and N4 and N5 are sized for it first.
+XP3 mid left vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8 ad=3.0400e-12 as=3.6400e-12 pd=1.9040e-05 ps=2.3640e-05 $ 1:1 pull-up from the left half, as P1
+XP4 mirror right vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8 ad=3.0400e-12 as=3.6400e-12 pd=1.9040e-05 ps=2.3640e-05 $ 1:1 copy of the right half, as P2
+XN4 mirror mirror vss vss sg13_lv_nmos w=8u l=0.78u ng=8 ad=1.5200e-12 as=1.8200e-12 pd=1.1040e-05 ps=1.3640e-05 $ long, at high overdrive for current matching, the largest term in the first design
+XN5 mid mirror vss vss sg13_lv_nmos w=8u l=0.78u ng=8 ad=1.5200e-12 as=1.8200e-12 pd=1.1040e-05 ps=1.3640e-05 $ pull-down, 1:1 with N4
 
 * output inverters
-XN6 own mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4000e-13 as=3.4000e-13 pd=2.6800e-06 ps=2.6800e-06 $ small, about 4/3 of the cross pair
-XP6 own mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1000e-13 as=5.1000e-13 pd=3.6800e-06 ps=3.6800e-06 $ small, about 4/3 of the cross pair
-XN7 out own vss vss sg13_lv_nmos w=2.34u l=0.13u ng=2 ad=4.4460e-13 as=7.9560e-13 pd=3.1000e-06 ps=6.0400e-06 $ width trims fall against rise into 35 fF for 50 % duty
-XP7 out own vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=5.7000e-13 as=1.0200e-12 pd=3.7600e-06 ps=7.3600e-06 $ drives the clock input and wire, 35 fF
+XN6 own mid vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=7.6000e-13 as=1.0600e-12 pd=5.5200e-06 ps=8.1200e-06 $ about 4/3 of the cross pair, short to keep mid light
+XP6 own mid vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.1400e-12 as=1.5900e-12 pd=7.5200e-06 ps=1.1120e-05 $ about 4/3 of the cross pair, short to keep mid light
+XN7 out own vss vss sg13_lv_nmos w=5.4u l=0.13u ng=4 ad=1.0260e-12 as=1.4310e-12 pd=6.9200e-06 ps=1.0220e-05 $ width trims fall against rise into 35 fF for 50 % duty
+XP7 out own vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.1400e-12 as=1.5900e-12 pd=7.5200e-06 ps=1.1120e-05 $ drives the clock input and wire, 35 fF, with fast edges
 
 * half of the cross-coupled pair with the other buffer
 * Couple own to the other buffer so ck and ckb switch together. This cancels the
 * extra mirror delay of the pull-down path, which alone skews duty by about 2 %.
-XN8 own mate vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.5160e-13 as=2.5160e-13 pd=2.1600e-06 ps=2.1600e-06 $ weaker than the first inverter, so it only averages the edges
-XP8 own mate vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.8080e-13 as=3.8080e-13 pd=2.9200e-06 ps=2.9200e-06 $ weaker than the first inverter, so it only averages the edges
+XN8 own mate vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=5.6240e-13 as=7.8440e-13 pd=4.4800e-06 ps=6.5600e-06 $ weaker than the first inverter, so it only averages the edges
+XP8 own mate vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=8.5120e-13 as=1.1872e-12 pd=6.0000e-06 ps=8.8400e-06 $ weaker than the first inverter, so it only averages the edges
 .ends duty_buffer

@@ -1,0 +1,19 @@
+# quadrature bench
+
+.PHONY: iq iq-mismatch iq-nominal
+
+# one mismatch sample at the typical corner, run directly
+iq:
+	SIGNOFF_SEED=1 SIGNOFF_DIR=build/work/iq/tt_seed1 $(PYTHON) -m hopquad.iq
+
+# the signed-off row, 16 samples at each corner
+iq-mismatch:
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim signoff/hopquad.toml iq --corner $$corner --samples 16 || exit 1; \
+	done
+
+# the three corners without mismatch, for the duty of ck
+iq-nominal:
+	for corner in tt ss ff; do \
+		SIGNOFF_CORNER=$$corner SIGNOFF_DIR=build/work/iq/$${corner}_nominal $(PYTHON) -m hopquad.iq || exit 1; \
+	done
