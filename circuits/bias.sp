@@ -90,6 +90,10 @@ XMRN nrc nr vss vss sg13_lv_nmos w=39u l=4u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.3
 
 * ib_ring, 32.5 uA
 XC_ib_ring ib_ring vcasn ib_ring_c vss sg13_lv_nmos w=39u l=2u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ cascode keeps the current from 0.4 V up
-XM_ib_ring ib_ring_c nr vss vss sg13_lv_nmos w=39u l=4u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ 1:1 copy of XMRN
+* Filter the output gate only, so the diode still sets the DC current. Bias
+* noise above 80 kHz then stays out of the ring's fixed current.
+XRFR nr nrf vss rppd w=0.5u l=1000u b=0 $ 520 kohm, corner near 80 kHz with XCFR
+XCFR nrf vss cap_cmim w=50u l=50u $ 3.75 pF, to vss like the NMOS sources
+XM_ib_ring ib_ring_c nrf vss vss sg13_lv_nmos w=39u l=4u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ 1:1 copy of XMRN
 
 .ends bias

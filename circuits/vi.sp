@@ -20,12 +20,20 @@
 * cascoded because the lv NMOS output current rises about 15% from 0.45 V to
 * 1 V of drain even at l = 4 um.
 XMPB ibias ibias vdd vdd sg13_lv_pmos w=36u l=2u ng=36 ad=6.84e-12 as=7.14e-12 pd=4.968e-05 ps=5.228e-05 $ 20 uA in 36 fingers sets the tuning slope
-XMPN nref ibias vdd vdd sg13_lv_pmos w=20u l=2u ng=20 ad=3.8e-12 as=4.1e-12 pd=2.76e-05 ps=3.02e-05 $ 11.1 uA
+
+* bias noise filter
+* The mirror gates sit behind an RC, so bias noise above 80 kHz does not
+* modulate the segment currents. vctrl does not pass through it.
+XRF ibias ibias_f vss rppd w=0.5u l=1000u b=0 $ 520 kohm, corner near 80 kHz with XCF
+XCF ibias_f vdd cap_cmim w=50u l=50u $ 3.75 pF, to vdd like the PMOS sources
+
+* NMOS tail reference
+XMPN nref ibias_f vdd vdd sg13_lv_pmos w=20u l=2u ng=20 ad=3.8e-12 as=4.1e-12 pd=2.76e-05 ps=3.02e-05 $ 11.1 uA
 XMNB nrefc nref vss vss sg13_lv_nmos w=20u l=4u ng=20 ad=3.8e-12 as=4.1e-12 pd=2.76e-05 ps=3.02e-05 $ reference for the NMOS tails
 XMCB nref vcasn nrefc vss sg13_lv_nmos w=40u l=0.5u ng=20 ad=7.6e-12 as=8.2e-12 pd=4.76e-05 ps=5.22e-05 $ puts the reference drain where the tail drains sit
 
 * tail cascode bias
-XMPK vcasn ibias vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ 2.8 uA, five fingers
+XMPK vcasn ibias_f vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ 2.8 uA, five fingers
 XRK vcasn nk vss rppd w=0.5u l=100.9u b=0 $ sets the tail drain voltage
 XMNK nk nk vss vss sg13_lv_nmos w=5u l=4u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ same density as the tails
 
@@ -39,15 +47,15 @@ XRT5 tap77 tap64 vss rppd w=0.5u l=60.48u b=0 $ 0.13 of vdd
 XRT6 vdd tap77 vss rppd w=0.5u l=107.00u b=0 $ 0.23 of vdd
 
 * plow, step at 0.16 vdd, 5.6 uA
-XT0A plow_a ibias vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ half tail
-XT0B plow_b ibias vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ half tail
+XT0A plow_a ibias_f vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ half tail
+XT0B plow_b ibias_f vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ half tail
 XI0A vss vctrl plow_a vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05 $ weak inversion keeps |vgs| low
 XI0B sum tap16 plow_b vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05 $ tap side feeds the sum
 XRD0 plow_a plow_b vss rppd w=0.5u l=56.00u b=0 $ step width
 
 * phigh, step at 0.28 vdd, 5.6 uA
-XT1A phigh_a ibias vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ half tail
-XT1B phigh_b ibias vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ half tail
+XT1A phigh_a ibias_f vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ half tail
+XT1B phigh_b ibias_f vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ half tail
 XI1A vss vctrl phigh_a vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05 $ weak inversion keeps |vgs| low
 XI1B sum tap28 phigh_b vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05 $ tap side feeds the sum
 XRD1 phigh_a phigh_b vss rppd w=0.5u l=62.00u b=0 $ step width
@@ -93,7 +101,7 @@ XMPS psum psum vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08e-12 as=7.28e-12 pd
 XMPO sum psum vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08e-12 as=7.28e-12 pd=3.504e-05 ps=4.364e-05 $ 1:1 copy into the sum
 
 * output cascode bias, 2.8 uA
-XMPC vcas ibias vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ 2.8 uA, five fingers
+XMPC vcas ibias_f vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ 2.8 uA, five fingers
 XMNC vcas vcas vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ long diode sits one vdsat above the mirror gate
 
 * wide-swing cascode output mirror
