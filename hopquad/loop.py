@@ -1,7 +1,10 @@
-"""Whole-loop bench: every block on transistors, from a preset with a phase error."""
+"""Closed-loop bench."""
 
 import math
+import re
+import resource
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -10,13 +13,50 @@ from .bench import NSEL, TARGET_N, Setup
 
 F_REF = 50e6
 PERIOD = 1 / F_REF
-STEP = 100e-12
 EDGE = 300e-12
 STOP = 2.5e-6
 RELEASE = 2e-9
 PROBE_STOP = 66e-9
 KF_GUESS = 0.52
 SEARCH_RUNS = 6
+
+# The reference moves 100 ps early, which makes fb lag. In lock the pump's offset
+# makes fb lead, so a ring left running free after the step fails the lock test.
+STEP = 100e-12
+STEP_TOLERANCE = 5e-12
+OFFSET_BOUND = 100e-12
+LEAST_CORRECTION = 50e-12
+
+# Every run with the transistor ring takes the oscillator sweep's time step,
+# because the step moves the ring's phase by more than the tolerance.
+RING_STEP = 20e-12
+
+# The settling run's time step follows the reference, and its tolerances are
+# tightened so that step control, not the step limit, resolves each edge.
+# With ngspice's defaults a 50 ps edge read up to 20 ps off. These tolerances
+# now and then stop on a too small step at the bias core's pb node, which the
+# second set rides through, so the whole settling stage reruns with it once.
+SETTLING_STEP = PERIOD / 50
+SETTLING_OPTIONS = ("reltol=2e-4 trtol=2", "reltol=2e-4 trtol=2 gmin=1e-15")
+
+# The reference edges of the probe move the ring's phase by tens of ps, so short
+# runs with the main run's own stimulus line the first pumped edge up.
+ALIGN_RUNS = 5
+ALIGN_TOLERANCE = 2e-12
+
+# behavioural ring and dividers
+FIT_EXTRA = 0.03
+FIT_MARGIN = 0.02
+FB_FIRST = 10e-9
+FB_EDGE = 130e-12
+FB_RESISTANCE = 200
+
+# ten-cycle transistor run
+SHORT_CYCLES = 10
+SHORT_OFFSET = 30e-12
+SPUR_CYCLES = 8
+START_RUNS = 3
+START_TOLERANCE = 2e-4
 
 TOP = """\
 xtop ref_in out_i out_ib out_q out_qb band2 band1 band0 nsel1 nsel0 cp_en preset div_rstb
@@ -64,6 +104,90 @@ Vmon_code1 mon_code1 0 0
 Vmon_code0 mon_code0 0 0
 """
 
+SETTLING_TOP = """\
+* bias, reference path, pump and filter as in the top level
+xbias ib_cp ib_vi ib_ring ib_cmp ib_mon vdd 0 bias
+xrefbuf ref_in ref vdd 0 refbuf
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb cp_en preset vmid ib_cp vctrl vdd 0 cp
+xlpf vctrl 0 lpf
+xwin vctrl ib_cmp vmid win_hi win_lo vdd 0 wincomp
+xvi vctrl ib_vi iin vdd 0 vi
+
+* ring bias as the V-I's load
+xdac iin ib_ring band2 band1 band0 vbn vdd 0 band_dac
+xreplica vbn vbp vdd 0 replica_bias
+Rmon_bias ib_mon vdd 10k
+
+* wire estimates of the top level
+Cw_vctrl vctrl 0 20f
+Cw_iin iin 0 10f
+Cw_ref_top ref 0 10f
+Cw_fb_top fb 0 10f
+Cw_up up 0 5f
+Cw_upb upb 0 5f
+Cw_dn dn 0 5f
+Cw_dnb dnb 0 5f
+XCdec1 vdd 0 cap_cmim w=60e-6 l=60e-6
+XCdec2 vdd 0 cap_cmim w=60e-6 l=60e-6
+XCdec3 vdd 0 cap_cmim w=60e-6 l=60e-6
+XCdec4 vdd 0 cap_cmim w=60e-6 l=60e-6
+
+* behavioural ring and dividers
+* The phase lead of fb is kept in ps over the 50 MHz grid, so the node stays
+* near zero and the time step follows the reference edges, not the ring.
+Bring 0 lead I={ratio} - 1
+Clead lead 0 1p
+Bdivider fbsharp 0 V={half}*(1 + tanh(sin({omega}*(time - {fb_first}) + {omega}*1e-12*v(lead))/{width}))
+Rdivider fbsharp fb {fb_resistance}
+
+* reference through 50 ohm with its pin load
+Vref ref_src 0 PWL({ref_pwl})
+Rref ref_src ref_in 50
+Cpin ref_in 0 0.5p
+Cw_fb fb 0 15f
+Cw_ref ref 0 10f
+
+* supplies and controls
+Vsupply vsupply 0 {vdd}
+Rsupply vsupply vdd 1
+Vband2 band2 0 {band2}
+Vband1 band1 0 {band1}
+Vband0 band0 0 {band0}
+Vcp_en cp_en 0 PWL(0 0 {enable_at} 0 {enable_end} {vdd})
+Vpreset preset 0 0
+"""
+
+
+@dataclass
+class Stimulus:
+    rising: list
+    enable_at: float
+    first_pumped: float
+    first_stepped: int
+
+
+def stimulus(anchor, buffer_delay, stop, shift, release=RELEASE, period=PERIOD):
+    """Reference edges at ref_in that meet fb at ref, moved by shift from the first pumped edge.
+
+    anchor is the fb edge of the probe run that becomes the first pumped edge.
+    A positive shift moves the reference early, so the offset t_fb - t_ref at
+    the first pumped edge is +shift. The pump is enabled half a period before.
+    """
+    if not release < anchor < stop:
+        raise ValueError(f"first pumped edge at {anchor:g} s is not between {release:g} and {stop:g} s")
+    if not 0 <= buffer_delay < period / 4:
+        raise ValueError(f"reference buffer delay {buffer_delay:g} s is out of range")
+    first = anchor - math.floor((anchor - release) / period) * period
+    rising, stepped = [], None
+    for k in range(int((stop - first) / period) + 2):
+        edge = first + k * period - buffer_delay
+        if edge >= anchor - period / 2 - buffer_delay:
+            stepped = k if stepped is None else stepped
+            edge -= shift
+        rising.append(edge)
+    return Stimulus(rising, anchor - period / 2, anchor, stepped)
+
 
 def reference_pwl(rising, vdd, stop):
     """PWL of a square reference with 300 ps edges rising at the given times."""
@@ -77,7 +201,7 @@ def reference_pwl(rising, vdd, stop):
     return " ".join(f"{t * 1e9:.6f}n {v:g}" for t, v in points)
 
 
-def lpf_nodes(netlist):
+def lpf_nodes(netlist, instance="xlpf"):
     """Every filter node but ground, read from the cell netlist, to preset."""
     ports, nodes, inside = [], set(), False
     for line in netlist.read_text().lower().splitlines():
@@ -95,31 +219,68 @@ def lpf_nodes(netlist):
         raise RuntimeError(f"no lpf subcircuit in {netlist}")
     ground = ports[1]
     inner = sorted(node for node in nodes if node not in (ground, "0"))
-    return [ports[0] if node == ports[0] else f"xlpf.{node}" for node in inner]
+    return [ports[0] if node == ports[0] else f"{instance}.{node}" for node in inner]
 
 
-def loop_deck(setup, band, n, vlock, ref_rising, enable_at, stop, step_max, save):
+def sweep_step(setup):
+    """Maximum time step of the oscillator sweep deck, which every ring run must share."""
+    text = oscillator.deck(setup, [(0, 0.5 * setup.vdd)], "step")
+    found = set(re.findall(r"^\s*tran\s+\S+\s+\S+\s+\S+\s+(\d+(?:\.\d*)?)p\s*$", text, re.M | re.I))
+    if len(found) != 1:
+        raise RuntimeError(f"no single maximum step in the oscillator deck's 'tran' lines: {found}")
+    return float(found.pop()) * 1e-12
+
+
+def band_levels(setup, band):
+    return {f"band{bit}": setup.vdd * ((band >> bit) & 1) for bit in range(3)}
+
+
+def tran_lines(step_max, stop, save, options=""):
+    return [".option method=trap", f".options klu {options}".rstrip(), ".save " + " ".join(save), ".control",
+            "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+            f"tran {step_max * 1e12:.2f}p {stop * 1e9:.6f}n 0 {step_max * 1e12:.2f}p",
+            "wrdata waves.txt " + " ".join(save), "rusage all", "quit", ".endc", ".end"]
+
+
+def loop_deck(setup, band, n, vstart, ref_rising, enable_at, stop, step_max, save):
     nsel1, nsel0 = NSEL[n]
     values = dict(
         ref_pwl=reference_pwl(ref_rising, setup.vdd, stop),
-        vdd=setup.vdd,
-        band2=setup.vdd * ((band >> 2) & 1), band1=setup.vdd * ((band >> 1) & 1),
-        band0=setup.vdd * (band & 1),
-        nsel1=setup.vdd * nsel1, nsel0=setup.vdd * nsel0,
+        vdd=setup.vdd, nsel1=setup.vdd * nsel1, nsel0=setup.vdd * nsel0,
         enable_at=f"{enable_at * 1e9:.4f}n", enable_end=f"{enable_at * 1e9 + 0.1:.4f}n",
         release=f"{RELEASE * 1e9:.4f}n", release_end=f"{RELEASE * 1e9 + 0.1:.4f}n",
-    )
-    preset = " ".join(f"v(xtop.{node})={vlock:.5f}" for node in setup.filter_nodes)
-    lines = ["* whole loop", setup.includes(top=True), TOP.format(**values),
-             f".ic {preset}", ".option method=trap",
-             ".save " + " ".join(save), ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran {step_max * 1e12:.2f}p {stop * 1e9:.3f}n 0 {step_max * 1e12:.2f}p",
-             "wrdata waves.txt " + " ".join(save), "rusage all", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        **band_levels(setup, band))
+    preset = " ".join(f"v(xtop.{node})={vstart:.6f}" for node in setup.filter_nodes)
+    lines = ["* whole loop", setup.includes(top=True), TOP.format(**values), f".ic {preset}"]
+    return "\n".join(lines + tran_lines(step_max, stop, save)) + "\n"
 
 
-def find_lock_voltage(setup, target):
-    """Preset band and control voltage that put the ring on target."""
+def settling_deck(setup, band, n, fit, vstart, ref_rising, enable_at, stop, step_max, save,
+                  fb_edge=FB_EDGE, options=SETTLING_OPTIONS[0]):
+    """The loop with the behavioural ring and dividers, preset at vstart.
+
+    fb_edge is the 10 to 90 % rise time of the behavioural fb.
+    """
+    volts, coefficients = fit
+    offset = f"(v(vctrl) - {volts:.6f})"
+    log_ratio = (f"{coefficients[0] - math.log(n * F_REF):.8e} {coefficients[1]:+.8e}*{offset}"
+                 f" {coefficients[2]:+.8e}*{offset}*{offset}")
+    values = dict(
+        ratio=f"exp({log_ratio})", half=setup.vdd / 2, omega=f"{2 * math.pi * F_REF:.8e}",
+        fb_first=f"{FB_FIRST:.4e}", width=f"{2 * math.pi * F_REF * fb_edge / math.log(9):.6e}",
+        fb_resistance=FB_RESISTANCE, ref_pwl=reference_pwl(ref_rising, setup.vdd, stop),
+        vdd=setup.vdd,
+        enable_at=f"{enable_at * 1e9:.4f}n", enable_end=f"{enable_at * 1e9 + 0.1:.4f}n",
+        **band_levels(setup, band))
+    preset = " ".join(f"v({node})={vstart:.6f}" for node in setup.filter_nodes)
+    lines = ["* loop with behavioural ring and dividers", setup.includes(),
+             SETTLING_TOP.format(**values), f".ic {preset} v(lead)=0"]
+    return "\n".join(lines + tran_lines(step_max, stop, save, options)) + "\n"
+
+
+def find_lock_point(setup, target):
+    """Preset band, control voltage and frequency that put the ring on target,
+    with every (vctrl, Hz) point of that band the search ran."""
     middle = 0.5 * setup.vdd
     freqs, _ = oscillator.sweep(setup, [(band, middle) for band in range(8)], "bands")
     for band, f in enumerate(freqs):
@@ -142,88 +303,509 @@ def find_lock_voltage(setup, target):
         tried.append((volts, f))
         (v0, f0), (v1, f1) = tried[-2], tried[-1]
         if abs(f1 / target - 1) < 2e-4:
-            return band, volts, f1
+            return band, volts, f1, tried
         gain = (math.log(f1) - math.log(f0)) / (v1 - v0) if v1 != v0 else KF_GUESS
         if gain <= 0:
             raise RuntimeError(f"band {band} does not tune near {volts:.4f} V")
         step = math.log(target / f1) / gain
         if abs(step) < 1e-3:
-            return band, volts + step, f1 * math.exp(gain * step)
+            return band, volts + step, f1 * math.exp(gain * step), tried
         volts = v1 + step
     raise RuntimeError(f"lock voltage not found in {SEARCH_RUNS} runs")
 
 
+def find_lock_voltage(setup, target):
+    """Preset band and control voltage that put the ring on target."""
+    band, volts, f, _ = find_lock_point(setup, target)
+    return band, volts, f
+
+
+def curve_points(setup, band, vlock, tried):
+    """The search's points of the preset band, with one more when it has fewer than three."""
+    points = sorted({round(v, 6): f for v, f in tried}.items())
+    if len(points) < 3:
+        side = 1 if vlock >= 0.5 * setup.vdd else -1
+        volts = vlock + side * FIT_EXTRA
+        (f,), _ = oscillator.sweep(setup, [(band, volts)], "fit")
+        print(f"loop: band {band} at {volts:.4f} V runs at {f / 1e6:.3f} MHz", flush=True)
+        points = sorted(points + [(round(volts, 6), f)])
+    return points
+
+
+def fit_curve(points):
+    """Quadratic fit of log frequency against vctrl around the middle point."""
+    volts = np.array([v for v, _ in points], dtype=float)
+    freqs = np.array([f for _, f in points], dtype=float)
+    if volts.size < 3 or np.any(freqs <= 0):
+        raise ValueError(f"need three or more running points to fit, got {list(points)}")
+    centre = float(np.median(volts))
+    c2, c1, c0 = np.polyfit(volts - centre, np.log(freqs), 2)
+    if c1 <= 0:
+        raise ValueError(f"the fitted curve does not rise at {centre:.4f} V")
+    return centre, (float(c0), float(c1), float(c2))
+
+
+def fit_voltage(fit, target):
+    """Control voltage at which the fitted curve gives target."""
+    centre, (c0, c1, c2) = fit
+    goal = math.log(target) - c0
+    if abs(c2) < 1e-12:
+        return centre + goal / c1
+    roots = np.roots([c2, c1, -goal]).real
+    return centre + float(min(roots, key=abs))
+
+
+def fit_gain(fit, volts):
+    centre, (_, c1, c2) = fit
+    return c1 + 2 * c2 * (volts - centre)
+
+
+def probe(setup, deck, name):
+    """fb edge and reference buffer delay of a probe run with the pump off."""
+    spice.run(deck, setup.dir, name)
+    waves = measure.read_table(setup.dir / "waves.txt")
+    measure.check_record(waves["time"], PROBE_STOP, 1e-12)
+    ref_in = measure.edges(waves["time"], waves["v(ref_in)"], setup.vdd / 2, "rise")
+    ref = measure.edges(waves["time"], waves["v(ref)"], setup.vdd / 2, "rise")
+    fb = measure.edges(waves["time"], waves["v(fb)"], setup.vdd / 2, "rise")
+    if len(fb) < 2 or len(ref) < 2 or len(ref_in) != len(ref):
+        raise RuntimeError(f"probe run {name} gave {len(fb)} fb and {len(ref)} ref edges")
+    delay = float(np.mean(ref - ref_in))
+    print(f"loop: {name} puts fb at {fb[-1] * 1e9:.4f} ns, reference buffer delay "
+          f"{delay * 1e12:.1f} ps", flush=True)
+    return float(fb[-1]), delay
+
+
+def aligned(setup, make_deck, shift, stop, name, probed=None):
+    """Stimulus whose first pumped edge meets fb with the offset shift.
+
+    make_deck(rising, enable_at, stop, save) builds the run. Each check run is
+    the main run cut a quarter period after the first pumped edge, so the two
+    see the same edges up to there. probed, when given, is the (fb edge,
+    buffer delay) of a probe run already made on the same deck.
+    """
+    if probed is None:
+        rising = [RELEASE + k * PERIOD for k in range(4)]
+        deck = make_deck(rising, PROBE_STOP, PROBE_STOP, ["v(ref_in)", "v(ref)", "v(fb)"])
+        probed = probe(setup, deck, f"{name}_probe")
+    anchor, delay = probed
+    slope, last = -1.0, None
+    for attempt in range(ALIGN_RUNS):
+        stim = stimulus(anchor, delay, stop, shift)
+        check_stop = anchor + PERIOD / 4
+        deck = make_deck(stim.rising, stim.enable_at, check_stop, ["v(ref)", "v(fb)"])
+        spice.run(deck, setup.dir, f"{name}_align{attempt}")
+        waves = measure.read_table(setup.dir / "waves.txt")
+        measure.check_record(waves["time"], check_stop, 1e-12)
+        ref = measure.edges(waves["time"], waves["v(ref)"], setup.vdd / 2, "rise")
+        fb = measure.edges(waves["time"], waves["v(fb)"], setup.vdd / 2, "rise")
+        offset = measure.offset_near(ref, fb, anchor)
+        print(f"loop: {name}_align{attempt} gives {offset * 1e12:.2f} ps at the first pumped edge "
+              f"for {shift * 1e12:.2f} ps", flush=True)
+        if abs(offset - shift) <= ALIGN_TOLERANCE:
+            return stim
+
+        # secant on the offset against the anchor; fb moves with the reference's timing
+        if last is not None and anchor != last[0]:
+            slope = min(max((offset - last[1]) / (anchor - last[0]), -2.0), -0.2)
+        last = (anchor, offset)
+        anchor -= (offset - shift) / slope
+    raise RuntimeError(f"{name}: first pumped edge not within {ALIGN_TOLERANCE * 1e12:g} ps "
+                       f"of {shift * 1e12:.2f} ps after {ALIGN_RUNS} runs")
+
+
+def fb_rise_time(setup, band, n, vlock):
+    """10 to 90 % rise time of the transistor fb at the PFD, from a run with the pump off."""
+    rising = [RELEASE + k * PERIOD for k in range(4)]
+    deck = loop_deck(setup, band, n, vlock, rising, PROBE_STOP, PROBE_STOP, RING_STEP, ["v(fb)"])
+    spice.run(deck, setup.dir, "fb_edge")
+    waves = measure.read_table(setup.dir / "waves.txt")
+    measure.check_record(waves["time"], PROBE_STOP, 1e-12)
+    low = measure.edges(waves["time"], waves["v(fb)"], 0.1 * setup.vdd, "rise")
+    high = measure.edges(waves["time"], waves["v(fb)"], 0.9 * setup.vdd, "rise")
+    if len(low) < 2 or len(low) != len(high) or np.any(high < low):
+        raise RuntimeError(f"fb edge run gave {len(low)} and {len(high)} threshold crossings")
+    return float(np.mean((high - low)[-2:]))
+
+
+def read_run(setup, stop, step_max, log, name):
+    """Waves, edges and run statistics of a main run, with the record checked."""
+    waves = measure.read_table(setup.dir / "waves.txt")
+    measure.check_record(waves["time"], stop, step_max)
+    stats = measure.run_stats(log)
+    print(f"loop: {name} ran {stats['points']} points in {stats['cpu_s'] / 60:.2f} CPU minutes "
+          f"({stats['points_per_s']:.1f} a second)", flush=True)
+    ref = measure.edges(waves["time"], waves["v(ref)"], setup.vdd / 2, "rise")
+    fb = measure.edges(waves["time"], waves["v(fb)"], setup.vdd / 2, "rise")
+    return waves, ref, fb, stats
+
+
+def child_cpu_minutes():
+    """CPU time of every finished child process so far (ngspice, the model's simulator)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+class Report:
+    """Figures and failures of one bench run."""
+
+    def __init__(self):
+        self.failures = []
+        self.start = self.mark = child_cpu_minutes()
+
+    def cpu(self, name):
+        """Print the CPU minutes of the children since the last call."""
+        now = child_cpu_minutes()
+        self.figure(f"{name}_cpu_minutes", now - self.mark, 2)
+        self.mark = now
+
+    def figure(self, name, value, digits=3):
+        print(f"{name} = {value:.{digits}f}", flush=True)
+
+    def fail(self, text):
+        print(f"loop: FAIL {text}", flush=True)
+        self.failures.append(text)
+
+    def attempt(self, what, action):
+        """Run one measurement; a measurement that can't be made is a failure."""
+        try:
+            return action()
+        except (measure.MeasureError, ValueError, RuntimeError) as exc:
+            self.fail(f"{what}: {exc}")
+            return None
+
+
+def check_step(report, name, measured, wanted):
+    report.figure(name, measured * 1e12, 2)
+    if abs(measured - wanted) > STEP_TOLERANCE:
+        report.fail(f"{name} is {measured * 1e12:.2f} ps, not {wanted * 1e12:.2f} "
+                    f"within {STEP_TOLERANCE * 1e12:.0f} ps")
+        return False
+    return True
+
+
+def judge_lock(report, ref, fb, first_offset, prefix=""):
+    lock = report.attempt("lock", lambda: measure.lock_verdict(
+        ref, fb, first_offset, bound=OFFSET_BOUND, least_correction=LEAST_CORRECTION))
+    if lock is None:
+        return None
+    report.figure(f"{prefix}offset_mean_ps", lock["offset_mean_ps"], 2)
+    report.figure(f"{prefix}offset_spread_ps", lock["offset_spread_ps"], 2)
+    report.figure(f"{prefix}fb_period_ns", lock["fb_period_ns"], 6)
+    report.figure(f"{prefix}correction_ps", lock["correction_ps"], 2)
+    if not lock["offset_bounded"]:
+        print(f"loop: mean offset outside {OFFSET_BOUND * 1e12:.0f} ps", flush=True)
+    if not lock["corrected"]:
+        print(f"loop: the loop corrected less than {LEAST_CORRECTION * 1e12:.0f} ps of the step",
+              flush=True)
+    return lock
+
+
+def settling_figures(report, ref, fb, anchor, final, prefix=""):
+    times, offsets = measure.pair_offsets(ref, fb)
+    after = times >= anchor - PERIOD / 2
+    for delay in (1.1e-6, 1.8e-6):
+        index = np.searchsorted(times, anchor + delay)
+        if index < len(offsets):
+            report.figure(f"{prefix}phase_error_{delay * 1e9:.0f}ns_ps", offsets[index] * 1e12, 2)
+    settle = report.attempt("settling", lambda: measure.settling_time(
+        times[after], offsets[after], final, 5e-12))
+    if settle is not None:
+        report.figure("settling_5ps_us", (settle - anchor) * 1e6, 3)
+    return times, offsets
+
+
+# Whole transistor loop
+
+def run_whole(setup, band, n, vlock, stop, report):
+    def make_deck(rising, enable_at, run_stop, save):
+        return loop_deck(setup, band, n, vlock, rising, enable_at, run_stop, RING_STEP, save)
+
+    # main run with the stepped reference
+    stim = aligned(setup, make_deck, STEP, stop, "whole")
+    anchor = stim.first_pumped
+    save = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(xtop.vctrl)", "v(vdd)", "i(vsupply)"]
+    deck = make_deck(stim.rising, stim.enable_at, stop, save)
+    log = spice.run(deck, setup.dir, "loop")
+    waves, ref, fb, stats = read_run(setup, stop, RING_STEP, log, "whole loop")
+    time = waves["time"]
+
+    # measured step and lock
+    step = report.attempt("step", lambda: measure.offset_near(ref, fb, anchor))
+    if step is None:
+        return
+    step_good = check_step(report, "step_measured_ps", step, STEP)
+    lock = judge_lock(report, ref, fb, step)
+    report.figure("locked", int(bool(lock) and lock["locked"] and step_good), 0)
+    if lock:
+        report.figure("static_phase_error_ps", lock["static_phase_error_ps"], 2)
+        settling_figures(report, ref, fb, anchor, lock["offset_mean_ps"] * 1e-12)
+
+    # spur and power over the last 20 cycles
+    spur = report.attempt("spur", lambda: measure.spur_dbc(time, waves["v(xtop.ck)"], F_REF, 20))
+    if spur:
+        report.figure("spur_dbc", spur["spur_dbc"], 2)
+        report.figure("carrier_mhz", spur["carrier_hz"] / 1e6, 3)
+    power = report.attempt("power", lambda: measure.supply_power_mw(
+        time, waves["v(vdd)"], waves["i(vsupply)"], time[-1] - 20 * PERIOD, time[-1]))
+    if power is not None:
+        report.figure("power_mw", power, 3)
+    report.figure("timepoints", stats["points"], 0)
+    report.figure("points_per_second", stats["points_per_s"], 1)
+    report.figure("cpu_minutes", stats["cpu_s"] / 60, 2)
+
+
+# Settling run with the behavioural ring and dividers
+
+def run_settling(setup, band, n, fit, span, vfit, stop, report, fb_edge=FB_EDGE,
+                 options=SETTLING_OPTIONS[0]):
+    def make_deck(rising, enable_at, run_stop, save):
+        return settling_deck(setup, band, n, fit, vfit, rising, enable_at, run_stop, SETTLING_STEP,
+                             save, fb_edge, options)
+
+    # main run with the stepped reference
+    stim = aligned(setup, make_deck, STEP, stop, "settling")
+    anchor = stim.first_pumped
+    save = ["v(ref)", "v(fb)", "v(vctrl)", "v(lead)"]
+    deck = make_deck(stim.rising, stim.enable_at, stop, save)
+    log = spice.run(deck, setup.dir, "settling")
+    waves, ref, fb, stats = read_run(setup, stop, SETTLING_STEP, log, "settling run")
+
+    # The fitted curve holds near the points it came from, so vctrl must stay there.
+    vctrl = waves["v(vctrl)"][waves["time"] >= anchor]
+    low, high = span
+    report.figure("settling_vctrl_min", float(vctrl.min()), 4)
+    report.figure("settling_vctrl_max", float(vctrl.max()), 4)
+    if vctrl.min() < low or vctrl.max() > high:
+        report.fail(f"vctrl left the fitted span {low:.3f} to {high:.3f} V")
+
+    step = report.attempt("settling step", lambda: measure.offset_near(ref, fb, anchor))
+    if step is None:
+        return None
+    check_step(report, "step_measured_ps", step, STEP)
+    lock = judge_lock(report, ref, fb, step, "settling_")
+    report.figure("settling_locked", lock["locked"] if lock else 0, 0)
+    if not lock:
+        return None
+    report.figure("static_phase_error_ps", lock["static_phase_error_ps"], 2)
+    times, offsets = settling_figures(report, ref, fb, anchor, lock["offset_mean_ps"] * 1e-12,
+                                      "settling_")
+
+    # settled control voltage over the lock window
+    window = waves["time"] >= ref[-26]
+    vsettled = float(np.mean(waves["v(vctrl)"][window]))
+    report.figure("settling_vctrl", vsettled, 5)
+    return dict(lock=lock, step=step, anchor=anchor, times=times, offsets=offsets, vsettled=vsettled)
+
+
+# Ten reference cycles of the whole transistor loop, started in lock
+
+def start_voltage(setup, band, n, vstart, gain):
+    """Control voltage that puts the transistor fb on the reference period, and its probe.
+
+    The fitted curve comes from the oscillator bench, whose frequency can differ
+    from the ring's in the loop by more than the lock tolerance, so short runs
+    with the pump off trim the settled voltage, bounded by START_RUNS.
+    """
+    rising = [RELEASE + k * PERIOD for k in range(4)]
+    save = ["v(ref_in)", "v(ref)", "v(fb)"]
+    for attempt in range(START_RUNS):
+        deck = loop_deck(setup, band, n, vstart, rising, PROBE_STOP, PROBE_STOP, RING_STEP, save)
+        probed = probe(setup, deck, f"transistor_start{attempt}")
+        waves = measure.read_table(setup.dir / "waves.txt")
+        fb = measure.edges(waves["time"], waves["v(fb)"], setup.vdd / 2, "rise")
+        period = float(fb[-1] - fb[-2])
+        print(f"loop: at {vstart:.6f} V the transistor fb period is {period * 1e9:.5f} ns",
+              flush=True)
+        if abs(period / PERIOD - 1) <= START_TOLERANCE:
+            return vstart, probed
+        vstart += math.log(period / PERIOD) / gain
+    raise RuntimeError(f"transistor fb period not within {START_TOLERANCE:g} of 20 ns "
+                       f"after {START_RUNS} runs")
+
+
+def run_short(setup, band, n, vstart, settled_offset, report, probed=None):
+    def make_deck(rising, enable_at, run_stop, save):
+        return loop_deck(setup, band, n, vstart, rising, enable_at, run_stop, RING_STEP, save)
+
+    # start at the settled offset plus a small one of the same sign as the step
+    wanted = settled_offset + SHORT_OFFSET
+    stim = aligned(setup, make_deck, wanted, PROBE_STOP + (SHORT_CYCLES + 1) * PERIOD, "transistor",
+                   probed)
+    anchor = stim.first_pumped
+    stop = anchor + (SHORT_CYCLES + 0.5) * PERIOD
+    save = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(xtop.vctrl)", "v(vdd)", "i(vsupply)"]
+    deck = make_deck(stim.rising, stim.enable_at, stop, save)
+    log = spice.run(deck, setup.dir, "transistor")
+    waves, ref, fb, stats = read_run(setup, stop, RING_STEP, log, "ten-cycle transistor run")
+    time = waves["time"]
+    good = True
+
+    # fb count and ring cycles in each fb cycle
+    counted = fb[(fb > anchor - PERIOD / 2) & (fb <= anchor + (SHORT_CYCLES - 0.5) * PERIOD)]
+    report.figure("transistor_fb_count", len(counted), 0)
+    if len(counted) != SHORT_CYCLES:
+        report.fail(f"{len(counted)} fb edges in {SHORT_CYCLES} reference cycles")
+        good = False
+    ck = measure.edges(time, waves["v(xtop.ck)"], setup.vdd / 2, "rise")
+    inside = fb[fb >= anchor - PERIOD / 2]
+    counts = report.attempt("ring cycles", lambda: measure.edges_between(ck, inside))
+    if counts is None:
+        return 0
+    report.figure("transistor_ck_per_fb_min", int(counts.min()), 0)
+    report.figure("transistor_ck_per_fb_max", int(counts.max()), 0)
+    if counts.min() != n or counts.max() != n:
+        report.fail(f"{counts.min()} to {counts.max()} ring cycles in an fb cycle, not {n}")
+        good = False
+
+    # applied offset and the correction over the ten cycles
+    first = report.attempt("transistor offset", lambda: measure.offset_near(ref, fb, anchor))
+    last = report.attempt("transistor offset", lambda: measure.offset_near(
+        ref, fb, anchor + SHORT_CYCLES * PERIOD))
+    if first is None or last is None:
+        return 0
+    check_step(report, "transistor_start_offset_ps", first, wanted)
+    report.figure("transistor_correction_ps", (last - first) * 1e12, 2)
+    report.figure("transistor_end_error_ps", (last - settled_offset) * 1e12, 2)
+
+    # vctrl between pump pulses, at the start and the end
+    mids = [anchor - PERIOD / 2, anchor + (SHORT_CYCLES - 0.5) * PERIOD]
+    vstart_run, vend = np.interp(mids, time, waves["v(xtop.vctrl)"])
+    report.figure("transistor_vctrl_change_mv", (vend - vstart_run) * 1e3, 3)
+
+    # The error to the settled offset must shrink, and a lagging fb must raise vctrl.
+    start_error, end_error = first - settled_offset, last - settled_offset
+    if not abs(end_error) <= abs(start_error) * 2 / 3:
+        report.fail(f"the error to lock went from {start_error * 1e12:.2f} to "
+                    f"{end_error * 1e12:.2f} ps in {SHORT_CYCLES} cycles")
+        good = False
+    if not (vend - vstart_run) * start_error > 0:
+        report.fail(f"vctrl moved {(vend - vstart_run) * 1e3:.3f} mV against a start error of "
+                    f"{start_error * 1e12:.2f} ps")
+        good = False
+
+    # Window the spur's FFT, because the carrier phase still moves with the correction
+    # and leaks into the sideband bins of an unwindowed span (-48 against -69 dBc at tt).
+    print(f"loop: spur (Hann window) and power from the last {SPUR_CYCLES} cycles of the "
+          f"ten-cycle run", flush=True)
+    spur = report.attempt("spur", lambda: measure.spur_dbc_hann(
+        time, waves["v(xtop.ck)"], F_REF, SPUR_CYCLES))
+    if spur:
+        report.figure("spur_dbc", spur["spur_dbc"], 2)
+        report.figure("carrier_mhz", spur["carrier_hz"] / 1e6, 3)
+    power = report.attempt("power", lambda: measure.supply_power_mw(
+        time, waves["v(vdd)"], waves["i(vsupply)"], time[-1] - SPUR_CYCLES * PERIOD, time[-1]))
+    if power is not None:
+        report.figure("power_mw", power, 3)
+    return int(good)
+
+
+def compare_model(setup, band, n, fit, fit_points, vfit, settled, stop, report):
+    """Model against the settling run on the same preset and measured step."""
+    try:
+        from . import model
+    except ModuleNotFoundError as exc:
+        if exc.name != f"{__package__}.model":
+            raise
+        model = None
+    phase_step = getattr(model, "phase_step", None)
+    if phase_step is None:
+        print("loop: no model_error_pct, because hopquad.model.phase_step does not exist yet",
+              flush=True)
+        return
+
+    # The reference moved early by the step, which the model takes as a negative delay.
+    print("loop: running the model on the same preset and step", flush=True)
+    times, offsets = phase_step(setup, band, n, vfit, -settled["step"], stop, curve=fit_points)
+
+    # keep both responses for a look at where they part
+    for name, pair in (("settling", (settled["times"], settled["offsets"])), ("model", (times, offsets))):
+        np.savetxt(setup.dir / f"{name}_offsets.txt", np.column_stack(pair), header="ref_s offset_s")
+    share = report.attempt("model error", lambda: measure.step_difference_pct(
+        settled["times"], settled["offsets"], times, offsets, settled["step"]))
+    if share is not None:
+        report.figure("model_error_pct", share, 2)
+
+
 def main(argv):
+    whole = "--whole" in argv
     stop = float(argv[argv.index("--stop-us") + 1]) * 1e-6 if "--stop-us" in argv else STOP
     setup = Setup("loop")
     setup.filter_nodes = lpf_nodes(setup.netlist)
     n = TARGET_N[setup.corner]
     target = n * F_REF
-    print(f"loop: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, N = {n}, in {setup.dir}", flush=True)
+    form = "whole transistor loop" if whole else "settling run and ten-cycle transistor run"
+    print(f"loop: {form}, corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, N = {n}, "
+          f"in {setup.dir}", flush=True)
+    sweep = sweep_step(setup)
+    if abs(sweep - RING_STEP) > 1e-15:
+        raise RuntimeError(f"the oscillator sweep steps at {sweep * 1e12:g} ps, the loop at "
+                           f"{RING_STEP * 1e12:g} ps")
+    print(f"loop: {STEP * 1e12:.0f} ps reference step, time step {RING_STEP * 1e12:g} ps "
+          f"in every ring run", flush=True)
+    report = Report()
 
     # find the preset from a short oscillator sweep
-    band, vlock, f_preset = find_lock_voltage(setup, target)
+    band, vlock, f_preset, tried = find_lock_point(setup, target)
     print(f"band = {band}")
     print(f"vlock = {vlock:.4f}")
     print(f"preset_error_pct = {100 * (f_preset / target - 1):.4f}")
+    report.cpu("search")
 
-    # probe the feedback phase and the reference buffer delay with the pump off
-    probe_rising = [RELEASE + k * PERIOD for k in range(4)]
-    save = ["v(ref_in)", "v(ref)", "v(fb)"]
-    deck = loop_deck(setup, band, n, vlock, probe_rising, PROBE_STOP, PROBE_STOP, 20e-12, save)
-    spice.run(deck, setup.dir, "probe")
-    probe = measure.read_table(setup.dir / "waves.txt")
-    ref_in = measure.edges(probe["time"], probe["v(ref_in)"], setup.vdd / 2, "rise")
-    ref = measure.edges(probe["time"], probe["v(ref)"], setup.vdd / 2, "rise")
-    fb = measure.edges(probe["time"], probe["v(fb)"], setup.vdd / 2, "rise")
-    if len(fb) < 2 or len(ref) < 2 or len(ref_in) != len(ref):
-        raise RuntimeError(f"probe run gave {len(fb)} fb and {len(ref)} ref edges")
-    buffer_delay = float(np.mean(ref - ref_in))
-    anchor = float(fb[-1])
-    print(f"loop: fb edge at {anchor * 1e9:.4f} ns, reference buffer delay {buffer_delay * 1e12:.1f} ps", flush=True)
+    if whole:
+        # Trim the preset with pump-off runs, because the oscillator sweep reads
+        # 0.3 to 0.5 % below the ring in the loop and a preset that far off
+        # leaves the loop slewing C1 at the end of the record.
+        fit = fit_curve(curve_points(setup, band, vlock, tried))
+        vpreset, _ = start_voltage(setup, band, n, vlock, fit_gain(fit, vlock))
+        report.figure("whole_preset_trim_mv", (vpreset - vlock) * 1e3, 3)
+        run_whole(setup, band, n, vpreset, stop, report)
+        report.cpu("whole")
+    else:
+        # fit the preset band's curve to the search's own points
+        fit_points = curve_points(setup, band, vlock, tried)
+        fit = fit_curve(fit_points)
+        vfit = fit_voltage(fit, target)
+        report.figure("fit_vlock", vfit, 5)
+        report.figure("fit_kf_per_v", fit_gain(fit, vfit), 4)
+        print("loop: the behavioural ring follows the fitted curve of frequency against vctrl "
+              "through the transistor V-I", flush=True)
 
-    # align the reference to fb, then step it by 100 ps where the pump starts
-    first = anchor - math.floor((anchor - RELEASE) / PERIOD) * PERIOD
-    rising = []
-    for k in range(int(stop / PERIOD) + 2):
-        edge = first + k * PERIOD - buffer_delay
-        rising.append(edge + (STEP if edge >= anchor - PERIOD / 2 - buffer_delay else 0.0))
-    enable_at = anchor - PERIOD / 2
-    step_max = 1 / (50 * target)
-    save = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(xtop.vctrl)", "v(vdd)", "i(vsupply)"]
-    deck = loop_deck(setup, band, n, vlock, rising, enable_at, stop, step_max, save)
-    log = spice.run(deck, setup.dir, "loop")
-    stats = measure.run_stats(log)
+        # give the behavioural fb the transistor divider's own edge
+        fb_edge = fb_rise_time(setup, band, n, vlock)
+        report.figure("fb_rise_ps", fb_edge * 1e12, 1)
 
-    # lock, phase, spur and power
-    waves = measure.read_table(setup.dir / "waves.txt")
-    time = waves["time"]
-    ref = measure.edges(time, waves["v(ref)"], setup.vdd / 2, "rise")
-    fb = measure.edges(time, waves["v(fb)"], setup.vdd / 2, "rise")
-    lock = measure.lock_figures(ref, fb)
-    ref_times, offsets = measure.pair_offsets(ref, fb)
-    after = ref_times >= anchor
-    for delay in (1.1e-6, 1.8e-6):
-        index = np.searchsorted(ref_times, anchor + delay)
-        if index < len(offsets):
-            print(f"phase_error_{delay * 1e9:.0f}ns_ps = {offsets[index] * 1e12:.2f}")
-    settle = measure.settling_time(ref_times[after], offsets[after], lock["offset_mean_ps"] * 1e-12, 5e-12)
-    spur = measure.spur_dbc(time, waves["v(xtop.ck)"], F_REF, 20)
-    t_stop = time[-1]
-    power = measure.supply_power_mw(time, waves["v(vdd)"], waves["i(vsupply)"], t_stop - 20 * PERIOD, t_stop)
+        print("loop: static phase error, step and settling are from the settling run", flush=True)
+        span = (fit_points[0][0] - FIT_MARGIN, fit_points[-1][0] + FIT_MARGIN)
+        for options in SETTLING_OPTIONS:
+            print(f"loop: settling run with .options {options}", flush=True)
+            try:
+                settled = run_settling(setup, band, n, fit, span, vfit, stop, report, fb_edge, options)
+                break
+            except spice.SpiceError as exc:
+                if "timestep too small" not in str(exc).lower() or options == SETTLING_OPTIONS[-1]:
+                    raise
+                print("loop: the settling run stopped on a too small time step", flush=True)
+        report.cpu("settling")
+        short = 0
+        if settled:
+            vstart, probed = start_voltage(setup, band, n, settled["vsettled"], fit_gain(fit, vfit))
+            report.figure("transistor_start_trim_mv", (vstart - settled["vsettled"]) * 1e3, 3)
+            short = run_short(setup, band, n, vstart, settled["lock"]["offset_mean_ps"] * 1e-12,
+                              report, probed)
+            report.figure("transistor_locked", short, 0)
+            report.cpu("transistor")
+        # every failure so far voids lock, a step out of tolerance among them
+        locked = bool(settled) and settled["lock"]["locked"] and short and not report.failures
+        report.figure("locked", int(locked), 0)
+        if settled:
+            compare_model(setup, band, n, fit, fit_points, vfit, settled, stop, report)
+            report.cpu("model")
 
-    print(f"locked = {lock['locked']}")
-    print(f"static_phase_error_ps = {lock['static_phase_error_ps']:.2f}")
-    print(f"offset_mean_ps = {lock['offset_mean_ps']:.2f}")
-    print(f"offset_spread_ps = {lock['offset_spread_ps']:.2f}")
-    print(f"fb_period_ns = {lock['fb_period_ns']:.6f}")
-    print(f"settling_5ps_us = {(settle - anchor) * 1e6:.3f}")
-    print(f"spur_dbc = {spur['spur_dbc']:.2f}")
-    print(f"carrier_mhz = {spur['carrier_hz'] / 1e6:.3f}")
-    print(f"power_mw = {power:.3f}")
-    print(f"timepoints = {stats['points']}")
-    print(f"points_per_second = {stats['points_per_s']:.1f}")
-    print(f"cpu_minutes = {stats['cpu_s'] / 60:.2f}")
+    report.figure("bench_cpu_minutes", child_cpu_minutes() - report.start, 2)
+    if report.failures:
+        print(f"loop: {len(report.failures)} failures", flush=True)
+        return 1
     return 0
 
 

@@ -6,6 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
+# np.trapezoid and the array semantics used here arrived in numpy 2
+if int(np.__version__.split(".")[0]) < 2:
+    raise ImportError(f"hopquad needs numpy 2 or later, found {np.__version__}")
+
 
 class MeasureError(ValueError):
     pass
@@ -175,6 +179,23 @@ def spur_dbc(t, v, f_ref, cycles, samples_per_cycle=None):
     coarser than the median step of the record). The span is whole cycles, so
     no window is applied, and an integer-N carrier and its sidebands fall on bins.
     """
+    return _spur(t, v, f_ref, cycles, samples_per_cycle, hann=False)
+
+
+def spur_dbc_hann(t, v, f_ref, cycles, samples_per_cycle=None):
+    """Reference spur as spur_dbc gives it, with a Hann window over the span.
+
+    For a record whose carrier phase still moves (a loop still correcting),
+    the unwindowed FFT leaks the carrier into the sideband bins as 1/k. The
+    window keeps the leakage to the carrier's neighbours, and since the carrier
+    and sidebands sit on bins it scales them alike. Needs at least 4 cycles.
+    """
+    if cycles < 4:
+        raise MeasureError(f"a Hann window needs at least 4 reference cycles, not {cycles}")
+    return _spur(t, v, f_ref, cycles, samples_per_cycle, hann=True)
+
+
+def _spur(t, v, f_ref, cycles, samples_per_cycle, hann):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -196,7 +217,10 @@ def spur_dbc(t, v, f_ref, cycles, samples_per_cycle=None):
         samples_per_cycle = max(8, math.ceil(1 / (f_ref * step)))
     count = cycles * int(samples_per_cycle)
     grid = start + np.arange(count) * (span / count)
-    spectrum = np.abs(np.fft.rfft(np.interp(grid, t, v)))
+    samples = np.interp(grid, t, v)
+    if hann:
+        samples = (samples - np.mean(samples)) * (0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count))
+    spectrum = np.abs(np.fft.rfft(samples))
 
     # find the carrier above f_ref
     carrier = cycles + 1 + int(np.argmax(spectrum[cycles + 1:]))
@@ -272,3 +296,106 @@ def run_stats(log):
     if points <= 0 or cpu_s <= 0:
         raise MeasureError(f"no transient in the log ({points} points, {cpu_s} s)")
     return {"points": points, "cpu_s": cpu_s, "points_per_s": points / cpu_s}
+
+
+def check_record(t, stop, tolerance):
+    """Fail unless the record runs from zero to within tolerance of stop."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise MeasureError(f"record has {t.size} time points")
+    if t[0] > tolerance:
+        raise MeasureError(f"record starts at {t[0]:g} s, not at zero")
+    if t[-1] < stop - tolerance:
+        raise MeasureError(f"record ends at {t[-1] * 1e9:.4f} ns, short of the "
+                           f"{stop * 1e9:.4f} ns stop time")
+    return float(t[-1])
+
+
+def offset_near(ref_edges, fb_edges, when, period=20e-9):
+    """Offset t_fb - t_ref of the feedback edge nearest to `when`.
+
+    Raises when no feedback edge lies within half a period of `when`.
+    """
+    fb = np.asarray(fb_edges, dtype=float)
+    if fb.size == 0:
+        raise MeasureError("no feedback edges")
+    index = int(np.argmin(np.abs(fb - when)))
+    if abs(fb[index] - when) > period / 2:
+        raise MeasureError(f"no feedback edge within half a period of {when * 1e9:.3f} ns")
+    _, offsets = pair_offsets(ref_edges, fb[index:index + 1])
+    return float(offsets[0])
+
+
+def lock_verdict(ref_edges, fb_edges, first_offset, bound=100e-12, least_correction=50e-12,
+                 **lock_options):
+    """Lock test of a step response, on top of lock_figures.
+
+    Besides the band and period of lock_figures, lock needs the final mean
+    offset within bound, and that mean must have moved at least
+    least_correction from first_offset (the offset at the first pumped edge)
+    toward the other side. A ring that runs free after the step keeps its
+    offset near first_offset, so it fails the second test.
+    """
+    figures = lock_figures(ref_edges, fb_edges, **lock_options)
+    mean = figures["offset_mean_ps"] * 1e-12
+    if first_offset == 0:
+        raise MeasureError("the first offset is zero, so no correction can be judged")
+    correction = (first_offset - mean) * np.sign(first_offset)
+    figures["correction_ps"] = float(correction * 1e12)
+    figures["offset_bounded"] = int(abs(mean) <= bound)
+    figures["corrected"] = int(correction >= least_correction)
+    figures["band_and_period"] = figures["locked"]
+    figures["locked"] = int(figures["locked"] and figures["offset_bounded"] and figures["corrected"])
+    return figures
+
+
+def edges_between(clock_edges, fb_edges):
+    """Clock edges in each interval between consecutive feedback edges."""
+    clock = np.asarray(clock_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} feedback edges, need at least 2")
+    if np.any(np.diff(fb) <= 0):
+        raise MeasureError("feedback edges do not increase")
+    return np.diff(np.searchsorted(clock, fb))
+
+
+def first_stepped(offsets, step):
+    """Index of the first offset at least half the step in size and of its sign."""
+    offsets = np.asarray(offsets, dtype=float)
+    if not step:
+        raise MeasureError("step must not be zero")
+    hits = np.flatnonzero(offsets * np.sign(step) >= abs(step) / 2)
+    if hits.size == 0:
+        raise MeasureError(f"no offset reaches half of the {step * 1e12:.1f} ps step")
+    return int(hits[0])
+
+
+def step_difference_pct(times_a, offsets_a, times_b, offsets_b, step, period=20e-9,
+                        least_cycles=50):
+    """Largest difference of two step responses, as a share of the step in percent.
+
+    Both responses are offsets at reference edges in the same sign convention.
+    Each is aligned at its own first stepped edge (first_stepped), then compared
+    edge by edge over the cycles both cover, which must be at least
+    least_cycles and lie on the same reference grid.
+    """
+    runs = []
+    for times, offsets in ((times_a, offsets_a), (times_b, offsets_b)):
+        times = np.asarray(times, dtype=float)
+        offsets = np.asarray(offsets, dtype=float)
+        if times.ndim != 1 or times.shape != offsets.shape:
+            raise MeasureError(f"times and offsets shapes differ: {times.shape} and {offsets.shape}")
+        if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(times)):
+            raise MeasureError("NaN or infinite value in a step response")
+        start = first_stepped(offsets, step)
+        runs.append((times[start:] - times[start], offsets[start:]))
+
+    # compare over the common cycles
+    count = min(runs[0][0].size, runs[1][0].size)
+    if count < least_cycles:
+        raise MeasureError(f"the responses share {count} cycles, need {least_cycles}")
+    (time_a, a), (time_b, b) = [(t[:count], v[:count]) for t, v in runs]
+    if np.max(np.abs(time_a - time_b)) > period / 4:
+        raise MeasureError("the two responses are not on the same reference grid")
+    return float(np.max(np.abs(a - b)) / abs(step) * 100)

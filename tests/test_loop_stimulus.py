@@ -50,3 +50,159 @@ def test_filter_nodes_missing_subcircuit_fails(tmp_path):
     netlist.write_text("* cells\n.subckt cp a b\n.ends\n")
     with pytest.raises(RuntimeError):
         loop.lpf_nodes(netlist)
+
+
+# stepped stimulus
+
+ANCHOR = 62.317e-9
+DELAY = 118e-12
+
+
+@pytest.mark.parametrize("shift", [100e-12, -100e-12, 30e-12])
+def test_stimulus_offset_at_the_first_pumped_edge(shift):
+    stim = loop.stimulus(ANCHOR, DELAY, 300e-9, shift)
+    ref = np.array(stim.rising) + DELAY
+    fb = ANCHOR + loop.PERIOD * np.arange(-2, 12)
+    times, offsets = measure.pair_offsets(ref, fb)
+    stepped = times >= ANCHOR - loop.PERIOD / 2
+    assert offsets[stepped] == pytest.approx(np.full(stepped.sum(), shift), abs=1e-16)
+    assert offsets[~stepped] == pytest.approx(np.zeros((~stepped).sum()), abs=1e-16)
+    assert measure.offset_near(ref, fb, ANCHOR) == pytest.approx(shift, abs=1e-16)
+
+
+def test_stimulus_first_stepped_edge_and_enable():
+    stim = loop.stimulus(ANCHOR, DELAY, 300e-9, 100e-12)
+    first = stim.first_stepped
+    assert stim.rising[first] == pytest.approx(ANCHOR - DELAY - 100e-12, abs=1e-16)
+    assert stim.rising[first - 1] == pytest.approx(ANCHOR - loop.PERIOD - DELAY, abs=1e-16)
+    assert stim.first_pumped == ANCHOR
+    assert stim.enable_at == pytest.approx(ANCHOR - loop.PERIOD / 2)
+    assert stim.rising[first - 1] < stim.enable_at < stim.rising[first]
+
+
+def test_stimulus_starts_after_release_and_reaches_the_stop():
+    stim = loop.stimulus(ANCHOR, DELAY, 300e-9, 100e-12)
+    assert loop.RELEASE - DELAY <= stim.rising[0] < loop.RELEASE + loop.PERIOD
+    assert stim.rising[-1] > 300e-9
+    assert np.diff(stim.rising[stim.first_stepped:]) == pytest.approx(loop.PERIOD, abs=1e-16)
+
+
+def test_stimulus_through_the_source_wave():
+    stop = 200e-9
+    stim = loop.stimulus(ANCHOR, DELAY, stop, 100e-12)
+    grid, wave = pwl_wave(loop.reference_pwl(stim.rising, 1.2, stop), stop)
+    rises = measure.edges(grid, wave, 0.6, "rise")
+    gaps = np.diff(rises)
+    assert gaps.min() == pytest.approx(loop.PERIOD - 100e-12, abs=1e-13)
+    assert np.sum(np.abs(gaps - loop.PERIOD) > 1e-12) == 1
+
+
+@pytest.mark.parametrize("anchor, delay", [(1e-9, DELAY), (400e-9, DELAY), (ANCHOR, -1e-12),
+                                           (ANCHOR, 6e-9)])
+def test_stimulus_bad_input(anchor, delay):
+    with pytest.raises(ValueError):
+        loop.stimulus(anchor, delay, 300e-9, 100e-12)
+
+
+# fitted ring curve
+
+def test_fit_curve_recovers_a_log_quadratic():
+    volts = [0.55, 0.575, 0.6, 0.625, 0.65]
+    points = [(v, 900e6 * np.exp(0.52 * (v - 0.6) - 0.3 * (v - 0.6) ** 2)) for v in volts]
+    centre, (c0, c1, c2) = loop.fit_curve(points)
+    assert centre == pytest.approx(0.6)
+    assert c0 == pytest.approx(np.log(900e6), abs=1e-9)
+    assert c1 == pytest.approx(0.52, rel=1e-6)
+    assert c2 == pytest.approx(-0.3, rel=1e-5)
+    fit = (centre, (c0, c1, c2))
+    target = 900e6 * np.exp(0.52 * 0.03 - 0.3 * 0.03 ** 2)
+    assert loop.fit_voltage(fit, target) == pytest.approx(0.63, abs=1e-9)
+    assert loop.fit_voltage(fit, 900e6) == pytest.approx(0.6, abs=1e-12)
+    assert loop.fit_gain(fit, 0.6) == pytest.approx(0.52, rel=1e-6)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.5, 900e6), (0.6, 910e6)],
+    [(0.5, 900e6), (0.6, 0.0), (0.7, 950e6)],
+    [(0.5, 950e6), (0.6, 920e6), (0.7, 900e6)],
+])
+def test_fit_curve_bad_points(points):
+    with pytest.raises(ValueError):
+        loop.fit_curve(points)
+
+
+# decks
+
+class FakeSetup:
+    vdd = 1.2
+
+    def __init__(self, tmp_path):
+        self.netlist = tmp_path / "cells.spice"
+        self.netlist.write_text(".subckt lpf vctrl vss\nXR1 vctrl zero vss rppd w=1e-6 l=70e-6 b=0\n"
+                                "XC1 zero vss cap_cmim w=60e-6 l=60e-6\n.ends lpf\n")
+        self.filter_nodes = loop.lpf_nodes(self.netlist)
+
+    def includes(self, header=None, top=False):
+        return ".include cells.spice"
+
+
+def ring_ratio(deck, vctrl):
+    line = next(line for line in deck.splitlines() if line.startswith("Bring "))
+    expression = line.split("I=", 1)[1].replace("v(vctrl)", repr(vctrl)).replace("^", "**")
+    return eval(expression, {"exp": np.exp}) + 1
+
+
+def test_settling_ring_follows_the_fit(tmp_path):
+    setup = FakeSetup(tmp_path)
+    fit = loop.fit_curve([(0.60, 864.2e6), (0.6724, 900.04e6), (0.6781, 902.87e6)])
+    volts = loop.fit_voltage(fit, 900e6)
+    stim = loop.stimulus(50e-9, 0.13e-9, 200e-9, 100e-12)
+    deck = loop.settling_deck(setup, 3, 18, fit, volts, stim.rising, stim.enable_at, 200e-9,
+                              loop.SETTLING_STEP, ["v(ref)", "v(fb)"])
+    assert ring_ratio(deck, volts) == pytest.approx(1, abs=1e-9)
+    gain = (ring_ratio(deck, volts + 1e-4) - ring_ratio(deck, volts - 1e-4)) / 2e-4
+    assert gain == pytest.approx(loop.fit_gain(fit, volts), rel=1e-3)
+    assert f"v(vctrl)={volts:.6f}" in deck and f"v(xlpf.zero)={volts:.6f}" in deck
+    assert loop.SETTLING_OPTIONS[0] in deck and "tran 400.00p 200.000000n" in deck
+
+
+def test_whole_deck_time_step_and_preset(tmp_path):
+    setup = FakeSetup(tmp_path)
+    deck = loop.loop_deck(setup, 5, 20, 0.61, [2e-9, 22e-9], 30e-9, 40e-9, loop.RING_STEP, ["v(fb)"])
+    assert "tran 20.00p 40.000000n 0 20.00p" in deck
+    assert ".options klu" in deck
+    assert "v(xtop.vctrl)=0.610000" in deck and "v(xtop.xlpf.zero)=0.610000" in deck
+    assert "Vband2 band2 0 1.2" in deck and "Vband1 band1 0 0" in deck and "Vband0 band0 0 1.2" in deck
+
+
+@pytest.mark.parametrize("lines, step", [
+    ("tran 20p 458.000n 0 20p", 20e-12),
+    ("tran 20p 10n 0 20p\nalter vband0 dc = 0\ntran 20p 10n 0 20p", 20e-12),
+])
+def test_sweep_step_read_from_the_oscillator_deck(monkeypatch, lines, step):
+    monkeypatch.setattr(loop.oscillator, "deck", lambda *args, **kwargs: f"* sweep\n{lines}\n.end\n")
+    assert loop.sweep_step(FakeSetup.__new__(FakeSetup)) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("lines", ["tran 20p 10n\n", "tran 20p 10n 0 20p\ntran 25p 10n 0 25p\n", ""])
+def test_sweep_step_missing_or_mixed_fails(monkeypatch, lines):
+    monkeypatch.setattr(loop.oscillator, "deck", lambda *args, **kwargs: f"* sweep\n{lines}.end\n")
+    with pytest.raises(RuntimeError):
+        loop.sweep_step(FakeSetup.__new__(FakeSetup))
+
+
+@pytest.mark.parametrize("edge", [60e-12, 130e-12, 180e-12])
+def test_settling_fb_edge_takes_the_asked_rise_time(tmp_path, edge):
+    setup = FakeSetup(tmp_path)
+    fit = loop.fit_curve([(0.60, 864.2e6), (0.6724, 900.04e6), (0.6781, 902.87e6)])
+    stim = loop.stimulus(50e-9, 0.13e-9, 200e-9, 100e-12)
+    deck = loop.settling_deck(setup, 3, 18, fit, 0.6723, stim.rising, stim.enable_at, 200e-9,
+                              loop.SETTLING_STEP, ["v(fb)"], edge)
+    line = next(line for line in deck.splitlines() if line.startswith("Bdivider "))
+    expression = line.split("V=", 1)[1].replace("v(lead)", "0.0")
+    times = np.linspace(29e-9, 31e-9, 400001)
+    wave = eval(expression.replace("time", "times"), {"tanh": np.tanh, "sin": np.sin, "times": times})
+    low = measure.edges(times, wave, 0.12, "rise")[0]
+    high = measure.edges(times, wave, 1.08, "rise")[0]
+    assert high - low == pytest.approx(edge, rel=0.01)
+    assert (low + high) / 2 == pytest.approx(30e-9, abs=1e-13)

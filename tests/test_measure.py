@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hopquad.measure import (MeasureError, edges, lock_figures, pair_offsets, read_table,
-                             run_stats, settling_time, spur_dbc, supply_power_mw)
+from hopquad.measure import (MeasureError, check_record, edges, edges_between, first_stepped,
+                             lock_figures, lock_verdict, offset_near, pair_offsets, read_table,
+                             run_stats, settling_time, spur_dbc, spur_dbc_hann, step_difference_pct,
+                             supply_power_mw)
 
 CASES = Path(__file__).parent / "cases"
 SAMPLE = CASES / "rc_wrdata.txt"
@@ -355,3 +357,201 @@ def test_run_stats_no_transient():
     log = LOG.read_text().replace("Transient timepoints = 266", "Transient timepoints = 0")
     with pytest.raises(MeasureError):
         run_stats(log)
+
+
+# check_record
+
+def test_check_record_full_and_cut():
+    t = np.linspace(0, 2.5e-6, 1001)
+    assert check_record(t, 2.5e-6, 20e-12) == pytest.approx(2.5e-6)
+    with pytest.raises(MeasureError):
+        check_record(t[:900], 2.5e-6, 20e-12)
+    with pytest.raises(MeasureError):
+        check_record(t[10:], 2.5e-6, 20e-12)
+    with pytest.raises(MeasureError):
+        check_record(t[:1], 2.5e-6, 20e-12)
+
+
+def test_check_record_real_sample():
+    t = read_table(SAMPLE)["time"]
+    assert check_record(t, 12e-9, 1e-12) == pytest.approx(12e-9)
+    with pytest.raises(MeasureError):
+        check_record(t, 24e-9, 1e-12)
+
+
+# offset_near
+
+@pytest.mark.parametrize("offset", [100e-12, -60e-12])
+def test_offset_near_picks_the_edge_asked_for(offset):
+    ref = clock_edges(20)
+    fb = ref + np.where(np.arange(20) >= 7, offset, 0.0)
+    assert offset_near(ref, fb, ref[7]) == pytest.approx(offset, abs=1e-18)
+    assert offset_near(ref, fb, ref[6] + 3e-9) == pytest.approx(0, abs=1e-18)
+
+
+def test_offset_near_no_edge():
+    ref = clock_edges(20)
+    with pytest.raises(MeasureError):
+        offset_near(ref, ref[:5], ref[12])
+    with pytest.raises(MeasureError):
+        offset_near(ref, [], ref[3])
+
+
+# lock_verdict
+
+def step_response(first, final, tau=100e-9, count=125, wobble=0.0):
+    ref = clock_edges(count)
+    since = ref - ref[5]
+    offsets = np.where(since < 0, 0.0, final + (first - final) * np.exp(-since / tau))
+    return ref, ref + offsets + wobble * (-1.0) ** np.arange(count)
+
+
+@pytest.mark.parametrize("first, final", [(100e-12, -32e-12), (-100e-12, 40e-12), (100e-12, 20e-12)])
+def test_lock_verdict_settled(first, final):
+    ref, fb = step_response(first, final)
+    figures = lock_verdict(ref, fb, first)
+    assert figures["locked"] == 1
+    assert figures["correction_ps"] == pytest.approx(abs(first - final) * 1e12, abs=0.01)
+
+
+@pytest.mark.parametrize("first", [100e-12, -100e-12])
+def test_lock_verdict_free_running_ring_keeps_the_step(first):
+    # no correction, a steady offset and an exact period pass the band and period alone
+    ref, fb = step_response(first, first)
+    figures = lock_verdict(ref, fb, first)
+    assert figures["band_and_period"] == 1
+    assert figures["corrected"] == 0
+    assert figures["locked"] == 0
+
+
+def test_lock_verdict_offset_outside_bound():
+    ref, fb = step_response(100e-12, -150e-12)
+    figures = lock_verdict(ref, fb, 100e-12)
+    assert figures["corrected"] == 1
+    assert figures["offset_bounded"] == 0
+    assert figures["locked"] == 0
+
+
+def test_lock_verdict_spread_still_counts():
+    ref, fb = step_response(100e-12, -30e-12, wobble=3e-12)
+    figures = lock_verdict(ref, fb, 100e-12)
+    assert figures["offset_spread_ps"] == pytest.approx(6, abs=0.01)
+    assert figures["locked"] == 0
+
+
+def test_lock_verdict_bad_input():
+    ref, fb = step_response(100e-12, -30e-12)
+    with pytest.raises(MeasureError):
+        lock_verdict(ref, fb, 0.0)
+    with pytest.raises(MeasureError):
+        lock_verdict(ref[:10], fb[:10], 100e-12)
+
+
+# edges_between
+
+def test_edges_between_counts_ring_cycles():
+    fb = clock_edges(6)
+    ck = np.sort(np.concatenate([np.linspace(f, f + PERIOD, 18, endpoint=False) + 0.3e-9 for f in fb]))
+    assert list(edges_between(ck, fb)) == [18] * 5
+    assert list(edges_between(ck[::2], fb)) == [9] * 5
+
+
+def test_edges_between_unequal_counts():
+    fb = clock_edges(3)
+    ck = np.concatenate([fb[0] + 1e-9 * np.arange(1, 18), fb[1] + 1e-9 * np.arange(1, 20)])
+    assert list(edges_between(ck, fb)) == [17, 19]
+
+
+def test_edges_between_bad_input():
+    with pytest.raises(MeasureError):
+        edges_between(clock_edges(10), clock_edges(1))
+    with pytest.raises(MeasureError):
+        edges_between(clock_edges(10), clock_edges(3)[::-1])
+
+
+# first_stepped and step_difference_pct
+
+@pytest.mark.parametrize("step", [100e-12, -100e-12])
+def test_first_stepped(step):
+    offsets = np.array([0, 1e-12, -2e-12, step, step * 0.8, 0])
+    assert first_stepped(offsets, step) == 3
+    with pytest.raises(MeasureError):
+        first_stepped(offsets, -step)
+    with pytest.raises(MeasureError):
+        first_stepped(offsets, 0.0)
+
+
+def decaying(step, shift=0.0, lead=3, count=120, tau=90e-9):
+    times = 7e-9 + PERIOD * np.arange(count)
+    since = times - times[lead]
+    offsets = np.where(since < 0, 0.0, step * np.exp(-np.clip(since, 0, None) / tau))
+    return times, offsets + np.where(since < 0, 0.0, shift)
+
+
+@pytest.mark.parametrize("step", [100e-12, -100e-12])
+def test_step_difference_known_share(step):
+    times_a, a = decaying(step)
+    times_b, b = decaying(step, shift=0.12 * step, lead=1)
+    assert step_difference_pct(times_a, a, times_b, b, step) == pytest.approx(12, abs=1e-9)
+    assert step_difference_pct(times_b, b, times_a, a, step) == pytest.approx(12, abs=1e-9)
+    assert step_difference_pct(times_a, a, times_a, a, step) == 0
+
+
+def test_step_difference_largest_in_both_orders():
+    times, a = decaying(100e-12)
+    for first, second in [(20, 60), (60, 20)]:
+        b = a.copy()
+        b[first] += 7e-12
+        b[second] -= 3e-12
+        assert step_difference_pct(times, a, times, b, 100e-12) == pytest.approx(7, abs=1e-9)
+
+
+def test_step_difference_factor_of_two_and_wrong_direction():
+    times, a = decaying(100e-12)
+    assert step_difference_pct(times, a, times, 2 * a, 100e-12) == pytest.approx(100, abs=1e-9)
+    growing = np.where(a > 0, 200e-12 - a, 0.0)
+    assert step_difference_pct(times, a, times, growing, 100e-12) > 150
+
+
+def test_step_difference_bad_input():
+    times, a = decaying(100e-12)
+    with pytest.raises(MeasureError):
+        step_difference_pct(times, a, times[:30], a[:30], 100e-12)
+    with pytest.raises(MeasureError):
+        step_difference_pct(times, a, times * 1.5, a, 100e-12)
+    with pytest.raises(MeasureError):
+        step_difference_pct(times, a, times, np.where(a > 0, np.nan, a), 100e-12)
+    with pytest.raises(MeasureError):
+        step_difference_pct(times, a, times, -a, 100e-12)
+    with pytest.raises(MeasureError):
+        step_difference_pct(times, a, times[:-1], a, 100e-12)
+
+
+# spur_dbc_hann
+
+@pytest.mark.parametrize("lower, upper", [(-40, -46), (-46, -40)])
+def test_spur_hann_larger_sideband(lower, upper):
+    t = jittered_grid(300e-9, 20e-12, seed=3)
+    result = spur_dbc_hann(t, 0.6 + tones(t, lower, upper), F_REF, 10)
+    assert result["spur_dbc"] == pytest.approx(-40, abs=0.1)
+    assert result["carrier_hz"] == 900e6
+
+
+def test_spur_hann_sees_through_a_moving_carrier():
+    # a carrier 120 kHz off its bin, as in a loop still correcting, with a -65 dBc spur
+    t = jittered_grid(200e-9, 10e-12, seed=6)
+    carrier = 2 * np.pi * (900e6 + 120e3) * t
+    spur = 10 ** (-65 / 20) * 2 * np.sin(2 * np.pi * F_REF * t)
+    wave = np.sin(carrier + spur)
+    plain = spur_dbc(t, wave, F_REF, 8)["spur_dbc"]
+    windowed = spur_dbc_hann(t, wave, F_REF, 8)["spur_dbc"]
+    assert windowed == pytest.approx(-65, abs=1.0)
+    assert plain > -60
+
+
+def test_spur_hann_bad_input():
+    t = jittered_grid(300e-9, 20e-12)
+    with pytest.raises(MeasureError):
+        spur_dbc_hann(t, tones(t, -40, -40), F_REF, 3)
+    with pytest.raises(MeasureError):
+        spur_dbc_hann(t[t < 150e-9], tones(t[t < 150e-9], -40, -40), F_REF, 10)
