@@ -21,7 +21,7 @@ Before design work the plan was checked against the specification and the locked
      - The binary search always tries the band above its result, so the first ``hi`` step returned to a band it had left and raised ``error`` on a reachable target.
      - blocks lock, wrong flag
      - Only ``hi`` at band 7 or ``lo`` at band 0 ends in error. A window step back to the previous band ends the search there and sets ``drift``.
-     - ``logic`` bench cases, not built yet (pending).
+     - ``logic`` cases step_up, window_gap (a step up then back, and down then back), unreachable_high, unreachable_low, band7_target and band0_target.
    * - R3
      - The V-I added the same current in every band, so Kvco in MHz/V was equal while frequency rose. Band 7 tuned about 1.27:1 at tt and 1.24:1 at ff.
      - misses band_tuning_ratio
@@ -51,17 +51,17 @@ Before design work the plan was checked against the specification and the locked
      - The lock detector sampled the ``fb`` count on the ``ref`` edge that the loop aligns, so counts read 127 to 129 and four 128-cycle windows took 10.2 µs.
      - degrades margin, misses lock_time
      - Sample the Gray count on the falling edge of ``clk_ref`` and declare lock on four 32-cycle counts. Judge lock time in the model from the phase error.
-     - ``logic`` bench case with ``fb`` aligned to ``ref`` and ``model.lock_time_us``, not built yet (pending).
+     - ``logic`` case aligned_fb (``fb`` edges on ``ref`` and within ±40 ps of it) and ``model.lock_time_us``.
    * - R9
      - A stopped reference left ``lock`` high while ``dn`` drove ``vctrl`` to its floor.
      - wrong flag, hang
      - A watchdog in the ``fb`` domain forces ``lock`` low after 8 ``fb`` cycles without a ``ref`` toggle and sets a sticky reference-lost bit.
-     - ``logic`` bench case that stops and restarts ``ref``, not built yet (pending).
+     - ``logic`` case ref_stop: ``lock`` falls within 8 to 12 ``fb`` cycles, loss of lock and reference lost read back, and the loop relocks on the same band.
    * - S1
      - After lock, a loop railed 1.5 % slow averages 31.5 ``fb`` edges in each 32-cycle count, reads 31 or 32, and never differs by 2, so loss of lock is never declared although a cycle slips every 67 cycles. At 0.5 % error lock can even be declared between slips.
      - wrong flag
      - The lock detector must accumulate the count differences after lock and declare loss when the sum reaches ±2, and ``drift_lock`` must be judged from the phase error rather than from ``lock``.
-     - ``logic`` bench case with a steady 0.5 % and 1.5 % error, and ``model.drift_locked`` from the phase error, not built yet (pending).
+     - ``logic`` cases slip_0p5 and slip_1p5 (lock drops after 320 and 128 cycles), and ``model.drift_locked``, judged from the phase error.
    * - S2
      - An I/Q bench that drives ``div2`` from ideal 50 % sources can't see duty-buffer mismatch, which at 1.8° per 1 % of duty is the largest quadrature error term.
      - misses quadrature_error
@@ -76,9 +76,9 @@ Before design work the plan was checked against the specification and the locked
      - The plan did not say whether ``monitor`` or the logic restores the comparator polarity in the swapped pass. With opposite conventions the two SAR passes diverge and a +4° skew reads -2°.
      - wrong reading
      - ``cmp`` is 1 when the XOR average is above the ladder with ``swap`` low, and below it with ``swap`` high. The logic inverts the swapped pass. Code 0 is 82°.
-     - ``monitor`` is built to this convention. The ``monitor`` bench and a run that joins the RTL to the transistor monitor are not built yet (pending).
+     - ``monitor`` and ``rtl/hopquad_ctrl.sv`` follow this convention, and the ``logic`` case monitor runs the SAR against comparators with offset. The ``monitor`` bench that joins the RTL to the transistor monitor through ``d_cosim`` is not built yet (pending).
    * - D1
      - Found in design, not in the review of the plan. The plan fed the ring and the V-I from the constant-gm core, so that ring frequency would hold over temperature. With this ring the core current rises about 2.2 times from -40 to 125 °C and band 3 moved by 56 % at a fixed ``vctrl``.
      - blocks drift_lock
-     - ``ib_ring`` and ``ib_vi`` are mostly the vdd/R current (17.5 of 20 µA). This change to the plan has not had a review of its own yet.
-     - ``osc`` drift figures at every corner. ``model.drift_locked`` is not built yet (pending).
+     - ``ib_ring`` and ``ib_vi`` are mostly the vdd/R current. After the review of the first loop (L5) ``ib_vi`` is 15 µA of vdd/R plus 5 µA of the core and ``ib_ring`` 37.5 µA of vdd/R less 5 µA of the core, so the core share turns the tuning curve with temperature. This change to the plan has not had a review of its own yet.
+     - ``osc`` drift figures at every corner (at most 3.99 %) and ``model.drift_locked``.

@@ -85,3 +85,63 @@ The lv NMOS current rises about 15 % from 0.45 V to 1 V of drain even at 4 µm l
 ## `ib_cp` amplifier ran out of headroom when hot
 
 The amplifier that forces 0.285·vdd across the 19 kΩ rppd drove the output device's gate directly and ran out of headroom at 125 °C (55 mV offset, `ib_cp` 12 % high). It now drives a diode branch that every copy mirrors, and its load is sized at the near-zero-tempco current density, which took a further 10 mV of offset at 125 °C away. A cascode bias taken from the core alone doubled its resistor drop at 125 °C, so half of that current is now vdd/R.
+
+## Band-select switches starved band 7
+
+The 2 µm select switches in each band DAC leg's drain dropped 0.43 V at band 7, ss, 1.14 V and the top of the control range, which left the leg mirror 0.19 V of drain voltage, and band 7 tuned only 1.298:1 (`osc`, ss, 125 °C). The legs are now selected on their gates through transmission gates to the diode, and a small PMOS parks a deselected leg at vdd. Band 7 tunes 1.354:1 there.
+
+## Drift figure hid band 3
+
+`osc` prints its drift at the band nearest 900 MHz only. A study of band 3 at ss showed +9.7 to +13.8 % between -40 and 125 °C, because the core share in `ib_ring` and `ib_vi` more than doubles when hot, and the ring itself runs faster hot at low current. The bias mix was redesigned (next note).
+
+## Ring gain falls as an exponent of its current
+
+The ring follows f ∝ I^α with α = 0.675 at -40 °C and 0.557 at 125 °C (ss, band 3), the same over the whole current range, so no V-I shape alone can remove the 1.2 ratio of cold to hot K/f. `ib_vi` is now 15 µA of vdd/R plus 5 µA of the core (+21 % hot) and `ib_ring` 37.5 µA of vdd/R less 5 µA of the core (-12 % hot), which turns the tuning curve with temperature. Cold and hot K/f now agree at each corner, and the remaining spread (0.430 to 0.610/V) is process.
+
+## Oscillator holds were slow and still unsettled
+
+With 45 ns holds band 7 at 0.25 V, ss, 125 °C read 886.4 MHz against 881.8 MHz from its own operating point, and one `osc` point took 16.8 CPU minutes. Each point now runs a 13 ns transient from its own operating point inside one ngspice process, and takes 5 to 6 CPU minutes. A 6 ns measuring window read 0 Hz at 488 MHz, because it held two rising edges only, so the window is 9 ns.
+
+## Operating points failed at `xbias.pb`
+
+Per-point operating points failed on 2 of 40 points at ss, -40 °C, with gmin and source stepping both failing. The matrix was singular because the monitor's gate nodes float while its clock is held. The oscillator decks now set `rshunt=1e12`.
+
+## Divide-by-N kept an upset state
+
+A plain twisted-ring feedback shifts any pattern around for ever, so 01010 divided by 2 in divide-by-10 mode until `div_rstb` (42 of 69 upset states failed in `make bench-divn` at tt). Flip-flop 2 now takes q1 or (q0 and q2), which is zero on every legal state and returns every upset to the count within one count cycle.
+
+## Window hysteresis too wide
+
+The 1.2 times cross-coupled loads gave 16 to 23 mV of hysteresis. At 1.14 times it is 11 to 15 mV, and every trip point lies within 8 mV of its tap (`make bench-wincomp`).
+
+## divn bench never reached its operating point
+
+With 72 copies of the counter the dynamic nodes kept gmin stepping busy for 14 minutes. The bench skips the operating point (`uic`) and sets q, qb and the precharged nodes.
+
+## Phase sweep time step collapsed
+
+A 10 ps step limit with edges placed on a 5 ps grid drove the step to 1e-23 s at the `fb` edges. A 9.7 ps limit cured it.
+
+## Pump gain in pulsed operation
+
+The pump's net charge per unit of phase error is 1.27 to 1.41 times its DC current at its zero-charge point (`make bench-cp`), because where `dn` is the longer pulse the switching charge adds to it. A model fitted from DC currents alone underestimates the loop gain by that much.
+
+## Register writes just after reset were lost
+
+The register block sits behind a two-flop reset synchroniser on `clk_ref`, so writes in the first two cycles after `rst_n` rises are ignored. The testbench waits two cycles, and a host must too.
+
+## Model hung at one time step
+
+The first model divider toggled only when fewer than 1e-9 ring cycles remained, below what 1 fs resolves, so the wait rounded to zero and the simulation never advanced. The test is now on time.
+
+## Jitter copies drifted apart
+
+In the jitter bench the kicked and the reference copies of the ring drifted 60 ppm apart, because the reference copy's `divn` and monitor drew their current through the shared 1 Ω supply. Those loads now have their own supply, and the remaining drift is removed by a median slope. Linear interpolation of the edges erred by about 80 fs at 200 steps a cycle against kick shifts of 0.4 ps, so edges come from a cubic crossing of a - ab.
+
+## Jitter kick windows slipped at ss
+
+The kick windows were placed on the reference ring's edges, and at ss the kicked ring lagged by 0.2 cycle, so windows picked up edges already moved by the next kick. Windows now follow the kicked ring's own edges.
+
+## Control-path noise sets the jitter
+
+The first jitter estimate was 38 to 40 ps rms against 12 ps at every corner. The ring's own devices give 4 to 6 ps. The rest is noise on the ring's tail bias `vbn` from the bias block (57 % at 1 MHz), the band DAC (29 %), the V-I and the replica bias.
