@@ -634,7 +634,11 @@ def run_short(setup, band, n, vstart, settled_offset, report, probed=None):
                    probed)
     anchor = stim.first_pumped
     stop = anchor + (SHORT_CYCLES + 0.5) * PERIOD
-    save = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(xtop.vctrl)", "v(vdd)", "i(vsupply)"]
+    integrator = [node for node in setup.filter_nodes if "." in node]
+    if len(integrator) != 1:
+        raise RuntimeError(f"no single C1 node among the filter nodes {setup.filter_nodes}")
+    c1 = f"v(xtop.{integrator[0]})"
+    save = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(xtop.vctrl)", c1, "v(vdd)", "i(vsupply)"]
     deck = make_deck(stim.rising, stim.enable_at, stop, save)
     log = spice.run(deck, setup.dir, "transistor")
     waves, ref, fb, stats = read_run(setup, stop, RING_STEP, log, "ten-cycle transistor run")
@@ -668,19 +672,21 @@ def run_short(setup, band, n, vstart, settled_offset, report, probed=None):
     report.figure("transistor_correction_ps", (last - first) * 1e12, 2)
     report.figure("transistor_end_error_ps", (last - settled_offset) * 1e12, 2)
 
-    # vctrl between pump pulses, at the start and the end
+    # Read the pump's net charge on C1 between pump pulses. vctrl itself still
+    # carries the last pulse there (R times C2 is 38 ns), which swamps the 0.05 mV
+    # that ten cycles move C1 by.
     mids = [anchor - PERIOD / 2, anchor + (SHORT_CYCLES - 0.5) * PERIOD]
-    vstart_run, vend = np.interp(mids, time, waves["v(xtop.vctrl)"])
-    report.figure("transistor_vctrl_change_mv", (vend - vstart_run) * 1e3, 3)
+    vstart_run, vend = np.interp(mids, time, waves[c1])
+    report.figure("transistor_c1_change_uv", (vend - vstart_run) * 1e6, 2)
 
-    # The error to the settled offset must shrink, and a lagging fb must raise vctrl.
+    # The error to the settled offset must shrink, and a lagging fb must charge C1 up.
     start_error, end_error = first - settled_offset, last - settled_offset
     if not abs(end_error) <= abs(start_error) * 2 / 3:
         report.fail(f"the error to lock went from {start_error * 1e12:.2f} to "
                     f"{end_error * 1e12:.2f} ps in {SHORT_CYCLES} cycles")
         good = False
     if not (vend - vstart_run) * start_error > 0:
-        report.fail(f"vctrl moved {(vend - vstart_run) * 1e3:.3f} mV against a start error of "
+        report.fail(f"C1 moved {(vend - vstart_run) * 1e6:.2f} uV against a start error of "
                     f"{start_error * 1e12:.2f} ps")
         good = False
 
