@@ -235,8 +235,11 @@ def band_levels(setup, band):
     return {f"band{bit}": setup.vdd * ((band >> bit) & 1) for bit in range(3)}
 
 
+# The monitor's gate nodes float while its clock is held, which leaves the matrix
+# near singular and once stopped the tt probe at xbias.pb. A 1 Tohm shunt on every
+# node cures it and moves no figure.
 def tran_lines(step_max, stop, save, options=""):
-    return [".option method=trap", f".options klu {options}".rstrip(), ".save " + " ".join(save), ".control",
+    return [".option method=trap", f".options klu rshunt=1e12 {options}".rstrip(), ".save " + " ".join(save), ".control",
             "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
             f"tran {step_max * 1e12:.2f}p {stop * 1e9:.6f}n 0 {step_max * 1e12:.2f}p",
             "wrdata waves.txt " + " ".join(save), "rusage all", "quit", ".endc", ".end"]

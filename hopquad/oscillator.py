@@ -55,6 +55,12 @@ def controls(point, vdd):
     return levels
 
 
+# Start the bias core's operating point near its own state, because from a cold
+# guess it fails now and then at xbias.pb (point 31 at tt and -40 C). A nodeset
+# only seeds the first iteration, so the point it lands on is unchanged.
+BIAS_GATE_DROP = 0.55
+
+
 def deck(setup, points, prefix, header=None):
     """One ngspice run with a short transient for each (band, vctrl) point."""
     if not points:
@@ -64,6 +70,7 @@ def deck(setup, points, prefix, header=None):
     values["vdd"] = setup.vdd
     lines = ["* oscillator sweep", setup.includes(header), CHAIN.format(**values),
              f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f}",
+             f".nodeset v(xbias.pb)={setup.vdd - BIAS_GATE_DROP:.5f}",
              ".option method=trap", ".options klu rshunt=1e12", ".save v(ck)", ".control",
              "set wr_singlescale", "set wr_vecnames"]
 
