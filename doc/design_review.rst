@@ -16,7 +16,7 @@ Before design work the plan was checked against the specification and the locked
      - At 1.14 V and 320 MHz/V the 0.40 to 0.60·vdd window held 7.3 % of frequency, less than an 8 % band step, and eight 8 % steps spanned 1.71:1 against about 1.79:1 needed for N = 20 at ss and N = 16 at ff. The search ended in error on a reachable target.
      - blocks lock
      - Window 0.38 to 0.62·vdd from the ``wincomp`` ladder, 9 % geometric band steps in ``band_dac``, gain held as K/f, ring spread at a fixed code within ±18 %.
-     - ``osc`` (window coverage and K/f in the window, every corner and both temperature ends). ``loop`` at ss (N = 20) and ff (N = 16) on transistors. ``model.calibrated`` is not built yet (pending).
+     - ``osc`` (window coverage and K/f in the window, every corner and both temperature ends). ``loop`` at ss (N = 20) and ff (N = 16) on transistors. ``model.calibrated`` for every N at both temperature ends.
    * - R2
      - The binary search always tries the band above its result, so the first ``hi`` step returned to a band it had left and raised ``error`` on a reachable target.
      - blocks lock, wrong flag
@@ -31,17 +31,17 @@ Before design work the plan was checked against the specification and the locked
      - With Kvco at its floor and Icp·R 10 % low the bandwidth fell to 1.36 MHz, and 1 pF on ``vctrl`` raised peaking to 1.42 dB.
      - misses loop_bandwidth
      - Icp fixed at 18 µA, C2 = 2.0 pF with 1 pF of device load budgeted, K/f within ±12 %. ``ib_cp`` is vdd over an rppd, so Icp·R tracks the filter resistor.
-     - ``hopquad.linear`` prints the spread (model, linear). The ``model`` rows loop_bandwidth and loop_peaking are not built yet (pending).
+     - ``hopquad.linear`` prints the spread (model, linear), and the ``model`` rows loop_bandwidth and loop_peaking hold it at every corner and both temperature ends.
    * - R5
      - The V-I input thresholds fall 1 to 2 mV/K, 165 to 330 mV over the ramp, which moved the V-I current by 5 to 11 % of frequency and ran ``vctrl`` into the pump's compliance.
      - blocks drift_lock
      - The V-I subtracts a current from a matched branch whose gate sits on a vdd-ratio tap, so the thresholds cancel. Budget 20 mV input-referred, ring and bias 5 %.
-     - ``osc`` prints the frequency change at a fixed band for ``vctrl`` of 0.38, 0.50 and 0.62·vdd between -40 and 125 °C. ``model.drift_locked`` is not built yet (pending).
+     - ``osc`` prints the frequency change at a fixed band for ``vctrl`` of 0.38, 0.50 and 0.62·vdd between -40 and 125 °C, and ``model.drift_locked`` judges the ramp from the phase error.
    * - R6
      - ``divn`` loaded ``i`` alone, which delayed it by 14 to 21 ps at ss, or 2.6 to 3.7° at 500 MHz.
      - misses quadrature_error
      - Each of ``i``, ``ib``, ``q`` and ``qb`` drives one identical tap buffer in ``div2``. ``divn`` and the monitor take the taps.
-     - ``iq`` row quadrature_error with ``divn``, the monitor and the serializer loads, not built yet (pending).
+     - ``iq`` row quadrature_error with ``divn``, the monitor and the serializer loads.
    * - R7
      - The transistor loop needed about 7 µs from a ``vmid`` preset and about 87 minutes a corner.
      - overruns CI
@@ -66,12 +66,12 @@ Before design work the plan was checked against the specification and the locked
      - An I/Q bench that drives ``div2`` from ideal 50 % sources can't see duty-buffer mismatch, which at 1.8° per 1 % of duty is the largest quadrature error term.
      - misses quadrature_error
      - The ``iq`` bench must drive ``div2`` from the transistor ring and its duty buffers, with mismatch on in them too, and measure at the loaded ``out_*`` pins.
-     - ``iq`` bench, not built yet (pending).
+     - ``iq``, which drives ``div2`` from the transistor ring and duty buffers with mismatch in every device and measures at the loaded ``out_*`` pins, 16 samples at tt, ss and ff.
    * - S3
      - K/f was bounded only inside the window, but drift after a cold calibration can carry ``vctrl`` outside it, where a lower K/f drops the bandwidth below 1.4 MHz unseen by a bench that picks its band at the same temperature.
      - misses loop_bandwidth
      - ``osc`` also prints K/f over the whole control range. The ``model`` must measure bandwidth and peaking at each temperature end with the band picked at the other end, and report the worst.
-     - ``osc`` figures kf_full_min and kf_full_max. The ``model`` case is not built yet (pending).
+     - ``osc`` figures kf_full_min and kf_full_max, and ``model``, which prints bandwidth and peaking at each temperature end with the band picked there and at the other end (worst 1.419 MHz at ss and 125 °C, N = 20, band 6 picked at -40 °C).
    * - S4
      - The plan did not say whether ``monitor`` or the logic restores the comparator polarity in the swapped pass. With opposite conventions the two SAR passes diverge and a +4° skew reads -2°.
      - wrong reading
@@ -82,3 +82,88 @@ Before design work the plan was checked against the specification and the locked
      - blocks drift_lock
      - ``ib_ring`` and ``ib_vi`` are mostly the vdd/R current. After the review of the first loop (L5) ``ib_vi`` is 15 µA of vdd/R plus 5 µA of the core and ``ib_ring`` 37.5 µA of vdd/R less 5 µA of the core, so the core share turns the tuning curve with temperature. This change to the plan has not had a review of its own yet.
      - ``osc`` drift figures at every corner (at most 3.99 %) and ``model.drift_locked``.
+
+Review of the first loop
+------------------------
+
+The first transistor loop, its benches and its figures were read again, and the blocks under suspicion were simulated alone at one corner. Findings L1 to L9 come from that reading, F1 to F3 from a further reading of the changed plan, and N1 and M1 were found while the benches below were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - L1
+     - The probe ran at 20 ps and the main run at 1/(50·f), which moved ``fb`` by 140 to 150 ps, so the 100 ps step was really -50 to +250 ps. With one time step the step still read 74.6 ps, because the probe's reference edges moved the ring's phase by about 25 ps.
+     - wrong figure
+     - Every ring run steps at 20 ps, checked against the oscillator deck. Alignment runs use the main run's own stimulus and a secant update. ``step_measured_ps`` is printed and fails outside 100 ± 5 ps.
+     - ``tests/test_loop_stimulus.py`` (sign, size, first stepped edge) and ``loop`` at tt, ss and ff (99.91 to 100.18 ps).
+   * - L2
+     - Select switches in the band DAC legs' drains dropped 0.43 V at band 7, ss, 1.14 V and the top of the range, and band 7 tuned 1.298:1.
+     - misses band_tuning_ratio
+     - The legs are selected on their gates. A deselected leg's gates are parked at vdd.
+     - ``osc`` at ss: ``tuning_ratio_min`` 1.354 at 125 °C and 1.395 at -40 °C.
+   * - L3
+     - The top pumping taps sat at 0.78 and 0.89·vdd, partly beyond the control range, which ends at 0.78·vdd at 1.14 V.
+     - misses band_tuning_ratio
+     - Six segments from 0.16 to 0.77·vdd, 0.12·vdd apart. The ring's fixed current comes from ``ib_ring``.
+     - ``make vi`` (V-I current and band 3 K/f against ``vctrl`` at both temperature ends) and ``osc``.
+   * - L4
+     - Minimum-length duty buffers gave 3.71° and 4.08° of quadrature error in two of five mismatch seeds at tt.
+     - misses quadrature_error
+     - The mirror that compares the two branch currents (3.2° of a 3.6° sample) is long and wide, the input pair is 4 µm, and the tail runs at eight times the band current.
+     - ``iq`` with 16 samples at tt, ss and ff.
+   * - L5
+     - K/f spread 0.43 to 0.73/V in the window and fell to 0.33/V outside it, which the linear loop model turns into 1.23 to 2.83 MHz.
+     - misses loop_bandwidth
+     - A share of the constant-gm core in ``ib_vi`` (+21 % hot) and a share taken out of ``ib_ring`` (-12 % hot) turn the tuning curve with temperature. K/f is 0.430 to 0.610/V in the window, and the rest is process (listed as ``kf_window``).
+     - ``osc`` (``kf_min``, ``kf_max``) and ``model`` bandwidth and peaking for every N at both temperature ends, with the band picked at either end.
+   * - L6
+     - Pump offset, PFD reset widths, monitor accuracy, ``div2`` duty and the ``divn`` release came from block benches that were not committed.
+     - unreproducible figures
+     - Plain decks in ``benches/`` run by ``hopquad.blockbench`` at one corner.
+     - ``make bench-cp``, ``bench-pfd``, ``bench-div2``, ``bench-wincomp``, ``bench-monitor`` and ``bench-divn`` with ``CORNER=tt``, ``ss`` or ``ff``.
+   * - L7
+     - The PFD reset was 130 ps at ff, under the plan's 150 ps.
+     - risk of dead zone
+     - None needed. The pump's net charge rises through zero in 5 ps steps from -60 to +60 ps, by at least 0.97 of the DC pump current a step, and both pulses reach full swing at every corner.
+     - ``make bench-cp`` and ``make bench-pfd`` at tt, ss and ff.
+   * - L8
+     - 01010 and 10101 formed a divide-by-2 loop in divide-by-10 mode that only ``div_rstb`` cleared. The old counter failed 42 of 69 upset states at tt.
+     - wrong divide ratio after an upset
+     - Flip-flop 2 takes q1 or (q0 and q2), which is zero on every legal state and returns every upset within one count.
+     - ``make bench-divn`` from all 69 upset states, no failure at tt, ss and ff.
+   * - L9
+     - The loop bench did not check that its record reached the stop time or bound the mean offset, so a cut record or a free-running ring could pass.
+     - wrong figure
+     - Every run checks its stop time. Lock needs the mean offset within 100 ps and at least 50 ps of correction after a reference step 100 ps early, which a free-running ring can't give. numpy 2 or later is pinned.
+     - ``tests/test_measure.py`` (``check_record``, ``lock_verdict``) and ``loop``.
+   * - F1
+     - With the benches still to come and a whole transistor loop of about an hour a corner, CI would need 110 to 140 minutes.
+     - overruns CI
+     - The ``loop`` bench takes the specification's two-run form at every corner, and the whole transistor run is ``make loop-whole``. Oscillator points start from their own operating points, the benches start longest first, and the two configurations run side by side.
+     - The README's CPU table and the ``make check`` time of a named run.
+   * - F2
+     - The windows' common range was set by band 0's window bottom at ff and 125 °C (787.9 MHz), which left no margin for extraction.
+     - blocks calibration after extraction
+     - Wire loads from the drawn cell's floorplan are in ``ring.sp``, and the 9 % steps were kept. Band 7's window top at ss has 5.85 % to spare above 1000 MHz and band 0's window bottom at ff 5.55 % below 800 MHz.
+     - ``osc`` ``window_top_margin_pct`` and ``window_bottom_margin_pct``, ``model.calibrated``, and ``ringosc`` once the ring is drawn.
+   * - F3
+     - The transistor loop settles 26 to 54 ps off zero because of the pump's switching charge, which a model fitted from DC currents lacks.
+     - misses model_agreement
+     - ``hopquad.pump.charge_offset`` measures the pump's net charge at zero phase error at the bench's corner, and the model carries it.
+     - ``loop`` ``model_error_pct``: 17.48 % at tt, 22.14 % at ss and 12.38 % at ff (ss listed).
+   * - N1
+     - Noise on ``vbn`` from the bias block, the band DAC, the V-I and the replica bias set the random-jitter estimate at 38 to 40 ps against 12 ps. The ring's own devices gave 4 to 6 ps.
+     - misses random_jitter
+     - RC filters (520 kΩ rppd, 3.75 pF cap_cmim) on the gate of the ``ib_ring`` output mirror and on the V-I mirror gates, and wider band gate switches. A filter behind the band switches was tried and dropped, because their off-state leakage through its resistor moved ``vbn`` by 84 mV at ff and 125 °C. Devices on the tuning path set the rest.
+     - ``jitter`` at tt, ss and ff (listed).
+   * - M1
+     - The 64-cycle start-up is about one time constant of the preset path, so the first search count sees ``vctrl`` 6 to 49 mV below ``vmid`` and a target just below a band's ``vmid`` frequency costs one window step.
+     - degrades margin
+     - Open (listed as ``startup_preset``).
+     - ``model`` calibration run at tt.

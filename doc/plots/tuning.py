@@ -62,7 +62,7 @@ def main(argv):
     panels[0].legend(fontsize=7)
     figure.suptitle("Ring tuning curves, schematic with estimated wire loads (osc bench)")
     figure.tight_layout()
-    figure.savefig(target, dpi=120)
+    figure.savefig(target, dpi=72)
     print(f"tuning: wrote {target}", flush=True)
     return 0
 

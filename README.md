@@ -1,14 +1,14 @@
 # hopquad
 
-hopquad is a quadrature transmit-clock PLL in IHP SG13G2 for the quarter-rate serializer of a 1.6 to 2.0 Gb/s serial-link transmitter. A 50 MHz reference, fed through 50 Ω, is multiplied by N = 16, 18 or 20 in a three-stage differential ring that runs at 800 to 1000 MHz in one of eight bands. A master-slave divide-by-2 gives differential I and Q clocks at 400, 450 or 500 MHz, and a TSPC divide-by-8/9/10 closes the loop. Between the loop filter and the ring sits a current-pumping V-I converter: segments switch in extra current where the ring's tuning curve flattens, and a band DAC multiplies that current by one gain per band, so the oscillator gain, as a fraction of frequency, is nearly the same in every band (0.43 to 0.73/V inside the window over the three corners at -40 and 125 °C, against the 0.46 to 0.58/V aimed at). A monitor reads the I/Q quadrature error by XOR averaging against an rppd ladder.
+hopquad is a quadrature transmit-clock PLL in IHP SG13G2 for the quarter-rate serializer of a 1.6 to 2.0 Gb/s serial-link transmitter. A 50 MHz reference, fed through 50 Ω, is multiplied by N = 16, 18 or 20 in a three-stage differential ring that runs at 800 to 1000 MHz in one of eight bands. A master-slave divide-by-2 gives differential I and Q clocks at 400, 450 or 500 MHz, and a TSPC divide-by-8/9/10 closes the loop. Between the loop filter and the ring sits a current-pumping V-I converter: segments switch in extra current where the ring's tuning curve flattens, and a band DAC multiplies that current by one gain per band, so the oscillator gain, as a fraction of frequency, is nearly the same in every band and at both temperature ends. A monitor reads the I/Q quadrature error by XOR averaging against an rppd ladder, and the control logic `hopquad_ctrl` starts the loop, searches the band, detects lock and runs the monitor.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd and cap_cmim. The control logic, the real-number model, the jitter budget and the ring layout are not built yet (see the open items below).
+Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd and cap_cmim. The logic is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog blocks closes the loop around it. The ring is not drawn yet, so every transistor figure below is from the schematic with estimated wire loads.
 
 ```
 ref_in ─50Ω─ refbuf ─ref─┐                           ┌─ div2 ─ i,ib,q,qb ─ iq_driver ─ out_i/ib/q/qb
                          pfd ─up,dn─ cp ─vctrl─ lpf   │    │  (one tap buffer on each phase)
              fb ─────────┘            │   │           │    └─ ti ─ divn (÷8/9/10) ─ fb
-                                      │   wincomp ─ win_hi, win_lo
+                                      │   wincomp ─ win_hi, win_lo ─▶ hopquad_ctrl ─ band, nsel, cp_en, preset, monitor code
                                 vi ◀──┘               │
                                  └─ iin ─ ring: band_dac × (iin + ib_ring), delay cells, replica bias, duty buffers ─ ck,ckb
 bias ─ ib_cp, ib_vi, ib_ring, ib_cmp, ib_mon                       monitor ◀─ ti, tib, tq, tqb
@@ -16,51 +16,128 @@ bias ─ ib_cp, ib_vi, ib_ring, ib_cmp, ib_mon                       monitor ◀
 
 ## Results
 
-The figures below are from the schematic (transistor netlists with junction areas and estimated wire loads, no layout). The oscillator figures at tt are from `signoff sim signoff/hopquad.toml osc --corner tt`, those at ss and ff from the same bench run directly (`SIGNOFF_CORNER=ss SIGNOFF_TEMP=125 python3 -m hopquad.osc`, and so on), and the loop figures from the runs named above the loop table. No figure here comes from the model, which is not built yet, and no random jitter or phase noise has been estimated yet.
+The transistor figures are from the schematic: transistor netlists with junction areas and the wire loads estimated from the floorplan of the drawn cell, no layout. The model figures are from the real-number model fitted at each corner to schematic block runs. Unless a table says otherwise, the figures come from one `signoff run signoff/hopquad.toml` in a clean clone of commit d537c5f (`bash .ci/run`, started 06:45, the run that the CPU table below names).
 
-Oscillator bench (`osc`), each corner at -40 and 125 °C:
+### Oscillator
+
+From `osc` at each corner and both temperature ends, in the sign-off run named above (schematic with the floorplan's wire loads).
 
 | Figure | Limit | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
 |---|---|---|---|---|---|---|---|
 | Bands that oscillate and tune | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
 | Coverage of 800 to 1000 MHz (%) | 100 | 100 | 100 | 100 | 100 | 100 | 100 |
-| Smallest tuning ratio | 1.3 | 1.466 | 1.335 | 1.445 | **1.295** | 1.468 | 1.353 |
-| Smallest neighbour overlap (%) | 10 | 78.8 | 76.1 | 76.5 | 72.7 | 80.3 | 78.1 |
-| Gain deviation in the window (%) | 25 (stretch) | 4.5 | 6.1 | 2.0 | 4.8 | 5.8 | 6.8 |
-| K/f in the window (1/V) | 0.46 to 0.58 (plan) | 0.565 to 0.674 | 0.455 to 0.516 | 0.566 to 0.733 | 0.432 to 0.555 | 0.527 to 0.607 | 0.431 to 0.481 |
-| K/f over the whole range (1/V) | | 0.471 to 0.674 | 0.358 to 0.526 | 0.521 to 0.733 | 0.358 to 0.567 | 0.418 to 0.620 | 0.327 to 0.489 |
-| Coverage by the windows alone (%) | | 100 | 100 | 100 | 100 | 100 | 100 |
+| Smallest tuning ratio | 1.3 | 1.397 | 1.371 | 1.396 | 1.355 | 1.389 | 1.377 |
+| Smallest neighbour overlap (%) | 10 | 74.2 | 77.5 | 72.5 | 75.8 | 75.6 | 78.8 |
+| Gain deviation in the window (%) | 25 (stretch) | 1.1 | 5.6 | 2.3 | 5.1 | 0.9 | 5.8 |
+| K/f in the window (1/V) | 0.46 to 0.58 (plan) | 0.468 to 0.548 | 0.494 to 0.543 | 0.500 to 0.610 | 0.502 to 0.594 | 0.431 to 0.495 | 0.464 to 0.498 |
+| K/f over the whole range (1/V) | | 0.444 to 0.548 | 0.334 to 0.543 | 0.478 to 0.610 | 0.333 to 0.594 | 0.399 to 0.495 | 0.315 to 0.498 |
+| Band 7's window top above 1000 MHz (%) | 4 (plan) | 36.7 | 26.0 | 12.6 | 5.8 | 63.6 | 47.8 |
+| Band 0's window bottom below 800 MHz (%) | 4 (plan) | 25.2 | 22.8 | 41.8 | 37.4 | 5.6 | 6.4 |
 
-Between -40 and 125 °C, at the band nearest 900 MHz and a fixed `vctrl`, the frequency rises by 4.6, 2.7 and 1.2 % at 0.38, 0.50 and 0.62·vdd at tt (band 4), by 6.1, 4.0 and 2.5 % at ss (band 6) and by 4.7, 2.8 and 1.1 % at ff (band 1). The plan allows 6 %.
+Between -40 and 125 °C, at the band nearest 900 MHz and a fixed `vctrl` of 0.38, 0.50 and 0.62·vdd, the frequency changes by -2.3, -2.4 and -1.8 % at tt (band 3), by -3.7, -4.0 and -3.7 % at ss (band 6) and by -2.6, -2.8 and -2.3 % at ff (band 1), against the 6 % the plan allows. The K/f over the whole range falls to 0.32 to 0.33/V at 125 °C only between 0.25 V and 0.38·vdd, below where drift takes a band picked at either end. The tuning curves are in `doc/plots/tuning.png`, drawn from the same run by `python3 doc/plots/tuning.py build/signoff/hopquad/spec/osc/*/command.log`.
 
-Whole transistor loop (`loop`), N = 18 at tt, 20 at ss and 16 at ff. The tt column is from `make`, and the ss and ff columns are from `signoff run signoff/hopquad.toml` in a clean clone, whose tt figures were the same apart from the run time (37.6 points a second, 52.2 CPU minutes).
+### Loop
+
+The `loop` bench takes the specification's two-run form at every corner (see Benches). N is 18 at tt, 20 at ss and 16 at ff, and the reference steps 100 ps early at the first pumped edge, so `fb` lags and must catch up.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Locked (both runs) | 1 | 1 | 1 | **0** | both |
+| Step measured at the first pumped edge (ps) | 100 ± 5 | 100.20 | 100.32 | 100.28 | settling |
+| Static phase error, `fb` leading (ps) | 80 (stretch) | 41.1 | 59.0 | 29.0 | settling |
+| Offset spread over the last 25 cycles (ps) | 5 | 1.03 | 1.34 | 0.73 | settling |
+| Mean `fb` period (ns) | 20 ± 0.002 | 20.000034 | 20.000042 | 20.000029 | settling |
+| Settling within 5 ps of the final offset (µs) | | 0.80 | 0.86 | 0.96 | settling |
+| `fb` edges and ring cycles each in ten cycles | 10, N | 10, 18 | 10, 20 | not run | ten-cycle |
+| Correction over ten cycles from a 30 ps larger offset (ps) | | -31.0 | -34.6 | not run | ten-cycle |
+| C1 change over ten cycles (µV) | same sign as the error | +60.1 | +48.5 | not run | ten-cycle |
+| Preset trim from pump-off runs (mV) | | -7.8 | -6.1 | not found | ten-cycle |
+| Reference spur (dBc) | -35 | -67.5 | -64.5 | not run | ten-cycle |
+| Supply power (mW) | 20 at tt | 5.60 | 5.73 | not run | ten-cycle |
+| Model against the settling run (% of the step) | 20 | 17.42 | **22.80** | not run | model |
+| Bench CPU minutes | | 14.4 | 14.0 |  | |
+
+At ff the settling run locked, but the ten-cycle run never started: its third pump-off probe found the ring at 700 MHz instead of 800 MHz at the same `vctrl`, because that run's operating point put the bias core in another state, which its 2 µs `ib_ring` filter then holds through the probe. The bench stopped, so `locked` is 0 and the spur and the model comparison were not printed at ff (listed in `signoff/pending`). The whole transistor loop at ff locks (below). The model settles 8 to 9 ps away from the settling run and pulls in about a fifth slower in the first cycles, which at ss puts it 22.8 % of the step away (listed in `signoff/pending`). The static phase error follows the pump's charge offset at zero phase error. The oscillator sweep reads 0.3 to 0.5 % below the ring in the loop, so the transistor runs trim their preset with pump-off runs of the loop deck.
+
+The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run on the circuits of commit d537c5f outside CI) agrees with the two-run form:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Locked (5 ps band over 25 cycles, period within 0.01 %) | 1 | 1 | 1 | 1 |
-| Reference spur (dBc) | -35 | -67.5 | -74.5 | -69.5 |
-| Supply power (mW) | 20 at tt | 3.77 | 4.22 | 3.42 |
-| Static phase error (ps), `fb` leading | 80 (stretch) | 32.3 | 54.4 | 26.4 |
-| Offset spread over the last 25 cycles (ps) | 5 | 2.6 | 2.7 | 1.8 |
-| Mean `fb` period (ns) | 20 ± 0.002 | 19.99989 | 19.99989 | 20.00005 |
-| Preset band and lock voltage | | band 3, 0.6724 V | band 7, 0.5424 V | band 0, 0.6137 V |
-| Settling within 5 ps of the final offset after the 100 ps step (µs) | | 1.46 | 1.48 | 0.36 |
-| Time points | | 117,898 | 126,521 | 113,798 |
-| Time points a second | 100 (plan) | 36.8 | 37.4 | 35.4 |
-| CPU minutes (transient alone) | | 53.3 | 56.4 | 53.6 |
+| Step measured at the first pumped edge (ps) | 100 ± 5 | 99.60 | 99.59 | 100.82 |
+| Static phase error, `fb` leading (ps) | 80 (stretch) | 40.6 | 59.2 | 31.0 |
+| Offset spread over the last 25 cycles (ps) | 5 | 0.51 | 0.89 | 0.44 |
+| Settling within 5 ps of the final offset (µs) | | 0.66 | 0.96 | 0.76 |
+| Reference spur over 20 cycles (dBc) | -35 | -69.4 | -69.9 | -73.2 |
+| Supply power (mW) | 20 at tt | 5.60 | 5.73 | 5.05 |
+| Time points | | 130,202 | 126,521 | 136,793 |
+| CPU minutes of the bench, under a load of about 11 runs on 8 cores | | 43.9 | 43.3 | 46.3 |
 
-The whole transistor loop runs at 35 to 37 time points a second, well under the 100 the plan assumed, so one corner takes about an hour and a whole sign-off run about an hour and a half on 8 cores. Lock is still judged on the whole transistor run at every corner. The static phase error follows the pump's charge offset at zero phase error, which the pump's own bench put at +21 to +42 ps. The linear model (`make linear`) gives 1.99 MHz bandwidth, 0.87 dB peaking and 66° phase margin for the nominal loop. It also shows that the loop is not overdamped: after a 100 ps step the phase error swings through about 11 % of the step before it settles. The behavioural loop (`make behavioural`, tt) falls below 5 ps 1.08 µs after the step and below 2 ps after 1.84 µs, against 1.076 and 1.828 µs in the linear model, and the two differ by at most 5.9 % of the step, early in the transient.
+An earlier run of the same target, with the preset taken from the oscillator sweep without the trim, did not settle within 2.5 µs at any corner (see `doc/failures.md`).
+
+### Model
+
+From `model` at each corner and temperature end, in the sign-off run named above (model). Bandwidth and peaking are for N = 16, 18 and 20, with the band picked at that temperature end and with the band picked at the other end.
+
+| Figure | Limit | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
+|---|---|---|---|---|---|---|---|
+| Bandwidth, N = 16, band picked here and at the other end (MHz) | 1.4 to 2.8 | 1.934, 1.934 | 2.172, 2.172 | 1.930, 1.930 | 2.173, 2.173 | 2.074, 2.074 | 2.070, 2.070 |
+| Bandwidth, N = 18 (MHz) | 1.4 to 2.8 | 1.921, 1.921 | 2.150, 2.150 | 1.898, 2.084 | 2.083, 2.126 | 1.924, 1.924 | 2.148, 2.148 |
+| Bandwidth, N = 20 (MHz) | 1.4 to 2.8 | 1.911, 2.032 | 2.139, 1.539 | 1.891, 2.054 | 1.887, **1.420** | 1.905, 1.905 | 2.139, 2.139 |
+| Largest peaking (dB) | 1.5 | 0.921 | 1.043 | 0.825 | 0.969 | 1.061 | 0.991 |
+| Calibrated for N = 16, 18 and 20 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+The lowest bandwidth, 1.420 MHz, is N = 20 at ss and 125 °C on band 6, picked at -40 °C, where drift has carried `vctrl` to 0.761 V, above the window. At each corner's own temperature the temperature ramp from -40 to 125 °C and back holds lock for every N with no cycle slip (`drift_locked` = 1 at tt, ss and ff, largest phase error 45 to 136 ps against a 1 ns bound), and the stretch lock time from a 2 % frequency error is 2.82 to 2.92 µs at tt, 3.46 to 3.56 µs at ss (against 3 µs) and 2.24 to 2.26 µs at ff.
+
+### Jitter, quadrature and logic
+
+Random jitter is an estimate from `.noise` at frozen states of the ring and the ring's impulse sensitivity, combined through the linear loop from 10 kHz to 25 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Random jitter, estimate (ps rms) | 12 | 26.5 | 22.6 | 29.7 |
+| of it: control path (bias, band DAC, V-I, replica) | | 26.0 | 22.1 | 29.1 |
+| of it: ring devices | | 4.8 | 4.2 | 5.6 |
+| of it: filter resistor, pump, dividers, reference | | 1.53, 0.77, 0.09, 0.06 | 1.83, 0.87, 0.16, 0.08 | 1.26, 0.67, 0.06, 0.05 |
+
+Before the bias filters the same bench gave 40.3, 38.2 and 39.2 ps at tt, ss and ff, 38 to 40 ps of it from the control path (`make jitter-corners` on the circuits of commit 9370421). Devices on the tuning path (the replica diode, the band DAC mirrors, the V-I sum mirrors) now set the control share, so the row stays open. The phase noise by source is in `doc/plots/phase_noise.png` (`make phase-noise-plot` after `make jitter`), drawn from the tt run before the bias filters.
+
+IQ_TEXT
+
+The `logic` bench runs 18 cases with no failure and no unknown output bit after reset (`failures` = 0, `cases` = 18, `reset_unknowns` = 0). The planted logic fault, a feedback count sampled on the rising edge of `clk_ref`, fails 3 checks of the case with `fb` aligned to `ref`.
+
+### Blocks
+
+From the block testbenches (`make bench-<block> CORNER=<corner>`, schematic). The `cp` and `pfd` runs predate the last bias change, which left `ib_cp` and `ib_cmp` unchanged.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `cp` up/down mismatch over `vctrl` 0.25 V to vdd - 0.25 V (%) | 0.56 | 0.83 | 0.54 |
+| `cp` current at mid-range (µA) | 18.0 | 15.3 | 21.4 |
+| `cp` charge offset at zero phase error, `vctrl` at vdd/2 (ps) | +21.5 | +37.0 | +16.5 |
+| `cp` smallest gain between 5 ps steps from -60 to +60 ps (× DC current) | 1.015 | 1.037 | 0.975 |
+| `cp` gain at the zero-charge point (× DC current) | 1.29 | 1.41 | 1.27 |
+| `pfd` shortest pulse in the sweep (ps) | 147 | 196 | 110 |
+| `div2` duty of `i` and `out_i` (%) | 49.78, 50.01 | 49.84, 50.23 | 50.12, 50.41 |
+| `div2` I/Q error at the outputs, 50 % clocks (°) | 0.004 | 0.007 | 0.003 |
+| `wincomp` hysteresis, hi and lo (mV) | 12.2, 14.0 | 12.7, 15.1 | 11.4, 11.2 |
+| `monitor` largest reading error, skews -6 to +6° (°) | 0.14 | 0.39 | 0.39 |
+| `divn` upset states that fail to return within one count | 0 of 69 | 0 of 69 | 0 of 69 |
+
+The pump has no dead zone at any corner: its net charge rises through zero in every 5 ps step, although the shortest reset pulse is 110 ps at ff.
 
 ## Running it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, Python 3 with numpy and pytest, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, Icarus Verilog 13, Python 3 with numpy 2 and pytest, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`. The plot scripts in `doc/plots/` need matplotlib, which CI does not install.
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the whole transistor loop at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about an hour. |
-| `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`, and prints the open items. This is what `.ci/run` calls, after it installs pytest, numpy, make and patch. |
+| `make` | Runs the `loop` bench at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about 15 CPU minutes. |
+| `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the open items. This is what `.ci/run` calls, after it installs pytest, numpy 2, make and patch. |
 
-`make osc` runs the oscillator bench at the typical corner, `make behavioural` the behavioural loop against the linear model, and `make linear` the linear model with its tolerance spread.
+Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
+
+CPU_TABLE
 
 ## Blocks
 
@@ -72,25 +149,49 @@ Each block is one subcircuit in `circuits/`, with the reason for each size besid
 | `pfd` | `ref fb up upb dn dnb vdd vss` | Tri-state PFD with its own flip-flops and a gate-delay reset. The complement outputs are skewed so one pump switch of each pair is always on. |
 | `cp` | `up upb dn dnb en preset vmid ibias vctrl vdd vss` | 18 µA current-steering pump with a unity-gain dummy branch, a replica that sets the down current, a preset gate to `vmid`, and an enable. |
 | `lpf` | `vctrl vss` | 19 kΩ rppd in series with 50 pF, and 2.0 pF in parallel, of cap_cmim. |
-| `vi` | `vctrl ibias iout vdd vss` | V-I converter: PMOS and NMOS input pairs and three pumping segments, each a degenerated pair against its own vdd-ratio tap, so the input thresholds cancel. |
-| `ring` | `iin ibias band2 band1 band0 ck ckb vdd vss` | `band_dac` (eight one-hot legs in 9 % steps), `replica_bias`, three symmetric-load `delay_cell`s and two cross-coupled `duty_buffer`s. |
+| `vi` | `vctrl ibias iout vdd vss` | V-I converter: PMOS and NMOS input pairs and pumping segments at 0.16 to 0.77·vdd, 0.12·vdd apart, each a degenerated pair against its own vdd-ratio tap, so the input thresholds cancel. Its bias mirrors take their gates through a 520 kΩ and 3.75 pF filter. |
+| `ring` | `iin ibias band2 band1 band0 ck ckb vdd vss` | `band_dac` (eight one-hot legs in 9 % steps, selected on their gates), `replica_bias`, three symmetric-load `delay_cell`s and two cross-coupled `duty_buffer`s sized for mismatch. The wire loads come from the floorplan of the drawn cell, which `ring.sp` states. |
 | `div2` | `ck ckb rstb i ib q qb ti tib tq tqb vdd vss` | Master-slave C2MOS divide-by-2, with one identical tap buffer on each phase. |
 | `iq_driver` | `i ib q qb out_i out_ib out_q out_qb vdd vss` | Four matched inverter chains into the serializer inputs. |
-| `divn` | `clk nsel1 nsel0 rstb fb vdd vss` | TSPC Johnson counter dividing by 8, 9 or 10 (`nsel` 00, 01, 10; 11 gives 10). |
-| `bias` | `ib_cp ib_vi ib_ring ib_cmp ib_mon vdd vss` | Constant-gm core with start-up, and a vdd/R reference that forces 0.285·vdd across a 19 kΩ rppd matched to the filter resistor. `ib_cp` (18 µA) is that vdd/R current, so Icp·R tracks. `ib_ring` and `ib_vi` (20 µA) are 17.5 µA of vdd/R and 2.5 µA of the core, because the core current alone rises about 2.2 times from -40 to 125 °C. `ib_cmp` and `ib_mon` (10 µA) are core currents. |
-| `wincomp` | `vctrl ibias vmid hi lo vdd vss` | Two comparators with hysteresis against an rppd ladder at 0.38 and 0.62·vdd. `vmid` is the 0.50·vdd tap. |
+| `divn` | `clk nsel1 nsel0 rstb fb vdd vss` | TSPC Johnson counter dividing by 8, 9 or 10 (`nsel` 00, 01, 10; 11 gives 10). It leaves every illegal state within one count. |
+| `bias` | `ib_cp ib_vi ib_ring ib_cmp ib_mon vdd vss` | Constant-gm core with start-up, and a vdd/R reference that forces 0.285·vdd across a 19 kΩ rppd matched to the filter resistor. `ib_cp` (18 µA) is that vdd/R current, so Icp·R tracks. `ib_vi` (20 µA) is 15 µA of vdd/R and 5 µA of the core, and `ib_ring` (32.5 µA) is 37.5 µA of vdd/R less 5 µA of the core, so the core share turns the ring's tuning curve with temperature. The `ib_ring` mirror gate is filtered by 520 kΩ and 3.75 pF. `ib_cmp` and `ib_mon` (10 µA) are core currents. |
+| `wincomp` | `vctrl ibias vmid hi lo vdd vss` | Two comparators with 11 to 15 mV of hysteresis against an rppd ladder at 0.38 and 0.62·vdd. `vmid` is the 0.50·vdd tap. |
 | `monitor` | `i ib q qb clk swap code5..code0 cmp ibias vdd vss` | Mirrored XOR and XNOR, RC averages, a StrongARM comparator, and two mirrored rppd ladders from 82° (code 0) to 97.75° (code 63). With `swap` low, `cmp` is 1 when the XOR average is above the ladder; `swap` inverts that. |
+
 
 The top level adds `band2..0`, `nsel1..0`, `cp_en`, `preset`, `div_rstb`, `mon_clk`, `mon_swap` and `mon_code5..0` as inputs from the logic, and `ref`, `fb`, `win_hi`, `win_lo` and `mon_cmp` as outputs to it.
 
+## Control logic
+
+`rtl/hopquad_ctrl.sv` runs on `clk_ref` (50 MHz) with an active-low asynchronous reset, and counts `fb` in its own clock domain. After reset it holds `div_rstb` low, `preset` high and `cp_en` low for 64 reference cycles, then searches the band by a binary search of 128-cycle counts of `fb`, closes the loop and reads the window comparator every 256 cycles. Only `win_hi` at band 7 or `win_lo` at band 0 ends in `error`, with `cp_en` low and `preset` high; a window step back to the band it came from ends the search there and sets `drift`. Lock is declared after four consecutive 32-cycle counts of exactly 32, sampled on the falling edge of `clk_ref`. After lock the count differences add up, and loss of lock is declared when the sum reaches ±2. A watchdog in the `fb` domain drops `lock` after 8 `fb` cycles without a reference edge and sets a sticky reference-lost bit. A write to CTRL that changes `nsel` restarts the sequence. Writes in the first two reference cycles after `rst_n` rises are ignored, because the register block sits behind a two-flop reset synchroniser.
+
+The monitor reading runs on request: a 6-bit SAR on the ladder code in two passes, `mon_swap` low and then high. `mon_cmp` is 1 when the XOR average is above the ladder with `mon_swap` low, and the logic inverts the swapped pass. Code 0 is 82° and each code 0.25°, and the reading is the mean of the two codes.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | nsel [1:0] (reset 01), start [2] (reads 0), manual [3], manual band [6:4], clear [7] (reads 0) |
+| 1 | STATUS | lock [0], loss of lock [1], reference lost [2], drift [3], error [4], busy [5] |
+| 2 | BAND | band [2:0] |
+| 3 | MONITOR | signed error in 0.125° steps [6:0], valid [7]; a write starts a reading |
+| 4 | ID | 0x51 |
+
+`make logic` runs its self-checking testbench around the model in Icarus Verilog, and `make logic-synth` maps it onto the kit's typical standard cells through Yosys (836 cells, 15,015 µm² in that run). The kit's OpenROAD flow has not been run on it yet.
+
 ## Benches
 
-The benches are command benches that `signoff` runs at each corner. They read the corner's model header and cell netlist from the tool, and turn waveforms into figures with `hopquad/measure.py` and `hopquad/bandplan.py`, whose tests are in `tests/`.
+The sign-off benches are command benches that `signoff` runs at each corner. Each reads the corner's model header and cell netlist from the tool, runs everything it needs at that corner (benches share no results), and turns waveforms into figures with tested code in `hopquad/`.
 
-- `osc` (`hopquad/osc.py`) sweeps `vctrl` over 0.25 V, 0.38, 0.50 and 0.62·vdd and vdd - 0.25 V on all eight bands, in one transient per run, with the ring loaded by `div2`, its tap buffers and the monitor as in the loop. Each point is held for 45 ns, because the ring's bias lines settle with a time constant of about 8 ns, and the frequency is measured over the last 8 ns. It runs at -40 and 125 °C at each corner. Besides the rows, it prints the oscillator gain K/f inside the window and over the whole range, the coverage of the windows alone, and the frequency change at a fixed band for `vctrl` of 0.38, 0.50 and 0.62·vdd between -40 and 125 °C.
-- `loop` (`hopquad/loop.py`) targets N = 18 at tt, 20 at ss and 16 at ff. It picks the band whose frequency at 0.50·vdd is nearest the target, finds the lock voltage by a short secant search on the same oscillator deck, and presets C1 and C2 to it. A probe run with the pump off finds the `fb` phase and the reference buffer delay. The whole transistor loop then runs for 2.5 µs with the reference, fed through 50 Ω with 300 ps edges, 100 ps late from the first pumped edge onward. The loop counts as locked when the ref-to-fb offset stays within a 5 ps band over the last 25 reference cycles and the mean `fb` period is 20 ns within 0.01 %. The spur comes from an FFT of `ck` over the last 20 reference cycles, and the power from the supply, which is fed through 1 Ω, over the same cycles.
-- `benches/loop_behavioural.sp` is the loop on behavioural blocks (`make behavioural`). It confirmed the loop numbers while the transistor blocks were designed. Once its oscillator and dividers are fitted to their benches at each corner, it serves as the settling run of the two-run form.
+| Bench | What it runs |
+|---|---|
+| `osc` | All eight bands at five `vctrl` points (0.25 V, 0.38, 0.50 and 0.62·vdd, vdd - 0.25 V), with the ring loaded by `div2`, its tap buffers and the monitor. Each point runs a 13 ns transient from its own operating point inside one ngspice process, and the frequency is measured over the last 9 ns. It prints the rows, K/f in the window and over the whole range, the margins of band 7's window top above 1000 MHz and band 0's window bottom below 800 MHz, and the drift at a fixed band between -40 and 125 °C. |
+| `loop` | The two-run form of the specification. The settling run has the behavioural ring and dividers, fitted at the corner to the bench's own oscillator sweep, with `refbuf`, `pfd`, `cp`, `lpf`, `vi`, `bias` and `wincomp` on transistors; it takes a reference step of 100 ps early, measured at the first pumped edge (the bench fails outside 100 ± 5 ps), and gives lock, static phase error and the transient for the model comparison. Ten reference cycles of the whole transistor loop, started at the settled voltage with 30 ps more offset, must show 10 `fb` edges of exactly N ring cycles, a shrinking error and C1 charged the right way, and give spur and power. `locked` is 1 only when both runs pass. It then runs the model from the same preset and step. N is 18 at tt, 20 at ss and 16 at ff. |
+| `model` | Fits the model at the corner and temperature (oscillator curves at -40, 27 and 125 °C for the bands that N = 16, 18 and 20 reach, the pump's currents and charge offset, the filter, the window) and runs it with the RTL: bandwidth and peaking for each N with the band picked at this temperature end and at the other, calibration from reset, a temperature ramp from -40 to 125 °C and back judged from the phase error, and lock time from a 2 % frequency error. |
+| `jitter` | The ring's impulse sensitivity from 20 charge kicks of 2 fC against an unkicked copy, device noise from `.noise` at 12 frozen states across the ring cycle, and `.noise` of the control path, pump, filter resistor, reference buffer and dividers, combined through the linear loop from 10 kHz to 25 MHz. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. |
+| `iq` | `div2` driven by the transistor ring and its duty buffers, with `divn`, the monitor and one `sg13g2_inv_8` input plus 20 fF on each output, at the lock point of N = 16, 18 and 20 in one transient, set from the sample's own two frequency probes. It measures the quadrature error at the loaded outputs. The locked row runs 16 mismatch samples at each corner. |
+| `logic` | The RTL's self-checking testbench around the model in Icarus Verilog (no corner), 18 cases, and a reset run with no initial values that counts unknown output bits. |
+
+Block testbenches are plain ngspice decks in `benches/`, run at one corner by `make bench-<block> CORNER=tt|ss|ff` (`cp`, `pfd`, `div2`, `wincomp`, `monitor`, `divn`), which prepend the corner's header and the cells and judge the waveforms in `hopquad/blockbench.py`. `make bench-blocks` runs all six at the three corners. `make vi` prints the V-I current and band 3's K/f against `vctrl` at both temperature ends. `benches/loop_behavioural.sp` is the behavioural loop of the first design (`make behavioural`).
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, and every part of the specification that is not built yet, each with a plain reason. CI prints it. `doc/design_review.rst` keeps the review of the plan, and `doc/failures.md` the design failures met so far, with their causes and fixes.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with a plain reason and its best figure, and CI prints it. The ring is not drawn yet (`signoff/ring.toml` holds its configuration, open until then), the monitor bench, the logic's OpenROAD flow, three of the four planted faults, the crossing runs and the datasheet are still to come, and the jitter estimate and the model's agreement at ss miss their limits. `doc/design_review.rst` keeps the review of the plan and of the first loop, and `doc/failures.md` the design failures met so far, with their causes and fixes.

@@ -145,3 +145,53 @@ The kick windows were placed on the reference ring's edges, and at ss the kicked
 ## Control-path noise sets the jitter
 
 The first jitter estimate was 38 to 40 ps rms against 12 ps at every corner. The ring's own devices give 4 to 6 ps. The rest is noise on the ring's tail bias `vbn` from the bias block (57 % at 1 MHz), the band DAC (29 %), the V-I and the replica bias.
+
+The ring's fixed current and the V-I mirrors now take their gates through 520 kΩ and 3.75 pF filters, which cut the control share to about 26 ps at tt in a quick `.noise` estimate.
+
+## Bias filter behind the band switches drifted with leakage
+
+A 520 kΩ filter between the band DAC's `ibias` diode and its gate switches brought the jitter estimate to 23.8 ps at tt, but the off switches of the seven unselected legs leak from their parked gates into the filter node. The drop across the resistor was 3.9 mV at ss and 125 °C and 84 mV at ff and 125 °C, and the drift of a fixed band from -40 to 125 °C at ff went from -2.4 % to -22.7 % (`osc`). The filter now sits on the gate of the `ib_ring` output mirror in `bias` and on the V-I mirror gates, where only gate leakage flows (under 0.2 mV at ff and 125 °C).
+
+## Duty-buffer mirror set the quadrature error
+
+Taking one device group at a time out of mismatch, with the draw order kept, put 3.2° of a 3.6° sample on the mirror that compares the two branch currents (1 µm by 0.13 µm). It is now long and wide, and the tail runs at eight times the band current so the larger internal nodes stay fast. Larger devices at the old current made things worse (one sample went from 2.9° to 5.7°), because the mid node slowed.
+
+## Silenced mismatch shifted every later draw
+
+The kit draws no random number for a device whose mismatch is off, so silencing one device changes the draws of every device after it, and two runs then compare different samples. A dummy device with all pins on vss now stands in for each silenced one in such studies.
+
+## Step read 74.6 ps with one time step
+
+With the probe and the main run at the same 20 ps step the loop's step still read 74.6 ps, because the probe's reference edges moved the ring's phase by 25 ps. Short check runs on the main run's own stimulus now line up the first pumped edge.
+
+## Settling-run edges read up to 20 ps off
+
+ngspice's default tolerances with a 100 to 400 ps maximum step put the behavioural `fb` edges up to 20 ps off, and the static error read 11 to 23 ps depending on the step. The settling run uses `reltol=2e-4 trtol=2`, checked against a 5 ps run within 0.4 ps, and retries once with `gmin=1e-15` when it stops on a too-small step. `wrdata` also needs `set numdgt=15`, because 9 digits repeat time stamps near 2 µs.
+
+## Behavioural divider edge set the static error
+
+A 50 ps `fb` edge in the settling run gave 18 ps of static phase error at tt and a 130 ps edge 38 ps. The edge is now measured on the transistor `divn` at each corner.
+
+## Oscillator sweep reads below the ring in the loop
+
+The ten-cycle transistor run started at the settled voltage drifted 476 ps in ten cycles, because the `osc` sweep reads 0.3 to 0.5 % below the ring in the loop. The whole transistor loop preset from the sweep did not settle within 2.5 µs at any corner (phase error -185 ps at 1.1 µs at tt). Both runs now trim their preset with pump-off runs of the loop deck until `fb` is within 2e-4 of 20 ns.
+
+## Unwindowed spur over eight cycles
+
+Over eight cycles the correcting carrier leaked into the sideband bins and the spur read -48 dBc against -69 dBc. The ten-cycle run's spur uses a Hann window.
+
+## Pump charge counted through the control step
+
+The first charge-offset run counted the cycle in which its `vctrl` source stepped, and read -51 and -69 ps. The counted cycles now end a cycle before each step, and the pump's replica loop gets three cycles to settle.
+
+## Pump model ran the control voltage below ground
+
+With the reference stopped, the model's pump current was taken only at the start of each pulse, so `dn` drove `vctrl` below ground. The current now follows `vctrl`, and the band assertion, which raced the reset of `lock`, looks 1 ps later.
+
+## Ten-cycle check read vctrl instead of C1
+
+The ten-cycle transistor run judged the direction of its correction from `vctrl` between pump pulses, and at ff it read -0.001 mV against a start error of +29.6 ps, although the phase error shrank from 29.6 to -6.3 ps. Between pulses `vctrl` still carries the last pulse, because R times C2 is 38 ns, and that swamps the 0.05 mV by which ten cycles move C1. The check now reads the C1 node, which moved +48 to +60 µV at tt and ss.
+
+## Bias core landed in another state
+
+After the bias filters went in, the oscillator sweep at tt and -40 °C and the loop's probe at tt stopped on `xbias.pb` at their operating points, and at ff a pump-off probe of the loop found the ring at 700 MHz instead of 800 MHz at the same `vctrl`, so the ten-cycle run could not trim its start. The oscillator sweep now seeds `xbias.pb` with a nodeset and the loop decks shunt every node with 1 TΩ, which cleared the first two. The third is open: the bias core must get a start-up that leaves it one operating point.
