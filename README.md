@@ -102,7 +102,7 @@ Random jitter is an estimate from `.noise` at frozen states of the ring and the 
 
 Before the bias filters the same bench gave 40.3, 38.2 and 39.2 ps at tt, ss and ff, 38 to 40 ps of it from the control path (`make jitter-corners` on the circuits of commit 9370421). Devices on the tuning path (the replica diode, the band DAC mirrors, the V-I sum mirrors) now set the control share, so the row stays open. The phase noise by source is in `doc/plots/phase_noise.png` (`make phase-noise-plot` after `make jitter`), drawn from the tt run before the bias filters.
 
-The `iq` row runs 16 mismatch samples at each corner. The samples finished when this README was written gave 0.96, 0.77, 1.64, 0.79 and 0.21° at tt (schematic, mismatch in every device, worst of N = 16, 18 and 20 at the loaded outputs), against 3°. Without mismatch `ck` duty is 49.6 to 50.3 % and the error at most 0.11° at every corner (`make iq-nominal`).
+The `iq` row runs 16 mismatch samples at each corner, with mismatch in every device, and takes the worst of N = 16, 18 and 20 at the loaded outputs. Every one of the 48 samples is under the 3° limit: the worst is 2.18° at tt, 2.48° at ss and 2.41° at ff. Without mismatch `ck` duty is 49.6 to 50.3 % and the error at most 0.11° at every corner (`make iq-nominal`, run on the circuits of commit 9370421).
 
 The `logic` bench runs 18 cases with no failure and no unknown output bit after reset (`failures` = 0, `cases` = 18, `reset_unknowns` = 0). The planted logic fault, a feedback count sampled on the rising edge of `clk_ref`, fails 3 checks of the case with `fb` aligned to `ref`.
 
@@ -139,19 +139,19 @@ Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CO
 
 ### CPU time
 
-CPU minutes a point, from the bench logs of the sign-off run named above, under a load of 8 to 11 runs on 8 cores:
+CPU minutes a point. The `loop`, `iq` and `jitter` figures come from the bench logs of the sign-off run named above, under a load of 8 to 11 runs on 8 cores. The `osc` and `model` figures come from the same benches run alone at one corner while they were designed.
 
 | Bench | Points | CPU minutes a point |
 |---|---|---|
-| `loop` | 3 | 14 to 17 |
-| `model` | 9 | 7.5 to 10 |
-| `jitter` | 3 | 9 to 11 |
-| `osc` | 6 | 5 to 8 |
-| `iq` | 48 | 3.2 to 5.3 |
+| `loop` | 3 | 14.0 to 14.4 (the ff point stopped early) |
+| `jitter` | 3 | about 11 (10.2 of it the kick transient, at tt) |
+| `model` | 9 | 7.5 to 9.8 |
+| `osc` | 6 | 5.0 to 6.0 |
+| `iq` | 48 | 2.9 to 5.8 |
 | `logic` | 1 | 0.4 |
 | `loop-whole` (not in CI) | 3 | 43 to 46 |
 
-The whole `make check` time of that run is given below once it ends.
+In that run `bash .ci/run` took 56.4 minutes (368 CPU minutes), and the three `loop-whole` runs shared the machine for its first half.
 
 ## Blocks
 
