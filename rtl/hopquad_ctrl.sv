@@ -64,23 +64,11 @@ module hopquad_ctrl #(
   } monitor_state_t;
 
   // Synchronise the resets
-  logic [1:0] ref_reset_sync;
   logic ref_rst_n;
-
-  always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n) ref_reset_sync <= 2'b00;
-    else ref_reset_sync <= {ref_reset_sync[0], 1'b1};
-  end
-  assign ref_rst_n = ref_reset_sync[1];
-
-  logic [1:0] fb_reset_sync;
   logic fb_rst_n;
 
-  always_ff @(posedge fb or negedge rst_n) begin
-    if (!rst_n) fb_reset_sync <= 2'b00;
-    else fb_reset_sync <= {fb_reset_sync[0], 1'b1};
-  end
-  assign fb_rst_n = fb_reset_sync[1];
+  hopquad_reset_sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .sync_rst_n(ref_rst_n));
+  hopquad_reset_sync fb_reset (.clk(fb), .rst_n(rst_n), .sync_rst_n(fb_rst_n));
 
   // Count feedback edges in Gray code
   logic [COUNT_BITS-1:0] fb_binary;
@@ -554,5 +542,22 @@ module hopquad_ctrl #(
       default: rdata = 8'h00;
     endcase
   end
+
+endmodule
+
+// Two-flop reset synchroniser, asserted at once and released on clk
+module hopquad_reset_sync (
+  input  logic clk,
+  input  logic rst_n,
+  output logic sync_rst_n
+);
+
+  logic [1:0] stages;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) stages <= 2'b00;
+    else stages <= {stages[0], 1'b1};
+  end
+  assign sync_rst_n = stages[1];
 
 endmodule

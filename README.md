@@ -189,7 +189,7 @@ The monitor reading runs on request: a 6-bit SAR on the ladder code in two passe
 | 3 | MONITOR | signed error in 0.125° steps [6:0], valid [7]; a write starts a reading |
 | 4 | ID | 0x51 |
 
-`make logic` runs its self-checking testbench around the model in Icarus Verilog, and `make logic-synth` maps it onto the kit's typical standard cells through Yosys (836 cells, 15,015 µm² in that run). The kit's OpenROAD flow has not been run on it yet.
+`make logic` runs its self-checking testbench around the model in Icarus Verilog, and `make logic-synth` maps it onto the kit's typical standard cells through Yosys (839 cells, 15,122 µm² in that run). The kit's OpenROAD flow has not been run on it yet.
 
 ## Benches
 
