@@ -51,6 +51,16 @@ FB_FIRST = 10e-9
 FB_EDGE = 130e-12
 FB_RESISTANCE = 200
 
+# A run whose operating point fails gmin and source stepping falls back to a
+# pseudo-transient start, which drops the .ic preset. At ff one probe started
+# with vctrl at 0.32 V instead of 0.58 V and ran the ring 12 % slow. Every run
+# therefore takes the first good run's initial solution of the same deck as a
+# nodeset, and fails when its own initial solution misses the preset. The
+# nodeset stays fixed, because the ring starts from its balanced point and
+# picks its phase from the last digits of the operating point, so runs that
+# must line up (the align runs and the main run) need the same one.
+PRESET_TOLERANCE = 1e-3
+
 # ten-cycle transistor run
 SHORT_CYCLES = 10
 SHORT_OFFSET = 30e-12
@@ -245,6 +255,44 @@ def tran_lines(step_max, stop, save, options=""):
             "wrdata waves.txt " + " ".join(save), "rusage all", "quit", ".endc", ".end"]
 
 
+def preset_nodes(deck):
+    """Nodes and voltages of a deck's .ic lines."""
+    preset = {}
+    for line in deck.splitlines():
+        if line.lower().startswith(".ic "):
+            for node, value in re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", line, re.I):
+                preset[node.lower()] = float(value)
+    return preset
+
+
+def nodeset_lines(setup, title, preset):
+    """.nodeset of the first good initial solution of the deck with this title."""
+    solution = getattr(setup, "nodesets", {}).get(title)
+    if not solution:
+        return []
+    pairs = [f"v({node})={value:.6g}" for node, value in solution.items() if node not in preset]
+    return [".nodeset " + " ".join(pairs[:8])] + [
+        "+ " + " ".join(pairs[k:k + 8]) for k in range(8, len(pairs), 8)]
+
+
+def run_preset(setup, deck, name):
+    """Run a preset deck, check that it starts at its .ic, and keep the first initial solution."""
+    preset = preset_nodes(deck)
+    if not preset:
+        raise RuntimeError(f"{name}: the deck has no .ic preset")
+    log = spice.run(deck, setup.dir, name)
+    solution = measure.initial_solution(log)
+    for node, value in preset.items():
+        if node not in solution:
+            raise RuntimeError(f"{name}: preset node {node} is not in the initial solution")
+        if abs(solution[node] - value) > PRESET_TOLERANCE:
+            raise RuntimeError(f"{name}: the run started with {node} at {solution[node]:.4f} V, "
+                               f"not at its preset {value:.4f} V (lost operating point)")
+    if hasattr(setup, "nodesets"):
+        setup.nodesets.setdefault(deck.splitlines()[0], solution)
+    return log
+
+
 def loop_deck(setup, band, n, vstart, ref_rising, enable_at, stop, step_max, save):
     nsel1, nsel0 = NSEL[n]
     values = dict(
@@ -253,8 +301,10 @@ def loop_deck(setup, band, n, vstart, ref_rising, enable_at, stop, step_max, sav
         enable_at=f"{enable_at * 1e9:.4f}n", enable_end=f"{enable_at * 1e9 + 0.1:.4f}n",
         release=f"{RELEASE * 1e9:.4f}n", release_end=f"{RELEASE * 1e9 + 0.1:.4f}n",
         **band_levels(setup, band))
-    preset = " ".join(f"v(xtop.{node})={vstart:.6f}" for node in setup.filter_nodes)
-    lines = ["* whole loop", setup.includes(top=True), TOP.format(**values), f".ic {preset}"]
+    preset = {f"xtop.{node}": vstart for node in setup.filter_nodes}
+    lines = ["* whole loop", setup.includes(top=True), TOP.format(**values),
+             ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in preset.items())]
+    lines += nodeset_lines(setup, "* whole loop", preset)
     return "\n".join(lines + tran_lines(step_max, stop, save)) + "\n"
 
 
@@ -275,9 +325,12 @@ def settling_deck(setup, band, n, fit, vstart, ref_rising, enable_at, stop, step
         vdd=setup.vdd,
         enable_at=f"{enable_at * 1e9:.4f}n", enable_end=f"{enable_at * 1e9 + 0.1:.4f}n",
         **band_levels(setup, band))
-    preset = " ".join(f"v({node})={vstart:.6f}" for node in setup.filter_nodes)
-    lines = ["* loop with behavioural ring and dividers", setup.includes(),
-             SETTLING_TOP.format(**values), f".ic {preset} v(lead)=0"]
+    title = "* loop with behavioural ring and dividers"
+    preset = {node: vstart for node in setup.filter_nodes}
+    preset["lead"] = 0.0
+    lines = [title, setup.includes(), SETTLING_TOP.format(**values),
+             ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in preset.items())]
+    lines += nodeset_lines(setup, title, preset)
     return "\n".join(lines + tran_lines(step_max, stop, save, options)) + "\n"
 
 
@@ -365,7 +418,7 @@ def fit_gain(fit, volts):
 
 def probe(setup, deck, name):
     """fb edge and reference buffer delay of a probe run with the pump off."""
-    spice.run(deck, setup.dir, name)
+    run_preset(setup, deck, name)
     waves = measure.read_table(setup.dir / "waves.txt")
     measure.check_record(waves["time"], PROBE_STOP, 1e-12)
     ref_in = measure.edges(waves["time"], waves["v(ref_in)"], setup.vdd / 2, "rise")
@@ -397,7 +450,7 @@ def aligned(setup, make_deck, shift, stop, name, probed=None):
         stim = stimulus(anchor, delay, stop, shift)
         check_stop = anchor + PERIOD / 4
         deck = make_deck(stim.rising, stim.enable_at, check_stop, ["v(ref)", "v(fb)"])
-        spice.run(deck, setup.dir, f"{name}_align{attempt}")
+        run_preset(setup, deck, f"{name}_align{attempt}")
         waves = measure.read_table(setup.dir / "waves.txt")
         measure.check_record(waves["time"], check_stop, 1e-12)
         ref = measure.edges(waves["time"], waves["v(ref)"], setup.vdd / 2, "rise")
@@ -421,7 +474,7 @@ def fb_rise_time(setup, band, n, vlock):
     """10 to 90 % rise time of the transistor fb at the PFD, from a run with the pump off."""
     rising = [RELEASE + k * PERIOD for k in range(4)]
     deck = loop_deck(setup, band, n, vlock, rising, PROBE_STOP, PROBE_STOP, RING_STEP, ["v(fb)"])
-    spice.run(deck, setup.dir, "fb_edge")
+    run_preset(setup, deck, "fb_edge")
     waves = measure.read_table(setup.dir / "waves.txt")
     measure.check_record(waves["time"], PROBE_STOP, 1e-12)
     low = measure.edges(waves["time"], waves["v(fb)"], 0.1 * setup.vdd, "rise")
@@ -529,7 +582,7 @@ def run_whole(setup, band, n, vlock, stop, report):
     anchor = stim.first_pumped
     save = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(xtop.vctrl)", "v(vdd)", "i(vsupply)"]
     deck = make_deck(stim.rising, stim.enable_at, stop, save)
-    log = spice.run(deck, setup.dir, "loop")
+    log = run_preset(setup, deck, "loop")
     waves, ref, fb, stats = read_run(setup, stop, RING_STEP, log, "whole loop")
     time = waves["time"]
 
@@ -571,7 +624,7 @@ def run_settling(setup, band, n, fit, span, vfit, stop, report, fb_edge=FB_EDGE,
     anchor = stim.first_pumped
     save = ["v(ref)", "v(fb)", "v(vctrl)", "v(lead)"]
     deck = make_deck(stim.rising, stim.enable_at, stop, save)
-    log = spice.run(deck, setup.dir, "settling")
+    log = run_preset(setup, deck, "settling")
     waves, ref, fb, stats = read_run(setup, stop, SETTLING_STEP, log, "settling run")
 
     # The fitted curve holds near the points it came from, so vctrl must stay there.
@@ -643,7 +696,7 @@ def run_short(setup, band, n, vstart, settled_offset, report, probed=None):
     c1 = f"v(xtop.{integrator[0]})"
     save = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(xtop.vctrl)", c1, "v(vdd)", "i(vsupply)"]
     deck = make_deck(stim.rising, stim.enable_at, stop, save)
-    log = spice.run(deck, setup.dir, "transistor")
+    log = run_preset(setup, deck, "transistor")
     waves, ref, fb, stats = read_run(setup, stop, RING_STEP, log, "ten-cycle transistor run")
     time = waves["time"]
     good = True
@@ -741,6 +794,7 @@ def main(argv):
     stop = float(argv[argv.index("--stop-us") + 1]) * 1e-6 if "--stop-us" in argv else STOP
     setup = Setup("loop")
     setup.filter_nodes = lpf_nodes(setup.netlist)
+    setup.nodesets = {}
     n = TARGET_N[setup.corner]
     target = n * F_REF
     form = "whole transistor loop" if whole else "settling run and ten-cycle transistor run"

@@ -298,6 +298,39 @@ def run_stats(log):
     return {"points": points, "cpu_s": cpu_s, "points_per_s": points / cpu_s}
 
 
+def initial_solution(log):
+    """Node voltages of the 'Initial Transient Solution' table in an ngspice log.
+
+    Source branch currents (names with '#') are left out. The table ends at
+    the first blank line after its header.
+    """
+    lines = log.splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise MeasureError("log has no 'Initial Transient Solution' table") from None
+    header = next((k for k in range(start + 1, min(start + 6, len(lines)))
+                   if lines[k].split() == ["Node", "Voltage"]), None)
+    if header is None or not lines[header + 1].strip().startswith("----"):
+        raise MeasureError("the initial solution has no 'Node Voltage' header")
+
+    nodes = {}
+    for line in lines[header + 2:]:
+        fields = line.split()
+        if not fields:
+            break
+        if len(fields) != 2 or not _is_number(fields[1]):
+            raise MeasureError(f"unreadable line in the initial solution: {line.strip()!r}")
+        value = float(fields[1])
+        if not math.isfinite(value):
+            raise MeasureError(f"{fields[0]} is {fields[1]} in the initial solution")
+        if "#" not in fields[0]:
+            nodes[fields[0].lower()] = value
+    if not nodes:
+        raise MeasureError("the initial solution lists no node")
+    return nodes
+
+
 def check_record(t, stop, tolerance):
     """Fail unless the record runs from zero to within tolerance of stop."""
     t = np.asarray(t, dtype=float)

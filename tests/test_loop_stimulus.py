@@ -206,3 +206,63 @@ def test_settling_fb_edge_takes_the_asked_rise_time(tmp_path, edge):
     high = measure.edges(times, wave, 1.08, "rise")[0]
     assert high - low == pytest.approx(edge, rel=0.01)
     assert (low + high) / 2 == pytest.approx(30e-9, abs=1e-13)
+
+
+# preset check and nodeset
+
+def solution_log(nodes):
+    rows = "\n".join(f"{node:<38} {value:g}" for node, value in nodes.items())
+    return ("Initial Transient Solution\n--------------------------\n\n"
+            "Node                                   Voltage\n----                                   -------\n"
+            f"{rows}\nvsupply#branch                     -0.0043\n\n")
+
+
+def test_preset_nodes_read_from_the_deck(tmp_path):
+    deck = loop.loop_deck(FakeSetup(tmp_path), 5, 20, 0.61, [2e-9, 22e-9], 30e-9, 40e-9,
+                          loop.RING_STEP, ["v(fb)"])
+    assert loop.preset_nodes(deck) == {"xtop.vctrl": 0.61, "xtop.xlpf.zero": 0.61}
+
+
+def test_run_preset_keeps_the_first_good_start_as_the_nodeset(tmp_path, monkeypatch):
+    setup = FakeSetup(tmp_path)
+    setup.dir, setup.nodesets = tmp_path, {}
+    good = {"xtop.vctrl": 0.6105, "xtop.xlpf.zero": 0.6102, "xtop.xbias.pb": 0.7437}
+    monkeypatch.setattr(loop.spice, "run", lambda deck, rundir, name: solution_log(good))
+    deck = loop.loop_deck(setup, 5, 20, 0.61, [2e-9, 22e-9], 30e-9, 40e-9, loop.RING_STEP, ["v(fb)"])
+    assert ".nodeset" not in deck
+    loop.run_preset(setup, deck, "probe")
+    assert setup.nodesets["* whole loop"]["xtop.xbias.pb"] == pytest.approx(0.7437)
+
+    # the next deck starts from it, with its own preset left to .ic
+    deck = loop.loop_deck(setup, 5, 20, 0.58, [2e-9, 22e-9], 30e-9, 40e-9, loop.RING_STEP, ["v(fb)"])
+    nodeset = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    assert "v(xtop.xbias.pb)=0.7437" in nodeset and "xtop.vctrl" not in nodeset
+
+    # a later good run leaves the first solution in place
+    later = dict(good, **{"xtop.vctrl": 0.58, "xtop.xlpf.zero": 0.58, "xtop.xbias.pb": 0.7441})
+    monkeypatch.setattr(loop.spice, "run", lambda deck, rundir, name: solution_log(later))
+    loop.run_preset(setup, deck, "probe")
+    assert setup.nodesets["* whole loop"]["xtop.xbias.pb"] == pytest.approx(0.7437)
+
+
+@pytest.mark.parametrize("vctrl", [0.3175, 0.6125, 0.6075])
+def test_run_preset_fails_on_a_lost_preset(tmp_path, monkeypatch, vctrl):
+    setup = FakeSetup(tmp_path)
+    setup.dir, setup.nodesets = tmp_path, {}
+    lost = {"xtop.vctrl": vctrl, "xtop.xlpf.zero": 0.61}
+    monkeypatch.setattr(loop.spice, "run", lambda deck, rundir, name: solution_log(lost))
+    deck = loop.loop_deck(setup, 5, 20, 0.61, [2e-9, 22e-9], 30e-9, 40e-9, loop.RING_STEP, ["v(fb)"])
+    with pytest.raises(RuntimeError, match="xtop.vctrl"):
+        loop.run_preset(setup, deck, "probe")
+    assert setup.nodesets == {}
+
+
+def test_run_preset_fails_without_a_solution_or_preset(tmp_path, monkeypatch):
+    setup = FakeSetup(tmp_path)
+    setup.dir, setup.nodesets = tmp_path, {}
+    monkeypatch.setattr(loop.spice, "run", lambda deck, rundir, name: "no table here\n")
+    deck = loop.loop_deck(setup, 5, 20, 0.61, [2e-9, 22e-9], 30e-9, 40e-9, loop.RING_STEP, ["v(fb)"])
+    with pytest.raises(measure.MeasureError):
+        loop.run_preset(setup, deck, "probe")
+    with pytest.raises(RuntimeError, match="no .ic"):
+        loop.run_preset(setup, "* whole loop\n.end\n", "probe")

@@ -8,7 +8,7 @@ import pytest
 from hopquad.measure import (MeasureError, check_record, edges, edges_between, first_stepped,
                              lock_figures, lock_verdict, offset_near, pair_offsets, read_table,
                              run_stats, settling_time, spur_dbc, spur_dbc_hann, step_difference_pct,
-                             supply_power_mw)
+                             supply_power_mw, initial_solution)
 
 CASES = Path(__file__).parent / "cases"
 SAMPLE = CASES / "rc_wrdata.txt"
@@ -555,3 +555,40 @@ def test_spur_hann_bad_input():
         spur_dbc_hann(t, tones(t, -40, -40), F_REF, 3)
     with pytest.raises(MeasureError):
         spur_dbc_hann(t[t < 150e-9], tones(t[t < 150e-9], -40, -40), F_REF, 10)
+
+
+# initial_solution
+
+IC_LOG = CASES / "divider_ic.log"
+
+
+def test_initial_solution_real_log():
+    nodes = initial_solution(IC_LOG.read_text())
+    assert nodes == {"in": pytest.approx(1.2), "mid": pytest.approx(0.5), "low": pytest.approx(0.6)}
+
+
+def test_initial_solution_leaves_out_branches():
+    assert not any("#" in node for node in initial_solution(IC_LOG.read_text()))
+
+
+def test_initial_solution_missing_table():
+    log = IC_LOG.read_text().replace("Initial Transient Solution", "Operating Point")
+    with pytest.raises(MeasureError):
+        initial_solution(log)
+
+
+@pytest.mark.parametrize("bad", ["mid                                        nan",
+                                 "mid                                 0.5 0.6",
+                                 "mid                                        abc"])
+def test_initial_solution_garbled_line(bad):
+    log = IC_LOG.read_text().replace("mid                                        0.5", bad)
+    with pytest.raises(MeasureError):
+        initial_solution(log)
+
+
+def test_initial_solution_empty_table():
+    text = IC_LOG.read_text()
+    start = text.index("in                                         1.2")
+    end = text.index("No. of Data Rows")
+    with pytest.raises(MeasureError):
+        initial_solution(text[:start] + "\n" + text[end:])
