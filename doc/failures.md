@@ -196,4 +196,4 @@ The ten-cycle transistor run judged the direction of its correction from `vctrl`
 
 After the bias filters went in, the oscillator sweep at tt and -40 °C and the loop's probe at tt stopped on `xbias.pb` at their operating points. The oscillator sweep now seeds `xbias.pb` with a nodeset and the loop decks shunt every node with 1 TΩ, which cleared both.
 
-At ff a pump-off probe of the loop then found the ring at 700 MHz instead of 800 MHz at the same `vctrl`, so the ten-cycle run could not trim its start. The bias core alone gave one operating point at ff from 24 different nodesets at each of -40, 27 and 125 °C. The probe's log showed the real cause. Dynamic gmin, true gmin and source stepping all failed on the whole deck at that `vctrl`, and ngspice fell back to its pseudo-transient start, which drops the `.ic` on the filter. The run began with `vctrl` at 0.317 V instead of 0.581 V, and with the pump off it stayed there. Every loop run now takes the first good initial solution of its deck as a `.nodeset` and fails when its own initial solution misses the preset by more than 1 mV. A first version took the previous run's solution instead. Its last digits changed from run to run, and the ring, which starts from its balanced point, then started in another phase in the main run than in the align runs (a start offset of 652.75 ps for 1 ps asked at ff). With one fixed nodeset the ten-cycle run at ff started within 0.31 ps of its aim and locked (`signoff sim signoff/hopquad.toml loop --corner ff`).
+At ff a pump-off probe of the loop then found the ring at 700 MHz instead of 800 MHz at the same `vctrl`, so the ten-cycle run could not trim its start. A DC study of the bias core alone at ff, which is not kept in the repository, found no second operating point, and the probe's log showed the real cause. Dynamic gmin, true gmin and source stepping all failed on the whole deck at that `vctrl`, and ngspice fell back to its pseudo-transient start, which drops the `.ic` on the filter. The run began with `vctrl` at 0.317 V instead of 0.581 V, and with the pump off it stayed there. Every loop run now takes the first good initial solution of its deck as a `.nodeset` and fails when its own initial solution misses the preset by more than 1 mV. A first version took the previous run's solution instead. Its last digits changed from run to run, and the ring, which starts from its balanced point, then started in another phase in the main run than in the align runs (a start offset of 652.75 ps for 1 ps asked at ff). With one fixed nodeset the ten-cycle run at ff started within 0.31 ps of its aim and locked (`signoff sim signoff/hopquad.toml loop --corner ff`).
