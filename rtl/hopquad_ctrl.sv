@@ -1,7 +1,9 @@
 // hopquad control logic
 
 module hopquad_ctrl #(
-  parameter int STARTUP_CYCLES = 64,
+  // The preset path settles C1 with (R1 + the preset gate) * C1, 1.27 us or 64
+  // cycles at tt, so the start-up holds six of those before the first count.
+  parameter int STARTUP_CYCLES = 384,
   parameter int GUARD_CYCLES = 8,
   parameter int SEARCH_CYCLES = 128,
   parameter int SETTLE_CYCLES = 256,

@@ -9,6 +9,7 @@ module hopquad_ctrl_tb;
   localparam int CASES = 18;
   localparam int OUTPUT_BITS = 28;
   localparam int CALIBRATION_LIMIT = 4000;
+  localparam int STARTUP_CYCLES = 384;
 
   // Case stimulus and its margins
   localparam real TARGET_HZ = 900.0e6;
@@ -389,13 +390,14 @@ module hopquad_ctrl_tb;
     rst_n = 1'b1;
 
     // walk every read address through start-up and the search
-    for (int i = 0; i < 600; i++) begin
+    for (int i = 0; i < STARTUP_CYCLES + 600; i++) begin
       @(negedge clk_ref);
       addr = i[2:0];
       #1000;
       note_unknowns();
-      if (i == 40) check(div_rstb === 1'b0 && preset === 1'b1, "start-up holds the divider and preset");
-      if (i == 100) check(div_rstb === 1'b1 && preset === 1'b1 && cp_en === 1'b0, "search at vmid");
+      if (i == 40 || i == STARTUP_CYCLES - 4)
+        check(div_rstb === 1'b0 && preset === 1'b1, $sformatf("start-up holds the divider and preset at cycle %0d", i));
+      if (i == STARTUP_CYCLES + 36) check(div_rstb === 1'b1 && preset === 1'b1 && cp_en === 1'b0, "search at vmid");
     end
     check(unknown_bits == '0, $sformatf("unknown output bits %b", unknown_bits));
     end_case();
@@ -440,7 +442,8 @@ module hopquad_ctrl_tb;
     end
 
     // BAND follows the search
-    cycles(120);
+    wait_level(5, 1'b1, STARTUP_CYCLES, waited);
+    cycles(60);
     read_register(ADDR_BAND, value);
     check(value == {5'b0, band} && band == 3'd4, $sformatf("BAND reads %h during the first try", value));
 
@@ -572,7 +575,7 @@ module hopquad_ctrl_tb;
     synth_jitter = 40;
     synth_start = $realtime + REF_PERIOD;
     synth_on = 1'b1;
-    wait_level(0, 1'b1, 64 + 3 * 136 + 256 + 5 * 32 + 8, waited);
+    wait_level(0, 1'b1, STARTUP_CYCLES + 3 * 136 + 256 + 5 * 32 + 8, waited);
     check(lock === 1'b1, $sformatf("aligned feedback: no lock within %0d cycles", waited));
     $display("note: aligned feedback locked after %0d cycles on band %0d", waited, band);
     check(band == 3'd7, $sformatf("aligned feedback reads 128 at every try, band %0d", band));
@@ -685,7 +688,7 @@ module hopquad_ctrl_tb;
     cycles(1);
     check(div_rstb === 1'b0, "start bit did not restart the sequence");
     moved = 0;
-    while (div_rstb !== 1'b1 && moved < 100) begin
+    while (div_rstb !== 1'b1 && moved < STARTUP_CYCLES + 36) begin
       @(posedge clk_ref);
       moved = moved + 1;
     end
