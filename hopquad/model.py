@@ -433,6 +433,23 @@ def calibration_reports(log):
     return found
 
 
+FIRST_COUNT = re.compile(r"calibration_tb: first count vctrl (\S+) to (\S+) V from vmid")
+
+
+def first_count(log):
+    """vctrl less vmid at the start and end of the search's first count, in volts."""
+    found = FIRST_COUNT.findall(log)
+    if len(found) != 1:
+        raise ModelError(f"calibration run printed {len(found)} first-count lines, not one")
+    try:
+        start, end = (float(value) for value in found[0])
+    except ValueError:
+        raise ModelError(f"garbled first-count line: {found[0]}") from None
+    if not (math.isfinite(start) and math.isfinite(end)):
+        raise ModelError("first-count vctrl is not finite")
+    return start, end
+
+
 class Runner:
     """Compiled model images and one parameter file in a run folder."""
 
@@ -464,7 +481,9 @@ class Runner:
         log = run_model(self.calibration, self.path,
                         [f"nsel={nsel_code(n)}", f"temp_c={temp:g}", f"out={out}"] + list(extra),
                         self.dir, name)
-        return calibration_reports(log), read_pairs(out)[0]
+        reports = calibration_reports(log)
+        reports["first_count"] = first_count(log)
+        return reports, read_pairs(out)[0]
 
 
 def aligned_start(runner, band, n, vlock, temp, name):
@@ -681,10 +700,12 @@ def gather_curves(setup, ends, temp, drift, hi_on):
 def calibration_row(runner, n, temp, report=True):
     reports, _ = runner.calibrate(f"calibrate_{n}_{temp:g}", n, temp)
     settled = reports["settled"]
+    start, end = reports["first_count"]
     ok = int(settled["lock"] == 1 and settled["error"] == 0 and settled["hi"] == 0 and settled["lo"] == 0)
     progress(f"N = {n} at {temp:g} C: band {settled['band']}, vctrl {settled['vctrl']:.4f} V, "
              f"lock {settled['lock']}, error {settled['error']}, drift {settled['drift']}, "
-             f"hi {settled['hi']}, lo {settled['lo']}, search {reports['search']['cycles']} cycles")
+             f"hi {settled['hi']}, lo {settled['lo']}, search {reports['search']['cycles']} cycles, "
+             f"first count at {start * 1e3:+.2f} to {end * 1e3:+.2f} mV from vmid")
     if report:
         print(f"calibrated = {ok}")
     return settled["band"], ok

@@ -43,6 +43,17 @@ module calibration_tb;
   always @(dut.pairs) if (out != 0) $fdisplay(out, "pair %.6e %.6e %.6e %.2f",
                                                dut.ref_time * 1e-12, phase_error, vctrl, temp_c);
 
+  // Report vctrl over the search's first count
+  real count_start;
+
+  initial begin
+    @(posedge ctrl.measuring);
+    count_start = vctrl - hopquad_model::vmid;
+    @(negedge ctrl.measuring);
+    $display("calibration_tb: first count vctrl %+.6f to %+.6f V from vmid", count_start,
+             vctrl - hopquad_model::vmid);
+  end
+
   task automatic write_ctrl(logic [7:0] value);
     @(negedge clock);
     addr = 3'd0;

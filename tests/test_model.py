@@ -183,6 +183,20 @@ def test_calibration_report_needs_its_settled_line():
         model.calibration_reports(line.replace("settled", "search"))
 
 
+def test_first_count_reads_both_ends_with_their_sign():
+    line = "calibration_tb: first count vctrl -0.04897 to -0.00652 V from vmid\n"
+    assert model.first_count("noise\n" + line) == (-0.04897, -0.00652)
+    assert model.first_count(line.replace("-0.04897", "0.0012")) == (0.0012, -0.00652)
+
+
+@pytest.mark.parametrize("log", ["", "calibration_tb: first count vctrl nan to 0.001 V from vmid",
+                                 "calibration_tb: first count vctrl oops to 0.001 V from vmid",
+                                 "calibration_tb: first count vctrl 0.001 to 0.001 V from vmid\n" * 2])
+def test_missing_or_garbled_first_count_fails(log):
+    with pytest.raises(model.ModelError):
+        model.first_count(log)
+
+
 # The model itself
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
@@ -261,3 +275,14 @@ def test_pump_compliance_holds_vctrl_inside_the_supply(tmp_path):
     _, fb = runner.loop_case("case", 3, 18, ["vctrl_start=0.3", "first_ps=1e9", "stop_ps=3000000"])
     assert fb.shape[0] > 50
     assert fb[-1, 1] == pytest.approx(0.0, abs=0.01)
+
+
+@needs_icarus
+def test_first_search_count_sees_the_settled_preset(tmp_path):
+    # the filter starts at ground, so vctrl approaches vmid from below
+    runner = model.Runner(tmp_path, example_params(), "test")
+    reports, _ = runner.calibrate("case", 18, 27.0)
+    start, end = reports["first_count"]
+    print(f"first count at {start * 1e3:+.3f} to {end * 1e3:+.3f} mV from vmid")
+    assert -2e-3 < start < 0
+    assert start < end <= 0
