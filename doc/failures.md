@@ -195,3 +195,9 @@ The ten-cycle transistor run judged the direction of its correction from `vctrl`
 ## Bias core landed in another state
 
 After the bias filters went in, the oscillator sweep at tt and -40 °C and the loop's probe at tt stopped on `xbias.pb` at their operating points, and at ff a pump-off probe of the loop found the ring at 700 MHz instead of 800 MHz at the same `vctrl`, so the ten-cycle run could not trim its start. The oscillator sweep now seeds `xbias.pb` with a nodeset and the loop decks shunt every node with 1 TΩ, which cleared the first two. The third is open: the bias core must get a start-up that leaves it one operating point.
+
+## Start-up released the preset after one time constant
+
+The first count of the band search saw `vctrl` 39 to 50 mV below `vmid` at its start and 5 to 7 mV below at its end at tt, and 58 to 86 mV below at its start at ss (model, parameters of -40 and 125 °C), because the start-up held `preset` for 64 reference cycles. The preset gate pulls C1 to `vmid` through the zero resistor, so the slow pole is (R + Rpreset)·C1, 1.27 µs at tt and 27 °C (63.5 reference cycles), and `vctrl` carries the gate's share of the C1 error. The gate reaches 11.6 kΩ at ss and -40 °C, where the time constant is 1.8 µs.
+
+The start-up now holds the preset for 384 cycles, about six time constants at tt. The first count starts 0.24 to 0.38 mV below `vmid` at tt and 1.09 to 2.38 mV below at ss. Every band picked at tt and ss is unchanged, and so are the bandwidth, peaking, drift and lock-time figures. The search from reset takes 320 cycles (6.4 µs) longer. N = 18 at ss and 125 °C now searches to band 5 and takes one window step to band 6, which costs 256 cycles more, because the low `vctrl` had slowed band 6 enough in its count for the search to pick it directly.

@@ -62,6 +62,6 @@ The file is named by the plusarg `+model_params=PATH` and read at time zero. Lin
 
 ## Running it
 
-`python3 -m hopquad.model` is the `model` bench. At its corner and temperature it runs the pump, filter, window and oscillator block benches, writes `model.params` into its run folder, and runs `loop_tb.sv` (the model alone from a preset) and `calibration_tb.sv` (the model with `rtl/hopquad_ctrl.sv`). `make model CORNER=ss TEMP=-40` runs it with its own run folder under `build/model/`.
+`python3 -m hopquad.model` is the `model` bench. At its corner and temperature it runs the pump, filter, window and oscillator block benches, writes `model.params` into its run folder, and runs `loop_tb.sv` (the model alone from a preset) and `calibration_tb.sv` (the model with `rtl/hopquad_ctrl.sv`). `calibration_tb.sv` also prints `vctrl` less `vmid` at the start and end of the search's first count, which shows whether the start-up let the preset settle, and the bench logs it with each calibration. `make model CORNER=ss TEMP=-40` runs it with its own run folder under `build/model/`.
 
 For a comparison with the transistor loop, `hopquad.model.phase_step(setup, band, n, vlock, step_s, stop_s, curve=None)` fits the model at the setup's corner, presets C1 and C2 to `vlock`, lines the reference up with `fb`, delays the reference by `step_s` from the first pumped edge on, and returns the reference times (zero at the first stepped edge) and the offsets t_fb − t_ref up to `stop_s`.
