@@ -197,3 +197,9 @@ The ten-cycle transistor run judged the direction of its correction from `vctrl`
 After the bias filters went in, the oscillator sweep at tt and -40 °C and the loop's probe at tt stopped on `xbias.pb` at their operating points. The oscillator sweep now seeds `xbias.pb` with a nodeset and the loop decks shunt every node with 1 TΩ, which cleared both.
 
 At ff a pump-off probe of the loop then found the ring at 700 MHz instead of 800 MHz at the same `vctrl`, so the ten-cycle run could not trim its start. A DC study of the bias core alone at ff, which is not kept in the repository, found no second operating point, and the probe's log showed the real cause. Dynamic gmin, true gmin and source stepping all failed on the whole deck at that `vctrl`, and ngspice fell back to its pseudo-transient start, which drops the `.ic` on the filter. The run began with `vctrl` at 0.317 V instead of 0.581 V, and with the pump off it stayed there. Every loop run now takes the first good initial solution of its deck as a `.nodeset` and fails when its own initial solution misses the preset by more than 1 mV. A first version took the previous run's solution instead. Its last digits changed from run to run, and the ring, which starts from its balanced point, then started in another phase in the main run than in the align runs (a start offset of 652.75 ps for 1 ps asked at ff). With one fixed nodeset the ten-cycle run at ff started within 0.31 ps of its aim and locked (`signoff sim signoff/hopquad.toml loop --corner ff`).
+
+## Start-up released the preset after one time constant
+
+The first count of the band search saw `vctrl` 39 to 50 mV below `vmid` at its start and 5 to 7 mV below at its end at tt, and 58 to 86 mV below at its start at ss (model, parameters of -40 and 125 °C), because the start-up held `preset` for 64 reference cycles. The preset gate pulls C1 to `vmid` through the zero resistor, so the slow pole is (R + Rpreset)·C1, 1.27 µs at tt and 27 °C (63.5 reference cycles), and `vctrl` carries the gate's share of the C1 error. The gate reaches 11.6 kΩ at ss and -40 °C, where the time constant is 1.8 µs.
+
+The start-up now holds the preset for 384 cycles, about six time constants at tt. The first count starts 0.24 to 0.38 mV below `vmid` at tt and 1.09 to 2.38 mV below at ss. Every band picked at tt and ss is unchanged, and so are the bandwidth, peaking, drift and lock-time figures. The search from reset takes 320 cycles (6.4 µs) longer. N = 18 at ss and 125 °C now searches to band 5 and takes one window step to band 6, which costs 256 cycles more, because the low `vctrl` had slowed band 6 enough in its count for the search to pick it directly.
