@@ -165,5 +165,5 @@ The first transistor loop, its benches and its figures were read again, and the 
    * - M1
      - The 64-cycle start-up is about one time constant of the preset path, so the first search count sees ``vctrl`` 6 to 49 mV below ``vmid`` and a target just below a band's ``vmid`` frequency costs one window step.
      - degrades margin
-     - Open (listed as ``startup_preset``).
-     - ``model`` calibration run at tt.
+     - The start-up holds the preset for 384 cycles, about six time constants at tt. The first count now starts 0.24 to 0.38 mV below ``vmid`` at tt and 1.09 to 2.38 mV below at ss.
+     - ``model`` calibration runs at tt and ss (the first count's ``vctrl`` is printed with each calibration), and the ``logic`` reset case, which fails with the old 64-cycle hold.

@@ -177,7 +177,7 @@ The top level adds `band2..0`, `nsel1..0`, `cp_en`, `preset`, `div_rstb`, `mon_c
 
 ## Control logic
 
-`rtl/hopquad_ctrl.sv` runs on `clk_ref` (50 MHz) with an active-low asynchronous reset, and counts `fb` in its own clock domain. After reset it holds `div_rstb` low, `preset` high and `cp_en` low for 64 reference cycles, then searches the band by a binary search of 128-cycle counts of `fb`, closes the loop and reads the window comparator every 256 cycles. Only `win_hi` at band 7 or `win_lo` at band 0 ends in `error`, with `cp_en` low and `preset` high; a window step back to the band it came from ends the search there and sets `drift`. Lock is declared after four consecutive 32-cycle counts of exactly 32, sampled on the falling edge of `clk_ref`. After lock the count differences add up, and loss of lock is declared when the sum reaches ±2. A watchdog in the `fb` domain drops `lock` after 8 `fb` cycles without a reference edge and sets a sticky reference-lost bit. A write to CTRL that changes `nsel` restarts the sequence. Writes in the first two reference cycles after `rst_n` rises are ignored, because the register block sits behind a two-flop reset synchroniser.
+`rtl/hopquad_ctrl.sv` runs on `clk_ref` (50 MHz) with an active-low asynchronous reset, and counts `fb` in its own clock domain. After reset it holds `div_rstb` low, `preset` high and `cp_en` low for 384 reference cycles (about six time constants of the preset path), then searches the band by a binary search of 128-cycle counts of `fb`, closes the loop and reads the window comparator every 256 cycles. Only `win_hi` at band 7 or `win_lo` at band 0 ends in `error`, with `cp_en` low and `preset` high; a window step back to the band it came from ends the search there and sets `drift`. Lock is declared after four consecutive 32-cycle counts of exactly 32, sampled on the falling edge of `clk_ref`. After lock the count differences add up, and loss of lock is declared when the sum reaches ±2. A watchdog in the `fb` domain drops `lock` after 8 `fb` cycles without a reference edge and sets a sticky reference-lost bit. A write to CTRL that changes `nsel` restarts the sequence. Writes in the first two reference cycles after `rst_n` rises are ignored, because the register block sits behind a two-flop reset synchroniser.
 
 The monitor reading runs on request: a 6-bit SAR on the ladder code in two passes, `mon_swap` low and then high. `mon_cmp` is 1 when the XOR average is above the ladder with `mon_swap` low, and the logic inverts the swapped pass. Code 0 is 82° and each code 0.25°, and the reading is the mean of the two codes.
 
@@ -189,7 +189,7 @@ The monitor reading runs on request: a 6-bit SAR on the ladder code in two passe
 | 3 | MONITOR | signed error in 0.125° steps [6:0], valid [7]; a write starts a reading |
 | 4 | ID | 0x51 |
 
-`make logic` runs its self-checking testbench around the model in Icarus Verilog, and `make logic-synth` maps it onto the kit's typical standard cells through Yosys (839 cells, 15,122 µm² in that run). The kit's OpenROAD flow has not been run on it yet.
+`make logic` runs its self-checking testbench around the model in Icarus Verilog, and `make logic-synth` maps it onto the kit's typical standard cells through Yosys (835 cells, 15,090 µm² in a run of `make logic-synth` after the start-up hold went to 384 cycles). The kit's OpenROAD flow has not been run on it yet.
 
 ## Benches
 
