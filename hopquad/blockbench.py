@@ -11,7 +11,7 @@ import numpy as np
 from . import measure, spice
 from .bench import BLOCK_FILES, ROOT
 
-BENCHES = ("cp", "pfd", "div2", "wincomp", "monitor", "divn")
+BENCHES = ("cp", "pfd", "div2", "wincomp", "monitor", "divn", "bias")
 FAILED = re.compile(r"\bfailed\b|no such vector|out of interval", re.I)
 
 
@@ -725,7 +725,53 @@ def post_monitor(figures, rundir, vdd):
     return check_monitor(measure.read_table(rundir / "waves.txt"), vdd)
 
 
-POST = {"monitor": post_monitor, "divn": post_divn, "pfd": post_pfd, "cp": post_cp, "div2": post_div2, "wincomp": post_wincomp}
+# bias power-up
+
+BIAS_OUTPUTS = ("cp", "vi", "ring", "cmp", "mon")
+
+
+def check_bias(figures, waves, settle=24e-6, tolerance_pct=1.0):
+    """Compare each output's current after power-up with the operating point at full supply.
+
+    The power-up ends on the same state when every current over the last part
+    of the record, from settle on, is within tolerance_pct of its value in
+    the operating point.
+    """
+    time = waves["time"]
+    if time[-1] <= settle:
+        raise BenchFailure(f"bias record ends at {time[-1] * 1e6:.2f} us, before {settle * 1e6:g} us")
+    extra, failures = {}, []
+    for output in BIAS_OUTPUTS:
+        key = f"op_{output}_ua"
+        if key not in figures:
+            raise BenchFailure(f"bias printed no {key}")
+        reference = figures[key]
+        if not reference > 0:
+            failures.append(f"ib_{output} is {reference:.3f} uA in the operating point")
+            continue
+        current = 1e6 * waves[f"i(vsense_{output})"][time >= settle]
+        worst = float(np.max(np.abs(current / reference - 1))) * 100
+        extra[f"powerup_{output}_ua"] = float(np.mean(current))
+        extra[f"powerup_{output}_error_pct"] = worst
+        if worst > tolerance_pct:
+            failures.append(f"ib_{output} ends {worst:.2f} % away from its operating point after power-up")
+
+    # time for the ring current to come within the tolerance and stay there
+    ring = 1e6 * waves["i(vsense_ring)"]
+    outside = np.abs(ring / figures["op_ring_ua"] - 1) * 100 > tolerance_pct
+    if outside[-1]:
+        extra["powerup_ring_us"] = float("nan")
+    else:
+        last = np.nonzero(outside)[0]
+        extra["powerup_ring_us"] = float(time[last[-1] + 1] if last.size else time[0]) * 1e6
+    return extra, failures
+
+
+def post_bias(figures, rundir, vdd):
+    return check_bias(figures, measure.read_table(rundir / "waves.txt"))
+
+
+POST = {"monitor": post_monitor, "divn": post_divn, "pfd": post_pfd, "cp": post_cp, "div2": post_div2, "wincomp": post_wincomp, "bias": post_bias}
 
 
 def run_bench(name, corner="tt", temp=None, vdd=None, circuits=None, rundir=None, simulate=True):

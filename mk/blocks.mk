@@ -1,7 +1,7 @@
 # block testbenches, one corner a run (make bench-cp CORNER=ss)
 
 CORNER ?= tt
-BLOCK_BENCHES := cp pfd div2 wincomp monitor divn
+BLOCK_BENCHES := cp pfd div2 wincomp monitor divn bias
 
 .PHONY: $(addprefix bench-,$(BLOCK_BENCHES)) bench-blocks bench-decks
 

@@ -351,3 +351,52 @@ def test_monitor_deck_is_current():
     committed = (ROOT / "benches" / "monitor.sp").read_text()
     assert committed == bb.monitor_deck()
     assert committed.count(" monitor\n") == len(bb.MONITOR_SKEWS)
+
+
+# bias power-up
+
+def bias_waves(scale=1.0, tau=2e-6, stop=30e-6):
+    time = np.linspace(0, stop, 3001)
+    waves = {"time": time}
+    for output, current in zip(bb.BIAS_OUTPUTS, (20e-6, 20e-6, 35e-6, 10e-6, 10e-6)):
+        waves[f"i(vsense_{output})"] = scale * current * (1 - np.exp(-time / tau))
+    return waves
+
+
+def bias_figures():
+    return {"op_cp_ua": 20.0, "op_vi_ua": 20.0, "op_ring_ua": 35.0, "op_cmp_ua": 10.0, "op_mon_ua": 10.0}
+
+
+def test_bias_power_up_reaches_the_operating_point():
+    extra, failures = bb.check_bias(bias_figures(), bias_waves())
+    assert failures == []
+    assert extra["powerup_ring_ua"] == pytest.approx(35.0, rel=1e-4)
+    # within 1 % after ln(100) time constants
+    assert extra["powerup_ring_us"] == pytest.approx(2 * np.log(100), abs=0.02)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0, -1.0])
+def test_bias_power_up_in_another_state_fails(scale):
+    _, failures = bb.check_bias(bias_figures(), bias_waves(scale))
+    assert len(failures) == len(bb.BIAS_OUTPUTS)
+
+
+def test_bias_slow_ring_current_fails_and_reads_no_time():
+    extra, failures = bb.check_bias(bias_figures(), bias_waves(tau=10e-6))
+    assert any("ib_ring" in failure for failure in failures)
+    assert np.isnan(extra["powerup_ring_us"])
+
+
+def test_bias_zero_operating_point_fails():
+    figures = dict(bias_figures(), op_vi_ua=0.0)
+    _, failures = bb.check_bias(figures, bias_waves())
+    assert any("ib_vi is 0.000 uA" in failure for failure in failures)
+
+
+def test_bias_missing_figure_or_short_record_fails():
+    figures = bias_figures()
+    del figures["op_mon_ua"]
+    with pytest.raises(bb.BenchFailure):
+        bb.check_bias(figures, bias_waves())
+    with pytest.raises(bb.BenchFailure):
+        bb.check_bias(bias_figures(), bias_waves(stop=20e-6))

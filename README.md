@@ -126,6 +126,8 @@ From the block testbenches (`make bench-<block> CORNER=<corner>`, schematic). Th
 
 The pump has no dead zone at any corner: its net charge rises through zero in every 5 ps step, although the shortest reset pulse is 110 ps at ff.
 
+The `bias` testbench (`make bench-bias CORNER=..`, or `python3 -m hopquad.blockbench bias --corner .. --temp ..` for the other temperature end) compares the operating point at full supply with a power-up from zero supply in 1 µs. At tt, ss and ff, each at -40 and 125 °C, every output current ends within 0.17 % of its operating point, so the core starts into the same state. The filtered `ib_ring` comes within 1 % of its final value 11.9 to 15.7 µs after the ramp starts at tt and ff, and 17.5 to 18.8 µs at ss, so you should release `rst_n` no sooner than 20 µs after the supply is up.
+
 ## Running it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, Icarus Verilog 13, Python 3 with numpy 2 and pytest, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`. The plot scripts in `doc/plots/` need matplotlib, which CI does not install.
