@@ -148,6 +148,31 @@ The first jitter estimate was 38 to 40 ps rms against 12 ps at every corner. The
 
 The ring's fixed current and the V-I mirrors now take their gates through 520 kΩ and 3.75 pF filters, which cut the control share to about 26 ps at tt in a quick `.noise` estimate.
 
+After the filters, the control share at tt came from many devices, and the largest, the replica diode, carried about 17 % of its power. The split below comes from the bench's own control-path `.noise` deck at its tt lock point (band 4), rerun with a summary by device and taken through the same loop budget. The 520 kΩ filter resistor shows up in it through its own thermal noise above the 80 kHz corner.
+
+| Device | Block | tt, after the filters (ps) |
+|---|---|---|
+| Replica diode `XN1` | `replica_bias` | 10.8 |
+| `ibias` diode `XP2` | `band_dac` | 10.6 |
+| Band 4 `ibias` leg `XP44` | `band_dac` | 9.1 |
+| Filter resistor `XRFR` | `bias` | 8.6 |
+| `iin` diode `XP1` | `band_dac` | 7.2 |
+| Band 4 `iin` leg `XP34` | `band_dac` | 6.2 |
+| `ib_ring` output `XM_ib_ring` | `bias` | 5.0 |
+| Sum mirrors `XMPS` and `XMPO` | `vi` | 4.2 and 4.1 |
+
+The second attempt made every band DAC mirror device 1 µm long at its old W/L, which cuts its flicker to a quarter at the same gate voltage, and degenerated the `ibias` side by 2.7 kΩ (about one 1/gm, 90 mV). The replica diode got four tail fingers instead of two, so it is quieter against the same tail current, and every DAC leg now mirrors at twice its band gain. The DAC therefore draws twice the current it did (up to 380 µA at ff). The third attempt degenerated the `iin` side by 2 kΩ, which leaves `iin` at about 0.5 V at ss and -40 °C with the V-I at full current, and made the `ib_ring` output pair in `bias` 8 µm long, so the filter resistor's noise moves less current.
+
+| Attempt | Change | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|---|
+| 1 | Bias filters on `ib_ring` and the V-I mirror gates | 26.5 (control 26.0, ring 4.8) | 22.6 | 29.7 |
+| 2 | DAC mirrors at 1 µm, `ibias` side degenerated, replica diode of four fingers | 20.6 (control 20.0, ring 4.9) | not run | not run |
+| 3 | DAC `iin` side degenerated, `ib_ring` output pair at 8 µm | 19.0 (control 18.3, ring 4.9) | 16.9 (control 16.2, ring 4.2) | 20.9 (control 20.1, ring 5.8) |
+
+Each figure is `rj_ps` of `signoff sim signoff/hopquad.toml jitter --corner X` on the schematic. The `osc` rows stayed met at ss and ff at both temperature ends after attempts 2 and 3. After the third, the smallest tuning ratio is 1.362 at ss and 125 °C, band 7's window top sits 5.4 % above 1000 MHz at ss and 125 °C (5.8 % before the second attempt), band 0's window bottom sits 7.3 % below 800 MHz at ff and -40 °C (5.6 % before), and K/f in the window spans 0.435 to 0.610/V at ss and ff. The drift of a fixed band from -40 to 125 °C grew to -3.8 to -4.3 % at ss (band 6) and -2.5 to -3.1 % at ff (band 1), still inside the plan's 6 %.
+
+What is left is spread thin. After the third attempt the largest shares at tt are the replica diode (7.8 ps), the filter resistor `XRFR` (5.1 ps), the V-I sum mirrors (4.5 and 4.4 ps), the V-I filter resistor `XRF` (4.3 ps) and the `ib_ring` output (4.2 ps). The replica diode can only get quieter with more fingers and a larger DAC current again, because its length must match the cell tails. The V-I sum mirrors cannot be degenerated or given more overdrive, because their low `|vgs|` keeps the pump inputs saturated at the top of the control range, and their noise is mostly thermal, so a longer device at the same W/L barely helps. A larger filter capacitor in `bias` would cut the resistor's share (from 5.1 ps to under 4 ps with twice the capacitance, in the same estimate), but it would also lengthen the 2 µs time constant that the bias core's start-up already depends on (see the open item `bias_operating_point`).
+
 ## Bias filter behind the band switches drifted with leakage
 
 A 520 kΩ filter between the band DAC's `ibias` diode and its gate switches brought the jitter estimate to 23.8 ps at tt, but the off switches of the seven unselected legs leak from their parked gates into the filter node. The drop across the resistor was 3.9 mV at ss and 125 °C and 84 mV at ff and 125 °C, and the drift of a fixed band from -40 to 125 °C at ff went from -2.4 % to -22.7 % (`osc`). The filter now sits on the gate of the `ib_ring` output mirror in `bias` and on the V-I mirror gates, where only gate leakage flows (under 0.2 mV at ff and 125 °C).
