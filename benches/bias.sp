@@ -34,8 +34,8 @@ let op_mon_ua = 1e6 * i(vsense_mon)
 let op_pb = v(xbias.pb)
 print op_cp_ua op_vi_ua op_ring_ua op_cmp_ua op_mon_ua op_pb
 
-* power-up from zero supply; the ib_ring filter settles with a 2 us time constant
-tran 5n 30u 0 5n
+* power-up from zero supply; the ib_ring filter settles with a time constant of about 3 us
+tran 5n 40u 0 5n
 wrdata waves.txt i(vsense_cp) i(vsense_vi) i(vsense_ring) i(vsense_cmp) i(vsense_mon) v(xbias.pb)
 rusage all
 .endc

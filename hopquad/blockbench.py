@@ -730,7 +730,7 @@ def post_monitor(figures, rundir, vdd):
 BIAS_OUTPUTS = ("cp", "vi", "ring", "cmp", "mon")
 
 
-def check_bias(figures, waves, settle=24e-6, tolerance_pct=1.0):
+def check_bias(figures, waves, settle=32e-6, tolerance_pct=1.0):
     """Compare each output's current after power-up with the operating point at full supply.
 
     The power-up ends on the same state when every current over the last part

@@ -355,7 +355,7 @@ def test_monitor_deck_is_current():
 
 # bias power-up
 
-def bias_waves(scale=1.0, tau=2e-6, stop=30e-6):
+def bias_waves(scale=1.0, tau=2e-6, stop=40e-6):
     time = np.linspace(0, stop, 3001)
     waves = {"time": time}
     for output, current in zip(bb.BIAS_OUTPUTS, (20e-6, 20e-6, 35e-6, 10e-6, 10e-6)):
@@ -382,7 +382,7 @@ def test_bias_power_up_in_another_state_fails(scale):
 
 
 def test_bias_slow_ring_current_fails_and_reads_no_time():
-    extra, failures = bb.check_bias(bias_figures(), bias_waves(tau=10e-6))
+    extra, failures = bb.check_bias(bias_figures(), bias_waves(tau=12e-6))
     assert any("ib_ring" in failure for failure in failures)
     assert np.isnan(extra["powerup_ring_us"])
 
@@ -399,4 +399,4 @@ def test_bias_missing_figure_or_short_record_fails():
     with pytest.raises(bb.BenchFailure):
         bb.check_bias(figures, bias_waves())
     with pytest.raises(bb.BenchFailure):
-        bb.check_bias(bias_figures(), bias_waves(stop=20e-6))
+        bb.check_bias(bias_figures(), bias_waves(stop=30e-6))
