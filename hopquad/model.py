@@ -232,8 +232,8 @@ def block_params(setup, offset_levels, report=True, fb_edge=FB_EDGE, step_span=N
     pump_rows = [(float(v), float(u), float(d)) for v, u, d in zip(volts, up, down)]
     up_at = lambda v: float(np.interp(v, volts, up))
 
-    # The detector fires later on the divider's slow fb edge than on a squared
-    # one, which moved the zero-charge point by about 30 ps at ss.
+    # The zero-charge point follows the fb edge. On the divider's slow edge it
+    # sat about 30 ps further out at ss than on a squared one.
     progress(f"pump charge at zero phase error, fb rising in {fb_edge * 1e12:.0f} ps")
     delay = pump.reference_delay(setup)
     offsets = pump.charge_offset(setup, offset_levels, up_at, fb_edge=fb_edge, delay=delay)

@@ -195,3 +195,24 @@ The ten-cycle transistor run judged the direction of its correction from `vctrl`
 ## Bias core landed in another state
 
 After the bias filters went in, the oscillator sweep at tt and -40 °C and the loop's probe at tt stopped on `xbias.pb` at their operating points, and at ff a pump-off probe of the loop found the ring at 700 MHz instead of 800 MHz at the same `vctrl`, so the ten-cycle run could not trim its start. The oscillator sweep now seeds `xbias.pb` with a nodeset and the loop decks shunt every node with 1 TΩ, which cleared the first two. The third is open: the bias core must get a start-up that leaves it one operating point.
+
+## Pulsed pump gain and the model's settled point
+
+The model settled 8 to 9 ps away from the settling run and pulled in more slowly, which put it 22.8 % of the step away at ss (`loop`). Its pump delivered the DC current per unit of phase error, while the pump on transistors delivers 1.29 to 1.41 times that near its zero-charge point (`make bench-cp`).
+
+The extra gain is a timing effect, not switching charge. With every pump copy at 0.8 of `ib_cp`, the net charge at zero phase error fell in proportion (0.716 to 0.579 fC at ss), so the offset in ps (37.0 to 36.7 ps) and the gain against the DC current (1.41 to 1.45) stayed where they were. Where `dn` is the longer pulse, the difference of the `upb` and `dn` widths at vdd/2 grows about 1.2 ps for each ps of phase error at ss, against 1.0 to 1.1 where `up` is the longer one, and the charge grows faster still. The part that the detector's timing takes and the part that the switch gates take were not separated, and `cp` was left as it is apart from its current.
+
+The pump now runs at 0.8 of `ib_cp` (its bias diode has ten fingers against eight in each copy), so its pulsed gain is near the loop's 18 µA, and the model measures the gain at its own corner from a second short pump run and multiplies its pump currents by it.
+
+A first model with the local gain alone, and the pump runs' `fb` still through a copy of the reference squarer, tracked the settling run within 3 ps for the first ten cycles but settled at -35 ps against -58 ps, so `model_error_pct` rose to 24.85 at ss. With the divider's 179 ps edge on `fb` instead of a squared one, the zero-charge point of the pump run moves from about -34 to -65 ps at ss. The pump runs of the model now drive `fb` as the loop bench's behavioural divider does, with the rise time that the loop bench measures (130 ps in the model bench, which does not measure it), and the model's charge at zero phase error is moved onto the line through the measured zero-charge point.
+
+With the local gain (1.41) on that line the model pulled in too fast, because the net charge rises at only about the DC current where `up` is the longer pulse, and the largest difference was 24 % (model on the loop run's saved settling response, not a bench figure). The loop comparison now takes the mean gain from the zero-charge point to 100 ps above it, the span the step covers, and the model bench keeps the local gain for its small-step bandwidth.
+
+| Attempt | `model_error_pct` tt | `model_error_pct` ss | Model bandwidth at ss (MHz) |
+|---|---|---|---|
+| Before: DC gain, `fb` through a squarer in the pump runs (sign-off run of d537c5f) | 17.42 | 22.80 | 1.420 to 2.173 |
+| Pump at 0.8 of `ib_cp`, local gain 1.375, `fb` through a squarer | not run | 24.85 | not run |
+| `fb` with the divider's edge, local gain 1.41 on the line through the zero-charge point | not run | 24.07 (model rerun on the saved settling response) | not run |
+| As above, mean gain over the step (1.14 at tt, 1.22 at ss) in the loop comparison | 8.71 | 11.83 | 1.617 to 2.448 |
+
+The figures of the bench rows come from `signoff sim signoff/hopquad.toml loop --corner tt` and `--corner ss` and from `signoff sim signoff/hopquad.toml model --corner ss`. The static phase error is 43.97 ps at tt and 58.40 ps at ss (41.1 and 59.0 ps before). Peaking at ss is 0.724 to 0.897 dB, and the stretch lock time is 3.34 to 3.46 µs (3.46 to 3.56 µs before). About 10 ps of the remaining ss difference is a settled offset, because the pump runs put the zero-charge point at -65.3 ps with the loop's 179 ps `fb` edge, while the settling run settles at -58.4 ps.

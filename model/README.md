@@ -65,6 +65,6 @@ The file is named by the plusarg `+model_params=PATH` and read at time zero. Lin
 
 `python3 -m hopquad.model` is the `model` bench. At its corner and temperature it runs the pump, filter, window and oscillator block benches, writes `model.params` into its run folder, and runs `loop_tb.sv` (the model alone from a preset) and `calibration_tb.sv` (the model with `rtl/hopquad_ctrl.sv`). `make model CORNER=ss TEMP=-40` runs it with its own run folder under `build/model/`.
 
-The pump runs drive `fb` as the loop bench's behavioural divider does, with a 130 ps rise time unless the caller gives the one it measured, because the detector fires later on the divider's slow edge than on a squared one. The pump's net charge a cycle is measured at zero skew and at two skews near its zero-charge point, and from that point the model takes its gain and moves the `offset` charges onto the line through it.
+The pump runs drive `fb` as the loop bench's behavioural divider does, with a 130 ps rise time unless the caller gives the one it measured, because the pump's zero-charge point follows the `fb` edge (about 30 ps further out at ss on the divider's edge than on a squared one). The pump's net charge a cycle is measured at zero skew and at two skews near its zero-charge point, and from that point the model takes its gain and moves the `offset` charges onto the line through it.
 
 For a comparison with the transistor loop, `hopquad.model.phase_step(setup, band, n, vlock, step_s, stop_s, curve=None, fb_edge=...)` fits the model at the setup's corner, with the pump gain taken as the mean over the step above the zero-charge point, presets C1 and C2 to `vlock`, lines the reference up with `fb`, delays the reference by `step_s` from the first pumped edge on, and returns the reference times (zero at the first stepped edge) and the offsets t_fb − t_ref up to `stop_s`.
