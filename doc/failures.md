@@ -202,7 +202,7 @@ The model settled 8 to 9 ps away from the settling run and pulled in more slowly
 
 The extra gain is a timing effect, not switching charge. With every pump copy at 0.8 of `ib_cp`, the net charge at zero phase error fell in proportion (0.716 to 0.579 fC at ss), so the offset in ps (37.0 to 36.7 ps) and the gain against the DC current (1.41 to 1.45) stayed where they were. Where `dn` is the longer pulse, the difference of the `upb` and `dn` widths at vdd/2 grows about 1.2 ps for each ps of phase error at ss, against 1.0 to 1.1 where `up` is the longer one, and the charge grows faster still. The part that the detector's timing takes and the part that the switch gates take were not separated, and `cp` was left as it is apart from its current.
 
-The pump now runs at 0.8 of `ib_cp` (its bias diode has ten fingers against eight in each copy), so its pulsed gain is near the loop's 18 µA, and the model measures the gain at its own corner from a second short pump run and multiplies its pump currents by it.
+The pump now runs at 0.8 of `ib_cp` (its bias diode has ten fingers against eight in each copy), so its pulsed gain is near the loop's 18 µA. `make bench-cp` now gives 14.46, 12.27 and 17.19 µA at mid-range and 1.31, 1.45 and 1.29 times that at the zero-charge point at tt, ss and ff, or 19.0, 17.8 and 22.2 µA pulsed, with at most 0.60 % up/down mismatch. The model measures the gain at its own corner from a second short pump run and multiplies its pump currents by it.
 
 A first model with the local gain alone, and the pump runs' `fb` still through a copy of the reference squarer, tracked the settling run within 3 ps for the first ten cycles but settled at -35 ps against -58 ps, so `model_error_pct` rose to 24.85 at ss. With the divider's 179 ps edge on `fb` instead of a squared one, the zero-charge point of the pump run moves from about -34 to -65 ps at ss. The pump runs of the model now drive `fb` as the loop bench's behavioural divider does, with the rise time that the loop bench measures (130 ps in the model bench, which does not measure it), and the model's charge at zero phase error is moved onto the line through the measured zero-charge point.
 
