@@ -86,7 +86,7 @@ XMRR nr gcp vdd vdd sg13_lv_pmos w=75u l=1u ng=75 ad=1.444e-11 as=1.436e-11 pd=0
 XMRK nr vcasn nrk vss sg13_lv_nmos w=6u l=2u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05 $ cascode for the core sink
 XMRS nrk nm vss vss sg13_lv_nmos w=6u l=4u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05 $ 5 uA of the core taken away
 XMRC nr vcasn nrc vss sg13_lv_nmos w=39u l=2u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ gives XMRN the drain voltage of the output
-XMRN nrc nr vss vss sg13_lv_nmos w=39u l=8u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ 2.5 uA fingers, 8 um long for low gm, so the XRFR noise moves less current
+XMRN nrc nr vss vss sg13_lv_nmos w=39u l=4u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ 2.5 uA fingers
 
 * ib_ring, 32.5 uA
 XC_ib_ring ib_ring vcasn ib_ring_c vss sg13_lv_nmos w=39u l=2u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ cascode keeps the current from 0.4 V up
@@ -94,6 +94,6 @@ XC_ib_ring ib_ring vcasn ib_ring_c vss sg13_lv_nmos w=39u l=2u ng=13 ad=7.41e-12
 * noise above 80 kHz then stays out of the ring's fixed current.
 XRFR nr nrf vss rppd w=0.5u l=1000u b=0 $ 520 kohm, corner near 80 kHz with XCFR
 XCFR nrf vss cap_cmim w=50u l=50u $ 3.75 pF, to vss like the NMOS sources
-XM_ib_ring ib_ring_c nrf vss vss sg13_lv_nmos w=39u l=8u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ 1:1 copy of XMRN
+XM_ib_ring ib_ring_c nrf vss vss sg13_lv_nmos w=39u l=4u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ 1:1 copy of XMRN
 
 .ends bias

@@ -4,7 +4,7 @@
 * input pair and tail
 XN1 left inp tail vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=7.6000e-13 as=1.0600e-12 pd=5.5200e-06 ps=8.1200e-06 $ wide and short: low overdrive keeps the mirror errors small at the input, and each ring node gains only about 3 fF
 XN2 right inn tail vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=7.6000e-13 as=1.0600e-12 pd=5.5200e-06 ps=8.1200e-06 $ as N1
-XN3 tail vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=16 ad=1.2160e-11 as=1.3360e-11 pd=7.0080e-05 ps=7.8680e-05 $ same as a cell tail, so the wide mirrors below stay fast
+XN3 tail vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=16 ad=1.2160e-11 as=1.3360e-11 pd=7.0080e-05 ps=7.8680e-05 $ eight times the band current, so the wide mirrors below stay fast
 XP1 left left vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8 ad=3.0400e-12 as=3.6400e-12 pd=1.9040e-05 ps=2.3640e-05 $ twice the minimum length and 16 times the area of the first design, for matching to P3
 XP2 right right vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8 ad=3.0400e-12 as=3.6400e-12 pd=1.9040e-05 ps=2.3640e-05 $ as P1, matched to P4
 

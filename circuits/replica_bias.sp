@@ -2,7 +2,7 @@
 .subckt replica_bias vbn vbp vdd vss
 
 * tail reference
-XN1 vbn vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.0400e-12 as=4.2400e-12 pd=1.7520e-05 ps=2.6120e-05 $ four tail fingers, so each cell tail is four times the band current and XN1 is quieter
+XN1 vbn vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.5200e-12 as=2.7200e-12 pd=8.7600e-06 ps=1.7360e-05 $ two tail fingers, so each cell tail is eight times the band current
 
 * half cell at 1/2 scale
 XN2 rtail vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=6.0800e-12 as=7.2800e-12 pd=3.5040e-05 ps=4.3640e-05 $ cell tail over 2

@@ -126,7 +126,7 @@ From the block testbenches (`make bench-<block> CORNER=<corner>`, schematic). Th
 
 The pump has no dead zone at any corner: its net charge rises through zero in every 5 ps step, although the shortest reset pulse is 110 ps at ff.
 
-The `bias` testbench (`make bench-bias CORNER=..`, or `python3 -m hopquad.blockbench bias --corner .. --temp ..` for the other temperature end) compares the operating point at full supply with a power-up from zero supply in 1 µs. At tt, ss and ff, each at -40 and 125 °C, every output current ends within 0.08 % of its operating point, so the core starts into the same state. The filtered `ib_ring` comes within 1 % of its final value 15.0 to 18.9 µs after the ramp starts at tt and ff, and 20.9 to 22.1 µs at ss, so you should release `rst_n` no sooner than 25 µs after the supply is up.
+The `bias` testbench (`make bench-bias CORNER=..`, or `python3 -m hopquad.blockbench bias --corner .. --temp ..` for the other temperature end) compares the operating point at full supply with a power-up from zero supply in 1 µs. At tt, ss and ff, each at -40 and 125 °C, every output current ends within 0.04 % of its operating point, so the core starts into the same state. The filtered `ib_ring` comes within 1 % of its final value 11.9 to 15.7 µs after the ramp starts at tt and ff, and 17.5 to 18.8 µs at ss, so you should release `rst_n` no sooner than 25 µs after the supply is up.
 
 ## Running it
 

@@ -173,6 +173,8 @@ Each figure is `rj_ps` of `signoff sim signoff/hopquad.toml jitter --corner X` o
 
 What is left is spread thin. After the third attempt the largest shares at tt are the replica diode (7.8 ps), the filter resistor `XRFR` (5.1 ps), the V-I sum mirrors (4.5 and 4.4 ps), the V-I filter resistor `XRF` (4.3 ps) and the `ib_ring` output (4.2 ps). The replica diode can only get quieter with more fingers and a larger DAC current again, because its length must match the cell tails. The V-I sum mirrors cannot be degenerated or given more overdrive, because their low `|vgs|` keeps the pump inputs saturated at the top of the control range, and their noise is mostly thermal, so a longer device at the same W/L barely helps. A larger filter capacitor in `bias` would cut the resistor's share (from 5.1 ps to under 4 ps with twice the capacitance, in the same estimate), but it would also lengthen the 2 µs time constant that the bias core's start-up already depends on (see the open item `bias_operating_point`).
 
+Attempts 2 and 3 were taken back after a sign-off run on their circuits (`bash .ci/run` in a clean clone, not kept in the tree). The degenerated DAC sides leave less headroom for the V-I's output, and in that run's `iq` bench the band no longer tuned under mismatch in 32 of the 48 samples (at tt sample 1 it ran at 821.0 MHz at 0.540 V and 819.8 MHz at 0.600 V). The circuits are back at attempt 1, and a further attempt must keep the V-I output in saturation at every mismatch sample.
+
 ## Bias filter behind the band switches drifted with leakage
 
 A 520 kΩ filter between the band DAC's `ibias` diode and its gate switches brought the jitter estimate to 23.8 ps at tt, but the off switches of the seven unselected legs leak from their parked gates into the filter node. The drop across the resistor was 3.9 mV at ss and 125 °C and 84 mV at ff and 125 °C, and the drift of a fixed band from -40 to 125 °C at ff went from -2.4 % to -22.7 % (`osc`). The filter now sits on the gate of the `ib_ring` output mirror in `bias` and on the V-I mirror gates, where only gate leakage flows (under 0.2 mV at ff and 125 °C).
@@ -249,3 +251,5 @@ With the local gain (1.41) on that line the model pulled in too fast, because th
 | As above, mean gain over the step (1.14 at tt, 1.22 at ss) in the loop comparison | 8.71 | 11.83 | 1.617 to 2.448 |
 
 The figures of the bench rows come from `signoff sim signoff/hopquad.toml loop --corner tt` and `--corner ss` and from `signoff sim signoff/hopquad.toml model --corner ss`. The static phase error is 43.97 ps at tt and 58.40 ps at ss (41.1 and 59.0 ps before). Peaking at ss is 0.724 to 0.897 dB, and the stretch lock time is 3.34 to 3.46 µs (3.46 to 3.56 µs before). About 10 ps of the remaining ss difference is a settled offset, because the pump runs put the zero-charge point at -65.3 ps with the loop's 179 ps `fb` edge, while the settling run settles at -58.4 ps.
+
+The pump change was taken back after the same sign-off run. With the pump at 0.8 of `ib_cp` the `jitter` bench's pump-noise run at ss saw only one `dn` pulse after 20 ns and stopped, and no time was left to rework that run. The pump, its model and `model/nominal.params` are back at their DC-gain form, and model agreement at ss stays listed.
