@@ -42,24 +42,25 @@ The `loop` bench takes the specification's two-run form at every corner (see Ben
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Locked (both runs) | 1 | 1 | 1 | **0** | both |
+| Locked (both runs) | 1 | 1 | 1 | 1 | both |
 | Step measured at the first pumped edge (ps) | 100 ± 5 | 100.20 | 100.32 | 100.28 | settling |
 | Static phase error, `fb` leading (ps) | 80 (stretch) | 41.1 | 59.0 | 29.0 | settling |
-| Offset spread over the last 25 cycles (ps) | 5 | 1.03 | 1.34 | 0.73 | settling |
-| Mean `fb` period (ns) | 20 ± 0.002 | 20.000034 | 20.000042 | 20.000029 | settling |
-| Settling within 5 ps of the final offset (µs) | | 0.80 | 0.86 | 0.96 | settling |
-| `fb` edges and ring cycles each in ten cycles | 10, N | 10, 18 | 10, 20 | not run | ten-cycle |
-| Correction over ten cycles from a 30 ps larger offset (ps) | | -31.0 | -34.6 | not run | ten-cycle |
-| C1 change over ten cycles (µV) | same sign as the error | +60.1 | +48.5 | not run | ten-cycle |
-| Preset trim from pump-off runs (mV) | | -7.8 | -6.1 | not found | ten-cycle |
-| Reference spur (dBc) | -35 | -67.5 | -64.5 | not run | ten-cycle |
-| Supply power (mW) | 20 at tt | 5.60 | 5.73 | not run | ten-cycle |
-| Model against the settling run (% of the step) | 20 | 17.42 | **22.80** | not run | model |
-| Bench CPU minutes | | 14.4 | 14.0 |  | |
+| Offset spread over the last 25 cycles (ps) | 5 | 0.97 | 1.43 | 0.75 | settling |
+| Mean `fb` period (ns) | 20 ± 0.002 | 20.000033 | 20.000037 | 20.000029 | settling |
+| Settling within 5 ps of the final offset (µs) |  | 0.80 | 0.86 | 0.96 | settling |
+| `fb` edges and ring cycles each in ten cycles | 10, N | 10, 18 | 10, 20 | 10, 16 | ten-cycle |
+| Start offset asked and measured at the first pumped edge (ps) | ± 5 | -11.07, -10.73 | -28.95, -29.59 | 1.00, 1.31 | ten-cycle |
+| Correction over ten cycles from a 30 ps larger offset (ps) |  | -30.2 | -33.8 | -35.6 | ten-cycle |
+| C1 change over ten cycles (µV) | same sign as the error | +64.4 | +49.7 | +60.7 | ten-cycle |
+| Preset trim from pump-off runs (mV) |  | -7.8 | -6.1 | -10.4 | ten-cycle |
+| Reference spur (dBc) | -35 | -68.0 | -64.5 | -65.6 | ten-cycle |
+| Supply power (mW) | 20 at tt | 5.60 | 5.73 | 5.05 | ten-cycle |
+| Model against the settling run (% of the step) | 20 | 17.42 | **22.80** | 12.51 | model |
+| Bench CPU minutes |  | 13.2 | 13.1 | 15.3 | |
 
-At ff the settling run locked, but the ten-cycle run never started: its third pump-off probe found the ring at 700 MHz instead of 800 MHz at the same `vctrl`, because that run's operating point put the bias core in another state, which its 2 µs `ib_ring` filter then holds through the probe. The bench stopped, so `locked` is 0 and the spur and the model comparison were not printed at ff (listed in `signoff/pending`). The whole transistor loop at ff locks (below). The model settles 8 to 9 ps away from the settling run and pulls in about a fifth slower in the first cycles, which at ss puts it 22.8 % of the step away (listed in `signoff/pending`). The static phase error follows the pump's charge offset at zero phase error. The oscillator sweep reads 0.3 to 0.5 % below the ring in the loop, so the transistor runs trim their preset with pump-off runs of the loop deck.
+These figures come from the sign-off run of commit d022556 (`bash .ci/run` in a clean clone, schematic and model). Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). The model settles 8 to 9 ps away from the settling run and pulls in about a fifth slower in the first cycles, which at ss puts it 22.8 % of the step away (listed in `signoff/pending`). The static phase error follows the pump's charge offset at zero phase error. The oscillator sweep reads 0.3 to 0.5 % below the ring in the loop, so the transistor runs trim their preset with pump-off runs of the loop deck.
 
-The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run on the circuits of commit d537c5f outside CI) agrees with the two-run form:
+The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run on the circuits of commit d537c5f outside CI, which are unchanged since) agrees with the two-run form:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -145,7 +146,7 @@ CPU minutes a point. The `loop`, `iq` and `jitter` figures come from the bench l
 
 | Bench | Points | CPU minutes a point |
 |---|---|---|
-| `loop` | 3 | 14.0 to 14.4 (the ff point stopped early) |
+| `loop` | 3 | 13.1 to 15.3 (sign-off run of commit d022556) |
 | `jitter` | 3 | about 11 (10.2 of it the kick transient, at tt) |
 | `model` | 9 | 7.5 to 9.8 |
 | `osc` | 6 | 5.0 to 6.0 |
