@@ -154,7 +154,7 @@ CPU minutes a point. The `loop`, `iq` and `jitter` figures come from the bench l
 | `logic` | 1 | 0.4 |
 | `loop-whole` (not in CI) | 3 | 43 to 46 |
 
-In that run `bash .ci/run` took 56.4 minutes (368 CPU minutes), and the three `loop-whole` runs shared the machine for its first half.
+In that run `bash .ci/run` took 56.4 minutes (368 CPU minutes), and the three `loop-whole` runs shared the machine for its first half. The sign-off run of commit d022556, alone on the machine, took 50.0 minutes (383 CPU minutes) and ended SIGNOFF OPEN for both configurations.
 
 ## Blocks
 
