@@ -265,13 +265,14 @@ def preset_nodes(deck):
     return preset
 
 
-def nodeset_lines(setup, title, preset):
-    """.nodeset of the first good initial solution of the deck with this title."""
+def preset_lines(setup, title, preset):
+    """.ic of the preset, and .nodeset of the first good initial solution of the deck with this title."""
+    lines = [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in preset.items())]
     solution = getattr(setup, "nodesets", {}).get(title)
     if not solution:
-        return []
+        return lines
     pairs = [f"v({node})={value:.6g}" for node, value in solution.items() if node not in preset]
-    return [".nodeset " + " ".join(pairs[:8])] + [
+    return lines + [".nodeset " + " ".join(pairs[:8])] + [
         "+ " + " ".join(pairs[k:k + 8]) for k in range(8, len(pairs), 8)]
 
 
@@ -302,9 +303,8 @@ def loop_deck(setup, band, n, vstart, ref_rising, enable_at, stop, step_max, sav
         release=f"{RELEASE * 1e9:.4f}n", release_end=f"{RELEASE * 1e9 + 0.1:.4f}n",
         **band_levels(setup, band))
     preset = {f"xtop.{node}": vstart for node in setup.filter_nodes}
-    lines = ["* whole loop", setup.includes(top=True), TOP.format(**values),
-             ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in preset.items())]
-    lines += nodeset_lines(setup, "* whole loop", preset)
+    lines = ["* whole loop", setup.includes(top=True), TOP.format(**values)]
+    lines += preset_lines(setup, "* whole loop", preset)
     return "\n".join(lines + tran_lines(step_max, stop, save)) + "\n"
 
 
@@ -328,9 +328,8 @@ def settling_deck(setup, band, n, fit, vstart, ref_rising, enable_at, stop, step
     title = "* loop with behavioural ring and dividers"
     preset = {node: vstart for node in setup.filter_nodes}
     preset["lead"] = 0.0
-    lines = [title, setup.includes(), SETTLING_TOP.format(**values),
-             ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in preset.items())]
-    lines += nodeset_lines(setup, title, preset)
+    lines = [title, setup.includes(), SETTLING_TOP.format(**values)]
+    lines += preset_lines(setup, title, preset)
     return "\n".join(lines + tran_lines(step_max, stop, save, options)) + "\n"
 
 
