@@ -142,15 +142,15 @@ Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CO
 
 ### CPU time
 
-CPU minutes a point. The `loop`, `iq` and `jitter` figures come from the bench logs of the sign-off run named above, under a load of 8 to 11 runs on 8 cores. The `osc` and `model` figures come from the same benches run alone at one corner while they were designed.
+CPU minutes a point. The `loop` and `iq` figures and the jitter kick transient come from the bench logs of the sign-off run of commit d022556, under a load of 8 runs on 8 cores, and the whole `jitter` point from the sign-off run named above. The `osc` and `model` figures come from the same benches run alone at one corner while they were designed.
 
 | Bench | Points | CPU minutes a point |
 |---|---|---|
 | `loop` | 3 | 13.1 to 15.3 (sign-off run of commit d022556) |
-| `jitter` | 3 | about 11 (10.2 of it the kick transient, at tt) |
+| `jitter` | 3 | about 11 (the kick transient 6.8 to 8.5 of it) |
 | `model` | 9 | 7.5 to 9.8 |
 | `osc` | 6 | 5.0 to 6.0 |
-| `iq` | 48 | 2.9 to 5.8 |
+| `iq` | 48 | 3.1 to 5.5 |
 | `logic` | 1 | 0.4 |
 | `loop-whole` (not in CI) | 3 | 43 to 46 |
 
