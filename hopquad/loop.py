@@ -761,7 +761,7 @@ def run_short(setup, band, n, vstart, settled_offset, report, probed=None):
     return int(good)
 
 
-def compare_model(setup, band, n, fit, fit_points, vfit, settled, stop, report):
+def compare_model(setup, band, n, fit, fit_points, vfit, settled, stop, report, fb_edge=FB_EDGE):
     """Model against the settling run on the same preset and measured step."""
     try:
         from . import model
@@ -777,7 +777,7 @@ def compare_model(setup, band, n, fit, fit_points, vfit, settled, stop, report):
 
     # The reference moved early by the step, which the model takes as a negative delay.
     print("loop: running the model on the same preset and step", flush=True)
-    times, offsets = phase_step(setup, band, n, vfit, -settled["step"], stop, curve=fit_points)
+    times, offsets = phase_step(setup, band, n, vfit, -settled["step"], stop, curve=fit_points, fb_edge=fb_edge)
 
     # keep both responses for a look at where they part
     for name, pair in (("settling", (settled["times"], settled["offsets"])), ("model", (times, offsets))):
@@ -861,7 +861,7 @@ def main(argv):
         locked = bool(settled) and settled["lock"]["locked"] and short and not report.failures
         report.figure("locked", int(locked), 0)
         if settled:
-            compare_model(setup, band, n, fit, fit_points, vfit, settled, stop, report)
+            compare_model(setup, band, n, fit, fit_points, vfit, settled, stop, report, fb_edge)
             report.cpu("model")
 
     report.figure("bench_cpu_minutes", child_cpu_minutes() - report.start, 2)

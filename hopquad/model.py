@@ -26,9 +26,17 @@ CALIBRATION_TB = ROOT / "model" / "calibration_tb.sv"
 RTL = ROOT / "rtl" / "hopquad_ctrl.sv"
 NOMINAL = ROOT / "model" / "nominal.params"
 
-SCALARS = ("vdd", "pfd_reset", "filter_r", "filter_c1", "filter_c2", "preset_r", "vmid",
+SCALARS = ("vdd", "pfd_reset", "pump_gain", "filter_r", "filter_c1", "filter_c2", "preset_r", "vmid",
            "hi_on", "hi_off", "lo_on", "lo_off")
 OPTIONAL = ("monitor_skew_deg", "monitor_offset_deg")
+
+# skews of the pump's gain run, as shares of its DC offset, and their least spread
+GAIN_SHARES = (0.6, 0.8)
+GAIN_SPAN = 10e-12
+
+# fb rise time at the detector for benches that do not measure it, as the
+# loop bench's behavioural divider takes it
+FB_EDGE = 130e-12
 
 # bandwidth run: settle, step, record
 SETTLE = 8e-6
@@ -211,21 +219,61 @@ def curves_from(found, temp):
 
 # Block measurements
 
-def block_params(setup, offset_levels, report=True):
-    """Pump, filter, window and preset values at the corner and the run's temperature."""
+def block_params(setup, offset_levels, report=True, fb_edge=FB_EDGE, step_span=None):
+    """Pump, filter, window and preset values at the corner and the run's temperature.
+
+    The pump runs drive fb with the divider's rise time fb_edge in s. The pump
+    gain is the local one at the zero-charge point, or with step_span in s the
+    mean over that span above it.
+    """
     show = print if report else (lambda text: None)
     progress("pump currents")
     volts, up, down = pump.currents(setup)
     pump_rows = [(float(v), float(u), float(d)) for v, u, d in zip(volts, up, down)]
     up_at = lambda v: float(np.interp(v, volts, up))
 
-    progress("pump charge at zero phase error")
-    offsets = pump.charge_offset(setup, offset_levels, up_at)
+    # The zero-charge point follows the fb edge. On the divider's slow edge it
+    # sat about 30 ps further out at ss than on a squared one.
+    progress(f"pump charge at zero phase error, fb rising in {fb_edge * 1e12:.0f} ps")
+    delay = pump.reference_delay(setup)
+    offsets = pump.charge_offset(setup, offset_levels, up_at, fb_edge=fb_edge, delay=delay)
     for row in offsets:
         show(f"pump_offset_{round(row['vctrl'] * 1000):04d}mv_ps = {row['offset'] * 1e12:.2f}")
         progress(f"at {row['vctrl']:.3f} V: up {row['up_width'] * 1e12:.1f} ps, dn {row['dn_width'] * 1e12:.1f} ps, "
                  f"ref-to-fb skew {row['skew'] * 1e12:.2f} ps")
     reset = float(np.mean([(row["up_width"] + row["dn_width"]) / 2 for row in offsets]))
+
+    # The loop settles where the net charge is zero, not at zero skew, and the
+    # switches deliver 1.3 to 1.7 times their DC current per ps there. The DC
+    # current puts that point too far out, so the two skews sit at 0.6 and 0.8
+    # of it, which bracketed it at ss.
+    progress("pump gain around its zero-charge point")
+    middle = offsets[len(offsets) // 2]
+    skews = sorted(-middle["offset"] * share for share in GAIN_SHARES)
+    if skews[1] - skews[0] < GAIN_SPAN:
+        skews = [skews[0] - GAIN_SPAN / 2, skews[1] + GAIN_SPAN / 2]
+    if step_span:
+        skews.append(sum(skews) / 2 + step_span)
+    charges = pump.skew_charges(setup, middle["vctrl"], skews, fb_edge=fb_edge, delay=delay)
+    measured = [row["skew"] for row in charges[:2]], [row["charge"] for row in charges[:2]]
+    current = up_at(middle["vctrl"])
+    balance = pump.zero_charge_skew(*measured)
+
+    # The gain falls to about the DC current where up is the longer pulse, so a
+    # large step takes the mean gain from the zero-charge point to its far end.
+    if step_span:
+        far = charges[2]
+        gain = pump.pulsed_gain([balance, far["skew"]], [0.0, far["charge"]], current)
+    else:
+        gain = pump.pulsed_gain(*measured, current)
+    show(f"pump_gain = {gain:.4f}")
+    show(f"pump_balance_ps = {balance * 1e12:.2f}")
+
+    # Shift the charges at zero phase error onto the line through the
+    # zero-charge point, so the model settles where the pump does.
+    shift = -gain * current * balance - middle["charge"]
+    for row in offsets:
+        row["charge"] += shift
 
     progress("filter and control node")
     lpf = pump.filter_values(setup, 0.5 * setup.vdd)
@@ -236,7 +284,7 @@ def block_params(setup, offset_levels, report=True):
     progress("window and preset")
     window = pump.window(setup)
     preset = pump.preset(setup)
-    params = {"vdd": setup.vdd, "pfd_reset": reset, "filter_r": lpf["r"], "filter_c1": lpf["c1"],
+    params = {"vdd": setup.vdd, "pfd_reset": reset, "pump_gain": gain, "filter_r": lpf["r"], "filter_c1": lpf["c1"],
               "filter_c2": lpf["c2"], "pump": pump_rows,
               "offset": [(row["vctrl"], row["charge"]) for row in offsets]}
     params.update(window)
@@ -550,12 +598,13 @@ def lock_time_case(runner, curves, band, n, temp, name):
     return worst
 
 
-def phase_step(setup, band, n, vlock, step_s, stop_s, curve=None):
+def phase_step(setup, band, n, vlock, step_s, stop_s, curve=None, fb_edge=FB_EDGE):
     """Model response to a reference phase step, for the loop bench's comparison.
 
     Fits the model at setup's corner and temperature (the preset band's curve
     near vlock unless curve gives (vctrl, Hz) points, the pump's currents and
-    its charge at zero phase error at vlock, the filter, window and preset),
+    its charge at zero phase error and its gain over the step at vlock with fb
+    rising in fb_edge, the filter, window and preset),
     presets C1 and C2 to vlock, lines the reference up with fb, and delays
     the reference by step_s from its first pumped edge on. Returns the ref
     times (0 at the first stepped edge) and the offsets t_fb - t_ref at each
@@ -564,7 +613,7 @@ def phase_step(setup, band, n, vlock, step_s, stop_s, curve=None):
     # work in a folder of its own inside the caller's
     own = copy.copy(setup)
     own.dir = spice.prepare(setup.dir / "model_step")
-    params = block_params(own, [round(vlock, 5)], report=False)
+    params = block_params(own, [round(vlock, 5)], report=False, fb_edge=fb_edge, step_span=abs(step_s))
     if curve is None:
         points = [(band, round(vlock + dv, 5)) for dv in (-0.05, 0.0, 0.05)]
         found = sweep(own, own.temp, points, "curve")

@@ -48,18 +48,14 @@ Vsupply vdd 0 {vdd}
 
 OFFSET = """\
 {bias}
-* reference and feedback through identical squarers from 50 ohm sources
-Vref ref_src 0 PWL({pwl})
+* reference through the squarer from a 50 ohm source
+Vref ref_src 0 PWL({ref_pwl})
 Rref ref_src ref_in 50
 Cref_pin ref_in 0 0.5p
 xref_buf ref_in ref vdd 0 refbuf
-Vfb fb_src 0 PWL({pwl})
-Rfb fb_src fb_in 50
-Cfb_pin fb_in 0 0.5p
-xfb_buf fb_in fb vdd 0 refbuf
 Cw_ref ref 0 10f
 Cw_fb fb 0 10f
-
+{fb}
 * detector and pump, with the top level's wire loads
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vdd 0 vmid ib_cp vctrl vdd 0 cp
@@ -109,6 +105,24 @@ xwin vctrl ib_cmp vmid hi lo vdd 0 wincomp
 xcp 0 vdd 0 vdd 0 vdd vmid ib_cp vctrl vdd 0 cp
 Idraw vctrl 0 DC 0
 Vsupply vdd 0 {vdd}
+"""
+
+FB_SQUARER = """\
+* feedback through a squarer identical to the reference's
+Vfb fb_src 0 PWL({pwl})
+Rfb fb_src fb_in 50
+Cfb_pin fb_in 0 0.5p
+xfb_buf fb_in fb vdd 0 refbuf
+"""
+
+# The same source as the loop bench's behavioural divider, so the detector sees
+# the divider's edge. Node lead holds the lead of fb in ps.
+FB_DIVIDER = """\
+* feedback with the divider's edge
+Vlead lead 0 PWL({lead})
+Bdivider fbsharp 0 V={half}*(1 + tanh(sin({omega}*(time - {first}) + {omega}*1e-12*v(lead))/{width}))
+Rdivider fbsharp fb 200
+Cw_fb_top fb 0 15f
 """
 
 R_BIAS = 10e6
@@ -177,6 +191,50 @@ def clock_pwl(rising, vdd, stop, period=PERIOD, edge=EDGE):
     return " ".join(f"{t * 1e9:.6f}n {v:g}" for t, v in points)
 
 
+def feedback(setup, rising, skews, stop, edge=None, delay=0.0, period=PERIOD, hold=HOLD_CYCLES):
+    """Netlist of fb, one skew a level of the schedule.
+
+    Without edge, fb comes through a squarer like the reference's. With edge,
+    fb has that 10 to 90 % rise time and its rising edges sit delay after the
+    reference source's, which stands for the squarer's delay. Each new skew
+    starts a quarter period before the level's first edge, where fb is low and
+    flat.
+    """
+    if edge is None:
+        shifted = [at + skews[min((index + 1) // hold, len(skews) - 1)] for index, at in enumerate(rising)]
+        return FB_SQUARER.format(pwl=clock_pwl(shifted, setup.vdd, stop))
+    if edge <= 0 or not math.isfinite(edge):
+        raise PumpError(f"fb edge of {edge!r} s")
+    lead = [f"0 {-skews[0] * 1e12:.4f}"]
+    for index in range(1, len(skews)):
+        change = (period * hold * index - period / 4) * 1e9
+        lead.append(f"{change:.4f}n {-skews[index - 1] * 1e12:.4f}")
+        lead.append(f"{change + 0.1:.4f}n {-skews[index] * 1e12:.4f}")
+    omega = 2 * math.pi / period
+    return FB_DIVIDER.format(lead=" ".join(lead), half=setup.vdd / 2, omega=f"{omega:.8e}",
+                             first=f"{rising[0] + delay:.6e}", width=f"{omega * edge / math.log(9):.6e}")
+
+
+def reference_delay(setup, header=None, name="pump_delay", cycles=3):
+    """Delay in s of the reference squarer with the detector as its load."""
+    rising = [PERIOD * (1 + k) for k in range(cycles)]
+    stop = PERIOD * (cycles + 0.5)
+    body = OFFSET.format(bias=BIAS, ref_pwl=clock_pwl(rising, setup.vdd, stop),
+                         fb=feedback(setup, rising, [0.0], stop), half=setup.vdd / 2,
+                         control=f"0 {setup.vdd / 2:.5f}", vdd=setup.vdd)
+    body += ".option method=trap\n"
+    lines = [f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p", f"wrdata {name}.txt v(ref)"]
+    spice.run(_deck(setup, body, lines, header), setup.dir, name)
+    waves = measure.read_table(setup.dir / f"{name}.txt")
+    edges = measure.edges(waves["time"], waves["v(ref)"], setup.vdd / 2, "rise")
+    if edges.size != cycles:
+        raise PumpError(f"{name}: {edges.size} reference edges for {cycles} cycles")
+    delay = float(np.mean(edges - np.array(rising)))
+    if not 0 < delay < PERIOD / 4:
+        raise PumpError(f"{name}: reference squarer delay of {delay:g} s")
+    return delay
+
+
 def charge(time, current, start, stop):
     """Charge in C that a current delivers between start and stop (trapezoid)."""
     time = np.asarray(time, dtype=float)
@@ -202,7 +260,7 @@ def pulse_widths(time, wave, level, start, stop):
     return np.array(widths)
 
 
-def charge_offset(setup, levels, up_current, header=None, name="pump_offset"):
+def charge_offset(setup, levels, up_current, header=None, name="pump_offset", fb_edge=None, delay=0.0):
     """Net pump charge a cycle at zero phase error, at each vctrl level.
 
     Returns a list of dicts with the level, the charge in C (positive into
@@ -212,8 +270,9 @@ def charge_offset(setup, levels, up_current, header=None, name="pump_offset"):
     """
     rising, control, windows = offset_schedule(levels)
     stop = windows[-1][1] + PERIOD / 4
-    pwl = clock_pwl(rising, setup.vdd, stop)
-    body = OFFSET.format(bias=BIAS, pwl=pwl, half=setup.vdd / 2, control=control, vdd=setup.vdd)
+    body = OFFSET.format(bias=BIAS, ref_pwl=clock_pwl(rising, setup.vdd, stop),
+                         fb=feedback(setup, rising, [0.0] * len(levels), stop, fb_edge, delay),
+                         half=setup.vdd / 2, control=control, vdd=setup.vdd)
     save = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vctrl)"]
     body += ".option method=trap\n"
     lines = [f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p",
@@ -247,6 +306,74 @@ def charge_offset(setup, levels, up_current, header=None, name="pump_offset"):
                         "up_width": float(np.mean(up)), "dn_width": float(np.mean(dn)),
                         "skew": skew})
     return results
+
+
+def skew_charges(setup, level, skews, header=None, name="pump_skews", fb_edge=None, delay=0.0):
+    """Net pump charge a cycle at one vctrl level for each applied fb-minus-ref skew.
+
+    Each skew holds for the same cycles as a level of charge_offset, and the
+    skew that counts is the one measured at the detector's inputs. Returns a
+    list of dicts with the measured skew in s and the charge in C a cycle
+    (positive into vctrl).
+    """
+    rising, control, windows = offset_schedule([level] * len(skews))
+    stop = windows[-1][1] + PERIOD / 4
+    body = OFFSET.format(bias=BIAS, ref_pwl=clock_pwl(rising, setup.vdd, stop),
+                         fb=feedback(setup, rising, skews, stop, fb_edge, delay), half=setup.vdd / 2,
+                         control=control, vdd=setup.vdd)
+    body += ".option method=trap\n"
+    lines = [f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p",
+             f"wrdata {name}.txt v(ref) v(fb) i(vctrl)"]
+    spice.run(_deck(setup, body, lines, header), setup.dir, name)
+    waves = measure.read_table(setup.dir / f"{name}.txt")
+    time = waves["time"]
+    if time[-1] < stop * 0.999:
+        raise PumpError(f"{name}: record ends at {time[-1]:g} s, before {stop:g} s")
+
+    half = setup.vdd / 2
+    ref_all = measure.edges(time, waves["v(ref)"], half, "rise")
+    fb_all = measure.edges(time, waves["v(fb)"], half, "rise")
+    results = []
+    for skew, (start, end) in zip(skews, windows):
+        ref = ref_all[(ref_all > start) & (ref_all < end)]
+        fb = fb_all[(fb_all > start - PERIOD / 4) & (fb_all < end + PERIOD / 4)]
+        if ref.size == 0 or fb.size < ref.size:
+            raise PumpError(f"{name}: {ref.size} ref and {fb.size} fb edges at {skew * 1e12:.1f} ps")
+        partners = np.array([fb[np.argmin(np.abs(fb - edge))] for edge in ref])
+        cycles = (end - start) / PERIOD
+        results.append({"skew": float(np.mean(partners - ref)),
+                        "charge": charge(time, waves["i(vctrl)"], start, end) / cycles})
+    return results
+
+
+def pulsed_gain(skews, charges, current):
+    """Net charge per unit of skew over the DC current, from a straight-line fit."""
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.shape != charges.shape or skews.ndim != 1 or skews.size < 2:
+        raise PumpError("need two or more skews with one charge each")
+    if not np.all(np.isfinite(skews)) or not np.all(np.isfinite(charges)) or np.ptp(skews) < 1e-12:
+        raise PumpError("skews or charges are not usable")
+    if not math.isfinite(current) or current <= 0:
+        raise PumpError(f"pump current {current!r} A is not usable")
+    gain = float(np.polyfit(skews, charges, 1)[0]) / current
+    if not 0.5 < gain < 2.5:
+        raise PumpError(f"pulsed gain {gain:.3f} of the DC current, outside 0.5 to 2.5")
+    return gain
+
+
+def zero_charge_skew(skews, charges):
+    """Skew in s where the straight line through the charges crosses zero."""
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.shape != charges.shape or skews.ndim != 1 or skews.size < 2:
+        raise PumpError("need two or more skews with one charge each")
+    if not np.all(np.isfinite(skews)) or not np.all(np.isfinite(charges)) or np.ptp(skews) < 1e-12:
+        raise PumpError("skews or charges are not usable")
+    slope, intercept = np.polyfit(skews, charges, 1)
+    if slope <= 0:
+        raise PumpError("net charge does not rise with skew")
+    return float(-intercept / slope)
 
 
 def fit_filter(freqs, impedance, taus=None):

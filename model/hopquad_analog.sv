@@ -12,6 +12,7 @@ package hopquad_model;
   // block values, SI units
   real vdd;
   real pfd_reset;
+  real pump_gain;
   real filter_r, filter_c1, filter_c2;
   real preset_r, vmid;
   real hi_on, hi_off, lo_on, lo_off;
@@ -64,6 +65,7 @@ package hopquad_model;
       if ($sscanf(line, "%s", key) != 1 || key.len() == 0 || key[0] == "#") continue;
       if (key == "vdd") begin fields = $sscanf(line, "%s %f", key, vdd); seen[0] = 1; end
       else if (key == "pfd_reset") begin fields = $sscanf(line, "%s %f", key, pfd_reset); seen[1] = 1; end
+      else if (key == "pump_gain") begin fields = $sscanf(line, "%s %f", key, pump_gain); seen[11] = 1; end
       else if (key == "filter_r") begin fields = $sscanf(line, "%s %f", key, filter_r); seen[2] = 1; end
       else if (key == "filter_c1") begin fields = $sscanf(line, "%s %f", key, filter_c1); seen[3] = 1; end
       else if (key == "filter_c2") begin fields = $sscanf(line, "%s %f", key, filter_c2); seen[4] = 1; end
@@ -109,6 +111,7 @@ package hopquad_model;
     // check what was read
     require(seen[0], "vdd");
     require(seen[1], "pfd_reset");
+    require(seen[11], "pump_gain");
     require(seen[2] && seen[3] && seen[4], "filter values");
     require(seen[5] && seen[6], "preset values");
     require(seen[7] && seen[8] && seen[9] && seen[10], "window thresholds");
@@ -258,12 +261,13 @@ module hopquad_pump (
 
   // Over the overlap of up and dn the pump delivers the net charge measured at
   // zero phase error, which holds its switching charge and mismatch, and
-  // outside it the measured up or down current. A change of vctrl updates the
-  // current too, so a long pulse meets the pump's compliance at the rails.
+  // outside it the measured up or down current times the pulsed gain. A change
+  // of vctrl updates the current too, so a long pulse meets the pump's
+  // compliance at the rails.
   always @(up or dn or enable or vctrl) begin
     if (!enable) current = 0.0;
     else if (up && dn) current = zero_error_charge(vctrl) / pfd_reset;
-    else current = (up ? pump_current(vctrl, 0) : 0.0) - (dn ? pump_current(vctrl, 1) : 0.0);
+    else current = pump_gain * ((up ? pump_current(vctrl, 0) : 0.0) - (dn ? pump_current(vctrl, 1) : 0.0));
   end
 endmodule
 

@@ -12,7 +12,7 @@ PERIOD = 20e-9
 
 
 def example_params():
-    params = {"vdd": 1.2, "pfd_reset": 175e-12, "filter_r": 19e3, "filter_c1": 50e-12,
+    params = {"vdd": 1.2, "pfd_reset": 175e-12, "pump_gain": 1.3, "filter_r": 19e3, "filter_c1": 50e-12,
               "filter_c2": 3e-12, "preset_r": 4e3, "vmid": 0.6, "hi_on": 0.748, "hi_off": 0.738,
               "lo_on": 0.452, "lo_off": 0.462,
               "pump": [(v / 10, 18e-6, 18e-6) for v in range(13)],
@@ -39,6 +39,7 @@ def test_params_round_trip(tmp_path):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("filter_c1", "filter_cx"), "unknown key"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vmid")), "no vmid"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("pump_gain")), "no pump_gain"),
     (lambda text: text.replace("offset 0.6 0", "offset 0.6"), "needs 2 values"),
     (lambda text: text.replace("preset_r 4000", "preset_r four"), "not a number"),
     (lambda text: text.replace("curve 3 27 0.744", "curve 3 27 0.1"), "must rise"),
@@ -204,18 +205,18 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iver
 
 @needs_icarus
 def test_model_settles_at_the_pump_offset_and_the_linear_bandwidth(tmp_path):
-    # 0.5 fC of net up charge a cycle at 18 uA is 27.8 ps, so fb must lead by that much
+    # 0.5 fC of net up charge a cycle at 1.3 times 18 uA is 21.4 ps, so fb must lead by that much
     params = example_params()
     params["offset"] = [(0.6, 0.5e-15)]
     runner = model.Runner(tmp_path, params, "test")
     curves = params["curves"]
     vlock = model.lock_point(curves, 3, 27.0, 18)
     times, offsets, stepped = model.stepped_run(runner, 3, 18, vlock, 27.0, 10e-12, 5e-6, 10e-6, "case")
-    assert np.mean(offsets[stepped - 20:stepped]) == pytest.approx(-0.5e-15 / 18e-6, abs=0.5e-12)
+    assert np.mean(offsets[stepped - 20:stepped]) == pytest.approx(-0.5e-15 / (1.3 * 18e-6), abs=0.5e-12)
 
-    # compare with the linear loop at the curve's local gain and the same filter
+    # compare with the linear loop at the pulsed pump gain, the curve's local gain and the same filter
     bandwidth, peaking = model.bandwidth_peaking(model.step_transfer(offsets[stepped - 20:], 10e-12))
-    p = {"icp": 18e-6, "r": 19e3, "c1": 50e-12, "c2": 3e-12, "kvco": 0.52 * 900e6, "n": 18}
+    p = {"icp": 1.3 * 18e-6, "r": 19e3, "c1": 50e-12, "c2": 3e-12, "kvco": 0.52 * 900e6, "n": 18}
     expected = linear.figures(p)
     assert bandwidth / 1e6 == pytest.approx(expected["bandwidth_mhz"], rel=0.05)
     assert peaking == pytest.approx(expected["peaking_db"], abs=0.15)

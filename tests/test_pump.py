@@ -22,6 +22,83 @@ def test_schedule_rejects_counting_the_whole_hold():
         pump.offset_schedule([], hold=6, counted=4)
 
 
+@pytest.mark.parametrize("gain", [1.0, 1.41, 2.0])
+def test_pulsed_gain_of_a_known_charge_line(gain):
+    skews = np.array([-45e-12, -25e-12])
+    charges = 0.7e-15 + gain * 15e-6 * skews
+    assert pump.pulsed_gain(skews, charges, 15e-6) == pytest.approx(gain, rel=1e-9)
+
+
+def test_pulsed_gain_with_a_swapped_sign_fails():
+    skews = np.array([-45e-12, -25e-12])
+    with pytest.raises(pump.PumpError, match="outside"):
+        pump.pulsed_gain(skews, -1.3 * 15e-6 * skews, 15e-6)
+
+
+@pytest.mark.parametrize("skews, charges, current", [
+    ([-30e-12], [0.1e-15], 15e-6),
+    ([-30e-12, -20e-12], [0.1e-15], 15e-6),
+    ([-30e-12, -30e-12], [0.1e-15, 0.2e-15], 15e-6),
+    ([-30e-12, float("nan")], [0.1e-15, 0.2e-15], 15e-6),
+    ([-30e-12, -20e-12], [0.1e-15, 0.3e-15], 0.0),
+])
+def test_pulsed_gain_of_garbled_input_fails(skews, charges, current):
+    with pytest.raises(pump.PumpError):
+        pump.pulsed_gain(skews, charges, current)
+
+
+def test_zero_charge_skew_of_a_known_line():
+    skews = np.array([-70e-12, -52e-12])
+    charges = 1.3 * 12e-6 * (skews + 58e-12)
+    assert pump.zero_charge_skew(skews, charges) == pytest.approx(-58e-12, abs=1e-16)
+
+
+def test_zero_charge_skew_of_a_falling_line_fails():
+    skews = np.array([-70e-12, -52e-12])
+    with pytest.raises(pump.PumpError, match="does not rise"):
+        pump.zero_charge_skew(skews, -1.3 * 12e-6 * (skews + 58e-12))
+    with pytest.raises(pump.PumpError):
+        pump.zero_charge_skew(skews[:1], [0.0])
+
+
+class Supply:
+    vdd = 1.2
+
+
+def pwl_crossings(text, level):
+    values = text.split()
+    times = np.array([float(word[:-1]) * 1e-9 for word in values[0::2]])
+    levels = np.array([float(word) for word in values[1::2]])
+    return measure.edges(times, levels, level, "rise")
+
+
+def test_squared_feedback_moves_by_each_skew():
+    rising, _, _ = pump.offset_schedule([0.6, 0.6], hold=4, counted=2)
+    text = pump.feedback(Supply, rising, [-30e-12, 20e-12], 200e-9, hold=4)
+    line = next(line for line in text.splitlines() if line.startswith("Vfb"))
+    crossings = pwl_crossings(line[line.index("(") + 1:line.rindex(")")], 0.6)
+    expected = np.array(rising) + np.where((np.arange(len(rising)) + 1) // 4 >= 1, 20e-12, -30e-12)
+    assert crossings == pytest.approx(expected, abs=1e-15)
+
+
+def test_divider_feedback_leads_by_minus_the_skew():
+    rising, _, _ = pump.offset_schedule([0.6, 0.6], hold=4, counted=2)
+    text = pump.feedback(Supply, rising, [-30e-12, 20e-12], 200e-9, edge=150e-12, delay=160e-12, hold=4)
+    lead = next(line for line in text.splitlines() if line.startswith("Vlead"))
+    # the lead steps from +30 to -20 ps a quarter period before the fourth edge, the second level's first
+    assert lead.split()[3:] == ["PWL(0", "30.0000", "75.0000n", "30.0000", "75.1000n", "-20.0000)"]
+    source = next(line for line in text.splitlines() if line.startswith("Bdivider"))
+    assert "(time - 2.016000e-08)" in source
+    width = float(source.split("/")[-1].rstrip(")"))
+    assert width == pytest.approx(2 * np.pi / 20e-9 * 150e-12 / np.log(9), rel=1e-6)
+
+
+@pytest.mark.parametrize("edge", [0.0, -1e-12, float("nan")])
+def test_divider_feedback_without_a_usable_edge_fails(edge):
+    with pytest.raises(pump.PumpError):
+        pump.feedback(Supply, [20e-9], [0.0], 40e-9, edge=edge)
+
+
 def test_clock_edges_cross_mid_supply_on_time():
     text = pump.clock_pwl([20e-9, 40e-9], 1.2, 60e-9, period=20e-9, edge=300e-12)
     values = text.split()

@@ -7,7 +7,7 @@ The model in `hopquad_analog.sv` stands for `circuits/hopquad.sp` around the con
 | Module | Stands for | Behaviour |
 |---|---|---|
 | `hopquad_pfd` | `pfd` | Tri-state detector. `up` rises on `ref`, `dn` on `fb`, and both clear `pfd_reset` after they overlap. Edges during the reset are lost. |
-| `hopquad_pump` | `cp` | While `cp_en` is high, the measured `Iup(vctrl)` or `Idn(vctrl)` flows while `up` or `dn` is high alone. Over their overlap the pump delivers the net charge measured at zero phase error, which holds the switching charge and the current mismatch. |
+| `hopquad_pump` | `cp` | While `cp_en` is high, the measured `Iup(vctrl)` or `Idn(vctrl)` times `pump_gain` flows while `up` or `dn` is high alone. Over their overlap the pump delivers the net charge measured at zero phase error, which holds the switching charge and the current mismatch. |
 | `hopquad_filter` | `lpf` and the preset gate | R in series with C1, and C2 across, solved exactly between events. While `preset` is high, both capacitors settle toward `vmid` through `preset_r`. The state is also advanced every 1 ns so that the ring sees `vctrl` move. |
 | `hopquad_ring` | `vi` and `ring` | Frequency from the band's tuning curve, interpolated in log frequency against `vctrl` and linearly in temperature, times `freq_scale`. |
 | `hopquad_dividers` | `div2` and `divn` | Counts ring cycles in the phase domain and toggles `fb` every 8, 9 or 10 of them, so `fb` runs at f/16, f/18 or f/20. The frequency is held between updates of `vctrl`, and each edge is scheduled exactly for the frequency in force. `div_rstb` low holds `fb` low and clears the count. |
@@ -50,12 +50,13 @@ The file is named by the plusarg `+model_params=PATH` and read at time zero. Lin
 |---|---|---|
 | `vdd` | V | supply |
 | `pfd_reset` | s | overlap of `up` and `dn` at zero phase error |
+| `pump_gain` | | net charge per unit of skew over the DC up current, at the pump's zero-charge point (model bench) or from there over the reference step (loop comparison) |
 | `filter_r`, `filter_c1`, `filter_c2` | Ω, F, F | filter, fitted to the AC impedance of `vctrl` with every block that loads it, so `filter_c2` includes the device load |
 | `preset_r`, `vmid` | Ω, V | preset path and its voltage |
 | `hi_on`, `hi_off`, `lo_on`, `lo_off` | V | comparator thresholds |
 | `monitor_skew_deg`, `monitor_offset_deg` | ° | optional, 0 when absent |
 | `pump` | vctrl, Iup, Idn | pump currents, one line a point, both positive |
-| `offset` | vctrl, charge | net pump charge a cycle at zero phase error, positive into `vctrl` |
+| `offset` | vctrl, charge | net pump charge a cycle at zero phase error, positive into `vctrl`, on the line of slope `pump_gain` times Iup through the measured zero-charge point |
 | `curve` | band, temperature, vctrl, frequency | tuning curve points, one line a point |
 
 `nominal.params` is the file for tt, 1.2 V and 27 °C with every band swept over the control range. It is written by `make model-nominal` (`python3 -m hopquad.model --nominal`) and says so in its first line. Regenerate it after a change to the circuits.
@@ -64,4 +65,6 @@ The file is named by the plusarg `+model_params=PATH` and read at time zero. Lin
 
 `python3 -m hopquad.model` is the `model` bench. At its corner and temperature it runs the pump, filter, window and oscillator block benches, writes `model.params` into its run folder, and runs `loop_tb.sv` (the model alone from a preset) and `calibration_tb.sv` (the model with `rtl/hopquad_ctrl.sv`). `calibration_tb.sv` also prints `vctrl` less `vmid` at the start and end of the search's first count, which shows whether the start-up let the preset settle, and the bench logs it with each calibration. `make model CORNER=ss TEMP=-40` runs it with its own run folder under `build/model/`.
 
-For a comparison with the transistor loop, `hopquad.model.phase_step(setup, band, n, vlock, step_s, stop_s, curve=None)` fits the model at the setup's corner, presets C1 and C2 to `vlock`, lines the reference up with `fb`, delays the reference by `step_s` from the first pumped edge on, and returns the reference times (zero at the first stepped edge) and the offsets t_fb − t_ref up to `stop_s`.
+The pump runs drive `fb` as the loop bench's behavioural divider does, with a 130 ps rise time unless the caller gives the one it measured, because the pump's zero-charge point follows the `fb` edge (about 30 ps further out at ss on the divider's edge than on a squared one). The pump's net charge a cycle is measured at zero skew and at two skews near its zero-charge point, and from that point the model takes its gain and moves the `offset` charges onto the line through it.
+
+For a comparison with the transistor loop, `hopquad.model.phase_step(setup, band, n, vlock, step_s, stop_s, curve=None, fb_edge=...)` fits the model at the setup's corner, with the pump gain taken as the mean over the step above the zero-charge point, presets C1 and C2 to `vlock`, lines the reference up with `fb`, delays the reference by `step_s` from the first pumped edge on, and returns the reference times (zero at the first stepped edge) and the offsets t_fb − t_ref up to `stop_s`.
