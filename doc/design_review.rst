@@ -155,8 +155,8 @@ The first transistor loop, its benches and its figures were read again, and the 
    * - F3
      - The transistor loop settles 26 to 54 ps off zero because of the pump's switching charge, which a model fitted from DC currents lacks.
      - misses model_agreement
-     - ``hopquad.pump.charge_offset`` measures the pump's net charge at zero phase error at the bench's corner, and the model carries it.
-     - ``loop`` ``model_error_pct``: 17.48 % at tt, 22.14 % at ss and 12.38 % at ff (ss listed).
+     - ``hopquad.pump.charge_offset`` measures the pump's net charge at zero phase error at the bench's corner, and the model carries it. The pump copies run at 0.8 of ``ib_cp`` and the model carries the pump's gain around its zero-charge point, 1.3 to 1.4 times its DC current.
+     - ``loop`` ``model_error_pct``: 8.71 % at tt, 11.99 % at ss and 6.43 % at ff.
    * - N1
      - Noise on ``vbn`` from the bias block, the band DAC, the V-I and the replica bias set the random-jitter estimate at 38 to 40 ps against 12 ps. The ring's own devices gave 4 to 6 ps.
      - misses random_jitter
@@ -167,3 +167,5 @@ The first transistor loop, its benches and its figures were read again, and the 
      - degrades margin
      - The start-up holds the preset for 384 cycles, about six time constants at tt. The first count now starts 0.24 to 0.38 mV below ``vmid`` at tt and 1.09 to 2.38 mV below at ss.
      - ``model`` calibration runs at tt and ss (the first count's ``vctrl`` is printed with each calibration), and the ``logic`` reset case, which fails with the old 64-cycle hold.
+
+Of the minor findings, the window comparator's hysteresis is now 11 to 15 mV (``make bench-wincomp`` at tt, ss and ff). The two operating points that stopped at ``xbias.pb`` under mismatch have not come back. In the sign-off run of commit d022556 the ``iq`` bench's 48 samples, with mismatch in every MOS device and the bias core included, started 144 transients, and every initial solution converged (142 by gmin stepping and 2 by source stepping, none by the pseudo-transient fallback). The diode at the end of ``ib_mon`` is still in ``monitor`` and is listed.

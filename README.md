@@ -43,22 +43,22 @@ The `loop` bench takes the specification's two-run form at every corner (see Ben
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Locked (both runs) | 1 | 1 | 1 | 1 | both |
-| Step measured at the first pumped edge (ps) | 100 ± 5 | 100.20 | 100.32 | 100.28 | settling |
-| Static phase error, `fb` leading (ps) | 80 (stretch) | 41.1 | 59.0 | 29.0 | settling |
-| Offset spread over the last 25 cycles (ps) | 5 | 0.97 | 1.43 | 0.75 | settling |
-| Mean `fb` period (ns) | 20 ± 0.002 | 20.000033 | 20.000037 | 20.000029 | settling |
-| Settling within 5 ps of the final offset (µs) |  | 0.80 | 0.86 | 0.96 | settling |
+| Step measured at the first pumped edge (ps) | 100 ± 5 | 99.97 | 99.93 | 100.04 | settling |
+| Static phase error, `fb` leading (ps) | 80 (stretch) | 44.0 | 58.4 | 30.5 | settling |
+| Offset spread over the last 25 cycles (ps) | 5 | 1.17 | 1.64 | 0.96 | settling |
+| Mean `fb` period (ns) | 20 ± 0.002 | 20.000035 | 20.000049 | 20.000036 | settling |
+| Settling within 5 ps of the final offset (µs) |  | 1.06 | 1.04 | 1.12 | settling |
 | `fb` edges and ring cycles each in ten cycles | 10, N | 10, 18 | 10, 20 | 10, 16 | ten-cycle |
-| Start offset asked and measured at the first pumped edge (ps) | ± 5 | -11.07, -10.73 | -28.95, -29.59 | 1.00, 1.31 | ten-cycle |
-| Correction over ten cycles from a 30 ps larger offset (ps) |  | -30.2 | -33.8 | -35.6 | ten-cycle |
-| C1 change over ten cycles (µV) | same sign as the error | +64.4 | +49.7 | +60.7 | ten-cycle |
-| Preset trim from pump-off runs (mV) |  | -7.8 | -6.1 | -10.4 | ten-cycle |
-| Reference spur (dBc) | -35 | -68.0 | -64.5 | -65.6 | ten-cycle |
-| Supply power (mW) | 20 at tt | 5.60 | 5.73 | 5.05 | ten-cycle |
-| Model against the settling run (% of the step) | 20 | 17.42 | **22.80** | 12.51 | model |
-| Bench CPU minutes |  | 13.2 | 13.1 | 15.3 | |
+| Start offset asked and measured at the first pumped edge (ps) | ± 5 | -13.99, -13.45 | -28.40, -29.05 | -0.45, -0.76 | ten-cycle |
+| Correction over ten cycles from a 30 ps larger offset (ps) |  | -27.7 | -30.3 | -40.1 | ten-cycle |
+| C1 change over ten cycles (µV) | same sign as the error | +56.6 | +41.9 | +42.6 | ten-cycle |
+| Preset trim from pump-off runs (mV) |  | -7.8 | -6.1 | -10.3 | ten-cycle |
+| Reference spur (dBc) | -35 | -67.9 | -65.0 | -68.9 | ten-cycle |
+| Supply power (mW) | 20 at tt | 5.58 | 5.72 | 5.03 | ten-cycle |
+| Model against the settling run (% of the step) | 20 | 8.71 | 11.99 | 6.43 | model |
+| Bench CPU minutes |  | 14.7 | 14.6 | 16.3 | |
 
-These figures come from the sign-off run of commit d022556 (`bash .ci/run` in a clean clone, schematic and model). Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). The model settles 8 to 9 ps away from the settling run and pulls in about a fifth slower in the first cycles, which at ss puts it 22.8 % of the step away (listed in `signoff/pending`). The static phase error follows the pump's charge offset at zero phase error. The oscillator sweep reads 0.3 to 0.5 % below the ring in the loop, so the transistor runs trim their preset with pump-off runs of the loop deck.
+These figures come from `signoff sim signoff/hopquad.toml loop --corner tt` (and ss, ff) on commit 1398e24 (schematic and model). Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The static phase error follows the pump's charge offset at zero phase error. The oscillator sweep reads 0.3 to 0.5 % below the ring in the loop, so the transistor runs trim their preset with pump-off runs of the loop deck.
 
 The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run on the circuits of commit d537c5f outside CI, which are unchanged since) agrees with the two-run form:
 
@@ -109,15 +109,15 @@ The `logic` bench runs 18 cases with no failure and no unknown output bit after 
 
 ### Blocks
 
-From the block testbenches (`make bench-<block> CORNER=<corner>`, schematic). The `cp` and `pfd` runs predate the last bias change, which left `ib_cp` and `ib_cmp` unchanged.
+From the block testbenches (`make bench-<block> CORNER=<corner>`, schematic). The `cp` rows come from runs on commit 1398e24, where the pump copies run at 0.8 of `ib_cp`. The `pfd` runs predate the last bias change, which left `ib_cp` and `ib_cmp` unchanged.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `cp` up/down mismatch over `vctrl` 0.25 V to vdd - 0.25 V (%) | 0.56 | 0.83 | 0.54 |
-| `cp` current at mid-range (µA) | 18.0 | 15.3 | 21.4 |
-| `cp` charge offset at zero phase error, `vctrl` at vdd/2 (ps) | +21.5 | +37.0 | +16.5 |
-| `cp` smallest gain between 5 ps steps from -60 to +60 ps (× DC current) | 1.015 | 1.037 | 0.975 |
-| `cp` gain at the zero-charge point (× DC current) | 1.29 | 1.41 | 1.27 |
+| `cp` up/down mismatch over `vctrl` 0.25 V to vdd - 0.25 V (%) | 0.46 | 0.60 | 0.48 |
+| `cp` current at mid-range (µA) | 14.5 | 12.3 | 17.2 |
+| `cp` charge offset at zero phase error, `vctrl` at vdd/2 (ps) | +22.2 | +36.7 | +17.5 |
+| `cp` smallest gain between 5 ps steps from -60 to +60 ps (× DC current) | 1.020 | 1.040 | 0.978 |
+| `cp` gain at the zero-charge point (× DC current) | 1.31 | 1.45 | 1.29 |
 | `pfd` shortest pulse in the sweep (ps) | 147 | 196 | 110 |
 | `div2` duty of `i` and `out_i` (%) | 49.78, 50.01 | 49.84, 50.23 | 50.12, 50.41 |
 | `div2` I/Q error at the outputs, 50 % clocks (°) | 0.004 | 0.007 | 0.003 |
@@ -164,7 +164,7 @@ Each block is one subcircuit in `circuits/`, with the reason for each size besid
 |---|---|---|
 | `refbuf` | `ref_in ref vdd vss` | Squares the 50 MHz reference into CMOS. |
 | `pfd` | `ref fb up upb dn dnb vdd vss` | Tri-state PFD with its own flip-flops and a gate-delay reset. The complement outputs are skewed so one pump switch of each pair is always on. |
-| `cp` | `up upb dn dnb en preset vmid ibias vctrl vdd vss` | 18 µA current-steering pump with a unity-gain dummy branch, a replica that sets the down current, a preset gate to `vmid`, and an enable. |
+| `cp` | `up upb dn dnb en preset vmid ibias vctrl vdd vss` | Current-steering pump at 0.8 of `ib_cp` (14.4 µA DC, about 18 µA per unit of phase error near lock) with a unity-gain dummy branch, a replica that sets the down current, a preset gate to `vmid`, and an enable. |
 | `lpf` | `vctrl vss` | 19 kΩ rppd in series with 50 pF, and 2.0 pF in parallel, of cap_cmim. |
 | `vi` | `vctrl ibias iout vdd vss` | V-I converter: PMOS and NMOS input pairs and pumping segments at 0.16 to 0.77·vdd, 0.12·vdd apart, each a degenerated pair against its own vdd-ratio tap, so the input thresholds cancel. Its bias mirrors take their gates through a 520 kΩ and 3.75 pF filter. |
 | `ring` | `iin ibias band2 band1 band0 ck ckb vdd vss` | `band_dac` (eight one-hot legs in 9 % steps, selected on their gates), `replica_bias`, three symmetric-load `delay_cell`s and two cross-coupled `duty_buffer`s sized for mismatch. The wire loads come from the floorplan of the drawn cell, which `ring.sp` states. |

@@ -252,4 +252,4 @@ With the local gain (1.41) on that line the model pulled in too fast, because th
 
 The figures of the bench rows come from `signoff sim signoff/hopquad.toml loop --corner tt` and `--corner ss` and from `signoff sim signoff/hopquad.toml model --corner ss`. The static phase error is 43.97 ps at tt and 58.40 ps at ss (41.1 and 59.0 ps before). Peaking at ss is 0.724 to 0.897 dB, and the stretch lock time is 3.34 to 3.46 µs (3.46 to 3.56 µs before). About 10 ps of the remaining ss difference is a settled offset, because the pump runs put the zero-charge point at -65.3 ps with the loop's 179 ps `fb` edge, while the settling run settles at -58.4 ps.
 
-The pump change was taken back after the same sign-off run. With the pump at 0.8 of `ib_cp` the `jitter` bench's pump-noise run at ss saw only one `dn` pulse after 20 ns and stopped, and no time was left to rework that run. The pump, its model and `model/nominal.params` are back at their DC-gain form, and model agreement at ss stays listed.
+The pump change was taken back after a sign-off run that also held jitter attempts 2 and 3. In that run the `jitter` bench's pump-noise run at ss saw only one `dn` pulse after 20 ns and stopped. The pump change alone was then brought back, with `model/nominal.params` rewritten by `make model-nominal`. On those circuits `signoff sim signoff/hopquad.toml jitter --corner ss` runs through (`dn` pulses of 197.8 ps, 22.61 ps in all), and the `loop` bench gives `model_error_pct` 8.71, 11.99 and 6.43 % at tt, ss and ff. Why the pump-noise run lost its `dn` pulses with the jitter attempts in place was not studied, because those attempts stay out.
