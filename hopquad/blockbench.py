@@ -8,10 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import measure, oscillator, spice
 from .bench import BLOCK_FILES, ROOT
 
-BENCHES = ("cp", "pfd", "div2", "wincomp", "monitor", "divn", "bias")
+BENCHES = ("cp", "pfd", "div2", "wincomp", "monitor", "divn", "bias", "biasdc", "pushing")
+DC_BENCHES = ("biasdc",)
 FAILED = re.compile(r"\bfailed\b|no such vector|out of interval", re.I)
 
 
@@ -771,7 +772,115 @@ def post_bias(figures, rundir, vdd):
     return check_bias(figures, measure.read_table(rundir / "waves.txt"))
 
 
-POST = {"monitor": post_monitor, "divn": post_divn, "pfd": post_pfd, "cp": post_cp, "div2": post_div2, "wincomp": post_wincomp, "bias": post_bias}
+# bias supply sweep
+
+SUPPLY_POINTS = (1.14, 1.2, 1.26)
+DIODE_SIDE_MARGINS = ("margin_xmrs_mv", "margin_xmrk_mv", "margin_xmrc_mv", "margin_xmzc_mv")
+COPY_TOLERANCE = 0.02
+
+
+def per_100mv(volts, values):
+    """Least-squares slope of values against volts, per 100 mV."""
+    volts, values = np.asarray(volts, float), np.asarray(values, float)
+    if volts.ndim != 1 or volts.shape != values.shape or len(volts) < 3:
+        raise BenchFailure("need three or more supply points with one value each")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(values))):
+        raise BenchFailure("supply sweep holds a value that is not a number")
+    if np.any(np.diff(volts) <= 0):
+        raise BenchFailure("supply points do not rise")
+    return float(np.polyfit(volts, values, 1)[0]) * 0.1
+
+
+def supply_sensitivity(volts, values, nominal=1.2):
+    """Change of values per 100 mV of supply, in percent of the value at nominal."""
+    volts = np.asarray(volts, float)
+    if len(volts) and not volts[0] - 1e-6 <= nominal <= volts[-1] + 1e-6:
+        raise BenchFailure(f"nominal supply {nominal} V is outside the sweep")
+    slope = per_100mv(volts, values)
+    reference = float(np.interp(nominal, volts, np.asarray(values, float)))
+    if not reference > 0:
+        raise BenchFailure(f"value at {nominal} V is {reference:g}, not positive")
+    return 100 * slope / reference
+
+
+def check_biasdc(figures, table):
+    """Each output's current at three supplies, its supply sensitivity and the mirrors' headroom."""
+    volts = table[next(iter(table))]
+    extra, failures = {}, []
+    for output in BIAS_OUTPUTS:
+        amps = 1e6 * table[f"i(vsense_{output})"]
+        if np.any(amps <= 0):
+            failures.append(f"ib_{output} does not flow in part of the supply sweep")
+            continue
+        for supply in SUPPLY_POINTS:
+            index = int(np.argmin(np.abs(volts - supply)))
+            if abs(volts[index] - supply) > 1e-3:
+                raise BenchFailure(f"supply sweep has no point at {supply} V")
+            extra[f"{output}_ua_{round(supply * 100):d}"] = float(amps[index])
+        extra[f"{output}_supply_pct"] = supply_sensitivity(volts, amps)
+
+    # every listed mirror device must stay saturated
+    # The diode-side cascodes and the core sink run below the model's vdss when
+    # hot, so they are judged by the copy and sink ratios, within 2 %, a sixth of
+    # the 12 % that the core share turns ib_ring.
+    for key, value in figures.items():
+        if key.startswith("margin_") and key not in DIODE_SIDE_MARGINS and value < 0:
+            failures.append(f"{key[7:-3]} is {-value:.0f} mV out of saturation")
+    for key in ("sink_ratio", "ring_copy_ratio", "vi_copy_ratio"):
+        if key not in figures:
+            raise BenchFailure(f"biasdc printed no {key}")
+        if abs(figures[key] - 1) > COPY_TOLERANCE:
+            failures.append(f"{key} is {figures[key]:.3f}, more than {COPY_TOLERANCE:.0%} from 1")
+    return extra, failures
+
+
+def post_biasdc(figures, rundir, vdd):
+    return check_biasdc(figures, measure.read_table(rundir / "supply.txt"))
+
+
+# ring supply pushing
+
+PUSH_RUNS = (("follow", 1.14), ("follow", 1.2), ("follow", 1.26), ("held", 1.14), ("held", 1.26))
+
+
+def check_pushing(frequencies):
+    """Pushing in MHz per 100 mV from ring frequencies in Hz keyed by (mode, supply).
+
+    In mode follow the bias shares the ring's supply, in mode held it stays at
+    1.2 V, which is also the held run's middle point.
+    """
+    extra, failures = {}, []
+    points = dict(frequencies)
+    points.setdefault(("held", 1.2), points.get(("follow", 1.2)))
+    for mode in ("follow", "held"):
+        supplies = sorted(supply for key, supply in points if key == mode)
+        megahertz = [points[(mode, supply)] for supply in supplies]
+        if None in megahertz or len(supplies) < 3:
+            raise BenchFailure(f"pushing has {len(supplies)} runs in mode {mode}")
+        megahertz = [value / 1e6 for value in megahertz]
+        if min(megahertz) <= 0:
+            failures.append(f"the ring stops in mode {mode}")
+            continue
+        for supply, value in zip(supplies, megahertz):
+            extra[f"f_{mode}_{round(supply * 100):d}_mhz"] = value
+        extra[f"pushing_{mode}_mhz"] = per_100mv(supplies, megahertz)
+        extra[f"pushing_{mode}_pct"] = supply_sensitivity(supplies, megahertz)
+    if not failures:
+        extra["pushing_bias_mhz"] = extra["pushing_follow_mhz"] - extra["pushing_held_mhz"]
+    return extra, failures
+
+
+def post_pushing(figures, rundir, vdd, start=4e-9, stop=13e-9):
+    frequencies = {}
+    for mode, supply in PUSH_RUNS:
+        table = measure.read_table(rundir / f"push_{mode}_{round(supply * 100):d}.txt")
+        if table["time"][-1] < stop * (1 - 1e-6):
+            raise BenchFailure(f"pushing run {mode} at {supply} V ends at {table['time'][-1] * 1e9:.2f} ns")
+        frequencies[(mode, supply)] = oscillator.frequency(table["time"], table["v(ck)"], supply, start, stop)
+    return check_pushing(frequencies)
+
+
+POST = {"monitor": post_monitor, "divn": post_divn, "pfd": post_pfd, "cp": post_cp, "div2": post_div2, "wincomp": post_wincomp, "bias": post_bias, "biasdc": post_biasdc, "pushing": post_pushing}
 
 
 def run_bench(name, corner="tt", temp=None, vdd=None, circuits=None, rundir=None, simulate=True):
@@ -808,8 +917,10 @@ def run_bench(name, corner="tt", temp=None, vdd=None, circuits=None, rundir=None
     if name in POST:
         extra, failures = POST[name](figures, rundir, vdd)
         figures.update(extra)
-    stats = measure.run_stats(log)
-    figures["cpu_minutes"] = stats["cpu_s"] / 60
+    # a bench without a transient reports no CPU time
+    if name not in DC_BENCHES:
+        stats = measure.run_stats(log)
+        figures["cpu_minutes"] = stats["cpu_s"] / 60
     return figures, failures
 
 

@@ -3,10 +3,21 @@
 CORNER ?= tt
 BLOCK_BENCHES := cp pfd div2 wincomp monitor divn bias
 
-.PHONY: $(addprefix bench-,$(BLOCK_BENCHES)) bench-blocks bench-decks
+.PHONY: $(addprefix bench-,$(BLOCK_BENCHES)) bench-biasdc bench-pushing bench-blocks bench-decks
 
 $(addprefix bench-,$(BLOCK_BENCHES)): bench-%:
 	$(PYTHON) -m hopquad.blockbench $* --corner $(CORNER)
+
+# bias currents over the supply range at each temperature end and 27 C
+bench-biasdc:
+	@status=0; for temp in -40 27 125; do \
+		$(PYTHON) -m hopquad.blockbench biasdc --corner $(CORNER) --temp $$temp \
+			--dir build/blocks/biasdc-$(CORNER)-$$temp || status=1; \
+	done; exit $$status
+
+# ring frequency against supply at a fixed vctrl and band
+bench-pushing:
+	$(PYTHON) -m hopquad.blockbench pushing --corner $(CORNER)
 
 # every block bench at tt, ss and ff in turn, failing at the end if any failed
 bench-blocks:

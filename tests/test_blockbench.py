@@ -400,3 +400,126 @@ def test_bias_missing_figure_or_short_record_fails():
         bb.check_bias(figures, bias_waves())
     with pytest.raises(bb.BenchFailure):
         bb.check_bias(bias_figures(), bias_waves(stop=30e-6))
+
+
+# bias supply sweep
+
+SUPPLIES = np.round(np.arange(1.14, 1.2601, 0.02), 5)
+
+
+def supply_table(percent=8.0, nominal_ua=20.0):
+    """Output currents (A) that rise by percent of their 1.2 V value per 100 mV."""
+    amps = 1e-6 * nominal_ua * (1 + percent / 100 * (SUPPLIES - 1.2) / 0.1)
+    table = {"v-sweep": SUPPLIES.copy()}
+    for output in bb.BIAS_OUTPUTS:
+        table[f"i(vsense_{output})"] = amps.copy()
+    return table
+
+
+def biasdc_figures(**changes):
+    figures = {"margin_xmrr_mv": 700.0, "margin_xm_ib_ring_mv": 30.0, "margin_xmrc_mv": -100.0,
+               "sink_ratio": 1.0, "ring_copy_ratio": 1.004, "vi_copy_ratio": 1.005}
+    figures.update(changes)
+    return figures
+
+
+def test_supply_sensitivity_known_answer():
+    volts = [1.14, 1.2, 1.26]
+    assert bb.per_100mv(volts, [90.0, 100.0, 110.0]) == pytest.approx(16.6667, rel=1e-4)
+    assert bb.supply_sensitivity(volts, [90.0, 100.0, 110.0]) == pytest.approx(16.6667, rel=1e-4)
+    # a falling value has a negative sensitivity
+    assert bb.supply_sensitivity(volts, [110.0, 100.0, 90.0]) == pytest.approx(-16.6667, rel=1e-4)
+
+
+@pytest.mark.parametrize("volts, values", [
+    ([1.14, 1.2], [1.0, 1.1]),
+    ([1.2, 1.14, 1.26], [1.0, 1.1, 1.2]),
+    ([1.14, 1.2, 1.26], [1.0, float("nan"), 1.2]),
+    ([1.14, 1.2, 1.26], [1.0, 1.1]),
+])
+def test_supply_slope_garbled_input_fails(volts, values):
+    with pytest.raises(BenchFailure):
+        bb.per_100mv(volts, values)
+
+
+def test_supply_sensitivity_needs_a_positive_nominal_inside_the_sweep():
+    with pytest.raises(BenchFailure):
+        bb.supply_sensitivity([1.14, 1.2, 1.26], [-1.0, 0.0, 1.0])
+    with pytest.raises(BenchFailure):
+        bb.supply_sensitivity([1.0, 1.05, 1.1], [1.0, 1.1, 1.2])
+
+
+def test_biasdc_reads_currents_and_sensitivity():
+    extra, failures = bb.check_biasdc(biasdc_figures(), supply_table(8.0, 20.0))
+    assert failures == []
+    assert extra["ring_ua_120"] == pytest.approx(20.0, rel=1e-6)
+    assert extra["ring_ua_114"] == pytest.approx(20.0 * (1 - 0.048), rel=1e-6)
+    assert extra["vi_supply_pct"] == pytest.approx(8.0, rel=1e-6)
+    # twice the slope reads twice, and a falling current reads negative
+    extra, _ = bb.check_biasdc(biasdc_figures(), supply_table(16.0, 20.0))
+    assert extra["cp_supply_pct"] == pytest.approx(16.0, rel=1e-6)
+    extra, _ = bb.check_biasdc(biasdc_figures(), supply_table(-8.0, 20.0))
+    assert extra["cp_supply_pct"] == pytest.approx(-8.0, rel=1e-6)
+
+
+def test_biasdc_judges_headroom_and_copies():
+    # the diode-side cascodes are judged by the copy ratios, the outputs by their margin
+    _, failures = bb.check_biasdc(biasdc_figures(), supply_table())
+    assert failures == []
+    _, failures = bb.check_biasdc(biasdc_figures(margin_xm_ib_ring_mv=-5.0), supply_table())
+    assert failures == ["xm_ib_ring is 5 mV out of saturation"]
+    _, failures = bb.check_biasdc(biasdc_figures(ring_copy_ratio=1.03, sink_ratio=0.97), supply_table())
+    assert len(failures) == 2
+
+
+def test_biasdc_garbled_sweep_fails():
+    table = supply_table()
+    table["i(vsense_ring)"][2] = -1e-6
+    _, failures = bb.check_biasdc(biasdc_figures(), table)
+    assert failures == ["ib_ring does not flow in part of the supply sweep"]
+    table = supply_table()
+    table["v-sweep"] = table["v-sweep"] + 0.01
+    with pytest.raises(BenchFailure):
+        bb.check_biasdc(biasdc_figures(), table)
+    figures = biasdc_figures()
+    del figures["sink_ratio"]
+    with pytest.raises(BenchFailure):
+        bb.check_biasdc(figures, supply_table())
+
+
+# ring supply pushing
+
+def pushing_runs(follow=60.0, held=15.0, centre=900.0):
+    """Ring frequencies (Hz) that rise by follow or held MHz per 100 mV."""
+    runs = {}
+    for mode, slope in (("follow", follow), ("held", held)):
+        for supply in (1.14, 1.2, 1.26):
+            if mode == "held" and supply == 1.2:
+                continue
+            runs[(mode, supply)] = 1e6 * (centre + slope * (supply - 1.2) / 0.1)
+    return runs
+
+
+def test_pushing_known_answer():
+    extra, failures = bb.check_pushing(pushing_runs(60.0, 15.0))
+    assert failures == []
+    assert extra["pushing_follow_mhz"] == pytest.approx(60.0, rel=1e-6)
+    assert extra["pushing_held_mhz"] == pytest.approx(15.0, rel=1e-6)
+    assert extra["pushing_bias_mhz"] == pytest.approx(45.0, rel=1e-6)
+    assert extra["pushing_follow_pct"] == pytest.approx(100 * 60 / 900, rel=1e-6)
+    assert extra["f_held_120_mhz"] == pytest.approx(900.0)
+    # a ring that slows with supply reads negative
+    extra, _ = bb.check_pushing(pushing_runs(-30.0, -15.0))
+    assert extra["pushing_follow_mhz"] == pytest.approx(-30.0, rel=1e-6)
+    assert extra["pushing_bias_mhz"] == pytest.approx(-15.0, rel=1e-6)
+
+
+def test_pushing_garbled_runs_fail():
+    runs = pushing_runs()
+    del runs[("follow", 1.2)]
+    with pytest.raises(BenchFailure):
+        bb.check_pushing(runs)
+    runs = pushing_runs()
+    runs[("held", 1.14)] = 0.0
+    _, failures = bb.check_pushing(runs)
+    assert failures == ["the ring stops in mode held"]
