@@ -169,3 +169,55 @@ The first transistor loop, its benches and its figures were read again, and the 
      - ``model`` calibration runs at tt and ss (the first count's ``vctrl`` is printed with each calibration), and the ``logic`` reset case, which fails with the old 64-cycle hold.
 
 Of the minor findings, the window comparator's hysteresis is now 11 to 15 mV (``make bench-wincomp`` at tt, ss and ff). The two operating points that stopped at ``xbias.pb`` under mismatch have not come back. In the sign-off run of commit d022556 the ``iq`` bench's 48 samples, with mismatch in every MOS device and the bias core included, started 144 transients, and every initial solution converged (142 by gmin stepping and 2 by source stepping, none by the pseudo-transient fallback). The diode at the end of ``ib_mon`` is still in ``monitor`` and is listed.
+
+Review of the bias change
+-------------------------
+
+This section reviews the bias mix of D1 and L5 on its own: ``ib_vi`` is 15 µA of vdd/R plus 5 µA of the constant-gm core, ``ib_ring`` is 37.5 µA of vdd/R less 5 µA of the core, and the gate of the ``ib_ring`` output mirror sits behind 520 kΩ and 3.75 pF. ``bias.sp``, ``vi.sp``, the band DAC and the benches that use them were read again. Two short benches were added for it and run on commit 1ea7738. ``make bench-biasdc CORNER=tt|ss|ff`` sweeps the bias block alone from 1.14 to 1.26 V at -40, 27 and 125 °C, with each output in the diode of the block that it feeds, and prints every current, its change per 100 mV of supply, the copy ratios of the ring and V-I references, and the saturation margin (vds less the model's vdss) of the mirror devices at the corner's own supply. ``make bench-pushing CORNER=..`` runs the bias, the V-I and the ring in band 3 at ``vctrl`` = 0.6 V, each supply at 1.14, 1.2 and 1.26 V, once with the bias on the ring's supply and once with the bias held at 1.2 V, so the difference is the share of the bias. It ran at tt (27 °C, and at -40 and 125 °C through ``python3 -m hopquad.blockbench pushing --corner tt --temp ..``), ss (125 °C) and ff (-40 °C). It loads ``ck`` and ``ckb`` with 20 fF in place of ``div2`` and the monitor, so its absolute frequencies are not those of ``osc``, and only its slopes are used here. All runs took under 3 CPU minutes together. Start-up comes from the existing ``bias`` testbench, whose results are in the README's Blocks section, and was not run again.
+
+Not run for this review: mismatch in the bias block, supply ripple at a frequency (only DC steps of the supply were simulated), the crossings of process and supply (slow at 1.26 V, fast at 1.14 V), and any loop or model run with a supply change after calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - B1
+     - The temperature turn of the two references. At 1.2 V and from -40 to 125 °C, ``ib_ring`` falls 12.1 % at tt (34.24 to 30.11 µA), 12.3 % at ss and 11.5 % at ff, and ``ib_vi`` rises 20.2 % at tt (18.60 to 22.36 µA), 18.8 % at ss and 22.2 % at ff, as the design intends. Over all corners, temperatures and supplies ``ib_ring`` spans 25.8 to 40.0 µA and ``ib_vi`` 15.9 to 26.5 µA. The core share taken out of ``ib_ring`` reaches 8.5 µA at ff and 125 °C, a fifth of its vdd/R part, so ``ib_ring`` can't approach zero.
+     - none
+     - None needed.
+     - ``make bench-biasdc`` at tt, ss and ff (``ring_ua_*``, ``vi_ua_*``, ``sink_ua``).
+   * - B2
+     - The sign and size of the core share against the ring's own temperature coefficient. The ring's frequency falls as an exponent of its current that drops from 0.68 to 0.56 hot, and the share turns the tuning curve against it. The sign is right. The drift at a fixed band and ``vctrl`` is -1.8 to -4.0 % over the corners, negative at every corner, against 5 % for ring and bias in the plan. A larger core share in ``ib_vi`` would take out the remaining negative drift, but it would break the agreement of cold and hot K/f that L5 set.
+     - none
+     - None needed. The remaining 1 % at ss is the smallest margin of the mix.
+     - ``osc`` drift figures in the README (sign-off run of d537c5f), ``make bench-biasdc``.
+   * - B3
+     - Supply sensitivity of the references. ``ib_cp`` moves 8.3 to 8.6 % per 100 mV, as vdd/R must. ``ib_ring`` moves 9.3 to 10.0 % per 100 mV, more than vdd/R alone, because the core share that is taken out hardly follows vdd (1.4 to 1.9 % per 100 mV). With the first mix of D1 it was about 7.5 % per 100 mV (±4.5 % over the supply range, in the failure note on the constant-gm bias). ``ib_vi`` moves 5.9 to 7.4 % per 100 mV.
+     - degrades margin
+     - See B4.
+     - ``make bench-biasdc`` at tt, ss and ff (``*_supply_pct``).
+   * - B4
+     - Ring pushing at a fixed band and ``vctrl``. At tt and 27 °C the ring moves 56.6 MHz per 100 mV of supply (6.6 %), and 42.3 MHz of that comes from the bias. With the bias held the ring and V-I push only 14.3 MHz. The total is 67.3 MHz at -40 °C and 40.3 MHz at 125 °C at tt, 41.0 MHz at ss and 125 °C, and 69.5 MHz at ff and -40 °C. With K/f of 0.47 to 0.55/V at tt, 100 mV of supply moves the locked ``vctrl`` by 120 to 140 mV, against 144 mV from ``vmid`` to a window edge. Static supply is covered, because the sign-off corners put slow with 1.14 V and fast with 1.26 V and ``osc`` passes there. A supply change after calibration is not, and the plan's 8.4 % from a window edge to the end of the range does not budget it. At tt a 60 mV change uses 4.6 % of frequency at -40 °C and 2.8 % at 125 °C. A band picked hot at a window edge, then cooled with up to 4.0 % of drift and the supply 60 mV lower, reaches about 8.6 %. That sum adds figures of different runs and was not simulated as one case.
+     - degrades margin
+     - Open. Derive the vdd/R share of ``ib_ring`` and ``ib_vi`` from a voltage that does not follow vdd (for example a reference at the core's gate scaled onto an rppd), and keep ``ib_cp`` on vdd/R, where Icp·R tracking needs it. That would take the pushing at tt from 56.6 toward the 14.3 MHz per 100 mV of the ring and V-I alone. Since the filters hold both mirror gates above about 80 kHz and the loop corrects below its bandwidth, the case is slow supply drift, not ripple (ripple was not simulated).
+     - ``make bench-pushing`` at tt, ss and ff (``pushing_follow_mhz``, ``pushing_held_mhz``, ``pushing_bias_mhz``).
+   * - B5
+     - Headroom cold at low supply. At ss, -40 °C and 1.14 V every output device and every PMOS copy is saturated. The smallest margins are the ``ib_ring`` diode XMRN (6 mV above vdss) and the ``ib_ring`` output XM_ib_ring (10 mV), and the output cascodes keep 297 mV (``ib_ring``) and 345 mV (``ib_vi``). The output copies match their diodes within 0.4 %.
+     - none
+     - None needed. The margins of XMRN and XM_ib_ring are small, so any change that lowers ``vcasn`` must be checked here.
+     - ``make bench-biasdc CORNER=ss`` (``margin_*`` at -40 °C, ``ring_copy_ratio``).
+   * - B6
+     - Headroom hot. ``vcasn`` carries half of its current from the core and rises 48 to 72 mV from -40 to 125 °C, while the diode gates ``nr`` and ``nz`` fall 63 to 75 mV. The diode-side cascodes XMRC and XMZC and the core-sink cascode XMRK then fall below vdss at 125 °C at every corner (XMRC by 105 mV at ss, 145 mV at tt and 182 mV at ff), and the sink XMRS by 23 to 47 mV. The copies read high. ``ib_ring`` is 1.0 to 2.8 % above its diode branch and ``ib_vi`` 0.8 to 2.4 %, and the sink carries 0.97 to 0.99 of its share. At ff and 125 °C this takes about a quarter of the designed 12 % turn of ``ib_ring`` away. The ``osc`` drift figures already contain the effect.
+     - degrades margin
+     - Open. Bias the gates of XMRC, XMZC and XMRK from a cascode voltage that follows the diode gates, or feed XRK from vdd/R alone and keep the core share only as the start-up path of the cascode bias. ``ring_copy_ratio`` and ``vi_copy_ratio`` at 125 °C should then come within 1 %, with B5's cold margins checked again.
+     - ``make bench-biasdc CORNER=ff``, which fails at 125 °C on its 2 % copy limit (``ring_copy_ratio`` 1.028, ``vi_copy_ratio`` 1.024, ``sink_ratio`` 0.970).
+   * - B7
+     - Start-up and the filter. The ``bias`` testbench powers the block up from zero supply at each corner and both temperature ends, ss at 1.14 V included. Every output ends within 0.04 % of its operating point, so the core starts into the right state, and ``ib_ring`` comes within 1 % 11.9 to 15.7 µs after the ramp starts at tt and ff and 17.5 to 18.8 µs at ss. The filter's time constant is 1.95 µs nominal and about 2.4 µs with both passives at their high corner, so by arithmetic the filter alone needs 9 to 11 µs to come within 1 %, most of that time. The logic holds the preset for 384 reference cycles (7.68 µs) after ``rst_n``, and nothing on chip delays ``rst_n`` after power-up. The README asks you to wait 25 µs, but a host that releases ``rst_n`` with the supply lets the band search run while ``ib_ring`` is still settling, and the band it picks can be one band off until the window read moves it. That case was not simulated.
+     - risk of a wrong band
+     - Open. Hold the start-up for about 1280 reference cycles (25.6 µs) in the logic, or state the 25 µs as a requirement in the datasheet. A shorter filter would cut jitter margin, which is already short (N1).
+     - ``make bench-bias CORNER=tt|ss|ff`` and ``--temp -40`` (README, Blocks). A logic or model case that releases ``rst_n`` with the supply is not built.

@@ -253,3 +253,7 @@ With the local gain (1.41) on that line the model pulled in too fast, because th
 The figures of the bench rows come from `signoff sim signoff/hopquad.toml loop --corner tt` and `--corner ss` and from `signoff sim signoff/hopquad.toml model --corner ss`. The static phase error is 43.97 ps at tt and 58.40 ps at ss (41.1 and 59.0 ps before). Peaking at ss is 0.724 to 0.897 dB, and the stretch lock time is 3.34 to 3.46 µs (3.46 to 3.56 µs before). About 10 ps of the remaining ss difference is a settled offset, because the pump runs put the zero-charge point at -65.3 ps with the loop's 179 ps `fb` edge, while the settling run settles at -58.4 ps.
 
 The pump change was taken back after a sign-off run that also held jitter attempts 2 and 3. In that run the `jitter` bench's pump-noise run at ss saw only one `dn` pulse after 20 ns and stopped. The pump change alone was then brought back, with `model/nominal.params` rewritten by `make model-nominal`. On those circuits `signoff sim signoff/hopquad.toml jitter --corner ss` runs through (`dn` pulses of 197.8 ps, 22.61 ps in all), and the `loop` bench gives `model_error_pct` 8.71, 11.99 and 6.43 % at tt, ss and ff. Why the pump-noise run lost its `dn` pulses with the jitter attempts in place was not studied, because those attempts stay out.
+
+## Bias cascodes on the diode side leave saturation hot
+
+The bias supply sweep (`make bench-biasdc`) fails at ff and 125 °C, where `ib_ring` reads 2.8 % and `ib_vi` 2.4 % above their diode branches and the core sink in the ring reference carries 0.970 of its share. Half of the current in the cascode bias comes from the core, so `vcasn` rises 48 to 72 mV from -40 to 125 °C, while the diode gates `nr` and `nz` fall 63 to 75 mV. The diode-side cascodes XMRC and XMZC and the sink's cascode XMRK are then 105 to 182 mV below the model's vdss at 125 °C at every corner, and the diodes see less drain voltage than their output copies. The fix is open (design review B6). A cascode voltage that follows the diode gates, or a cascode bias fed from vdd/R alone with the core kept only for start-up, should bring the copies within 1 %, and the cold margins at ss (XMRN 6 mV and XM_ib_ring 10 mV above vdss) must be checked again after it.
