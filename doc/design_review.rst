@@ -212,7 +212,7 @@ Not run for this review: mismatch in the bias block, supply ripple at a frequenc
      - None needed. The margins of XMRN and XM_ib_ring are small, so any change that lowers ``vcasn`` must be checked here.
      - ``make bench-biasdc CORNER=ss`` (``margin_*`` at -40 °C, ``ring_copy_ratio``).
    * - B6
-     - Headroom hot. ``vcasn`` carries half of its current from the core and rises 48 to 72 mV from -40 to 125 °C, while the diode gates ``nr`` and ``nz`` fall 63 to 75 mV. The diode-side cascodes XMRC and XMZC and the core-sink cascode XMRK then fall below vdss at 125 °C at every corner (XMRC by 105 mV at ss, 145 mV at tt and 182 mV at ff), and the sink XMRS by 23 to 47 mV. The copies read high. ``ib_ring`` is 1.0 to 2.8 % above its diode branch and ``ib_vi`` 0.8 to 2.4 %, and the sink carries 0.97 to 0.99 of its share. At ff and 125 °C this takes about a quarter of the designed 12 % turn of ``ib_ring`` away. The ``osc`` drift figures already contain the effect.
+     - Headroom hot. ``vcasn`` carries half of its current from the core and rises 48 to 72 mV from -40 to 125 °C, while the ``ib_ring`` diode gate ``nr`` falls 63 to 75 mV. The diode-side cascodes XMRC and XMZC and the core-sink cascode XMRK then fall below vdss at 125 °C at every corner, and at ff already at 27 °C (XMRC by 105 mV at ss, 145 mV at tt and 182 mV at ff, at 125 °C), and the sink XMRS by 23 to 47 mV. The copies read high. ``ib_ring`` is 1.0 to 2.8 % above its diode branch and ``ib_vi`` 0.8 to 2.4 %, and the sink carries 0.97 to 0.99 of its share. At ff and 125 °C this takes about a quarter of the designed 12 % turn of ``ib_ring`` away. The ``osc`` drift figures already contain the effect.
      - degrades margin
      - Open. Bias the gates of XMRC, XMZC and XMRK from a cascode voltage that follows the diode gates, or feed XRK from vdd/R alone and keep the core share only as the start-up path of the cascode bias. ``ring_copy_ratio`` and ``vi_copy_ratio`` at 125 °C should then come within 1 %, with B5's cold margins checked again.
      - ``make bench-biasdc CORNER=ff``, which fails at 125 °C on its 2 % copy limit (``ring_copy_ratio`` 1.028, ``vi_copy_ratio`` 1.024, ``sink_ratio`` 0.970).

@@ -256,4 +256,4 @@ The pump change was taken back after a sign-off run that also held jitter attemp
 
 ## Bias cascodes on the diode side leave saturation hot
 
-The bias supply sweep (`make bench-biasdc`) fails at ff and 125 °C, where `ib_ring` reads 2.8 % and `ib_vi` 2.4 % above their diode branches and the core sink in the ring reference carries 0.970 of its share. Half of the current in the cascode bias comes from the core, so `vcasn` rises 48 to 72 mV from -40 to 125 °C, while the diode gates `nr` and `nz` fall 63 to 75 mV. The diode-side cascodes XMRC and XMZC and the sink's cascode XMRK are then 105 to 182 mV below the model's vdss at 125 °C at every corner, and the diodes see less drain voltage than their output copies. The fix is open (design review B6). A cascode voltage that follows the diode gates, or a cascode bias fed from vdd/R alone with the core kept only for start-up, should bring the copies within 1 %, and the cold margins at ss (XMRN 6 mV and XM_ib_ring 10 mV above vdss) must be checked again after it.
+The bias supply sweep (`make bench-biasdc`) fails at ff and 125 °C, where `ib_ring` reads 2.8 % and `ib_vi` 2.4 % above their diode branches and the core sink in the ring reference carries 0.970 of its share. Half of the current in the cascode bias comes from the core, so `vcasn` rises 48 to 72 mV from -40 to 125 °C, while the `ib_ring` diode gate `nr` falls 63 to 75 mV. The diode-side cascodes XMRC and XMZC and the sink's cascode XMRK are then 83 to 182 mV below the model's vdss at 125 °C at every corner, and the diodes see less drain voltage than their output copies. The fix is open (design review B6). A cascode voltage that follows the diode gates, or a cascode bias fed from vdd/R alone with the core kept only for start-up, should bring the copies within 1 %, and the cold margins at ss (XMRN 6 mV and XM_ib_ring 10 mV above vdss) must be checked again after it.
