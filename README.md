@@ -207,8 +207,8 @@ The sign-off benches are command benches that `signoff` runs at each corner. Eac
 | `iq` | `div2` driven by the transistor ring and its duty buffers, with `divn`, the monitor and one `sg13g2_inv_8` input plus 20 fF on each output, at the lock point of N = 16, 18 and 20 in one transient, set from the sample's own two frequency probes. It measures the quadrature error at the loaded outputs. The locked row runs 16 mismatch samples at each corner. |
 | `logic` | The RTL's self-checking testbench around the model in Icarus Verilog (no corner), 18 cases, and a reset run with no initial values that counts unknown output bits. |
 
-Block testbenches are plain ngspice decks in `benches/`, run at one corner by `make bench-<block> CORNER=tt|ss|ff` (`cp`, `pfd`, `div2`, `wincomp`, `monitor`, `divn`), which prepend the corner's header and the cells and judge the waveforms in `hopquad/blockbench.py`. `make bench-blocks` runs all six at the three corners. `make vi` prints the V-I current and band 3's K/f against `vctrl` at both temperature ends. `benches/loop_behavioural.sp` is the behavioural loop of the first design (`make behavioural`).
+Block testbenches are plain ngspice decks in `benches/`, run at one corner by `make bench-<block> CORNER=tt|ss|ff` (`cp`, `pfd`, `div2`, `wincomp`, `monitor`, `divn`), which prepend the corner's header and the cells and judge the waveforms in `hopquad/blockbench.py`. `make bench-blocks` runs all six at the three corners. `make bench-bias`, `make bench-biasdc` (the bias block's currents and headroom over supply at -40, 27 and 125 °C) and `make bench-pushing` (the ring's frequency against supply at a fixed band and `vctrl`) run on their own, and their figures are in `doc/design_review.rst`, where `bench-biasdc` fails at ff on the hot cascode headroom (listed). `make vi` prints the V-I current and band 3's K/f against `vctrl` at both temperature ends. `benches/loop_behavioural.sp` is the behavioural loop of the first design (`make behavioural`).
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with a plain reason and its best figure, and CI prints it. The ring is not drawn yet (`signoff/ring.toml` holds its configuration, open until then), the monitor bench, the logic's OpenROAD flow, three of the four planted faults, the crossing runs and the datasheet are still to come, and the jitter estimate and the model's agreement at ss miss their limits. `doc/design_review.rst` keeps the review of the plan and of the first loop, and `doc/failures.md` the design failures met so far, with their causes and fixes.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with a plain reason and its best figure, and CI prints it. The ring is not drawn yet (`signoff/ring.toml` holds its configuration, open until then), the monitor bench, the logic's OpenROAD flow, three of the four planted faults, the crossing runs and the datasheet are still to come, and the jitter estimate misses its limit. `doc/design_review.rst` keeps the review of the plan, of the first loop and of the bias change, and `doc/failures.md` the design failures met so far, with their causes and fixes.
