@@ -60,19 +60,19 @@ The `loop` bench takes the specification's two-run form at every corner (see Ben
 
 These figures come from `signoff sim signoff/hopquad.toml loop --corner tt` (and ss, ff) on commit 1398e24 (schematic and model). Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The static phase error follows the pump's charge offset at zero phase error. The oscillator sweep reads 0.3 to 0.5 % below the ring in the loop, so the transistor runs trim their preset with pump-off runs of the loop deck.
 
-The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run on the circuits of commit d537c5f outside CI, which are unchanged since) agrees with the two-run form:
+The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run outside CI on commit 1398e24, whose circuits are the ones in the tree) agrees with the two-run form:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Locked (5 ps band over 25 cycles, period within 0.01 %) | 1 | 1 | 1 | 1 |
-| Step measured at the first pumped edge (ps) | 100 ± 5 | 99.60 | 99.59 | 100.82 |
-| Static phase error, `fb` leading (ps) | 80 (stretch) | 40.6 | 59.2 | 31.0 |
-| Offset spread over the last 25 cycles (ps) | 5 | 0.51 | 0.89 | 0.44 |
-| Settling within 5 ps of the final offset (µs) | | 0.66 | 0.96 | 0.76 |
-| Reference spur over 20 cycles (dBc) | -35 | -69.4 | -69.9 | -73.2 |
-| Supply power (mW) | 20 at tt | 5.60 | 5.73 | 5.05 |
-| Time points | | 130,202 | 126,521 | 136,793 |
-| CPU minutes of the bench, under a load of about 11 runs on 8 cores | | 43.9 | 43.3 | 46.3 |
+| Step measured at the first pumped edge (ps) | 100 ± 5 | 99.96 | 99.59 | 100.22 |
+| Static phase error, `fb` leading (ps) | 80 (stretch) | 43.5 | 57.9 | 34.6 |
+| Offset spread over the last 25 cycles (ps) | 5 | 0.62 | 1.11 | 1.82 |
+| Settling within 5 ps of the final offset (µs) | | 0.94 | 1.10 | 1.24 |
+| Reference spur over 20 cycles (dBc) | -35 | -69.0 | -70.3 | -67.8 |
+| Supply power (mW) | 20 at tt | 5.58 | 5.72 | 5.03 |
+| Time points | | 130,153 | 126,521 | 136,095 |
+| CPU minutes of the bench, under a load of about 10 runs on 8 cores | | 39.8 | 39.4 | 42.9 |
 
 An earlier run of the same target, with the preset taken from the oscillator sweep without the trim, did not settle within 2.5 µs at any corner (see `doc/failures.md`).
 
@@ -152,7 +152,7 @@ CPU minutes a point. The `loop` and `iq` figures and the jitter kick transient c
 | `osc` | 6 | 5.0 to 6.0 |
 | `iq` | 48 | 3.1 to 5.5 |
 | `logic` | 1 | 0.4 |
-| `loop-whole` (not in CI) | 3 | 43 to 46 |
+| `loop-whole` (not in CI) | 3 | 39 to 43 |
 
 In that run `bash .ci/run` took 56.4 minutes (368 CPU minutes), and the three `loop-whole` runs shared the machine for its first half. The sign-off run of commit d022556, alone on the machine, took 50.0 minutes (383 CPU minutes) and ended SIGNOFF OPEN for both configurations.
 
