@@ -260,6 +260,23 @@ def pulse_widths(time, wave, level, start, stop):
     return np.array(widths)
 
 
+def _offset_run(setup, levels, skews, save, header, name, fb_edge, delay):
+    """Run the offset schedule with one fb skew a level, and return its windows and waves."""
+    rising, control, windows = offset_schedule(levels)
+    stop = windows[-1][1] + PERIOD / 4
+    body = OFFSET.format(bias=BIAS, ref_pwl=clock_pwl(rising, setup.vdd, stop),
+                         fb=feedback(setup, rising, skews, stop, fb_edge, delay), half=setup.vdd / 2,
+                         control=control, vdd=setup.vdd)
+    body += ".option method=trap\n"
+    lines = [f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p",
+             f"wrdata {name}.txt " + " ".join(save)]
+    spice.run(_deck(setup, body, lines, header), setup.dir, name)
+    waves = measure.read_table(setup.dir / f"{name}.txt")
+    if waves["time"][-1] < stop * 0.999:
+        raise PumpError(f"{name}: record ends at {waves['time'][-1]:g} s, before {stop:g} s")
+    return windows, waves
+
+
 def charge_offset(setup, levels, up_current, header=None, name="pump_offset", fb_edge=None, delay=0.0):
     """Net pump charge a cycle at zero phase error, at each vctrl level.
 
@@ -268,20 +285,9 @@ def charge_offset(setup, levels, up_current, header=None, name="pump_offset", fb
     the up and dn pulse widths and the measured ref-to-fb skew, which is
     removed from the charge with the up current.
     """
-    rising, control, windows = offset_schedule(levels)
-    stop = windows[-1][1] + PERIOD / 4
-    body = OFFSET.format(bias=BIAS, ref_pwl=clock_pwl(rising, setup.vdd, stop),
-                         fb=feedback(setup, rising, [0.0] * len(levels), stop, fb_edge, delay),
-                         half=setup.vdd / 2, control=control, vdd=setup.vdd)
-    save = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vctrl)"]
-    body += ".option method=trap\n"
-    lines = [f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p",
-             f"wrdata {name}.txt " + " ".join(save)]
-    spice.run(_deck(setup, body, lines, header), setup.dir, name)
-    waves = measure.read_table(setup.dir / f"{name}.txt")
+    windows, waves = _offset_run(setup, levels, [0.0] * len(levels), ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vctrl)"],
+                                 header, name, fb_edge, delay)
     time = waves["time"]
-    if time[-1] < stop * 0.999:
-        raise PumpError(f"{name}: record ends at {time[-1]:g} s, before {stop:g} s")
 
     half = setup.vdd / 2
     results = []
@@ -316,19 +322,9 @@ def skew_charges(setup, level, skews, header=None, name="pump_skews", fb_edge=No
     list of dicts with the measured skew in s and the charge in C a cycle
     (positive into vctrl).
     """
-    rising, control, windows = offset_schedule([level] * len(skews))
-    stop = windows[-1][1] + PERIOD / 4
-    body = OFFSET.format(bias=BIAS, ref_pwl=clock_pwl(rising, setup.vdd, stop),
-                         fb=feedback(setup, rising, skews, stop, fb_edge, delay), half=setup.vdd / 2,
-                         control=control, vdd=setup.vdd)
-    body += ".option method=trap\n"
-    lines = [f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p",
-             f"wrdata {name}.txt v(ref) v(fb) i(vctrl)"]
-    spice.run(_deck(setup, body, lines, header), setup.dir, name)
-    waves = measure.read_table(setup.dir / f"{name}.txt")
+    windows, waves = _offset_run(setup, [level] * len(skews), skews, ["v(ref)", "v(fb)", "i(vctrl)"],
+                                 header, name, fb_edge, delay)
     time = waves["time"]
-    if time[-1] < stop * 0.999:
-        raise PumpError(f"{name}: record ends at {time[-1]:g} s, before {stop:g} s")
 
     half = setup.vdd / 2
     ref_all = measure.edges(time, waves["v(ref)"], half, "rise")
