@@ -58,7 +58,7 @@ The `loop` bench takes the specification's two-run form at every corner (see Ben
 | Model against the settling run (% of the step) | 20 | 8.71 | 11.99 | 6.43 | model |
 | Bench CPU minutes |  | 14.7 | 14.6 | 16.3 | |
 
-These figures come from `signoff sim signoff/hopquad.toml loop --corner tt` (and ss, ff) on commit 1398e24 (schematic and model). Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The static phase error follows the pump's charge offset at zero phase error. The oscillator sweep reads 0.3 to 0.5 % below the ring in the loop, so the transistor runs trim their preset with pump-off runs of the loop deck.
+These figures come from the sign-off run of commit c52b8da (`bash .ci/run` in a clean clone, schematic and model), and `signoff sim signoff/hopquad.toml loop --corner tt` (and ss, ff) on commit 1398e24, with the same circuits, gave the same figures. Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The static phase error follows the pump's charge offset at zero phase error. The oscillator sweep reads 0.3 to 0.5 % below the ring in the loop, so the transistor runs trim their preset with pump-off runs of the loop deck.
 
 The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run outside CI on commit 1398e24, whose circuits are the ones in the tree) agrees with the two-run form:
 
@@ -78,28 +78,28 @@ An earlier run of the same target, with the preset taken from the oscillator swe
 
 ### Model
 
-From `model` at each corner and temperature end, in the sign-off run named above (model). Bandwidth and peaking are for N = 16, 18 and 20, with the band picked at that temperature end and with the band picked at the other end.
+From `model` at each corner and temperature end, in the sign-off run of commit c52b8da (`bash .ci/run` in a clean clone, model). Bandwidth and peaking are for N = 16, 18 and 20, with the band picked at that temperature end and with the band picked at the other end.
 
 | Figure | Limit | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
 |---|---|---|---|---|---|---|---|
-| Bandwidth, N = 16, band picked here and at the other end (MHz) | 1.4 to 2.8 | 1.934, 1.934 | 2.172, 2.172 | 1.930, 1.930 | 2.173, 2.173 | 2.074, 2.074 | 2.070, 2.070 |
-| Bandwidth, N = 18 (MHz) | 1.4 to 2.8 | 1.921, 1.921 | 2.150, 2.150 | 1.898, 2.084 | 2.083, 2.126 | 1.924, 1.924 | 2.148, 2.148 |
-| Bandwidth, N = 20 (MHz) | 1.4 to 2.8 | 1.911, 2.032 | 2.139, 1.539 | 1.891, 2.054 | 1.887, **1.420** | 1.905, 1.905 | 2.139, 2.139 |
-| Largest peaking (dB) | 1.5 | 0.921 | 1.043 | 0.825 | 0.969 | 1.061 | 0.991 |
+| Bandwidth, N = 16, band picked here and at the other end (MHz) | 1.4 to 2.8 | 2.075, 2.075 | 2.475, 2.475 | 2.065, 2.065 | 2.448, 2.448 | 2.280, 2.280 | 2.337, 2.337 |
+| Bandwidth, N = 18 (MHz) | 1.4 to 2.8 | 2.061, 2.061 | 2.449, 2.449 | 2.034, 2.227 | 2.354, 2.396 | 2.112, 2.112 | 2.425, 2.425 |
+| Bandwidth, N = 20 (MHz) | 1.4 to 2.8 | 2.051, 2.177 | 2.440, 1.763 | 2.024, 2.196 | 2.144, 1.617 | 2.090, 2.090 | 2.413, 2.413 |
+| Largest peaking (dB) | 1.5 | 0.890 | 0.959 | 0.799 | 0.897 | 1.004 | 0.923 |
 | Calibrated for N = 16, 18 and 20 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-The lowest bandwidth, 1.420 MHz, is N = 20 at ss and 125 °C on band 6, picked at -40 °C, where drift has carried `vctrl` to 0.761 V, above the window. At each corner's own temperature the temperature ramp from -40 to 125 °C and back holds lock for every N with no cycle slip (`drift_locked` = 1 at tt, ss and ff, largest phase error 45 to 136 ps against a 1 ns bound), and the stretch lock time from a 2 % frequency error is 2.82 to 2.92 µs at tt, 3.46 to 3.56 µs at ss (against 3 µs) and 2.24 to 2.26 µs at ff.
+The lowest bandwidth, 1.617 MHz, is N = 20 at ss and 125 °C on band 6, picked at -40 °C, where drift has carried `vctrl` to 0.761 V, above the window. At each corner's own temperature the temperature ramp from -40 to 125 °C and back holds lock for every N with no cycle slip (`drift_locked` = 1 at tt, ss and ff, largest phase error 57 to 133 ps against a 1 ns bound), and the stretch lock time from a 2 % frequency error is 2.76 to 2.84 µs at tt, 3.34 to 3.46 µs at ss (against 3 µs) and 2.20 to 2.22 µs at ff.
 
 ### Jitter, quadrature and logic
 
-Random jitter is an estimate from `.noise` at frozen states of the ring and the ring's impulse sensitivity, combined through the linear loop from 10 kHz to 25 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Random jitter is an estimate from `.noise` at frozen states of the ring and the ring's impulse sensitivity, combined through the linear loop from 10 kHz to 25 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The figures below come from `jitter` and `iq` in the sign-off run of commit c52b8da (schematic).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Random jitter, estimate (ps rms) | 12 | 26.5 | 22.6 | 29.7 |
 | of it: control path (bias, band DAC, V-I, replica) | | 26.0 | 22.1 | 29.1 |
 | of it: ring devices | | 4.8 | 4.2 | 5.6 |
-| of it: filter resistor, pump, dividers, reference | | 1.53, 0.77, 0.09, 0.06 | 1.83, 0.87, 0.16, 0.08 | 1.26, 0.67, 0.06, 0.05 |
+| of it: filter resistor, pump, dividers, reference | | 1.53, 0.71, 0.09, 0.06 | 1.83, 0.81, 0.16, 0.08 | 1.26, 0.62, 0.06, 0.05 |
 
 Before the bias filters the same bench gave 40.3, 38.2 and 39.2 ps at tt, ss and ff, 38 to 40 ps of it from the control path (`make jitter-corners` on the circuits of commit 9370421). Devices on the tuning path (the replica diode, the band DAC mirrors, the V-I sum mirrors) now set the control share, so the row stays open. The phase noise by source is in `doc/plots/phase_noise.png` (`make phase-noise-plot` after `make jitter`), drawn from the tt run before the bias filters.
 
@@ -142,19 +142,19 @@ Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CO
 
 ### CPU time
 
-CPU minutes a point. The `loop` and `iq` figures and the jitter kick transient come from the bench logs of the sign-off run of commit d022556, under a load of 8 runs on 8 cores, and the whole `jitter` point from the sign-off run named above. The `osc` and `model` figures come from the same benches run alone at one corner while they were designed.
+CPU minutes a point. The `loop` and `iq` figures and the jitter kick transient come from the bench logs of the sign-off run of commit c52b8da, under a load of 8 to 11 runs on 8 cores, and the whole `jitter` point from earlier sign-off runs. The `osc` and `model` figures come from the same benches run alone at one corner while they were designed.
 
 | Bench | Points | CPU minutes a point |
 |---|---|---|
-| `loop` | 3 | 13.1 to 15.3 (sign-off run of commit d022556) |
-| `jitter` | 3 | about 11 (the kick transient 6.8 to 8.5 of it) |
+| `loop` | 3 | 15.5 to 17.7 |
+| `jitter` | 3 | about 11 to 13 (the kick transient 8.6 to 10.3 of it) |
 | `model` | 9 | 7.5 to 9.8 |
 | `osc` | 6 | 5.0 to 6.0 |
-| `iq` | 48 | 3.1 to 5.5 |
+| `iq` | 48 | 2.9 to 6.1 |
 | `logic` | 1 | 0.4 |
 | `loop-whole` (not in CI) | 3 | 39 to 43 |
 
-In that run `bash .ci/run` took 56.4 minutes (368 CPU minutes), and the three `loop-whole` runs shared the machine for its first half. The sign-off run of commit d022556, alone on the machine, took 50.0 minutes (383 CPU minutes) and ended SIGNOFF OPEN for both configurations.
+The sign-off run of commit c52b8da took 61.6 minutes (399 CPU minutes) and ended SIGNOFF OPEN for both configurations, while the three `loop-whole` runs and a `make model-nominal` shared the machine for its first 40 minutes. The sign-off run of commit d022556, alone on the machine, took 50.0 minutes (383 CPU minutes).
 
 ## Blocks
 
