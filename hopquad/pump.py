@@ -342,14 +342,19 @@ def skew_charges(setup, level, skews, header=None, name="pump_skews", fb_edge=No
     return results
 
 
-def pulsed_gain(skews, charges, current):
-    """Net charge per unit of skew over the DC current, from a straight-line fit."""
+def _skew_charge_arrays(skews, charges):
     skews = np.asarray(skews, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if skews.shape != charges.shape or skews.ndim != 1 or skews.size < 2:
         raise PumpError("need two or more skews with one charge each")
     if not np.all(np.isfinite(skews)) or not np.all(np.isfinite(charges)) or np.ptp(skews) < 1e-12:
         raise PumpError("skews or charges are not usable")
+    return skews, charges
+
+
+def pulsed_gain(skews, charges, current):
+    """Net charge per unit of skew over the DC current, from a straight-line fit."""
+    skews, charges = _skew_charge_arrays(skews, charges)
     if not math.isfinite(current) or current <= 0:
         raise PumpError(f"pump current {current!r} A is not usable")
     gain = float(np.polyfit(skews, charges, 1)[0]) / current
@@ -360,12 +365,7 @@ def pulsed_gain(skews, charges, current):
 
 def zero_charge_skew(skews, charges):
     """Skew in s where the straight line through the charges crosses zero."""
-    skews = np.asarray(skews, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if skews.shape != charges.shape or skews.ndim != 1 or skews.size < 2:
-        raise PumpError("need two or more skews with one charge each")
-    if not np.all(np.isfinite(skews)) or not np.all(np.isfinite(charges)) or np.ptp(skews) < 1e-12:
-        raise PumpError("skews or charges are not usable")
+    skews, charges = _skew_charge_arrays(skews, charges)
     slope, intercept = np.polyfit(skews, charges, 1)
     if slope <= 0:
         raise PumpError("net charge does not rise with skew")
