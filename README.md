@@ -154,7 +154,7 @@ CPU minutes a point. The `loop` and `iq` figures and the jitter kick transient c
 | `logic` | 1 | 0.4 |
 | `loop-whole` (not in CI) | 3 | 39 to 43 |
 
-The sign-off run of commit c52b8da took 61.6 minutes (399 CPU minutes) and ended SIGNOFF OPEN for both configurations, while the three `loop-whole` runs and a `make model-nominal` shared the machine for its first 40 minutes. The sign-off run of commit 3ac4a6a, alone on the machine, took 56.3 minutes (432 CPU minutes), gave the same figures and ended SIGNOFF OPEN for both configurations.
+The sign-off run of commit c52b8da took 61.6 minutes (399 CPU minutes) and ended SIGNOFF OPEN for both configurations, while the three `loop-whole` runs and a `make model-nominal` shared the machine for its first 40 minutes. The sign-off run of commit 59d5f2e, alone on the machine, took 49.2 minutes (373 CPU minutes) and ended SIGNOFF OPEN for both configurations.
 
 ## Blocks
 
