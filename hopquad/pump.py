@@ -116,7 +116,7 @@ xfb_buf fb_in fb vdd 0 refbuf
 """
 
 # The same source as the loop bench's behavioural divider, so the detector sees
-# the divider's edge. Node lead holds the lead of fb in ps.
+# the divider's edge. Node lead holds how far fb runs ahead of its grid, in ps.
 FB_DIVIDER = """\
 * feedback with the divider's edge
 Vlead lead 0 PWL({lead})
@@ -219,13 +219,7 @@ def reference_delay(setup, header=None, name="pump_delay", cycles=3):
     """Delay in s of the reference squarer with the detector as its load."""
     rising = [PERIOD * (1 + k) for k in range(cycles)]
     stop = PERIOD * (cycles + 0.5)
-    body = OFFSET.format(bias=BIAS, ref_pwl=clock_pwl(rising, setup.vdd, stop),
-                         fb=feedback(setup, rising, [0.0], stop), half=setup.vdd / 2,
-                         control=f"0 {setup.vdd / 2:.5f}", vdd=setup.vdd)
-    body += ".option method=trap\n"
-    lines = [f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p", f"wrdata {name}.txt v(ref)"]
-    spice.run(_deck(setup, body, lines, header), setup.dir, name)
-    waves = measure.read_table(setup.dir / f"{name}.txt")
+    waves = _pump_run(setup, rising, [0.0], f"0 {setup.vdd / 2:.5f}", stop, ["v(ref)"], header, name)
     edges = measure.edges(waves["time"], waves["v(ref)"], setup.vdd / 2, "rise")
     if edges.size != cycles:
         raise PumpError(f"{name}: {edges.size} reference edges for {cycles} cycles")
@@ -260,10 +254,8 @@ def pulse_widths(time, wave, level, start, stop):
     return np.array(widths)
 
 
-def _offset_run(setup, levels, skews, save, header, name, fb_edge, delay):
-    """Run the offset schedule with one fb skew a level, and return its windows and waves."""
-    rising, control, windows = offset_schedule(levels)
-    stop = windows[-1][1] + PERIOD / 4
+def _pump_run(setup, rising, skews, control, stop, save, header, name, fb_edge=None, delay=0.0):
+    """Run the detector and pump on the given reference edges and return the checked record."""
     body = OFFSET.format(bias=BIAS, ref_pwl=clock_pwl(rising, setup.vdd, stop),
                          fb=feedback(setup, rising, skews, stop, fb_edge, delay), half=setup.vdd / 2,
                          control=control, vdd=setup.vdd)
@@ -274,7 +266,14 @@ def _offset_run(setup, levels, skews, save, header, name, fb_edge, delay):
     waves = measure.read_table(setup.dir / f"{name}.txt")
     if waves["time"][-1] < stop * 0.999:
         raise PumpError(f"{name}: record ends at {waves['time'][-1]:g} s, before {stop:g} s")
-    return windows, waves
+    return waves
+
+
+def _offset_run(setup, levels, skews, save, header, name, fb_edge, delay):
+    """Run the offset schedule with one fb skew a level, and return its windows and waves."""
+    rising, control, windows = offset_schedule(levels)
+    stop = windows[-1][1] + PERIOD / 4
+    return windows, _pump_run(setup, rising, skews, control, stop, save, header, name, fb_edge, delay)
 
 
 def charge_offset(setup, levels, up_current, header=None, name="pump_offset", fb_edge=None, delay=0.0):

@@ -85,7 +85,7 @@ def test_divider_feedback_leads_by_minus_the_skew():
     rising, _, _ = pump.offset_schedule([0.6, 0.6], hold=4, counted=2)
     text = pump.feedback(Supply, rising, [-30e-12, 20e-12], 200e-9, edge=150e-12, delay=160e-12, hold=4)
     lead = next(line for line in text.splitlines() if line.startswith("Vlead"))
-    # the lead steps from +30 to -20 ps a quarter period before the fourth edge, the second level's first
+    # fb moves from 30 ps early to 20 ps late a quarter period before the fourth edge, the second level's first
     assert lead.split()[3:] == ["PWL(0", "30.0000", "75.0000n", "30.0000", "75.1000n", "-20.0000)"]
     source = next(line for line in text.splitlines() if line.startswith("Bdivider"))
     assert "(time - 2.016000e-08)" in source
