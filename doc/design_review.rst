@@ -173,7 +173,7 @@ Of the minor findings, the window comparator's hysteresis is now 11 to 15 mV (``
 Review of the bias change
 -------------------------
 
-This section reviews the bias mix of D1 and L5 on its own: ``ib_vi`` is 15 µA of vdd/R plus 5 µA of the constant-gm core, ``ib_ring`` is 37.5 µA of vdd/R less 5 µA of the core, and the gate of the ``ib_ring`` output mirror sits behind 520 kΩ and 3.75 pF. ``bias.sp``, ``vi.sp``, the band DAC and the benches that use them were read again. Two short benches were added for it and run on commit 1ea7738. ``make bench-biasdc CORNER=tt|ss|ff`` sweeps the bias block alone from 1.14 to 1.26 V at -40, 27 and 125 °C, with each output in the diode of the block that it feeds, and prints every current, its change per 100 mV of supply, the copy ratios of the ring and V-I references, and the saturation margin (vds less the model's vdss) of the mirror devices at the corner's own supply. ``make bench-pushing CORNER=..`` runs the bias, the V-I and the ring in band 3 at ``vctrl`` = 0.6 V, each supply at 1.14, 1.2 and 1.26 V, once with the bias on the ring's supply and once with the bias held at 1.2 V, so the difference is the share of the bias. It ran at tt (27 °C, and at -40 and 125 °C through ``python3 -m hopquad.blockbench pushing --corner tt --temp ..``), ss (125 °C) and ff (-40 °C). It loads ``ck`` and ``ckb`` with 20 fF in place of ``div2`` and the monitor, so its absolute frequencies are not those of ``osc``, and only its slopes are used here. All runs took under 3 CPU minutes together. Start-up comes from the existing ``bias`` testbench, whose results are in the README's Blocks section, and was not run again.
+This section reviews the bias mix of D1 and L5 on its own: ``ib_vi`` is 15 µA of vdd/R plus 5 µA of the constant-gm core, ``ib_ring`` is 37.5 µA of vdd/R less 5 µA of the core, and the gate of the ``ib_ring`` output mirror sits behind 520 kΩ and 3.75 pF. ``bias.sp``, ``vi.sp``, the band DAC and the benches that use them were read again. Two short benches were added for it and run on commit 1ea7738, and every figure below is from the schematic. ``make bench-biasdc CORNER=tt|ss|ff`` sweeps the bias block alone from 1.14 to 1.26 V at -40, 27 and 125 °C, with each output in the diode of the block that it feeds, and prints every current, its change per 100 mV of supply, the copy ratios of the ring and V-I references, and the saturation margin (vds less the model's vdss) of the mirror devices at the corner's own supply. ``make bench-pushing CORNER=..`` runs the bias, the V-I and the ring in band 3 at ``vctrl`` = 0.6 V, each supply at 1.14, 1.2 and 1.26 V, once with the bias on the ring's supply and once with the bias held at 1.2 V, so the difference is the share of the bias. It ran at tt (27 °C, and at -40 and 125 °C through ``python3 -m hopquad.blockbench pushing --corner tt --temp ..``), ss (125 °C) and ff (-40 °C). It loads ``ck`` and ``ckb`` with 20 fF in place of ``div2`` and the monitor, so its absolute frequencies are not those of ``osc``, and only its slopes are used here. All runs took under 3 CPU minutes together. Start-up comes from the existing ``bias`` testbench, whose results are in the README's Blocks section, and was not run again.
 
 Not run for this review: mismatch in the bias block, supply ripple at a frequency (only DC steps of the supply were simulated), the crossings of process and supply (slow at 1.26 V, fast at 1.14 V), and any loop or model run with a supply change after calibration.
 

@@ -142,15 +142,15 @@ Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CO
 
 ### CPU time
 
-CPU minutes a point. The `loop` and `iq` figures and the jitter kick transient come from the bench logs of the sign-off run of commit c52b8da, under a load of 8 to 11 runs on 8 cores, and the whole `jitter` point from earlier sign-off runs. The `osc` and `model` figures come from the same benches run alone at one corner while they were designed.
+CPU minutes a point. The `loop` and `iq` figures and the jitter kick transient come from the bench logs of the sign-off run of commit 59d5f2e, under a load of 8 runs on 8 cores, and the whole `jitter` point from earlier sign-off runs. The `osc` and `model` figures come from the same benches run alone at one corner while they were designed.
 
 | Bench | Points | CPU minutes a point |
 |---|---|---|
-| `loop` | 3 | 15.5 to 17.7 |
-| `jitter` | 3 | about 11 to 13 (the kick transient 8.6 to 10.3 of it) |
+| `loop` | 3 | 14.8 to 16.1 |
+| `jitter` | 3 | about 11 (the kick transient 6.1 to 7.2 of it) |
 | `model` | 9 | 7.5 to 9.8 |
 | `osc` | 6 | 5.0 to 6.0 |
-| `iq` | 48 | 2.9 to 6.1 |
+| `iq` | 48 | 2.9 to 5.1 |
 | `logic` | 1 | 0.4 |
 | `loop-whole` (not in CI) | 3 | 39 to 43 |
 
