@@ -12,7 +12,7 @@ Rmon_bias ib_mon vbias 10k
 Vsupply vdd 0 {vdd}
 Vcontrol vctrl 0 0.6
 xvi vctrl ib_vi iin vdd 0 vi
-xring iin ib_ring 0 vdd vdd ck ckb vdd 0 ring
+xring iin ib_ring 0 vdd vdd 0 ck ckb vdd 0 ring
 Cload_ck ck 0 20f $ about the div2 input and its wire
 Cload_ckb ckb 0 20f $ about the div2 input and its wire
 

@@ -1,5 +1,5 @@
 * hopquad top level
-.subckt hopquad ref_in out_i out_ib out_q out_qb band2 band1 band0 nsel1 nsel0 cp_en preset div_rstb
+.subckt hopquad ref_in out_i out_ib out_q out_qb band2 band1 band0 fast nsel1 nsel0 cp_en preset div_rstb
 + mon_clk mon_swap mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0
 + ref fb win_hi win_lo mon_cmp vdd vss
 
@@ -17,7 +17,7 @@ xwin vctrl ib_cmp vmid win_hi win_lo vdd vss wincomp
 
 * oscillator
 xvi vctrl ib_vi iin vdd vss vi
-xring iin ib_ring band2 band1 band0 ck ckb vdd vss ring
+xring iin ib_ring band2 band1 band0 fast ck ckb vdd vss ring
 
 * quadrature dividers and outputs
 xdiv2 ck ckb div_rstb i ib q qb ti tib tq tqb vdd vss div2

@@ -1,5 +1,5 @@
 * three-stage differential ring oscillator
-.subckt ring iin ibias band2 band1 band0 ck ckb vdd vss
+.subckt ring iin ibias band2 band1 band0 fast ck ckb vdd vss
 
 * band current and bias
 Xdac iin ibias band2 band1 band0 vbn vdd vss band_dac

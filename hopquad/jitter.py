@@ -37,7 +37,7 @@ CHAIN = """\
 * oscillator copy{suffix}
 xbias{suffix} ib_cp{suffix} ib_vi{suffix} ib_ring{suffix} ib_cmp{suffix} ib_mon{suffix} vdd{suffix} 0 bias
 xvi{suffix} vctrl{suffix} ib_vi{suffix} iin{suffix} vdd{suffix} 0 vi
-xring{suffix} iin{suffix} ib_ring{suffix} band2 band1 band0 ck{suffix} ckb{suffix} vdd{suffix} 0 ring
+xring{suffix} iin{suffix} ib_ring{suffix} band2 band1 band0 0 ck{suffix} ckb{suffix} vdd{suffix} 0 ring
 xdiv2{suffix} ck{suffix} ckb{suffix} rstb i{suffix} ib{suffix} q{suffix} qb{suffix} ti{suffix} tib{suffix} tq{suffix} tqb{suffix} vdd{suffix} 0 div2
 Cw_i{suffix} i{suffix} 0 5f
 Cw_ib{suffix} ib{suffix} 0 5f

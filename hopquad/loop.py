@@ -69,7 +69,7 @@ START_RUNS = 3
 START_TOLERANCE = 2e-4
 
 TOP = """\
-xtop ref_in out_i out_ib out_q out_qb band2 band1 band0 nsel1 nsel0 cp_en preset div_rstb
+xtop ref_in out_i out_ib out_q out_qb band2 band1 band0 fast nsel1 nsel0 cp_en preset div_rstb
 + mon_clk mon_swap mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0
 + ref fb win_hi win_lo mon_cmp vdd 0 hopquad
 
@@ -99,6 +99,7 @@ Vload vload 0 {vdd}
 Vband2 band2 0 {band2}
 Vband1 band1 0 {band1}
 Vband0 band0 0 {band0}
+Vfast fast 0 0
 Vnsel1 nsel1 0 {nsel1}
 Vnsel0 nsel0 0 {nsel0}
 Vcp_en cp_en 0 PWL(0 0 {enable_at} 0 {enable_end} {vdd})

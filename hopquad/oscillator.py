@@ -8,7 +8,7 @@ CHAIN = """\
 * bias and oscillator
 xbias ib_cp ib_vi ib_ring ib_cmp ib_mon vdd 0 bias
 xvi vctrl ib_vi iin vdd 0 vi
-xring iin ib_ring band2 band1 band0 ck ckb vdd 0 ring
+xring iin ib_ring band2 band1 band0 0 ck ckb vdd 0 ring
 
 * clock loads as in the loop
 xdiv2 ck ckb rstb i ib q qb ti tib tq tqb vdd 0 div2

@@ -78,7 +78,7 @@ xcp 0 vdd 0 vdd vdd 0 vmid ib_cp vctrl vdd 0 cp
 xlpf vctrl 0 lpf
 xwin vctrl ib_cmp vmid hi lo vdd 0 wincomp
 xvi vctrl ib_vi_in iin vdd 0 vi
-xring iin ib_ring_in 0 vdd 0 ck ckb vdd 0 ring
+xring iin ib_ring_in 0 vdd 0 0 ck ckb vdd 0 ring
 Rvi_in ib_vi_in ib_vi 1
 Rring_in ib_ring_in ib_ring 1
 Cw_vctrl vctrl 0 20f

@@ -18,7 +18,7 @@ DC_DECK = """\
 xbias ib_cp ib_vi ib_ring ib_cmp ib_mon vdd 0 bias
 xvi vctrl ib_vi iout vdd 0 vi
 Vsense iout iin 0
-xring iin ib_ring band2 band1 band0 ck ckb vdd 0 ring
+xring iin ib_ring band2 band1 band0 0 ck ckb vdd 0 ring
 Rcp_bias ib_cp vdd 10k
 Rcmp_bias ib_cmp vdd 10k
 Rmon_bias ib_mon vdd 10k
