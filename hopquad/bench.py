@@ -37,7 +37,7 @@ class Setup:
         self.vdd = float(os.environ.get("SIGNOFF_VDD", vdd))
         self.temp = float(os.environ.get("SIGNOFF_TEMP", temp))
         if "SIGNOFF_DIR" in os.environ:
-            self.dir = Path(os.environ["SIGNOFF_DIR"])
+            self.dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         else:
             self.dir = ROOT / "build" / "work" / bench / f"{self.corner}_{self.temp:g}"
         self.dir.mkdir(parents=True, exist_ok=True)
