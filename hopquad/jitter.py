@@ -1,12 +1,16 @@
 """Random-jitter bench."""
 
 import math
+import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import linear, loop, measure, noise_budget, oscillator, spice
+from . import linear, loop, measure, model, noise_budget, noise_split, oscillator, pump, sensitivity, spice
 from .bench import NSEL, TARGET_N, Setup
+
+CONTROL_DECK = Path(__file__).resolve().parent.parent / "benches" / "control_noise.sp"
 
 F_REF = 50e6
 ICP = 18e-6
@@ -23,7 +27,9 @@ KICK_RISE = 2e-12
 KICK_FLAT = 6e-12
 RING_TOLERANCE = 1e-2
 NOISE_PHASES = 12
-RING_NODES = ("a", "ab", "b", "bb", "c", "cb", "vbn", "vbp")
+RING_CORE = ("a", "ab", "b", "bb", "c", "cb")
+TOP_DEVICES = 8
+SPLIT_TOLERANCE = 1e-3
 NOISE_SWEEP = "dec 10 1k 10g"
 FIT_HIGHEST = 1e9
 SPECTRUM = np.geomspace(1e3, 1e9, 601)
@@ -138,14 +144,14 @@ def kick_pwl(starts, charge=KICK_CHARGE, rise=KICK_RISE, flat=KICK_FLAT):
     return " ".join(words)
 
 
-def isf_deck(setup, band, n, vlock, period, starts, stop, step, extra=()):
+def isf_deck(setup, band, n, vlock, period, starts, stop, step, extra=(), nodes=RING_CORE + ("vbn", "vbp")):
     lines = ["* ring sensitivity by charge kicks", setup.includes(), controls(setup, band, n)]
     for suffix in ("", "_ref"):
         lines.append(CHAIN.format(suffix=suffix, vdd=setup.vdd, vctrl=f"{vlock:.5f}"))
     lines.append(TAP_LOADS.format(vdd=setup.vdd))
     lines.append(f"Ikick 0 xring.a PWL({kick_pwl(starts)})")
     save = ["v(xring.a)", "v(xring.ab)", "v(xring_ref.a)", "v(ti_ref)", "v(fb_ref)"]
-    save += [f"v(xring_ref.{node})" for node in RING_NODES if node != "a"]
+    save += [f"v(xring_ref.{node})" for node in nodes if node != "a"]
     save += [f"v({node})" for node in extra if f"v({node})" not in save]
     lines += [".option method=trap", ".save " + " ".join(save), ".control", "set wr_singlescale",
               "set wr_vecnames", f"tran {step * 1e12:.4f}p {stop * 1e9:.4f}n 0 {step * 1e12:.4f}p",
@@ -153,12 +159,12 @@ def isf_deck(setup, band, n, vlock, period, starts, stop, step, extra=()):
     return "\n".join(lines) + "\n"
 
 
-def run_isf(setup, band, n, vlock, f_lock, kicks=KICKS, name="isf", extra=()):
+def run_isf(setup, band, n, vlock, f_lock, kicks=KICKS, name="isf", extra=(), nodes=RING_CORE + ("vbn", "vbp")):
     period = 1 / f_lock
     step = period / STEPS_PER_CYCLE
     starts = kick_times(period, SETTLE_NS * 1e-9, kicks)
     stop = starts[-1] + (CYCLES_PER_KICK + 0.5) * period
-    log = spice.run(isf_deck(setup, band, n, vlock, period, starts, stop, step, extra), setup.dir, name)
+    log = spice.run(isf_deck(setup, band, n, vlock, period, starts, stop, step, extra, nodes), setup.dir, name)
     waves = measure.read_table(setup.dir / "isf.txt")
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"sensitivity run ended at {waves['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
@@ -186,12 +192,12 @@ def measure_isf(setup, waves, starts, period):
     return phases, values, spreads, capacitance, swing, rising
 
 
-def ring_states(waves, rising, phases):
+def ring_states(waves, rising, phases, nodes):
     """Voltages of the ring nodes at the given phases of the last unkicked cycle before the first kick."""
     start, stop = rising[-2], rising[-1]
     times = start + np.asarray(phases) * (stop - start)
     return [{node: float(np.interp(t, waves["time"], waves[f"v(xring_ref.{node})"]))
-             for node in RING_NODES} for t in times]
+             for node in nodes} for t in times]
 
 
 # Device noise at frozen states
@@ -211,14 +217,14 @@ def ring_noise_deck(setup, band, n, vlock, states):
     """
     lines = ["* ring noise at frozen states", noise_header(setup, band, n),
              CHAIN.format(suffix="", vdd=setup.vdd, vctrl=f"{vlock:.5f}")]
-    for node in RING_NODES:
+    for node in states[0]:
         lines.append(f"Vhold_{node} xring.{node} 0 {states[0][node]:.6f}")
     lines += ["Hsense_node sense_node 0 Vhold_a 1", "Hsense_comp sense_comp 0 Vhold_ab 1",
               "Hsense_half sense_half 0 Vhold_a 1", "Hsense_both sense_both sense_half Vhold_ab 1",
               ".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames"]
     plot = 0
     for index, state in enumerate(states):
-        for node in RING_NODES:
+        for node in state:
             lines.append(f"alter Vhold_{node} dc = {state[node]:.6f}")
         for output in ("node", "comp", "both"):
             lines.append(f"noise v(sense_{output}) Vcontrol {NOISE_SWEEP}")
@@ -228,16 +234,36 @@ def ring_noise_deck(setup, band, n, vlock, states):
     return "\n".join(lines) + "\n"
 
 
-def control_noise_deck(setup, band, n, vlock, state):
-    """Noise of the V-I, bias and band current on vbn, and the same referred to vctrl."""
-    lines = ["* control path noise", noise_header(setup, band, n),
-             CHAIN.format(suffix="", vdd=setup.vdd, vctrl=f"{vlock:.5f}")]
-    for node in RING_NODES[:6]:
-        lines.append(f"Vhold_{node} xring.{node} 0 {state[node]:.6f}")
-    lines += [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
-              f"noise v(xring.vbn) Vcontrol {NOISE_SWEEP}",
-              "wrdata control.txt noise1.onoise_spectrum noise1.inoise_spectrum", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def weight_sources(output, gains):
+    """Controlled sources that put the sum of each line's voltage times its gain on one node."""
+    names = list(gains)
+    if not names:
+        raise ValueError(f"no lines to weight onto {output}")
+    lines, previous = [], "0"
+    for index, line in enumerate(names):
+        node = output if index == len(names) - 1 else f"{output}_{index}"
+        lines.append(f"E{output}_{line} {node} {previous} xring.{line} 0 {gains[line]:.6e}")
+        previous = node
+    return lines
+
+
+def control_noise_deck(setup, band, n, vlock, state, gains):
+    """Noise of the V-I, bias and band current on the bias lines, weighted by the ring's gain to each.
+
+    The ring nodes are held at one state, so the lines see the ring's load but
+    no oscillation. Three outputs: every line with each device's part, every
+    line but vbp (as if vbp were held stiff), and vbn alone as the bench took
+    it before the line gains.
+    """
+    if "vbn" not in gains or "vbp" not in gains:
+        raise ValueError(f"gains of vbn and vbp are needed, got {sorted(gains)}")
+    weights = weight_sources("lines_all", gains)
+    weights += weight_sources("lines_vbp_held", {line: gain for line, gain in gains.items() if line != "vbp"})
+    return CONTROL_DECK.read_text().format(
+        includes=setup.includes(), controls=controls(setup, band, n),
+        chain=CHAIN.format(suffix="", vdd=setup.vdd, vctrl=f"{vlock:.5f}"),
+        holds="\n".join(f"Vhold_{node} xring.{node} 0 {state[node]:.6f}" for node in RING_CORE),
+        weights="\n".join(weights), sweep=NOISE_SWEEP)
 
 
 PUMP = """\
@@ -538,8 +564,57 @@ def stage_jitter(stage, slope, vdd):
 
 # Budget
 
-def loop_parameters(kvco, n):
-    return {"icp": ICP, "r": 19e3, "c1": 50e-12, "c2": 2.0e-12, "kvco": kvco, "n": n}
+def cpu_seconds():
+    """CPU seconds of this process and the simulators it has run so far."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def loop_parameters(kvco, n, icp=ICP):
+    return {"icp": icp, "r": 19e3, "c1": 50e-12, "c2": 2.0e-12, "kvco": kvco, "n": n}
+
+
+def pump_gain(setup, vlock):
+    """Pulsed gain of the pump around its zero-charge point at vlock, and its up current there.
+
+    The runs and skews are those of the model's block fit, with fb rising in
+    the model's default edge time.
+    """
+    volts, up, _ = pump.currents(setup)
+    up_at = lambda v: float(np.interp(v, volts, up))
+    delay = pump.reference_delay(setup)
+    level = round(vlock, 5)
+    offset = pump.charge_offset(setup, [level], up_at, fb_edge=model.FB_EDGE, delay=delay)[0]
+    skews = sorted(-offset["offset"] * share for share in model.GAIN_SHARES)
+    if skews[1] - skews[0] < model.GAIN_SPAN:
+        skews = [skews[0] - model.GAIN_SPAN / 2, skews[1] + model.GAIN_SPAN / 2]
+    charges = pump.skew_charges(setup, level, skews, fb_edge=model.FB_EDGE, delay=delay)
+    measured = [row["skew"] for row in charges], [row["charge"] for row in charges]
+    return pump.pulsed_gain(*measured, up_at(level)), up_at(level), pump.zero_charge_skew(*measured)
+
+
+def oscillator_rj(density, p):
+    """rms jitter in s of a timing density at the ring, through the loop's high-pass."""
+    _, osc_gain = noise_budget.transfers(SPECTRUM, p)
+    return noise_budget.integrate(SPECTRUM, density * osc_gain)
+
+
+def control_split(freqs, total, devices, f_lock, p, blocks=noise_split.BLOCKS):
+    """Control share in s, and the rms jitter of each block and each device in it.
+
+    Each part keeps its share of the total at every frequency, so the block
+    variances add up to the control share.
+    """
+    density, by_block = noise_split.split_on_grid(freqs, total, noise_split.by_block(devices, blocks), SPECTRUM)
+    _, by_device = noise_split.split_on_grid(freqs, total, devices, SPECTRUM)
+    timing = lambda hz: noise_budget.from_frequency(SPECTRUM, hz, f_lock)
+    share = oscillator_rj(timing(density), p)
+    blocks_rj = {name: oscillator_rj(timing(part), p) for name, part in by_block.items()}
+    devices_rj = {name: oscillator_rj(timing(part), p) for name, part in by_device.items()}
+    added = math.sqrt(sum(value ** 2 for value in blocks_rj.values()))
+    if abs(added / share - 1) > SPLIT_TOLERANCE:
+        raise RuntimeError(f"blocks add up to {added * 1e12:.3f} ps, the control share is {share * 1e12:.3f} ps")
+    return share, blocks_rj, devices_rj
 
 
 def write_spectra(path, f_carrier, spectra):
@@ -558,7 +633,10 @@ def main():
     n = TARGET_N[setup.corner]
     target = n * F_REF
     print(f"jitter: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, N = {n}, in {setup.dir}", flush=True)
+    lines = sensitivity.ring_lines(setup.netlist)
+    print(f"jitter: the ring's bias lines are {', '.join(lines)}", flush=True)
     cpu = {}
+    mark = cpu_seconds()
 
     # find the lock point and the gain there
     band, vlock, f_lock, kvco = lock_point(setup, target)
@@ -567,6 +645,16 @@ def main():
     print(f"f_lock_mhz = {f_lock / 1e6:.3f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"kf_per_v = {kvco / f_lock:.4f}", flush=True)
+    cpu["lock"], mark = cpu_seconds() - mark, cpu_seconds()
+
+    # measure the ring's gain to each line with the others held
+    record = sensitivity.measure_lines(setup, band, vlock, lines, name="lines")
+    for line in lines:
+        print(f"gain_{line}_mhz_per_v = {record.gains[line] / 1e6:.1f}")
+    levels = ", ".join(f"{line} {record.levels[line]:.4f} V" for line in lines)
+    print(f"jitter: lines held at their running means ({levels}) give {record.f_held / 1e6:.3f} MHz, "
+          f"{record.f_free / 1e6:.3f} MHz free", flush=True)
+    cpu["lines"], mark = cpu_seconds() - mark, cpu_seconds()
 
     # kick node a against an unkicked copy
     stages = edge_stages(setup.netlist)
@@ -578,7 +666,9 @@ def main():
             divider_nodes[id(stage)] = top_node(line, block_ports(setup.netlist, stage["block"]), stage["output"])
     print(f"jitter: {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC into xring.a, "
           f"{STEPS_PER_CYCLE} steps a cycle", flush=True)
-    waves, starts, period, stats = run_isf(setup, band, n, vlock, f_lock, extra=sorted(set(divider_nodes.values())))
+    nodes = RING_CORE + lines
+    waves, starts, period, stats = run_isf(setup, band, n, vlock, f_lock, extra=sorted(set(divider_nodes.values())),
+                                           nodes=nodes)
     cpu["isf"] = stats["cpu_s"]
     phases, isf_values, spreads, capacitance, swing, rising = measure_isf(setup, waves, starts, period)
     before = rising[rising < starts[0]][-9:]
@@ -599,7 +689,7 @@ def main():
 
     # measure ring noise at frozen states across the cycle
     noise_phases = (np.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES
-    states = ring_states(waves, rising[rising < starts[0]], noise_phases)
+    states = ring_states(waves, rising[rising < starts[0]], noise_phases, nodes)
     spice.run(ring_noise_deck(setup, band, n, vlock, states), setup.dir, "ring_noise")
     white = np.zeros((NOISE_PHASES, 3))
     flicker = np.zeros((NOISE_PHASES, 3))
@@ -611,10 +701,29 @@ def main():
     corner_hz = s_flicker / s_white if s_white > 0 else float("inf")
     print(f"ring_white_current_pa = {math.sqrt(float(np.mean(white[:, 0]))) * 1e12:.3f}")
     print(f"ring_flicker_corner_khz = {corner_hz / 1e3:.2f}", flush=True)
+    cpu["ring"], mark = cpu_seconds() - mark, cpu_seconds()
 
-    # measure control path, pump and filter noise
-    spice.run(control_noise_deck(setup, band, n, vlock, states[0]), setup.dir, "control_noise")
-    control = on_grid(*control_referred(setup.dir / "control.txt"))
+    # measure control path noise on the lines weighted by their gains
+    spice.run(control_noise_deck(setup, band, n, vlock, states[0], record.gains), setup.dir, "control_noise")
+    raw = noise_split.read_raw(setup.dir / "control_devices.raw")
+    control_freqs, control_total, devices = noise_split.device_spectra(*raw, "control_devices.raw")
+    referred = raw[1][:, raw[0].index("inoise_spectrum")]
+    print(f"jitter: the line gains give {math.sqrt(control_total[0] / referred[0]) / 1e6:.1f} MHz/V from vctrl "
+          f"at {control_freqs[0]:g} Hz, against {kvco / 1e6:.1f} MHz/V from the sweep")
+    vbp_held = on_grid(*read_spectrum(setup.dir / "control_vbp_held.txt", "onoise_spectrum"))
+    vbn_only = on_grid(*control_referred(setup.dir / "control_vbn.txt"))
+    cpu["control"], mark = cpu_seconds() - mark, cpu_seconds()
+
+    # measure the pump's pulsed gain at the lock point, as the model does
+    gain, current, balance = pump_gain(setup, vlock)
+    icp = gain * current
+    print(f"pump_up_ua = {current * 1e6:.3f}")
+    print(f"pump_gain = {gain:.4f}")
+    print(f"pump_balance_ps = {balance * 1e12:.2f}")
+    print(f"icp_ua = {icp * 1e6:.3f}", flush=True)
+    cpu["pump_gain"], mark = cpu_seconds() - mark, cpu_seconds()
+
+    # measure pump and filter noise
     spice.run(pump_noise_deck(setup, vlock), setup.dir, "pump_noise")
     pump_white, pump_flicker = fit_below(*read_spectrum(setup.dir / "pump.txt", "onoise_spectrum"))
     print(f"pump_white_current_pa = {math.sqrt(max(pump_white, 0.0)) * 1e12:.3f}")
@@ -656,13 +765,14 @@ def main():
         print(f"edge_{group}_fs = {value * 1e15:.1f}")
 
     # combine the sources through the loop
-    p = loop_parameters(kvco, n)
+    p = loop_parameters(kvco, n, icp)
     loop_figures = linear.figures(p)
     print(f"bandwidth_mhz = {loop_figures['bandwidth_mhz']:.3f}")
     sources = {
         "ring": ("oscillator", noise_budget.from_angular(SPECTRUM, s_white + s_flicker / SPECTRUM, f_lock)),
-        "control": ("oscillator", noise_budget.from_control(SPECTRUM, control, kvco, f_lock)),
-        "pump": ("reference", noise_budget.from_pump(SPECTRUM, pump_white, pump_flicker, duty, ICP, F_REF)
+        "control": ("oscillator", noise_budget.from_frequency(
+            SPECTRUM, on_grid(control_freqs, control_total), f_lock)),
+        "pump": ("reference", noise_budget.from_pump(SPECTRUM, pump_white, pump_flicker, duty, icp, F_REF)
                  + noise_budget.from_edges(sigma["pump"], F_REF)),
         "resistor": ("oscillator", noise_budget.from_control(SPECTRUM, resistor, kvco, f_lock)),
         "reference": ("reference", noise_budget.from_edges(sigma["reference"], F_REF) * np.ones_like(SPECTRUM)),
@@ -673,9 +783,27 @@ def main():
     write_spectra(setup.dir / "phase_noise.txt", f_lock, spectra)
     for name, density in spectra.items():
         print(f"rj_{name}_ps = {noise_budget.integrate(SPECTRUM, density) * 1e12:.3f}")
+
+    # split the control share by block, and compare it with vbp held and with vbn alone
+    share, blocks, by_device = control_split(control_freqs, control_total, devices, f_lock, p)
+    held = oscillator_rj(noise_budget.from_frequency(SPECTRUM, vbp_held, f_lock), p)
+    vbn_alone = oscillator_rj(noise_budget.from_control(SPECTRUM, vbn_only, kvco, f_lock), p)
+    print(f"rj_control_vbp_held_ps = {held * 1e12:.3f}")
+    print(f"rj_control_vbn_only_ps = {vbn_alone * 1e12:.3f}")
+    print(f"jitter: control share {share * 1e12:.2f} ps from every line, {held * 1e12:.2f} ps with vbp held stiff, "
+          f"{vbn_alone * 1e12:.2f} ps from vbn alone referred to vctrl as before the line gains")
+    for name, value in blocks.items():
+        print(f"jitter: control share by block, {name} {value * 1e12:.2f} ps "
+              f"({100 * (value / share) ** 2:.1f} % of its variance)")
+    for name, value in sorted(by_device.items(), key=lambda item: -item[1])[:TOP_DEVICES]:
+        print(f"jitter: control share by device, {name} ({noise_split.block_of(name)}) {value * 1e12:.2f} ps")
     at_1mhz = float(np.interp(math.log(1e6), np.log(SPECTRUM), total))
     print(f"phase_noise_1mhz_dbc = {noise_budget.single_sideband_dbc(at_1mhz, f_lock):.2f}")
+    cpu["rest"] = cpu_seconds() - mark
     print(f"cpu_minutes_isf = {cpu['isf'] / 60:.2f}")
+    print(f"cpu_minutes_lines = {cpu['lines'] / 60:.2f}")
+    print(f"cpu_minutes_pump_gain = {cpu['pump_gain'] / 60:.2f}")
+    print(f"cpu_minutes = {sum(value for key, value in cpu.items() if key != 'isf') / 60:.2f}")
     print(f"rj_ps = {noise_budget.integrate(SPECTRUM, total) * 1e12:.3f}")
     print("jitter: random jitter is an estimate from .noise at frozen states and the ring's "
           "impulse sensitivity, not from a noisy transient", flush=True)

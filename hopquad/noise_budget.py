@@ -203,6 +203,12 @@ def from_control(freqs, s_volts, kvco, f_carrier):
     return kvco ** 2 * np.asarray(s_volts) / (freqs ** 2 * (2 * math.pi * f_carrier) ** 2)
 
 
+def from_frequency(freqs, s_hz, f_carrier):
+    """Timing noise of an oscillator from its frequency noise in Hz^2/Hz."""
+    freqs = np.asarray(freqs, dtype=float)
+    return np.asarray(s_hz) / (freqs ** 2 * (2 * math.pi * f_carrier) ** 2)
+
+
 def from_pump(freqs, white, flicker, duty, icp, f_ref):
     """Reference-referred timing noise of a pump whose noise reaches the filter for a share duty.
 

@@ -367,3 +367,98 @@ def test_control_noise_referred_through_the_low_frequency_gain(tmp_path):
     path.write_text("frequency noise1.onoise_spectrum\n" + "\n".join(f"{f:.6e} 1e-14" for f in freqs) + "\n")
     with pytest.raises(measure.MeasureError):
         jitter.control_referred(path)
+
+
+# Control share by line and block
+
+F_LOCK = 900e6
+KVCO = 461e6
+
+
+def control_loop():
+    return jitter.loop_parameters(KVCO, 18)
+
+
+# Line weights against the vbn-only control share
+
+def test_vbn_alone_at_its_loop_gain_gives_the_vbn_only_share(tmp_path):
+    print("lines weighted with vbp at zero give the vbn-only figure")
+    freqs = np.geomspace(1e3, 1e10, 71)
+    vbn = 4e-14 * (1 + 2e5 / freqs) / (1 + (freqs / 3e8) ** 2)
+    transfer = 0.14 / (1 + (freqs / 2e8) ** 2)
+    rows = "\n".join(f"{f:.9e} {o:.9e} {o / t:.9e}" for f, o, t in zip(freqs, vbn, transfer))
+    (tmp_path / "vbn.txt").write_text("frequency noise5.onoise_spectrum noise5.inoise_spectrum\n" + rows + "\n")
+    before = jitter.oscillator_rj(noise_budget.from_control(
+        jitter.SPECTRUM, jitter.on_grid(*jitter.control_referred(tmp_path / "vbn.txt")), KVCO, F_LOCK), control_loop())
+
+    # vbn at the whole gain from vctrl over its share of vctrl, vbp at zero
+    gain = KVCO / math.sqrt(transfer[0])
+    for vbp in (0.0, -1.85e9):
+        lines = gain ** 2 * vbn + vbp ** 2 * vbn
+        after = jitter.oscillator_rj(noise_budget.from_frequency(jitter.SPECTRUM, jitter.on_grid(freqs, lines),
+                                                                 F_LOCK), control_loop())
+        if vbp == 0.0:
+            assert after == pytest.approx(before, rel=1e-9)
+        else:
+            assert after > 1.5 * before
+
+
+def test_weight_sources_chain_every_line():
+    print("one controlled source a line, chained onto the output")
+    text = jitter.weight_sources("lines_all", {"vbn": 3.2e9, "vbnf": 1.1e9, "vbp": -1.85e9})
+    assert text == ["Elines_all_vbn lines_all_0 0 xring.vbn 0 3.200000e+09",
+                    "Elines_all_vbnf lines_all_1 lines_all_0 xring.vbnf 0 1.100000e+09",
+                    "Elines_all_vbp lines_all lines_all_1 xring.vbp 0 -1.850000e+09"]
+    with pytest.raises(ValueError):
+        jitter.weight_sources("lines_all", {})
+
+
+class FakeSetup:
+    vdd = 1.2
+
+    def includes(self, header=None):
+        return ".include header.spice"
+
+
+def test_control_deck_weights_lines_and_holds_the_ring():
+    print("control deck: ring held, three outputs, gains in place")
+    state = {node: 0.1 * k for k, node in enumerate(jitter.RING_CORE + ("vbn", "vbp"))}
+    text = jitter.control_noise_deck(FakeSetup(), 4, 18, 0.5221, state, {"vbn": 3.2e9, "vbp": -1.85e9})
+    lines = text.splitlines()
+    assert "Vhold_a xring.a 0 0.000000" in lines and "Vhold_cb xring.cb 0 0.500000" in lines
+    assert not any(line.startswith("Vhold_vb") for line in lines)
+    assert "Elines_all_vbp lines_all lines_all_0 xring.vbp 0 -1.850000e+09" in lines
+    assert "Elines_vbp_held_vbn lines_vbp_held 0 xring.vbn 0 3.200000e+09" in lines
+    assert f"noise v(lines_all) Vcontrol {jitter.NOISE_SWEEP} 1" in lines
+    assert "{" not in text.split(".control")[1]
+    with pytest.raises(ValueError):
+        jitter.control_noise_deck(FakeSetup(), 4, 18, 0.5221, state, {"vbn": 3.2e9})
+
+
+# Pump gain at the lock point
+
+def test_pump_gain_places_its_skews_as_the_model_does(monkeypatch):
+    print("pump gain from two skews at 0.6 and 0.8 of the offset")
+    calls = {}
+    volts = np.linspace(0, 1.2, 61)
+    monkeypatch.setattr(jitter.pump, "currents", lambda setup: (volts, 14e-6 + 1e-6 * volts, 14e-6 + 0 * volts))
+    monkeypatch.setattr(jitter.pump, "reference_delay", lambda setup: 90e-12)
+
+    def offset(setup, levels, up_at, fb_edge, delay):
+        calls["offset"] = (levels, fb_edge, delay)
+        return [{"vctrl": levels[0], "offset": 70e-12}]
+
+    def skews(setup, level, skews, fb_edge, delay):
+        calls["skews"] = skews
+        # 1.4 times the up current per unit skew, zero at -50 ps
+        return [{"skew": s, "charge": 1.4 * up * (s + 50e-12)} for s in skews]
+
+    up = 14e-6 + 1e-6 * 0.5221
+    monkeypatch.setattr(jitter.pump, "charge_offset", offset)
+    monkeypatch.setattr(jitter.pump, "skew_charges", skews)
+    gain, current, balance = jitter.pump_gain(object(), 0.52214)
+    assert calls["offset"] == ([0.52214], jitter.model.FB_EDGE, 90e-12)
+    assert calls["skews"] == pytest.approx([-56e-12, -42e-12])
+    assert current == pytest.approx(14e-6 + 1e-6 * 0.52214)
+    assert gain == pytest.approx(1.4 * up / current, rel=1e-3)
+    assert balance == pytest.approx(-50e-12, abs=1e-15)
