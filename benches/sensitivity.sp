@@ -2,6 +2,8 @@
 {includes}
 
 * bias and V-I on the shared supply, ring on a supply of its own
+* The ring's supply has no 1 ohm in series, so at one vctrl the ring runs about
+* 0.3 % faster than in the oscillator sweep (902.6 against 900 MHz at tt).
 xbias ib_cp ib_vi ib_ring ib_cmp ib_mon vdd 0 bias
 xvi vctrl ib_vi iin vdd 0 vi
 xring iin ib_ring band2 band1 band0 0 ck ckb vring 0 ring
