@@ -1,0 +1,46 @@
+* ring supply ripple, running ring with a sine on its rail
+{includes}
+
+* bias, V-I and ring on one rail, which carries the ripple
+xbias ib_cp ib_vi ib_ring ib_cmp ib_mon vrail 0 bias
+xvi vctrl ib_vi iin vrail 0 vi
+xring iin ib_ring band2 band1 band0 0 ck ckb vrail 0 ring
+Cw_iin iin 0 10f
+
+* clock loads as in the oscillator sweep, on the clean supply
+xdiv2 ck ckb rstb i ib q qb ti tib tq tqb vdd 0 div2
+xmon ti tib tq tqb 0 0 vdd 0 0 0 0 0 cmp ib_mon vdd 0 monitor
+Cw_i i 0 5f
+Cw_ib ib 0 5f
+Cw_q q 0 5f
+Cw_qb qb 0 5f
+Cw_ti ti 0 25f
+Rcp_bias ib_cp vdd 10k
+Rcmp_bias ib_cmp vdd 10k
+
+* supplies and controls
+Vsupply vsupply 0 {vdd}
+Rsupply vsupply vdd 1
+Vrail vrail 0 SIN({vdd} {ripple} {frequency} {delay})
+Vcontrol vcontrol 0 {control}
+Rcontrol vcontrol vctrl 1k
+Vband2 band2 0 {band2}
+Vband1 band1 0 {band1}
+Vband0 band0 0 {band0}
+Vrstb rstb 0 {vdd}
+
+* Start the ring off balance and seed the bias core, as the oscillator sweep does.
+.ic v(xring.a)={vdd} v(xring.ab)={half}
+.nodeset v(xbias.pb)={bias_gate}
+.option method=trap
+.options klu rshunt=1e12
+.save {saves}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step}p {stop}n 0 {step}p
+wrdata {name}.txt {saves}
+rusage all
+quit
+.endc
+.end
