@@ -16,6 +16,7 @@ RTL = ROOT / "rtl" / "hopquad_ctrl.sv"
 MODEL = ROOT / "model" / "hopquad_analog.sv"
 TESTBENCH = ROOT / "tb" / "hopquad_ctrl_tb.sv"
 PARAMS = ROOT / "model" / "nominal.params"
+LOW_PARAMS = ROOT / "model" / "low_supply.params"
 
 # skew and comparator offset given to the model's monitor
 MONITOR_SKEW_DEG = 2.6
@@ -123,6 +124,25 @@ def parse(text):
     return result
 
 
+def merge(results):
+    """One result from runs of the testbench, the reset unknowns taken from the run with the reset case."""
+    merged = Result(planned=0, summary=(0, 0, 0))
+    for name, result in results:
+        merged.planned += result.planned or 0
+        for case, misses in result.cases.items():
+            if case in merged.cases:
+                merged.problems.append(f"case {case} reported by two runs")
+            merged.cases[case] = misses
+            merged.miss_lines[case] = result.miss_lines.get(case, 0)
+        merged.problems += [f"{name} run: {problem}" for problem in result.problems]
+        if result.summary is None:
+            merged.summary = None
+        elif merged.summary is not None:
+            unknowns = result.summary[2] if "reset" in result.cases else merged.summary[2]
+            merged.summary = (merged.summary[0] + result.summary[0], merged.summary[1] + result.summary[1], unknowns)
+    return merged
+
+
 def build(rundir):
     """Compile the testbench; returns a problem sentence or None."""
     for tool in ("iverilog", "vvp"):
@@ -146,13 +166,14 @@ def _limit_memory():
     resource.setrlimit(resource.RLIMIT_AS, (MEMORY_BYTES, MEMORY_BYTES))
 
 
-def simulate(rundir, plusargs):
+def simulate(rundir, plusargs, log_name="run.log"):
     """Run the testbench, echo its progress, and return its output and exit code."""
-    command = ["vvp", "-n", str(rundir / "tb.vvp")] + [f"+{k}={v}" for k, v in plusargs.items()]
+    command = ["vvp", "-n", str(rundir / "tb.vvp")] + [f"+{k}={v}" if v is not None else f"+{k}"
+                                                      for k, v in plusargs.items()]
     lines = []
     other = 0
     with subprocess.Popen(command, cwd=rundir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, preexec_fn=_limit_memory) as process, open(rundir / "run.log", "w") as log:
+                          text=True, preexec_fn=_limit_memory) as process, open(rundir / log_name, "w") as log:
         for line in process.stdout:
             log.write(line)
             lines.append(line)
@@ -164,42 +185,53 @@ def simulate(rundir, plusargs):
                     print("logic: " + line.rstrip(), flush=True)
         code = process.wait()
     if other > ECHO_LIMIT:
-        print(f"logic: {other - ECHO_LIMIT} more lines in {rundir / 'run.log'}", flush=True)
+        print(f"logic: {other - ECHO_LIMIT} more lines in {rundir / log_name}", flush=True)
     return "".join(lines), code
 
 
 def main(argv=None):
     options = argparse.ArgumentParser(description=__doc__)
     options.add_argument("--params", type=Path, default=PARAMS, help="model parameter file")
+    options.add_argument("--low-params", type=Path, default=LOW_PARAMS,
+                         help="model parameter file at the low supply, for the fixed-share lag case")
     args = options.parse_args(argv)
 
     rundir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "run")).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
-    print(f"logic: testbench around the model, parameters {args.params}, in {rundir}", flush=True)
+    print(f"logic: testbench around the model, parameters {args.params} and {args.low_params}, in {rundir}",
+          flush=True)
 
     # the model's parameters, with a known skew and offset for its monitor
-    try:
-        text = args.params.read_text()
-    except OSError as problem:
-        print(f"logic: cannot read the model parameters: {problem}", flush=True)
-        print("failures = 1\ncases = 0")
-        return 1
-    (rundir / "run.params").write_text(run_params(text))
-    plusargs = {"model_params": rundir / "run.params", "model_skew": MONITOR_SKEW_DEG,
-                "model_offset": MONITOR_OFFSET_DEG}
+    runs = [("nominal", args.params, "run", {}), ("low supply", args.low_params, "low_supply", {"lag_only": None})]
+    for name, path, stem, _ in runs:
+        try:
+            text = path.read_text()
+        except OSError as problem:
+            print(f"logic: cannot read the model parameters: {problem}", flush=True)
+            print("failures = 1\ncases = 0")
+            return 1
+        (rundir / f"{stem}.params").write_text(run_params(text))
 
-    # compile and run
+    # compile once, then run every case at the nominal supply and the lag case at the low one
     problem = build(rundir)
     if problem:
         print(f"logic: {problem}", flush=True)
         print("failures = 1\ncases = 0")
         return 1
-    output, code = simulate(rundir, plusargs)
+    results = []
+    for name, path, stem, extra in runs:
+        print(f"logic: {name} run, {path}", flush=True)
+        plusargs = {"model_params": rundir / f"{stem}.params", "model_skew": MONITOR_SKEW_DEG,
+                    "model_offset": MONITOR_OFFSET_DEG}
+        plusargs.update(extra)
+        output, code = simulate(rundir, plusargs, f"{stem}.log")
+        result = parse(output)
+        if code != 0:
+            result.problems.append(f"vvp exited with {code}")
+        results.append((name, result))
 
     # figures
-    result = parse(output)
-    if code != 0:
-        result.problems.append(f"vvp exited with {code}")
+    result = merge(results)
     for problem in result.problems:
         print(f"logic: {problem}", flush=True)
     print(f"failures = {result.failures}")

@@ -25,14 +25,25 @@ LOOP_TB = ROOT / "model" / "loop_tb.sv"
 CALIBRATION_TB = ROOT / "model" / "calibration_tb.sv"
 RTL = ROOT / "rtl" / "hopquad_ctrl.sv"
 NOMINAL = ROOT / "model" / "nominal.params"
+LOW_SUPPLY = ROOT / "model" / "low_supply.params"
+LOW_VDD = 1.14
 
 SCALARS = ("vdd", "pfd_reset", "pump_gain", "filter_r", "filter_c1", "filter_c2", "preset_r", "vmid",
-           "hi_on", "hi_off", "lo_on", "lo_off")
+           "hi_on", "hi_off", "lo_on", "lo_off", "fixed_share", "ring_exponent", "fixed_tau_slow", "fixed_tau_fast")
 OPTIONAL = ("monitor_skew_deg", "monitor_offset_deg")
 
 # skews of the pump's gain run, as shares of its DC offset, and their least spread
 GAIN_SHARES = (0.6, 0.8)
 GAIN_SPAN = 10e-12
+
+# Design values of the ring's fixed-share lag, until a ring bench measures them.
+# The share of ib_ring in the ring current and its 520 kOhm, 20 pF filter come
+# from the ring's plan. The exponent of f against ring current was 0.56 to 0.68
+# in band 3 at ss. With the bypass closed the filter node settles in C/gm, 41 ns
+# at band 4 and 74 ns at band 0.
+RING_LAG = {"fixed_share": 0.68, "ring_exponent": 0.62, "fixed_tau_slow": 10.4e-6, "fixed_tau_fast": 60e-9}
+RING_LAG_NOTE = ("fixed_share, ring_exponent, fixed_tau_slow and fixed_tau_fast are design values "
+                 "of the ring's fixed-share filter, not block runs")
 
 # fb rise time at the detector for benches that do not measure it, as the
 # loop bench's behavioural divider takes it
@@ -65,7 +76,7 @@ def progress(text):
 
 def write_params(path, params, title):
     """Write the parameter file that hopquad_analog reads at time zero."""
-    lines = [f"# {title}"]
+    lines = [f"# {title}", f"# {RING_LAG_NOTE}"]
     for key in SCALARS:
         lines.append(f"{key} {float(params[key]):.9g}")
     for key in OPTIONAL:
@@ -289,6 +300,7 @@ def block_params(setup, offset_levels, report=True, fb_edge=FB_EDGE, step_span=N
               "offset": [(row["vctrl"], row["charge"]) for row in offsets]}
     params.update(window)
     params.update(preset)
+    params.update(RING_LAG)
     for key in ("hi_on", "hi_off", "lo_on", "lo_off", "vmid"):
         show(f"{key}_v = {params[key]:.4f}")
     show(f"pfd_reset_ps = {reset * 1e12:.1f}")
@@ -783,6 +795,8 @@ def drift_row(runner, store, n):
 def main(argv):
     if "--nominal" in argv:
         return nominal()
+    if "--low-supply" in argv:
+        return nominal(LOW_VDD, LOW_SUPPLY)
     setup = Setup("model")
     temp = setup.temp
     ends = ENDS if temp in ENDS else (ENDS[0],)
@@ -864,12 +878,15 @@ def main(argv):
     return 1 if failed else 0
 
 
-def nominal():
-    """Write model/nominal.params from tt at 1.2 V and 27 C, every band over the control range."""
+def nominal(vdd=None, path=NOMINAL):
+    """Write model/nominal.params from tt at 27 C and the corner's supply, or another
+    file at another supply, every band over the control range."""
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         os.environ.pop(key, None)
     os.environ["SIGNOFF_CORNER"] = "tt"
-    os.environ.setdefault("SIGNOFF_DIR", str(ROOT / "build" / "model" / "nominal"))
+    if vdd is not None:
+        os.environ["SIGNOFF_VDD"] = f"{vdd:g}"
+    os.environ.setdefault("SIGNOFF_DIR", str(ROOT / "build" / "model" / Path(path).stem))
     setup = Setup("model")
     progress(f"nominal parameters at tt, {setup.vdd} V, {setup.temp:g} C, in {setup.dir}")
     volts = control_points(setup.vdd)
@@ -879,9 +896,10 @@ def nominal():
     for band in range(8):
         points = params["curves"].get((band, setup.temp), [])
         progress(f"band {band}: " + " ".join(f"{f / 1e6:.1f}" for _, f in points) + " MHz")
-    write_params(NOMINAL, params, "hopquad model parameters, written by python3 -m hopquad.model --nominal "
+    option = "--nominal" if vdd is None else "--low-supply"
+    write_params(path, params, f"hopquad model parameters, written by python3 -m hopquad.model {option} "
                  f"(tt, {setup.vdd:g} V, {setup.temp:g} C, circuits/ as of the run)")
-    progress(f"wrote {NOMINAL}")
+    progress(f"wrote {path}")
     return 0
 
 

@@ -8,9 +8,10 @@ TEMP ?= 27
 model:
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) SIGNOFF_DIR=build/model/$(CORNER)_$(TEMP) $(PYTHON) -m hopquad.model
 
-# nominal parameter file for the logic testbench (tt, 1.2 V, 27 C)
+# parameter files for the logic testbench (tt and 27 C, at 1.2 V and at 1.14 V)
 model-nominal:
 	$(PYTHON) -m hopquad.model --nominal
+	$(PYTHON) -m hopquad.model --low-supply
 
 model-test:
 	$(PYTHON) -m pytest -q tests/test_model.py tests/test_pump.py

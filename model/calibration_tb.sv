@@ -10,7 +10,7 @@ module calibration_tb;
   logic [7:0] wdata, rdata;
   logic [1:0] nsel;
   logic [5:0] mon_code;
-  logic cp_en, preset, div_rstb, mon_swap, mon_clk;
+  logic cp_en, preset, div_rstb, fast, mon_swap, mon_clk;
   logic lock, lol, drift, error;
   logic fb, win_hi, win_lo, mon_cmp;
   real vctrl, phase_error, temp_c, freq_scale, start_temp, ramp_to, ramp_us;
@@ -19,7 +19,7 @@ module calibration_tb;
 
   hopquad_ctrl ctrl (
     .clk_ref(clock), .rst_n(rst_n), .fb(fb), .win_hi(win_hi), .win_lo(win_lo), .mon_cmp(mon_cmp),
-    .band(band), .nsel(nsel), .cp_en(cp_en), .preset(preset), .div_rstb(div_rstb),
+    .band(band), .fast(fast), .nsel(nsel), .cp_en(cp_en), .preset(preset), .div_rstb(div_rstb),
     .mon_code(mon_code), .mon_swap(mon_swap), .mon_clk(mon_clk),
     .addr(addr), .wdata(wdata), .wr(wr), .rdata(rdata),
     .lock(lock), .lol(lol), .drift(drift), .error(error)
@@ -27,7 +27,7 @@ module calibration_tb;
 
   hopquad_analog dut (
     .\ref (clock), .band(band), .nsel(nsel), .cp_en(cp_en), .preset(preset), .div_rstb(div_rstb),
-    .temp_c(temp_c), .freq_scale(freq_scale), .fb(fb), .win_hi(win_hi), .win_lo(win_lo),
+    .fast(fast), .temp_c(temp_c), .freq_scale(freq_scale), .fb(fb), .win_hi(win_hi), .win_lo(win_lo),
     .mon_cmp(mon_cmp), .vctrl(vctrl), .phase_error(phase_error),
     .mon_clk(mon_clk), .mon_swap(mon_swap), .mon_code(mon_code), .lock(lock)
   );

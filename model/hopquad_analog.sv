@@ -17,6 +17,7 @@ package hopquad_model;
   real preset_r, vmid;
   real hi_on, hi_off, lo_on, lo_off;
   real monitor_skew_deg, monitor_offset_deg;
+  real fixed_share, ring_exponent, fixed_tau_slow, fixed_tau_fast;
 
   // pump currents and net charge at zero phase error against vctrl
   int pump_count, offset_count;
@@ -75,6 +76,10 @@ package hopquad_model;
       else if (key == "hi_off") begin fields = $sscanf(line, "%s %f", key, hi_off); seen[8] = 1; end
       else if (key == "lo_on") begin fields = $sscanf(line, "%s %f", key, lo_on); seen[9] = 1; end
       else if (key == "lo_off") begin fields = $sscanf(line, "%s %f", key, lo_off); seen[10] = 1; end
+      else if (key == "fixed_share") begin fields = $sscanf(line, "%s %f", key, fixed_share); seen[12] = 1; end
+      else if (key == "ring_exponent") begin fields = $sscanf(line, "%s %f", key, ring_exponent); seen[13] = 1; end
+      else if (key == "fixed_tau_slow") begin fields = $sscanf(line, "%s %f", key, fixed_tau_slow); seen[14] = 1; end
+      else if (key == "fixed_tau_fast") begin fields = $sscanf(line, "%s %f", key, fixed_tau_fast); seen[15] = 1; end
       else if (key == "monitor_skew_deg") fields = $sscanf(line, "%s %f", key, monitor_skew_deg);
       else if (key == "monitor_offset_deg") fields = $sscanf(line, "%s %f", key, monitor_offset_deg);
       else if (key == "pump") begin
@@ -115,6 +120,10 @@ package hopquad_model;
     require(seen[2] && seen[3] && seen[4], "filter values");
     require(seen[5] && seen[6], "preset values");
     require(seen[7] && seen[8] && seen[9] && seen[10], "window thresholds");
+    require(seen[12] && seen[13] && seen[14] && seen[15], "ring lag values");
+    if (fixed_share < 0.0 || fixed_share >= 1.0 || ring_exponent <= 0.0 || fixed_tau_slow <= 0.0
+        || fixed_tau_fast <= 0.0)
+      $fatal(1, "hopquad_model: ring lag values out of range");
     require(pump_count >= 2, "pump table");
     require(offset_count >= 1, "offset table");
     require(temp_count >= 1, "tuning curve");
@@ -357,24 +366,100 @@ module hopquad_filter (
 endmodule
 
 
-// V-I converter and ring as one tuning curve per band
+// V-I converter and ring as one tuning curve per band, with the fixed share's lag
+// The ring current is the band gain times the tuning and fixed currents, and
+// only the fixed share's gain lags a band change:
+//   I / I_settled = (1 - fixed_share) + fixed_share * g / G(band)
+//   f = f_curve(band, vctrl) * (I / I_settled) ** ring_exponent
+//   dg/dt = (G(band) - g) / tau, tau = fixed_tau_fast while fast, else fixed_tau_slow
+// The gain ratio of two bands comes from their curves, G(a) / G(b) = (f_a / f_b) ** (1 / ring_exponent).
 module hopquad_ring (
   input  real        vctrl,
   input  logic [2:0] band,
+  input  logic       fast,
   input  real        temp_c,
   input  real        freq_scale,
   output real        frequency
 );
   import hopquad_model::*;
 
+  localparam real TICK = 1000.0;
+  localparam real SETTLED = 1e-7;
+
+  // g / G(band), 1 when the fixed share has settled
+  real fixed, last;
+  logic [2:0] held_band;
+  logic held_fast;
+
+  task automatic advance();
+    real tau;
+    tau = held_fast === 1'b1 ? fixed_tau_fast : fixed_tau_slow;
+    fixed = 1.0 + (fixed - 1.0) * $exp(-($realtime - last) * 1e-12 / tau);
+    if (fixed > 1.0 - SETTLED && fixed < 1.0 + SETTLED) fixed = 1.0;
+    last = $realtime;
+  endtask
+
+  task automatic update();
+    real share;
+    share = (1.0 - fixed_share) + fixed_share * fixed;
+    frequency = freq_scale * ring_frequency(held_band, vctrl, temp_c) * share ** ring_exponent;
+  endtask
+
   initial begin
     frequency = 0.0;
+    fixed = 1.0;
+    held_band = band;
+    held_fast = fast;
     wait (loaded);
-    frequency = freq_scale * ring_frequency(band, vctrl, temp_c);
+    held_band = band;
+    held_fast = fast;
+    last = $realtime;
+    update();
   end
 
-  always @(vctrl or band or temp_c or freq_scale)
-    if (loaded) frequency = freq_scale * ring_frequency(band, vctrl, temp_c);
+  // Carry the fixed share's gain over to the new band. A band that comes out
+  // of an unknown value (time zero, before reset) starts settled.
+  always @(band) begin
+    if (loaded) begin
+      advance();
+      if (!$isunknown(held_band) && !$isunknown(band))
+        fixed = fixed * (ring_frequency(held_band, vctrl, temp_c) / ring_frequency(band, vctrl, temp_c))
+                ** (1.0 / ring_exponent);
+      held_band = band;
+      update();
+    end
+  end
+
+  always @(fast) begin
+    if (loaded) begin
+      advance();
+      held_fast = fast;
+    end
+  end
+
+  always @(vctrl or temp_c or freq_scale) begin
+    if (loaded) begin
+      advance();
+      update();
+    end
+  end
+
+  // Follow the lag in steps of 1 ns or a thousandth of its time constant,
+  // whichever is longer, since the dividers hold the frequency between updates.
+  // A change of fast ends a long step early.
+  always begin
+    real step;
+    wait (loaded && fixed != 1.0);
+    step = (fast === 1'b1 ? fixed_tau_fast : fixed_tau_slow) * 1e9;
+    if (step < TICK) step = TICK;
+    fork
+      begin #(step); end
+      begin @(fast); end
+    join_any
+    disable fork;
+    advance();
+    update();
+  end
 endmodule
 
 
@@ -495,6 +580,7 @@ module hopquad_analog (
   input  logic       cp_en,
   input  logic       preset,
   input  logic       div_rstb,
+  input  logic       fast = 1'b0,
   input  real        temp_c = 27.0,
   input  real        freq_scale = 1.0,
   output logic       fb,
@@ -523,7 +609,7 @@ module hopquad_analog (
   hopquad_pfd pfd (.\ref (\ref ), .fb(fb), .up(up), .dn(dn));
   hopquad_pump pump (.up(up), .dn(dn), .enable(cp_en), .vctrl(vctrl), .current(current));
   hopquad_filter filter (.current(current), .preset(preset), .vctrl(vctrl));
-  hopquad_ring ring (.vctrl(vctrl), .band(band), .temp_c(temp_c), .freq_scale(freq_scale),
+  hopquad_ring ring (.vctrl(vctrl), .band(band), .fast(fast), .temp_c(temp_c), .freq_scale(freq_scale),
                      .frequency(frequency));
   hopquad_dividers dividers (.frequency(frequency), .nsel(nsel), .rstb(div_rstb), .fb(fb));
   hopquad_window window (.vctrl(vctrl), .hi(win_hi), .lo(win_lo));

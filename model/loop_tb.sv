@@ -5,18 +5,18 @@
 module loop_tb;
   localparam real PERIOD = 20000.0;
 
-  logic clock, cp_en, div_rstb;
+  logic clock, cp_en, div_rstb, fast;
   logic [2:0] band;
   logic [1:0] nsel;
   logic fb, win_hi, win_lo, mon_cmp;
   real vctrl, phase_error, temp_c, freq_scale;
-  real first, step, enable_at, release_at, stop;
-  int step_edge, band_code, nsel_code, out;
+  real first, step, enable_at, release_at, stop, band_at;
+  int step_edge, band_code, nsel_code, out, band_to, fast_code;
   string path;
 
   hopquad_analog dut (
     .\ref (clock), .band(band), .nsel(nsel), .cp_en(cp_en), .preset(1'b0), .div_rstb(div_rstb),
-    .temp_c(temp_c), .freq_scale(freq_scale), .fb(fb), .win_hi(win_hi), .win_lo(win_lo),
+    .fast(fast), .temp_c(temp_c), .freq_scale(freq_scale), .fb(fb), .win_hi(win_hi), .win_lo(win_lo),
     .mon_cmp(mon_cmp), .vctrl(vctrl), .phase_error(phase_error)
   );
 
@@ -33,12 +33,25 @@ module loop_tb;
     if (!$value$plusargs("step_edge=%d", step_edge)) step_edge = 1 << 30;
     if (!$value$plusargs("enable_ps=%f", enable_at)) enable_at = 0.0;
     if (!$value$plusargs("release_ps=%f", release_at)) release_at = 0.0;
+    if (!$value$plusargs("band_to=%d", band_to)) band_to = band_code;
+    if (!$value$plusargs("band_at_ps=%f", band_at)) band_at = 0.0;
+    if (!$value$plusargs("fast=%d", fast_code)) fast_code = 0;
     band = band_code;
+    fast = fast_code != 0;
     nsel = nsel_code;
     out = $fopen(path, "w");
     if (out == 0) $fatal(1, "loop_tb: cannot write %s", path);
     $display("loop_tb: band %0d, nsel %0d, %g C, first edge %g ps, step %g ps from edge %0d",
              band_code, nsel_code, temp_c, first, step, step_edge);
+  end
+
+  // step the band once
+  initial begin
+    #1;
+    if (band_to != band_code) begin
+      if (band_at > $realtime) #(band_at - $realtime);
+      band = band_to;
+    end
   end
 
   // release the divider and enable the pump

@@ -1,9 +1,11 @@
 // hopquad control logic
 
 module hopquad_ctrl #(
-  // The preset path settles C1 with (R1 + the preset gate) * C1, 1.27 us or 64
-  // cycles at tt, so the start-up holds six of those before the first count.
-  parameter int STARTUP_CYCLES = 384,
+  // The filtered ib_ring of the bias comes within 1 % 11.9 to 18.8 us after
+  // power-up, so the start-up holds 1.6 times the slowest of those and rst_n can
+  // be released with the supply. The preset path (1.27 us at tt) settles well
+  // inside that.
+  parameter int STARTUP_CYCLES = 1536,
   parameter int GUARD_CYCLES = 8,
   parameter int SEARCH_CYCLES = 128,
   parameter int SETTLE_CYCLES = 256,
@@ -13,7 +15,8 @@ module hopquad_ctrl #(
   parameter int DRIFT_SAMPLES = 16,
   parameter int WATCHDOG_CYCLES = 8,
   parameter int MONITOR_SETTLE_CYCLES = 32,
-  parameter int MONITOR_STEP_CYCLES = 8
+  parameter int MONITOR_STEP_CYCLES = 8,
+  parameter int FAST_CYCLES = 16
 ) (
   input  logic       clk_ref,
   input  logic       rst_n,
@@ -22,6 +25,7 @@ module hopquad_ctrl #(
   input  logic       win_lo,
   input  logic       mon_cmp,
   output logic [2:0] band,
+  output logic       fast,
   output logic [1:0] nsel,
   output logic       cp_en,
   output logic       preset,
@@ -49,6 +53,8 @@ module hopquad_ctrl #(
   localparam logic [2:0] ADDR_ID = 3'd4;
 
   localparam int COUNT_BITS = 10;
+  localparam int TIMER_BITS = $clog2(STARTUP_CYCLES > SETTLE_CYCLES ? STARTUP_CYCLES : SETTLE_CYCLES);
+  localparam int FAST_BITS = $clog2(FAST_CYCLES + 1);
 
   typedef enum logic [2:0] {
     START,
@@ -212,7 +218,8 @@ module hopquad_ctrl #(
 
   // Sequence the loop
   state_t state;
-  logic [8:0] timer;
+  logic [TIMER_BITS-1:0] timer;
+  logic [FAST_BITS-1:0] fast_hold;
   logic measuring;
   logic [1:0] bit_index;
   logic [2:0] came_from;
@@ -252,6 +259,8 @@ module hopquad_ctrl #(
       measuring <= 1'b0;
       bit_index <= 2'd2;
       band <= 3'd0;
+      fast <= 1'b1;
+      fast_hold <= FAST_BITS'(FAST_CYCLES);
       came_from <= 3'd0;
       stepped <= 1'b0;
       hi_run <= '0;
@@ -268,6 +277,10 @@ module hopquad_ctrl #(
       lost_ack <= lost_sync[1];
       timer <= timer + 1'b1;
 
+      // hold the ring's bypass for FAST_CYCLES after the last band change
+      if (fast_hold != '0) fast_hold <= fast_hold - 1'b1;
+      fast <= fast_hold > FAST_BITS'(1);
+
       // clear sticky flags on request
       if (clear) begin
         lol <= 1'b0;
@@ -282,6 +295,8 @@ module hopquad_ctrl #(
         state <= START;
         timer <= '0;
         lock_q <= 1'b0;
+        fast <= 1'b1;
+        fast_hold <= FAST_BITS'(FAST_CYCLES);
       end else if (lost_seen && state != START && state != FAILED) begin
         // A lost reference reads as loss of lock, and a search it interrupted starts over.
         lol <= 1'b1;
@@ -289,13 +304,21 @@ module hopquad_ctrl #(
         timer <= '0;
         window_start <= fb_now;
         good_windows <= '0;
-        if (state == LOCKED || state == ACQUIRE) state <= ACQUIRE;
-        else state <= START;
+        if (state == LOCKED || state == ACQUIRE) begin
+          state <= ACQUIRE;
+        end else begin
+          state <= START;
+          fast <= 1'b1;
+          fast_hold <= FAST_BITS'(FAST_CYCLES);
+        end
       end else begin
         case (state)
           // hold the loop in preset while bias and ring start
+          // The bypass is held through the band load at the end, manual or not.
           START: begin
-            if (timer == 9'(STARTUP_CYCLES - 1)) begin
+            fast <= 1'b1;
+            fast_hold <= FAST_BITS'(FAST_CYCLES);
+            if (timer == TIMER_BITS'(STARTUP_CYCLES - 1)) begin
               timer <= '0;
               measuring <= 1'b0;
               stepped <= 1'b0;
@@ -314,12 +337,16 @@ module hopquad_ctrl #(
           end
 
           // binary search at vmid, one count of 128 cycles a try
+          // The last try can clear band[0] on the edge that leaves SEARCH, so
+          // the bypass hold restarts on every edge here.
           SEARCH: begin
-            if (!measuring && timer == 9'(GUARD_CYCLES - 1)) begin
+            fast <= 1'b1;
+            fast_hold <= FAST_BITS'(FAST_CYCLES);
+            if (!measuring && timer == TIMER_BITS'(GUARD_CYCLES - 1)) begin
               timer <= '0;
               measuring <= 1'b1;
               window_start <= fb_now;
-            end else if (measuring && timer == 9'(SEARCH_CYCLES - 1)) begin
+            end else if (measuring && timer == TIMER_BITS'(SEARCH_CYCLES - 1)) begin
               timer <= '0;
               measuring <= 1'b0;
               if (count > COUNT_BITS'(SEARCH_CYCLES)) band[bit_index] <= 1'b0;
@@ -334,7 +361,7 @@ module hopquad_ctrl #(
 
           // close the loop, read the window, step one band
           SETTLE: begin
-            if (timer == 9'(SETTLE_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
               timer <= '0;
               if (hi_run == 5'(PERSIST_CYCLES) && lo_run == '0) begin
                 if (band == 3'd7) begin
@@ -348,6 +375,8 @@ module hopquad_ctrl #(
                   came_from <= band;
                   stepped <= 1'b1;
                   band <= band + 3'd1;
+                  fast <= 1'b1;
+                  fast_hold <= FAST_BITS'(FAST_CYCLES);
                 end
               end else if (lo_run == 5'(PERSIST_CYCLES) && hi_run == '0) begin
                 if (band == 3'd0) begin
@@ -361,6 +390,8 @@ module hopquad_ctrl #(
                   came_from <= band;
                   stepped <= 1'b1;
                   band <= band - 3'd1;
+                  fast <= 1'b1;
+                  fast_hold <= FAST_BITS'(FAST_CYCLES);
                 end
               end else begin
                 window_start <= fb_now;
@@ -372,7 +403,7 @@ module hopquad_ctrl #(
 
           // wait for consecutive exact counts
           ACQUIRE: begin
-            if (timer == 9'(LOCK_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(LOCK_CYCLES - 1)) begin
               timer <= '0;
               window_start <= fb_now;
               if (count == COUNT_BITS'(LOCK_CYCLES)) begin
@@ -393,7 +424,7 @@ module hopquad_ctrl #(
 
           // accumulate count errors, watch the window
           LOCKED: begin
-            if (timer == 9'(LOCK_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(LOCK_CYCLES - 1)) begin
               timer <= '0;
               window_start <= fb_now;
               if (count_far || slip_next >= 3'sd2 || slip_next <= -3'sd2) begin

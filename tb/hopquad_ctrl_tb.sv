@@ -6,10 +6,11 @@ module hopquad_ctrl_tb;
 
   localparam real REF_HALF = 10000.0;
   localparam real REF_PERIOD = 20000.0;
-  localparam int CASES = 18;
-  localparam int OUTPUT_BITS = 28;
+  localparam int CASES = 19;
+  localparam int OUTPUT_BITS = 29;
   localparam int CALIBRATION_LIMIT = 4000;
-  localparam int STARTUP_CYCLES = 384;
+  localparam int STARTUP_CYCLES = 1536;
+  localparam int FAST_CYCLES = 16;
 
   // Case stimulus and its margins
   localparam real TARGET_HZ = 900.0e6;
@@ -18,6 +19,8 @@ module hopquad_ctrl_tb;
   localparam real COUNT_MARGIN = 2.0 / 128.0;
   localparam real THRESHOLD_MARGIN = 0.02;
   localparam real UNREACHABLE_MARGIN = 0.15;
+  localparam int LAG_BAND = 2;
+  localparam real LAG_BELOW = 0.01;
 
   localparam logic [2:0] ADDR_CTRL = 3'd0;
   localparam logic [2:0] ADDR_STATUS = 3'd1;
@@ -40,6 +43,7 @@ module hopquad_ctrl_tb;
   logic win_lo;
   logic mon_cmp;
   logic [2:0] band;
+  logic fast;
   logic [1:0] nsel;
   logic cp_en;
   logic preset;
@@ -82,11 +86,16 @@ module hopquad_ctrl_tb;
   logic tb_cmp;
   real skew_deg;
   real offset_deg;
+  logic fast_on_preset;
+  logic ring_fast;
 
   assign fb = synth_on ? synth_fb : model_fb;
   assign win_hi = win_forced ? forced_hi : model_hi;
   assign win_lo = win_forced ? forced_lo : model_lo;
   assign mon_cmp = monitor_on ? tb_cmp : model_cmp;
+
+  // The ring's bypass can follow preset instead, as a bypass tied to preset would
+  assign ring_fast = fast_on_preset ? preset : fast;
 
   // Force a window gap at gap_band
   always @* begin
@@ -101,6 +110,7 @@ module hopquad_ctrl_tb;
     .cp_en(cp_en),
     .preset(preset),
     .div_rstb(div_rstb),
+    .fast(ring_fast),
     .temp_c(temp_c),
     .freq_scale(freq_scale),
     .fb(model_fb),
@@ -123,6 +133,7 @@ module hopquad_ctrl_tb;
     .win_lo(win_lo),
     .mon_cmp(mon_cmp),
     .band(band),
+    .fast(fast),
     .nsel(nsel),
     .cp_en(cp_en),
     .preset(preset),
@@ -191,6 +202,7 @@ module hopquad_ctrl_tb;
   string case_name;
   int model_failures;
   int model_flat_uses;
+  int case_fast_misses;
   int case_checks;
   int case_misses;
   int cases_run;
@@ -198,8 +210,27 @@ module hopquad_ctrl_tb;
   logic [OUTPUT_BITS-1:0] unknown_bits;
   logic [OUTPUT_BITS-1:0] outputs;
 
-  assign outputs = {band, nsel, cp_en, preset, div_rstb, mon_code, mon_swap, mon_clk,
+  assign outputs = {band, fast, nsel, cp_en, preset, div_rstb, mon_code, mon_swap, mon_clk,
                     rdata, lock, lol, drift, error};
+
+  // Watch the bypass in start-up and the search, and for FAST_CYCLES after every band change
+  int fast_misses = 0;
+  int fast_owed = 0;
+
+  always @(posedge clk_ref) begin
+    if (fast_owed > 0) begin
+      if (fast !== 1'b1) fast_misses = fast_misses + 1;
+      fast_owed = fast_owed - 1;
+    end
+    if (rst_n === 1'b1 && (div_rstb === 1'b0 || (preset === 1'b1 && error === 1'b0)) && fast !== 1'b1)
+      fast_misses = fast_misses + 1;
+  end
+
+  always @(band) begin
+    #1;
+    if (fast !== 1'b1) fast_misses = fast_misses + 1;
+    fast_owed = FAST_CYCLES;
+  end
 
   task automatic check(input logic ok, input string what);
     case_checks = case_checks + 1;
@@ -213,6 +244,7 @@ module hopquad_ctrl_tb;
     case_name = name;
     model_failures = hopquad_model::failures;
     model_flat_uses = hopquad_model::flat_uses;
+    case_fast_misses = fast_misses;
     case_checks = 0;
     case_misses = 0;
     synth_on = 1'b0;
@@ -220,6 +252,7 @@ module hopquad_ctrl_tb;
     win_forced = 1'b0;
     gap_mode = 0;
     monitor_on = 1'b0;
+    fast_on_preset = 1'b0;
     ref_running = 1'b1;
     freq_scale = 1.0;
     temp_c = 27.0;
@@ -230,6 +263,9 @@ module hopquad_ctrl_tb;
           $sformatf("%0d model assertions failed", hopquad_model::failures - model_failures));
     check(hopquad_model::flat_uses == model_flat_uses,
           $sformatf("%0d uses of a band swept at one point", hopquad_model::flat_uses - model_flat_uses));
+    check(fast_misses == case_fast_misses,
+          $sformatf("fast low in %0d cycles of start-up, search or a band change's hold",
+                    fast_misses - case_fast_misses));
     cases_run = cases_run + 1;
     total_failures = total_failures + case_misses;
     if (case_misses == 0) $display("case %s: pass, %0d checks", case_name, case_checks);
@@ -283,6 +319,7 @@ module hopquad_ctrl_tb;
       3: return drift;
       4: return cp_en;
       5: return div_rstb;
+      6: return fast;
       default: return 1'bx;
     endcase
   endfunction
@@ -382,7 +419,7 @@ module hopquad_ctrl_tb;
       #1000;
       note_unknowns();
     end
-    check(div_rstb === 1'b0 && preset === 1'b1 && cp_en === 1'b0, "loop controls in reset");
+    check(div_rstb === 1'b0 && preset === 1'b1 && cp_en === 1'b0 && fast === 1'b1, "loop controls in reset");
     check(lock === 1'b0 && lol === 1'b0 && drift === 1'b0 && error === 1'b0, "flags in reset");
     check(band === 3'd0 && nsel === 2'b01, "band and nsel in reset");
     check(mon_clk === 1'b0 && mon_swap === 1'b0 && mon_code === 6'd32, "monitor outputs in reset");
@@ -396,7 +433,8 @@ module hopquad_ctrl_tb;
       #1000;
       note_unknowns();
       if (i == 40 || i == STARTUP_CYCLES - 4)
-        check(div_rstb === 1'b0 && preset === 1'b1, $sformatf("start-up holds the divider and preset at cycle %0d", i));
+        check(div_rstb === 1'b0 && preset === 1'b1 && fast === 1'b1,
+              $sformatf("start-up holds the divider, preset and bypass at cycle %0d", i));
       if (i == STARTUP_CYCLES + 36) check(div_rstb === 1'b1 && preset === 1'b1 && cp_en === 1'b0, "search at vmid");
     end
     check(unknown_bits == '0, $sformatf("unknown output bits %b", unknown_bits));
@@ -742,6 +780,84 @@ module hopquad_ctrl_tb;
           $sformatf("skew %.2f with offset %.2f reads %.3f degrees", skew, offset, reading));
   endtask
 
+  // vctrl at which band b reaches the target, by bisection over the supply
+  function automatic real lock_point(input int which, input real scale);
+    real low, high, middle;
+    low = 0.0;
+    high = hopquad_model::vdd;
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      if (scale * ring(which, middle) < TARGET_HZ) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // Put the target just below band b+1 at vmid, with b even, so that the last
+  // search try clears band[0] on the edge that drops preset, and band b locks
+  // above its window. A bypass that follows preset leaves the fixed share's
+  // step to come at the window read and the band freezes on b, while the
+  // logic's bypass lets the read step to b+1.
+  task automatic case_fixed_lag();
+    real scale;
+    real vmid;
+    real step;
+    real lower_lock;
+    real upper_lock;
+    begin_case($sformatf("fixed_lag_%0dmv", $rtoi(hopquad_model::vdd * 1000.0 + 0.5)));
+    vmid = hopquad_model::vmid;
+    scale = TARGET_HZ / ((1.0 - LAG_BELOW) * ring(LAG_BAND + 1, vmid));
+    lower_lock = lock_point(LAG_BAND, scale);
+    upper_lock = lock_point(LAG_BAND + 1, scale);
+    $display("note: vdd %.3f V, freq_scale %.5f, band %0d locks at %.4f V and band %0d at %.4f V, window %.4f to %.4f V",
+             hopquad_model::vdd, scale, LAG_BAND, lower_lock, LAG_BAND + 1, upper_lock,
+             hopquad_model::lo_on, hopquad_model::hi_on);
+    check(scale * ring(LAG_BAND + 1, vmid) > TARGET_HZ * (1.0 + 1.0 / 128.0),
+          "stimulus: the upper band counts above 128 in the search");
+    check(scale * ring(LAG_BAND, vmid) <= TARGET_HZ * (1.0 - COUNT_MARGIN)
+          && scale * ring(LAG_BAND + 2, vmid) >= TARGET_HZ * (1.0 + COUNT_MARGIN),
+          "stimulus: the search's first two tries are two counts clear");
+    check(lower_lock > hopquad_model::hi_on, "stimulus: the lower band locks above its window");
+    check(upper_lock > hopquad_model::lo_off && upper_lock < hopquad_model::hi_off,
+          "stimulus: the upper band locks inside its window");
+    freq_scale = scale;
+
+    // bypass on preset: the read comes with the fixed share's step still to come
+    fast_on_preset = 1'b1;
+    apply_reset();
+    searched_band(found, waited);
+    check(found == LAG_BAND[2:0], $sformatf("bypass on preset: search ends on band %0d", found));
+    calibrate("bypass on preset", waited);
+    check(band == LAG_BAND[2:0], $sformatf("bypass on preset: locked on band %0d, the read should miss the step",
+                                           band));
+    wait_level(3, 1'b1, 4 * CALIBRATION_LIMIT, waited);
+    $display("note: bypass on preset: band %0d, vctrl %.4f V, drift %b after the fixed share settled",
+             band, vctrl, drift);
+    check(model_hi === 1'b1 && drift === 1'b1, "bypass on preset: vctrl does not end above the window");
+
+    // the logic's bypass: the fixed share settles before the bypass opens
+    fast_on_preset = 1'b0;
+    apply_reset();
+    searched_band(found, waited);
+    #1;
+    step = analog.ring.fixed - 1.0;
+    check(found == LAG_BAND[2:0], $sformatf("search ends on band %0d", found));
+    check(step > 0.05, $sformatf("fixed share %.4f of its band gain after the last try", 1.0 + step));
+    check(fast === 1'b1, "fast low at the end of the search");
+    wait_level(6, 1'b0, 4 * FAST_CYCLES, waited);
+    $display("note: fixed share %.5f of its band gain after the last try, %.5f when fast falls",
+             1.0 + step, analog.ring.fixed);
+    check(analog.ring.fixed - 1.0 < 0.01 * step && 1.0 - analog.ring.fixed < 0.01 * step,
+          $sformatf("fixed share %.5f of its band gain when fast falls", analog.ring.fixed));
+    calibrate("fixed share lag", waited);
+    $display("note: locked on band %0d after %0d more cycles, vctrl %.4f V", band, waited, vctrl);
+    check(band == LAG_BAND[2:0] + 3'd1, $sformatf("locked on band %0d, expected %0d", band, LAG_BAND + 1));
+    check(model_hi === 1'b0 && model_lo === 1'b0 && error === 1'b0 && drift === 1'b0,
+          "vctrl outside the window, or error or drift, after lock");
+    hold_lock("after the lag", 512);
+    end_case();
+  endtask
+
   task automatic case_monitor();
     begin_case("monitor");
     monitor_on = 1'b1;
@@ -780,6 +896,8 @@ module hopquad_ctrl_tb;
   endtask
 
   // Run every case
+  logic lag_only;
+
   initial begin
     ref_running = 1'b1;
     cases_run = 0;
@@ -787,12 +905,20 @@ module hopquad_ctrl_tb;
     if (!$value$plusargs("model_skew=%f", model_skew)) $fatal(1, "give +model_skew");
     if (!$value$plusargs("model_offset=%f", model_offset)) $fatal(1, "give +model_offset");
     derive_stimulus();
-    $display("plan: %0d cases", CASES);
+    lag_only = $test$plusargs("lag_only");
+    $display("plan: %0d cases", lag_only ? 1 : CASES);
     $display("stimulus: band_up %0d, scale_search %.5f, scale_step %.5f, scale_top %.5f, scale_bottom %.5f",
              band_up, scale_search, scale_step, scale_top, scale_bottom);
     $display("stimulus: scale_high %.5f, scale_low %.5f, model_skew %.3f, model_offset %.3f",
              scale_high, scale_low, model_skew, model_offset);
     $fflush();
+
+    // one case alone, for a parameter file at another supply
+    if (lag_only) begin
+      case_fixed_lag();
+      $display("summary: cases %0d, failures %0d, reset unknowns %0d", cases_run, total_failures, 0);
+      $finish;
+    end
 
     case_reset();
     case_registers();
@@ -812,6 +938,7 @@ module hopquad_ctrl_tb;
     case_reset_in_lock();
     case_monitor();
     case_drift_after_lock();
+    case_fixed_lag();
 
     $display("summary: cases %0d, failures %0d, reset unknowns %0d",
              cases_run, total_failures, $countones(unknown_bits));

@@ -92,3 +92,39 @@ def test_a_timeout_or_empty_output_fails():
 def test_unknowns_need_the_reset_case():
     text = GOOD.replace("case reset: pass, 8 checks\n", "").replace("cases 3,", "cases 2,")
     assert logic.parse(text).reset_unknowns is None
+
+
+# Runs at two supplies
+
+LAG = """plan: 1 cases
+case fixed_lag_1140mv: pass, 20 checks
+summary: cases 1, failures 0, reset unknowns 0
+"""
+
+
+def test_two_runs_add_their_cases_and_keep_the_reset_unknowns():
+    result = logic.merge([("nominal", logic.parse(GOOD.replace("reset unknowns 0", "reset unknowns 2"))),
+                          ("low supply", logic.parse(LAG))])
+    assert result.problems == []
+    assert set(result.cases) == {"reset", "calibrate", "slip_0p5", "fixed_lag_1140mv"}
+    assert result.failures == 2
+    assert result.reset_unknowns == 2
+
+
+def test_a_failed_or_missing_second_run_fails():
+    missed = LAG.replace("case fixed_lag_1140mv: pass, 20 checks",
+                         "miss fixed_lag_1140mv: locked on band 2\ncase fixed_lag_1140mv: miss, 1 of 20 checks failed")
+    missed = missed.replace("failures 0", "failures 1")
+    result = logic.merge([("nominal", logic.parse(GOOD)), ("low supply", logic.parse(missed))])
+    assert result.problems == [] and result.failures == 3
+
+    empty = logic.merge([("nominal", logic.parse(GOOD)), ("low supply", logic.parse(""))])
+    assert any(problem.startswith("low supply run: ") for problem in empty.problems)
+    assert empty.failures > 2
+    assert empty.reset_unknowns is None
+
+
+def test_a_case_reported_by_both_runs_fails():
+    twice = LAG.replace("fixed_lag_1140mv", "calibrate")
+    result = logic.merge([("nominal", logic.parse(GOOD)), ("low supply", logic.parse(twice))])
+    assert any("two runs" in problem for problem in result.problems)

@@ -17,6 +17,7 @@ def example_params():
               "lo_on": 0.452, "lo_off": 0.462,
               "pump": [(v / 10, 18e-6, 18e-6) for v in range(13)],
               "offset": [(0.6, 0.0)], "curves": {}}
+    params.update(model.RING_LAG)
     for band in range(8):
         for temp in (-40.0, 27.0, 125.0):
             params["curves"][(band, temp)] = [
@@ -40,6 +41,8 @@ def test_params_round_trip(tmp_path):
     (lambda text: text.replace("filter_c1", "filter_cx"), "unknown key"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vmid")), "no vmid"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("pump_gain")), "no pump_gain"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("fixed_tau_fast")),
+     "no fixed_tau_fast"),
     (lambda text: text.replace("offset 0.6 0", "offset 0.6"), "needs 2 values"),
     (lambda text: text.replace("preset_r 4000", "preset_r four"), "not a number"),
     (lambda text: text.replace("curve 3 27 0.744", "curve 3 27 0.1"), "must rise"),
@@ -227,6 +230,8 @@ def test_model_settles_at_the_pump_offset_and_the_linear_bandwidth(tmp_path):
     lambda text: text.replace("filter_r ", "filter_x "),
     lambda text: text.replace("preset_r 4000", "preset_r"),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("hi_on")),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("fixed_share")),
+    lambda text: text.replace("ring_exponent 0.62", "ring_exponent -0.62"),
 ])
 def test_model_stops_on_a_garbled_parameter_file(tmp_path, edit):
     runner = model.Runner(tmp_path, example_params(), "test")
@@ -280,10 +285,47 @@ def test_pump_compliance_holds_vctrl_inside_the_supply(tmp_path):
 
 @needs_icarus
 def test_first_search_count_sees_the_settled_preset(tmp_path):
-    # the filter starts at ground, so vctrl approaches vmid from below
+    # The filter starts at ground, so vctrl approaches vmid from below. The start-up
+    # hold lasts 1536 cycles, about 27 time constants of the preset path here, so
+    # the count starts within the 1 uV that the testbench prints.
     runner = model.Runner(tmp_path, example_params(), "test")
     reports, _ = runner.calibrate("case", 18, 27.0)
     start, end = reports["first_count"]
-    print(f"first count at {start * 1e3:+.3f} to {end * 1e3:+.3f} mV from vmid")
-    assert -2e-3 < start < 0
-    assert start < end <= 0
+    print(f"first count at {start * 1e3:+.4f} to {end * 1e3:+.4f} mV from vmid")
+    assert -1e-6 <= start <= 0
+    assert start <= end <= 0
+
+
+@needs_icarus
+@pytest.mark.parametrize("fast", [0, 1])
+def test_fixed_share_lags_a_band_step(tmp_path, fast):
+    # band 3 to 4 with the pump off: the tuning share steps at once and the fixed
+    # share's gain follows with the slow or the fast time constant
+    params = example_params()
+    params.update({"fixed_share": 0.7, "ring_exponent": 0.6, "fixed_tau_slow": 4e-6, "fixed_tau_fast": 50e-9})
+    tau = params["fixed_tau_fast"] if fast else params["fixed_tau_slow"]
+    runner = model.Runner(tmp_path, params, "test")
+    step_at = 1e-6
+    _, fb = runner.loop_case("case", 3, 18, ["vctrl_start=0.6", "band_to=4", f"band_at_ps={step_at * 1e12:.0f}",
+                                             f"fast={fast}", "enable_ps=1e9", "stop_ps=9000000"])
+    times = fb[:, 0]
+    frequency = 18 / np.diff(times)
+    middle = (times[1:] + times[:-1]) / 2
+    settled = model.curve_frequency(params["curves"][(4, 27.0)], 0.6)
+    before = model.curve_frequency(params["curves"][(3, 27.0)], 0.6)
+    ratio = (before / settled) ** (1 / 0.6)
+
+    def expected(t):
+        share = 0.3 + 0.7 * (1 + (ratio - 1) * np.exp(-np.maximum(t - step_at, 0) / tau))
+        return np.where(t < step_at, before, settled * share ** 0.6)
+
+    # Each fb period holds 18 ring cycles, so compare with the mean of the expected
+    # frequency over it. The model holds the frequency for 1 ns at a time, which
+    # leaves up to 4e-4 early in the fast lag.
+    after = times[:-1] > step_at
+    mean = [np.mean(expected(np.linspace(a, b, 201))) for a, b in zip(times[:-1][after], times[1:][after])]
+    assert frequency[times[1:] < step_at] == pytest.approx(before, rel=1e-4)
+    assert frequency[after] == pytest.approx(mean, rel=6e-4)
+    # the first periods after the step sit well below band 4, and only the fast lag ends in time
+    assert frequency[after][0] < 0.99 * settled
+    assert (frequency[-1] > 0.9995 * settled) == bool(fast)

@@ -9,10 +9,18 @@ The model in `hopquad_analog.sv` stands for `circuits/hopquad.sp` around the con
 | `hopquad_pfd` | `pfd` | Tri-state detector. `up` rises on `ref`, `dn` on `fb`, and both clear `pfd_reset` after they overlap. Edges during the reset are lost. |
 | `hopquad_pump` | `cp` | While `cp_en` is high, the measured `Iup(vctrl)` or `Idn(vctrl)` times `pump_gain` flows while `up` or `dn` is high alone. Over their overlap the pump delivers the net charge measured at zero phase error, which holds the switching charge and the current mismatch. |
 | `hopquad_filter` | `lpf` and the preset gate | R in series with C1, and C2 across, solved exactly between events. While `preset` is high, both capacitors settle toward `vmid` through `preset_r`. The state is also advanced every 1 ns so that the ring sees `vctrl` move. |
-| `hopquad_ring` | `vi` and `ring` | Frequency from the band's tuning curve, interpolated in log frequency against `vctrl` and linearly in temperature, times `freq_scale`. |
+| `hopquad_ring` | `vi` and `ring` | Frequency from the band's tuning curve, interpolated in log frequency against `vctrl` and linearly in temperature, times `freq_scale`, and scaled by the lag of the ring current's fixed share after a band change (below). |
 | `hopquad_dividers` | `div2` and `divn` | Counts ring cycles in the phase domain and toggles `fb` every 8, 9 or 10 of them, so `fb` runs at f/16, f/18 or f/20. The frequency is held between updates of `vctrl`, and each edge is scheduled exactly for the frequency in force. `div_rstb` low holds `fb` low and clears the count. |
 | `hopquad_window` | `wincomp` | `win_hi` is set above `hi_on` and cleared below `hi_off`. `win_lo` is set below `lo_on` and cleared above `lo_off`. |
 | `hopquad_monitor` | `monitor` | Ideal quadrature of 90° plus `monitor_skew_deg`, compared on `mon_clk` with the ladder at 82° + 0.25°·code. `mon_swap` exchanges the inputs, so the offset `monitor_offset_deg` changes sign and the decision inverts. |
+
+The ring current is the band gain times the sum of the V-I current and `ib_ring`. After a band change the tuning share follows at once, while the gain g of the fixed share follows the band's gain G with a first-order lag:
+
+- I / I_settled = (1 − `fixed_share`) + `fixed_share` · g / G
+- f = f_curve(band, `vctrl`) · (I / I_settled)^`ring_exponent`
+- dg/dt = (G − g) / τ, with τ = `fixed_tau_fast` while `fast` is high and `fixed_tau_slow` while it is low
+
+The gain ratio of two bands is taken from their tuning curves at the present `vctrl` and temperature, G_a / G_b = (f_a / f_b)^(1/`ring_exponent`). The frequency is updated every 1 ns while the lag lasts, because the dividers hold it between updates. A band that comes out of an unknown value (before the first reset) starts settled.
 
 Note that a tuning curve is extended beyond its swept span with its end segments, so the ring keeps its gain when `vctrl` overshoots. A band that was swept at one point only holds that frequency, and each use of it more than 20 mV away is counted in `hopquad_model::flat_uses`.
 
@@ -24,6 +32,7 @@ The port order is fixed. `ref` is a keyword of SystemVerilog, so the port is the
 |---|---|---|
 | `\ref ` | input logic | 50 MHz reference as the logic sees it |
 | `band[2:0]`, `nsel[1:0]`, `cp_en`, `preset`, `div_rstb` | input logic | loop controls from `hopquad_ctrl` |
+| `fast` | input logic | bypass of the ring's fixed-share filter from `hopquad_ctrl` (low when left open) |
 | `temp_c` | input real | die temperature in °C (27 when left open) |
 | `freq_scale` | input real | multiplies the ring frequency (1.0 when left open) |
 | `fb` | output logic | feedback clock |
@@ -54,16 +63,21 @@ The file is named by the plusarg `+model_params=PATH` and read at time zero. Lin
 | `filter_r`, `filter_c1`, `filter_c2` | Ω, F, F | filter, fitted to the AC impedance of `vctrl` with every block that loads it, so `filter_c2` includes the device load |
 | `preset_r`, `vmid` | Ω, V | preset path and its voltage |
 | `hi_on`, `hi_off`, `lo_on`, `lo_off` | V | comparator thresholds |
+| `fixed_share` | | share of `ib_ring` in the settled ring current |
+| `ring_exponent` | | exponent of the ring frequency against the ring current |
+| `fixed_tau_slow`, `fixed_tau_fast` | s | time constants of the fixed share's gain with `fast` low and high |
 | `monitor_skew_deg`, `monitor_offset_deg` | ° | optional, 0 when absent |
 | `pump` | vctrl, Iup, Idn | pump currents, one line a point, both positive |
 | `offset` | vctrl, charge | net pump charge a cycle at zero phase error, positive into `vctrl`, on the line of slope `pump_gain` times Iup through the measured zero-charge point |
 | `curve` | band, temperature, vctrl, frequency | tuning curve points, one line a point |
 
-`nominal.params` is the file for tt, 1.2 V and 27 °C with every band swept over the control range. It is written by `make model-nominal` (`python3 -m hopquad.model --nominal`) and says so in its first line. Regenerate it after a change to the circuits.
+`nominal.params` is the file for tt, 1.2 V and 27 °C with every band swept over the control range, and `low_supply.params` is the same at 1.14 V. `make model-nominal` writes both (`python3 -m hopquad.model --nominal` and `--low-supply`), and each says so in its first line. Regenerate them after a change to the circuits.
+
+The four ring lag values are not measured yet. Every parameter file takes them from `RING_LAG` in `hopquad/model.py`, and a comment line in the file says so. They are the design values of the ring's fixed-share filter: a share of 0.68, an exponent of 0.62 (0.56 to 0.68 was measured in band 3 at ss), 10.4 µs for the 520 kΩ and 20 pF filter, and 60 ns for the bypassed node, which settles in C/gm (41 ns at band 4 and 74 ns at band 0). Replace them when the ring bench measures them.
 
 ## Running it
 
-`python3 -m hopquad.model` is the `model` bench. At its corner and temperature it runs the pump, filter, window and oscillator block benches, writes `model.params` into its run folder, and runs `loop_tb.sv` (the model alone from a preset) and `calibration_tb.sv` (the model with `rtl/hopquad_ctrl.sv`). `calibration_tb.sv` also prints `vctrl` less `vmid` at the start and end of the search's first count, which shows whether the start-up let the preset settle, and the bench logs it with each calibration. `make model CORNER=ss TEMP=-40` runs it with its own run folder under `build/model/`.
+`python3 -m hopquad.model` is the `model` bench. At its corner and temperature it runs the pump, filter, window and oscillator block benches, writes `model.params` into its run folder, and runs `loop_tb.sv` (the model alone from a preset) and `calibration_tb.sv` (the model with `rtl/hopquad_ctrl.sv`). `calibration_tb.sv` also prints `vctrl` less `vmid` at the start and end of the search's first count, which shows whether the start-up let the preset settle, and the bench logs it with each calibration. `make model CORNER=ss TEMP=-40` runs it with its own run folder under `build/model/`. `loop_tb.sv` can also step the band once (`+band_to=B +band_at_ps=T`, with `+fast=1` for the bypass), which the unit tests use to check the lag against its equations.
 
 The pump runs drive `fb` as the loop bench's behavioural divider does, with a 130 ps rise time unless the caller gives the one it measured, because the pump's zero-charge point follows the `fb` edge (about 30 ps further out at ss on the divider's edge than on a squared one). The pump's net charge a cycle is measured at zero skew and at two skews near its zero-charge point, and from that point the model takes its gain and moves the `offset` charges onto the line through it.
 
