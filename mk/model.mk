@@ -6,7 +6,7 @@
 CORNER ?= tt
 TEMP ?= 27
 model:
-	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) SIGNOFF_DIR=build/model/$(CORNER)_$(TEMP) $(PYTHON) -m hopquad.model
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) SIGNOFF_DIR=$(CURDIR)/build/model/$(CORNER)_$(TEMP) $(PYTHON) -m hopquad.model
 
 # parameter files for the logic testbench (tt and 27 C, at 1.2 V and at 1.14 V)
 model-nominal:
