@@ -5,8 +5,9 @@
 # model bench at one corner and temperature, for example make model CORNER=ss TEMP=-40
 CORNER ?= tt
 TEMP ?= 27
+# TEMP is dropped from the recipe's environment, because iverilog takes it as its folder for temporary files.
 model:
-	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) SIGNOFF_DIR=$(CURDIR)/build/model/$(CORNER)_$(TEMP) $(PYTHON) -m hopquad.model
+	env -u TEMP SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) SIGNOFF_DIR=$(CURDIR)/build/model/$(CORNER)_$(TEMP) $(PYTHON) -m hopquad.model
 
 # parameter files for the logic testbench (tt and 27 C, at 1.2 V and at 1.14 V)
 model-nominal:
