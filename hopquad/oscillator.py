@@ -40,8 +40,19 @@ Vrstb rstb 0 {vdd}
 # nodes float while its clock is held and the singular matrix then stopped the
 # operating point at xbias.pb on two of forty points (ss, -40 C).
 STEP_PS = 20.0
-RUN_NS = 13.0
-MEASURE_NS = 9.0
+
+# Skip the first 18 ns of each point. The ring swings at once, but its frequency
+# creeps up for another 15 ns at tt (35 ns at ss, 125 C, band 0) while vbn and vbp
+# in the replica bias move to the average they hold under the swing. A point
+# whose two half windows still disagree runs once more at the long length.
+RUN_NS = 30.0
+LONG_RUN_NS = 60.0
+MEASURE_NS = 12.0
+SETTLED_TOLERANCE = 5e-4
+
+
+class UnsettledError(measure.MeasureError):
+    pass
 
 
 def controls(point, vdd):
@@ -61,8 +72,8 @@ def controls(point, vdd):
 BIAS_GATE_DROP = 0.55
 
 
-def deck(setup, points, prefix, header=None):
-    """One ngspice run with a short transient for each (band, vctrl) point."""
+def deck(setup, points, prefix, header=None, run_ns=RUN_NS):
+    """One ngspice run with a transient of run_ns for each (band, vctrl) point."""
     if not points:
         raise ValueError("no points to sweep")
     first = controls(points[0], setup.vdd)
@@ -78,7 +89,7 @@ def deck(setup, points, prefix, header=None):
     for index, point in enumerate(points):
         for name, level in controls(point, setup.vdd).items():
             lines.append(f"alter v{name} dc = {level:.5f}")
-        lines.append(f"tran {STEP_PS:g}p {RUN_NS:g}n 0 {STEP_PS:g}p")
+        lines.append(f"tran {STEP_PS:g}p {run_ns:g}n 0 {STEP_PS:g}p")
         lines.append(f"wrdata {prefix}_{index}.txt v(ck)")
         lines.append(f"echo point {index} band {point[0]} vctrl {point[1]:.5f} done")
     lines += ["rusage all", "quit", ".endc", ".end"]
@@ -97,14 +108,101 @@ def frequency(time, ck, vdd, start, stop):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def sweep(setup, points, name, header=None):
-    """Frequencies in Hz of the (band, vctrl) points, in order."""
-    for index in range(len(points)):
-        (setup.dir / f"{name}_{index}.txt").unlink(missing_ok=True)
-    log = spice.run(deck(setup, points, name, header), setup.dir, name)
-    stop = RUN_NS * 1e-9
-    result = []
+def settled_frequency(time, ck, vdd, start, stop, tolerance=SETTLED_TOLERANCE):
+    """Mean frequency of ck between start and stop, checked for settling.
+
+    Returns (Hz, difference of the second half window's frequency from the
+    first, as a share), or (0, 0) when ck does not swing over the window or
+    its later half. The halves are split by cycles, so each holds the same
+    count. Raises UnsettledError when they differ by more than tolerance.
+    """
+    time = np.asarray(time, dtype=float)
+    ck = np.asarray(ck, dtype=float)
+    if time.ndim != 1 or time.shape != ck.shape or time.size < 2:
+        raise measure.MeasureError(f"time and ck shapes differ or are empty: {time.shape} and {ck.shape}")
+    if stop <= start:
+        raise measure.MeasureError(f"window {start:.3e} to {stop:.3e} s is empty")
+
+    # the record must hold the whole window
+    slack = 1e-6 * stop
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise measure.MeasureError(f"record from {time[0]:.3e} to {time[-1]:.3e} s does not hold "
+                                   f"the window {start:.3e} to {stop:.3e} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise measure.MeasureError(f"too few samples between {start:.3e} and {stop:.3e} s")
+
+    # stopped, or dying out in the later half
+    late = (time >= 0.5 * (start + stop)) & (time <= stop)
+    for part in (inside, late):
+        if ck[part].max() - ck[part].min() < 0.8 * vdd:
+            return 0.0, 0.0
+
+    # equal cycle counts in the two halves
+    rising = measure.edges(time[inside], ck[inside], vdd / 2, "rise")
+    cycles = len(rising) - 1
+    half = cycles // 2
+    if half < 2:
+        raise measure.MeasureError(f"{max(cycles, 0)} cycles of full swing in the window, "
+                                   f"need 4 to compare its halves")
+    first = half / (rising[half] - rising[0])
+    second = half / (rising[-1] - rising[-1 - half])
+    difference = second / first - 1
+    if abs(difference) > tolerance:
+        raise UnsettledError(f"half windows read {first / 1e6:.3f} and {second / 1e6:.3f} MHz, "
+                             f"{100 * difference:+.3f} % apart, more than {100 * tolerance:.2f} %")
+    return cycles / (rising[-1] - rising[0]), difference
+
+
+def read_points(setup, points, name, run_ns):
+    """Settled frequencies of a run's points, and the (index, message) of each that is not."""
+    stop = run_ns * 1e-9
+    found, unsettled = {}, {}
     for index in range(len(points)):
         table = measure.read_table(setup.dir / f"{name}_{index}.txt")
-        result.append(frequency(table["time"], table["v(ck)"], setup.vdd, stop - MEASURE_NS * 1e-9, stop))
-    return result, log
+        try:
+            found[index] = settled_frequency(table["time"], table["v(ck)"], setup.vdd,
+                                             stop - MEASURE_NS * 1e-9, stop)
+        except UnsettledError as exc:
+            unsettled[index] = str(exc)
+    return found, unsettled
+
+
+def describe(point):
+    return f"band {point[0]} at {point[1]:.5f} V"
+
+
+def sweep(setup, points, name, header=None):
+    """Settled frequencies in Hz of the (band, vctrl) points, in order.
+
+    Points run for RUN_NS, and those whose half windows disagree run again for
+    LONG_RUN_NS. A point still unsettled then fails the sweep.
+    """
+    runs = [(name, list(range(len(points))), RUN_NS)]
+    found, log = {}, ""
+    while runs:
+        run, indices, run_ns = runs.pop(0)
+        subset = [points[index] for index in indices]
+        for index in range(len(subset)):
+            (setup.dir / f"{run}_{index}.txt").unlink(missing_ok=True)
+        log = spice.run(deck(setup, subset, run, header, run_ns), setup.dir, run)
+        read, unsettled = read_points(setup, subset, run, run_ns)
+        found.update({indices[index]: value for index, value in read.items()})
+        if not unsettled:
+            continue
+        if run_ns < LONG_RUN_NS:
+            late = [indices[index] for index in sorted(unsettled)]
+            print(f"sweep {name}: {len(late)} of {len(subset)} points unsettled at {run_ns:g} ns, "
+                  f"running them for {LONG_RUN_NS:g} ns: " + ", ".join(describe(points[k]) for k in late),
+                  flush=True)
+            runs.append((f"{name}_long", late, LONG_RUN_NS))
+            continue
+        lines = [f"point {indices[index]} ({describe(subset[index])}): {message}"
+                 for index, message in sorted(unsettled.items())]
+        raise UnsettledError(f"sweep {name}: the ring has not settled after {run_ns:g} ns\n" + "\n".join(lines))
+
+    # report the settling margin
+    spread = max(range(len(points)), key=lambda k: abs(found[k][1]))
+    print(f"sweep {name}: {len(points)} points, half windows within "
+          f"{100 * abs(found[spread][1]):.3f} % (largest at {describe(points[spread])})", flush=True)
+    return [found[index][0] for index in range(len(points))], log

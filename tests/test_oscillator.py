@@ -73,3 +73,119 @@ def test_deck_runs_each_point_once_in_order():
 def test_deck_without_points_fails():
     with pytest.raises(ValueError):
         oscillator.deck(FakeSetup(), [], "sweep")
+
+
+# settling check on two half windows
+
+def clock(freqs, stop, vdd=1.2, step=2e-12):
+    """Clipped sine clock whose frequency steps through freqs at equal shares of the record."""
+    time = np.arange(0, stop + step / 2, step)
+    parts = np.minimum((time / stop * len(freqs)).astype(int), len(freqs) - 1)
+    phase = np.concatenate([[0.0], np.cumsum(np.asarray(freqs)[parts][:-1] * step)])
+    return time, vdd * np.clip(0.5 + np.sin(2 * np.pi * phase), 0.0, 1.0)
+
+
+def test_settled_clock_passes_with_its_frequency():
+    time, ck = clock([900e6], 30e-9)
+    freq, difference = oscillator.settled_frequency(time, ck, 1.2, 18e-9, 30e-9)
+    assert freq == pytest.approx(900e6, rel=2e-5)
+    assert abs(difference) < 2e-5
+
+
+@pytest.mark.parametrize("ratio", [1.001, 1 / 1.001])
+def test_clock_drifting_a_tenth_of_a_percent_between_halves_fails(ratio):
+    # the frequency steps at 24 ns, the middle of the 18 to 30 ns window
+    time, ck = clock([900e6] * 8 + [900e6 * ratio] * 2, 30e-9)
+    with pytest.raises(oscillator.UnsettledError, match="apart"):
+        oscillator.settled_frequency(time, ck, 1.2, 18e-9, 30e-9)
+
+
+@pytest.mark.parametrize("ratio", [1.0003, 1 / 1.0003])
+def test_small_drift_passes_and_reads_its_sign(ratio):
+    time, ck = clock([900e6] * 8 + [900e6 * ratio] * 2, 30e-9)
+    freq, difference = oscillator.settled_frequency(time, ck, 1.2, 18e-9, 30e-9)
+    assert difference == pytest.approx(ratio - 1, abs=1e-4)
+    assert 900e6 * min(1, ratio) * 0.9999 < freq < 900e6 * max(1, ratio) * 1.0001
+
+
+def test_settling_before_the_window_is_not_seen():
+    time, ck = clock([700e6, 800e6, 900e6, 900e6, 900e6], 30e-9)
+    freq, _ = oscillator.settled_frequency(time, ck, 1.2, 18e-9, 30e-9)
+    assert freq == pytest.approx(900e6, rel=2e-5)
+
+
+def test_stopped_or_dying_clock_reads_zero():
+    time, ck = clock([900e6], 30e-9)
+    assert oscillator.settled_frequency(time, np.full_like(time, 0.6), 1.2, 18e-9, 30e-9) == (0.0, 0.0)
+    dying = np.where(time < 22e-9, ck, 0.6)
+    assert oscillator.settled_frequency(time, dying, 1.2, 18e-9, 30e-9) == (0.0, 0.0)
+
+
+def test_short_record_fails():
+    time, ck = clock([900e6], 25e-9)
+    with pytest.raises(measure.MeasureError, match="does not hold"):
+        oscillator.settled_frequency(time, ck, 1.2, 18e-9, 30e-9)
+
+
+def test_too_few_cycles_fail_rather_than_read_zero():
+    time, ck = clock([300e6], 30e-9)
+    with pytest.raises(measure.MeasureError, match="cycles"):
+        oscillator.settled_frequency(time, ck, 1.2, 18e-9, 30e-9)
+
+
+# the sweep's reruns and failures, on tables written in place of ngspice
+
+class TableSetup(FakeSetup):
+    def __init__(self, folder):
+        self.dir = folder
+
+
+def fake_ngspice(monkeypatch, speeds, calls):
+    """Write each point's table as ngspice would, the clock at speeds[(point, run_ns)]."""
+    def run(text, folder, name):
+        run_ns = float(text.split("tran ")[1].split()[1].rstrip("n"))
+        points = []
+        for line in text.splitlines():
+            if line.startswith("alter vcontrol"):
+                points.append(float(line.split()[-1]))
+        calls.append((name, run_ns, points))
+        for index, volts in enumerate(points):
+            time, ck = clock(speeds[(volts, run_ns)], run_ns * 1e-9, step=5e-12)
+            rows = "\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(time, ck))
+            (folder / f"{name}_{index}.txt").write_text("time v(ck)\n" + rows + "\n")
+        return "rusage all\n"
+    monkeypatch.setattr(oscillator.spice, "run", run)
+
+
+def test_sweep_reruns_only_unsettled_points_at_the_long_length(tmp_path, monkeypatch):
+    calls = []
+    settled, creeping = [900e6], [900e6] * 8 + [901e6] * 2
+    fake_ngspice(monkeypatch, {(0.4, 30.0): settled, (0.6, 30.0): creeping, (0.6, 60.0): [902e6]}, calls)
+    freqs, _ = oscillator.sweep(TableSetup(tmp_path), [(1, 0.4), (2, 0.6)], "sweep")
+    assert [call[:2] for call in calls] == [("sweep", 30.0), ("sweep_long", 60.0)]
+    assert calls[1][2] == [0.6]
+    assert freqs == [pytest.approx(900e6, rel=5e-5), pytest.approx(902e6, rel=5e-5)]
+
+
+def test_sweep_fails_on_a_point_still_unsettled_and_names_it(tmp_path, monkeypatch):
+    calls = []
+    # steps at 24 and 54 ns, the middles of the two runs' windows
+    creeping, still = [900e6] * 8 + [901e6] * 2, [900e6] * 9 + [901e6]
+    fake_ngspice(monkeypatch, {(0.4, 30.0): [900e6], (0.6, 30.0): creeping, (0.6, 60.0): still}, calls)
+    with pytest.raises(oscillator.UnsettledError, match="band 2 at 0.60000 V"):
+        oscillator.sweep(TableSetup(tmp_path), [(1, 0.4), (2, 0.6)], "sweep")
+
+
+def test_sweep_fails_on_a_garbled_table(tmp_path, monkeypatch):
+    def run(text, folder, name):
+        (folder / f"{name}_0.txt").write_text("time v(ck)\n0 0\n1e-9 garbled\n")
+        return ""
+    monkeypatch.setattr(oscillator.spice, "run", run)
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        oscillator.sweep(TableSetup(tmp_path), [(1, 0.4)], "sweep")
+
+
+def test_sweep_fails_on_a_missing_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(oscillator.spice, "run", lambda text, folder, name: "")
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        oscillator.sweep(TableSetup(tmp_path), [(1, 0.4)], "sweep")
