@@ -816,9 +816,10 @@ def main(argv):
     report.cpu("search")
 
     if whole:
-        # Trim the preset with pump-off runs, because the oscillator sweep reads
-        # 0.3 to 0.5 % below the ring in the loop and a preset that far off
-        # leaves the loop slewing C1 at the end of the record.
+        # Trim the preset with pump-off runs. The unsettled 13 ns sweep read 0.3
+        # to 0.5 % below the ring in the loop, and a preset that far off leaves
+        # the loop slewing C1 at the end of the record. No loop run has yet
+        # shown the settled sweep close enough to drop the trim.
         fit = fit_curve(curve_points(setup, band, vlock, tried))
         vpreset, _ = start_voltage(setup, band, n, vlock, fit_gain(fit, vlock))
         report.figure("whole_preset_trim_mv", (vpreset - vlock) * 1e3, 3)
