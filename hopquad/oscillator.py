@@ -41,10 +41,12 @@ Vrstb rstb 0 {vdd}
 # operating point at xbias.pb on two of forty points (ss, -40 C).
 STEP_PS = 20.0
 
-# Skip the first 18 ns of each point. The ring swings at once, but its frequency
-# creeps up for another 15 ns at tt (35 ns at ss, 125 C, band 0) while vbn and vbp
-# in the replica bias move to the average they hold under the swing. A point
-# whose two half windows still disagree runs once more at the long length.
+# Measure only the last 12 ns of each point. The operating point puts vbn and vbp
+# where they settle, but the ring's first edges kick both through the tail and
+# load devices by a few mV, and they recover on their MIMs with a time constant
+# of about 4 ns at tt in band 3 and 10 ns at ss, 125 C in band 0. Until then the
+# ring runs up to 0.9 % slow. A point whose two half windows still disagree runs
+# once more at the long length.
 RUN_NS = 30.0
 LONG_RUN_NS = 60.0
 MEASURE_NS = 12.0
