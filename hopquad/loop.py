@@ -816,10 +816,10 @@ def main(argv):
     report.cpu("search")
 
     if whole:
-        # Trim the preset with pump-off runs. The unsettled 13 ns sweep read 0.3
-        # to 0.5 % below the ring in the loop, and a preset that far off leaves
-        # the loop slewing C1 at the end of the record. No loop run has yet
-        # shown the settled sweep close enough to drop the trim.
+        # Trim the preset with pump-off runs. The settled sweep still reads the
+        # ring in the loop about 0.04 % fast at tt, twice the search tolerance,
+        # and a preset off by the old 0.3 to 0.5 % left the loop slewing C1 at
+        # the end of the record.
         fit = fit_curve(curve_points(setup, band, vlock, tried))
         vpreset, _ = start_voltage(setup, band, n, vlock, fit_gain(fit, vlock))
         report.figure("whole_preset_trim_mv", (vpreset - vlock) * 1e3, 3)
