@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import sys
 
 import numpy as np
@@ -14,17 +15,22 @@ DIVIDES = (16, 18, 20)
 KF_GUESS = 0.52
 FREQUENCY_TOLERANCE = 0.015
 
-# time steps and holds, in seconds
+# time steps and the divider reset, in seconds
 STEP = 20e-12
 PROBE_STEP = 40e-12
-FIRST_HOLD = 30e-9
-BAND_HOLD = 22e-9
-POINT_HOLD = 35e-9
-TARGET_HOLD = 35e-9
-TARGET_FIRST = 40e-9
-PROBE_SPAN = 5e-9
-MEASURE_SPAN = 10e-9
+RELEASE = 1e-9
 EDGE = 0.1e-9
+
+# Each probe counts whole periods after its settling time, and its run is sized so
+# that a ring as slow as SLOWEST still shows them, because a window of fixed length
+# held only two edges of a 540 MHz ring at ss.
+PROBE_SETTLE = 2e-9
+PROBE_PERIODS = 3
+SLOWEST = 450e6
+
+# measured runs, whole I cycles after the settling time
+MEASURE_SETTLE = 10e-9
+MEASURE_CYCLES = 3
 
 # The probes and the measured run share this netlist, device for device, because the
 # kit draws mismatch in netlist order and the probes must see the sample's own ring.
@@ -61,18 +67,17 @@ Rcmp_bias ib_cmp vdd 10k
 * supplies and controls
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 1
-Vcontrol vcontrol 0 PWL({control})
+Vcontrol vcontrol 0 {control}
 Rcontrol vcontrol vctrl 1k
-Vband2 band2 0 PWL({band2})
-Vband1 band1 0 PWL({band1})
-Vband0 band0 0 PWL({band0})
-Vnsel1 nsel1 0 PWL({nsel1})
-Vnsel0 nsel0 0 PWL({nsel0})
-Vrstb rstb 0 PWL(0 0 2n 0 2.1n {vdd})
+Vband2 band2 0 {band2}
+Vband1 band1 0 {band1}
+Vband0 band0 0 {band0}
+Vnsel1 nsel1 0 {nsel1}
+Vnsel0 nsel0 0 {nsel0}
+Vrstb rstb 0 PWL(0 0 {release} 0 {ramp} {vdd})
 """
 
 WAVES = ["v(ck)", "v(ckb)", "v(out_i)", "v(out_ib)", "v(out_q)", "v(out_qb)"]
-
 
 class BenchError(RuntimeError):
     pass
@@ -155,56 +160,137 @@ def duty_pct(t, v, level, start, stop):
     return 100.0 * float(np.sum(highs) / (rising[-1] - rising[0]))
 
 
-def frequency(t, v, level, start, stop):
-    """Mean frequency of v between start and stop, or 0 when it stops or loses swing."""
+def frequency(t, v, level, start, stop, periods):
+    """Mean frequency of v over its last whole periods between start and stop.
+
+    Fails with the reason when v has lost its swing or shows fewer than periods
+    whole periods in the span, because a ring that reads as stopped must fail
+    its sample rather than read as zero.
+    """
+    if periods < 1 or int(periods) != periods:
+        raise measure.MeasureError(f"periods must be a whole number of at least 1, not {periods}")
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 10:
-        raise measure.MeasureError(f"too few samples between {start:.3e} and {stop:.3e} s")
+        raise measure.MeasureError(f"too few samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    swing = float(v[inside].max() - v[inside].min())
+    if swing < 1.6 * level:
+        raise measure.MeasureError(f"swing of {swing:.3f} V between {start * 1e9:.3f} and "
+                                   f"{stop * 1e9:.3f} ns, so the ring has stopped")
     rising = measure.edges(t[inside], v[inside], level, "rise")
-    if v[inside].max() - v[inside].min() < 1.6 * level or rising.size < 3:
-        return 0.0
-    return (rising.size - 1) / (rising[-1] - rising[0])
+    if rising.size < periods + 1:
+        raise measure.MeasureError(f"{rising.size} rising edges between {start * 1e9:.3f} and "
+                                   f"{stop * 1e9:.3f} ns, need {int(periods) + 1}")
+    rising = rising[-(int(periods) + 1):]
+    return periods / (rising[-1] - rising[0])
 
 
-def staircase(levels, starts):
-    """PWL text that holds each level from its start, with short ramps between."""
-    words = [f"0 {levels[0]:.5f}"]
-    for level, previous, start in zip(levels[1:], levels[:-1], starts[1:]):
-        words.append(f"{start * 1e9:.4f}n {previous:.5f}")
-        words.append(f"{(start + EDGE) * 1e9:.4f}n {level:.5f}")
-    return " ".join(words)
+def probe_stop():
+    """End of a probe run, so that a ring at SLOWEST shows PROBE_PERIODS whole periods.
+
+    Two more steps are added, because an edge is only found between two samples
+    inside the span.
+    """
+    return PROBE_SETTLE + (PROBE_PERIODS + 1) / SLOWEST + 2 * PROBE_STEP
 
 
-def holds(count, first, later):
-    """Start and stop of each hold, in seconds."""
-    starts = [0.0] + [first + k * later for k in range(count - 1)]
-    stops = [first + k * later for k in range(count)]
-    return starts, stops
+def measure_span(n):
+    """Settling time and end of the measured run of N, for MEASURE_CYCLES whole I cycles."""
+    slowest = n * F_REF * (1 - FREQUENCY_TOLERANCE)
+    return MEASURE_SETTLE, MEASURE_SETTLE + 2 * (MEASURE_CYCLES + 1) / slowest + 2 * STEP
 
 
-def deck(setup, points, first, later, step, name):
-    """One transient through (band, vctrl, N) points, writing the phases and clocks."""
-    starts, stops = holds(len(points), first, later)
-    values = {"vdd": setup.vdd, "control": staircase([v for _, v, _ in points], starts)}
+def levels(point, vdd):
+    """Source levels of one (band, vctrl, N) point."""
+    band, volts, n = point
+    if not 0 <= band <= 7:
+        raise ValueError(f"band {band} is not a 3-bit code")
+    if n not in NSEL:
+        raise ValueError(f"N = {n} is not one of {sorted(NSEL)}")
+    values = {"control": float(volts)}
     for bit in range(3):
-        values[f"band{bit}"] = staircase([setup.vdd * ((b >> bit) & 1) for b, _, _ in points], starts)
-    for bit, key in ((0, "nsel1"), (1, "nsel0")):
-        values[key] = staircase([setup.vdd * NSEL[n][bit] for _, _, n in points], starts)
+        values[f"band{bit}"] = vdd if (band >> bit) & 1 else 0.0
+    values["nsel1"], values["nsel0"] = (vdd * bit for bit in NSEL[n])
+    return values
+
+
+# Start the bias core near its own state, as the oscillator sweep does, and hold one
+# ring node off balance in the operating point, so that the ring starts at once
+# instead of from rounding noise. The sweep's 1 Tohm node shunts are left out,
+# because with them each operating point took about twice as long here.
+BIAS_GATE_DROP = 0.55
+
+
+def deck(setup, runs, step, name, saves):
+    """One ngspice process that runs each (band, vctrl, N, stop) point from its own operating point."""
+    if not runs:
+        raise ValueError("no points to run")
+    values = {key: f"{level:.5f}" for key, level in levels(runs[0][:3], setup.vdd).items()}
+    values.update(vdd=setup.vdd, release=f"{RELEASE * 1e9:.4f}n", ramp=f"{(RELEASE + EDGE) * 1e9:.4f}n")
     lines = [f"* quadrature bench, {name}", setup.includes(), CHAIN.format(**values),
-             ".option method=trap", ".save " + " ".join(WAVES), ".control", "set wr_singlescale",
-             "set wr_vecnames", f"tran {step * 1e12:.1f}p {stops[-1] * 1e9:.3f}n 0 {step * 1e12:.1f}p",
-             f"wrdata {name}.txt " + " ".join(WAVES), "rusage all", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", stops
+             f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f}",
+             f".nodeset v(xbias.pb)={setup.vdd - BIAS_GATE_DROP:.5f}",
+             ".option method=trap", ".options klu", ".save " + " ".join(saves),
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+
+    # step the sources, then run each point from its own operating point
+    for index, (band, volts, n, stop) in enumerate(runs):
+        for key, level in levels((band, volts, n), setup.vdd).items():
+            lines.append(f"alter v{key} dc = {level:.5f}")
+        lines.append(f"tran {step * 1e12:.1f}p {stop * 1e9:.4f}n 0 {step * 1e12:.1f}p")
+        lines.append(f"wrdata {name}_{index}.txt " + " ".join(saves))
+        lines.append(f"echo point {index} band {band} vctrl {volts:.5f} N {n} done")
+    lines += ["rusage all", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def probe(setup, points, first, later, name):
-    """Frequencies of ck at the (band, vctrl) points, each over the end of its hold."""
-    text, stops = deck(setup, [(b, v, 16) for b, v in points], first, later, PROBE_STEP, name)
-    log = spice.run(text, setup.dir, name)
-    waves = measure.read_table(setup.dir / f"{name}.txt")
-    freqs = [frequency(waves["time"], waves["v(ck)"], setup.vdd / 2, stop - PROBE_SPAN, stop)
-             for stop in stops]
-    return freqs, measure.run_stats(log)["cpu_s"]
+def simulate(setup, runs, step, name, saves):
+    """Run the points and return their records and the analysis seconds, operating points included."""
+    for index in range(len(runs)):
+        (setup.dir / f"{name}_{index}.txt").unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.run(deck(setup, runs, step, name, saves), setup.dir, name)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    stats = measure.run_stats(log)
+    process = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"iq: {name}, {len(runs)} runs, {stats['points']} time points, {stats['total_s']:.1f} s of "
+          f"analysis ({stats['cpu_s']:.1f} s transient), {process:.1f} s of process CPU", flush=True)
+    records = [record(setup.dir / f"{name}_{index}.txt", saves, stop, step)
+               for index, (_, _, _, stop) in enumerate(runs)]
+    return records, stats["total_s"]
+
+
+def record(path, saves, stop, step):
+    """The waves of one point, checked for its vectors and its length."""
+    waves = measure.read_table(path)
+    missing = [name for name in saves if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"{path.name}: no {', '.join(missing)} in the record")
+    measure.check_record(waves["time"], stop, step)
+    return waves
+
+
+def probe_frequencies(records, points, vdd):
+    """Frequency of ck in each probe record, failing on the first point that gives none."""
+    if len(records) != len(points):
+        raise BenchError(f"{len(records)} probe records for {len(points)} points")
+    freqs = []
+    for waves, (band, volts, _) in zip(records, points):
+        try:
+            freqs.append(frequency(waves["time"], waves["v(ck)"], vdd / 2, PROBE_SETTLE,
+                                   probe_stop(), PROBE_PERIODS))
+        except measure.MeasureError as exc:
+            raise BenchError(f"band {band} at {volts:.3f} V gives no frequency: {exc}") from None
+    return freqs
+
+
+def probe(setup, points, name):
+    """Frequencies of ck at the (band, vctrl, N) points, each from its own operating point."""
+    runs = [(band, volts, n, probe_stop()) for band, volts, n in points]
+    try:
+        records, cpu = simulate(setup, runs, PROBE_STEP, name, ["v(ck)"])
+    except measure.MeasureError as exc:
+        raise BenchError(f"{name} probe: {exc}") from None
+    return probe_frequencies(records, points, setup.vdd), cpu
 
 
 def pick_bands(freqs, targets):
@@ -239,14 +325,15 @@ def lock_points(setup):
     targets = [n * F_REF for n in DIVIDES]
 
     # pick the bands at mid control
-    mids, cpu_bands = probe(setup, [(band, middle) for band in range(8)], FIRST_HOLD, BAND_HOLD, "bands")
+    mids, cpu_bands = probe(setup, [(band, middle, DIVIDES[0]) for band in range(8)], "bands")
     for band, f in enumerate(mids):
         print(f"iq: band {band} at {middle:.3f} V runs at {f / 1e6:.1f} MHz", flush=True)
     bands = pick_bands(mids, targets)
 
     # measure each band again near its predicted lock point
     points = [(band, second_point(setup.vdd, mids[band], target)) for band, target in zip(bands, targets)]
-    freqs, cpu_points = probe(setup, points, FIRST_HOLD, POINT_HOLD, "points")
+    freqs, cpu_points = probe(setup, [(band, volts, n) for (band, volts), n in zip(points, DIVIDES)],
+                              "points")
     result = []
     for (band, volts), f, n, target in zip(points, freqs, DIVIDES, targets):
         print(f"iq: N = {n}, band {band}: {mids[band] / 1e6:.2f} MHz at {middle:.4f} V, "
@@ -258,6 +345,46 @@ def lock_points(setup):
     return result, cpu_bands + cpu_points
 
 
+def measure_point(waves, point, vdd):
+    """Figures of one N's measured run."""
+    band, volts, n = point
+    start, stop = measure_span(n)
+    t, half = waves["time"], vdd / 2
+    return {
+        "ck_mhz": frequency(t, waves["v(ck)"], half, start, stop, 2 * MEASURE_CYCLES) / 1e6,
+        "duty_ck_pct": duty_pct(t, waves["v(ck)"], half, start, stop),
+        "duty_ckb_pct": duty_pct(t, waves["v(ckb)"], half, start, stop),
+        "quad_skew_deg": quadrature_error(t, *phases(waves), start, stop),
+    }
+
+
+def run(setup):
+    """Lock points, measured runs and figures of one sample; returns the N off target."""
+    points, cpu_probes = lock_points(setup)
+
+    # run each N from its own operating point
+    runs = [(band, volts, n, measure_span(n)[1]) for band, volts, n in points]
+    records, cpu_measure = simulate(setup, runs, STEP, "quadrature", WAVES)
+
+    # measure each N
+    errors, failed = [], []
+    for point, waves in zip(points, records):
+        band, volts, n = point
+        found = measure_point(waves, point, setup.vdd)
+        print(f"iq: N = {n}, band {band}, vctrl {volts:.4f} V, ck at {found['ck_mhz']:.2f} MHz "
+              f"against {n * F_REF / 1e6:.0f} MHz", flush=True)
+        print(f"ck_mhz_n{n} = {found['ck_mhz']:.3f}")
+        print(f"duty_ck_n{n}_pct = {found['duty_ck_pct']:.3f}")
+        print(f"duty_ckb_n{n}_pct = {found['duty_ckb_pct']:.3f}")
+        print(f"quad_skew_n{n}_deg = {found['quad_skew_deg']:.3f}")
+        errors.append(found["quad_skew_deg"])
+        if abs(found["ck_mhz"] * 1e6 / (n * F_REF) - 1) > FREQUENCY_TOLERANCE:
+            failed.append(n)
+    print(f"quad_error_deg = {worst(errors):.3f}")
+    print(f"cpu_minutes = {(cpu_probes + cpu_measure) / 60:.2f}")
+    return failed
+
+
 def main():
     setup = Setup("iq")
     setup.header, setup.netlist = setup.header.resolve(), setup.netlist.resolve()
@@ -267,36 +394,12 @@ def main():
     print(f"iq: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, "
           f"seed {seed or 'none'}, in {setup.dir}", flush=True)
 
-    # set each N from the probes
-    points, cpu_probes = lock_points(setup)
-
-    # hold each N's lock point in one transient
-    text, stops = deck(setup, points, TARGET_FIRST, TARGET_HOLD, STEP, "quadrature")
-    log = spice.run(text, setup.dir, "quadrature")
-    stats = measure.run_stats(log)
-    waves = measure.read_table(setup.dir / "quadrature.txt")
-    if waves["time"][-1] < stops[-1] - STEP:
-        raise BenchError(f"record ends at {waves['time'][-1] * 1e9:.3f} ns, before {stops[-1] * 1e9:.3f} ns")
-
-    # measure each hold
-    t, half = waves["time"], setup.vdd / 2
-    outputs = phases(waves)
-    errors, failed = [], []
-    for (band, volts, n), stop in zip(points, stops):
-        start = stop - MEASURE_SPAN
-        f = frequency(t, waves["v(ck)"], half, start, stop)
-        error = quadrature_error(t, *outputs, start, stop)
-        print(f"iq: N = {n}, band {band}, vctrl {volts:.4f} V, ck at {f / 1e6:.2f} MHz "
-              f"against {n * F_REF / 1e6:.0f} MHz", flush=True)
-        print(f"ck_mhz_n{n} = {f / 1e6:.3f}")
-        print(f"duty_ck_n{n}_pct = {duty_pct(t, waves['v(ck)'], half, start, stop):.3f}")
-        print(f"duty_ckb_n{n}_pct = {duty_pct(t, waves['v(ckb)'], half, start, stop):.3f}")
-        print(f"quad_skew_n{n}_deg = {error:.3f}")
-        errors.append(error)
-        if abs(f / (n * F_REF) - 1) > FREQUENCY_TOLERANCE:
-            failed.append(n)
-    print(f"quad_error_deg = {worst(errors):.3f}")
-    print(f"cpu_minutes = {(cpu_probes + stats['cpu_s']) / 60:.2f}")
+    # fail the sample with its reason
+    try:
+        failed = run(setup)
+    except (BenchError, measure.MeasureError, spice.SpiceError) as exc:
+        print(f"iq: sample fails: {exc}", flush=True)
+        return 1
     if failed:
         print(f"iq: ck is more than {FREQUENCY_TOLERANCE:.1%} off target at N = {failed}", flush=True)
         return 1

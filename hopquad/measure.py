@@ -282,12 +282,14 @@ def run_stats(log):
 
     Reads the statistics that 'rusage all' or '.option acct' prints, taking
     the last report in the log. The CPU time is 'Transient analysis time',
-    or 'Total analysis time' when the former is missing.
+    or 'Total analysis time' when the former is missing. The total, which
+    also holds the operating points, is given as total_s where it is printed.
     """
     points = _POINTS.findall(log)
     if not points:
         raise MeasureError("log has no 'Transient timepoints' line (run rusage all or .option acct)")
-    cpu = _TRAN_TIME.findall(log) or _TOTAL_TIME.findall(log)
+    total = _TOTAL_TIME.findall(log)
+    cpu = _TRAN_TIME.findall(log) or total
     if not cpu:
         raise MeasureError("log has no 'Transient analysis time' or 'Total analysis time' line")
 
@@ -295,7 +297,8 @@ def run_stats(log):
     cpu_s = float(cpu[-1])
     if points <= 0 or cpu_s <= 0:
         raise MeasureError(f"no transient in the log ({points} points, {cpu_s} s)")
-    return {"points": points, "cpu_s": cpu_s, "points_per_s": points / cpu_s}
+    total_s = float(total[-1]) if total else cpu_s
+    return {"points": points, "cpu_s": cpu_s, "points_per_s": points / cpu_s, "total_s": total_s}
 
 
 def initial_solution(log):

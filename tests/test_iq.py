@@ -145,13 +145,158 @@ def test_duty_of_a_flat_line_fails():
 def test_frequency_of_a_known_clock():
     t = grid()
     v = clock(t, 0.0, period=1 / 900e6, rise=40e-12)
-    assert iq.frequency(t, v, HIGH / 2, 5e-9, 19e-9) == pytest.approx(900e6, rel=1e-3)
+    assert iq.frequency(t, v, HIGH / 2, 5e-9, 19e-9, 6) == pytest.approx(900e6, rel=1e-3)
 
 
-def test_frequency_of_a_small_swing_is_zero():
+def test_frequency_counts_the_last_periods_of_the_span():
+    t = grid()
+    slow = clock(t, 0.0, period=1 / 500e6, rise=40e-12)
+    fast = clock(t, 0.0, period=1 / 1000e6, rise=40e-12)
+    v = np.where(t < 10e-9, slow, fast)
+    assert iq.frequency(t, v, HIGH / 2, 2e-9, 19e-9, 4) == pytest.approx(1000e6, rel=1e-3)
+    assert iq.frequency(t, v, HIGH / 2, 2e-9, 9.5e-9, 2) == pytest.approx(500e6, rel=1e-3)
+
+
+def test_frequency_of_a_small_swing_fails_as_stopped():
     t = grid()
     v = 0.6 + 0.1 * np.sin(2 * np.pi * 900e6 * t)
-    assert iq.frequency(t, v, HIGH / 2, 5e-9, 19e-9) == 0.0
+    with pytest.raises(MeasureError, match="stopped"):
+        iq.frequency(t, v, HIGH / 2, 5e-9, 19e-9, 4)
+
+
+def test_frequency_of_a_flat_line_fails_as_stopped():
+    t = grid()
+    with pytest.raises(MeasureError, match="stopped"):
+        iq.frequency(t, np.full_like(t, 0.0), HIGH / 2, 5e-9, 19e-9, 4)
+
+
+def test_too_few_periods_fail_rather_than_read_zero():
+    t = grid()
+    v = clock(t, 0.0, period=1 / 540e6, rise=40e-12)
+    with pytest.raises(MeasureError, match="need 5"):
+        iq.frequency(t, v, HIGH / 2, 14e-9, 19e-9, 4)
+
+
+def test_periods_must_be_whole():
+    t = grid()
+    v = clock(t, 0.0, period=1 / 900e6, rise=40e-12)
+    for periods in (0, 2.5):
+        with pytest.raises(MeasureError):
+            iq.frequency(t, v, HIGH / 2, 5e-9, 19e-9, periods)
+
+
+# probe window
+
+def probe_record(freq, phase=0.0, swing=HIGH, step=40e-12, seed=5):
+    rng = np.random.default_rng(seed)
+    stop = iq.probe_stop()
+    steps = step * rng.uniform(0.5, 1.0, int(4 * stop / step))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = np.append(t[t < stop], stop)
+    v = clock(t, phase, period=1 / freq, rise=60e-12) * swing / HIGH
+    return {"time": t, "v(ck)": v}
+
+
+@pytest.mark.parametrize("phase", [0.0, 97.0, 211.0, 333.0])
+@pytest.mark.parametrize("freq", [iq.SLOWEST, 540e6, 1150e6])
+def test_probe_reads_a_slow_ring_at_any_phase(freq, phase):
+    [f] = iq.probe_frequencies([probe_record(freq, phase)], [(0, 0.57, 16)], HIGH)
+    assert f == pytest.approx(freq, rel=2e-3)
+
+
+def test_probe_window_is_sized_in_periods_of_the_slowest_ring():
+    assert (iq.probe_stop() - iq.PROBE_SETTLE) * iq.SLOWEST >= iq.PROBE_PERIODS + 1
+
+
+def test_probe_with_no_frequency_fails_the_sample_with_its_reason():
+    records = [probe_record(900e6), probe_record(900e6, swing=0.2), probe_record(900e6)]
+    points = [(2, 0.57, 16), (3, 0.57, 16), (4, 0.57, 16)]
+    with pytest.raises(iq.BenchError, match=r"band 3 at 0\.570 V gives no frequency: .*stopped"):
+        iq.probe_frequencies(records, points, HIGH)
+
+
+def test_probe_of_a_ring_slower_than_the_window_fails_with_its_reason():
+    with pytest.raises(iq.BenchError, match="rising edges"):
+        iq.probe_frequencies([probe_record(0.6 * iq.SLOWEST)], [(0, 0.57, 16)], HIGH)
+
+
+def test_probe_records_and_points_must_pair():
+    with pytest.raises(iq.BenchError):
+        iq.probe_frequencies([probe_record(900e6)], [(0, 0.57, 16), (1, 0.57, 16)], HIGH)
+
+
+# records
+
+def write_table(path, rows, names=("time", "v(ck)")):
+    lines = [" ".join(names)] + [" ".join(str(x) for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_record_reads_a_whole_run(tmp_path):
+    path = write_table(tmp_path / "bands_0.txt", [(k * 1e-9, 0.1 * k) for k in range(11)])
+    waves = iq.record(path, ["v(ck)"], 10e-9, 20e-12)
+    assert waves["v(ck)"][-1] == pytest.approx(1.0)
+
+
+def test_garbled_record_fails(tmp_path):
+    rows = [(k * 1e-9, 0.1 * k) for k in range(11)]
+    rows[4] = (4e-9, "0.4e")
+    path = write_table(tmp_path / "bands_0.txt", rows)
+    with pytest.raises(MeasureError, match="not a number"):
+        iq.record(path, ["v(ck)"], 10e-9, 20e-12)
+
+
+def test_record_short_of_its_stop_fails(tmp_path):
+    path = write_table(tmp_path / "bands_0.txt", [(k * 1e-9, 0.1 * k) for k in range(8)])
+    with pytest.raises(MeasureError, match="short"):
+        iq.record(path, ["v(ck)"], 10e-9, 20e-12)
+
+
+def test_record_without_a_saved_vector_fails(tmp_path):
+    path = write_table(tmp_path / "quadrature_0.txt", [(k * 1e-9, 0.1 * k) for k in range(11)])
+    with pytest.raises(MeasureError, match="v\\(ckb\\)"):
+        iq.record(path, ["v(ck)", "v(ckb)"], 10e-9, 20e-12)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        iq.record(tmp_path / "bands_0.txt", ["v(ck)"], 10e-9, 20e-12)
+
+
+# measured runs
+
+def measured_record(n, skew, duty=0.5, scale=1.0):
+    f = n * iq.F_REF * scale
+    _, stop = iq.measure_span(n)
+    t = np.arange(0.0, stop + 10e-12, 10e-12)
+    i = clock(t, 0.0, period=2 / f, rise=40e-12)
+    q = clock(t, 90.0 + skew, period=2 / f, rise=40e-12)
+    ck = clock(t, 0.0, duty, period=1 / f, rise=30e-12)
+    return {"time": t, "v(ck)": ck, "v(ckb)": HIGH - ck, "v(out_i)": i, "v(out_ib)": HIGH - i,
+            "v(out_q)": q, "v(out_qb)": HIGH - q}
+
+
+@pytest.mark.parametrize("n", iq.DIVIDES)
+@pytest.mark.parametrize("scale", [1 - iq.FREQUENCY_TOLERANCE, 1.0, 1 + iq.FREQUENCY_TOLERANCE])
+def test_measured_run_reads_its_figures_across_the_tolerance(n, scale):
+    found = iq.measure_point(measured_record(n, 2.0, 0.47, scale), (3, 0.6, n), HIGH)
+    assert found["ck_mhz"] == pytest.approx(n * 50 * scale, rel=1e-3)
+    assert found["duty_ck_pct"] == pytest.approx(47.0, abs=0.1)
+    assert found["duty_ckb_pct"] == pytest.approx(53.0, abs=0.1)
+    assert found["quad_skew_deg"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_measured_run_keeps_the_sign_of_a_leading_q():
+    found = iq.measure_point(measured_record(18, -3.0), (3, 0.6, 18), HIGH)
+    assert found["quad_skew_deg"] == pytest.approx(-3.0, abs=0.05)
+
+
+def test_measured_run_holds_its_whole_i_cycles():
+    for n in iq.DIVIDES:
+        start, stop = iq.measure_span(n)
+        slowest = n * iq.F_REF * (1 - iq.FREQUENCY_TOLERANCE)
+        assert (stop - start) * slowest / 2 >= iq.MEASURE_CYCLES + 1
 
 
 # band and control set-up
@@ -198,3 +343,46 @@ def test_mismatch_header_switches_models_and_seeds():
     assert ".option seed=7" in text
     assert text.index(".option seed=7") < text.index(".temp")
     assert "res_wcs" in text
+
+
+# decks
+
+class FakeSetup:
+    vdd = 1.2
+
+    def includes(self, header=None):
+        return f".include {header or 'header.spice'}"
+
+
+def test_deck_runs_each_point_from_its_own_operating_point_in_order():
+    runs = [(0, 0.25, 16, 20e-9), (6, 0.6, 18, 21e-9), (5, 0.95, 20, 22e-9)]
+    text = iq.deck(FakeSetup(), runs, 40e-12, "bands", ["v(ck)"]).splitlines()
+    trans = [k for k, line in enumerate(text) if line.startswith("tran ")]
+    assert len(trans) == 3
+    for index, ((band, volts, n, stop), at) in enumerate(zip(runs, trans)):
+        alters = {line.split()[1]: float(line.split()[-1]) for line in text[at - 6:at]}
+        assert alters["vcontrol"] == pytest.approx(volts)
+        assert alters["vband2"] == pytest.approx(1.2 * (band >> 2 & 1))
+        assert alters["vband1"] == pytest.approx(1.2 * (band >> 1 & 1))
+        assert alters["vband0"] == pytest.approx(1.2 * (band & 1))
+        assert (alters["vnsel1"], alters["vnsel0"]) == pytest.approx(tuple(1.2 * b for b in iq.NSEL[n]))
+        assert text[at] == f"tran 40.0p {stop * 1e9:.4f}n 0 40.0p"
+        assert text[at + 1] == f"wrdata bands_{index}.txt v(ck)"
+
+
+def test_deck_kicks_the_ring_and_holds_the_dividers_in_reset_at_the_start():
+    text = iq.deck(FakeSetup(), [(3, 0.6, 18, 20e-9)], 20e-12, "quadrature", iq.WAVES)
+    assert ".ic v(xring.a)=1.20000 v(xring.ab)=0.60000" in text
+    assert "Vrstb rstb 0 PWL(0 0 1.0000n 0 1.1000n 1.2)" in text
+    assert "xring iin ib_ring band2 band1 band0 0 ck ckb vdd 0 ring" in text
+
+
+def test_deck_without_points_fails():
+    with pytest.raises(ValueError):
+        iq.deck(FakeSetup(), [], 20e-12, "bands", ["v(ck)"])
+
+
+@pytest.mark.parametrize("point", [(8, 0.6, 16), (-1, 0.6, 16), (3, 0.6, 17)])
+def test_levels_refuse_a_bad_band_or_divide(point):
+    with pytest.raises(ValueError):
+        iq.levels(point, 1.2)

@@ -332,12 +332,20 @@ def test_run_stats_real_log():
     assert stats["points"] == 266
     assert stats["cpu_s"] == 0.00113705
     assert stats["points_per_s"] == pytest.approx(266 / 0.00113705)
+    assert stats["total_s"] == 0.00126132
 
 
 def test_run_stats_total_time_only():
     log = "\n".join(line for line in LOG.read_text().splitlines()
                     if not line.startswith("Transient analysis time"))
     assert run_stats(log)["cpu_s"] == 0.00126132
+    assert run_stats(log)["total_s"] == 0.00126132
+
+
+def test_run_stats_without_a_total_gives_the_transient_time():
+    log = "\n".join(line for line in LOG.read_text().splitlines()
+                    if not line.startswith("Total analysis time"))
+    assert run_stats(log)["total_s"] == 0.00113705
 
 
 def test_run_stats_last_report():
