@@ -28,8 +28,10 @@ PROBE_SETTLE = 2e-9
 PROBE_PERIODS = 3
 SLOWEST = 450e6
 
-# measured runs, whole I cycles after the settling time
-MEASURE_SETTLE = 10e-9
+# The measured cycles start 20 ns after the operating point, because the ring's
+# bias lines settle over about that time after the ring starts, and at 10 ns the
+# quadrature error still read 0.05 degrees small at one tt lock point.
+MEASURE_SETTLE = 20e-9
 MEASURE_CYCLES = 3
 
 # The probes and the measured run share this netlist, device for device, because the
