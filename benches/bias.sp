@@ -4,6 +4,10 @@
 * supply, full for the operating point and ramped from zero in 1 us for power-up
 Vdd vdd 0 DC {vdd} PWL(0 0 1u {vdd})
 
+* rst_n released with the supply, as by a host that ties it high
+* Nothing here takes rst_n. It marks the start of the logic's start-up hold.
+Vrst rst_n 0 DC {vdd} PWL(0 0 1u {vdd})
+
 * bias, every output into a diode load through a current sense
 xbias ib_cp ib_vi ib_ring ib_cmp ib_mon vdd 0 bias
 Vsense_cp load_cp ib_cp 0
@@ -34,9 +38,9 @@ let op_mon_ua = 1e6 * i(vsense_mon)
 let op_pb = v(xbias.pb)
 print op_cp_ua op_vi_ua op_ring_ua op_cmp_ua op_mon_ua op_pb
 
-* power-up from zero supply; the ib_ring filter settles with a time constant of about 3 us
-tran 5n 40u 0 5n
-wrdata waves.txt i(vsense_cp) i(vsense_vi) i(vsense_ring) i(vsense_cmp) i(vsense_mon) v(xbias.pb)
+* power-up from zero supply, on past the end of the start-up hold
+tran 5n 45u 0 5n
+wrdata waves.txt v(rst_n) i(vsense_cp) i(vsense_vi) i(vsense_ring) i(vsense_cmp) i(vsense_mon) v(xbias.pb)
 rusage all
 .endc
 .end

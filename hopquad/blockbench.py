@@ -729,19 +729,60 @@ def post_monitor(figures, rundir, vdd):
 # bias power-up
 
 BIAS_OUTPUTS = ("cp", "vi", "ring", "cmp", "mon")
+CONTROL_RTL = ROOT / "rtl" / "hopquad_ctrl.sv"
+SYNC_CYCLES = 2
+HOLD_SPARE = 0.25
 
 
-def check_bias(figures, waves, settle=32e-6, tolerance_pct=1.0):
-    """Compare each output's current after power-up with the operating point at full supply.
+def startup_hold(text):
+    """Start-up hold of the control logic after rst_n, in seconds, from its RTL text.
 
-    The power-up ends on the same state when every current over the last part
-    of the record, from settle on, is within tolerance_pct of its value in
-    the operating point.
+    The hold counts STARTUP_CYCLES reference cycles after the two-flop reset
+    synchroniser has let rst_n through.
+    """
+    match = re.search(r"parameter\s+int\s+STARTUP_CYCLES\s*=\s*(\d+)\s*[,)]", text)
+    if not match:
+        raise BenchFailure("the control logic's RTL has no STARTUP_CYCLES parameter")
+    cycles = int(match.group(1))
+    if cycles <= 0:
+        raise BenchFailure(f"STARTUP_CYCLES is {cycles}")
+    return (cycles + SYNC_CYCLES) * REF_PERIOD
+
+
+def settle_time(time, wave, final, tolerance_pct):
+    """Time from which wave stays within tolerance_pct of final, or nan if it ends outside."""
+    outside = np.abs(wave / final - 1) * 100 > tolerance_pct
+    if outside[-1]:
+        return float("nan")
+    last = np.nonzero(outside)[0]
+    return float(time[last[-1] + 1] if last.size else time[0])
+
+
+def check_bias(figures, waves, hold, vdd, tolerance_pct=1.0, spare=HOLD_SPARE, after=5e-6):
+    """Settling of each output after power-up against the logic's start-up hold.
+
+    rst_n counts as released where it first rises through half the supply,
+    and the hold ends hold seconds later. Every output must come within
+    tolerance_pct of its operating point at full supply with spare of the hold
+    left, and stay there to the end of the record, which runs on for at least
+    after seconds past the hold.
     """
     time = waves["time"]
-    if time[-1] <= settle:
-        raise BenchFailure(f"bias record ends at {time[-1] * 1e6:.2f} us, before {settle * 1e6:g} us")
-    extra, failures = {}, []
+    if "v(rst_n)" not in waves:
+        raise BenchFailure("bias record has no v(rst_n)")
+    released = measure.edges(time, waves["v(rst_n)"], vdd / 2, "rise")
+    if released.size == 0:
+        raise BenchFailure("rst_n never rises through half the supply")
+    release = float(released[0])
+    hold_end = release + hold
+    deadline = release + (1 - spare) * hold
+    if time[-1] < hold_end + after:
+        raise BenchFailure(f"bias record ends at {time[-1] * 1e6:.2f} us, before "
+                           f"{(hold_end + after) * 1e6:.2f} us")
+    extra = {"rst_n_release_us": release * 1e6, "startup_hold_us": hold * 1e6,
+             "powerup_deadline_us": deadline * 1e6}
+    failures = []
+    worst = None
     for output in BIAS_OUTPUTS:
         key = f"op_{output}_ua"
         if key not in figures:
@@ -750,26 +791,39 @@ def check_bias(figures, waves, settle=32e-6, tolerance_pct=1.0):
         if not reference > 0:
             failures.append(f"ib_{output} is {reference:.3f} uA in the operating point")
             continue
-        current = 1e6 * waves[f"i(vsense_{output})"][time >= settle]
-        worst = float(np.max(np.abs(current / reference - 1))) * 100
-        extra[f"powerup_{output}_ua"] = float(np.mean(current))
-        extra[f"powerup_{output}_error_pct"] = worst
-        if worst > tolerance_pct:
-            failures.append(f"ib_{output} ends {worst:.2f} % away from its operating point after power-up")
 
-    # time for the ring current to come within the tolerance and stay there
-    ring = 1e6 * waves["i(vsense_ring)"]
-    outside = np.abs(ring / figures["op_ring_ua"] - 1) * 100 > tolerance_pct
-    if outside[-1]:
-        extra["powerup_ring_us"] = float("nan")
-    else:
-        last = np.nonzero(outside)[0]
-        extra["powerup_ring_us"] = float(time[last[-1] + 1] if last.size else time[0]) * 1e6
+        # the same state as the operating point once the hold is over
+        current = 1e6 * waves[f"i(vsense_{output})"]
+        tail = current[time >= hold_end]
+        error = float(np.max(np.abs(tail / reference - 1))) * 100
+        extra[f"powerup_{output}_ua"] = float(np.mean(tail))
+        extra[f"powerup_{output}_error_pct"] = error
+        if error > tolerance_pct:
+            failures.append(f"ib_{output} is {error:.2f} % away from its operating point after the hold")
+
+        # time to come within the tolerance and stay there
+        settled = settle_time(time, current, reference, tolerance_pct)
+        extra[f"powerup_{output}_us"] = settled * 1e6
+        if np.isnan(settled):
+            continue
+        if settled > deadline:
+            failures.append(f"ib_{output} settles {settled * 1e6:.2f} us after the ramp starts, later than "
+                            f"{deadline * 1e6:.2f} us, {1 - spare:.0%} of the start-up hold after rst_n")
+        if worst is None or settled > worst[1]:
+            worst = (output, settled)
+    if worst is not None:
+        extra["powerup_hold_used_pct"] = 100 * (worst[1] - release) / hold
+        print(f"bias: ib_{worst[0]} settles last, {worst[1] * 1e6:.2f} us after the ramp starts, "
+              f"{extra['powerup_hold_used_pct']:.1f} % of the start-up hold", flush=True)
     return extra, failures
 
 
 def post_bias(figures, rundir, vdd):
-    return check_bias(figures, measure.read_table(rundir / "waves.txt"))
+    try:
+        text = CONTROL_RTL.read_text()
+    except OSError as error:
+        raise BenchFailure(f"cannot read {CONTROL_RTL}: {error.strerror}") from None
+    return check_bias(figures, measure.read_table(rundir / "waves.txt"), startup_hold(text), vdd)
 
 
 # bias supply sweep

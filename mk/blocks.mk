@@ -5,8 +5,15 @@ BLOCK_BENCHES := cp pfd div2 wincomp monitor divn bias
 
 .PHONY: $(addprefix bench-,$(BLOCK_BENCHES)) bench-biasdc bench-pushing bench-blocks bench-decks
 
-$(addprefix bench-,$(BLOCK_BENCHES)): bench-%:
+$(addprefix bench-,$(filter-out bias,$(BLOCK_BENCHES))): bench-%:
 	$(PYTHON) -m hopquad.blockbench $* --corner $(CORNER)
+
+# bias power-up against the logic's start-up hold at both temperature ends
+bench-bias:
+	@status=0; for temp in -40 125; do \
+		$(PYTHON) -m hopquad.blockbench bias --corner $(CORNER) --temp $$temp \
+			--dir build/blocks/bias-$(CORNER)-$$temp || status=1; \
+	done; exit $$status
 
 # bias currents over the supply range at each temperature end and 27 C
 bench-biasdc:

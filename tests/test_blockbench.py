@@ -355,11 +355,17 @@ def test_monitor_deck_is_current():
 
 # bias power-up
 
-def bias_waves(scale=1.0, tau=2e-6, stop=40e-6):
-    time = np.linspace(0, stop, 3001)
-    waves = {"time": time}
+HOLD = (1536 + 2) * 20e-9
+RTL_CASE = ROOT / "tests" / "cases" / "startup_hold.sv"
+
+
+def bias_waves(scale=1.0, tau=2e-6, stop=45e-6, release=0.5e-6, slow=None):
+    """Outputs that rise with tau from zero, rst_n rising through vdd/2 at release."""
+    time = np.linspace(0, stop, 9001)
+    waves = {"time": time, "v(rst_n)": VDD * np.clip((time - release) / 1e-6 + 0.5, 0, 1)}
     for output, current in zip(bb.BIAS_OUTPUTS, (20e-6, 20e-6, 35e-6, 10e-6, 10e-6)):
-        waves[f"i(vsense_{output})"] = scale * current * (1 - np.exp(-time / tau))
+        constant = 2 * tau if output == slow else tau
+        waves[f"i(vsense_{output})"] = scale * current * (1 - np.exp(-time / constant))
     return waves
 
 
@@ -367,39 +373,105 @@ def bias_figures():
     return {"op_cp_ua": 20.0, "op_vi_ua": 20.0, "op_ring_ua": 35.0, "op_cmp_ua": 10.0, "op_mon_ua": 10.0}
 
 
-def test_bias_power_up_reaches_the_operating_point():
-    extra, failures = bb.check_bias(bias_figures(), bias_waves())
+def test_startup_hold_from_the_rtl():
+    assert bb.startup_hold(RTL_CASE.read_text()) == pytest.approx(30.76e-6, rel=1e-9)
+    assert bb.startup_hold("  parameter int STARTUP_CYCLES = 384,\n") == pytest.approx(7.72e-6, rel=1e-9)
+
+
+def test_control_rtl_declares_its_hold():
+    assert bb.startup_hold(bb.CONTROL_RTL.read_text()) > 0
+
+
+@pytest.mark.parametrize("text", ["", "parameter int GUARD_CYCLES = 8,", "parameter int STARTUP_CYCLES = 0,",
+                                  "parameter int STARTUP_CYCLES = 1536 * 2,"])
+def test_startup_hold_garbled_rtl_fails(text):
+    with pytest.raises(BenchFailure):
+        bb.startup_hold(text)
+
+
+def test_settle_time_known_answer():
+    time = np.linspace(0, 10, 10001)
+    wave = 1 - np.exp(-time)
+    assert bb.settle_time(time, wave, 1.0, 1.0) == pytest.approx(np.log(100), abs=2e-3)
+    # an overshoot that comes back counts from its return
+    wave = 1 + 0.05 * np.exp(-time / 2)
+    assert bb.settle_time(time, wave, 1.0, 1.0) == pytest.approx(2 * np.log(5), abs=2e-3)
+    assert np.isnan(bb.settle_time(time, 0.5 * wave, 1.0, 1.0))
+
+
+def test_bias_power_up_settles_inside_the_hold():
+    extra, failures = bb.check_bias(bias_figures(), bias_waves(), HOLD, VDD)
     assert failures == []
+    assert extra["rst_n_release_us"] == pytest.approx(0.5, abs=1e-3)
     assert extra["powerup_ring_ua"] == pytest.approx(35.0, rel=1e-4)
     # within 1 % after ln(100) time constants
     assert extra["powerup_ring_us"] == pytest.approx(2 * np.log(100), abs=0.02)
+    assert extra["powerup_hold_used_pct"] == pytest.approx(100 * (2 * np.log(100) - 0.5) / 30.76, abs=0.1)
+    assert extra["powerup_deadline_us"] == pytest.approx(0.5 + 0.75 * 30.76, abs=1e-3)
+
+
+def test_bias_twice_as_slow_fails_a_short_hold():
+    # 4.6 us of settling fits three quarters of a 7.72 us hold, 9.2 us does not
+    short = (384 + 2) * 20e-9
+    _, failures = bb.check_bias(bias_figures(), bias_waves(tau=1e-6, stop=20e-6), short, VDD)
+    assert failures == []
+    _, failures = bb.check_bias(bias_figures(), bias_waves(tau=2e-6, stop=20e-6), short, VDD)
+    assert len([failure for failure in failures if "settles" in failure]) == len(bb.BIAS_OUTPUTS)
+
+
+def test_bias_late_release_moves_the_deadline():
+    # 27.6 us of settling misses the deadline after a release at 0.5 us and meets it after 5 us
+    _, failures = bb.check_bias(bias_figures(), bias_waves(tau=6e-6), HOLD, VDD)
+    assert len(failures) == len(bb.BIAS_OUTPUTS)
+    extra, failures = bb.check_bias(bias_figures(), bias_waves(tau=6e-6, release=5e-6), HOLD, VDD)
+    assert failures == []
+    assert extra["powerup_deadline_us"] == pytest.approx(5 + 0.75 * 30.76, abs=1e-3)
+    # a falling rst_n is no release
+    waves = bias_waves()
+    waves["v(rst_n)"] = VDD - waves["v(rst_n)"]
+    with pytest.raises(BenchFailure):
+        bb.check_bias(bias_figures(), waves, HOLD, VDD)
+
+
+@pytest.mark.parametrize("slow", ["ring", "vi"])
+def test_bias_names_the_slowest_output(slow, capsys):
+    extra, _ = bb.check_bias(bias_figures(), bias_waves(slow=slow), HOLD, VDD)
+    assert extra[f"powerup_{slow}_us"] == pytest.approx(4 * np.log(100), abs=0.02)
+    assert extra["powerup_hold_used_pct"] == pytest.approx(100 * (4 * np.log(100) - 0.5) / 30.76, abs=0.1)
+    assert f"ib_{slow} settles last" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("scale", [0.5, 2.0, -1.0])
 def test_bias_power_up_in_another_state_fails(scale):
-    _, failures = bb.check_bias(bias_figures(), bias_waves(scale))
+    extra, failures = bb.check_bias(bias_figures(), bias_waves(scale), HOLD, VDD)
     assert len(failures) == len(bb.BIAS_OUTPUTS)
-
-
-def test_bias_slow_ring_current_fails_and_reads_no_time():
-    extra, failures = bb.check_bias(bias_figures(), bias_waves(tau=12e-6))
-    assert any("ib_ring" in failure for failure in failures)
     assert np.isnan(extra["powerup_ring_us"])
 
 
 def test_bias_zero_operating_point_fails():
     figures = dict(bias_figures(), op_vi_ua=0.0)
-    _, failures = bb.check_bias(figures, bias_waves())
+    _, failures = bb.check_bias(figures, bias_waves(), HOLD, VDD)
     assert any("ib_vi is 0.000 uA" in failure for failure in failures)
 
 
-def test_bias_missing_figure_or_short_record_fails():
+def test_bias_missing_figure_or_record_fails():
     figures = bias_figures()
     del figures["op_mon_ua"]
-    with pytest.raises(bb.BenchFailure):
-        bb.check_bias(figures, bias_waves())
-    with pytest.raises(bb.BenchFailure):
-        bb.check_bias(bias_figures(), bias_waves(stop=30e-6))
+    with pytest.raises(BenchFailure):
+        bb.check_bias(figures, bias_waves(), HOLD, VDD)
+    with pytest.raises(BenchFailure):
+        bb.check_bias(bias_figures(), bias_waves(stop=34e-6), HOLD, VDD)
+    waves = bias_waves()
+    del waves["v(rst_n)"]
+    with pytest.raises(BenchFailure):
+        bb.check_bias(bias_figures(), waves, HOLD, VDD)
+
+
+def test_bias_deck_releases_rst_n_with_the_supply():
+    deck = (ROOT / "benches" / "bias.sp").read_text()
+    assert "Vdd vdd 0 DC {vdd} PWL(0 0 1u {vdd})" in deck
+    assert "Vrst rst_n 0 DC {vdd} PWL(0 0 1u {vdd})" in deck
+    assert "v(rst_n)" in deck
 
 
 # bias supply sweep
