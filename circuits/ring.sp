@@ -2,23 +2,27 @@
 .subckt ring iin ibias band2 band1 band0 fast ck ckb vdd vss
 
 * band current and bias
-Xdac iin ibias band2 band1 band0 vbn vdd vss band_dac
-Xbias vbn vbp vdd vss replica_bias
+* The tuning share (from iin) and the fixed share (from ibias) have their own
+* diodes and their own tail halves. Only the fixed line vbnf is filtered, so
+* vctrl still reaches the ring through vbn at full speed.
+Xdac iin ibias band2 band1 band0 vbn ifix vdd vss band_dac
+Xbias vbn ifix vbnf vbp fast vdd vss replica_bias
 
 * three stages, last one crossed
-Xcell1 a ab b bb vbp vbn vdd vss delay_cell
-Xcell2 b bb c cb vbp vbn vdd vss delay_cell
-Xcell3 c cb ab a vbp vbn vdd vss delay_cell
+Xcell1 a ab b bb vbp vbn vbnf vdd vss delay_cell
+Xcell2 b bb c cb vbp vbn vbnf vdd vss delay_cell
+Xcell3 c cb ab a vbp vbn vbnf vdd vss delay_cell
 
 * clock buffers
-Xbufck a ab vbn ckpre ckbpre ck vdd vss duty_buffer
-Xbufckb ab a vbn ckbpre ckpre ckb vdd vss duty_buffer
+* Their tails take the fixed line, so the buffer current stays put while vctrl moves.
+Xbufck a ab vbnf ckpre ckbpre ck vdd vss duty_buffer
+Xbufckb ab a vbnf ckbpre ckpre ckb vdd vss duty_buffer
 
 * wire loads of the drawn cell
 * The cell is one row: band_dac and replica_bias at the left end, the three
 * delay cells side by side (about 40 um each, loads above the pair and tail),
 * and both duty buffers at the right end beside cell 3. Each true and
-* complement pair runs on metal 2 at 1 um spacing, and vbn and vbp run the
+* complement pair runs on metal 2 at 1 um spacing, and vbn, vbnf and vbp run the
 * length of the row under their MIMs. Wire is counted at 0.08 fF/um to ground
 * and 0.04 fF/um to the other wire of the pair, from the kit's extraction
 * coefficients for metal 2, and includes the drain and gate straps in the cells.
@@ -26,7 +30,7 @@ Xbufckb ab a vbn ckbpre ckpre ckb vdd vss duty_buffer
 *   b, c      75 um     6 fF        3 fF
 *   a         130 um    10.4 fF     5.2 fF (return from cell 3 to cell 1)
 *   ck        100 um    8 fF        4 fF (on to div2)
-*   vbn       200 um    16 fF
+*   vbn, vbnf 200 um    16 fF
 *   vbp       150 um    12 fF
 Cw_a a vss 10.4f
 Cw_ab ab vss 10.4f
@@ -41,5 +45,6 @@ Cw_ck ck vss 8f
 Cw_ckb ckb vss 8f
 Cc_ck ck ckb 4f
 Cw_vbn vbn vss 16f
+Cw_vbnf vbnf vss 16f
 Cw_vbp vbp vss 12f
 .ends ring

@@ -126,8 +126,8 @@ xwin vctrl ib_cmp vmid win_hi win_lo vdd 0 wincomp
 xvi vctrl ib_vi iin vdd 0 vi
 
 * ring bias as the V-I's load
-xdac iin ib_ring band2 band1 band0 vbn vdd 0 band_dac
-xreplica vbn vbp vdd 0 replica_bias
+xdac iin ib_ring band2 band1 band0 vbn ifix vdd 0 band_dac
+xreplica vbn ifix vbnf vbp 0 vdd 0 replica_bias
 Rmon_bias ib_mon vdd 10k
 
 * wire estimates of the top level
