@@ -104,8 +104,10 @@ XI5B vdd tap77 pump3_b vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.0400e-12 as=4.240
 XRD5 pump3_a pump3_b vss rppd w=0.5u l=7.50u b=0 $ step width
 
 * fold the NMOS segments into the sum
-XMPS psum psum vdd vdd sg13_lv_pmos w=256u l=1u ng=64 ad=4.8640e-11 as=4.9840e-11 pd=2.8032e-04 ps=2.8892e-04 $ twice the minimum overdrive length, wide for low |vgs|, which keeps the pump inputs saturated at the top of the range
-XMPO sum psum vdd vdd sg13_lv_pmos w=256u l=1u ng=64 ad=4.8640e-11 as=4.9840e-11 pd=2.8032e-04 ps=2.8892e-04 $ 1:1 copy into the sum
+* Keep these at 0.5 um. At 1 um the operating point failed under KLU on three
+* of the forty oscillator sweep points at ss and -40 C.
+XMPS psum psum vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32 ad=2.4320e-11 as=2.5520e-11 pd=1.4016e-04 ps=1.4876e-04 $ wide for low |vgs|, which keeps the pump inputs saturated at the top of the range
+XMPO sum psum vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32 ad=2.4320e-11 as=2.5520e-11 pd=1.4016e-04 ps=1.4876e-04 $ 1:1 copy into the sum
 
 * output cascode bias, 2.8 uA
 XMPC vcas ibias_f vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ 2.8 uA, five fingers
