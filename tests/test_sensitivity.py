@@ -29,7 +29,7 @@ def write_wave(path, frequency, lines=None, stop=None, vdd=VDD):
 class FakeSetup:
     vdd = VDD
 
-    def __init__(self, folder, netlist=ROOT / "circuits" / "ring.sp"):
+    def __init__(self, folder, netlist=CASES / "ring_two_lines.sp"):
         self.dir = Path(folder)
         self.netlist = Path(netlist)
 
@@ -64,7 +64,12 @@ def fake_run(gains, levels=LEVELS, f_centre=F_CENTRE):
 
 def test_ring_lines_of_todays_ring():
     print("bias lines of circuits/ring.sp")
-    assert sensitivity.ring_lines(ROOT / "circuits" / "ring.sp") == ("vbn", "vbp")
+    assert sensitivity.ring_lines(ROOT / "circuits" / "ring.sp") == ("vbn", "vbnf", "vbp")
+
+
+def test_ring_lines_of_a_ring_with_two_lines():
+    print("bias lines of a ring with vbn and vbp only")
+    assert sensitivity.ring_lines(CASES / "ring_two_lines.sp") == ("vbn", "vbp")
 
 
 def test_ring_lines_with_the_fixed_share_line():
