@@ -37,11 +37,12 @@ GAIN_SHARES = (0.6, 0.8)
 GAIN_SPAN = 10e-12
 
 # Design values of the ring's fixed-share lag, until a ring bench measures them.
-# The share of ib_ring in the ring current and its 520 kOhm, 20 pF filter come
-# from the ring's plan. The exponent of f against ring current was 0.56 to 0.68
-# in band 3 at ss. With the bypass closed the filter node settles in C/gm, 41 ns
-# at band 4 and 74 ns at band 0.
-RING_LAG = {"fixed_share": 0.68, "ring_exponent": 0.62, "fixed_tau_slow": 10.4e-6, "fixed_tau_fast": 60e-9}
+# The share is the fixed half's part of a cell tail at the tt lock point, and the
+# slow constant is the filter's 1.04 MOhm times 20 pF. With the bypass closed the
+# filter node came within 1 % in 284 to 350 ns after a band step at tt, about
+# 76 ns a time constant. The exponent of f against ring current was 0.56 to 0.68
+# in band 3 at ss.
+RING_LAG = {"fixed_share": 0.67, "ring_exponent": 0.62, "fixed_tau_slow": 20.8e-6, "fixed_tau_fast": 76e-9}
 RING_LAG_NOTE = ("fixed_share, ring_exponent, fixed_tau_slow and fixed_tau_fast are design values "
                  "of the ring's fixed-share filter, not block runs")
 

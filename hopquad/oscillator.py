@@ -1,5 +1,7 @@
 """Oscillator runs: the V-I and ring with the loads they see in the loop."""
 
+import re
+
 import numpy as np
 
 from . import measure, spice
@@ -41,14 +43,15 @@ Vrstb rstb 0 {vdd}
 # operating point at xbias.pb on two of forty points (ss, -40 C).
 STEP_PS = 20.0
 
-# Measure only the last 12 ns of each point. The operating point puts vbn and vbp
-# where they settle, but the ring's first edges kick both through the tail and
-# load devices by a few mV, and they recover on their MIMs with a time constant
-# of about 4 ns at tt in band 3 and 10 ns at ss, 125 C in band 0. Until then the
-# ring runs up to 0.9 % slow. A point whose two half windows still disagree runs
-# once more at the long length.
-RUN_NS = 30.0
-LONG_RUN_NS = 60.0
+# Measure only the last 12 ns of each point. The operating point puts the bias
+# lines where they settle, but the ring's first edges kick them through the tail
+# and load devices by a few mV, and they recover on their MIMs. With the tuning
+# diode at eight times its first current they recover within about 8 ns, and at
+# ss and -40 C two points of forty still read their half windows 0.06 to 0.1 %
+# apart at 20 ns. A point whose two half windows disagree runs once more at the
+# long length.
+RUN_NS = 20.0
+LONG_RUN_NS = 40.0
 MEASURE_NS = 12.0
 SETTLED_TOLERANCE = 5e-4
 
@@ -74,7 +77,19 @@ def controls(point, vdd):
 BIAS_GATE_DROP = 0.55
 
 
-def deck(setup, points, prefix, header=None, run_ns=RUN_NS):
+# solver options of a sweep, and the sets a point retries alone with
+# At ss and -40 C a few points (bands 5 and 6 near 0.43 and 0.71 V) find no
+# operating point, NaN at xbias.pb, with KLU and the shunts together, even from a
+# cold start. Each converged with one of the two dropped, so a failed point runs
+# again alone under each set in turn, and the sweep fails if none converges.
+OPTIONS = ".options klu rshunt=1e12"
+FALLBACK_OPTIONS = (".options rshunt=1e12", ".options klu")
+OP_FAILURE = re.compile(r"operating point could not|transient op failed|initial timepoint|"
+                        r"no such vector v\(ck\)|tran simulation\(s\) aborted|"
+                        r"can't get a name for analysis parameter", re.I)
+
+
+def deck(setup, points, prefix, header=None, run_ns=RUN_NS, options=OPTIONS):
     """One ngspice run with a transient of run_ns for each (band, vctrl) point."""
     if not points:
         raise ValueError("no points to sweep")
@@ -84,7 +99,7 @@ def deck(setup, points, prefix, header=None, run_ns=RUN_NS):
     lines = ["* oscillator sweep", setup.includes(header), CHAIN.format(**values),
              f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f}",
              f".nodeset v(xbias.pb)={setup.vdd - BIAS_GATE_DROP:.5f}",
-             ".option method=trap", ".options klu rshunt=1e12", ".save v(ck)", ".control",
+             ".option method=trap", options, ".save v(ck)", ".control",
              "set wr_singlescale", "set wr_vecnames"]
 
     # step the sources, then run each point from its own operating point
@@ -174,6 +189,43 @@ def describe(point):
     return f"band {point[0]} at {point[1]:.5f} V"
 
 
+def run_points(setup, points, run, header, run_ns):
+    """Run the points in one process, then each whose operating point failed alone.
+
+    Only operating-point failures are retried, under FALLBACK_OPTIONS in turn.
+    Any other ngspice error fails at once.
+    """
+    try:
+        return spice.run(deck(setup, points, run, header, run_ns), setup.dir, run)
+    except spice.SpiceError:
+        log = (setup.dir / f"{run}.log").read_text()
+        other = [line for line in spice.problems(log) if not OP_FAILURE.search(line)]
+        failed = [index for index in range(len(points)) if not (setup.dir / f"{run}_{index}.txt").exists()]
+        if other or not failed:
+            raise
+
+    # retry each failed point alone
+    for index in failed:
+        for options in FALLBACK_OPTIONS:
+            retry = f"{run}_retry{index}"
+            (setup.dir / f"{retry}_0.txt").unlink(missing_ok=True)
+            try:
+                spice.run(deck(setup, [points[index]], retry, header, run_ns, options), setup.dir, retry)
+            except spice.SpiceError:
+                retried = (setup.dir / f"{retry}.log").read_text()
+                if any(not OP_FAILURE.search(line) for line in spice.problems(retried)):
+                    raise
+                continue
+            (setup.dir / f"{retry}_0.txt").replace(setup.dir / f"{run}_{index}.txt")
+            print(f"sweep {run}: {describe(points[index])} found its operating point with "
+                  f"'{options}' alone", flush=True)
+            break
+        else:
+            raise spice.SpiceError(f"sweep {run}: {describe(points[index])} finds no operating point "
+                                   f"under any of {(OPTIONS,) + FALLBACK_OPTIONS}")
+    return log
+
+
 def sweep(setup, points, name, header=None):
     """Settled frequencies in Hz of the (band, vctrl) points, in order.
 
@@ -187,7 +239,7 @@ def sweep(setup, points, name, header=None):
         subset = [points[index] for index in indices]
         for index in range(len(subset)):
             (setup.dir / f"{run}_{index}.txt").unlink(missing_ok=True)
-        log = spice.run(deck(setup, subset, run, header, run_ns), setup.dir, run)
+        log = run_points(setup, subset, run, header, run_ns)
         read, unsettled = read_points(setup, subset, run, run_ns)
         found.update({indices[index]: value for index, value in read.items()})
         if not unsettled:

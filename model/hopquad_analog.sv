@@ -202,6 +202,13 @@ package hopquad_model;
   endfunction
 
   // Interpolate linearly between the temperatures at which the band was swept
+  // a band fitted at some temperature
+  function automatic bit has_curve(int band);
+    for (int t = 0; t < temp_count; t++)
+      if (curve_count[band][temp_order[t]] > 0) return 1'b1;
+    return 1'b0;
+  endfunction
+
   // and hold the ends
   function automatic real ring_frequency(int band, real v, real temp);
     int below, above, t;
@@ -401,6 +408,10 @@ module hopquad_ring (
 
   task automatic update();
     real share;
+    if ($isunknown(held_band)) begin
+      frequency = 0.0;
+      return;
+    end
     share = (1.0 - fixed_share) + fixed_share * fixed;
     frequency = freq_scale * ring_frequency(held_band, vctrl, temp_c) * share ** ring_exponent;
   endtask
@@ -418,11 +429,12 @@ module hopquad_ring (
   end
 
   // Carry the fixed share's gain over to the new band. A band that comes out
-  // of an unknown value (time zero, before reset) starts settled.
+  // of an unknown value (time zero, before reset) or of a band with no fitted
+  // curve (the loop bench fits its own band alone) starts settled.
   always @(band) begin
     if (loaded) begin
       advance();
-      if (!$isunknown(held_band) && !$isunknown(band))
+      if (!$isunknown(held_band) && !$isunknown(band) && has_curve(held_band) && has_curve(band))
         fixed = fixed * (ring_frequency(held_band, vctrl, temp_c) / ring_frequency(band, vctrl, temp_c))
                 ** (1.0 / ring_exponent);
       held_band = band;

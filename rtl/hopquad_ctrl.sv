@@ -16,7 +16,7 @@ module hopquad_ctrl #(
   parameter int WATCHDOG_CYCLES = 8,
   parameter int MONITOR_SETTLE_CYCLES = 32,
   parameter int MONITOR_STEP_CYCLES = 8,
-  parameter int FAST_CYCLES = 16
+  parameter int FAST_CYCLES = 24
 ) (
   input  logic       clk_ref,
   input  logic       rst_n,

@@ -10,7 +10,7 @@ module hopquad_ctrl_tb;
   localparam int OUTPUT_BITS = 29;
   localparam int CALIBRATION_LIMIT = 4000;
   localparam int STARTUP_CYCLES = 1536;
-  localparam int FAST_CYCLES = 16;
+  localparam int FAST_CYCLES = 24;
 
   // Case stimulus and its margins
   localparam real TARGET_HZ = 900.0e6;

@@ -160,18 +160,18 @@ def fake_ngspice(monkeypatch, speeds, calls):
 def test_sweep_reruns_only_unsettled_points_at_the_long_length(tmp_path, monkeypatch):
     calls = []
     settled, creeping = [900e6], [900e6] * 8 + [901e6] * 2
-    fake_ngspice(monkeypatch, {(0.4, 30.0): settled, (0.6, 30.0): creeping, (0.6, 60.0): [902e6]}, calls)
+    fake_ngspice(monkeypatch, {(0.4, 20.0): settled, (0.6, 20.0): creeping, (0.6, 40.0): [902e6]}, calls)
     freqs, _ = oscillator.sweep(TableSetup(tmp_path), [(1, 0.4), (2, 0.6)], "sweep")
-    assert [call[:2] for call in calls] == [("sweep", 30.0), ("sweep_long", 60.0)]
+    assert [call[:2] for call in calls] == [("sweep", 20.0), ("sweep_long", 40.0)]
     assert calls[1][2] == [0.6]
     assert freqs == [pytest.approx(900e6, rel=5e-5), pytest.approx(902e6, rel=5e-5)]
 
 
 def test_sweep_fails_on_a_point_still_unsettled_and_names_it(tmp_path, monkeypatch):
     calls = []
-    # steps at 24 and 54 ns, the middles of the two runs' windows
+    # steps at 16 and 36 ns, in the later halves of the two runs' windows
     creeping, still = [900e6] * 8 + [901e6] * 2, [900e6] * 9 + [901e6]
-    fake_ngspice(monkeypatch, {(0.4, 30.0): [900e6], (0.6, 30.0): creeping, (0.6, 60.0): still}, calls)
+    fake_ngspice(monkeypatch, {(0.4, 20.0): [900e6], (0.6, 20.0): creeping, (0.6, 40.0): still}, calls)
     with pytest.raises(oscillator.UnsettledError, match="band 2 at 0.60000 V"):
         oscillator.sweep(TableSetup(tmp_path), [(1, 0.4), (2, 0.6)], "sweep")
 
@@ -189,3 +189,60 @@ def test_sweep_fails_on_a_missing_table(tmp_path, monkeypatch):
     monkeypatch.setattr(oscillator.spice, "run", lambda text, folder, name: "")
     with pytest.raises(measure.MeasureError, match="cannot read"):
         oscillator.sweep(TableSetup(tmp_path), [(1, 0.4)], "sweep")
+
+
+# operating-point retries
+
+OP_LINES = ("Error: Transient op failed, timestep too small\n"
+            "Error: The operating point could not be simulated successfully.\n"
+            "tran simulation(s) aborted\nError: no such vector v(ck)\n")
+
+
+def flaky_ngspice(monkeypatch, fails, calls, error=OP_LINES):
+    """Write each point's table unless (vctrl, options) is in fails, then fail as ngspice does."""
+    def run(text, folder, name):
+        options = next(line for line in text.splitlines() if line.startswith(".options"))
+        points = [float(line.split()[-1]) for line in text.splitlines() if line.startswith("alter vcontrol")]
+        calls.append((name, options, points))
+        failed = False
+        for index, volts in enumerate(points):
+            if (volts, options) in fails:
+                failed = True
+                continue
+            time, ck = clock([900e6 * volts / 0.4], 30e-9, step=5e-12)
+            rows = "\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(time, ck))
+            (folder / f"{name}_{index}.txt").write_text("time v(ck)\n" + rows + "\n")
+        log = error if failed else "rusage all\n"
+        (folder / f"{name}.log").write_text(log)
+        if failed:
+            raise oscillator.spice.SpiceError(f"ngspice failed on {name}.sp:\n{log}")
+        return log
+    monkeypatch.setattr(oscillator.spice, "run", run)
+
+
+def test_point_without_operating_point_retries_alone_under_the_next_options(tmp_path, monkeypatch):
+    calls = []
+    fails = {(0.6, oscillator.OPTIONS), (0.6, oscillator.FALLBACK_OPTIONS[0])}
+    flaky_ngspice(monkeypatch, fails, calls)
+    freqs, _ = oscillator.sweep(TableSetup(tmp_path), [(1, 0.4), (2, 0.6), (3, 0.5)], "sweep")
+    assert [(call[1], call[2]) for call in calls] == [
+        (oscillator.OPTIONS, [0.4, 0.6, 0.5]),
+        (oscillator.FALLBACK_OPTIONS[0], [0.6]),
+        (oscillator.FALLBACK_OPTIONS[1], [0.6])]
+    assert freqs == [pytest.approx(f, rel=5e-5) for f in (900e6, 1350e6, 1125e6)]
+
+
+def test_point_without_operating_point_under_every_option_set_fails_and_is_named(tmp_path, monkeypatch):
+    calls = []
+    fails = {(0.6, options) for options in (oscillator.OPTIONS,) + oscillator.FALLBACK_OPTIONS}
+    flaky_ngspice(monkeypatch, fails, calls)
+    with pytest.raises(oscillator.spice.SpiceError, match="band 2 at 0.60000 V finds no operating point"):
+        oscillator.sweep(TableSetup(tmp_path), [(1, 0.4), (2, 0.6)], "sweep")
+
+
+def test_other_ngspice_errors_are_not_retried(tmp_path, monkeypatch):
+    calls = []
+    flaky_ngspice(monkeypatch, {(0.6, oscillator.OPTIONS)}, calls, error="Error: unknown subckt: ring\n")
+    with pytest.raises(oscillator.spice.SpiceError, match="unknown subckt"):
+        oscillator.sweep(TableSetup(tmp_path), [(1, 0.4), (2, 0.6)], "sweep")
+    assert len(calls) == 1
