@@ -92,16 +92,16 @@ The lowest bandwidth, 1.617 MHz, is N = 20 at ss and 125 °C on band 6, picked a
 
 ### Jitter, quadrature and logic
 
-Random jitter is an estimate from `.noise` at frozen states of the ring and the ring's impulse sensitivity, combined through the linear loop from 10 kHz to 25 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The figures below come from `jitter` and `iq` in the sign-off run of commit c52b8da (schematic).
+Random jitter is an estimate from `.noise` at frozen states of the ring and the ring's impulse sensitivity, combined through the linear loop from 10 kHz to 25 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The control path's noise is taken on the sensitivity-weighted sum of the ring's bias lines (`vbn`, `vbnf`, `vbp`), and the loop carries the pump's measured pulsed gain. The figures below are from `SIGNOFF_CORNER=.. python3 -m hopquad.jitter` on commit 4c7d995 (schematic), not yet from a sign-off run.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Random jitter, estimate (ps rms) | 12 | 26.5 | 22.6 | 29.7 |
-| of it: control path (bias, band DAC, V-I, replica) | | 26.0 | 22.1 | 29.1 |
-| of it: ring devices | | 4.8 | 4.2 | 5.6 |
-| of it: filter resistor, pump, dividers, reference | | 1.53, 0.71, 0.09, 0.06 | 1.83, 0.81, 0.16, 0.08 | 1.26, 0.62, 0.06, 0.05 |
+| Random jitter, estimate (ps rms) | 12 | 8.70 | 9.09 | 8.74 |
+| of it: control path | | 7.19 | | |
+| of it: ring devices | | 4.63 | | |
+| of it: filter resistor, pump | | 1.47, 0.68 | | |
 
-Before the bias filters the same bench gave 40.3, 38.2 and 39.2 ps at tt, ss and ff, 38 to 40 ps of it from the control path (`make jitter-corners` on the circuits of commit 9370421). Devices on the tuning path (the replica diode, the band DAC mirrors, the V-I sum mirrors) now set the control share, so the row stays open. The phase noise by source is in `doc/plots/phase_noise.png` (`make phase-noise-plot` after `make jitter`), drawn from the tt run before the bias filters.
+At tt the control share splits by block into the V-I (5.44 ps), the replica and tuning diodes (3.47), the band DAC's `iin` side (2.96) and the bias core (0.86). On the circuits before the control-path change the same bench gave 25.6 ps at tt, 14.3 ps of the control share from the band DAC's fixed side. The phase-noise plot in `doc/plots/phase_noise.png` predates this change.
 
 The `iq` row runs 16 mismatch samples at each corner, with mismatch in every device, and takes the worst of N = 16, 18 and 20 at the loaded outputs. Every one of the 48 samples is under the 3° limit: the worst is 2.18° at tt, 2.48° at ss and 2.41° at ff. Without mismatch `ck` duty is 49.6 to 50.3 % and the error at most 0.11° at every corner (`make iq-nominal`, run on the circuits of commit 9370421).
 
@@ -127,7 +127,7 @@ From the block testbenches (`make bench-<block> CORNER=<corner>`, schematic). Th
 
 The pump has no dead zone at any corner: its net charge rises through zero in every 5 ps step, although the shortest reset pulse is 110 ps at ff.
 
-The `bias` testbench (`make bench-bias CORNER=..`, or `python3 -m hopquad.blockbench bias --corner .. --temp ..` for the other temperature end) compares the operating point at full supply with a power-up from zero supply in 1 µs. At tt, ss and ff, each at -40 and 125 °C, every output current ends within 0.04 % of its operating point, so the core starts into the same state. The filtered `ib_ring` comes within 1 % of its final value 11.9 to 15.7 µs after the ramp starts at tt and ff, and 17.5 to 18.8 µs at ss, so you should release `rst_n` no sooner than 25 µs after the supply is up.
+The `bias` testbench (`make bench-bias CORNER=..`, or `python3 -m hopquad.blockbench bias --corner .. --temp ..` for the other temperature end) compares the operating point at full supply with a power-up from zero supply in 1 µs. At tt, ss and ff, each at -40 and 125 °C, every output current ends within 0.04 % of its operating point, so the core starts into the same state. The filtered `ib_ring` comes within 1 % of its final value 11.9 to 15.7 µs after the ramp starts at tt and ff, and 17.5 to 18.8 µs at ss. The logic holds the preset for 1536 reference cycles (30.7 µs) after `rst_n`, so `rst_n` can be released with the supply.
 
 ## Running it
 
@@ -180,7 +180,7 @@ The top level adds `band2..0`, `nsel1..0`, `cp_en`, `preset`, `div_rstb`, `mon_c
 
 ## Control logic
 
-`rtl/hopquad_ctrl.sv` runs on `clk_ref` (50 MHz) with an active-low asynchronous reset, and counts `fb` in its own clock domain. After reset it holds `div_rstb` low, `preset` high and `cp_en` low for 384 reference cycles (about six time constants of the preset path), then searches the band by a binary search of 128-cycle counts of `fb`, closes the loop and reads the window comparator every 256 cycles. Only `win_hi` at band 7 or `win_lo` at band 0 ends in `error`, with `cp_en` low and `preset` high; a window step back to the band it came from ends the search there and sets `drift`. Lock is declared after four consecutive 32-cycle counts of exactly 32, sampled on the falling edge of `clk_ref`. After lock the count differences add up, and loss of lock is declared when the sum reaches ±2. A watchdog in the `fb` domain drops `lock` after 8 `fb` cycles without a reference edge and sets a sticky reference-lost bit. A write to CTRL that changes `nsel` restarts the sequence. Writes in the first two reference cycles after `rst_n` rises are ignored, because the register block sits behind a two-flop reset synchroniser.
+`rtl/hopquad_ctrl.sv` runs on `clk_ref` (50 MHz) with an active-low asynchronous reset, and counts `fb` in its own clock domain. After reset it holds `div_rstb` low, `preset` high and `cp_en` low for 1536 reference cycles, which covers the bias's settling after power-up, and holds `fast` high (the ring's fixed-share filter bypassed) in start-up, the search and for 24 cycles after every band change, then searches the band by a binary search of 128-cycle counts of `fb`, closes the loop and reads the window comparator every 256 cycles. Only `win_hi` at band 7 or `win_lo` at band 0 ends in `error`, with `cp_en` low and `preset` high; a window step back to the band it came from ends the search there and sets `drift`. Lock is declared after four consecutive 32-cycle counts of exactly 32, sampled on the falling edge of `clk_ref`. After lock the count differences add up, and loss of lock is declared when the sum reaches ±2. A watchdog in the `fb` domain drops `lock` after 8 `fb` cycles without a reference edge and sets a sticky reference-lost bit. A write to CTRL that changes `nsel` restarts the sequence. Writes in the first two reference cycles after `rst_n` rises are ignored, because the register block sits behind a two-flop reset synchroniser.
 
 The monitor reading runs on request: a 6-bit SAR on the ladder code in two passes, `mon_swap` low and then high. `mon_cmp` is 1 when the XOR average is above the ladder with `mon_swap` low, and the logic inverts the swapped pass. Code 0 is 82° and each code 0.25°, and the reading is the mean of the two codes.
 

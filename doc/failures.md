@@ -257,3 +257,28 @@ The pump change was taken back after a sign-off run that also held jitter attemp
 ## Bias cascodes on the diode side leave saturation hot
 
 The bias supply sweep (`make bench-biasdc`) fails at ff and 125 °C, where `ib_ring` reads 2.8 % and `ib_vi` 2.4 % above their diode branches and the core sink in the ring reference carries 0.970 of its share. Half of the current in the cascode bias comes from the core, so `vcasn` rises 48 to 72 mV from -40 to 125 °C, while the `ib_ring` diode gate `nr` falls 63 to 75 mV. The diode-side cascodes XMRC and XMZC and the sink's cascode XMRK are then 83 to 182 mV below the model's vdss at 125 °C at every corner, and the diodes see less drain voltage than their output copies. The fix is open (design review B6). A cascode voltage that follows the diode gates, or a cascode bias fed from vdd/R alone with the core kept only for start-up, should bring the copies within 1 %, and the cold margins at ss (XMRN 6 mV and XM_ib_ring 10 mV above vdss) must be checked again after it.
+
+## Fixed share split off the tuning path
+
+Earlier attempts degenerated the band DAC and ran out of V-I headroom under mismatch. The fixed share of the ring current (58 to 67 % of a cell tail at the lock points) now has its own diode and its own half of every tail, behind 1.04 MΩ and 20 pF with a bypass (`fast`) that the logic closes through every band change. The tuning chain (V-I output, the band DAC's `iin` side, the tuning diode) runs at eight times its first current with no degeneration, the V-I segments at four times, and the replica at full scale. The `jitter` bench (schematic, estimate) gives 8.70, 9.09 and 8.74 ps at tt, ss and ff, for about 1.1 mW more. Four `iq` mismatch samples at ss all tuned, with at most 1.73° of quadrature error.
+
+## Sweep points without an operating point at ss and -40 °C
+
+With the new control path, four of forty `osc` points at ss and -40 °C (bands 5 and 6 near 0.43 and 0.71 V) found no operating point, NaN at `xbias.pb`, with KLU and the 1 TΩ shunts together, even run alone from a cold start. Each converged with one of the two dropped. The sweep now runs such a point again alone under each of those option sets in turn, and fails if none converges. Dropping the shunts alone or KLU alone did not serve every point. A V-I sum mirror at 1 µm length made it worse, and it went back to 0.5 µm.
+
+## Jitter bench left out the noise on vbp
+
+The jitter bench took the control path's noise on `vbn` alone, so the replica's `XN2` and the load diodes reached the ring through `vbp` uncounted. It now measures the ring's gain to each bias line with the others held and runs `.noise` on their weighted sum, which counts correlated sources once. The pump's measured pulsed gain (19.8 µA against the 18 µA assumed) widens the loop to 2.17 MHz. On the old circuits at tt the estimate went from 26.5 to 25.6 ps.
+
+## Oscillator points read before the ring had settled
+
+Each `osc` point ran 13 ns and was read while the bias lines were still recovering from the ring's first edges, 0.19 to 0.89 % low. Points now run 20 ns and are measured over their last 12 ns, and a point whose half windows differ by more than 0.05 % runs again for 40 ns. A 30 ns run tripled the bench's CPU on the old ring, whose bias lines recovered with a 4 to 10 ns time constant.
+
+## Stacked bias diodes stopped the ff loop's settling probe
+
+A repair of design review B6, with the `nm`, `nz` and `nr` references as diodes under stacked cascode diodes, passed `make bench-biasdc` at every corner and temperature end, but the ff loop's settling probe then stopped on a too-small time step at `xbias.pb`. The old bias passed the same deck. The repair was not taken in, and B6 stays open.
+
+## A bypass tied to preset froze the band
+
+In the model with the ring's bypass on `preset`, a target 1 % below band 3 at `vmid` ended the search on band 2, because the fixed share still lagged at the window read, and `vctrl` settled above the window with `drift` set. The logic now drives `fast` from its own flip-flop for 24 reference cycles after every band change (the filter node comes within 1 % in 284 to 350 ns at tt).
+
