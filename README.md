@@ -74,6 +74,8 @@ The whole transistor loop (`make loop-whole CORNER=..`, every block on transisto
 | Time points | | 130,153 | 126,521 | 136,095 |
 | CPU minutes of the bench, under a load of about 10 runs on 8 cores | | 39.8 | 39.4 | 42.9 |
 
+On the control-path change (the circuits of commit 4c7d995, with the oscillator sweep then at 30 ns a point), `make loop-whole CORNER=tt` locked with a step of 100.45 ps at the first pumped edge, a static phase error of 41.78 ps, an offset spread of 1.56 ps, settling within 5 ps in 1.08 µs, a spur of -72.3 dBc and 6.78 mW of supply power (80.6 CPU minutes under a load of about 10 runs on 8 cores). The table above predates that change, and ss and ff were not run on it.
+
 An earlier run of the same target, with the preset taken from the oscillator sweep without the trim, did not settle within 2.5 µs at any corner (see `doc/failures.md`).
 
 ### Model
@@ -192,7 +194,7 @@ The monitor reading runs on request: a 6-bit SAR on the ladder code in two passe
 | 3 | MONITOR | signed error in 0.125° steps [6:0], valid [7]; a write starts a reading |
 | 4 | ID | 0x51 |
 
-`make logic` runs its self-checking testbench around the model in Icarus Verilog, and `make logic-synth` maps it onto the kit's typical standard cells through Yosys (835 cells, 15,090 µm² in a run of `make logic-synth` after the start-up hold went to 384 cycles). The kit's OpenROAD flow has not been run on it yet.
+`make logic` runs its self-checking testbench around the model in Icarus Verilog, and `make logic-synth` maps it onto the kit's typical standard cells through Yosys (854 cells, 15,674 µm² in a run of `make logic-synth` with the 1536-cycle start-up hold and the `fast` flip-flop at a 16-cycle hold, before it went to 24). The kit's OpenROAD flow has not been run on it yet.
 
 ## Benches
 
