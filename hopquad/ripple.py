@@ -60,18 +60,9 @@ def cpu_seconds():
 def cell_lines(netlist, cell):
     """Words of each line of one subcircuit, continuations joined and comments dropped."""
     try:
-        text = netlist.read_text().lower()
+        joined = spice.netlist_lines(netlist)
     except OSError as exc:
         raise RippleError(f"{netlist}: cannot read ({exc.strerror})") from None
-    joined = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and joined:
-            joined[-1] += " " + line.lstrip()[1:]
-        else:
-            joined.append(line.strip())
     found, inside = [], False
     for line in joined:
         words = line.split()

@@ -39,20 +39,9 @@ def ring_lines(netlist, cell="ring"):
 
 def _cell_lines(netlist, cell):
     try:
-        text = netlist.read_text().lower()
+        joined = spice.netlist_lines(netlist)
     except OSError as exc:
         raise ValueError(f"{netlist}: cannot read ({exc.strerror})") from None
-
-    # join continuation lines and drop comments
-    joined = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and joined:
-            joined[-1] += " " + line.lstrip()[1:]
-        else:
-            joined.append(line.strip())
 
     inside = False
     for line in joined:

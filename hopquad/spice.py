@@ -94,3 +94,17 @@ def figures(log):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def netlist_lines(path):
+    """Lines of a netlist in lower case, comments dropped and continuations joined."""
+    joined = []
+    for line in path.read_text().lower().splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+    return joined
