@@ -34,10 +34,15 @@ RING_STEP = 20e-12
 # The settling run's time step follows the reference, and its tolerances are
 # tightened so that step control, not the step limit, resolves each edge.
 # With ngspice's defaults a 50 ps edge read up to 20 ps off. These tolerances
-# now and then stop on a too small step at the bias core's pb node, which the
-# second set rides through, so the whole settling stage reruns with it once.
+# now and then stop on a too small step at the bias core's pb node. At ff on the
+# control-path change both sets stopped at the first fb edge with a 400 ps step
+# limit and both ran through with 200 ps, so the whole settling stage (probe,
+# align runs, main run) reruns on the next (step, options) pair of the ladder,
+# and every run of one stage shares its step.
 SETTLING_STEP = PERIOD / 50
 SETTLING_OPTIONS = ("reltol=2e-4 trtol=2", "reltol=2e-4 trtol=2 gmin=1e-15")
+SETTLING_TRIES = tuple((step, options) for step in (SETTLING_STEP, SETTLING_STEP / 2)
+                       for options in SETTLING_OPTIONS)
 
 # The reference edges of the probe move the ring's phase by tens of ps, so short
 # runs with the main run's own stimulus line the first pumped edge up.
@@ -614,9 +619,9 @@ def run_whole(setup, band, n, vlock, stop, report):
 # Settling run with the behavioural ring and dividers
 
 def run_settling(setup, band, n, fit, span, vfit, stop, report, fb_edge=FB_EDGE,
-                 options=SETTLING_OPTIONS[0]):
+                 options=SETTLING_OPTIONS[0], step_limit=SETTLING_STEP):
     def make_deck(rising, enable_at, run_stop, save):
-        return settling_deck(setup, band, n, fit, vfit, rising, enable_at, run_stop, SETTLING_STEP,
+        return settling_deck(setup, band, n, fit, vfit, rising, enable_at, run_stop, step_limit,
                              save, fb_edge, options)
 
     # main run with the stepped reference
@@ -625,7 +630,7 @@ def run_settling(setup, band, n, fit, span, vfit, stop, report, fb_edge=FB_EDGE,
     save = ["v(ref)", "v(fb)", "v(vctrl)", "v(lead)"]
     deck = make_deck(stim.rising, stim.enable_at, stop, save)
     log = run_preset(setup, deck, "settling")
-    waves, ref, fb, stats = read_run(setup, stop, SETTLING_STEP, log, "settling run")
+    waves, ref, fb, stats = read_run(setup, stop, step_limit, log, "settling run")
 
     # The fitted curve holds near the points it came from, so vctrl must stay there.
     vctrl = waves["v(vctrl)"][waves["time"] >= anchor]
@@ -652,6 +657,29 @@ def run_settling(setup, band, n, fit, span, vfit, stop, report, fb_edge=FB_EDGE,
     vsettled = float(np.mean(waves["v(vctrl)"][window]))
     report.figure("settling_vctrl", vsettled, 5)
     return dict(lock=lock, step=step, anchor=anchor, times=times, offsets=offsets, vsettled=vsettled)
+
+
+def settle(setup, band, n, fit, span, vfit, stop, report, fb_edge, tries=SETTLING_TRIES,
+           runner=None):
+    """The settling stage on the first (step limit, options) pair of tries that runs through.
+
+    Only a stop on a too small time step moves on to the next pair; any other
+    failure, or a stop on the last pair, is raised.
+    """
+    runner = runner or run_settling
+    for index, (step_limit, options) in enumerate(tries):
+        print(f"loop: settling run with a {step_limit * 1e12:.0f} ps step limit and .options {options}",
+              flush=True)
+        try:
+            settled = runner(setup, band, n, fit, span, vfit, stop, report, fb_edge, options, step_limit)
+        except spice.SpiceError as exc:
+            if "timestep too small" not in str(exc).lower() or index == len(tries) - 1:
+                raise
+            print("loop: the settling run stopped on a too small time step", flush=True)
+            continue
+        report.figure("settling_step_limit_ps", step_limit * 1e12, 0)
+        return settled
+    raise ValueError("no settling tries given")
 
 
 # Ten reference cycles of the whole transistor loop, started in lock
@@ -841,15 +869,7 @@ def main(argv):
 
         print("loop: static phase error, step and settling are from the settling run", flush=True)
         span = (fit_points[0][0] - FIT_MARGIN, fit_points[-1][0] + FIT_MARGIN)
-        for options in SETTLING_OPTIONS:
-            print(f"loop: settling run with .options {options}", flush=True)
-            try:
-                settled = run_settling(setup, band, n, fit, span, vfit, stop, report, fb_edge, options)
-                break
-            except spice.SpiceError as exc:
-                if "timestep too small" not in str(exc).lower() or options == SETTLING_OPTIONS[-1]:
-                    raise
-                print("loop: the settling run stopped on a too small time step", flush=True)
+        settled = settle(setup, band, n, fit, span, vfit, stop, report, fb_edge)
         report.cpu("settling")
         short = 0
         if settled:

@@ -266,3 +266,56 @@ def test_run_preset_fails_without_a_solution_or_preset(tmp_path, monkeypatch):
         loop.run_preset(setup, deck, "probe")
     with pytest.raises(RuntimeError, match="no .ic"):
         loop.run_preset(setup, "* whole loop\n.end\n", "probe")
+
+
+class _Runs:
+    """A settling runner that stops on a too small step for its first failing tries."""
+
+    def __init__(self, failing, message="doAnalyses: TRAN:  Timestep too small; trouble with node \"xbias.pb\""):
+        self.failing, self.message, self.calls = failing, message, []
+
+    def __call__(self, setup, band, n, fit, span, vfit, stop, report, fb_edge, options, step_limit):
+        self.calls.append((step_limit, options))
+        if len(self.calls) <= self.failing:
+            raise loop.spice.SpiceError(self.message)
+        return {"step_limit": step_limit, "options": options}
+
+
+def _settle(runs, tries=loop.SETTLING_TRIES):
+    report = loop.Report()
+    settled = loop.settle(None, 0, 18, None, None, None, 1e-6, report, loop.FB_EDGE, tries, runs)
+    return settled, report
+
+
+def test_settling_ladder_halves_the_step_after_both_option_sets_stop():
+    runs = _Runs(failing=2)
+    settled, _ = _settle(runs)
+    assert runs.calls == list(loop.SETTLING_TRIES[:3])
+    assert settled["step_limit"] == pytest.approx(loop.SETTLING_STEP / 2)
+    assert settled["options"] == loop.SETTLING_OPTIONS[0]
+
+
+def test_settling_ladder_takes_the_first_pair_that_runs():
+    runs = _Runs(failing=0)
+    settled, _ = _settle(runs)
+    assert runs.calls == [loop.SETTLING_TRIES[0]]
+    assert settled["step_limit"] == pytest.approx(loop.SETTLING_STEP)
+
+
+def test_settling_ladder_raises_when_every_pair_stops():
+    runs = _Runs(failing=len(loop.SETTLING_TRIES))
+    with pytest.raises(loop.spice.SpiceError):
+        _settle(runs)
+    assert len(runs.calls) == len(loop.SETTLING_TRIES)
+
+
+def test_settling_ladder_raises_other_failures_at_once():
+    runs = _Runs(failing=1, message="ngspice failed: singular matrix")
+    with pytest.raises(loop.spice.SpiceError):
+        _settle(runs)
+    assert len(runs.calls) == 1
+
+
+def test_settling_ladder_keeps_one_step_for_each_pair():
+    steps = [step for step, _ in loop.SETTLING_TRIES]
+    assert steps == sorted(steps, reverse=True) and steps[-1] == pytest.approx(loop.SETTLING_STEP / 2)

@@ -282,3 +282,7 @@ A repair of design review B6, with the `nm`, `nz` and `nr` references as diodes 
 
 In the model with the ring's bypass on `preset`, a target 1 % below band 3 at `vmid` ended the search on band 2, because the fixed share still lagged at the window read, and `vctrl` settled above the window with `drift` set. The logic now drives `fast` from its own flip-flop for 24 reference cycles after every band change (the filter node comes within 1 % in 284 to 350 ns at tt).
 
+
+## The ff settling probe stopped at the first fb edge
+
+In the sign-off run of commit 83a263c (`bash .ci/run` in a clean clone) the `loop` bench at ff stopped in its settling probe with "Timestep too small" at `xbias.pb`, 9.8 ns into the run, where the behavioural `fb` makes its first edge. The retry with `gmin=1e-15` stopped at the same point, and so did the deck without KLU, without the 1 TΩ shunts or with a tighter `abstol`. With the step limit at 200 ps instead of 400 ps, both option sets ran through. The settling stage (probe, align runs and main run, all at one step limit) now runs on a ladder of the two option sets at 400 ps and then at 200 ps, prints the step limit it took, and fails only when all four stop. `signoff sim signoff/hopquad.toml loop --corner ff` then took the 200 ps pair and locked.
