@@ -19,8 +19,12 @@ module hopquad_ctrl_tb;
   localparam real COUNT_MARGIN = 2.0 / 128.0;
   localparam real THRESHOLD_MARGIN = 0.02;
   localparam real UNREACHABLE_MARGIN = 0.15;
-  localparam int LAG_BAND = 2;
-  localparam real LAG_BELOW = 0.01;
+  // The fixed-lag case puts the target LAG_BELOW under band LAG_BAND + 1 at vmid.
+  // It must stay over 1/129 for that band to count above 128, and with the
+  // curves of model/nominal.params band 0 then locks 2 to 3 mV above the window
+  // top at both supplies (bands 2, 4 and 6 lock just inside it at 1 %).
+  localparam int LAG_BAND = 0;
+  localparam real LAG_BELOW = 0.0085;
 
   localparam logic [2:0] ADDR_CTRL = 3'd0;
   localparam logic [2:0] ADDR_STATUS = 3'd1;
