@@ -215,9 +215,64 @@ Not run for this review: mismatch in the bias block, supply ripple at a frequenc
      - Headroom hot. ``vcasn`` carries half of its current from the core and rises 48 to 72 mV from -40 to 125 °C, while the ``ib_ring`` diode gate ``nr`` falls 63 to 75 mV. The diode-side cascodes XMRC and XMZC and the core-sink cascode XMRK then fall below vdss at 125 °C at every corner, and at ff already at 27 °C (XMRC by 105 mV at ss, 145 mV at tt and 182 mV at ff, at 125 °C), and the sink XMRS by 23 to 47 mV. The copies read high. ``ib_ring`` is 1.0 to 2.8 % above its diode branch and ``ib_vi`` 0.8 to 2.4 %, and the sink carries 0.97 to 0.99 of its share. At ff and 125 °C this takes about a quarter of the designed 12 % turn of ``ib_ring`` away. The ``osc`` drift figures already contain the effect.
      - degrades margin
      - Open. Bias the gates of XMRC, XMZC and XMRK from a cascode voltage that follows the diode gates, or feed XRK from vdd/R alone and keep the core share only as the start-up path of the cascode bias. ``ring_copy_ratio`` and ``vi_copy_ratio`` at 125 °C should then come within 1 %, with B5's cold margins checked again.
-     - ``make bench-biasdc CORNER=ff``, which fails at 125 °C on its 2 % copy limit (``ring_copy_ratio`` 1.028, ``vi_copy_ratio`` 1.024, ``sink_ratio`` 0.970).
+     - ``make bench-biasdc CORNER=ff``, which fails at 125 °C on its 2 % copy limit (``ring_copy_ratio`` 1.028, ``vi_copy_ratio`` 1.024, ``sink_ratio`` 0.970). A repair with the ``nm``, ``nz`` and ``nr`` references as diodes under stacked cascode diodes passed ``make bench-biasdc`` at every corner and temperature end, but the ff loop's settling probe then stopped on a too-small time step at ``xbias.pb``, so it was not taken in (open: ``bias_cascode_repair_loop``).
    * - B7
      - Start-up and the filter. The ``bias`` testbench powers the block up from zero supply at each corner and both temperature ends, ss at 1.14 V included. Every output ends within 0.04 % of its operating point, so the core starts into the right state, and ``ib_ring`` comes within 1 % 11.9 to 15.7 µs after the ramp starts at tt and ff and 17.5 to 18.8 µs at ss. The filter's time constant is 1.95 µs nominal and about 2.4 µs with both passives at their high corner, so by arithmetic the filter alone needs 9 to 11 µs to come within 1 %, most of that time. The logic holds the preset for 384 reference cycles (7.68 µs) after ``rst_n``, and nothing on chip delays ``rst_n`` after power-up. The README asks you to wait 25 µs, but a host that releases ``rst_n`` with the supply lets the band search run while ``ib_ring`` is still settling, and the band it picks can be one band off until the window read moves it. That case was not simulated.
      - risk of a wrong band
-     - Open. Hold the start-up for about 1280 reference cycles (25.6 µs) in the logic, or state the 25 µs as a requirement in the datasheet. A shorter filter would cut jitter margin, which is already short (N1).
-     - ``make bench-bias CORNER=tt|ss|ff`` and ``--temp -40`` (README, Blocks). A logic or model case that releases ``rst_n`` with the supply is not built.
+     - The logic now holds the preset for 1536 reference cycles (30.7 µs) after ``rst_n``, and the README no longer asks for a delay: ``rst_n`` may rise with the supply. The filter was not shortened.
+     - ``make bench-bias CORNER=tt|ss|ff`` (and ``--temp -40``) powers the bias up with a ``rst_n`` that ramps with the supply, takes the hold as starting where ``rst_n`` crosses half the supply, reads the hold from the RTL's ``STARTUP_CYCLES``, and fails unless every output comes within 1 % by three quarters of the hold. No logic or model run covers a power-up.
+
+Review of the random jitter
+---------------------------
+
+The ``jitter`` bench gave 26.5, 22.6 and 29.7 ps at tt, ss and ff against the specification's 12 ps, and 22 to 29 ps of it came from the control path. A reading of ``hopquad/jitter.py`` and ``hopquad/noise_budget.py``, the bench's control-path ``.noise`` deck at tt summed by device, and what-if runs on that deck found the rows below. The fixes are in the circuits of commit 4c7d995, and every figure is from the schematic. Random jitter is an estimate from ``.noise`` at frozen states and the ring's impulse sensitivity, taken through the linear loop, not a transient measurement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - J0
+     - The plan's jitter budget had lines for the ring (8 ps), the pump (3 ps), the filter resistor (3 ps) and the reference and dividers (4 ps), and none for the control path: every current that sets the ring's frequency between the filter and the ring (V-I, bias, band DAC, replica). That path gave 22 to 29 ps of the 22.6 to 29.7 ps the bench estimated.
+     - misses random_jitter
+     - The budget counts the control path as a source of its own, and the bench prints it and its split by block (J1).
+     - ``jitter`` at tt, ss and ff (``rj_ps`` and its shares). README, Jitter.
+   * - J1
+     - The control path. At tt the band DAC's fixed (``ibias``) side gave 14.8 ps, the replica diode 10.8, the V-I 10.4, the DAC's ``iin`` side 10.1 and the ``ib_ring`` filter and output 9.9 (root-sum-square shares of 25.9 ps). The fixed share of the ring current, 58 to 68 % of each tail with no part in tuning, passed through the same small mirrors and the replica diode and was copied 7.6 times into each tail. Degenerating the DAC (attempts 2 and 3 in ``doc/failures.md``) reached 19.0 ps and took the V-I out of saturation under mismatch, so bands stopped tuning in 32 of 48 ``iq`` samples.
+     - misses random_jitter
+     - The fixed share has its own diode and its own half of each cell tail, on a line ``vbnf`` filtered by 1.04 MΩ and about 20 pF. The tuning chain (V-I output, DAC ``iin`` side, tuning diode) runs at eight times its first current at the same current density, the V-I segments at four times, and the replica at full scale. The estimate is 8.70, 9.09 and 8.74 ps at tt, ss and ff, for about 1.1 mW. At tt the control share is 7.19 ps: V-I 5.44, replica and tuning diodes 3.47, DAC ``iin`` side 2.96, bias core 0.86.
+     - ``SIGNOFF_CORNER=tt|ss|ff python3 -m hopquad.jitter`` on commit 4c7d995, and the ``jitter`` bench of ``signoff run``. The ``iq`` bench's mismatch samples check that the bands still tune (4 samples at ss run on 4c7d995; the 48 are run in sign-off).
+   * - J2
+     - The bench took the control path's noise on ``vbn`` alone. The replica's ``XN2`` and the load diodes reach the ring through ``vbp`` (∂f/∂vbp = -1.87 GHz/V with ``vbn`` held), about 3.9 ps at tt on the old circuits.
+     - understates random_jitter
+     - The bench measures the ring's gain to each bias line (``vbn``, ``vbnf``, ``vbp``) with the others held and runs ``.noise`` on their gain-weighted sum, so a source that reaches two lines is counted once with its correlation. The loop carries the pump's measured pulsed gain.
+     - ``jitter`` (``hopquad/sensitivity.py``, ``benches/sensitivity.sp``, ``benches/control_noise.sp``), with unit tests in ``tests/test_sensitivity.py``.
+   * - J3
+     - The 520 kΩ filter resistor ``XRFR`` on the ``ib_ring`` mirror gate had its 80 kHz corner inside the 0.1 to 2 MHz span where the loop passes oscillator noise, and at 100 kHz its thermal noise was 34.5 % of the ``vbn`` noise.
+     - misses random_jitter
+     - The fixed share now sits behind the 1.04 MΩ and 20 pF of ``vbnf`` (corner about 7.7 kHz), below the 10 kHz start of the jitter band. ``XRFR`` is still in ``bias.sp``; its share at tt is inside the bias core's 0.86 ps.
+     - ``jitter`` split by block.
+   * - J4
+     - Supply ripple. The ring runs from the supply, and the loop passes supply-induced phase near its bandwidth. Before the control-path change, at tt in band 4 with ``vctrl`` held, the ring pushed 57.8, 34.4, 17.5 and 42.9 MHz per 100 mV at DC, 100 kHz, 1 MHz and 10 MHz, and 20 mV peak at 1 MHz gave 441 ps peak at the ring through the loop's error transfer. The specification sets no row for it.
+     - degrades margin
+     - Open. The plan's remedy is a regulated rail for the ring, band DAC, replica, V-I and bias references, after the specification is built. The ring and the V-I with its taps stay on one rail, and band 7's window top at ss keeps the plan's 4 % with the ring's supply 50 mV low (open: ``ring_low_rail_margin``).
+     - ``make ripple CORNER=tt`` (outside CI), with ``make ripple-check`` comparing the method with a running ring. The figures before and after the change are in the README.
+   * - O1
+     - The oscillator sweep ran each point 13 ns and measured the last 9 ns, while the bias lines were still recovering from the ring's first edges. At tt and -40 °C all 40 points read the second half-window 0.29 to 0.70 % faster than the first, and that was the loop probes' +0.32 to +0.49 % offset, which the loop's preset trims and the model's fitted offset had worked round.
+     - degrades margin, hides an error
+     - Points run 20 ns and are measured over their last 12 ns; a point whose half-windows differ by more than 0.05 % runs again for 40 ns and fails if it still differs. A point with no operating point runs again alone under other solver options.
+     - ``osc`` at every corner and both temperature ends, and unit tests in ``tests/test_oscillator.py``. The loop's pump-off probes still trim the preset (open: ``oscillator_sweep_offset``).
+   * - P1
+     - A bypass of the fixed-share filter tied to ``preset`` opens at the last search step, which changes the band on the edge that drops ``preset``. In the model, a target 1 % below band 3 at ``vmid`` ended the search on band 2 with ``vctrl`` settled above the window and ``drift`` set, because the fixed share still lagged at the window read.
+     - blocks lock
+     - The ring has a port ``fast`` of its own, driven by its own flip-flop in the logic, high in start-up and the search and for 24 reference cycles after every band change (search steps, window steps, a manual band load). The filter node comes within 1 % in 284 to 350 ns at tt with the bypass closed. The model carries the fixed share's lag.
+     - ``logic`` case with the target just below an odd band, run on the model's lag (``make logic``). The model's nominal parameters are not yet refitted to the new circuits (open: ``model_nominal_stale``).
+   * - P2
+     - With the bypass closed the 20 pF node still settles with C/gm, 41 ns at band 4 and 74 ns at band 0, longer than the ``iq`` bench's 22 to 40 ns holds between its N steps.
+     - wrong figure
+     - The ``iq`` bench starts each N from its own operating point, and its probe window is counted in ring periods.
+     - ``iq`` at tt, ss and ff (48 samples).

@@ -109,6 +109,20 @@ The `iq` row runs 16 mismatch samples at each corner, with mismatch in every dev
 
 The `logic` bench runs 18 cases with no failure and no unknown output bit after reset (`failures` = 0, `cases` = 18, `reset_unknowns` = 0). The planted logic fault, a feedback count sampled on the rising edge of `clk_ref`, fails 3 checks of the case with `fb` aligned to `ref`.
 
+### Supply ripple
+
+The ring, the band DAC, the replica and the V-I with its vdd-ratio taps run from the supply, and the loop passes supply-induced phase near its bandwidth. The specification sets no row for it, so these are plan figures with no limit. `make ripple CORNER=tt` (outside CI) holds `vctrl` at the lock point of N = 18 (band 4), runs a frozen-state `.ac` from the supply to the ring's bias lines, combines it with the ring's measured gain to each line and to its own supply, and takes the ring's phase for 20 mV peak at 1 MHz through the loop's error transfer. `make ripple-check CORNER=tt` also runs the ring with a sine on its rail at 1 and 10 MHz as a check of the method. Schematic, tt, 27 °C:
+
+| Figure | Circuits of commit 1a6fbb3, before the control-path change | Circuits of commit 83a263c |
+|---|---|---|
+| Pushing at DC (MHz per 100 mV) | 57.8 | 57.3 |
+| Pushing at 100 kHz (MHz per 100 mV) | 34.4 | 11.3 |
+| Pushing at 1 MHz (MHz per 100 mV) | 17.5 | 10.8 |
+| Pushing at 10 MHz (MHz per 100 mV) | 42.9 | 33.0 |
+| Peak phase at the ring for 20 mV at 1 MHz (ps) | 441 | 268.5 (0.48 UI at 1.8 Gb/s) |
+
+The fixed share's 1.04 MΩ and 20 pF filter takes the bias out above a few kHz, so at 1 MHz what is left comes from the ring's own parts (cells and direct +14.8, the replica's tracking +11.4, the band DAC +1.4) against the V-I and its taps (-16.7 MHz per 100 mV). The DC figure is unchanged, because at DC the bias follows the supply as before (design review B4). The remedy the plan names, a regulated rail for the ring, band DAC, replica, V-I and bias references, is not built (design review J4).
+
 ### Blocks
 
 From the block testbenches (`make bench-<block> CORNER=<corner>`, schematic). The `cp` rows come from runs on commit 1398e24, where the pump copies run at 0.8 of `ib_cp`. The `pfd` runs predate the last bias change, which left `ib_cp` and `ib_cmp` unchanged.
