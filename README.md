@@ -94,16 +94,18 @@ The lowest bandwidth, 1.617 MHz, is N = 20 at ss and 125 °C on band 6, picked a
 
 ### Jitter, quadrature and logic
 
-Random jitter is an estimate from `.noise` at frozen states of the ring and the ring's impulse sensitivity, combined through the linear loop from 10 kHz to 25 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The control path's noise is taken on the sensitivity-weighted sum of the ring's bias lines (`vbn`, `vbnf`, `vbp`), and the loop carries the pump's measured pulsed gain. The figures below are from `SIGNOFF_CORNER=.. python3 -m hopquad.jitter` on commit 4c7d995 (schematic), not yet from a sign-off run.
+Random jitter is an estimate from `.noise` at frozen states of the ring and the ring's impulse sensitivity, combined through the linear loop from 10 kHz to 25 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The control path's noise is taken on the sensitivity-weighted sum of the ring's bias lines (`vbn`, `vbnf`, `vbp`), and the loop carries the pump's measured pulsed gain. The figures below are the `jitter` bench of the sign-off run of commit 83a263c (`bash .ci/run` in a clean clone, schematic).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Random jitter, estimate (ps rms) | 12 | 8.70 | 9.09 | 8.74 |
-| of it: control path | | 7.19 | | |
-| of it: ring devices | | 4.63 | | |
-| of it: filter resistor, pump | | 1.47, 0.68 | | |
+| Random jitter, estimate (ps rms) | 12 | 8.63 | 9.08 | 8.77 |
+| of it: control path | | 7.14 | 7.80 | 7.00 |
+| of it: ring devices | | 4.55 | 4.13 | 5.13 |
+| of it: filter resistor | | 1.48 | 1.93 | 1.11 |
+| of it: pump | | 0.68 | 0.85 | 0.54 |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | | -94.1 | -92.4 | -95.3 |
 
-At tt the control share splits by block into the V-I (5.44 ps), the replica and tuning diodes (3.47), the band DAC's `iin` side (2.96) and the bias core (0.86). On the circuits before the control-path change the same bench gave 25.6 ps at tt, 14.3 ps of the control share from the band DAC's fixed side. The phase-noise plot in `doc/plots/phase_noise.png` predates this change.
+At tt the control share splits by block into the V-I (5.42 ps, 57.5 % of its variance), the replica and tuning diodes (3.45), the band DAC's `iin` side (2.94), the bias core (0.85), the `ib_ring` filter and output (0.51) and the band DAC's fixed side (0.42). The largest single devices are the V-I sum mirrors `XMPS` and `XMPO` (2.12 and 2.08 ps), the DAC's `iin` diode `XP1` (2.04) and the replica diode `XN1` (2.02). On the circuits before the control-path change the same bench gave 25.6 ps at tt, 14.3 ps of the control share from the band DAC's fixed side. `doc/plots/phase_noise.png` is drawn from the tt point of the same run (`python3 doc/plots/phase_noise.py build/signoff/hopquad/spec/jitter/tt/phase_noise.txt doc/plots/phase_noise.png`, with matplotlib).
 
 The `iq` row runs 16 mismatch samples at each corner, with mismatch in every device, and takes the worst of N = 16, 18 and 20 at the loaded outputs. Every one of the 48 samples is under the 3° limit: the worst is 2.18° at tt, 2.48° at ss and 2.41° at ff. Without mismatch `ck` duty is 49.6 to 50.3 % and the error at most 0.11° at every corner (`make iq-nominal`, run on the circuits of commit 9370421).
 
