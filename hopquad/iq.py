@@ -4,6 +4,7 @@ import math
 import os
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -34,6 +35,16 @@ SLOWEST = 450e6
 MEASURE_SETTLE = 20e-9
 MEASURE_CYCLES = 3
 
+# Each corner's lock points without mismatch are kept in POINTS, written by
+# python3 -m hopquad.iq --table (make iq-table). A sample starts each N there and
+# runs it again, moved by the frequency that it read, while ck is more than
+# FREQUENCY_TOLERANCE off target, at most RETRIES times. Mismatch moves a band by
+# 1 to 3 % at a fixed vctrl, so one more run is the most a sample needs. A corner
+# that the table does not hold searches the band with its own probes instead.
+POINTS = Path(__file__).resolve().parent.parent / "benches" / "iq_points.txt"
+RETRIES = 2
+TABLE_TOLERANCE = 0.002
+
 # The probes and the measured run share this netlist, device for device, because the
 # kit draws mismatch in netlist order and the probes must see the sample's own ring.
 CHAIN = """\
@@ -44,7 +55,13 @@ xring iin ib_ring band2 band1 band0 0 ck ckb vdd 0 ring
 xdiv2 ck ckb rstb i ib q qb ti tib tq tqb vdd 0 div2
 xiq i ib q qb out_i out_ib out_q out_qb vdd 0 iq_driver
 xdivn ti nsel1 nsel0 rstb fb vdd 0 divn
-xmon ti tib tq tqb 0 0 vdd 0 0 0 0 0 cmp ib_mon vdd 0 monitor
+* The monitor hangs on div2's tap buffers, and its XOR inputs stand in as 8 fF a
+* tap, as in the oscillator sweep: each point runs on about a quarter less CPU.
+Cmon_ti ti 0 8f
+Cmon_tib tib 0 8f
+Cmon_tq tq 0 8f
+Cmon_tqb tqb 0 8f
+Rmon_bias ib_mon vdd 10k
 
 * serializer inputs
 xload_i load_i out_i vdd 0 sg13g2_inv_8
@@ -360,19 +377,105 @@ def measure_point(waves, point, vdd):
     }
 
 
+def read_points(path, corner, vdd, temp):
+    """The table's (band, vctrl, N) points of one corner, supply and temperature.
+
+    Returns None when the table holds no line for them. A line that does not
+    read as corner, vdd, temp, N, band, vctrl, or a corner with some N missing
+    or given twice, fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no lock-point table {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        words = text.split()
+        try:
+            if len(words) != 6:
+                raise ValueError(f"{len(words)} fields, need 6")
+            name, supply, degrees, n, band, volts = (words[0], float(words[1]), float(words[2]),
+                                                     int(words[3]), int(words[4]), float(words[5]))
+            levels((band, volts, n), supply)
+        except ValueError as exc:
+            raise BenchError(f"{path.name} line {number} does not read: {exc}") from None
+        if name != corner or abs(supply - vdd) > 1e-6 or abs(degrees - temp) > 1e-6:
+            continue
+        if n in found:
+            raise BenchError(f"{path.name} gives N = {n} twice for {corner}, {vdd:g} V, {temp:g} C")
+        found[n] = (band, volts, n)
+    if not found:
+        return None
+    missing = [n for n in DIVIDES if n not in found]
+    if missing:
+        raise BenchError(f"{path.name} has no N = {missing} for {corner}, {vdd:g} V, {temp:g} C")
+    return [found[n] for n in DIVIDES]
+
+
+def moved_point(point, f, vdd, kf=KF_GUESS):
+    """The point moved along the band by the frequency that it read, in log frequency."""
+    band, volts, n = point
+    if not f > 0:
+        raise BenchError(f"N = {n}, band {band} at {volts:.4f} V gives no frequency")
+    moved = volts + math.log(n * F_REF / f) / kf
+    if not 0.25 <= moved <= vdd - 0.25:
+        raise BenchError(f"N = {n} needs {moved:.3f} V in band {band}, outside the control range")
+    return (band, moved, n)
+
+
+def measured_runs(setup, points, tolerance=FREQUENCY_TOLERANCE, retries=RETRIES):
+    """Measured runs of the points, each N run again from where its ck read, while
+    ck is more than tolerance off target. Returns the final point, record and
+    figures of each N, the points still off target, and the analysis seconds."""
+    final = {}
+    pending = list(points)
+    cpu = 0.0
+    for attempt in range(retries + 1):
+        name = "quadrature" if attempt == 0 else f"quadrature_retry{attempt}"
+        runs = [(band, volts, n, measure_span(n)[1]) for band, volts, n in pending]
+        records, seconds = simulate(setup, runs, STEP, name, WAVES)
+        cpu += seconds
+        again = []
+        for point, waves in zip(pending, records):
+            found = measure_point(waves, point, setup.vdd)
+            final[point[2]] = (point, found)
+            band, volts, n = point
+            off = found["ck_mhz"] * 1e6 / (n * F_REF) - 1
+            if abs(off) > tolerance and attempt < retries:
+                print(f"iq: N = {n}, band {band} at {volts:.4f} V runs {off:+.2%} off target, "
+                      f"so it runs again", flush=True)
+                again.append(moved_point(point, found["ck_mhz"] * 1e6, setup.vdd))
+        if not again:
+            break
+        pending = again
+    off_target = [n for n in DIVIDES
+                  if abs(final[n][1]["ck_mhz"] * 1e6 / (n * F_REF) - 1) > tolerance]
+    return [final[n] for n in DIVIDES], off_target, cpu
+
+
+def start_points(setup, path=POINTS):
+    """Each N's start from the table, or from this sample's own band search."""
+    points = read_points(path, setup.corner, setup.vdd, setup.temp)
+    if points is not None:
+        print(f"iq: start points from {Path(path).name} for {setup.corner}, {setup.vdd:g} V, "
+              f"{setup.temp:g} C", flush=True)
+        return points, 0.0
+    print(f"iq: {Path(path).name} holds no points for {setup.corner}, {setup.vdd:g} V, "
+          f"{setup.temp:g} C, so the band is searched", flush=True)
+    return lock_points(setup)
+
+
 def run(setup):
     """Lock points, measured runs and figures of one sample; returns the N off target."""
-    points, cpu_probes = lock_points(setup)
-
-    # run each N from its own operating point
-    runs = [(band, volts, n, measure_span(n)[1]) for band, volts, n in points]
-    records, cpu_measure = simulate(setup, runs, STEP, "quadrature", WAVES)
+    points, cpu_probes = start_points(setup)
+    results, failed, cpu_measure = measured_runs(setup, points)
 
     # measure each N
-    errors, failed = [], []
-    for point, waves in zip(points, records):
+    errors = []
+    for point, found in results:
         band, volts, n = point
-        found = measure_point(waves, point, setup.vdd)
         print(f"iq: N = {n}, band {band}, vctrl {volts:.4f} V, ck at {found['ck_mhz']:.2f} MHz "
               f"against {n * F_REF / 1e6:.0f} MHz", flush=True)
         print(f"ck_mhz_n{n} = {found['ck_mhz']:.3f}")
@@ -380,14 +483,43 @@ def run(setup):
         print(f"duty_ckb_n{n}_pct = {found['duty_ckb_pct']:.3f}")
         print(f"quad_skew_n{n}_deg = {found['quad_skew_deg']:.3f}")
         errors.append(found["quad_skew_deg"])
-        if abs(found["ck_mhz"] * 1e6 / (n * F_REF) - 1) > FREQUENCY_TOLERANCE:
-            failed.append(n)
     print(f"quad_error_deg = {worst(errors):.3f}")
     print(f"cpu_minutes = {(cpu_probes + cpu_measure) / 60:.2f}")
     return failed
 
 
-def main():
+def write_table(path=POINTS):
+    """Lock points of every corner without mismatch, searched and then run until ck
+    is within TABLE_TOLERANCE of target, written to path."""
+    lines = ["# Lock points of the quadrature bench without mismatch, one line for each corner and N:",
+             "# corner, vdd (V), temperature (C), N, band, vctrl (V).",
+             "# Generated by python3 -m hopquad.iq --table (make iq-table); run it again after a",
+             "# change to the ring, the V-I or the bias. A stale table costs the iq bench reruns,",
+             "# not its verdict, because every sample runs each N until ck is on target."]
+    for corner, (_, vdd, temp, _) in spice.CORNERS.items():
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+            os.environ.pop(key, None)
+        os.environ["SIGNOFF_CORNER"] = corner
+        os.environ["SIGNOFF_DIR"] = str(Path(__file__).resolve().parent.parent / "build" / "work" / "iq"
+                                        / f"{corner}_table")
+        setup = Setup("iq")
+        print(f"iq: table at {corner}, {setup.vdd:g} V, {setup.temp:g} C, in {setup.dir}", flush=True)
+        points, _ = lock_points(setup)
+        results, off, _ = measured_runs(setup, points, TABLE_TOLERANCE, 3)
+        if off:
+            raise BenchError(f"{corner}: N = {off} not within {TABLE_TOLERANCE:.1%} of target")
+        for (band, volts, n), found in results:
+            print(f"iq: {corner} N = {n}, band {band}, {volts:.4f} V, ck at {found['ck_mhz']:.2f} MHz",
+                  flush=True)
+            lines.append(f"{corner} {setup.vdd:g} {setup.temp:g} {n} {band} {volts:.4f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(f"iq: wrote {path}", flush=True)
+    return 0
+
+
+def main(argv=()):
+    if "--table" in argv:
+        return write_table()
     setup = Setup("iq")
     setup.header, setup.netlist = setup.header.resolve(), setup.netlist.resolve()
     seed = os.environ.get("SIGNOFF_SEED")
@@ -409,4 +541,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

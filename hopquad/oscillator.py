@@ -14,7 +14,15 @@ xring iin ib_ring band2 band1 band0 0 ck ckb vdd 0 ring
 
 * clock loads as in the loop
 xdiv2 ck ckb rstb i ib q qb ti tib tq tqb vdd 0 div2
-xmon ti tib tq tqb 0 0 vdd 0 0 0 0 0 cmp ib_mon vdd 0 monitor
+* The monitor hangs on div2's tap buffers, which keep it off the ring. Its XOR
+* inputs (two 1 um NMOS and two 2 um PMOS gates at 0.13 um on each tap) stand in
+* as 8 fF a tap: at tt and 125 C six points moved by at most 0.008 % against the
+* whole monitor, and each point ran on about a quarter less CPU.
+Cmon_ti ti 0 8f
+Cmon_tib tib 0 8f
+Cmon_tq tq 0 8f
+Cmon_tqb tqb 0 8f
+Rmon_bias ib_mon vdd 10k
 Cw_i i 0 5f
 Cw_ib ib 0 5f
 Cw_q q 0 5f
@@ -39,8 +47,9 @@ Vrstb rstb 0 {vdd}
 # line has to settle after a step. One ring node is held off balance while the
 # operating point is found, which starts the ring at once instead of from
 # rounding noise. Every node gets a 1 Tohm shunt, because the monitor's gate
-# nodes float while its clock is held and the singular matrix then stopped the
-# operating point at xbias.pb on two of forty points (ss, -40 C).
+# nodes floated while its clock was held and the singular matrix then stopped the
+# operating point at xbias.pb on two of forty points (ss, -40 C). The monitor is
+# now a load of capacitors here, and the shunts stay.
 STEP_PS = 20.0
 
 # Measure only the last 12 ns of each point. The operating point puts the bias

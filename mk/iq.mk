@@ -1,6 +1,6 @@
 # quadrature bench
 
-.PHONY: iq iq-mismatch iq-nominal
+.PHONY: iq iq-mismatch iq-nominal iq-table
 
 # one mismatch sample at the typical corner, run directly
 iq:
@@ -17,3 +17,7 @@ iq-nominal:
 	for corner in tt ss ff; do \
 		SIGNOFF_CORNER=$$corner SIGNOFF_DIR=build/work/iq/$${corner}_nominal $(PYTHON) -m hopquad.iq || exit 1; \
 	done
+
+# lock points of tt, ss and ff without mismatch, where each sample starts
+iq-table:
+	$(PYTHON) -m hopquad.iq --table

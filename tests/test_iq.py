@@ -1,5 +1,8 @@
 """Tests of the quadrature bench measurements."""
 
+import math
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -386,3 +389,102 @@ def test_deck_without_points_fails():
 def test_levels_refuse_a_bad_band_or_divide(point):
     with pytest.raises(ValueError):
         iq.levels(point, 1.2)
+
+
+# start points from the lock-point table
+
+CASES = Path(__file__).parent / "cases" / "iq"
+
+
+def test_table_gives_each_corner_its_own_points_in_n_order():
+    assert iq.read_points(CASES / "points_good.txt", "tt", 1.2, 27) == [(2, 0.665, 16), (4, 0.55, 18),
+                                                                      (5, 0.555, 20)]
+    assert iq.read_points(CASES / "points_good.txt", "ss", 1.14, 125) == [(3, 0.6, 16), (5, 0.58, 18),
+                                                                        (6, 0.61, 20)]
+
+
+def test_table_without_the_corner_or_its_supply_gives_none():
+    assert iq.read_points(CASES / "points_good.txt", "ff", 1.26, -40) is None
+    assert iq.read_points(CASES / "points_good.txt", "tt", 1.14, 27) is None
+    assert iq.read_points(CASES / "points_good.txt", "tt", 1.2, 125) is None
+
+
+@pytest.mark.parametrize("name", ["points_garbled.txt", "points_missing_n.txt", "no_such_file.txt"])
+def test_table_that_does_not_read_fails(name):
+    with pytest.raises(iq.BenchError):
+        iq.read_points(CASES / name, "tt", 1.2, 27)
+
+
+def test_moved_point_goes_up_for_a_slow_ring_and_down_for_a_fast_one():
+    slow = iq.moved_point((4, 0.55, 18), 900e6 / 1.02, 1.2, kf=0.5)
+    fast = iq.moved_point((4, 0.55, 18), 900e6 * 1.02, 1.2, kf=0.5)
+    assert slow[1] == pytest.approx(0.55 + math.log(1.02) / 0.5, abs=1e-9)
+    assert fast[1] == pytest.approx(0.55 - math.log(1.02) / 0.5, abs=1e-9)
+    assert slow[0] == fast[0] == 4 and slow[2] == 18
+
+
+def test_moved_point_outside_the_control_range_fails():
+    with pytest.raises(iq.BenchError):
+        iq.moved_point((4, 0.90, 18), 900e6 / 1.10, 1.2, kf=0.5)
+    with pytest.raises(iq.BenchError):
+        iq.moved_point((4, 0.55, 18), 0.0, 1.2)
+
+
+class _Ring:
+    """Measured runs of a ring whose ck follows vctrl at 0.5/V from a fixed offset."""
+
+    def __init__(self, offset):
+        self.offset, self.calls = offset, []
+
+    def simulate(self, setup, runs, step, name, saves):
+        self.calls.append((name, [(band, volts, n) for band, volts, n, _ in runs]))
+        return [(band, volts, n) for band, volts, n, _ in runs], 1.0
+
+    def measure_point(self, waves, point, vdd):
+        band, volts, n = waves
+        f = n * iq.F_REF * (1 + self.offset[n]) * math.exp(0.5 * (volts - 0.6))
+        return {"ck_mhz": f / 1e6, "quad_skew_deg": 0.0}
+
+
+def _measured(monkeypatch, offset, points):
+    ring = _Ring(offset)
+    monkeypatch.setattr(iq, "simulate", ring.simulate)
+    monkeypatch.setattr(iq, "measure_point", ring.measure_point)
+
+    class Setup:
+        vdd = 1.2
+    results, off, _ = iq.measured_runs(Setup(), points)
+    return ring, results, off
+
+
+def test_only_the_n_off_target_runs_again(monkeypatch):
+    points = [(2, 0.6, 16), (4, 0.6, 18), (5, 0.6, 20)]
+    ring, results, off = _measured(monkeypatch, {16: 0.0, 18: -0.03, 20: 0.01}, points)
+    assert off == []
+    assert [name for name, _ in ring.calls] == ["quadrature", "quadrature_retry1"]
+    assert [n for _, _, n in ring.calls[1][1]] == [18]
+    assert ring.calls[1][1][0][1] > 0.6
+    (p16, f16), (p18, f18), (p20, f20) = results
+    assert p16 == (2, 0.6, 16) and p20 == (5, 0.6, 20)
+    assert abs(f18["ck_mhz"] / 900 - 1) < 0.015
+
+
+def test_a_fast_ring_runs_again_lower(monkeypatch):
+    ring, results, off = _measured(monkeypatch, {16: 0.04, 18: 0.0, 20: 0.0},
+                                   [(2, 0.6, 16), (4, 0.6, 18), (5, 0.6, 20)])
+    assert off == [] and ring.calls[1][1][0][2] == 16 and ring.calls[1][1][0][1] < 0.6
+
+
+def test_a_ring_that_stays_off_target_is_reported(monkeypatch):
+    class Stuck(_Ring):
+        def measure_point(self, waves, point, vdd):
+            return {"ck_mhz": 0.95 * waves[2] * iq.F_REF / 1e6, "quad_skew_deg": 0.0}
+    ring = Stuck({})
+    monkeypatch.setattr(iq, "simulate", ring.simulate)
+    monkeypatch.setattr(iq, "measure_point", ring.measure_point)
+
+    class Setup:
+        vdd = 1.2
+    _, off, _ = iq.measured_runs(Setup(), [(2, 0.5, 16), (4, 0.5, 18), (5, 0.5, 20)])
+    assert off == [16, 18, 20]
+    assert len(ring.calls) == iq.RETRIES + 1
