@@ -107,9 +107,9 @@ Random jitter is an estimate from `.noise` at frozen states of the ring and the 
 
 At tt the control share splits by block into the V-I (5.42 ps, 57.5 % of its variance), the replica and tuning diodes (3.45), the band DAC's `iin` side (2.94), the bias core (0.85), the `ib_ring` filter and output (0.51) and the band DAC's fixed side (0.42). The largest single devices are the V-I sum mirrors `XMPS` and `XMPO` (2.12 and 2.08 ps), the DAC's `iin` diode `XP1` (2.04) and the replica diode `XN1` (2.02). On the circuits before the control-path change the same bench gave 25.6 ps at tt, 14.3 ps of the control share from the band DAC's fixed side. `doc/plots/phase_noise.png` is drawn from the tt point of the same run (`python3 doc/plots/phase_noise.py build/signoff/hopquad/spec/jitter/tt/phase_noise.txt doc/plots/phase_noise.png`, with matplotlib).
 
-The `iq` row runs 16 mismatch samples at each corner, with mismatch in every device, and takes the worst of N = 16, 18 and 20 at the loaded outputs. Every one of the 48 samples is under the 3° limit: the worst is 2.18° at tt, 2.48° at ss and 2.41° at ff. Without mismatch `ck` duty is 49.6 to 50.3 % and the error at most 0.11° at every corner (`make iq-nominal`, run on the circuits of commit 9370421).
+The `iq` row runs 16 mismatch samples at each corner, with mismatch in every device, and takes the worst of N = 16, 18 and 20 at the loaded outputs. In the sign-off run of commit 83a263c (the control-path circuits, before the bench took its start points from the table), 4 of the 48 samples were over the 3° limit: sample 14 at every corner (4.13° at tt, 4.42° at ss, 4.39° at ff, with `ck` duty 52.0 to 52.7 %) and ss sample 6 (3.72°). Before the control-path change the worst was 2.18° at tt, 2.48° at ss and 2.41° at ff. The row is listed in `signoff/pending`. Without mismatch `ck` duty is 49.6 to 50.3 % and the error at most 0.11° at every corner (`make iq-nominal`, run on the circuits of commit 9370421).
 
-The `logic` bench runs 18 cases with no failure and no unknown output bit after reset (`failures` = 0, `cases` = 18, `reset_unknowns` = 0). The planted logic fault, a feedback count sampled on the rising edge of `clk_ref`, fails 3 checks of the case with `fb` aligned to `ref`.
+The `logic` bench runs 20 cases with no failure and no unknown output bit after reset (`failures` = 0, `cases` = 20, `reset_unknowns` = 0; `make logic` on commit dc70de4, with the model parameters refitted to the control-path circuits). The fixed-lag case puts the target 0.85 % below band 1 at `vmid`, so that band 0 locks above its window at 1.2 and 1.14 V and the last search try clears bit 0; with the bypass on `preset` the band freezes on 0, and with the logic's own `fast` flip-flop the read steps to band 1 and locks inside the window. The planted logic fault, a feedback count sampled on the rising edge of `clk_ref`, fails 3 checks of the case with `fb` aligned to `ref`.
 
 ### Supply ripple
 
@@ -156,7 +156,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | `make` | Runs the `loop` bench at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about 15 CPU minutes. |
 | `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the open items. This is what `.ci/run` calls, after it installs pytest, numpy 2, make and patch. |
 
-Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
+Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
 
 ### CPU time
 
@@ -218,15 +218,15 @@ The sign-off benches are command benches that `signoff` runs at each corner. Eac
 
 | Bench | What it runs |
 |---|---|
-| `osc` | All eight bands at five `vctrl` points (0.25 V, 0.38, 0.50 and 0.62·vdd, vdd - 0.25 V), with the ring loaded by `div2`, its tap buffers and the monitor. Each point runs a 13 ns transient from its own operating point inside one ngspice process, and the frequency is measured over the last 9 ns. It prints the rows, K/f in the window and over the whole range, the margins of band 7's window top above 1000 MHz and band 0's window bottom below 800 MHz, and the drift at a fixed band between -40 and 125 °C. |
-| `loop` | The two-run form of the specification. The settling run has the behavioural ring and dividers, fitted at the corner to the bench's own oscillator sweep, with `refbuf`, `pfd`, `cp`, `lpf`, `vi`, `bias` and `wincomp` on transistors; it takes a reference step of 100 ps early, measured at the first pumped edge (the bench fails outside 100 ± 5 ps), and gives lock, static phase error and the transient for the model comparison. Ten reference cycles of the whole transistor loop, started at the settled voltage with 30 ps more offset, must show 10 `fb` edges of exactly N ring cycles, a shrinking error and C1 charged the right way, and give spur and power. `locked` is 1 only when both runs pass. It then runs the model from the same preset and step. N is 18 at tt, 20 at ss and 16 at ff. |
+| `osc` | All eight bands at five `vctrl` points (0.25 V, 0.38, 0.50 and 0.62·vdd, vdd - 0.25 V), with the ring loaded by `div2` and its tap buffers, and the monitor's XOR inputs as 8 fF on each tap (at tt and 125 °C six points moved by at most 0.008 % against the whole monitor, for about a quarter less CPU). Each point runs a 20 ns transient from its own operating point inside one ngspice process, and the frequency is measured over the last 12 ns; a point whose two half-windows differ by more than 0.05 % runs again for 40 ns and fails if they still differ, and a point with no operating point runs again alone under other solver options. It prints the rows, K/f in the window and over the whole range, the margins of band 7's window top above 1000 MHz and band 0's window bottom below 800 MHz, and the drift at a fixed band between -40 and 125 °C. |
+| `loop` | The two-run form of the specification. The settling run has the behavioural ring and dividers, fitted at the corner to the bench's own oscillator sweep, with `refbuf`, `pfd`, `cp`, `lpf`, `vi`, `bias` and `wincomp` on transistors; it takes a reference step of 100 ps early, measured at the first pumped edge (the bench fails outside 100 ± 5 ps), and gives lock, static phase error and the transient for the model comparison. Ten reference cycles of the whole transistor loop, started at the settled voltage with 30 ps more offset, must show 10 `fb` edges of exactly N ring cycles, a shrinking error and C1 charged the right way, and give spur and power. `locked` is 1 only when both runs pass. The settling stage (probe, align runs and main run, at one step limit) runs with a 400 ps step limit and then, if ngspice stops on a too small step, with `gmin=1e-15`, then at 200 ps with each option set; it prints the step limit it took. It then runs the model from the same preset and step. N is 18 at tt, 20 at ss and 16 at ff. |
 | `model` | Fits the model at the corner and temperature (oscillator curves at -40, 27 and 125 °C for the bands that N = 16, 18 and 20 reach, the pump's currents and charge offset, the filter, the window) and runs it with the RTL: bandwidth and peaking for each N with the band picked at this temperature end and at the other, calibration from reset, a temperature ramp from -40 to 125 °C and back judged from the phase error, and lock time from a 2 % frequency error. |
 | `jitter` | The ring's impulse sensitivity from 20 charge kicks of 2 fC against an unkicked copy, device noise from `.noise` at 12 frozen states across the ring cycle, and `.noise` of the control path, pump, filter resistor, reference buffer and dividers, combined through the linear loop from 10 kHz to 25 MHz. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. |
-| `iq` | `div2` driven by the transistor ring and its duty buffers, with `divn`, the monitor and one `sg13g2_inv_8` input plus 20 fF on each output, at the lock point of N = 16, 18 and 20 in one transient, set from the sample's own two frequency probes. It measures the quadrature error at the loaded outputs. The locked row runs 16 mismatch samples at each corner. |
-| `logic` | The RTL's self-checking testbench around the model in Icarus Verilog (no corner), 18 cases, and a reset run with no initial values that counts unknown output bits. |
+| `iq` | `div2` driven by the transistor ring and its duty buffers, with `divn`, the monitor's tap load (8 fF a tap) and one `sg13g2_inv_8` input plus 20 fF on each output. Each N runs 30 ns from its own operating point, starting at the corner's lock point without mismatch from `benches/iq_points.txt` (written by `make iq-table`), and runs again from the frequency it read, at most twice, while `ck` is more than 1.5 % off target; a corner that the table does not hold searches the band with the sample's own probes. It measures the quadrature error at the loaded outputs over three I cycles after 20 ns. The locked row runs 16 mismatch samples at each corner. |
+| `logic` | The RTL's self-checking testbench around the model in Icarus Verilog (no corner), 20 cases, and a reset run with no initial values that counts unknown output bits. |
 
 Block testbenches are plain ngspice decks in `benches/`, run at one corner by `make bench-<block> CORNER=tt|ss|ff` (`cp`, `pfd`, `div2`, `wincomp`, `monitor`, `divn`), which prepend the corner's header and the cells and judge the waveforms in `hopquad/blockbench.py`. `make bench-blocks` runs all six at the three corners. `make bench-bias`, `make bench-biasdc` (the bias block's currents and headroom over supply at -40, 27 and 125 °C) and `make bench-pushing` (the ring's frequency against supply at a fixed band and `vctrl`) run on their own, and their figures are in `doc/design_review.rst`, where `bench-biasdc` fails at ff on the hot cascode headroom (listed). `make vi` prints the V-I current and band 3's K/f against `vctrl` at both temperature ends. `benches/loop_behavioural.sp` is the behavioural loop of the first design (`make behavioural`).
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with a plain reason and its best figure, and CI prints it. The ring is not drawn yet (`signoff/ring.toml` holds its configuration, open until then), the monitor bench, the logic's OpenROAD flow, three of the four planted faults, the crossing runs and the datasheet are still to come, and the jitter estimate misses its limit. `doc/design_review.rst` keeps the review of the plan, of the first loop and of the bias change, and `doc/failures.md` the design failures met so far, with their causes and fixes.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with a plain reason and its best figure, and CI prints it. The ring is not drawn yet (`signoff/ring.toml` holds its configuration, open until then), the monitor bench, the logic's OpenROAD flow, three of the four planted faults, the crossing runs and the datasheet are still to come, and the quadrature error is over its limit in 4 of 48 mismatch samples. `doc/design_review.rst` keeps the review of the plan, of the first loop and of the bias change, and `doc/failures.md` the design failures met so far, with their causes and fixes.

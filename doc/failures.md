@@ -286,3 +286,11 @@ In the model with the ring's bypass on `preset`, a target 1 % below band 3 at `v
 ## The ff settling probe stopped at the first fb edge
 
 In the sign-off run of commit 83a263c (`bash .ci/run` in a clean clone) the `loop` bench at ff stopped in its settling probe with "Timestep too small" at `xbias.pb`, 9.8 ns into the run, where the behavioural `fb` makes its first edge. The retry with `gmin=1e-15` stopped at the same point, and so did the deck without KLU, without the 1 TΩ shunts or with a tighter `abstol`. With the step limit at 200 ps instead of 400 ps, both option sets ran through. The settling stage (probe, align runs and main run, all at one step limit) now runs on a ladder of the two option sets at 400 ps and then at 200 ps, prints the step limit it took, and fails only when all four stop. `signoff sim signoff/hopquad.toml loop --corner ff` then took the 200 ps pair and locked.
+
+## Quadrature over 3 degrees after the control-path change
+
+The sign-off run of commit 83a263c, the first on the control-path circuits with all 48 `iq` samples, read 4 samples over the 3° limit: sample 14 at every corner (4.13° at tt, 4.42° at ss, 4.39° at ff, with `ck` duty 52.0 to 52.7 %) and ss sample 6 (3.72°). Before the change the worst of 48 was 2.48°. The change moved the duty buffers' tails from `vbn` onto the fixed-share line `vbnf`, and it changed the ring's currents and the netlist order in which the kit draws mismatch, so the samples are not the same draws as before. Which part moved the figure was not studied. The row stands in `signoff/pending`, and judging it at the serializer's single-ended edges and repairing the duty error of `ck` are the next issue's work.
+
+## A sign-off run over two hours
+
+The sign-off run of commit 83a263c took 121 minutes, with other runs sharing the machine: 905 core-minutes of bench points against the plan's 75 minutes on 8 cores. The 48 `iq` samples took 286 of them (5.9 a sample), the nine `model` points 332, `osc` 105, `jitter` 104 and `loop` 74 with its ff point stopped early. The monitor, which only loads `div2`'s tap buffers, now stands in as 8 fF on each tap in the oscillator sweep and the `iq` deck (about a quarter less CPU a point), and the `iq` bench starts each N at the corner's lock point without mismatch from a generated table instead of searching the band with eleven probes (1.5 CPU minutes for tt sample 1 alone, against about 6). The `model` bench's nine points stay as they are: ss at 125 °C and ff at -40 °C each run twice, as the corner's own point and as a temperature end, because the rows that apply at each come from the locked limits.
