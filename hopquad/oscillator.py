@@ -93,12 +93,21 @@ BIAS_GATE_DROP = 0.55
 # again alone under each set in turn, and the sweep fails if none converges.
 OPTIONS = ".options klu rshunt=1e12"
 FALLBACK_OPTIONS = (".options rshunt=1e12", ".options klu")
+
+# In the sign-off run of commit 830f1cb, band 1 at 0.4332 V (ss, -40 C) found no
+# operating point under any of the three sets. The same deck converged with the
+# xbias.pb nodeset moved by -0.10 V without KLU, or by +0.05 V with KLU alone,
+# while other moves failed, so the retries also walk the nodeset: each gate drop
+# in turn with every option set, the first run's pair left out.
+GATE_DROPS = (0.55, 0.65, 0.45, 0.60, 0.50)
+RETRIES = tuple((drop, options) for drop in GATE_DROPS for options in (OPTIONS,) + FALLBACK_OPTIONS
+                if (drop, options) != (BIAS_GATE_DROP, OPTIONS))
 OP_FAILURE = re.compile(r"operating point could not|transient op failed|initial timepoint|"
                         r"no such vector v\(ck\)|tran simulation\(s\) aborted|"
                         r"can't get a name for analysis parameter", re.I)
 
 
-def deck(setup, points, prefix, header=None, run_ns=RUN_NS, options=OPTIONS):
+def deck(setup, points, prefix, header=None, run_ns=RUN_NS, options=OPTIONS, gate_drop=BIAS_GATE_DROP):
     """One ngspice run with a transient of run_ns for each (band, vctrl) point."""
     if not points:
         raise ValueError("no points to sweep")
@@ -107,7 +116,7 @@ def deck(setup, points, prefix, header=None, run_ns=RUN_NS, options=OPTIONS):
     values["vdd"] = setup.vdd
     lines = ["* oscillator sweep", setup.includes(header), CHAIN.format(**values),
              f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f}",
-             f".nodeset v(xbias.pb)={setup.vdd - BIAS_GATE_DROP:.5f}",
+             f".nodeset v(xbias.pb)={setup.vdd - gate_drop:.5f}",
              ".option method=trap", options, ".save v(ck)", ".control",
              "set wr_singlescale", "set wr_vecnames"]
 
@@ -201,8 +210,8 @@ def describe(point):
 def run_points(setup, points, run, header, run_ns):
     """Run the points in one process, then each whose operating point failed alone.
 
-    Only operating-point failures are retried, under FALLBACK_OPTIONS in turn.
-    Any other ngspice error fails at once.
+    Only operating-point failures are retried, under the (gate drop, options)
+    pairs of RETRIES in turn. Any other ngspice error fails at once.
     """
     try:
         return spice.run(deck(setup, points, run, header, run_ns), setup.dir, run)
@@ -215,11 +224,11 @@ def run_points(setup, points, run, header, run_ns):
 
     # retry each failed point alone
     for index in failed:
-        for options in FALLBACK_OPTIONS:
+        for drop, options in RETRIES:
             retry = f"{run}_retry{index}"
             (setup.dir / f"{retry}_0.txt").unlink(missing_ok=True)
             try:
-                spice.run(deck(setup, [points[index]], retry, header, run_ns, options), setup.dir, retry)
+                spice.run(deck(setup, [points[index]], retry, header, run_ns, options, drop), setup.dir, retry)
             except spice.SpiceError:
                 retried = (setup.dir / f"{retry}.log").read_text()
                 if any(not OP_FAILURE.search(line) for line in spice.problems(retried)):
@@ -227,11 +236,12 @@ def run_points(setup, points, run, header, run_ns):
                 continue
             (setup.dir / f"{retry}_0.txt").replace(setup.dir / f"{run}_{index}.txt")
             print(f"sweep {run}: {describe(points[index])} found its operating point with "
-                  f"'{options}' alone", flush=True)
+                  f"'{options}' and xbias.pb set {drop:.2f} V below vdd, alone", flush=True)
             break
         else:
             raise spice.SpiceError(f"sweep {run}: {describe(points[index])} finds no operating point "
-                                   f"under any of {(OPTIONS,) + FALLBACK_OPTIONS}")
+                                   f"under any of {(OPTIONS,) + FALLBACK_OPTIONS} with xbias.pb "
+                                   f"set {', '.join(f'{d:.2f}' for d in GATE_DROPS)} V below vdd")
     return log
 
 

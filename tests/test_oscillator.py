@@ -198,15 +198,21 @@ OP_LINES = ("Error: Transient op failed, timestep too small\n"
             "tran simulation(s) aborted\nError: no such vector v(ck)\n")
 
 
-def flaky_ngspice(monkeypatch, fails, calls, error=OP_LINES):
-    """Write each point's table unless (vctrl, options) is in fails, then fail as ngspice does."""
+def flaky_ngspice(monkeypatch, fails, calls, error=OP_LINES, nodesets=None):
+    """Write each point's table unless (vctrl, options) is in fails, then fail as ngspice does.
+
+    With nodesets, a set of (vctrl, options, xbias.pb nodeset) that fail as well."""
     def run(text, folder, name):
         options = next(line for line in text.splitlines() if line.startswith(".options"))
+        nodeset = float(next(line for line in text.splitlines() if line.startswith(".nodeset")).split("=")[1])
+        if nodesets is not None:
+            calls.append(("nodeset", round(nodeset, 5)))
         points = [float(line.split()[-1]) for line in text.splitlines() if line.startswith("alter vcontrol")]
         calls.append((name, options, points))
         failed = False
         for index, volts in enumerate(points):
-            if (volts, options) in fails:
+            if (volts, options) in fails or (nodesets is not None and
+                                             (volts, options, round(nodeset, 5)) in nodesets):
                 failed = True
                 continue
             time, ck = clock([900e6 * volts / 0.4], 30e-9, step=5e-12)
@@ -238,6 +244,27 @@ def test_point_without_operating_point_under_every_option_set_fails_and_is_named
     flaky_ngspice(monkeypatch, fails, calls)
     with pytest.raises(oscillator.spice.SpiceError, match="band 2 at 0.60000 V finds no operating point"):
         oscillator.sweep(TableSetup(tmp_path), [(1, 0.4), (2, 0.6)], "sweep")
+    assert len(calls) == 1 + len(oscillator.RETRIES)
+
+
+def test_point_walks_the_nodeset_when_every_option_set_fails_at_the_first(tmp_path, monkeypatch):
+    calls = []
+    vdd = TableSetup(tmp_path).vdd
+    first = round(vdd - oscillator.GATE_DROPS[0], 5)
+    nodesets = {(0.6, options, first) for options in (oscillator.OPTIONS,) + oscillator.FALLBACK_OPTIONS}
+    flaky_ngspice(monkeypatch, set(), calls, nodesets=nodesets)
+    freqs, _ = oscillator.sweep(TableSetup(tmp_path), [(1, 0.4), (2, 0.6)], "sweep")
+    runs = [call for call in calls if call[0] != "nodeset"]
+    seeds = [call[1] for call in calls if call[0] == "nodeset"]
+    assert seeds[:4] == [first, first, first, round(vdd - oscillator.GATE_DROPS[1], 5)]
+    assert runs[-1][1] == oscillator.OPTIONS and runs[-1][2] == [0.6]
+    assert freqs == [pytest.approx(f, rel=5e-5) for f in (900e6, 1350e6)]
+
+
+def test_retries_leave_out_the_first_runs_pair_and_cover_every_other():
+    pairs = set(oscillator.RETRIES)
+    assert (oscillator.BIAS_GATE_DROP, oscillator.OPTIONS) not in pairs
+    assert len(pairs) == len(oscillator.RETRIES) == 3 * len(oscillator.GATE_DROPS) - 1
 
 
 def test_other_ngspice_errors_are_not_retried(tmp_path, monkeypatch):

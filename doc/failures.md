@@ -294,3 +294,7 @@ The sign-off run of commit 83a263c, the first on the control-path circuits with 
 ## A sign-off run over two hours
 
 The sign-off run of commit 83a263c took 121 minutes, with other runs sharing the machine: 905 core-minutes of bench points against the plan's 75 minutes on 8 cores. The 48 `iq` samples took 286 of them (5.9 a sample), the nine `model` points 332, `osc` 105, `jitter` 104 and `loop` 74 with its ff point stopped early. The monitor, which only loads `div2`'s tap buffers, now stands in as 8 fF on each tap in the oscillator sweep and the `iq` deck (about a quarter less CPU a point), and the `iq` bench starts each N at the corner's lock point without mismatch from a generated table instead of searching the band with eleven probes (1.5 CPU minutes for tt sample 1 alone, against about 6). The `model` bench's nine points stay as they are: ss at 125 °C and ff at -40 °C each run twice, as the corner's own point and as a temperature end, because the rows that apply at each come from the locked limits.
+
+## A sweep point found no operating point under any option set
+
+In the next sign-off run (commit 830f1cb) band 1 at 0.4332 V at ss and -40 °C found no operating point in the `osc` sweep, nor alone under any of the three option sets, so `osc` failed. The log showed a singular matrix at the internal node of the 1.04 MΩ fixed-share filter resistor before the stop at `xbias.pb`. The same deck converged or failed as the `xbias.pb` nodeset moved by 50 to 100 mV either way, with no order to it. A point that fails now runs again alone over five nodesets (0.45 to 0.65 V below vdd) with each option set, logs the pair that served, and fails only when all fourteen retries fail; `oscillator.sweep` on that point alone found it with KLU and the nodeset 0.60 V below vdd.
