@@ -20,21 +20,21 @@ The transistor figures are from the schematic: transistor netlists with junction
 
 ### Oscillator
 
-From `osc` at each corner and both temperature ends, in the sign-off run named above (schematic with the floorplan's wire loads).
+From `osc` at each corner and both temperature ends, in the sign-off run of commit 41cb9c9 (`bash .ci/run` in a clean clone; schematic with the floorplan's wire loads, the control-path circuits).
 
 | Figure | Limit | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
 |---|---|---|---|---|---|---|---|
 | Bands that oscillate and tune | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
 | Coverage of 800 to 1000 MHz (%) | 100 | 100 | 100 | 100 | 100 | 100 | 100 |
-| Smallest tuning ratio | 1.3 | 1.397 | 1.371 | 1.396 | 1.355 | 1.389 | 1.377 |
-| Smallest neighbour overlap (%) | 10 | 74.2 | 77.5 | 72.5 | 75.8 | 75.6 | 78.8 |
-| Gain deviation in the window (%) | 25 (stretch) | 1.1 | 5.6 | 2.3 | 5.1 | 0.9 | 5.8 |
-| K/f in the window (1/V) | 0.46 to 0.58 (plan) | 0.468 to 0.548 | 0.494 to 0.543 | 0.500 to 0.610 | 0.502 to 0.594 | 0.431 to 0.495 | 0.464 to 0.498 |
-| K/f over the whole range (1/V) | | 0.444 to 0.548 | 0.334 to 0.543 | 0.478 to 0.610 | 0.333 to 0.594 | 0.399 to 0.495 | 0.315 to 0.498 |
-| Band 7's window top above 1000 MHz (%) | 4 (plan) | 36.7 | 26.0 | 12.6 | 5.8 | 63.6 | 47.8 |
-| Band 0's window bottom below 800 MHz (%) | 4 (plan) | 25.2 | 22.8 | 41.8 | 37.4 | 5.6 | 6.4 |
+| Smallest tuning ratio | 1.3 | 1.402 | 1.376 | 1.397 | 1.359 | 1.398 | 1.383 |
+| Smallest neighbour overlap (%) | 10 | 74.5 | 77.9 | 72.7 | 76.4 | 76.1 | 79.3 |
+| Gain deviation in the window (%) | 25 (stretch) | 2.8 | 3.5 | 0.8 | 3.3 | 3.2 | 3.5 |
+| K/f in the window (1/V) | 0.46 to 0.58 (plan) | 0.502 to 0.562 | 0.505 to 0.557 | 0.536 to 0.630 | 0.514 to 0.621 | 0.466 to 0.515 | 0.480 to 0.509 |
+| K/f over the whole range (1/V) |  | 0.431 to 0.562 | 0.317 to 0.557 | 0.467 to 0.630 | 0.315 to 0.621 | 0.387 to 0.516 | 0.301 to 0.509 |
+| Band 7's window top above 1000 MHz (%) | 4 (plan) | 36.7 | 26.1 | 12.9 | 6.1 | 63.1 | 47.4 |
+| Band 0's window bottom below 800 MHz (%) | 4 (plan) | 25.4 | 23.0 | 41.7 | 37.4 | 6.4 | 6.8 |
 
-Between -40 and 125 °C, at the band nearest 900 MHz and a fixed `vctrl` of 0.38, 0.50 and 0.62·vdd, the frequency changes by -2.3, -2.4 and -1.8 % at tt (band 3), by -3.7, -4.0 and -3.7 % at ss (band 6) and by -2.6, -2.8 and -2.3 % at ff (band 1), against the 6 % the plan allows. The K/f over the whole range falls to 0.32 to 0.33/V at 125 °C only between 0.25 V and 0.38·vdd, below where drift takes a band picked at either end. The tuning curves are in `doc/plots/tuning.png`, drawn from the same run by `python3 doc/plots/tuning.py build/signoff/hopquad/spec/osc/*/command.log`.
+Between -40 and 125 °C, at the band nearest 900 MHz and a fixed `vctrl` of 0.38, 0.50 and 0.62·vdd, the frequency changes by -2.05, -1.93 and -1.72 % at tt (band 3), by -3.71, -3.72 and -3.63 % at ss (band 6) and by -2.30, -2.30 and -2.22 % at ff (band 1), against the 6 % the plan allows (same run). At ss and -40 °C nine of the forty points found their operating point only when run again alone under other solver options or another `xbias.pb` nodeset (see `doc/failures.md`). The tuning curves are in `doc/plots/tuning.png`, drawn from the same run by `python3 doc/plots/tuning.py build/signoff/hopquad/spec/osc/*/command.log`.
 
 ### Loop
 
