@@ -43,22 +43,24 @@ The `loop` bench takes the specification's two-run form at every corner (see Ben
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Locked (both runs) | 1 | 1 | 1 | 1 | both |
-| Step measured at the first pumped edge (ps) | 100 ± 5 | 99.97 | 99.93 | 100.04 | settling |
-| Static phase error, `fb` leading (ps) | 80 (stretch) | 44.0 | 58.4 | 30.5 | settling |
-| Offset spread over the last 25 cycles (ps) | 5 | 1.17 | 1.64 | 0.96 | settling |
-| Mean `fb` period (ns) | 20 ± 0.002 | 20.000035 | 20.000049 | 20.000036 | settling |
-| Settling within 5 ps of the final offset (µs) |  | 1.06 | 1.04 | 1.12 | settling |
-| `fb` edges and ring cycles each in ten cycles | 10, N | 10, 18 | 10, 20 | 10, 16 | ten-cycle |
-| Start offset asked and measured at the first pumped edge (ps) | ± 5 | -13.99, -13.45 | -28.40, -29.05 | -0.45, -0.76 | ten-cycle |
-| Correction over ten cycles from a 30 ps larger offset (ps) |  | -27.7 | -30.3 | -40.1 | ten-cycle |
-| C1 change over ten cycles (µV) | same sign as the error | +56.6 | +41.9 | +42.6 | ten-cycle |
-| Preset trim from pump-off runs (mV) |  | -7.8 | -6.1 | -10.3 | ten-cycle |
-| Reference spur (dBc) | -35 | -67.9 | -65.0 | -68.9 | ten-cycle |
-| Supply power (mW) | 20 at tt | 5.58 | 5.72 | 5.03 | ten-cycle |
-| Model against the settling run (% of the step) | 20 | 8.71 | 11.99 | 6.43 | model |
-| Bench CPU minutes |  | 14.7 | 14.6 | 16.3 | |
+| Step measured at the first pumped edge (ps) | 100 ± 5 | 99.93 | 99.82 | 100.05 | settling |
+| Static phase error, `fb` leading (ps) | 80 (stretch) | 43.5 | 58.4 | 29.8 | settling |
+| Offset spread over the last 25 cycles (ps) | 5 | 1.04 | 1.23 | 0.88 | settling |
+| Mean `fb` period (ns) | 20 ± 0.002 | 20.000040 | 20.000045 | 20.000033 | settling |
+| Settling within 5 ps of the final offset (µs) |  | 1.04 | 0.96 | 1.00 | settling |
+| Settling-stage step limit (ps) |  | 400 | 400 | 400 | settling |
+| `fb` edges in ten cycles | 10 | 10 | 10 | 10 | ten-cycle |
+| Ring cycles in each `fb` cycle | N | 18 | 20 | 16 | ten-cycle |
+| Start offset measured at the first pumped edge (ps) |  | -13.37 | -28.95 | 0.73 | ten-cycle |
+| Correction over ten cycles from a 30 ps larger offset (ps) |  | -25.3 | -27.9 | -25.1 | ten-cycle |
+| C1 change over ten cycles (µV) | same sign as the error | +57.8 | +45.9 | +71.9 | ten-cycle |
+| Preset trim from pump-off runs (mV) |  | -3.23 | -1.64 | -4.78 | ten-cycle |
+| Reference spur (dBc) | -35 | -70.7 | -66.6 | -76.1 | ten-cycle |
+| Supply power (mW) | 20 at tt | 6.78 | 6.84 | 6.28 | ten-cycle |
+| Model against the settling run (% of the step) | 20 | 8.94 | 12.41 | 6.57 | model |
+| Bench CPU minutes, under the sign-off run's load |  | 34.1 | 33.6 | 38.1 |  |
 
-These figures come from the sign-off run of commit c52b8da (`bash .ci/run` in a clean clone, schematic and model), and `signoff sim signoff/hopquad.toml loop --corner tt` (and ss, ff) on commit 1398e24, with the same circuits, gave the same figures. Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The static phase error follows the pump's charge offset at zero phase error. The oscillator sweep reads 0.3 to 0.5 % below the ring in the loop, so the transistor runs trim their preset with pump-off runs of the loop deck.
+These figures come from the sign-off run of commit 41cb9c9 (`bash .ci/run` in a clean clone, schematic and model, the control-path circuits). Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The static phase error follows the pump's charge offset at zero phase error. The loop's pump-off probes still trim the transistor presets (open: `oscillator_sweep_offset`).
 
 The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run outside CI on commit 1398e24, whose circuits are the ones in the tree) agrees with the two-run form:
 
