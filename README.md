@@ -162,6 +162,100 @@ Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CO
 
 ### CPU time
 
+Minutes a point, from the sign-off run of commit 41cb9c9 (`bash .ci/run` in a clean clone, alone on the machine): the time from each point's start to its last log line, while eight points shared the eight cores, so a point runs at about half the speed it has alone. The run took 78 minutes with 594 core-minutes of bench points and ended SIGNOFF OPEN for both configurations (exit 0). The plan is 75 minutes with about 150 core-minutes to spare for the benches still to come, so the suite is still about a third too long; the nine `model` points are the largest share, and ss at 125 °C and ff at -40 °C each run there twice (see `doc/failures.md`). The sign-off run of commit 83a263c, on the same circuits before the `iq` bench took its start points from a table and the monitor became a tap load in the sweep, used 905 core-minutes.
+
+| Bench | Points | Minutes a point, wall on one core under the run's load | Core-minutes in all |
+|---|---|---|---|
+| `loop` | 3 | 33.7 to 38.2 | 106 |
+| `jitter` | 3 | 24.0 to 26.1 | 75 |
+| `model` | 9 | 18.5 to 30.8 | 219 |
+| `osc` | 6 | 11.8 to 23.8 | 88 |
+| `iq` | 48 | 1.4 to 3.8 | 105 |
+| `logic` | 1 | 1.8 to 1.8 | 2 |
+| `loop-whole` (not in CI) | 3 | 39 to 43 CPU minutes under a load of about 10 runs (commit 1398e24), 80.6 at tt on the control-path circuits | |
+
+## Blocks
+
+From the block testbenches (`make bench-<block> CORNER=<corner>`, schematic). The `cp` rows come from runs on commit 1398e24, where the pump copies run at 0.8 of `ib_cp`. The `pfd` runs predate the last bias change, which left `ib_cp` and `ib_cmp` unchanged.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `cp` up/down mismatch over `vctrl` 0.25 V to vdd - 0.25 V (%) | 0.46 | 0.60 | 0.48 |
+| `cp` current at mid-range (µA) | 14.5 | 12.3 | 17.2 |
+| `cp` charge offset at zero phase error, `vctrl` at vdd/2 (ps) | +22.2 | +36.7 | +17.5 |
+| `cp` smallest gain between 5 ps steps from -60 to +60 ps (× DC current) | 1.020 | 1.040 | 0.978 |
+| `cp` gain at the zero-charge point (× DC current) | 1.31 | 1.45 | 1.29 |
+| `pfd` shortest pulse in the sweep (ps) | 147 | 196 | 110 |
+| `div2` duty of `i` and `out_i` (%) | 49.78, 50.01 | 49.84, 50.23 | 50.12, 50.41 |
+| `div2` I/Q error at the outputs, 50 % clocks (°) | 0.004 | 0.007 | 0.003 |
+| `wincomp` hysteresis, hi and lo (mV) | 12.2, 14.0 | 12.7, 15.1 | 11.4, 11.2 |
+| `monitor` largest reading error, skews -6 to +6° (°) | 0.14 | 0.39 | 0.39 |
+| `divn` upset states that fail to return within one count | 0 of 69 | 0 of 69 | 0 of 69 |
+
+The pump has no dead zone at any corner: its net charge rises through zero in every 5 ps step, although the shortest reset pulse is 110 ps at ff.
+
+The `bias` testbench (`make bench-bias CORNER=..`, or `python3 -m hopquad.blockbench bias --corner .. --temp ..` for the other temperature end) compares the operating point at full supply with a power-up from zero supply in 1 µs. At tt, ss and ff, each at -40 and 125 °C, every output current ends within 0.04 % of its operating point, so the core starts into the same state. The filtered `ib_ring` comes within 1 % of its final value 11.9 to 15.7 µs after the ramp starts at tt and ff, and 17.5 to 18.8 µs at ss. The logic holds the preset for 1536 reference cycles (30.7 µs) after `rst_n`, so `rst_n` can be released with the supply.
+
+## Running it
+
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, Icarus Verilog 13, Python 3 with numpy 2 and pytest, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`. The plot scripts in `doc/plots/` need matplotlib, which CI does not install.
+
+| Command | What it does |
+|---|---|
+| `make` | Runs the `loop` bench at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about 15 CPU minutes. |
+| `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the open items. This is what `.ci/run` calls, after it installs pytest, numpy 2, make and patch. |
+
+Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
+
+### CPU time
+
+Minutes a point, from the sign-off run of commit 41cb9c9 (`bash .ci/run` in a clean clone, alone on the machine): the time from each point's start to its last log line, while eight points shared the eight cores, so a point runs at about half the speed it has alone. The run took 79 minutes with 594 core-minutes of bench points and ended SIGNOFF OPEN for both configurations (exit 0). The plan is 75 minutes with about 150 core-minutes to spare for the benches still to come, so the suite is still about a third too long; the nine `model` points are the largest share, and ss at 125 °C and ff at -40 °C each run there twice (see `doc/failures.md`). The sign-off run of commit 83a263c, on the same circuits before the `iq` bench took its start points from a table and the monitor became a tap load in the sweep, used 905 core-minutes.
+
+| Bench | Points | Minutes a point, wall on one core under the run's load | Core-minutes in all |
+|---|---|---|---|
+| `loop` | 3 | 33.7 to 38.2 | 106 |
+| `jitter` | 3 | 24.0 to 26.1 | 75 |
+| `model` | 9 | 18.5 to 30.8 | 219 |
+| `osc` | 6 | 11.8 to 23.8 | 88 |
+| `iq` | 48 | 1.4 to 3.8 | 105 |
+| `logic` | 1 | 1.8 to 1.8 | 2 |
+| `loop-whole` (not in CI) | 3 | 39 to 43 CPU minutes under a load of about 10 runs (commit 1398e24), 80.6 at tt on the control-path circuits | |
+
+## Blocks
+
+From the block testbenches (`make bench-<block> CORNER=<corner>`, schematic). The `cp` rows come from runs on commit 1398e24, where the pump copies run at 0.8 of `ib_cp`. The `pfd` runs predate the last bias change, which left `ib_cp` and `ib_cmp` unchanged.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `cp` up/down mismatch over `vctrl` 0.25 V to vdd - 0.25 V (%) | 0.46 | 0.60 | 0.48 |
+| `cp` current at mid-range (µA) | 14.5 | 12.3 | 17.2 |
+| `cp` charge offset at zero phase error, `vctrl` at vdd/2 (ps) | +22.2 | +36.7 | +17.5 |
+| `cp` smallest gain between 5 ps steps from -60 to +60 ps (× DC current) | 1.020 | 1.040 | 0.978 |
+| `cp` gain at the zero-charge point (× DC current) | 1.31 | 1.45 | 1.29 |
+| `pfd` shortest pulse in the sweep (ps) | 147 | 196 | 110 |
+| `div2` duty of `i` and `out_i` (%) | 49.78, 50.01 | 49.84, 50.23 | 50.12, 50.41 |
+| `div2` I/Q error at the outputs, 50 % clocks (°) | 0.004 | 0.007 | 0.003 |
+| `wincomp` hysteresis, hi and lo (mV) | 12.2, 14.0 | 12.7, 15.1 | 11.4, 11.2 |
+| `monitor` largest reading error, skews -6 to +6° (°) | 0.14 | 0.39 | 0.39 |
+| `divn` upset states that fail to return within one count | 0 of 69 | 0 of 69 | 0 of 69 |
+
+The pump has no dead zone at any corner: its net charge rises through zero in every 5 ps step, although the shortest reset pulse is 110 ps at ff.
+
+The `bias` testbench (`make bench-bias CORNER=..`, or `python3 -m hopquad.blockbench bias --corner .. --temp ..` for the other temperature end) compares the operating point at full supply with a power-up from zero supply in 1 µs. At tt, ss and ff, each at -40 and 125 °C, every output current ends within 0.04 % of its operating point, so the core starts into the same state. The filtered `ib_ring` comes within 1 % of its final value 11.9 to 15.7 µs after the ramp starts at tt and ff, and 17.5 to 18.8 µs at ss. The logic holds the preset for 1536 reference cycles (30.7 µs) after `rst_n`, so `rst_n` can be released with the supply.
+
+## Running it
+
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, Icarus Verilog 13, Python 3 with numpy 2 and pytest, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`. The plot scripts in `doc/plots/` need matplotlib, which CI does not install.
+
+| Command | What it does |
+|---|---|
+| `make` | Runs the `loop` bench at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about 15 CPU minutes. |
+| `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the open items. This is what `.ci/run` calls, after it installs pytest, numpy 2, make and patch. |
+
+Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
+
+### CPU time
+
 CPU minutes a point. The `loop` and `iq` figures and the jitter kick transient come from the bench logs of the sign-off run of commit 59d5f2e, under a load of 8 runs on 8 cores, and the whole `jitter` point from earlier sign-off runs. The `osc` and `model` figures come from the same benches run alone at one corner while they were designed.
 
 | Bench | Points | CPU minutes a point |
