@@ -1,5 +1,7 @@
 """Tests of the waveform measurements."""
 
+import functools
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -9,10 +11,19 @@ from hopquad.measure import (MeasureError, check_record, edges, edges_between, f
                              lock_figures, lock_verdict, offset_near, pair_offsets, read_table,
                              run_stats, settling_time, spur_dbc, spur_dbc_hann, step_difference_pct,
                              supply_power_mw, initial_solution)
+from hopquad import spice
 
 CASES = Path(__file__).parent / "cases"
-SAMPLE = CASES / "rc_wrdata.txt"
 LOG = CASES / "rc_wrdata.log"
+
+
+# Run the RC deck once, because its waveform table is tool output and is not kept
+@functools.cache
+def sample():
+    rundir = Path(tempfile.mkdtemp(prefix="rc_wrdata_"))
+    print(f"running tests/cases/rc_wrdata.sp in {rundir}")
+    spice.run((CASES / "rc_wrdata.sp").read_text(), rundir, "rc_wrdata")
+    return rundir / "rc_wrdata.txt"
 
 PERIOD = 20e-9
 F_REF = 50e6
@@ -41,7 +52,7 @@ def clock_edges(count, period=PERIOD, start=5e-9):
 # read_table
 
 def test_read_table_real_sample():
-    table = read_table(SAMPLE)
+    table = read_table(sample())
     assert list(table) == ["time", "v(in)", "v(out)", "i(vin)"]
     assert len(table["time"]) == 266
     assert table["time"][0] == 0.0
@@ -50,7 +61,7 @@ def test_read_table_real_sample():
 
 
 def garbled_files():
-    lines = SAMPLE.read_text().splitlines()
+    lines = sample().read_text().splitlines()
     header, first, second, third = lines[:4]
     return {
         "empty": "",
@@ -94,7 +105,7 @@ def test_edges_duty_and_delay():
 
 
 def test_edges_real_sample():
-    table = read_table(SAMPLE)
+    table = read_table(sample())
     t = table["time"]
     np.testing.assert_allclose(edges(t, table["v(in)"], 0.6), [1.05e-9, 11.05e-9], atol=1e-15)
     np.testing.assert_allclose(edges(t, table["v(in)"], 0.6, "fall"), [6.05e-9], atol=1e-15)
@@ -303,7 +314,7 @@ def test_power_ramp_between_samples():
 
 
 def test_power_real_sample():
-    table = read_table(SAMPLE)
+    table = read_table(sample())
     t, vin, vout = table["time"], table["v(in)"], table["v(out)"]
 
     # the source energy equals resistor loss plus the change of capacitor energy
@@ -381,7 +392,7 @@ def test_check_record_full_and_cut():
 
 
 def test_check_record_real_sample():
-    t = read_table(SAMPLE)["time"]
+    t = read_table(sample())["time"]
     assert check_record(t, 12e-9, 1e-12) == pytest.approx(12e-9)
     with pytest.raises(MeasureError):
         check_record(t, 24e-9, 1e-12)

@@ -1,16 +1,29 @@
 """Control noise by device and block."""
 
+import functools
 import math
+import tempfile
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from hopquad import jitter, measure, noise_budget, noise_split
+from hopquad import jitter, measure, noise_budget, noise_split, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 F_LOCK = 900e6
 KVCO = 461e6
+
+
+# Run the noise deck once with the tt header after its title, because its raw file
+# is tool output and is not kept
+@functools.cache
+def noise_raw():
+    rundir = Path(tempfile.mkdtemp(prefix="noise_parts_"))
+    print(f"running tests/cases/noise_parts.sp in {rundir}")
+    title, body = (CASES / "noise_parts.sp").read_text().split("\n", 1)
+    spice.run(title + "\n" + spice.header("tt") + body, rundir, "noise_parts")
+    return rundir / "noise_parts.raw"
 
 
 def loop():
@@ -20,8 +33,8 @@ def loop():
 # Raw files and device parts
 
 def test_parts_of_a_real_noise_run_add_up():
-    print("device parts of tests/cases/noise_parts.raw")
-    names, table = noise_split.read_raw(CASES / "noise_parts.raw")
+    print("device parts of the noise_parts.sp run")
+    names, table = noise_split.read_raw(noise_raw())
     freqs, total, devices = noise_split.device_spectra(names, table)
     assert freqs == pytest.approx([1e3, 1e4, 1e5])
     assert sorted(devices) == ["r2", "xc1", "xm1", "xr1"]
@@ -44,7 +57,7 @@ def test_device_paths_drop_totals_and_keep_parts():
 
 def test_parts_missing_from_the_total_fail():
     print("a dropped part fails")
-    names, table = noise_split.read_raw(CASES / "noise_parts.raw")
+    names, table = noise_split.read_raw(noise_raw())
     keep = [k for k, name in enumerate(names) if "xr1" not in name]
     with pytest.raises(measure.MeasureError, match="differ"):
         noise_split.device_spectra([names[k] for k in keep], table[:, keep])
@@ -56,7 +69,7 @@ def test_parts_missing_from_the_total_fail():
 
 def test_garbled_or_missing_raw_files_fail(tmp_path):
     print("missing, cut and garbled raw files fail")
-    text = (CASES / "noise_parts.raw").read_text()
+    text = (noise_raw()).read_text()
     cases = {"cut": text[:len(text) // 2], "word": text.replace("1.000000000000000e+04", "ten", 1),
              "complex": text.replace("Flags: real", "Flags: complex"), "empty": ""}
     for name, body in cases.items():
