@@ -1,7 +1,21 @@
 # hopquad
 
 SHELL := /bin/bash
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := build/venv
 PYTHON ?= python3
+
+# Python packages in a virtual environment
+# A system Python may be externally managed, where pip refuses to install, so every
+# target runs with build/venv first on PATH, and the benches that signoff starts
+# as python3 find numpy there. Make builds the included file first on a fresh clone.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+include $(VENV)/ready.mk
+
+$(VENV)/ready.mk:
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check pytest 'numpy>=2'
+	echo "# written by the Makefile once $(VENV) holds pytest and numpy" > $@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -151,12 +151,12 @@ The `bias` testbench (`make bench-bias CORNER=..`, or `python3 -m hopquad.blockb
 
 ## Running it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, Icarus Verilog 13, Python 3 with numpy 2 and pytest, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`. The plot scripts in `doc/plots/` need matplotlib, which CI does not install.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, Icarus Verilog 13, Python 3 with numpy 2 and pytest, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`. On its first run `make` builds a virtual environment in `build/venv` with pytest and numpy 2, and puts it first on `PATH` for every target and bench, so an externally managed system Python serves as well. The plot scripts in `doc/plots/` need matplotlib, which CI does not install.
 
 | Command | What it does |
 |---|---|
 | `make` | Runs the `loop` bench at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about 15 CPU minutes. |
-| `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the open items. This is what `.ci/run` calls, after it installs pytest, numpy 2, make and patch. |
+| `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the open items. This is what `.ci/run` calls, after it installs make, patch and the Python venv module. |
 
 Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
 
