@@ -47,56 +47,18 @@ TABLE_TOLERANCE = 0.002
 
 # The probes and the measured run share this netlist, device for device, because the
 # kit draws mismatch in netlist order and the probes must see the sample's own ring.
-CHAIN = """\
-* bias and oscillator
-xbias ib_cp ib_vi ib_ring ib_cmp ib_mon vdd 0 bias
-xvi vctrl ib_vi iin vdd 0 vi
-xring iin ib_ring band2 band1 band0 0 ck ckb vdd 0 ring
-xdiv2 ck ckb rstb i ib q qb ti tib tq tqb vdd 0 div2
-xiq i ib q qb out_i out_ib out_q out_qb vdd 0 iq_driver
-xdivn ti nsel1 nsel0 rstb fb vdd 0 divn
-* The monitor hangs on div2's tap buffers, and its XOR inputs stand in as 8 fF a
-* tap, as in the oscillator sweep: each point runs on about a quarter less CPU.
-Cmon_ti ti 0 8f
-Cmon_tib tib 0 8f
-Cmon_tq tq 0 8f
-Cmon_tqb tqb 0 8f
-Rmon_bias ib_mon vdd 10k
+CHAIN = Path(__file__).resolve().parent.parent / "benches" / "iq.sp"
+SOURCES = ("control", "band2", "band1", "band0", "nsel1", "nsel0")
 
-* serializer inputs
-xload_i load_i out_i vdd 0 sg13g2_inv_8
-xload_ib load_ib out_ib vdd 0 sg13g2_inv_8
-xload_q load_q out_q vdd 0 sg13g2_inv_8
-xload_qb load_qb out_qb vdd 0 sg13g2_inv_8
+WAVES = ["v(ck)", "v(ckb)", "v(out_i)", "v(out_ib)", "v(out_q)", "v(out_qb)", "v(threshold)"]
 
-* wire estimates as in the loop
-Cw_out_i out_i 0 20f
-Cw_out_ib out_ib 0 20f
-Cw_out_q out_q 0 20f
-Cw_out_qb out_qb 0 20f
-Cw_i i 0 5f
-Cw_ib ib 0 5f
-Cw_q q 0 5f
-Cw_qb qb 0 5f
-Cw_fb fb 0 15f
-Cw_iin iin 0 10f
-Rcp_bias ib_cp vdd 10k
-Rcmp_bias ib_cmp vdd 10k
+# serializer phases in sampling order, 0, 90, 180 and 270 degrees
+SERIALIZER = ("v(out_i)", "v(out_q)", "v(out_ib)", "v(out_qb)")
+SPACINGS = ("i_q", "q_ib", "ib_qb", "qb_i")
 
-* supplies and controls
-Vsupply vsupply 0 {vdd}
-Rsupply vsupply vdd 1
-Vcontrol vcontrol 0 {control}
-Rcontrol vcontrol vctrl 1k
-Vband2 band2 0 {band2}
-Vband1 band1 0 {band1}
-Vband0 band0 0 {band0}
-Vnsel1 nsel1 0 {nsel1}
-Vnsel0 nsel0 0 {nsel0}
-Vrstb rstb 0 PWL(0 0 {release} 0 {ramp} {vdd})
-"""
-
-WAVES = ["v(ck)", "v(ckb)", "v(out_i)", "v(out_ib)", "v(out_q)", "v(out_qb)"]
+# The probe inverter sits on an ideal supply, so its operating point holds still
+# through the run. More movement than this means the record is not that probe's.
+THRESHOLD_DRIFT = 1e-3
 
 class BenchError(RuntimeError):
     pass
@@ -115,11 +77,12 @@ def mismatch_header(corner, seed, temp=None, vdd=None):
     return "\n".join(lines) + "\n"
 
 
-def quadrature_error(t, i, ib, q, qb, start, stop):
+def differential_error(t, i, ib, q, qb, start, stop):
     """I/Q phase error in degrees between start and stop, positive when Q lags by more than 90.
 
     The phase of Q after I is taken on the differential zero crossings, as the mean
-    of the rising and the falling delays over each I cycle in the span.
+    of the rising and the falling delays over each I cycle in the span, so a duty
+    error of the outputs cancels. The serializer does not see this figure.
     """
     try:
         inphase = np.asarray(i, float) - np.asarray(ib, float)
@@ -153,6 +116,103 @@ def phases(waves):
     if missing:
         raise measure.MeasureError(f"no {', '.join(missing)} in the record")
     return [waves[name] for name in names]
+
+
+def rising_spacings(t, outputs, level, start, stop):
+    """Spacings of the serializer's rising edges in each whole I cycle between start and stop.
+
+    outputs are out_i, out_q, out_ib and out_qb, in the serializer's order. Returns
+    one row a cycle of the four spacings out_i to out_q, out_q to out_ib, out_ib to
+    out_qb and out_qb to the next out_i, in degrees of that cycle, so each row sums
+    to 360. A cycle without exactly one rising edge of each output, in that order,
+    fails.
+    """
+    if len(outputs) != 4:
+        raise measure.MeasureError(f"{len(outputs)} outputs, need out_i, out_q, out_ib and out_qb")
+    edges = [measure.edges(t, v, level, "rise") for v in outputs]
+    i_edges = edges[0][(edges[0] >= start) & (edges[0] <= stop)]
+    rows = []
+    for begin, end in zip(i_edges[:-1], i_edges[1:]):
+        times = [begin]
+        for name, found in zip(SERIALIZER[1:], edges[1:]):
+            inside = found[(found > begin) & (found < end)]
+            if inside.size != 1:
+                raise measure.MeasureError(f"{inside.size} {name} rising edges in the I cycle "
+                                           f"at {begin * 1e9:.3f} ns")
+            times.append(inside[0])
+        times.append(end)
+        if np.any(np.diff(times) <= 0):
+            raise measure.MeasureError(f"the rising edges in the I cycle at {begin * 1e9:.3f} ns "
+                                       f"are out of the order {', '.join(SERIALIZER)}")
+        rows.append(360.0 * np.diff(times) / (end - begin))
+    if len(rows) < 2:
+        raise measure.MeasureError(f"{len(rows)} whole I cycles between {start * 1e9:.3f} "
+                                   f"and {stop * 1e9:.3f} ns, need 2")
+    return np.array(rows)
+
+
+def largest_error(errors):
+    """The signed error of largest magnitude.
+
+    A tie within a microdegree goes to the earlier spacing, so a pure skew of Q
+    against I reads with the sign of the out_i to out_q spacing.
+    """
+    errors = np.asarray(errors, float)
+    if errors.size == 0:
+        raise measure.MeasureError("no spacing errors to compare")
+    size = np.abs(errors)
+    return float(errors[np.flatnonzero(size >= size.max() - 1e-6)[0]])
+
+
+def split_errors(errors):
+    """The alternating term and the rest of the four spacing errors.
+
+    The alternating term (e1 - e2 + e3 - e4)/4 is the part that changes sign from
+    one spacing to the next, the pattern that a duty error of ck leaves through
+    div2. The rest is each error less that pattern.
+    """
+    errors = np.asarray(errors, float)
+    if errors.shape != (4,):
+        raise measure.MeasureError(f"{errors.size} spacing errors, need 4")
+    pattern = np.array([1.0, -1.0, 1.0, -1.0])
+    alternating = float(np.dot(errors, pattern) / 4)
+    return alternating, errors - alternating * pattern
+
+
+def serializer_figures(t, outputs, level, start, stop):
+    """Quadrature of the four outputs as the serializer samples them at level.
+
+    Returns the mean spacings, their errors from 90 degrees, the signed error of
+    largest magnitude, the alternating term, the rest, and the duty of each output.
+    """
+    spacings = rising_spacings(t, outputs, level, start, stop).mean(axis=0)
+    errors = spacings - 90.0
+    alternating, rest = split_errors(errors)
+    return {
+        "spacings_deg": [float(x) for x in spacings],
+        "errors_deg": [float(x) for x in errors],
+        "error_deg": largest_error(errors),
+        "alternating_deg": alternating,
+        "rest_deg": [float(x) for x in rest],
+        "duty_pct": [duty_pct(t, v, level, start, stop) for v in outputs],
+    }
+
+
+def threshold(waves, vdd, start, stop):
+    """The serializer's input threshold in the record, the probe inverter's operating point."""
+    if "v(threshold)" not in waves:
+        raise measure.MeasureError("no v(threshold) in the record")
+    t, v = waves["time"], waves["v(threshold)"]
+    inside = v[(t >= start) & (t <= stop)]
+    if inside.size < 2:
+        raise measure.MeasureError(f"no threshold samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    if float(inside.max() - inside.min()) > THRESHOLD_DRIFT:
+        raise measure.MeasureError(f"the threshold moves by {(inside.max() - inside.min()) * 1e3:.2f} mV "
+                                   f"in the measured span")
+    level = float(inside.mean())
+    if not 0.3 * vdd < level < 0.7 * vdd:
+        raise measure.MeasureError(f"threshold of {level:.4f} V is far from mid-supply {vdd / 2:.4f} V")
+    return level
 
 
 def worst(errors):
@@ -243,9 +303,13 @@ def deck(setup, runs, step, name, saves):
     """One ngspice process that runs each (band, vctrl, N, stop) point from its own operating point."""
     if not runs:
         raise ValueError("no points to run")
-    values = {key: f"{level:.5f}" for key, level in levels(runs[0][:3], setup.vdd).items()}
-    values.update(vdd=setup.vdd, release=f"{RELEASE * 1e9:.4f}n", ramp=f"{(RELEASE + EDGE) * 1e9:.4f}n")
-    lines = [f"* quadrature bench, {name}", setup.includes(), CHAIN.format(**values),
+    if not CHAIN.is_file():
+        raise BenchError(f"no chain netlist {CHAIN}")
+    values = levels(runs[0][:3], setup.vdd)
+    parameters = " ".join(f"{key}={values[key]:.5f}" for key in SOURCES)
+    lines = [f"* quadrature bench, {name}", setup.includes(),
+             f".param {parameters} release={RELEASE * 1e9:.4f}n ramp={(RELEASE + EDGE) * 1e9:.4f}n",
+             f".include {CHAIN}",
              f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f}",
              f".nodeset v(xbias.pb)={setup.vdd - BIAS_GATE_DROP:.5f}",
              ".option method=trap", ".options klu", ".save " + " ".join(saves),
@@ -369,12 +433,19 @@ def measure_point(waves, point, vdd):
     band, volts, n = point
     start, stop = measure_span(n)
     t, half = waves["time"], vdd / 2
-    return {
+    missing = [name for name in SERIALIZER if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"no {', '.join(missing)} in the record")
+    level = threshold(waves, vdd, start, stop)
+    found = serializer_figures(t, [waves[name] for name in SERIALIZER], level, start, stop)
+    found.update({
         "ck_mhz": frequency(t, waves["v(ck)"], half, start, stop, 2 * MEASURE_CYCLES) / 1e6,
         "duty_ck_pct": duty_pct(t, waves["v(ck)"], half, start, stop),
         "duty_ckb_pct": duty_pct(t, waves["v(ckb)"], half, start, stop),
-        "quad_skew_deg": quadrature_error(t, *phases(waves), start, stop),
-    }
+        "threshold_v": level,
+        "diff_deg": differential_error(t, *phases(waves), start, stop),
+    })
+    return found
 
 
 def read_points(path, corner, vdd, temp):
@@ -467,6 +538,23 @@ def start_points(setup, path=POINTS):
     return lock_points(setup)
 
 
+def report(n, found, vdd):
+    """Print the figures of one N."""
+    print(f"ck_mhz_n{n} = {found['ck_mhz']:.3f}")
+    print(f"duty_ck_n{n}_pct = {found['duty_ck_pct']:.3f}")
+    print(f"duty_ckb_n{n}_pct = {found['duty_ckb_pct']:.3f}")
+    print(f"threshold_n{n}_v = {found['threshold_v']:.4f}")
+    print(f"threshold_offset_n{n}_mv = {(found['threshold_v'] - vdd / 2) * 1e3:.2f}")
+    for name, spacing in zip(SPACINGS, found["spacings_deg"]):
+        print(f"spacing_{name}_n{n}_deg = {spacing:.3f}")
+    for name, duty in zip(SERIALIZER, found["duty_pct"]):
+        print(f"duty_{name[2:-1]}_n{n}_pct = {duty:.3f}")
+    print(f"quad_se_n{n}_deg = {found['error_deg']:.3f}")
+    print(f"quad_alternating_n{n}_deg = {found['alternating_deg']:.3f}")
+    print(f"quad_rest_n{n}_deg = {max(abs(x) for x in found['rest_deg']):.3f}")
+    print(f"quad_diff_n{n}_deg = {found['diff_deg']:.3f}")
+
+
 def run(setup):
     """Lock points, measured runs and figures of one sample; returns the N off target."""
     points, cpu_probes = start_points(setup)
@@ -478,11 +566,8 @@ def run(setup):
         band, volts, n = point
         print(f"iq: N = {n}, band {band}, vctrl {volts:.4f} V, ck at {found['ck_mhz']:.2f} MHz "
               f"against {n * F_REF / 1e6:.0f} MHz", flush=True)
-        print(f"ck_mhz_n{n} = {found['ck_mhz']:.3f}")
-        print(f"duty_ck_n{n}_pct = {found['duty_ck_pct']:.3f}")
-        print(f"duty_ckb_n{n}_pct = {found['duty_ckb_pct']:.3f}")
-        print(f"quad_skew_n{n}_deg = {found['quad_skew_deg']:.3f}")
-        errors.append(found["quad_skew_deg"])
+        report(n, found, setup.vdd)
+        errors.append(found["error_deg"])
     print(f"quad_error_deg = {worst(errors):.3f}")
     print(f"cpu_minutes = {(cpu_probes + cpu_measure) / 60:.2f}")
     return failed
@@ -517,6 +602,55 @@ def write_table(path=POINTS):
     return 0
 
 
+# The settle study runs each N once, long, and reads the figure over windows that
+# start later and hold more cycles, so every window shares one step and one stimulus.
+STUDY_STOP = 60e-9
+STUDY_SETTLES = (6e-9, 8e-9, 10e-9, 12e-9, 15e-9, 20e-9)
+STUDY_CYCLES = (2, 3, 4)
+STUDY_REFERENCE = 30e-9
+
+
+def window_figures(t, outputs, level, start, cycles):
+    """Spacing errors of the first whole I cycles after start, and their split."""
+    rows = rising_spacings(t, outputs, level, start, t[-1])
+    if rows.shape[0] < cycles:
+        raise measure.MeasureError(f"{rows.shape[0]} whole I cycles after {start * 1e9:.3f} ns, "
+                                   f"need {cycles}")
+    errors = rows[:cycles].mean(axis=0) - 90.0
+    return largest_error(errors), split_errors(errors)[0]
+
+
+def settle_study(setup):
+    """Figure of each N over shorter and later windows against a long late one."""
+    points, _ = start_points(setup)
+    runs = [(band, volts, n, STUDY_STOP) for band, volts, n in points]
+    records, seconds = simulate(setup, runs, STEP, "settle", WAVES)
+    largest = {}
+    for (band, volts, n), waves in zip(points, records):
+        t = waves["time"]
+        level = threshold(waves, setup.vdd, STUDY_SETTLES[0], STUDY_STOP)
+        outputs = [waves[name] for name in SERIALIZER]
+        rows = rising_spacings(t, outputs, level, STUDY_REFERENCE, STUDY_STOP)
+        reference = rows.mean(axis=0) - 90.0
+        reference_error = largest_error(reference)
+        f = frequency(t, waves["v(ck)"], setup.vdd / 2, STUDY_REFERENCE, STUDY_STOP, 2 * rows.shape[0])
+        print(f"iq: N = {n}, band {band}, vctrl {volts:.4f} V, ck at {f / 1e6:.2f} MHz, "
+              f"{rows.shape[0]} cycles from {STUDY_REFERENCE * 1e9:.0f} ns read {reference_error:+.3f} deg "
+              f"(alternating {split_errors(reference)[0]:+.3f})", flush=True)
+        for settle in STUDY_SETTLES:
+            for cycles in STUDY_CYCLES:
+                error, alternating = window_figures(t, outputs, level, settle, cycles)
+                delta = error - reference_error
+                key = (settle, cycles)
+                largest[key] = max(largest.get(key, 0.0), abs(delta))
+                print(f"iq: N = {n}, from {settle * 1e9:.0f} ns over {cycles} cycles: "
+                      f"{error:+.3f} deg, {delta:+.3f} from the long window", flush=True)
+    for (settle, cycles), delta in sorted(largest.items()):
+        print(f"settle_delta_s{settle * 1e9:.0f}_c{cycles}_deg = {delta:.3f}")
+    print(f"cpu_minutes = {seconds / 60:.2f}")
+    return 0
+
+
 def main(argv=()):
     if "--table" in argv:
         return write_table()
@@ -530,6 +664,8 @@ def main(argv=()):
 
     # fail the sample with its reason
     try:
+        if "--settle" in argv:
+            return settle_study(setup)
         failed = run(setup)
     except (BenchError, measure.MeasureError, spice.SpiceError) as exc:
         print(f"iq: sample fails: {exc}", flush=True)

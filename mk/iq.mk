@@ -1,6 +1,6 @@
 # quadrature bench
 
-.PHONY: iq iq-mismatch iq-nominal iq-table
+.PHONY: iq iq-mismatch iq-nominal iq-table iq-settle
 
 # one mismatch sample at the typical corner, run directly
 iq:
@@ -21,3 +21,12 @@ iq-nominal:
 # lock points of tt, ss and ff without mismatch, where each sample starts
 iq-table:
 	$(PYTHON) -m hopquad.iq --table
+
+# figure of shorter and later windows against a long one, on a few samples
+SEEDS ?= 1 2 3
+CORNER ?= tt
+iq-settle:
+	for seed in $(SEEDS); do \
+		SIGNOFF_CORNER=$(CORNER) SIGNOFF_SEED=$$seed SIGNOFF_DIR=build/work/iq/$(CORNER)_settle$$seed \
+			$(PYTHON) -m hopquad.iq --settle || exit 1; \
+	done

@@ -42,10 +42,10 @@ def outputs(t, q_rise=90.0, q_fall=None, i_shift=0.0):
 
 
 def error(t, waves, start=4e-9, stop=STOP - 1e-9):
-    return iq.quadrature_error(t, *waves, start, stop)
+    return iq.differential_error(t, *waves, start, stop)
 
 
-# quadrature error
+# differential figure
 
 def test_exact_quadrature_reads_zero():
     t = grid()
@@ -67,7 +67,7 @@ def test_q_lagging_reads_positive_and_q_leading_negative():
 def test_swapped_i_and_q_reads_half_a_cycle():
     t = grid()
     i, ib, q, qb = outputs(t)
-    assert abs(iq.quadrature_error(t, q, qb, i, ib, 4e-9, STOP - 1e-9)) == pytest.approx(180.0, abs=0.05)
+    assert abs(iq.differential_error(t, q, qb, i, ib, 4e-9, STOP - 1e-9)) == pytest.approx(180.0, abs=0.05)
 
 
 def test_rising_and_falling_delays_are_averaged():
@@ -84,7 +84,7 @@ def test_flat_q_fails():
     t = grid()
     i, ib, _, _ = outputs(t)
     with pytest.raises(MeasureError):
-        iq.quadrature_error(t, i, ib, np.zeros_like(t), np.zeros_like(t), 4e-9, 19e-9)
+        iq.differential_error(t, i, ib, np.zeros_like(t), np.zeros_like(t), 4e-9, 19e-9)
 
 
 def test_q_at_twice_the_rate_fails():
@@ -92,7 +92,7 @@ def test_q_at_twice_the_rate_fails():
     i, ib, _, _ = outputs(t)
     q = clock(t, 90.0, period=PERIOD / 2)
     with pytest.raises(MeasureError):
-        iq.quadrature_error(t, i, ib, q, HIGH - q, 4e-9, 19e-9)
+        iq.differential_error(t, i, ib, q, HIGH - q, 4e-9, 19e-9)
 
 
 def test_span_shorter_than_two_cycles_fails():
@@ -105,7 +105,7 @@ def test_unequal_lengths_fail():
     t = grid()
     i, ib, q, qb = outputs(t)
     with pytest.raises(MeasureError):
-        iq.quadrature_error(t, i, ib[:-5], q, qb, 4e-9, 19e-9)
+        iq.differential_error(t, i, ib[:-5], q, qb, 4e-9, 19e-9)
 
 
 def test_missing_phase_in_record_fails():
@@ -114,6 +114,177 @@ def test_missing_phase_in_record_fails():
     waves = {"time": t, "v(out_i)": i, "v(out_ib)": ib, "v(out_q)": q}
     with pytest.raises(MeasureError):
         iq.phases(waves)
+
+
+# serializer figure
+
+def serializer(t, shifts=(0.0, 0.0, 0.0, 0.0), duties=(0.5, 0.5, 0.5, 0.5), rise=60e-12, rises=None):
+    """out_i, out_q, out_ib and out_qb rising at 0, 90, 180 and 270 degrees plus their shifts."""
+    rises = rises or (rise,) * 4
+    return [clock(t, 90.0 * k + shift, duty, rise=edge)
+            for k, (shift, duty, edge) in enumerate(zip(shifts, duties, rises))]
+
+
+def figures(t, outputs, level=HIGH / 2, start=4e-9, stop=STOP - 1e-9):
+    return iq.serializer_figures(t, outputs, level, start, stop)
+
+
+def largest_rest(found):
+    return max(abs(x) for x in found["rest_deg"])
+
+
+def test_perfect_quadrature_reads_zero_at_the_serializer():
+    t = grid()
+    found = figures(t, serializer(t))
+    assert found["spacings_deg"] == pytest.approx([90.0] * 4, abs=0.02)
+    assert found["error_deg"] == pytest.approx(0.0, abs=0.02)
+    assert found["alternating_deg"] == pytest.approx(0.0, abs=0.02)
+    assert largest_rest(found) == pytest.approx(0.0, abs=0.02)
+    assert found["duty_pct"] == pytest.approx([50.0] * 4, abs=0.05)
+
+
+def test_duty_errors_with_even_rising_edges_read_zero_and_show_in_each_duty():
+    t = grid()
+    duties = (0.45, 0.55, 0.47, 0.53)
+    found = figures(t, serializer(t, duties=duties))
+    assert found["error_deg"] == pytest.approx(0.0, abs=0.02)
+    assert largest_rest(found) == pytest.approx(0.0, abs=0.02)
+    assert found["duty_pct"] == pytest.approx([100 * duty for duty in duties], abs=0.05)
+
+
+def test_q_pair_duty_error_shows_in_the_differential_figure_only():
+    # With 36 degree edges the differential crossings of Q move by half the
+    # 18 degrees of extra high time, 9 degrees, while the rising edges stay put.
+    t = grid()
+    out_i, out_q, out_ib, out_qb = serializer(t, duties=(0.5, 0.55, 0.5, 0.55), rise=200e-12)
+    found = figures(t, [out_i, out_q, out_ib, out_qb])
+    assert found["error_deg"] == pytest.approx(0.0, abs=0.02)
+    assert found["duty_pct"] == pytest.approx([50.0, 55.0, 50.0, 55.0], abs=0.05)
+    assert iq.differential_error(t, out_i, out_ib, out_q, out_qb, 4e-9, STOP - 1e-9) == pytest.approx(
+        9.0, abs=0.05)
+
+
+@pytest.mark.parametrize("skew", [2.0, -1.5, 3.2])
+def test_ck_duty_pattern_reads_its_value_in_the_alternating_term(skew):
+    t = grid()
+    found = figures(t, serializer(t, (0.0, skew, 0.0, skew)))
+    assert found["spacings_deg"] == pytest.approx([90 + skew, 90 - skew, 90 + skew, 90 - skew], abs=0.03)
+    assert found["error_deg"] == pytest.approx(skew, abs=0.03)
+    assert found["alternating_deg"] == pytest.approx(skew, abs=0.03)
+    assert largest_rest(found) == pytest.approx(0.0, abs=0.03)
+
+
+@pytest.mark.parametrize("phase", [0, 1, 2, 3])
+def test_one_phase_delayed_reads_its_delay_and_splits_evenly(phase):
+    # A lone delay d changes two neighbouring spacings by +d and -d. The
+    # alternating sum of that pair is 2d, so the alternating term takes d/2,
+    # with the sign of the phase's slot, and the rest keeps d/2 in each spacing.
+    t = grid()
+    delay = 2.4
+    shifts = [0.0] * 4
+    shifts[phase] = delay
+    found = figures(t, serializer(t, shifts))
+    expected = np.zeros(4)
+    expected[phase - 1] += delay
+    expected[phase] -= delay
+    assert found["errors_deg"] == pytest.approx(list(expected), abs=0.03)
+    assert abs(found["error_deg"]) == pytest.approx(delay, abs=0.03)
+    sign = 1 if phase % 2 else -1
+    assert found["alternating_deg"] == pytest.approx(sign * delay / 2, abs=0.03)
+    assert found["rest_deg"] == pytest.approx(list(expected - sign * delay / 2 * np.array([1, -1, 1, -1])),
+                                              abs=0.03)
+    assert largest_rest(found) == pytest.approx(delay / 2, abs=0.03)
+
+
+def test_one_phase_and_ck_duty_add_in_their_own_terms():
+    t = grid()
+    found = figures(t, serializer(t, (0.0, 1.0, 0.0, 1.0 + 2.0)))
+    assert found["alternating_deg"] == pytest.approx(1.0 + 1.0, abs=0.03)
+    assert largest_rest(found) == pytest.approx(1.0, abs=0.03)
+    assert found["error_deg"] == pytest.approx(3.0, abs=0.03)
+
+
+def test_q_leading_reads_negative_and_lagging_positive():
+    t = grid()
+    assert figures(t, serializer(t, (0.0, -3.0, 0.0, -3.0)))["error_deg"] == pytest.approx(-3.0, abs=0.03)
+    assert figures(t, serializer(t, (0.0, 3.0, 0.0, 3.0)))["error_deg"] == pytest.approx(3.0, abs=0.03)
+
+
+def test_q_and_qb_swapped_fail_as_out_of_order():
+    t = grid()
+    out_i, out_q, out_ib, out_qb = serializer(t)
+    with pytest.raises(MeasureError, match="out of the order"):
+        figures(t, [out_i, out_qb, out_ib, out_q])
+
+
+def test_i_and_q_swapped_fail_as_out_of_order():
+    t = grid()
+    out_i, out_q, out_ib, out_qb = serializer(t)
+    with pytest.raises(MeasureError, match="out of the order"):
+        figures(t, [out_q, out_i, out_qb, out_ib])
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_worst_spacing_keeps_its_sign_in_either_order(sign):
+    t = grid()
+    found = figures(t, serializer(t, tuple(sign * x for x in (0.0, 1.0, 0.4, -2.0))))
+    assert found["errors_deg"] == pytest.approx([sign * x for x in (1.0, -0.6, -2.4, 2.0)], abs=0.03)
+    assert found["error_deg"] == pytest.approx(sign * -2.4, abs=0.03)
+
+
+def test_edges_are_taken_at_the_threshold():
+    # out_q rises in 200 ps against 60 ps, so its crossing of level L moves by
+    # 140 ps * L / HIGH, 12.6 degrees at mid-supply, 10.08 at 0.4 and 15.12 at 0.6.
+    t = grid()
+    outputs = serializer(t, rises=(60e-12, 200e-12, 60e-12, 60e-12))
+    assert figures(t, outputs, HIGH / 2)["errors_deg"][0] == pytest.approx(12.6, abs=0.05)
+    low = figures(t, outputs, 0.4 * HIGH)["errors_deg"][0]
+    high = figures(t, outputs, 0.6 * HIGH)["errors_deg"][0]
+    assert low == pytest.approx(10.08, abs=0.05)
+    assert high == pytest.approx(15.12, abs=0.05)
+
+
+def test_spacings_of_a_flat_output_fail():
+    t = grid()
+    outputs = serializer(t)
+    outputs[2] = np.zeros_like(t)
+    with pytest.raises(MeasureError, match="v\\(out_ib\\)"):
+        figures(t, outputs)
+
+
+def test_spacings_over_fewer_than_two_cycles_fail():
+    t = grid()
+    with pytest.raises(MeasureError, match="need 2"):
+        figures(t, serializer(t), start=10e-9, stop=12.5e-9)
+
+
+def test_spacings_of_three_outputs_fail():
+    t = grid()
+    with pytest.raises(MeasureError):
+        figures(t, serializer(t)[:3])
+
+
+def test_split_of_the_wrong_number_of_errors_fails():
+    with pytest.raises(MeasureError):
+        iq.split_errors([1.0, -1.0, 1.0])
+
+
+# serializer threshold
+
+def threshold_record(level=0.6037, ripple=0.0):
+    t = np.linspace(0.0, 30e-9, 301)
+    return {"time": t, "v(threshold)": level + ripple * np.sin(2 * np.pi * t / 5e-9)}
+
+
+def test_threshold_reads_the_probe_level():
+    assert iq.threshold(threshold_record(), 1.2, 5e-9, 25e-9) == pytest.approx(0.6037, abs=1e-6)
+
+
+@pytest.mark.parametrize("record", [threshold_record(ripple=2e-3), threshold_record(level=0.2),
+                                    {"time": np.linspace(0, 30e-9, 301)}])
+def test_threshold_that_moves_is_far_off_or_missing_fails(record):
+    with pytest.raises(MeasureError):
+        iq.threshold(record, 1.2, 5e-9, 25e-9)
 
 
 # worst of the three N
@@ -277,7 +448,7 @@ def measured_record(n, skew, duty=0.5, scale=1.0):
     q = clock(t, 90.0 + skew, period=2 / f, rise=40e-12)
     ck = clock(t, 0.0, duty, period=1 / f, rise=30e-12)
     return {"time": t, "v(ck)": ck, "v(ckb)": HIGH - ck, "v(out_i)": i, "v(out_ib)": HIGH - i,
-            "v(out_q)": q, "v(out_qb)": HIGH - q}
+            "v(out_q)": q, "v(out_qb)": HIGH - q, "v(threshold)": np.full_like(t, 0.5 * HIGH)}
 
 
 @pytest.mark.parametrize("n", iq.DIVIDES)
@@ -287,12 +458,42 @@ def test_measured_run_reads_its_figures_across_the_tolerance(n, scale):
     assert found["ck_mhz"] == pytest.approx(n * 50 * scale, rel=1e-3)
     assert found["duty_ck_pct"] == pytest.approx(47.0, abs=0.1)
     assert found["duty_ckb_pct"] == pytest.approx(53.0, abs=0.1)
-    assert found["quad_skew_deg"] == pytest.approx(2.0, abs=0.05)
+    assert found["error_deg"] == pytest.approx(2.0, abs=0.05)
+    assert found["alternating_deg"] == pytest.approx(2.0, abs=0.05)
+    assert found["diff_deg"] == pytest.approx(2.0, abs=0.05)
+    assert found["threshold_v"] == pytest.approx(0.5 * HIGH)
 
 
 def test_measured_run_keeps_the_sign_of_a_leading_q():
     found = iq.measure_point(measured_record(18, -3.0), (3, 0.6, 18), HIGH)
-    assert found["quad_skew_deg"] == pytest.approx(-3.0, abs=0.05)
+    assert found["error_deg"] == pytest.approx(-3.0, abs=0.05)
+    assert found["diff_deg"] == pytest.approx(-3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["v(out_qb)", "v(threshold)", "v(ck)"])
+def test_measured_run_without_a_wave_fails(name):
+    waves = measured_record(18, 1.0)
+    del waves[name]
+    with pytest.raises((MeasureError, KeyError)):
+        iq.measure_point(waves, (3, 0.6, 18), HIGH)
+
+
+def test_measured_run_with_an_output_that_stops_fails():
+    waves = measured_record(18, 1.0)
+    t = waves["time"]
+    waves["v(out_q)"] = np.where(t < 22e-9, waves["v(out_q)"], 0.0)
+    with pytest.raises(MeasureError, match="v\\(out_q\\)"):
+        iq.measure_point(waves, (3, 0.6, 18), HIGH)
+
+
+def test_garbled_measured_record_fails(tmp_path):
+    waves = measured_record(18, 1.0)
+    names = ["time"] + iq.WAVES
+    rows = [[waves[name][k] for name in names] for k in range(0, waves["time"].size, 50)]
+    rows[7][3] = "1.2.0"
+    path = write_table(tmp_path / "quadrature_0.txt", rows, names)
+    with pytest.raises(MeasureError, match="not a number"):
+        iq.record(path, iq.WAVES, waves["time"][-1], 20e-12)
 
 
 def test_measured_run_holds_its_whole_i_cycles():
@@ -376,8 +577,33 @@ def test_deck_runs_each_point_from_its_own_operating_point_in_order():
 def test_deck_kicks_the_ring_and_holds_the_dividers_in_reset_at_the_start():
     text = iq.deck(FakeSetup(), [(3, 0.6, 18, 20e-9)], 20e-12, "quadrature", iq.WAVES)
     assert ".ic v(xring.a)=1.20000 v(xring.ab)=0.60000" in text
-    assert "Vrstb rstb 0 PWL(0 0 1.0000n 0 1.1000n 1.2)" in text
-    assert "xring iin ib_ring band2 band1 band0 0 ck ckb vdd 0 ring" in text
+    assert (".param control=0.60000 band2=0.00000 band1=1.20000 band0=1.20000 nsel1=0.00000 "
+            "nsel0=1.20000 release=1.0000n ramp=1.1000n") in text.splitlines()
+    assert f".include {iq.CHAIN}" in text.splitlines()
+    chain = iq.CHAIN.read_text().splitlines()
+    assert "Vrstb rstb 0 PWL(0 0 {release} 0 {ramp} {vdd})" in chain
+    assert "xring iin ib_ring band2 band1 band0 0 ck ckb vdd 0 ring" in chain
+
+
+def test_chain_sets_every_source_that_the_deck_alters():
+    chain = iq.CHAIN.read_text()
+    for key in iq.SOURCES:
+        assert f"V{key} {key} 0 {{{key}}}" in chain or f"V{key} v{key} 0 {{{key}}}" in chain
+    assert set(iq.SOURCES) == set(iq.levels((0, 0.6, 16), 1.2))
+
+
+def test_threshold_probe_is_the_chain_s_last_device():
+    devices = [line.split()[0].lower() for line in iq.CHAIN.read_text().splitlines()
+               if line.strip() and not line.startswith("*")]
+    assert devices[-1] == "xthreshold"
+    assert devices.index("xbias") == 0 and devices.index("vthreshold_supply") == len(devices) - 2
+    assert "xthreshold threshold threshold threshold_vdd 0 sg13g2_inv_8" in iq.CHAIN.read_text()
+
+
+def test_deck_without_its_chain_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(iq, "CHAIN", tmp_path / "iq.sp")
+    with pytest.raises(iq.BenchError):
+        iq.deck(FakeSetup(), [(3, 0.6, 18, 20e-9)], 20e-12, "quadrature", iq.WAVES)
 
 
 def test_deck_without_points_fails():
@@ -488,3 +714,11 @@ def test_a_ring_that_stays_off_target_is_reported(monkeypatch):
     _, off, _ = iq.measured_runs(Setup(), [(2, 0.5, 16), (4, 0.5, 18), (5, 0.5, 20)])
     assert off == [16, 18, 20]
     assert len(ring.calls) == iq.RETRIES + 1
+
+
+def test_largest_error_keeps_its_sign_and_breaks_ties_toward_the_first_spacing():
+    assert iq.largest_error([1.0, -2.5, 0.5, 1.0]) == -2.5
+    assert iq.largest_error([1.0, 2.5, 0.5, -2.5]) == 2.5
+    assert iq.largest_error([-3.0, 3.0, -3.0, 3.0]) == -3.0
+    with pytest.raises(MeasureError):
+        iq.largest_error([])
