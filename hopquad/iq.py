@@ -29,11 +29,12 @@ PROBE_SETTLE = 2e-9
 PROBE_PERIODS = 3
 SLOWEST = 450e6
 
-# The measured cycles start 20 ns after the operating point, because the ring's
-# bias lines settle over about that time after the ring starts, and at 10 ns the
-# quadrature error still read 0.05 degrees small at one tt lock point.
-MEASURE_SETTLE = 20e-9
-MEASURE_CYCLES = 3
+# The figure is the mean over one whole feedback cycle, N/2 I cycles, because divn
+# loads the I tap with a pattern that repeats once a feedback cycle, and three I
+# cycles read up to 0.12 degrees off that mean (make iq-settle). Whole feedback
+# cycles from 8 ns read as those from 20 ns, within the slow wander that some
+# samples show past 40 ns.
+MEASURE_SETTLE = 8e-9
 
 # Each corner's lock points without mismatch are kept in POINTS, written by
 # python3 -m hopquad.iq --table (make iq-table). A sample starts each N there and
@@ -118,13 +119,14 @@ def phases(waves):
     return [waves[name] for name in names]
 
 
-def rising_spacings(t, outputs, level, start, stop):
+def rising_spacings(t, outputs, level, start, stop, cycles=None):
     """Spacings of the serializer's rising edges in each whole I cycle between start and stop.
 
     outputs are out_i, out_q, out_ib and out_qb, in the serializer's order. Returns
     one row a cycle of the four spacings out_i to out_q, out_q to out_ib, out_ib to
     out_qb and out_qb to the next out_i, in degrees of that cycle, so each row sums
-    to 360. A cycle without exactly one rising edge of each output, in that order,
+    to 360. With cycles given, the first that many I cycles are kept and fewer
+    fail. A cycle without exactly one rising edge of each output, in that order,
     fails.
     """
     if len(outputs) != 4:
@@ -145,10 +147,11 @@ def rising_spacings(t, outputs, level, start, stop):
             raise measure.MeasureError(f"the rising edges in the I cycle at {begin * 1e9:.3f} ns "
                                        f"are out of the order {', '.join(SERIALIZER)}")
         rows.append(360.0 * np.diff(times) / (end - begin))
-    if len(rows) < 2:
+    need = 2 if cycles is None else max(cycles, 2)
+    if len(rows) < need:
         raise measure.MeasureError(f"{len(rows)} whole I cycles between {start * 1e9:.3f} "
-                                   f"and {stop * 1e9:.3f} ns, need 2")
-    return np.array(rows)
+                                   f"and {stop * 1e9:.3f} ns, need {need}")
+    return np.array(rows[:cycles])
 
 
 def largest_error(errors):
@@ -179,13 +182,13 @@ def split_errors(errors):
     return alternating, errors - alternating * pattern
 
 
-def serializer_figures(t, outputs, level, start, stop):
+def serializer_figures(t, outputs, level, start, stop, cycles=None):
     """Quadrature of the four outputs as the serializer samples them at level.
 
     Returns the mean spacings, their errors from 90 degrees, the signed error of
     largest magnitude, the alternating term, the rest, and the duty of each output.
     """
-    spacings = rising_spacings(t, outputs, level, start, stop).mean(axis=0)
+    spacings = rising_spacings(t, outputs, level, start, stop, cycles).mean(axis=0)
     errors = spacings - 90.0
     alternating, rest = split_errors(errors)
     return {
@@ -272,10 +275,15 @@ def probe_stop():
     return PROBE_SETTLE + (PROBE_PERIODS + 1) / SLOWEST + 2 * PROBE_STEP
 
 
+def measured_cycles(n):
+    """I cycles in one feedback cycle of N."""
+    return n // 2
+
+
 def measure_span(n):
-    """Settling time and end of the measured run of N, for MEASURE_CYCLES whole I cycles."""
+    """Settling time and end of the measured run of N, for one whole feedback cycle."""
     slowest = n * F_REF * (1 - FREQUENCY_TOLERANCE)
-    return MEASURE_SETTLE, MEASURE_SETTLE + 2 * (MEASURE_CYCLES + 1) / slowest + 2 * STEP
+    return MEASURE_SETTLE, MEASURE_SETTLE + 2 * (measured_cycles(n) + 1) / slowest + 2 * STEP
 
 
 def levels(point, vdd):
@@ -437,9 +445,10 @@ def measure_point(waves, point, vdd):
     if missing:
         raise measure.MeasureError(f"no {', '.join(missing)} in the record")
     level = threshold(waves, vdd, start, stop)
-    found = serializer_figures(t, [waves[name] for name in SERIALIZER], level, start, stop)
+    found = serializer_figures(t, [waves[name] for name in SERIALIZER], level, start, stop,
+                               measured_cycles(n))
     found.update({
-        "ck_mhz": frequency(t, waves["v(ck)"], half, start, stop, 2 * MEASURE_CYCLES) / 1e6,
+        "ck_mhz": frequency(t, waves["v(ck)"], half, start, stop, 2 * measured_cycles(n)) / 1e6,
         "duty_ck_pct": duty_pct(t, waves["v(ck)"], half, start, stop),
         "duty_ckb_pct": duty_pct(t, waves["v(ckb)"], half, start, stop),
         "threshold_v": level,
@@ -604,49 +613,59 @@ def write_table(path=POINTS):
 
 # The settle study runs each N once, long, and reads the figure over windows that
 # start later and hold more cycles, so every window shares one step and one stimulus.
+# The reference is the mean over whole feedback cycles (N/2 I cycles) after
+# STUDY_REFERENCE, because divn loads the I tap with a pattern that repeats once a
+# feedback cycle and moves single I cycles by up to 0.2 degrees.
 STUDY_STOP = 60e-9
+STUDY_REFERENCE = 20e-9
 STUDY_SETTLES = (6e-9, 8e-9, 10e-9, 12e-9, 15e-9, 20e-9)
-STUDY_CYCLES = (2, 3, 4)
-STUDY_REFERENCE = 30e-9
+STUDY_CYCLES = (2, 3, 4, 5, 6)
 
 
-def window_figures(t, outputs, level, start, cycles):
-    """Spacing errors of the first whole I cycles after start, and their split."""
-    rows = rising_spacings(t, outputs, level, start, t[-1])
+def window_error(rows, times, start, cycles):
+    """Signed figure of the first whole I cycles that begin at or after start."""
+    rows = rows[times >= start]
     if rows.shape[0] < cycles:
         raise measure.MeasureError(f"{rows.shape[0]} whole I cycles after {start * 1e9:.3f} ns, "
                                    f"need {cycles}")
-    errors = rows[:cycles].mean(axis=0) - 90.0
-    return largest_error(errors), split_errors(errors)[0]
+    return largest_error(rows[:cycles].mean(axis=0) - 90.0)
+
+
+def study_windows(waves, n, vdd):
+    """Reference figure of one long record and each window's difference from it."""
+    t = waves["time"]
+    level = threshold(waves, vdd, STUDY_SETTLES[0], t[-1])
+    outputs = [waves[name] for name in SERIALIZER]
+    rows = rising_spacings(t, outputs, level, 0.0, t[-1])
+    times = measure.edges(t, outputs[0], level, "rise")[:rows.shape[0]]
+    late = rows[times >= STUDY_REFERENCE]
+    periods = late.shape[0] // (n // 2)
+    if periods < 1:
+        raise measure.MeasureError(f"no whole feedback cycle after {STUDY_REFERENCE * 1e9:.0f} ns")
+    reference = largest_error(late[:periods * (n // 2)].mean(axis=0) - 90.0)
+    deltas = {(settle, cycles): window_error(rows, times, settle, cycles) - reference
+              for settle in STUDY_SETTLES for cycles in STUDY_CYCLES + (n // 2,)}
+    return reference, periods, deltas
 
 
 def settle_study(setup):
-    """Figure of each N over shorter and later windows against a long late one."""
+    """Figure of each N over shorter and earlier windows against whole feedback cycles."""
     points, _ = start_points(setup)
     runs = [(band, volts, n, STUDY_STOP) for band, volts, n in points]
     records, seconds = simulate(setup, runs, STEP, "settle", WAVES)
     largest = {}
     for (band, volts, n), waves in zip(points, records):
-        t = waves["time"]
-        level = threshold(waves, setup.vdd, STUDY_SETTLES[0], STUDY_STOP)
-        outputs = [waves[name] for name in SERIALIZER]
-        rows = rising_spacings(t, outputs, level, STUDY_REFERENCE, STUDY_STOP)
-        reference = rows.mean(axis=0) - 90.0
-        reference_error = largest_error(reference)
-        f = frequency(t, waves["v(ck)"], setup.vdd / 2, STUDY_REFERENCE, STUDY_STOP, 2 * rows.shape[0])
-        print(f"iq: N = {n}, band {band}, vctrl {volts:.4f} V, ck at {f / 1e6:.2f} MHz, "
-              f"{rows.shape[0]} cycles from {STUDY_REFERENCE * 1e9:.0f} ns read {reference_error:+.3f} deg "
-              f"(alternating {split_errors(reference)[0]:+.3f})", flush=True)
-        for settle in STUDY_SETTLES:
-            for cycles in STUDY_CYCLES:
-                error, alternating = window_figures(t, outputs, level, settle, cycles)
-                delta = error - reference_error
-                key = (settle, cycles)
-                largest[key] = max(largest.get(key, 0.0), abs(delta))
-                print(f"iq: N = {n}, from {settle * 1e9:.0f} ns over {cycles} cycles: "
-                      f"{error:+.3f} deg, {delta:+.3f} from the long window", flush=True)
-    for (settle, cycles), delta in sorted(largest.items()):
-        print(f"settle_delta_s{settle * 1e9:.0f}_c{cycles}_deg = {delta:.3f}")
+        reference, periods, deltas = study_windows(waves, n, setup.vdd)
+        print(f"iq: N = {n}, band {band}, vctrl {volts:.4f} V: {reference:+.3f} deg over {periods} "
+              f"feedback cycles from {STUDY_REFERENCE * 1e9:.0f} ns", flush=True)
+        for (settle, cycles), delta in deltas.items():
+            name = "whole" if cycles == n // 2 else str(cycles)
+            key = (settle, name)
+            largest[key] = max(largest.get(key, 0.0), abs(delta))
+            print(f"iq: N = {n}, from {settle * 1e9:.0f} ns over {cycles} cycles: {delta:+.3f} deg "
+                  f"from the reference", flush=True)
+    for (settle, name), delta in sorted(largest.items(), key=lambda item: (item[0][0], item[0][1])):
+        print(f"settle_delta_s{settle * 1e9:.0f}_c{name}_deg = {delta:.3f}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
     return 0
 

@@ -500,7 +500,8 @@ def test_measured_run_holds_its_whole_i_cycles():
     for n in iq.DIVIDES:
         start, stop = iq.measure_span(n)
         slowest = n * iq.F_REF * (1 - iq.FREQUENCY_TOLERANCE)
-        assert (stop - start) * slowest / 2 >= iq.MEASURE_CYCLES + 1
+        assert (stop - start) * slowest / 2 >= n // 2 + 1
+        assert iq.measured_cycles(n) == n // 2
 
 
 # band and control set-up
@@ -722,3 +723,19 @@ def test_largest_error_keeps_its_sign_and_breaks_ties_toward_the_first_spacing()
     assert iq.largest_error([-3.0, 3.0, -3.0, 3.0]) == -3.0
     with pytest.raises(MeasureError):
         iq.largest_error([])
+
+
+def test_spacings_keep_the_asked_cycles_and_fail_short_of_them():
+    t = grid()
+    outputs = serializer(t)
+    assert iq.rising_spacings(t, outputs, HIGH / 2, 4e-9, STOP - 1e-9, 3).shape == (3, 4)
+    with pytest.raises(MeasureError, match="need 9"):
+        iq.rising_spacings(t, outputs, HIGH / 2, 4e-9, STOP - 1e-9, 9)
+
+
+def test_figure_is_the_mean_of_the_first_asked_cycles_only():
+    t = grid()
+    late = serializer(t, (0.0, 4.0, 0.0, 4.0))
+    outputs = [np.where(t < 10e-9, early, later) for early, later in zip(serializer(t), late)]
+    assert iq.serializer_figures(t, outputs, HIGH / 2, 2e-9, STOP - 1e-9, 3)["error_deg"] == pytest.approx(
+        0.0, abs=0.02)
