@@ -670,9 +670,68 @@ def settle_study(setup):
     return 0
 
 
+def sample_figures(path):
+    """Figures of one sample's bench log, keyed by name; a log without them fails."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise BenchError(f"{path}: cannot read ({exc.strerror})") from None
+    found = spice.figures(text)
+    missing = [name for name in ["quad_error_deg"] + [f"{key}_n{n}_{unit}" for n in DIVIDES
+               for key, unit in (("quad_se", "deg"), ("quad_alternating", "deg"), ("quad_rest", "deg"),
+                                 ("quad_diff", "deg"), ("duty_ck", "pct"))]
+               if name not in found]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing[:3])} in the log")
+    return found
+
+
+def summary(paths):
+    """Worst figure, differential figure and the spread of the two terms and of ck duty over samples."""
+    if not paths:
+        raise BenchError("no sample logs to summarise")
+    samples = {Path(path).parent.name: sample_figures(path) for path in paths}
+    pooled = {key: np.array([found[f"{key}_n{n}_{unit}"] for found in samples.values() for n in DIVIDES])
+              for key, unit in (("quad_alternating", "deg"), ("quad_rest", "deg"), ("duty_ck", "pct"))}
+    worst_name = max(samples, key=lambda name: samples[name]["quad_error_deg"])
+    diff_name = max(samples, key=lambda name: max(abs(samples[name][f"quad_diff_n{n}_deg"]) for n in DIVIDES))
+    result = {
+        "samples": len(samples),
+        "worst_deg": samples[worst_name]["quad_error_deg"],
+        "worst_sample": worst_name,
+        "diff_deg": max(abs(samples[diff_name][f"quad_diff_n{n}_deg"]) for n in DIVIDES),
+        "diff_sample": diff_name,
+        "over_limit": sorted(name for name, found in samples.items() if found["quad_error_deg"] > 3.0),
+    }
+    for key, values in pooled.items():
+        result[f"{key}_mean"] = float(values.mean())
+        result[f"{key}_std"] = float(values.std(ddof=1)) if values.size > 1 else 0.0
+        result[f"{key}_min"], result[f"{key}_max"] = float(values.min()), float(values.max())
+    return result
+
+
+def print_summary(paths):
+    """Print the summary of the sample logs."""
+    found = summary(paths)
+    print(f"iq: {found['samples']} samples, worst {found['worst_deg']:.3f} deg in {found['worst_sample']}, "
+          f"differential {found['diff_deg']:.3f} deg in {found['diff_sample']}, over 3 deg: "
+          f"{', '.join(found['over_limit']) or 'none'}")
+    for key, unit in (("quad_alternating", "deg"), ("quad_rest", "deg"), ("duty_ck", "%")):
+        print(f"iq: {key} mean {found[key + '_mean']:.3f} {unit}, standard deviation "
+              f"{found[key + '_std']:.3f}, {found[key + '_min']:.3f} to {found[key + '_max']:.3f}")
+    return 0
+
+
 def main(argv=()):
     if "--table" in argv:
         return write_table()
+    if argv and argv[0] == "--summary":
+        try:
+            return print_summary(argv[1:])
+        except BenchError as exc:
+            print(f"iq: summary fails: {exc}", flush=True)
+            return 1
     setup = Setup("iq")
     setup.header, setup.netlist = setup.header.resolve(), setup.netlist.resolve()
     seed = os.environ.get("SIGNOFF_SEED")

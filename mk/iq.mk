@@ -1,6 +1,6 @@
 # quadrature bench
 
-.PHONY: iq iq-mismatch iq-nominal iq-table iq-settle
+.PHONY: iq iq-mismatch iq-nominal iq-table iq-settle iq-summary
 
 # one mismatch sample at the typical corner, run directly
 iq:
@@ -30,3 +30,8 @@ iq-settle:
 		SIGNOFF_CORNER=$(CORNER) SIGNOFF_SEED=$$seed SIGNOFF_DIR=build/work/iq/$(CORNER)_settle$$seed \
 			$(PYTHON) -m hopquad.iq --settle || exit 1; \
 	done
+
+# spread of the samples of one sim run
+OUT ?= build/signoff/hopquad
+iq-summary:
+	$(PYTHON) -m hopquad.iq --summary $(OUT)/spec/iq/*/command.log

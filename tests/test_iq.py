@@ -739,3 +739,38 @@ def test_figure_is_the_mean_of_the_first_asked_cycles_only():
     outputs = [np.where(t < 10e-9, early, later) for early, later in zip(serializer(t), late)]
     assert iq.serializer_figures(t, outputs, HIGH / 2, 2e-9, STOP - 1e-9, 3)["error_deg"] == pytest.approx(
         0.0, abs=0.02)
+
+
+# summary of the samples
+
+SUMMARY = CASES / "summary"
+
+
+def test_summary_finds_the_worst_samples_and_the_spread():
+    found = iq.summary([SUMMARY / "tt_sample_1" / "command.log", SUMMARY / "tt_sample_2" / "command.log"])
+    assert found["samples"] == 2
+    assert (found["worst_deg"], found["worst_sample"]) == (3.5, "tt_sample_2")
+    assert (found["diff_deg"], found["diff_sample"]) == (2.0, "tt_sample_1")
+    assert found["over_limit"] == ["tt_sample_2"]
+    assert found["quad_alternating_mean"] == pytest.approx(0.0)
+    assert found["quad_alternating_std"] == pytest.approx(np.std([0.5, 0.6, 0.7, -0.5, -0.6, -0.7], ddof=1))
+    assert found["quad_rest_max"] == 0.5
+    assert found["duty_ck_mean"] == pytest.approx(49.5)
+
+
+def test_summary_takes_the_logs_in_either_order():
+    logs = [SUMMARY / "tt_sample_1" / "command.log", SUMMARY / "tt_sample_2" / "command.log"]
+    forward, backward = iq.summary(logs), iq.summary(logs[::-1])
+    for key, value in forward.items():
+        assert backward[key] == (pytest.approx(value) if isinstance(value, float) else value)
+
+
+@pytest.mark.parametrize("name", ["tt_sample_3", "tt_sample_9"])
+def test_summary_of_a_log_without_its_figures_fails(name):
+    with pytest.raises(iq.BenchError):
+        iq.summary([SUMMARY / "tt_sample_1" / "command.log", SUMMARY / name / "command.log"])
+
+
+def test_summary_of_nothing_fails():
+    with pytest.raises(iq.BenchError):
+        iq.summary([])
