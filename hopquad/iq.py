@@ -508,28 +508,43 @@ def moved_point(point, f, vdd, kf=KF_GUESS):
 def measured_runs(setup, points, tolerance=FREQUENCY_TOLERANCE, retries=RETRIES):
     """Measured runs of the points, each N run again from where its ck read, while
     ck is more than tolerance off target. Returns the final point, record and
-    figures of each N, the points still off target, and the analysis seconds."""
+    figures of each N, the points still off target, and the analysis seconds.
+
+    The first N runs alone, and the others start moved by the frequency that it
+    read, because mismatch moves every band of one sample by about the same share.
+    """
     final = {}
-    pending = list(points)
+    runs = {n: 0 for _, _, n in points}
+    pending, waiting = list(points[:1]), list(points[1:])
     cpu = 0.0
-    for attempt in range(retries + 1):
-        name = "quadrature" if attempt == 0 else f"quadrature_retry{attempt}"
-        runs = [(band, volts, n, measure_span(n)[1]) for band, volts, n in pending]
-        records, seconds = simulate(setup, runs, STEP, name, WAVES)
+    attempt = 0
+    while pending:
+        name = "quadrature" if attempt == 0 else f"quadrature_pass{attempt + 1}"
+        spans = [(band, volts, n, measure_span(n)[1]) for band, volts, n in pending]
+        records, seconds = simulate(setup, spans, STEP, name, WAVES)
         cpu += seconds
         again = []
         for point, waves in zip(pending, records):
             found = measure_point(waves, point, setup.vdd)
             final[point[2]] = (point, found)
+            runs[point[2]] += 1
             band, volts, n = point
             off = found["ck_mhz"] * 1e6 / (n * F_REF) - 1
-            if abs(off) > tolerance and attempt < retries:
+            if abs(off) > tolerance and runs[n] <= retries:
                 print(f"iq: N = {n}, band {band} at {volts:.4f} V runs {off:+.2%} off target, "
                       f"so it runs again", flush=True)
                 again.append(moved_point(point, found["ck_mhz"] * 1e6, setup.vdd))
-        if not again:
-            break
+
+        # start the waiting N from the first one's offset
+        if waiting:
+            band, volts, n = pending[0]
+            ratio = final[n][1]["ck_mhz"] * 1e6 / (n * F_REF)
+            print(f"iq: N = {n} ran {ratio - 1:+.2%} off target, so the other N start moved by as much",
+                  flush=True)
+            again += [moved_point(point, point[2] * F_REF * ratio, setup.vdd) for point in waiting]
+            waiting = []
         pending = again
+        attempt += 1
     off_target = [n for n in DIVIDES
                   if abs(final[n][1]["ck_mhz"] * 1e6 / (n * F_REF) - 1) > tolerance]
     return [final[n] for n in DIVIDES], off_target, cpu

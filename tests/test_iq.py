@@ -688,9 +688,11 @@ def test_only_the_n_off_target_runs_again(monkeypatch):
     points = [(2, 0.6, 16), (4, 0.6, 18), (5, 0.6, 20)]
     ring, results, off = _measured(monkeypatch, {16: 0.0, 18: -0.03, 20: 0.01}, points)
     assert off == []
-    assert [name for name, _ in ring.calls] == ["quadrature", "quadrature_retry1"]
-    assert [n for _, _, n in ring.calls[1][1]] == [18]
-    assert ring.calls[1][1][0][1] > 0.6
+    assert [name for name, _ in ring.calls] == ["quadrature", "quadrature_pass2", "quadrature_pass3"]
+    assert ring.calls[0][1] == [(2, 0.6, 16)]
+    assert [n for _, _, n in ring.calls[1][1]] == [18, 20]
+    assert [n for _, _, n in ring.calls[2][1]] == [18]
+    assert ring.calls[2][1][0][1] > 0.6
     (p16, f16), (p18, f18), (p20, f20) = results
     assert p16 == (2, 0.6, 16) and p20 == (5, 0.6, 20)
     assert abs(f18["ck_mhz"] / 900 - 1) < 0.015
@@ -700,6 +702,24 @@ def test_a_fast_ring_runs_again_lower(monkeypatch):
     ring, results, off = _measured(monkeypatch, {16: 0.04, 18: 0.0, 20: 0.0},
                                    [(2, 0.6, 16), (4, 0.6, 18), (5, 0.6, 20)])
     assert off == [] and ring.calls[1][1][0][2] == 16 and ring.calls[1][1][0][1] < 0.6
+
+
+def test_the_other_n_start_from_the_first_one_s_offset(monkeypatch):
+    ring, results, off = _measured(monkeypatch, {16: 0.025, 18: 0.022, 20: 0.028},
+                                   [(2, 0.6, 16), (4, 0.6, 18), (5, 0.6, 20)])
+    assert off == []
+    assert len(ring.calls) == 2
+    assert [n for _, _, n in ring.calls[1][1]] == [16, 18, 20]
+    moved = 0.6 - math.log(1.025) / iq.KF_GUESS
+    assert [volts for _, volts, _ in ring.calls[1][1][1:]] == pytest.approx([moved, moved], abs=2e-3)
+    assert all(abs(found["ck_mhz"] / (n * 50) - 1) < 0.015 for (_, _, n), found in results)
+
+
+def test_a_slow_first_n_moves_the_others_up(monkeypatch):
+    ring, _, off = _measured(monkeypatch, {16: -0.02, 18: -0.02, 20: -0.02},
+                             [(2, 0.6, 16), (4, 0.6, 18), (5, 0.6, 20)])
+    assert off == [] and len(ring.calls) == 2
+    assert all(volts > 0.6 for _, volts, _ in ring.calls[1][1])
 
 
 def test_a_ring_that_stays_off_target_is_reported(monkeypatch):
@@ -714,7 +734,8 @@ def test_a_ring_that_stays_off_target_is_reported(monkeypatch):
         vdd = 1.2
     _, off, _ = iq.measured_runs(Setup(), [(2, 0.5, 16), (4, 0.5, 18), (5, 0.5, 20)])
     assert off == [16, 18, 20]
-    assert len(ring.calls) == iq.RETRIES + 1
+    runs = [n for _, points in ring.calls for _, _, n in points]
+    assert [runs.count(n) for n in iq.DIVIDES] == [iq.RETRIES + 1] * 3
 
 
 def test_largest_error_keeps_its_sign_and_breaks_ties_toward_the_first_spacing():
