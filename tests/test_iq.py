@@ -795,3 +795,24 @@ def test_summary_of_a_log_without_its_figures_fails(name):
 def test_summary_of_nothing_fails():
     with pytest.raises(iq.BenchError):
         iq.summary([])
+
+
+def test_probe_window_follows_the_periods_asked(monkeypatch):
+    monkeypatch.setattr(iq, "PROBE_PERIODS", 5)
+    assert (iq.probe_stop() - iq.PROBE_SETTLE) * iq.SLOWEST >= 6
+    [f] = iq.probe_frequencies([probe_record(iq.SLOWEST, 211.0)], [(0, 0.57, 16)], HIGH)
+    assert f == pytest.approx(iq.SLOWEST, rel=2e-3)
+
+
+@pytest.mark.parametrize("error", [iq.BenchError("band 3 at 0.570 V gives no frequency: swing of 0.2 V"),
+                                   MeasureError("0 v(out_q) rising edges in the I cycle at 9.000 ns")])
+def test_a_sample_without_a_frequency_or_an_edge_fails_with_its_reason(monkeypatch, tmp_path, capsys, error):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+
+    def fail(setup):
+        raise error
+    monkeypatch.setattr(iq, "run", fail)
+    assert iq.main([]) == 1
+    assert f"iq: sample fails: {error}" in capsys.readouterr().out
