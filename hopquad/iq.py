@@ -31,9 +31,9 @@ SLOWEST = 450e6
 
 # The figure is the mean over one whole feedback cycle, N/2 I cycles, because divn
 # loads the I tap with a pattern that repeats once a feedback cycle, and three I
-# cycles read up to 0.12 degrees off that mean (make iq-settle). Whole feedback
-# cycles from 8 ns read as those from 20 ns, within the slow wander that some
-# samples show past 40 ns.
+# cycles from 20 ns read up to 0.12 degrees off that cycle's mean (make iq-settle,
+# three samples at tt and ss). A whole feedback cycle from 8 ns read within 0.025
+# degrees of one from 20 ns in 16 of those 18 runs, and within 0.10 in all.
 MEASURE_SETTLE = 8e-9
 
 # Each corner's lock points without mismatch are kept in POINTS, written by
