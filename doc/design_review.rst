@@ -276,3 +276,28 @@ The ``jitter`` bench gave 26.5, 22.6 and 29.7 ps at tt, ss and ff against the sp
      - wrong figure
      - The ``iq`` bench starts each N from its own operating point, and its probe window is counted in ring periods.
      - ``iq`` at tt, ss and ff (48 samples).
+
+Review of the quadrature
+------------------------
+
+The ``iq`` row printed 2.48° at worst on the circuits before the control-path change, but it averaged the rising and falling delays at the differential crossings, where a duty error cancels. Reading the edges of the sign-off run again, and the bench's own runs at tt and ss, gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - Q1
+     - The quadrature figure was taken at the differential crossings as the mean of the rising and falling delays, so output duty errors cancelled and a lone phase's delay was shared with its complement. The serializer samples the rising edges of ``out_i``, ``out_q``, ``out_ib`` and ``out_qb`` at its ``sg13g2_inv_8`` threshold. ss sample 5 read 1.88° on the differential figure and 3.81° at those edges.
+     - misses quadrature_error
+     - ``iq`` judges the four rising-edge spacings, in degrees of each I cycle, at the operating point of an ``sg13g2_inv_8`` probe with its input tied to its output in the same sample. It prints the differential figure, each output's duty, the alternating term (the ``ck`` duty error through ``div2``) and the rest.
+     - ``tests/test_iq.py`` (perfect quadrature, output duty errors, a ``ck`` duty pattern, a lone delay, Q leading, swapped phases, the threshold level, missing and garbled records). ``signoff sim signoff/hopquad.toml iq`` at tt and ss, 16 samples each.
+   * - Q2
+     - A probe window of fixed length held only two edges of a 540 MHz ring at ss, and the band read as stopped. The measured window of three I cycles did not hold ``divn``'s load pattern, which repeats once a feedback cycle, and read up to 0.12° off its mean.
+     - wrong figure
+     - Each probe counts whole periods after its settling time, in a run sized for a 450 MHz ring, and a point without a frequency fails the sample with its band and ``vctrl``. The measured run holds one whole feedback cycle (N/2 I cycles) from 8 ns.
+     - ``tests/test_iq.py`` (probe window, whole cycle, failure reasons). ``make iq-settle``.

@@ -298,3 +298,12 @@ The sign-off run of commit 83a263c took 121 minutes, with other runs sharing the
 ## A sweep point found no operating point under any option set
 
 In the next sign-off run (commit 830f1cb) band 1 at 0.4332 V at ss and -40 °C found no operating point in the `osc` sweep, nor alone under any of the three option sets, so `osc` failed. The log showed a singular matrix at the internal node of the 1.04 MΩ fixed-share filter resistor before the stop at `xbias.pb`. The same deck converged or failed as the `xbias.pb` nodeset moved by 50 to 100 mV either way, with no order to it. A point that fails now runs again alone over five nodesets (0.45 to 0.65 V below vdd) with each option set, logs the pair that served, and fails only when all fourteen retries fail; `oscillator.sweep` on that point alone found it with KLU and the nodeset 0.60 V below vdd.
+
+## The differential figure hid the serializer's error
+
+The `iq` bench judged quadrature at the differential crossings of `out_i - out_ib` and `out_q - out_qb`, as the mean of the rising and falling delays. Each output's duty error cancelled there, and a lone phase's delay was shared with its complement. The serializer samples the rising edges of the four outputs at the threshold of its `sg13g2_inv_8` inputs. Judged that way on the same 16 samples at tt and ss, ss sample 5 reads 3.81° against 1.88°, tt sample 6 reads 3.21° against 2.86°, and 5 of 32 samples fail where 3 did before. The bench now judges the four rising-edge spacings at the threshold of an `sg13g2_inv_8` probe with its input tied to its output, placed after every other device so that the chain keeps its mismatch draws, and prints the differential figure beside it.
+
+## Three I cycles did not hold the divider's load pattern
+
+`divn` loads the I tap with a pattern that repeats once a feedback cycle, and single I cycles move by up to 0.2°. Three I cycles from 20 ns read up to 0.12° off the mean of a whole feedback cycle (`make iq-settle`, three samples at tt and ss). The figure is now the mean over one whole feedback cycle from 8 ns, which read within 0.025° of a whole cycle from 20 ns in 16 of 18 runs and within 0.10° in all.
+
