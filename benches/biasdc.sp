@@ -41,6 +41,10 @@ let margin_xmrk_mv = 1e3 * (@n.xbias.xmrk.nsg13_lv_nmos[vds] - @n.xbias.xmrk.nsg
 let margin_xmrn_mv = 1e3 * (@n.xbias.xmrn.nsg13_lv_nmos[vds] - @n.xbias.xmrn.nsg13_lv_nmos[vdss])
 let margin_xmrc_mv = 1e3 * (@n.xbias.xmrc.nsg13_lv_nmos[vds] - @n.xbias.xmrc.nsg13_lv_nmos[vdss])
 let margin_xmzc_mv = 1e3 * (@n.xbias.xmzc.nsg13_lv_nmos[vds] - @n.xbias.xmzc.nsg13_lv_nmos[vdss])
+let margin_xmcc_mv = 1e3 * (@n.xbias.xmcc.nsg13_lv_nmos[vds] - @n.xbias.xmcc.nsg13_lv_nmos[vdss])
+let margin_xmcn_mv = 1e3 * (@n.xbias.xmcn.nsg13_lv_nmos[vds] - @n.xbias.xmcn.nsg13_lv_nmos[vdss])
+let margin_xm_ib_cp_mv = 1e3 * (@n.xbias.xm_ib_cp.nsg13_lv_nmos[vds] - @n.xbias.xm_ib_cp.nsg13_lv_nmos[vdss])
+let margin_xc_ib_cp_mv = 1e3 * (@n.xbias.xc_ib_cp.nsg13_lv_nmos[vds] - @n.xbias.xc_ib_cp.nsg13_lv_nmos[vdss])
 let margin_xmzn_mv = 1e3 * (@n.xbias.xmzn.nsg13_lv_nmos[vds] - @n.xbias.xmzn.nsg13_lv_nmos[vdss])
 let margin_xm_ib_ring_mv = 1e3 * (@n.xbias.xm_ib_ring.nsg13_lv_nmos[vds] - @n.xbias.xm_ib_ring.nsg13_lv_nmos[vdss])
 let margin_xc_ib_ring_mv = 1e3 * (@n.xbias.xc_ib_ring.nsg13_lv_nmos[vds] - @n.xbias.xc_ib_ring.nsg13_lv_nmos[vdss])
@@ -53,9 +57,11 @@ let sink_ratio = sink_ua / (0.5 * core_ua)
 print op_ring_ua op_vi_ua op_pb op_vcasn op_nr
 let ring_copy_ratio = i(vsense_ring) / @n.xbias.xmrn.nsg13_lv_nmos[ids]
 let vi_copy_ratio = i(vsense_vi) / @n.xbias.xmzn.nsg13_lv_nmos[ids]
-print sink_ua core_ua sink_ratio ring_copy_ratio vi_copy_ratio
+let cp_copy_ratio = i(vsense_cp) / @n.xbias.xmcn.nsg13_lv_nmos[ids]
+print sink_ua core_ua sink_ratio ring_copy_ratio vi_copy_ratio cp_copy_ratio
 print margin_xmrr_mv margin_xmzr_mv margin_xmzg_mv margin_xmcq_mv margin_xmkr_mv margin_xmp3_mv
 print margin_xmrs_mv margin_xmrk_mv margin_xmrc_mv margin_xmrn_mv margin_xmzc_mv margin_xmzn_mv margin_xm_ib_ring_mv margin_xc_ib_ring_mv margin_xm_ib_vi_mv margin_xc_ib_vi_mv
+print margin_xmcc_mv margin_xmcn_mv margin_xm_ib_cp_mv margin_xc_ib_cp_mv
 
 * every output over the supply range
 dc Vdd 1.14 1.2601 0.02

@@ -829,7 +829,7 @@ def post_bias(figures, rundir, vdd):
 # bias supply sweep
 
 SUPPLY_POINTS = (1.14, 1.2, 1.26)
-DIODE_SIDE_MARGINS = ("margin_xmrs_mv", "margin_xmrk_mv", "margin_xmrc_mv", "margin_xmzc_mv")
+SINK_MARGINS = ("margin_xmrs_mv", "margin_xmrk_mv")
 COPY_TOLERANCE = 0.02
 
 
@@ -874,13 +874,13 @@ def check_biasdc(figures, table):
         extra[f"{output}_supply_pct"] = supply_sensitivity(volts, amps)
 
     # every listed mirror device must stay saturated
-    # The diode-side cascodes and the core sink run below the model's vdss when
-    # hot, so they are judged by the copy and sink ratios, within 2 %, a sixth of
-    # the 12 % that the core share turns ib_ring.
+    # The core sink's cascode runs a few mV below the model's vdss at ff and
+    # 125 C, so the sink pair is judged by its ratio, within 2 %, a sixth of the
+    # 12 % that the core share turns ib_ring.
     for key, value in figures.items():
-        if key.startswith("margin_") and key not in DIODE_SIDE_MARGINS and value < 0:
+        if key.startswith("margin_") and key not in SINK_MARGINS and value < 0:
             failures.append(f"{key[7:-3]} is {-value:.0f} mV out of saturation")
-    for key in ("sink_ratio", "ring_copy_ratio", "vi_copy_ratio"):
+    for key in ("sink_ratio", "ring_copy_ratio", "vi_copy_ratio", "cp_copy_ratio"):
         if key not in figures:
             raise BenchFailure(f"biasdc printed no {key}")
         if abs(figures[key] - 1) > COPY_TOLERANCE:

@@ -489,8 +489,8 @@ def supply_table(percent=8.0, nominal_ua=20.0):
 
 
 def biasdc_figures(**changes):
-    figures = {"margin_xmrr_mv": 700.0, "margin_xm_ib_ring_mv": 30.0, "margin_xmrc_mv": -100.0,
-               "sink_ratio": 1.0, "ring_copy_ratio": 1.004, "vi_copy_ratio": 1.005}
+    figures = {"margin_xmrr_mv": 700.0, "margin_xm_ib_ring_mv": 30.0, "margin_xmrk_mv": -10.0,
+               "sink_ratio": 1.0, "ring_copy_ratio": 1.004, "vi_copy_ratio": 1.005, "cp_copy_ratio": 0.998}
     figures.update(changes)
     return figures
 
@@ -535,13 +535,21 @@ def test_biasdc_reads_currents_and_sensitivity():
 
 
 def test_biasdc_judges_headroom_and_copies():
-    # the diode-side cascodes are judged by the copy ratios, the outputs by their margin
+    # the sink cascode is judged by the sink ratio, every other device by its margin
     _, failures = bb.check_biasdc(biasdc_figures(), supply_table())
     assert failures == []
     _, failures = bb.check_biasdc(biasdc_figures(margin_xm_ib_ring_mv=-5.0), supply_table())
     assert failures == ["xm_ib_ring is 5 mV out of saturation"]
+    _, failures = bb.check_biasdc(biasdc_figures(margin_xmrc_mv=-20.0), supply_table())
+    assert failures == ["xmrc is 20 mV out of saturation"]
     _, failures = bb.check_biasdc(biasdc_figures(ring_copy_ratio=1.03, sink_ratio=0.97), supply_table())
     assert len(failures) == 2
+
+
+@pytest.mark.parametrize("ratio, fails", [(1.021, True), (0.979, True), (1.019, False), (0.981, False)])
+def test_biasdc_judges_the_pump_copy_on_both_sides(ratio, fails):
+    _, failures = bb.check_biasdc(biasdc_figures(cp_copy_ratio=ratio), supply_table())
+    assert failures == ([f"cp_copy_ratio is {ratio:.3f}, more than 2% from 1"] if fails else [])
 
 
 def test_biasdc_garbled_sweep_fails():
@@ -555,6 +563,10 @@ def test_biasdc_garbled_sweep_fails():
         bb.check_biasdc(biasdc_figures(), table)
     figures = biasdc_figures()
     del figures["sink_ratio"]
+    with pytest.raises(BenchFailure):
+        bb.check_biasdc(figures, supply_table())
+    figures = biasdc_figures()
+    del figures["cp_copy_ratio"]
     with pytest.raises(BenchFailure):
         bb.check_biasdc(figures, supply_table())
 
