@@ -61,7 +61,7 @@ XMAO aout amir vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68
 XCCP aout vss cap_cmim w=2.58e-05 l=2.58e-05 $ dominant pole of the loop
 
 * ib_cp output
-XMCQ ncpcas gcp vdd vdd sg13_lv_pmos w=36u l=1u ng=36 ad=6.84e-12 as=7.14e-12 pd=4.968e-05 ps=5.228e-05 $ copy of XMCP
+XMCQ ncpcas gcp vdd vdd sg13_lv_pmos w=37u l=1u ng=37 ad=7.22e-12 as=7.14e-12 pd=5.244e-05 ps=5.228e-05 $ copy of XMCP, one finger over for its drain two diodes up
 XMCC ncpcas ncpcas ncp vss sg13_lv_nmos w=18u l=2u ng=6 ad=3.42e-12 as=4.32e-12 pd=2.028e-05 ps=2.688e-05 $ cascode diode, same fingers as XC_ib_cp
 XMCN ncp ncp vss vss sg13_lv_nmos w=18u l=4u ng=6 ad=3.42e-12 as=4.32e-12 pd=2.028e-05 ps=2.688e-05 $ 3 uA fingers
 XC_ib_cp ib_cp ncpcas ib_cp_c vss sg13_lv_nmos w=18u l=2u ng=6 ad=3.42e-12 as=4.32e-12 pd=2.028e-05 ps=2.688e-05 $ cascode keeps the current from 0.4 V up
@@ -71,7 +71,7 @@ XM_ib_cp ib_cp_c ncp vss vss sg13_lv_nmos w=18u l=4u ng=6 ad=3.42e-12 as=4.32e-1
 * The core share makes the V-I segment currents, and with them the tuning
 * slope, rise about 21 % from -40 C to 125 C. That offsets the fall of the
 * ring's frequency-to-current exponent (0.68 to 0.56) over the same range.
-XMZR nzcas gcp vdd vdd sg13_lv_pmos w=30u l=1u ng=30 ad=5.7e-12 as=6e-12 pd=4.14e-05 ps=4.4e-05 $ vdd/R share
+XMZR nzcas gcp vdd vdd sg13_lv_pmos w=31u l=1u ng=31 ad=6.08e-12 as=6e-12 pd=4.416e-05 ps=4.4e-05 $ vdd/R share, one finger over the ratio for its drain two diodes up
 XMZG nzcas pb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06 $ core share
 XMZC nzcas nzcas nz vss sg13_lv_nmos w=24u l=2u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ cascode diode, same fingers as XC_ib_vi
 XMZN nz nz vss vss sg13_lv_nmos w=24u l=4u ng=8 ad=4.56e-12 as=5.46e-12 pd=2.704e-05 ps=3.364e-05 $ 2.5 uA fingers
@@ -85,7 +85,7 @@ XM_ib_vi ib_vi_c nz vss vss sg13_lv_nmos w=24u l=4u ng=8 ad=4.56e-12 as=5.46e-12
 * ib_ring is the fixed part of the ring current, so the lower ib_ring and the
 * larger V-I slope turn the tuning curve about the window while the frequency
 * at a fixed band and vctrl holds within a few percent.
-XMRR nrcas gcp vdd vdd sg13_lv_pmos w=75u l=1u ng=75 ad=1.444e-11 as=1.436e-11 pd=0.0001049 ps=0.0001047 $ 37.5 uA of vdd/R
+XMRR nrcas gcp vdd vdd sg13_lv_pmos w=77u l=1u ng=77 ad=1.482e-11 as=1.474e-11 pd=0.00010764 ps=0.00010748 $ 37.5 uA of vdd/R, two fingers over the ratio for its drain two diodes up
 XMRK nrcas nmcas nrk vss sg13_lv_nmos w=6u l=2u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05 $ half of XMCM, so XMRS sits at XMNM's drain voltage
 XMRS nrk nm vss vss sg13_lv_nmos w=6u l=4u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05 $ 5 uA of the core taken away
 XMRC nrcas nrcas nr vss sg13_lv_nmos w=39u l=2u ng=13 ad=7.41e-12 as=8.32e-12 pd=4.394e-05 ps=5.054e-05 $ cascode diode, same fingers as XC_ib_ring
