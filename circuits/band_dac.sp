@@ -155,7 +155,9 @@ XPB6 gbias6 selb6 ibias vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.3600e-12 as=1.36
 XUB6 gbias6 sel6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7000e-13 as=1.7000e-13 pd=1.6800e-06 ps=1.6800e-06 $ parks the leg off
 XP36 itune gin6 vdd vdd sg13_lv_pmos w=361.76u l=1u ng=96 ad=6.8734e-11 as=6.9865e-11 pd=3.9824e-04 ps=4.0638e-04 $ band gain times the iin diode
 XP46 ifix gbias6 vdd vdd sg13_lv_pmos w=22.61u l=0.5u ng=6 ad=4.2955e-12 as=5.4259e-12 pd=2.4888e-05 ps=3.3024e-05 $ band gain times the ibias diode
-* code 7, gain 2.210
+* code 7, gain 2.350
+* The top step is larger than the others, so band 7's window top keeps 4 % above
+* 1000 MHz at ss and 125 C with the ring's rail 50 mV below vdd.
 XNI7 sel7 selb7 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.5160e-13 as=2.5160e-13 pd=2.1600e-06 ps=2.1600e-06 $ minimum, static select
 XPI7 sel7 selb7 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.8080e-13 as=3.8080e-13 pd=2.9200e-06 ps=2.9200e-06 $ minimum, static select
 XNA7 gin7 sel7 iin vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.0800e-12 as=7.2800e-12 pd=3.5040e-05 ps=4.3640e-05 $ wide, its on-resistance noise sits on the leg gate
@@ -164,6 +166,6 @@ XUA7 gin7 sel7 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7000e-13 as=1.7000e
 XNB7 gbias7 sel7 ibias vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.3600e-12 as=1.3600e-12 pd=8.6800e-06 ps=8.6800e-06 $ wide for low on-resistance noise
 XPB7 gbias7 selb7 ibias vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.3600e-12 as=1.3600e-12 pd=8.6800e-06 ps=8.6800e-06 $ wide for low on-resistance noise
 XUB7 gbias7 sel7 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7000e-13 as=1.7000e-13 pd=1.6800e-06 ps=1.6800e-06 $ parks the leg off
-XP37 itune gin7 vdd vdd sg13_lv_pmos w=424.32u l=1u ng=112 ad=8.0621e-11 as=8.1757e-11 pd=4.6688e-04 ps=4.7506e-04 $ band gain times the iin diode
-XP47 ifix gbias7 vdd vdd sg13_lv_pmos w=26.52u l=0.5u ng=7 ad=5.7586e-12 as=5.4555e-12 pd=3.3349e-05 ps=3.3189e-05 $ band gain times the ibias diode
+XP37 itune gin7 vdd vdd sg13_lv_pmos w=451.2u l=1u ng=112 ad=8.5728e-11 as=8.6937e-11 pd=4.9376e-04 ps=5.0242e-04 $ band gain times the iin diode
+XP47 ifix gbias7 vdd vdd sg13_lv_pmos w=28.2u l=0.5u ng=7 ad=6.1234e-12 as=5.8011e-12 pd=3.5269e-05 ps=3.5109e-05 $ band gain times the ibias diode
 .ends band_dac
