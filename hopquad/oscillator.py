@@ -107,14 +107,20 @@ OP_FAILURE = re.compile(r"operating point could not|transient op failed|initial 
                         r"can't get a name for analysis parameter", re.I)
 
 
-def deck(setup, points, prefix, header=None, run_ns=RUN_NS, options=OPTIONS, gate_drop=BIAS_GATE_DROP):
-    """One ngspice run with a transient of run_ns for each (band, vctrl) point."""
+def deck(setup, points, prefix, header=None, run_ns=RUN_NS, options=OPTIONS, gate_drop=BIAS_GATE_DROP,
+         chain=CHAIN, fields=None):
+    """One ngspice run with a transient of run_ns for each (band, vctrl) point.
+
+    chain is the circuit text around the ring, with the source levels and any
+    fields of its own as format fields.
+    """
     if not points:
         raise ValueError("no points to sweep")
     first = controls(points[0], setup.vdd)
     values = {name: f"{level:.5f}" for name, level in first.items()}
     values["vdd"] = setup.vdd
-    lines = ["* oscillator sweep", setup.includes(header), CHAIN.format(**values),
+    values.update(fields or {})
+    lines = ["* oscillator sweep", setup.includes(header), chain.format(**values),
              f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f}",
              f".nodeset v(xbias.pb)={setup.vdd - gate_drop:.5f}",
              ".option method=trap", options, ".save v(ck)", ".control",
@@ -207,14 +213,14 @@ def describe(point):
     return f"band {point[0]} at {point[1]:.5f} V"
 
 
-def run_points(setup, points, run, header, run_ns):
+def run_points(setup, points, run, header, run_ns, chain=CHAIN, fields=None):
     """Run the points in one process, then each whose operating point failed alone.
 
     Only operating-point failures are retried, under the (gate drop, options)
     pairs of RETRIES in turn. Any other ngspice error fails at once.
     """
     try:
-        return spice.run(deck(setup, points, run, header, run_ns), setup.dir, run)
+        return spice.run(deck(setup, points, run, header, run_ns, chain=chain, fields=fields), setup.dir, run)
     except spice.SpiceError:
         log = (setup.dir / f"{run}.log").read_text()
         other = [line for line in spice.problems(log) if not OP_FAILURE.search(line)]
@@ -228,7 +234,8 @@ def run_points(setup, points, run, header, run_ns):
             retry = f"{run}_retry{index}"
             (setup.dir / f"{retry}_0.txt").unlink(missing_ok=True)
             try:
-                spice.run(deck(setup, [points[index]], retry, header, run_ns, options, drop), setup.dir, retry)
+                spice.run(deck(setup, [points[index]], retry, header, run_ns, options, drop, chain, fields),
+                          setup.dir, retry)
             except spice.SpiceError:
                 retried = (setup.dir / f"{retry}.log").read_text()
                 if any(not OP_FAILURE.search(line) for line in spice.problems(retried)):
@@ -245,7 +252,7 @@ def run_points(setup, points, run, header, run_ns):
     return log
 
 
-def sweep(setup, points, name, header=None):
+def sweep(setup, points, name, header=None, chain=CHAIN, fields=None):
     """Settled frequencies in Hz of the (band, vctrl) points, in order.
 
     Points run for RUN_NS, and those whose half windows disagree run again for
@@ -258,7 +265,7 @@ def sweep(setup, points, name, header=None):
         subset = [points[index] for index in indices]
         for index in range(len(subset)):
             (setup.dir / f"{run}_{index}.txt").unlink(missing_ok=True)
-        log = run_points(setup, subset, run, header, run_ns)
+        log = run_points(setup, subset, run, header, run_ns, chain, fields)
         read, unsettled = read_points(setup, subset, run, run_ns)
         found.update({indices[index]: value for index, value in read.items()})
         if not unsettled:

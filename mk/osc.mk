@@ -1,6 +1,6 @@
 # oscillator and V-I benches at every corner and temperature end
 
-.PHONY: vi osc-corners
+.PHONY: vi osc-corners low-rail
 
 # V-I current and ring K/f against vctrl, both temperature ends in each run
 vi:
@@ -17,3 +17,7 @@ osc-corners:
 			SIGNOFF_CORNER=$$corner SIGNOFF_TEMP=$$temp $(PYTHON) -m hopquad.osc || exit 1; \
 		done; \
 	done
+
+# band 7's window top with the ring and V-I 50 mV below vdd, both temperature ends
+low-rail:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m hopquad.low_rail
