@@ -102,6 +102,13 @@ FALLBACK_OPTIONS = (".options rshunt=1e12", ".options klu")
 GATE_DROPS = (0.55, 0.65, 0.45, 0.60, 0.50)
 RETRIES = tuple((drop, options) for drop in GATE_DROPS for options in (OPTIONS,) + FALLBACK_OPTIONS
                 if (drop, options) != (BIAS_GATE_DROP, OPTIONS))
+# When Newton, gmin and source stepping all fail, ngspice runs a transient of
+# about 10 us from zero and keeps its end as the operating point. The ring's
+# fixed-share filter and the bias filters take tens of us, so that state is not
+# a DC solution: at ss and -40 C one point kept vbnf at 0.14 V instead of 0.52 V
+# and its ring never started. Such a point counts as one without an operating
+# point.
+TRANSIENT_OP = re.compile(r"transient op finished successfully", re.I)
 OP_FAILURE = re.compile(r"operating point could not|transient op failed|initial timepoint|"
                         r"no such vector v\(ck\)|tran simulation\(s\) aborted|"
                         r"can't get a name for analysis parameter", re.I)
@@ -220,13 +227,20 @@ def run_points(setup, points, run, header, run_ns, chain=CHAIN, fields=None):
     pairs of RETRIES in turn. Any other ngspice error fails at once.
     """
     try:
-        return spice.run(deck(setup, points, run, header, run_ns, chain=chain, fields=fields), setup.dir, run)
+        log = spice.run(deck(setup, points, run, header, run_ns, chain=chain, fields=fields), setup.dir, run)
     except spice.SpiceError:
         log = (setup.dir / f"{run}.log").read_text()
         other = [line for line in spice.problems(log) if not OP_FAILURE.search(line)]
         failed = [index for index in range(len(points)) if not (setup.dir / f"{run}_{index}.txt").exists()]
         if other or not failed:
             raise
+    else:
+        if not TRANSIENT_OP.search(log):
+            return log
+        # the log does not say which point took it, so every point runs again alone
+        failed = list(range(len(points)))
+        print(f"sweep {run}: a point took its operating point from ngspice's transient start, "
+              f"so all {len(points)} run again alone", flush=True)
 
     # retry each failed point alone
     for index in failed:
@@ -234,12 +248,14 @@ def run_points(setup, points, run, header, run_ns, chain=CHAIN, fields=None):
             retry = f"{run}_retry{index}"
             (setup.dir / f"{retry}_0.txt").unlink(missing_ok=True)
             try:
-                spice.run(deck(setup, [points[index]], retry, header, run_ns, options, drop, chain, fields),
-                          setup.dir, retry)
+                retried = spice.run(deck(setup, [points[index]], retry, header, run_ns, options, drop, chain,
+                                         fields), setup.dir, retry)
             except spice.SpiceError:
                 retried = (setup.dir / f"{retry}.log").read_text()
                 if any(not OP_FAILURE.search(line) for line in spice.problems(retried)):
                     raise
+                continue
+            if TRANSIENT_OP.search(retried):
                 continue
             (setup.dir / f"{retry}_0.txt").replace(setup.dir / f"{run}_{index}.txt")
             print(f"sweep {run}: {describe(points[index])} found its operating point with "

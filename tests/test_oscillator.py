@@ -273,3 +273,52 @@ def test_other_ngspice_errors_are_not_retried(tmp_path, monkeypatch):
     with pytest.raises(oscillator.spice.SpiceError, match="unknown subckt"):
         oscillator.sweep(TableSetup(tmp_path), [(1, 0.4), (2, 0.6)], "sweep")
     assert len(calls) == 1
+
+
+# operating points that ngspice took from its transient start
+
+TRANSIENT_START = "Note: Transient op started\nNote: Transient op finished successfully\n"
+
+
+def transient_start_ngspice(monkeypatch, calls, starts):
+    """Write every table, and log a transient start for each run whose (name, options) is in starts."""
+    def run(text, folder, name):
+        options = next(line for line in text.splitlines() if line.startswith(".options"))
+        points = [float(line.split()[-1]) for line in text.splitlines() if line.startswith("alter vcontrol")]
+        calls.append((name, options, points))
+        for index, volts in enumerate(points):
+            time, ck = clock([900e6 * volts / 0.4], 30e-9, step=5e-12)
+            rows = "\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(time, ck))
+            (folder / f"{name}_{index}.txt").write_text("time v(ck)\n" + rows + "\n")
+        log = (TRANSIENT_START if (name, options) in starts else "") + "rusage all\n"
+        (folder / f"{name}.log").write_text(log)
+        return log
+    monkeypatch.setattr(oscillator.spice, "run", run)
+
+
+def test_retry_that_takes_the_transient_start_moves_to_the_next_pair(tmp_path, monkeypatch):
+    calls = []
+    starts = {("sweep", oscillator.OPTIONS), ("sweep_retry0", oscillator.FALLBACK_OPTIONS[0])}
+    transient_start_ngspice(monkeypatch, calls, starts)
+    freqs, _ = oscillator.sweep(TableSetup(tmp_path), [(5, 0.4)], "sweep")
+    assert [call[:2] for call in calls] == [("sweep", oscillator.OPTIONS),
+                                           ("sweep_retry0", oscillator.FALLBACK_OPTIONS[0]),
+                                           ("sweep_retry0", oscillator.FALLBACK_OPTIONS[1])]
+    assert freqs == [pytest.approx(900e6, rel=5e-5)]
+
+
+def test_sweep_that_takes_the_transient_start_reruns_every_point_alone(tmp_path, monkeypatch):
+    calls = []
+    transient_start_ngspice(monkeypatch, calls, {("sweep", oscillator.OPTIONS)})
+    freqs, _ = oscillator.sweep(TableSetup(tmp_path), [(1, 0.4), (2, 0.6)], "sweep")
+    assert [(call[0], call[2]) for call in calls] == [("sweep", [0.4, 0.6]), ("sweep_retry0", [0.4]),
+                                                     ("sweep_retry1", [0.6])]
+    assert freqs == [pytest.approx(900e6, rel=5e-5), pytest.approx(1350e6, rel=5e-5)]
+
+
+def test_point_that_only_finds_the_transient_start_fails(tmp_path, monkeypatch):
+    calls = []
+    starts = {("sweep", oscillator.OPTIONS)} | {("sweep_retry0", options) for _, options in oscillator.RETRIES}
+    transient_start_ngspice(monkeypatch, calls, starts)
+    with pytest.raises(oscillator.spice.SpiceError, match="band 5 at 0.40000 V finds no operating point"):
+        oscillator.sweep(TableSetup(tmp_path), [(5, 0.4)], "sweep")
