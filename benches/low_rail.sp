@@ -2,7 +2,8 @@
 * The ring, its band DAC, replica bias and duty buffers, and the V-I with its
 * taps share the ring rail. The bias, the dividers and the controls stay on vdd,
 * and the window's vctrl is a share of vdd. The loads are those of the
-* oscillator sweep.
+* oscillator sweep, and the ring rail hangs below vdd behind the same 1 ohm, so
+* with no drop the deck is the sweep's.
 xbias ib_cp ib_vi ib_ring ib_cmp ib_mon vdd 0 bias
 xvi vctrl ib_vi iin vring 0 vi
 xring iin ib_ring band2 band1 band0 0 ck ckb vring 0 ring
@@ -26,8 +27,7 @@ Rcmp_bias ib_cmp vdd 10k
 * supplies and controls
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 1
-Vring vring_source 0 {ring_vdd}
-Rring vring_source vring 1
+Vring vdd vring {ring_drop}
 Vcontrol vcontrol 0 {control}
 Rcontrol vcontrol vctrl 1k
 Vband2 band2 0 {band2}

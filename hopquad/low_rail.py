@@ -62,10 +62,9 @@ def main():
         for temp in TEMPS:
             header = setup.header_at(temp)
             for rail, drop in RAILS:
-                ring_vdd = setup.vdd - drop
-                print(f"low_rail: {temp:g} C, ring rail {ring_vdd:.3f} V ({rail})", flush=True)
+                print(f"low_rail: {temp:g} C, ring rail {1e3 * drop:.0f} mV below vdd ({rail})", flush=True)
                 (frequency,), _ = oscillator.sweep(setup, [(TOP_BAND, volts)], f"{rail}_{temp_label(temp)}",
-                                                   header, chain=chain, fields={"ring_vdd": f"{ring_vdd:.5f}"})
+                                                   header, chain=chain, fields={"ring_drop": f"{drop:.5f}"})
                 frequencies[(rail, temp)] = frequency
         figures, failures = judge(frequencies)
     except (measure.MeasureError, spice.SpiceError, OSError) as error:

@@ -63,7 +63,7 @@ def test_chain_differs_from_the_sweep_only_in_the_ring_rail():
             assert line in chain, line
     assert "xvi vctrl ib_vi iin vring 0 vi" in chain
     assert "xring iin ib_ring band2 band1 band0 0 ck ckb vring 0 ring" in chain
-    assert "Vring vring_source 0 {ring_vdd}" in chain
+    assert "Vring vdd vring {ring_drop}" in chain
 
 
 def test_deck_puts_the_ring_rail_below_vdd():
@@ -74,8 +74,8 @@ def test_deck_puts_the_ring_rail_below_vdd():
             return ".include header.spice"
 
     text = oscillator.deck(Setup(), [(7, 0.7068)], "low", chain=low_rail.CHAIN.read_text(),
-                           fields={"ring_vdd": "1.09000"}).splitlines()
-    assert "Vring vring_source 0 1.09000" in text
+                           fields={"ring_drop": "0.05000"}).splitlines()
+    assert "Vring vdd vring 0.05000" in text
     assert "Vsupply vsupply 0 1.14" in text
     with pytest.raises(KeyError):
         oscillator.deck(Setup(), [(7, 0.7068)], "low", chain=low_rail.CHAIN.read_text())
