@@ -210,12 +210,12 @@ Not run for this review: mismatch in the bias block, supply ripple at a frequenc
      - Headroom cold at low supply. At ss, -40 °C and 1.14 V every output device and every PMOS copy is saturated. The smallest margins are the ``ib_ring`` diode XMRN (6 mV above vdss) and the ``ib_ring`` output XM_ib_ring (10 mV), and the output cascodes keep 297 mV (``ib_ring``) and 345 mV (``ib_vi``). The output copies match their diodes within 0.4 %.
      - none
      - None needed. The margins of XMRN and XM_ib_ring are small, so any change that lowers ``vcasn`` must be checked here.
-     - ``make bench-biasdc CORNER=ss`` (``margin_*`` at -40 °C, ``ring_copy_ratio``).
+     - ``make bench-biasdc CORNER=ss`` (``margin_*`` at -40 °C, ``ring_copy_ratio``). With the stacked references of B6, at ss, -40 °C and 1.14 V, XMRN keeps 261 mV and XM_ib_ring 254 mV, and the output cascodes keep 56 mV (``ib_ring``), 117 mV (``ib_vi``) and 121 mV (``ib_cp``). On a ring rail 50 mV low XC_ib_ring keeps 2.7 mV (``make low-rail CORNER=ss``, operating point).
    * - B6
      - Headroom hot. ``vcasn`` carries half of its current from the core and rises 48 to 72 mV from -40 to 125 °C, while the ``ib_ring`` diode gate ``nr`` falls 63 to 75 mV. The diode-side cascodes XMRC and XMZC and the core-sink cascode XMRK then fall below vdss at 125 °C at every corner, and at ff already at 27 °C (XMRC by 105 mV at ss, 145 mV at tt and 182 mV at ff, at 125 °C), and the sink XMRS by 23 to 47 mV. The copies read high. ``ib_ring`` is 1.0 to 2.8 % above its diode branch and ``ib_vi`` 0.8 to 2.4 %, and the sink carries 0.97 to 0.99 of its share. At ff and 125 °C this takes about a quarter of the designed 12 % turn of ``ib_ring`` away. The ``osc`` drift figures already contain the effect.
      - degrades margin
-     - Open. Bias the gates of XMRC, XMZC and XMRK from a cascode voltage that follows the diode gates, or feed XRK from vdd/R alone and keep the core share only as the start-up path of the cascode bias. ``ring_copy_ratio`` and ``vi_copy_ratio`` at 125 °C should then come within 1 %, with B5's cold margins checked again.
-     - ``make bench-biasdc CORNER=ff``, which fails at 125 °C on its 2 % copy limit (``ring_copy_ratio`` 1.028, ``vi_copy_ratio`` 1.024, ``sink_ratio`` 0.970). A repair with the ``nm``, ``nz`` and ``nr`` references as diodes under stacked cascode diodes passed ``make bench-biasdc`` at every corner and temperature end, but the ff loop's settling probe then stopped on a too-small time step at ``xbias.pb``, so it was not taken in (open: ``bias_cascode_repair_loop``).
+     - Each NMOS reference (``nm``, ``nz``, ``nr``, ``ncp``) is a diode under a cascode diode of the outputs' size, and each output cascode takes its own reference's gate, so the mains' drains follow their own diode gate at any temperature. ``vcasn`` now feeds only the core's cascode. The vdd/R copies XMRR, XMZR and XMCQ have one or two more fingers for their lower drain voltage. Every copy is within 0.3 % of its reference at every corner and temperature end. With it the ff loop's settling stage stops at the 400 ps step limit and runs at 200 ps, which its step ladder takes (open: ``bias_cascode_repair_loop``).
+     - ``make bench-biasdc CORNER=tt|ss|ff`` at -40, 27 and 125 °C (ring, vi, cp and sink ratios, with ``cp_copy_ratio`` now judged), ``make bench-bias`` at every corner and both temperature ends, ``signoff sim signoff/hopquad.toml loop --corner ff`` and ``--corner ss`` (locked), and ``osc`` at tt, ss and ff. Before the repair ``make bench-biasdc CORNER=ff`` failed at 125 °C (``ring_copy_ratio`` 1.028, ``vi_copy_ratio`` 1.024, ``sink_ratio`` 0.970).
    * - B7
      - Start-up and the filter. The ``bias`` testbench powers the block up from zero supply at each corner and both temperature ends, ss at 1.14 V included. Every output ends within 0.04 % of its operating point, so the core starts into the right state, and ``ib_ring`` comes within 1 % 11.9 to 15.7 µs after the ramp starts at tt and ff and 17.5 to 18.8 µs at ss. The filter's time constant is 1.95 µs nominal and about 2.4 µs with both passives at their high corner, so by arithmetic the filter alone needs 9 to 11 µs to come within 1 %, most of that time. The logic holds the preset for 384 reference cycles (7.68 µs) after ``rst_n``, and nothing on chip delays ``rst_n`` after power-up. The README asks you to wait 25 µs, but a host that releases ``rst_n`` with the supply lets the band search run while ``ib_ring`` is still settling, and the band it picks can be one band off until the window read moves it. That case was not simulated.
      - risk of a wrong band
@@ -259,13 +259,18 @@ The ``jitter`` bench gave 26.5, 22.6 and 29.7 ps at tt, ss and ff against the sp
    * - J4
      - Supply ripple. The ring runs from the supply, and the loop passes supply-induced phase near its bandwidth. Before the control-path change, at tt in band 4 with ``vctrl`` held, the ring pushed 57.8, 34.4, 17.5 and 42.9 MHz per 100 mV at DC, 100 kHz, 1 MHz and 10 MHz, and 20 mV peak at 1 MHz gave 441 ps peak at the ring through the loop's error transfer. The specification sets no row for it.
      - degrades margin
-     - Open. The plan's remedy is a regulated rail for the ring, band DAC, replica, V-I and bias references, after the specification is built. The ring and the V-I with its taps stay on one rail, and band 7's window top at ss keeps the plan's 4 % with the ring's supply 50 mV low (open: ``ring_low_rail_margin``).
-     - ``make ripple CORNER=tt`` (outside CI), with ``make ripple-check`` comparing the method with a running ring. The figures before and after the change are in the README.
+     - Open. The plan's remedy is a regulated rail for the ring, band DAC, replica, V-I and bias references, after the specification is built. The ring and the V-I with its taps stay on one rail, and band 7's window top at ss keeps the plan's 4 % with the ring's supply 50 mV low. Band 7's gain went from 2.21 to 2.35 for it: ``make low-rail CORNER=ss`` reads its window top 6.12 % above 1000 MHz at 125 °C with the ring and V-I 50 mV below vdd (3.85 % before), and 8.90 % on the full rail, while band 0's bottom at ff keeps 6.43 % at -40 °C and 7.35 % at 125 °C. On that rail the ``ib_ring`` output cascode keeps only 2.7 mV at ss and -40 °C, so a regulator more than about 50 mV low needs more ``ib_ring`` headroom.
+     - ``make ripple CORNER=tt`` (outside CI), with ``make ripple-check`` comparing the method with a running ring. The figures before and after the change are in the README, and ``make low-rail CORNER=ss`` for the lowered rail.
    * - O1
      - The oscillator sweep ran each point 13 ns and measured the last 9 ns, while the bias lines were still recovering from the ring's first edges. At tt and -40 °C all 40 points read the second half-window 0.29 to 0.70 % faster than the first, and that was the loop probes' +0.32 to +0.49 % offset, which the loop's preset trims and the model's fitted offset had worked round.
      - degrades margin, hides an error
      - Points run 20 ns and are measured over their last 12 ns; a point whose half-windows differ by more than 0.05 % runs again for 40 ns and fails if it still differs. A point with no operating point runs again alone under other solver options.
      - ``osc`` at every corner and both temperature ends, and unit tests in ``tests/test_oscillator.py``. The loop's pump-off probes still trim the preset (open: ``oscillator_sweep_offset``).
+   * - O2
+     - At ss and -40 °C band 5 at 0.433 V found no DC solution, so ngspice fell back to its transient start, a 10 µs transient from zero whose end it keeps as the operating point. The fixed-share filter and the bias filters take tens of µs, so ``vbnf`` sat at 0.14 V instead of 0.52 V, the ring never started and the sweep read 0 Hz.
+     - wrong figure
+     - A point whose operating point came from the transient start counts as one without an operating point and runs again alone under the next nodeset and option pair. When the log of a run of several points shows one, every point of it runs again alone.
+     - ``osc`` at ss and -40 °C, and ``tests/test_oscillator.py``.
    * - P1
      - A bypass of the fixed-share filter tied to ``preset`` opens at the last search step, which changes the band on the edge that drops ``preset``. In the model, a target 1 % below band 3 at ``vmid`` ended the search on band 2 with ``vctrl`` settled above the window and ``drift`` set, because the fixed share still lagged at the window read.
      - blocks lock

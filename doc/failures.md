@@ -307,3 +307,27 @@ The `iq` bench judged quadrature at the differential crossings of `out_i - out_i
 
 `divn` loads the I tap with a pattern that repeats once a feedback cycle, and single I cycles move by up to 0.2°. Three I cycles from 20 ns read up to 0.12° off the mean of a whole feedback cycle (`make iq-settle`, three samples at tt and ss). The figure is now the mean over one whole feedback cycle from 8 ns, which read within 0.025° of a whole cycle from 20 ns in 16 of 18 runs and within 0.10° in all.
 
+## Bias cascodes left saturation hot
+
+A single `vcasn` line, half of it from the core, rose 48 to 72 mV from -40 to 125 °C while the diode gates fell. The diode-side cascodes XMRC, XMZC and XMCC and the sink cascode XMRK went into triode, and the copies read up to 2.8 % high at ff and 125 °C. Biasing `vcasn` from vdd/R alone still left XMRN 19 mV and XMZN 33 mV out of saturation at ff and 125 °C, because the window between the mains' threshold and the cascodes' overdrive closes hot. Each NMOS reference is now a diode under a cascode diode of the outputs' size, and every copy is within 0.3 % at every corner and temperature end.
+
+## Stacked references cut the PMOS copies by 3 to 5 %
+
+The vdd/R copies into the references lost drain voltage when their drains moved two diodes up, so `ib_ring`, `ib_vi` and `ib_cp` fell 3 to 5 %. One or two more fingers on XMRR, XMZR and XMCQ bring them back within about 1 % at tt and 27 °C.
+
+## An oscillator point kept ngspice's transient-start state
+
+At ss and -40 °C, band 5 at 0.433 V found no DC solution, so ngspice fell back to a 10 µs transient from zero. It kept `vbnf` at 0.14 V instead of 0.52 V, the ring never started, and the sweep read 0 Hz. Such a point now counts as one without an operating point and runs again under the next nodeset and option pair.
+
+## The ff settling stage stops at 400 ps with the stacked bias
+
+With the stacked references the ff loop's settling probe stops at 9.82 ns on a too-small step at `xbias.pb` under both option sets at the 400 ps step limit, and runs through at 200 ps, which the step ladder takes. The old bias runs through, and so does the new one with only the `ib_cp` reference stack reverted. Capacitors on `ncpcas`, `pb`, `vcasn` or `ib_cp`, or a filter on the gate of XC_ib_cp, did not help. The cause is not found.
+
+## Band 7 on a lowered ring rail
+
+With the ring and the V-I 50 mV below vdd, band 7's window top at ss and 125 °C read 3.85 % above 1000 MHz against the plan's 4 % (`make low-rail CORNER=ss`), and 3.87 % with the bias repair. Band 7's gain went from 2.21 to 2.35 (XP37, XP47 in `band_dac`), which gives 6.12 % on the lowered rail and 8.90 % on the full rail, while band 0's bottom at ff keeps 6.43 and 7.35 %.
+
+## Seeding every node of a sweep did not shorten it
+
+Every sweep point spends about half of its CPU finding its operating point, because direct Newton fails and gmin and often source stepping follow. A scratch run of five band-4 points at ss and -40 °C, seeded with every node voltage of the first point's transient start (ngspice `wrnodev`), found its operating points in 5 s instead of 36 s with the same frequencies within 1e-7. On the whole `osc` sweep at ss, seeded from band 0, it saved nothing: 36 of 40 points at -40 °C and 34 of 40 at 125 °C still went into gmin stepping, and the analysis took 484 and 372 s against 482 and 366 s unseeded. A seed taken at band 3 itself found no operating point. The change was not taken in.
+
