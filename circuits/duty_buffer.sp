@@ -1,5 +1,5 @@
 * differential to CMOS duty buffer
-.subckt duty_buffer inp inn vbn own mate out vdd vss
+.subckt duty_buffer inp inn vbn own mate out trim trimb vdd vss
 
 * input pair and tail
 XN1 left inp tail vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=7.6000e-13 as=1.0600e-12 pd=5.5200e-06 ps=8.1200e-06 $ wide and short: low overdrive keeps the mirror errors small at the input, and each ring node gains only about 3 fF
@@ -30,4 +30,13 @@ XP7 out own vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.1400e-12 as=1.5900e-12 p
 * extra mirror delay of the pull-down path, which alone skews duty by about 2 %.
 XN8 own mate vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=5.6240e-13 as=7.8440e-13 pd=4.4800e-06 ps=6.5600e-06 $ weaker than the first inverter, so it only averages the edges
 XP8 own mate vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=8.5120e-13 as=1.1872e-12 pd=6.0000e-06 ps=8.8400e-06 $ weaker than the first inverter, so it only averages the edges
+
+* duty trim
+* A pair driven by the averages of the two outputs steers current between the
+* branches, so the duty error of ck closes on the pair's own offset. Its tail
+* is small against XN3, so a trim that starts from the wrong rail only skews
+* the duty and never stops the buffer.
+XN9 right trim ttail vss sg13_lv_nmos w=32u l=1u ng=8 ad=6.0800e-12 as=7.2800e-12 pd=3.5040e-05 ps=4.3640e-05 $ wide for gain at low overdrive, long so its offset, the duty error left over, stays small
+XN10 left trimb ttail vss sg13_lv_nmos w=32u l=1u ng=8 ad=6.0800e-12 as=7.2800e-12 pd=3.5040e-05 ps=4.3640e-05 $ as N9
+XN11 ttail vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=6.0800e-12 as=7.2800e-12 pd=3.5040e-05 ps=4.3640e-05 $ eight fingers of the fixed diode, half of XN3, for loop gain
 .ends duty_buffer

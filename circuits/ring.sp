@@ -15,8 +15,17 @@ Xcell3 c cb ab a vbp vbn vbnf vdd vss delay_cell
 
 * clock buffers
 * Their tails take the fixed line, so the buffer current stays put while vctrl moves.
-Xbufck a ab vbnf ckpre ckbpre ck vdd vss duty_buffer
-Xbufckb ab a vbnf ckbpre ckpre ckb vdd vss duty_buffer
+Xbufck a ab vbnf ckpre ckbpre ck ckavg ckbavg vdd vss duty_buffer
+Xbufckb ab a vbnf ckbpre ckpre ckb ckbavg ckavg vdd vss duty_buffer
+
+* duty averages
+* An RC takes each clock to its mean, which the trim pairs compare. The trim
+* gates add about 0.6 pF a line, so the averages settle in about 4 ns and the
+* ripple stays near 90 mV.
+XRA ck ckavg vss rppd w=1u l=19u b=0 $ 5 kohm, with XCA and the trim gates about 4 ns
+XCA ckavg vss cap_cmim w=10u l=10u $ 150 fF, holds the line against the gates' edge kick
+XRB ckb ckbavg vss rppd w=1u l=19u b=0 $ as XRA
+XCB ckbavg vss cap_cmim w=10u l=10u $ as XCA
 
 * wire loads of the drawn cell
 * The cell is one row: band_dac and replica_bias at the left end, the three
