@@ -281,7 +281,7 @@ Each block is one subcircuit in `circuits/`, with the reason for each size besid
 | `cp` | `up upb dn dnb en preset vmid ibias vctrl vdd vss` | Current-steering pump at 0.8 of `ib_cp` (14.4 µA DC, about 18 µA per unit of phase error near lock) with a unity-gain dummy branch, a replica that sets the down current, a preset gate to `vmid`, and an enable. |
 | `lpf` | `vctrl vss` | 19 kΩ rppd in series with 50 pF, and 2.0 pF in parallel, of cap_cmim. |
 | `vi` | `vctrl ibias iout vdd vss` | V-I converter: PMOS and NMOS input pairs and pumping segments at 0.16 to 0.77·vdd, 0.12·vdd apart, each a degenerated pair against its own vdd-ratio tap, so the input thresholds cancel. Its bias mirrors take their gates through a 520 kΩ and 3.75 pF filter. |
-| `ring` | `iin ibias band2 band1 band0 ck ckb vdd vss` | `band_dac` (eight one-hot legs in 9 % steps, selected on their gates), `replica_bias`, three symmetric-load `delay_cell`s and two cross-coupled `duty_buffer`s sized for mismatch. The wire loads come from the floorplan of the drawn cell, which `ring.sp` states. |
+| `ring` | `iin ibias band2 band1 band0 ck ckb vdd vss` | `band_dac` (eight one-hot legs in 9 % steps, selected on their gates), `replica_bias`, three symmetric-load `delay_cell`s and two cross-coupled `duty_buffer`s sized for mismatch. A trim pair in each duty buffer compares RC averages of `ck` and `ckb` (5 kΩ and about 0.7 pF), so the duty error of `ck` closes on the trim pair's offset. The wire loads come from the floorplan of the drawn cell, which `ring.sp` states. |
 | `div2` | `ck ckb rstb i ib q qb ti tib tq tqb vdd vss` | Master-slave C2MOS divide-by-2, with one identical tap buffer on each phase. |
 | `iq_driver` | `i ib q qb out_i out_ib out_q out_qb vdd vss` | Four matched inverter chains into the serializer inputs. |
 | `divn` | `clk nsel1 nsel0 rstb fb vdd vss` | TSPC Johnson counter dividing by 8, 9 or 10 (`nsel` 00, 01, 10; 11 gives 10). It leaves every illegal state within one count. |
