@@ -19,9 +19,9 @@ Xbufck a ab vbnf ckpre ckbpre ck ckavg ckbavg vdd vss duty_buffer
 Xbufckb ab a vbnf ckbpre ckpre ckb ckbavg ckavg vdd vss duty_buffer
 
 * duty averages
-* An RC takes each clock to its mean, which the trim pairs compare. The trim
-* gates add about 0.6 pF a line, so the averages settle in about 4 ns and the
-* ripple stays near 90 mV.
+* An RC takes each clock to its mean, which the trim pairs compare. With the
+* trim gates, about 0.6 pF a line, the time constant is near 4 ns, so the duty
+* settles within about 12 ns of a start with the averages at the rails.
 XRA ck ckavg vss rppd w=1u l=19u b=0 $ 5 kohm, with XCA and the trim gates about 4 ns
 XCA ckavg vss cap_cmim w=10u l=10u $ 150 fF, holds the line against the gates' edge kick
 XRB ckb ckbavg vss rppd w=1u l=19u b=0 $ as XRA
