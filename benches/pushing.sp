@@ -17,7 +17,7 @@ Cload_ck ck 0 20f $ about the div2 input and its wire
 Cload_ckb ckb 0 20f $ about the div2 input and its wire
 
 * Start the ring off balance and seed the bias core, as the oscillator sweep does.
-.ic v(xring.a)={vdd} v(xring.ab)={0.5*vdd}
+.ic v(xring.a)={vdd} v(xring.ab)={0.5*vdd} v(xring.ckavg)={0.5*vdd} v(xring.ckbavg)={0.5*vdd}
 .nodeset v(xbias.pb)={vdd-0.55}
 .option method=trap
 .options klu rshunt=1e12

@@ -30,7 +30,7 @@ Vband0 band0 0 {band0}
 Vrstb rstb 0 {vdd}
 
 * Start the ring off balance and seed the bias core, as the oscillator sweep does.
-.ic v(xring.a)={vdd} v(xring.ab)={half}
+.ic v(xring.a)={vdd} v(xring.ab)={half} v(xring.ckavg)={half} v(xring.ckbavg)={half}
 .nodeset v(xbias.pb)={bias_gate}
 .option method=trap
 .options klu rshunt=1e12

@@ -318,7 +318,8 @@ def deck(setup, runs, step, name, saves):
     lines = [f"* quadrature bench, {name}", setup.includes(),
              f".param {parameters} release={RELEASE * 1e9:.4f}n ramp={(RELEASE + EDGE) * 1e9:.4f}n",
              f".include {CHAIN}",
-             f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f}",
+             f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f} "
+             f"v(xring.ckavg)={0.5 * setup.vdd:.5f} v(xring.ckbavg)={0.5 * setup.vdd:.5f}",
              f".nodeset v(xbias.pb)={setup.vdd - BIAS_GATE_DROP:.5f}",
              ".option method=trap", ".options klu", ".save " + " ".join(saves),
              ".control", "set wr_singlescale", "set wr_vecnames"]

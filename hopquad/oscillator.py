@@ -127,8 +127,11 @@ def deck(setup, points, prefix, header=None, run_ns=RUN_NS, options=OPTIONS, gat
     values = {name: f"{level:.5f}" for name, level in first.items()}
     values["vdd"] = setup.vdd
     values.update(fields or {})
+    # Hold the duty trim's averages at mid supply, because with the ring held
+    # the clocks sit at the rails and the trim's loop then stops the operating point.
     lines = ["* oscillator sweep", setup.includes(header), chain.format(**values),
-             f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f}",
+             f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f} "
+             f"v(xring.ckavg)={0.5 * setup.vdd:.5f} v(xring.ckbavg)={0.5 * setup.vdd:.5f}",
              f".nodeset v(xbias.pb)={setup.vdd - gate_drop:.5f}",
              ".option method=trap", options, ".save v(ck)", ".control",
              "set wr_singlescale", "set wr_vecnames"]
