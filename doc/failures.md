@@ -331,3 +331,11 @@ With the ring and the V-I 50 mV below vdd, band 7's window top at ss and 125 °C
 
 Every sweep point spends about half of its CPU finding its operating point, because direct Newton fails and gmin and often source stepping follow. A scratch run of five band-4 points at ss and -40 °C, seeded with every node voltage of the first point's transient start (ngspice `wrnodev`), found its operating points in 5 s instead of 36 s with the same frequencies within 1e-7. On the whole `osc` sweep at ss, seeded from band 0, it saved nothing: 36 of 40 points at -40 °C and 34 of 40 at 125 °C still went into gmin stepping, and the analysis took 484 and 372 s against 482 and 366 s unseeded. A seed taken at band 3 itself found no operating point. The change was not taken in.
 
+## Duty error of ck under mismatch
+
+On the serializer's single-ended rising edges, the `iq` bench read 4.23°, 4.96° and 4.41° at tt, ss and ff, with sample 14 the worst at every corner. The σ of `ck` duty was 0.81 to 0.90 %, and each 1 % of duty gives 1.8° of alternating spacing error. Runs with mismatch in one group at a time (tt, N = 18, eight seeds) put most of it in the duty buffers: input pair 0.51 %, P mirrors 0.27 %, delay cells 0.26 %, N4 and N5 0.16 %, output inverters 0.12 %. The kit skips the random draws of a device with `mm_ok=0`, so each group got draws of its own σ but not sample 14's own, and these shares are statistical. The control-path change did not cause sample 14: with the tails back on `vbn` and the same draws it reads 52.26 % and 4.37°, because the kit draws mismatch in netlist order and the change added devices ahead of the buffers. The input pair loads the ring nodes, so larger devices alone could not bring σ near 0.35 %. A trim pair in each duty buffer now compares RC averages of `ck` and `ckb`, so the duty closes on the trim pair's offset. The worst of 48 is 2.54° (ss), and duty σ is 0.29 to 0.43 %.
+
+## The duty trim stopped the operating point
+
+With the ring held off balance in the operating point, `ck` and `ckb` sit at the rails, so their averages drive both trim pairs to one side. The transient operating point then failed at `xbias.pb` in 4 of 24 `iq` samples. Every bench that holds the ring now also holds both averages at mid supply, which cleared it.
+
