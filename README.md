@@ -185,11 +185,11 @@ Each block is one subcircuit in `circuits/`, with the reason for each size besid
 | `cp` | `up upb dn dnb en preset vmid ibias vctrl vdd vss` | Current-steering pump at 0.8 of `ib_cp` (14.4 µA DC, about 18 µA per unit of phase error near lock) with a unity-gain dummy branch, a replica that sets the down current, a preset gate to `vmid`, and an enable. |
 | `lpf` | `vctrl vss` | 19 kΩ rppd in series with 50 pF, and 2.0 pF in parallel, of cap_cmim. |
 | `vi` | `vctrl ibias iout vdd vss` | V-I converter: PMOS and NMOS input pairs and pumping segments at 0.16 to 0.77·vdd, 0.12·vdd apart, each a degenerated pair against its own vdd-ratio tap, so the input thresholds cancel. Its bias mirrors take their gates through a 520 kΩ and 3.75 pF filter. |
-| `ring` | `iin ibias band2 band1 band0 ck ckb vdd vss` | `band_dac` (eight one-hot legs in 9 % steps, selected on their gates), `replica_bias`, three symmetric-load `delay_cell`s and two cross-coupled `duty_buffer`s sized for mismatch. A trim pair in each duty buffer compares RC averages of `ck` and `ckb` (5 kΩ and about 0.7 pF), so the duty error of `ck` closes on the trim pair's offset. The wire loads come from the floorplan of the drawn cell, which `ring.sp` states. |
+| `ring` | `iin ibias band2 band1 band0 fast ck ckb vdd vss` | `band_dac` (eight one-hot legs with gains of 0.761 to 1.884 in steps of about 16 %, and 2.35 for band 7, selected on their gates; the tuning share from `iin` and the fixed share from `ibias` each have their own diode, and the fixed line `vbnf` sits behind a filter that `fast` bypasses), `replica_bias`, three symmetric-load `delay_cell`s and two cross-coupled `duty_buffer`s sized for mismatch. A trim pair in each duty buffer compares RC averages of `ck` and `ckb` (5 kΩ and about 0.7 pF), so the duty error of `ck` closes on the trim pair's offset. The wire loads come from the floorplan of the drawn cell, which `ring.sp` states. |
 | `div2` | `ck ckb rstb i ib q qb ti tib tq tqb vdd vss` | Master-slave C2MOS divide-by-2, with one identical tap buffer on each phase. |
 | `iq_driver` | `i ib q qb out_i out_ib out_q out_qb vdd vss` | Four matched inverter chains into the serializer inputs. |
 | `divn` | `clk nsel1 nsel0 rstb fb vdd vss` | TSPC Johnson counter dividing by 8, 9 or 10 (`nsel` 00, 01, 10; 11 gives 10). It leaves every illegal state within one count. |
-| `bias` | `ib_cp ib_vi ib_ring ib_cmp ib_mon vdd vss` | Constant-gm core with start-up, and a vdd/R reference that forces 0.285·vdd across a 19 kΩ rppd matched to the filter resistor. `ib_cp` (18 µA) is that vdd/R current, so Icp·R tracks. `ib_vi` (20 µA) is 15 µA of vdd/R and 5 µA of the core, and `ib_ring` (32.5 µA) is 37.5 µA of vdd/R less 5 µA of the core, so the core share turns the ring's tuning curve with temperature. The `ib_ring` mirror gate is filtered by 520 kΩ and 3.75 pF. `ib_cmp` and `ib_mon` (10 µA) are core currents. |
+| `bias` | `ib_cp ib_vi ib_ring ib_cmp ib_mon vdd vss` | Constant-gm core with start-up, and a vdd/R reference that forces 0.285·vdd across a 19 kΩ rppd matched to the filter resistor. `ib_cp` (18 µA) is that vdd/R current, so Icp·R tracks. `ib_vi` (20 µA) is 15 µA of vdd/R and 5 µA of the core, and `ib_ring` (32.5 µA) is 37.5 µA of vdd/R less 5 µA of the core, so the core share turns the ring's tuning curve with temperature. The `ib_ring` mirror gate is filtered by 520 kΩ and 3.75 pF. `ib_cmp` and `ib_mon` (10 µA) are core currents. Each NMOS reference is a diode under a cascode diode of its outputs' size, and each output cascode takes its own reference's gate, so every copy holds within 0.3 % from -40 to 125 °C. |
 | `wincomp` | `vctrl ibias vmid hi lo vdd vss` | Two comparators with 11 to 15 mV of hysteresis against an rppd ladder at 0.38 and 0.62·vdd. `vmid` is the 0.50·vdd tap. |
 | `monitor` | `i ib q qb clk swap code5..code0 cmp ibias vdd vss` | Mirrored XOR and XNOR, RC averages, a StrongARM comparator, and two mirrored rppd ladders from 82° (code 0) to 97.75° (code 63). With `swap` low, `cmp` is 1 when the XOR average is above the ladder; `swap` inverts that. |
 
