@@ -309,6 +309,9 @@ def loop_deck(setup, band, n, vstart, ref_rising, enable_at, stop, step_max, sav
         release=f"{RELEASE * 1e9:.4f}n", release_end=f"{RELEASE * 1e9 + 0.1:.4f}n",
         **band_levels(setup, band))
     preset = {f"xtop.{node}": vstart for node in setup.filter_nodes}
+    # Hold the duty trim's averages at mid supply, because from the rails the
+    # trim's loop stops the operating point at xbias.pb.
+    preset.update({f"xtop.xring.{node}": 0.5 * setup.vdd for node in ("ckavg", "ckbavg")})
     lines = ["* whole loop", setup.includes(top=True), TOP.format(**values)]
     lines += preset_lines(setup, "* whole loop", preset)
     return "\n".join(lines + tran_lines(step_max, stop, save)) + "\n"

@@ -172,6 +172,7 @@ def test_whole_deck_time_step_and_preset(tmp_path):
     assert "tran 20.00p 40.000000n 0 20.00p" in deck
     assert ".options klu" in deck
     assert "v(xtop.vctrl)=0.610000" in deck and "v(xtop.xlpf.zero)=0.610000" in deck
+    assert "v(xtop.xring.ckavg)=0.600000" in deck and "v(xtop.xring.ckbavg)=0.600000" in deck
     assert "Vband2 band2 0 1.2" in deck and "Vband1 band1 0 0" in deck and "Vband0 band0 0 1.2" in deck
 
 
@@ -220,13 +221,15 @@ def solution_log(nodes):
 def test_preset_nodes_read_from_the_deck(tmp_path):
     deck = loop.loop_deck(FakeSetup(tmp_path), 5, 20, 0.61, [2e-9, 22e-9], 30e-9, 40e-9,
                           loop.RING_STEP, ["v(fb)"])
-    assert loop.preset_nodes(deck) == {"xtop.vctrl": 0.61, "xtop.xlpf.zero": 0.61}
+    assert loop.preset_nodes(deck) == {"xtop.vctrl": 0.61, "xtop.xlpf.zero": 0.61,
+                                       "xtop.xring.ckavg": 0.6, "xtop.xring.ckbavg": 0.6}
 
 
 def test_run_preset_keeps_the_first_good_start_as_the_nodeset(tmp_path, monkeypatch):
     setup = FakeSetup(tmp_path)
     setup.dir, setup.nodesets = tmp_path, {}
-    good = {"xtop.vctrl": 0.6105, "xtop.xlpf.zero": 0.6102, "xtop.xbias.pb": 0.7437}
+    good = {"xtop.vctrl": 0.6105, "xtop.xlpf.zero": 0.6102, "xtop.xbias.pb": 0.7437,
+            "xtop.xring.ckavg": 0.6001, "xtop.xring.ckbavg": 0.5999}
     monkeypatch.setattr(loop.spice, "run", lambda deck, rundir, name: solution_log(good))
     deck = loop.loop_deck(setup, 5, 20, 0.61, [2e-9, 22e-9], 30e-9, 40e-9, loop.RING_STEP, ["v(fb)"])
     assert ".nodeset" not in deck
