@@ -1006,11 +1006,16 @@ def main(argv):
     except (BenchFailure, spice.SpiceError, measure.MeasureError, OSError) as error:
         print(f"{args.bench}: FAIL: {error}", flush=True)
         return 1
+    return report(args.bench, args.corner, figures, failures)
+
+
+def report(name, corner, figures, failures, digits=".6g"):
+    """Print a bench's figures and failures and its verdict; returns the exit code."""
     for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+        print(f"{key} = {value:{digits}}")
     for failure in failures:
-        print(f"{args.bench}: FAIL: {failure}")
-    print(f"{args.bench}: {'FAIL' if failures else 'PASS'} at {args.corner}")
+        print(f"{name}: FAIL: {failure}")
+    print(f"{name}: {'FAIL' if failures else 'PASS'} at {corner}")
     return 1 if failures else 0
 
 

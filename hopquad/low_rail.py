@@ -2,7 +2,7 @@
 
 import sys
 
-from . import measure, oscillator, osc, spice
+from . import blockbench, measure, oscillator, osc, spice
 from .bench import ROOT, Setup
 
 CHAIN = ROOT / "benches" / "low_rail.sp"
@@ -71,12 +71,7 @@ def main():
         print(f"low_rail: FAIL: {error}", flush=True)
         return 1
 
-    for key, value in figures.items():
-        print(f"{key} = {value:.4f}")
-    for failure in failures:
-        print(f"low_rail: FAIL: {failure}")
-    print(f"low_rail: {'FAIL' if failures else 'PASS'} at {setup.corner}")
-    return 1 if failures else 0
+    return blockbench.report("low_rail", setup.corner, figures, failures, ".4f")
 
 
 if __name__ == "__main__":
