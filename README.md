@@ -76,7 +76,7 @@ The whole transistor loop (`make loop-whole CORNER=..`, every block on transisto
 | Time points | | 130,153 | 126,521 | 136,095 |
 | CPU minutes of the bench, under a load of about 10 runs on 8 cores | | 39.8 | 39.4 | 42.9 |
 
-On the control-path change (the circuits of commit 4c7d995, with the oscillator sweep then at 30 ns a point), `make loop-whole CORNER=tt` locked with a step of 100.45 ps at the first pumped edge, a static phase error of 41.78 ps, an offset spread of 1.56 ps, settling within 5 ps in 1.08 µs, a spur of -72.3 dBc and 6.78 mW of supply power (80.6 CPU minutes under a load of about 10 runs on 8 cores). The table above predates that change, and ss and ff were not run on it.
+On the final circuits of this tree (the stacked bias references, the larger top band and the duty trim, commit 71849ce), `make loop-whole CORNER=tt` locked with a step of 100.03 ps at the first pumped edge, a static phase error of 44.81 ps, an offset spread of 2.01 ps over the last 25 cycles, settling within 5 ps in 1.40 µs, a spur of -74.4 dBc and 8.11 mW of supply power (128,917 time points, 43.6 CPU minutes while it shared the machine with the sign-off run). The trim adds about 1.3 mW. The table above predates these changes, and ss and ff were not run on them. On the control-path circuits (commit 4c7d995) the same target gave 41.78 ps, 1.56 ps of spread, 1.08 µs, -72.3 dBc and 6.78 mW.
 
 An earlier run of the same target, with the preset taken from the oscillator sweep without the trim, did not settle within 2.5 µs at any corner (see `doc/failures.md`).
 
