@@ -150,6 +150,10 @@ def isf_deck(setup, band, n, vlock, period, starts, stop, step, extra=(), nodes=
         lines.append(CHAIN.format(suffix=suffix, vdd=setup.vdd, vctrl=f"{vlock:.5f}"))
     lines.append(TAP_LOADS.format(vdd=setup.vdd))
     lines.append(f"Ikick 0 xring.a PWL({kick_pwl(starts)})")
+
+    # hold the duty trim's averages in the operating point, which they stop from the rails
+    lines.append(".ic " + " ".join(f"v(xring{suffix}.{node})={0.5 * setup.vdd:.5f}"
+                                   for suffix in ("", "_ref") for node in ("ckavg", "ckbavg")))
     save = ["v(xring.a)", "v(xring.ab)", "v(xring_ref.a)", "v(ti_ref)", "v(fb_ref)"]
     save += [f"v(xring_ref.{node})" for node in nodes if node != "a"]
     save += [f"v({node})" for node in extra if f"v({node})" not in save]
@@ -219,6 +223,7 @@ def ring_noise_deck(setup, band, n, vlock, states):
              CHAIN.format(suffix="", vdd=setup.vdd, vctrl=f"{vlock:.5f}")]
     for node in states[0]:
         lines.append(f"Vhold_{node} xring.{node} 0 {states[0][node]:.6f}")
+    lines += trim_holds(setup)
     lines += ["Hsense_node sense_node 0 Vhold_a 1", "Hsense_comp sense_comp 0 Vhold_ab 1",
               "Hsense_half sense_half 0 Vhold_a 1", "Hsense_both sense_both sense_half Vhold_ab 1",
               ".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames"]
@@ -232,6 +237,17 @@ def ring_noise_deck(setup, band, n, vlock, states):
             lines.append(f"wrdata ring_{index}_{output}.txt noise{2 * plot - 1}.onoise_spectrum")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def trim_holds(setup):
+    """Sources that hold the duty trim's averages at mid supply in a frozen state.
+
+    With the ring nodes held, the clocks sit at a rail and the averages would
+    follow them, which drives the trim to one side and stops the operating
+    point. In the running ring they sit near mid supply, and the trim's noise
+    reaches the duty buffers, not the ring nodes.
+    """
+    return [f"Vhold_{node} xring.{node} 0 {0.5 * setup.vdd:.6f}" for node in ("ckavg", "ckbavg")]
 
 
 def weight_sources(output, gains):
@@ -262,7 +278,8 @@ def control_noise_deck(setup, band, n, vlock, state, gains):
     return CONTROL_DECK.read_text().format(
         includes=setup.includes(), controls=controls(setup, band, n),
         chain=CHAIN.format(suffix="", vdd=setup.vdd, vctrl=f"{vlock:.5f}"),
-        holds="\n".join(f"Vhold_{node} xring.{node} 0 {state[node]:.6f}" for node in RING_CORE),
+        holds="\n".join([f"Vhold_{node} xring.{node} 0 {state[node]:.6f}" for node in RING_CORE]
+                         + trim_holds(setup)),
         weights="\n".join(weights), sweep=NOISE_SWEEP)
 
 
