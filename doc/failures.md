@@ -337,5 +337,5 @@ On the serializer's single-ended rising edges, the `iq` bench read 4.23Â°, 4.96Â
 
 ## The duty trim stopped the operating point
 
-With the ring held off balance in the operating point, `ck` and `ckb` sit at the rails, so their averages drive both trim pairs to one side. The transient operating point then failed at `xbias.pb` in 4 of 24 `iq` samples. Every bench that holds the ring now also holds both averages at mid supply, which cleared it.
+With the ring held off balance in the operating point, `ck` and `ckb` sit at the rails, so their averages drive both trim pairs to one side. The transient operating point then failed at `xbias.pb` in 4 of 24 `iq` samples. Every bench that holds the ring now also holds both averages at mid supply, which cleared it. The whole-loop decks, which hold only the filter, and the jitter bench's kick transient, which holds nothing, failed the same way at `xbias.pb` (`signoff sim ... loop --corner tt` on commit c1a791b, and the jitter points at tt and ff of the sign-off run of f3842e6, which was stopped). The loop's preset and the kick transient now hold both averages by `.ic`, and the frozen-state noise runs hold them with sources at mid supply, where the running ring keeps them.
 
