@@ -20,21 +20,21 @@ The transistor figures are from the schematic: transistor netlists with junction
 
 ### Oscillator
 
-From `osc` at each corner and both temperature ends, in the sign-off run of commit 41cb9c9 (`bash .ci/run` in a clean clone; schematic with the floorplan's wire loads, the control-path circuits).
+From `osc` at each corner and both temperature ends, in the sign-off run of commit 2d54886 (`bash .ci/run` in a clean clone; schematic with the floorplan's wire loads, the stacked bias references, the larger top band and the duty trim).
 
 | Figure | Limit | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
 |---|---|---|---|---|---|---|---|
 | Bands that oscillate and tune | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
 | Coverage of 800 to 1000 MHz (%) | 100 | 100 | 100 | 100 | 100 | 100 | 100 |
-| Smallest tuning ratio | 1.3 | 1.402 | 1.376 | 1.397 | 1.359 | 1.398 | 1.383 |
-| Smallest neighbour overlap (%) | 10 | 74.5 | 77.9 | 72.7 | 76.4 | 76.1 | 79.3 |
-| Gain deviation in the window (%) | 25 (stretch) | 2.8 | 3.5 | 0.8 | 3.3 | 3.2 | 3.5 |
-| K/f in the window (1/V) | 0.46 to 0.58 (plan) | 0.502 to 0.562 | 0.505 to 0.557 | 0.536 to 0.630 | 0.514 to 0.621 | 0.466 to 0.515 | 0.480 to 0.509 |
-| K/f over the whole range (1/V) |  | 0.431 to 0.562 | 0.317 to 0.557 | 0.467 to 0.630 | 0.315 to 0.621 | 0.387 to 0.516 | 0.301 to 0.509 |
-| Band 7's window top above 1000 MHz (%) | 4 (plan) | 36.7 | 26.1 | 12.9 | 6.1 | 63.1 | 47.4 |
-| Band 0's window bottom below 800 MHz (%) | 4 (plan) | 25.4 | 23.0 | 41.7 | 37.4 | 6.4 | 6.8 |
+| Smallest tuning ratio | 1.3 | 1.401 | 1.366 | 1.396 | 1.343 | 1.397 | 1.380 |
+| Smallest neighbour overlap (%) | 10 | 64.8 | 69.5 | 62.3 | 67.2 | 67.1 | 71.7 |
+| Gain deviation in the window (%) | 25 (stretch) | 2.9 | 3.6 | 0.8 | 3.3 | 3.3 | 3.6 |
+| K/f in the window (1/V) | 0.46 to 0.58 (plan) | 0.501 to 0.566 | 0.491 to 0.559 | 0.532 to 0.635 | 0.488 to 0.621 | 0.466 to 0.518 | 0.475 to 0.510 |
+| K/f over the whole range (1/V) |  | 0.429 to 0.566 | 0.299 to 0.559 | 0.463 to 0.635 | 0.290 to 0.621 | 0.384 to 0.518 | 0.291 to 0.510 |
+| Band 7's window top above 1000 MHz (%) | 4 (plan) | 40.8 | 29.4 | 15.6 | 8.9 | 68.2 | 50.6 |
+| Band 0's window bottom below 800 MHz (%) | 4 (plan) | 26.0 | 23.2 | 42.6 | 37.4 | 6.6 | 7.4 |
 
-Between -40 and 125 °C, at the band nearest 900 MHz and a fixed `vctrl` of 0.38, 0.50 and 0.62·vdd, the frequency changes by -2.05, -1.93 and -1.72 % at tt (band 3), by -3.71, -3.72 and -3.63 % at ss (band 6) and by -2.30, -2.30 and -2.22 % at ff (band 1), against the 6 % the plan allows (same run). At ss and -40 °C nine of the forty points found their operating point only when run again alone under other solver options or another `xbias.pb` nodeset (see `doc/failures.md`). The tuning curves are in `doc/plots/tuning.png`, drawn from the same run by `python3 doc/plots/tuning.py build/signoff/hopquad/spec/osc/*/command.log`.
+Between -40 and 125 °C, at the band nearest 900 MHz and a fixed `vctrl` of 0.38, 0.50 and 0.62·vdd, the frequency changes by -1.52, -1.43 and -1.26 % at tt (band 3), by -2.21, -2.33 and -2.29 % at ss (band 6) and by -2.68, -2.70 and -2.62 % at ff (band 1), against the 6 % the plan allows (same run). In the same run one or two points of each sweep found their operating point only when run again alone under other solver options or another `xbias.pb` nodeset, and at most one point a sweep needed the 40 ns length to settle (see `doc/failures.md`). The tuning curves are in `doc/plots/tuning.png`, drawn from the same run by `python3 doc/plots/tuning.py build/signoff/hopquad/spec/osc/*/command.log`.
 
 ### Loop
 
@@ -43,26 +43,26 @@ The `loop` bench takes the specification's two-run form at every corner (see Ben
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Locked (both runs) | 1 | 1 | 1 | 1 | both |
-| Step measured at the first pumped edge (ps) | 100 ± 5 | 99.93 | 99.82 | 100.05 | settling |
-| Static phase error, `fb` leading (ps) | 80 (stretch) | 43.5 | 58.4 | 29.8 | settling |
-| Offset spread over the last 25 cycles (ps) | 5 | 1.04 | 1.23 | 0.88 | settling |
-| Mean `fb` period (ns) | 20 ± 0.002 | 20.000040 | 20.000045 | 20.000033 | settling |
-| Settling within 5 ps of the final offset (µs) |  | 1.04 | 0.96 | 1.00 | settling |
-| Settling-stage step limit (ps) |  | 400 | 400 | 400 | settling |
+| Step measured at the first pumped edge (ps) | 100 ± 5 | 99.97 | 100.20 | 99.98 | settling |
+| Static phase error, `fb` leading (ps) | 80 (stretch) | 43.4 | 60.9 | 30.1 | settling |
+| Offset spread over the last 25 cycles (ps) | 5 | 0.81 | 1.11 | 0.87 | settling |
+| Mean `fb` period (ns) | 20 ± 0.002 | 20.000033 | 20.000043 | 20.000033 | settling |
+| Settling within 5 ps of the final offset (µs) |  | 0.92 | 0.94 | 1.08 | settling |
+| Settling-stage step limit (ps) |  | 400 | 400 | 200 | settling |
 | `fb` edges in ten cycles | 10 | 10 | 10 | 10 | ten-cycle |
 | Ring cycles in each `fb` cycle | N | 18 | 20 | 16 | ten-cycle |
-| Start offset measured at the first pumped edge (ps) |  | -13.37 | -28.95 | 0.73 | ten-cycle |
-| Correction over ten cycles from a 30 ps larger offset (ps) |  | -25.3 | -27.9 | -25.1 | ten-cycle |
-| C1 change over ten cycles (µV) | same sign as the error | +57.8 | +45.9 | +71.9 | ten-cycle |
-| Preset trim from pump-off runs (mV) |  | -3.23 | -1.64 | -4.78 | ten-cycle |
-| Reference spur (dBc) | -35 | -70.7 | -66.6 | -76.1 | ten-cycle |
-| Supply power (mW) | 20 at tt | 6.78 | 6.84 | 6.28 | ten-cycle |
-| Model against the settling run (% of the step) | 20 | 8.94 | 12.41 | 6.57 | model |
-| Bench CPU minutes, under the sign-off run's load |  | 34.1 | 33.6 | 38.1 |  |
+| Start offset measured at the first pumped edge (ps) |  | -12.87 | -31.43 | 0.55 | ten-cycle |
+| Correction over ten cycles from a 30 ps larger offset (ps) |  | -44.7 | -31.2 | -18.9 | ten-cycle |
+| C1 change over ten cycles (µV) | same sign as the error | +27.2 | +44.0 | +81.4 | ten-cycle |
+| Preset trim from pump-off runs (mV) |  | -2.16 | -0.98 | -4.58 | ten-cycle |
+| Reference spur (dBc) | -35 | -68.3 | -65.2 | -70.3 | ten-cycle |
+| Supply power (mW) | 20 at tt | 8.11 | 8.06 | 7.42 | ten-cycle |
+| Model against the settling run (% of the step) | 20 | 9.31 | 12.61 | 6.65 | model |
+| Bench CPU minutes, under the sign-off run's load |  | 17.9 | 18.4 | 19.3 |  |
 
-These figures come from the sign-off run of commit 41cb9c9 (`bash .ci/run` in a clean clone, schematic and model, the control-path circuits). Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The static phase error follows the pump's charge offset at zero phase error. The loop's pump-off probes still trim the transistor presets (open: `oscillator_sweep_offset`).
+These figures come from the sign-off run of commit 2d54886 (`bash .ci/run` in a clean clone, schematic and model, with the stacked bias references, the larger top band and the duty trim). The trim adds about 1.3 mW to the supply power. With the stacked bias references the ff settling stage stops at the 400 ps step limit and runs at 200 ps (open: `bias_cascode_repair_loop`). Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The static phase error follows the pump's charge offset at zero phase error. The loop's pump-off probes still trim the transistor presets (open: `oscillator_sweep_offset`).
 
-The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run outside CI on commit 1398e24, whose circuits are the ones in the tree) agrees with the two-run form:
+The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run outside CI on commit 1398e24, on the circuits before the control-path change, the bias repair and the duty trim) agrees with the two-run form:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
