@@ -151,9 +151,13 @@ def isf_deck(setup, band, n, vlock, period, starts, stop, step, extra=(), nodes=
     lines.append(TAP_LOADS.format(vdd=setup.vdd))
     lines.append(f"Ikick 0 xring.a PWL({kick_pwl(starts)})")
 
-    # hold the duty trim's averages in the operating point, which they stop from the rails
-    lines.append(".ic " + " ".join(f"v(xring{suffix}.{node})={0.5 * setup.vdd:.5f}"
-                                   for suffix in ("", "_ref") for node in ("ckavg", "ckbavg")))
+    # hold both rings off balance and the duty trim's averages at mid supply
+    # With the rings balanced the trim's loop drove the operating point at ff into
+    # ngspice's transient start, which ran for tens of minutes. Both rings are held
+    # alike, so the kicked ring and its copy still start in step.
+    holds = {"a": setup.vdd, "ab": 0.5 * setup.vdd, "ckavg": 0.5 * setup.vdd, "ckbavg": 0.5 * setup.vdd}
+    lines.append(".ic " + " ".join(f"v(xring{suffix}.{node})={volts:.5f}"
+                                   for suffix in ("", "_ref") for node, volts in holds.items()))
     save = ["v(xring.a)", "v(xring.ab)", "v(xring_ref.a)", "v(ti_ref)", "v(fb_ref)"]
     save += [f"v(xring_ref.{node})" for node in nodes if node != "a"]
     save += [f"v({node})" for node in extra if f"v({node})" not in save]
