@@ -311,4 +311,9 @@ The ``iq`` row printed 2.48° at worst on the circuits before the control-path c
      - misses quadrature_error
      - A trim pair in each duty buffer steers current between its branches from 5 kΩ and 150 fF RC averages of ``ck`` and ``ckb``, so the duty closes on the trim pair's offset. Nothing is added to the ring nodes ``a`` and ``ab``, band 7's window top at ss and 125 °C moves by -0.08 %, and the trim costs about 1.3 mW. The benches hold both averages at mid supply in the operating point, because with the ring held the trim's loop stopped it in 4 of 24 samples.
      - ``iq`` at tt, ss and ff (48 samples), read on the single-ended rising edges at the ``sg13g2_inv_8`` threshold: worst 2.01°, 2.54° and 1.75°, with ``ck`` duty σ 0.30, 0.43 and 0.29 % (``signoff sim`` on the duty-trim circuits). The sign-off run covers it at every corner.
+   * - P3
+     - CI budget. The sign-off run of commit 83a263c took 121 minutes and 905 core-minutes of bench points, and that of 41cb9c9 78 minutes and 594, against a plan of 75 minutes on 8 cores with about 150 core-minutes to spare for the benches still to come. Each oscillator sweep point spends about half of its CPU finding its operating point.
+     - blocks CI
+     - The ``iq`` bench starts each N at the table's lock point and reruns only an N that is off target, N = 18 and 20 starting moved by the share that N = 16 read, and the monitor is a tap load in the sweep and the ``iq`` deck. Seeding every node of a sweep from one point's operating point saved nothing and was not taken in.
+     - The README's CPU table. In the sign-off run of 2d54886 every point but one had ended after 40 minutes and 301 core-minutes; the ff ``jitter`` point hung and the run was stopped (open: ``ci_time_budget``).
 

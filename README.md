@@ -162,17 +162,17 @@ Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CO
 
 ### CPU time
 
-Minutes a point, from the sign-off run of commit 41cb9c9 (`bash .ci/run` in a clean clone, alone on the machine): the time from each point's start to its last log line, while eight points shared the eight cores, so a point runs at about half the speed it has alone. The run took 78 minutes with 594 core-minutes of bench points and ended SIGNOFF OPEN for both configurations (exit 0). The plan is 75 minutes with about 150 core-minutes to spare for the benches still to come, so the suite is still about a third too long; the nine `model` points are the largest share, and ss at 125 °C and ff at -40 °C each run there twice (see `doc/failures.md`). The sign-off run of commit 83a263c, on the same circuits before the `iq` bench took its start points from a table and the monitor became a tap load in the sweep, used 905 core-minutes.
+Minutes a point, from the sign-off run of commit 2d54886 (`bash .ci/run` in a clean clone): the time from each point's start to its last log line, while up to eight points shared the eight cores. Every point but one had ended 40 minutes after the run started, with 301 core-minutes of bench points. The `jitter` point at ff then hung in its kick transient, whose operating point fell into ngspice's transient start, and the run was stopped (see `doc/failures.md`). The kick transient now holds both rings off balance, as the sweep does. A whole sign-off run on that change has not been made yet, so the 75-minute plan with about 150 core-minutes to spare is not yet shown (open: `ci_time_budget`). The sign-off run of commit 41cb9c9 took 78 minutes and 594 core-minutes on the circuits before the bias repair and the duty trim.
 
 | Bench | Points | Minutes a point, wall on one core under the run's load | Core-minutes in all |
 |---|---|---|---|
-| `loop` | 3 | 33.7 to 38.2 | 106 |
-| `jitter` | 3 | 24.0 to 26.1 | 75 |
-| `model` | 9 | 18.5 to 30.8 | 219 |
-| `osc` | 6 | 11.8 to 23.8 | 88 |
-| `iq` | 48 | 1.4 to 3.8 | 105 |
-| `logic` | 1 | 1.8 to 1.8 | 2 |
-| `loop-whole` (not in CI) | 3 | 39 to 43 CPU minutes under a load of about 10 runs (commit 1398e24), 80.6 at tt on the control-path circuits | |
+| `loop` | 3 | 18.0 to 19.4 | 56 |
+| `jitter` | 3 | 16.8 at tt and 16.7 at ss; ff hung | |
+| `model` | 9 | 9.6 to 16.3 | 112 |
+| `osc` | 6 | 5.7 to 7.4 | 39 |
+| `iq` | 48 | 0.9 to 1.6 | 57 |
+| `logic` | 1 | 1.1 | 1 |
+| `loop-whole` (not in CI) | 1 | 43.6 CPU minutes at tt on the final circuits, beside the sign-off run | |
 
 ## Blocks
 

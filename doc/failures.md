@@ -339,3 +339,7 @@ On the serializer's single-ended rising edges, the `iq` bench read 4.23Â°, 4.96Â
 
 With the ring held off balance in the operating point, `ck` and `ckb` sit at the rails, so their averages drive both trim pairs to one side. The transient operating point then failed at `xbias.pb` in 4 of 24 `iq` samples. Every bench that holds the ring now also holds both averages at mid supply, which cleared it. The whole-loop decks, which hold only the filter, and the jitter bench's kick transient, which holds nothing, failed the same way at `xbias.pb` (`signoff sim ... loop --corner tt` on commit c1a791b, and the jitter points at tt and ff of the sign-off run of f3842e6, which was stopped). The loop's preset and the kick transient now hold both averages by `.ic`, and the frozen-state noise runs hold them with sources at mid supply, where the running ring keeps them.
 
+## The ff kick transient fell into the transient start
+
+In the sign-off run of commit 2d54886 the `jitter` point at ff ran its kick transient for over 28 CPU minutes where tt and ss took about 9. Run alone for 3 ns, the same deck went through gmin and source stepping into ngspice's transient start, even with the duty trim's averages held at mid supply and with the `xbias.pb` nodeset. With both rings also held off balance by `.ic`, as the oscillator sweep holds its ring, it found its operating point at once. Both rings are held alike, so the kicked ring and its copy still start in step. The run was stopped, and the change has not had a whole sign-off run yet.
+
