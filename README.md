@@ -107,7 +107,7 @@ Random jitter is an estimate from `.noise` at frozen states of the ring and the 
 | of it: pump | | 0.68 | 0.85 | 0.54 |
 | Phase noise at 1 MHz (dBc/Hz, estimate) | | -94.1 | -92.4 | -95.3 |
 
-At tt the control share splits by block into the V-I (5.42 ps, 57.5 % of its variance), the replica and tuning diodes (3.45), the band DAC's `iin` side (2.94), the bias core (0.85), the `ib_ring` filter and output (0.51) and the band DAC's fixed side (0.42). The largest single devices are the V-I sum mirrors `XMPS` and `XMPO` (2.12 and 2.08 ps), the DAC's `iin` diode `XP1` (2.04) and the replica diode `XN1` (2.02). On the circuits before the control-path change the same bench gave 25.6 ps at tt, 14.3 ps of the control share from the band DAC's fixed side. `doc/plots/phase_noise.png` is drawn from the tt point of the same run (`python3 doc/plots/phase_noise.py build/signoff/hopquad/spec/jitter/tt/phase_noise.txt doc/plots/phase_noise.png`, with matplotlib).
+On the final circuits (the stacked bias references, the larger top band and the duty trim), the sign-off run of commit 2d54886 gave 9.19 ps at tt (control path 7.79, ring 4.60, filter resistor 1.48, pump 0.69) and 8.84 ps at ss (7.51, 4.17, 1.90, 0.84), estimates as above; its ff point hung in the kick transient's operating point and was stopped, and `signoff sim signoff/hopquad.toml jitter --corner ff` on the fix had not finished when this was written. The table and the plot below are from the earlier run. At tt the control share splits by block into the V-I (5.42 ps, 57.5 % of its variance), the replica and tuning diodes (3.45), the band DAC's `iin` side (2.94), the bias core (0.85), the `ib_ring` filter and output (0.51) and the band DAC's fixed side (0.42). The largest single devices are the V-I sum mirrors `XMPS` and `XMPO` (2.12 and 2.08 ps), the DAC's `iin` diode `XP1` (2.04) and the replica diode `XN1` (2.02). On the circuits before the control-path change the same bench gave 25.6 ps at tt, 14.3 ps of the control share from the band DAC's fixed side. `doc/plots/phase_noise.png` is drawn from the tt point of the same run (`python3 doc/plots/phase_noise.py build/signoff/hopquad/spec/jitter/tt/phase_noise.txt doc/plots/phase_noise.png`, with matplotlib).
 
 The `iq` row runs 16 mismatch samples at each corner, with mismatch in every device, and judges quadrature as the serializer sees it: the spacings of the rising edges of `out_i`, `out_q`, `out_ib` and `out_qb` at the switching point of an `sg13g2_inv_8` (input tied to output, in the same sample), averaged over one whole feedback cycle from 8 ns, worst of N = 16, 18 and 20. The bench also prints the differential figure of earlier runs, the duty of each output, and the split of the four spacing errors into the alternating term (the `ck` duty error, which `div2` turns into I against Q) and the rest (each phase's own delay). `make iq-summary OUT=..` prints the worst figures and the spread of both terms over a run's samples. With the duty trim in the duty buffers, `signoff sim signoff/hopquad.toml iq --corner tt,ss,ff` on commit 71849ce (schematic) met the row in all 48 samples: worst 2.01° at tt, 2.45° at ss and 1.70° at ff, all sample 5, against 4.23°, 4.96° and 4.41° before the trim. Over each corner's samples the alternating term was 0.04 ± 0.55°, 0.00 ± 0.67° and 0.07 ± 0.48°, the largest rest term 0.48 ± 0.31°, 0.64 ± 0.39° and 0.34 ± 0.23°, and `ck` duty 50.10 ± 0.31 %, 51.19 ± 0.46 % and 49.72 ± 0.28 % at tt, ss and ff. The ss duty mean reads 51.2 % at half the supply while its alternating term averages 0.00°, because the trim balances the averages of the two clocks and the slow ss edges move the half-supply crossing. The rest term, from `iq_driver` and `div2`, is now the larger part at ss (up to 1.70°). Before the trim, in runs of commit e1d7d5c at tt and ss, 5 of 32 samples were over 3° (tt 14 and 6, ss 14, 6 and 5), with the alternating term the largest part in each, and ss sample 5 read 1.88° on the differential figure and 3.81° at the serializer's edges. Without mismatch `ck` duty is 49.6 to 50.3 % and the error at most 0.11° at every corner (`make iq-nominal`, run on the circuits of commit 9370421).
 
