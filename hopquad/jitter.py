@@ -18,6 +18,7 @@ GAIN_STEP = 0.02
 KF_GUESS = 0.52
 SEARCH_RUNS = 4
 SETTLE_NS = 30.0
+DIVIDER_RELEASE = 2e-9
 KICKS = 20
 CYCLES_PER_KICK = 4
 SETTLE_CYCLES = 2
@@ -79,15 +80,17 @@ Vband1 band1 0 {band1}
 Vband0 band0 0 {band0}
 Vnsel1 nsel1 0 {nsel1}
 Vnsel0 nsel0 0 {nsel0}
-Vrstb rstb 0 {vdd}
+Vrstb rstb 0 {rstb}
 """
 
 
-def controls(setup, band, n):
+def controls(setup, band, n, release=None):
+    """Static controls, with the dividers' reset released at release s, or high throughout."""
     nsel1, nsel0 = NSEL[n]
+    rstb = f"{setup.vdd}" if release is None else f"PWL(0 0 {release * 1e9:g}n 0 {release * 1e9 + 0.05:g}n {setup.vdd})"
     return CONTROLS.format(band2=setup.vdd * ((band >> 2) & 1), band1=setup.vdd * ((band >> 1) & 1),
                            band0=setup.vdd * (band & 1), nsel1=setup.vdd * nsel1,
-                           nsel0=setup.vdd * nsel0, vdd=setup.vdd)
+                           nsel0=setup.vdd * nsel0, rstb=rstb)
 
 
 # Lock point
@@ -145,7 +148,10 @@ def kick_pwl(starts, charge=KICK_CHARGE, rise=KICK_RISE, flat=KICK_FLAT):
 
 
 def isf_deck(setup, band, n, vlock, period, starts, stop, step, extra=(), nodes=RING_CORE + ("vbn", "vbp")):
-    lines = ["* ring sensitivity by charge kicks", setup.includes(), controls(setup, band, n)]
+    # Reset the dividers while the rings start, as the logic does. From the held
+    # operating point div2 at ss and 125 C otherwise ran in a false state, with i
+    # and ib alike at the ring's rate and half the swing, and divn saw no edge.
+    lines = ["* ring sensitivity by charge kicks", setup.includes(), controls(setup, band, n, DIVIDER_RELEASE)]
     for suffix in ("", "_ref"):
         lines.append(CHAIN.format(suffix=suffix, vdd=setup.vdd, vctrl=f"{vlock:.5f}"))
     lines.append(TAP_LOADS.format(vdd=setup.vdd))

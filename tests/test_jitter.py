@@ -462,3 +462,14 @@ def test_pump_gain_places_its_skews_as_the_model_does(monkeypatch):
     assert current == pytest.approx(14e-6 + 1e-6 * 0.52214)
     assert gain == pytest.approx(1.4 * up / current, rel=1e-3)
     assert balance == pytest.approx(-50e-12, abs=1e-15)
+
+
+def test_controls_release_the_dividers_when_asked():
+    class Corner:
+        vdd = 1.14
+
+    held = jitter.controls(Corner, 5, 20)
+    released = jitter.controls(Corner, 5, 20, release=2e-9)
+    assert "Vrstb rstb 0 1.14\n" in held
+    assert "Vrstb rstb 0 PWL(0 0 2n 0 2.05n 1.14)\n" in released
+    assert "Vband2 band2 0 1.14" in released and "Vband1 band1 0 0.0" in released
