@@ -17,6 +17,7 @@ MODEL = ROOT / "model" / "hopquad_analog.sv"
 TESTBENCH = ROOT / "tb" / "hopquad_ctrl_tb.sv"
 PARAMS = ROOT / "model" / "nominal.params"
 LOW_PARAMS = ROOT / "model" / "low_supply.params"
+HOT_PARAMS = ROOT / "model" / "ss_125.params"
 
 # skew and comparator offset given to the model's monitor
 MONITOR_SKEW_DEG = 2.6
@@ -143,18 +144,18 @@ def merge(results):
     return merged
 
 
-def build(rundir):
+def build(rundir, rtl=RTL):
     """Compile the testbench; returns a problem sentence or None."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             return f"{tool} is not on PATH"
-    for path in (MODEL, TESTBENCH, RTL):
+    for path in (MODEL, TESTBENCH, rtl):
         if not path.is_file():
-            return f"missing {path.relative_to(ROOT)}"
+            return f"missing {path}"
 
     # the model and testbench set the timescale that the RTL inherits
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(rundir / "tb.vvp"),
-               str(MODEL), str(TESTBENCH), str(RTL)]
+               str(MODEL), str(TESTBENCH), str(rtl)]
     done = subprocess.run(command, cwd=rundir, capture_output=True, text=True)
     (rundir / "compile.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -189,49 +190,70 @@ def simulate(rundir, plusargs, log_name="run.log"):
     return "".join(lines), code
 
 
-def main(argv=None):
-    options = argparse.ArgumentParser(description=__doc__)
-    options.add_argument("--params", type=Path, default=PARAMS, help="model parameter file")
-    options.add_argument("--low-params", type=Path, default=LOW_PARAMS,
-                         help="model parameter file at the low supply, for the fixed-share lag case")
-    args = options.parse_args(argv)
+# Runs of the testbench: name, file stem, and the one case it runs (None for all)
+RUNS = (("nominal", "run", None), ("low supply", "low_supply", "fixed_lag"), ("ss 125 C", "ss_125", "band7_hysteresis"))
 
-    rundir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "run")).resolve()
+
+def selected_runs(case=None):
+    """The runs, each with the case it runs, for every case or only the one named."""
+    if case is None:
+        return list(RUNS)
+    chosen = [(name, stem, case) for name, stem, only in RUNS if only == case]
+    if case != "band7_hysteresis":
+        chosen.insert(0, ("nominal", "run", case))
+    return chosen
+
+
+def run_bench(rundir, params, rtl=RTL, case=None):
+    """Compile and run the testbench; params maps each run's stem to its parameter file."""
     rundir.mkdir(parents=True, exist_ok=True)
-    print(f"logic: testbench around the model, parameters {args.params} and {args.low_params}, in {rundir}",
-          flush=True)
+    runs = selected_runs(case)
 
     # the model's parameters, with a known skew and offset for its monitor
-    runs = [("nominal", args.params, "run", {}), ("low supply", args.low_params, "low_supply", {"lag_only": None})]
-    for name, path, stem, _ in runs:
+    for name, stem, _ in runs:
         try:
-            text = path.read_text()
+            text = params[stem].read_text()
         except OSError as problem:
-            print(f"logic: cannot read the model parameters: {problem}", flush=True)
-            print("failures = 1\ncases = 0")
-            return 1
+            return Result(planned=1, problems=[f"cannot read the model parameters: {problem}"])
         (rundir / f"{stem}.params").write_text(run_params(text))
 
-    # compile once, then run every case at the nominal supply and the lag case at the low one
-    problem = build(rundir)
+    # compile once, then run each run's cases
+    problem = build(rundir, rtl)
     if problem:
-        print(f"logic: {problem}", flush=True)
-        print("failures = 1\ncases = 0")
-        return 1
+        return Result(planned=1, problems=[problem])
     results = []
-    for name, path, stem, extra in runs:
-        print(f"logic: {name} run, {path}", flush=True)
+    for name, stem, only in runs:
+        print(f"logic: {name} run, {params[stem]}" + (f", case {only}" if only else ""), flush=True)
         plusargs = {"model_params": rundir / f"{stem}.params", "model_skew": MONITOR_SKEW_DEG,
                     "model_offset": MONITOR_OFFSET_DEG}
-        plusargs.update(extra)
+        if only:
+            plusargs["case"] = only
         output, code = simulate(rundir, plusargs, f"{stem}.log")
         result = parse(output)
         if code != 0:
             result.problems.append(f"vvp exited with {code}")
         results.append((name, result))
+    return merge(results)
+
+
+def main(argv=None):
+    options = argparse.ArgumentParser(description=__doc__)
+    options.add_argument("--params", type=Path, default=PARAMS, help="model parameter file")
+    options.add_argument("--low-params", type=Path, default=LOW_PARAMS,
+                         help="model parameter file at the low supply, for the fixed-share lag case")
+    options.add_argument("--hot-params", type=Path, default=HOT_PARAMS,
+                         help="model parameter file at ss and 125 C, for the band 7 hysteresis case")
+    options.add_argument("--rtl", type=Path, default=RTL, help="control logic RTL")
+    options.add_argument("--case", help="run this case alone")
+    args = options.parse_args(argv)
+
+    rundir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "run")).resolve()
+    print(f"logic: testbench around the model, RTL {args.rtl}, parameters {args.params}, {args.low_params} "
+          f"and {args.hot_params}, in {rundir}", flush=True)
+    params = {"run": args.params, "low_supply": args.low_params, "ss_125": args.hot_params}
+    result = run_bench(rundir, params, args.rtl, args.case)
 
     # figures
-    result = merge(results)
     for problem in result.problems:
         print(f"logic: {problem}", flush=True)
     print(f"failures = {result.failures}")

@@ -62,7 +62,8 @@ module hopquad_ctrl #(
     SETTLE,
     ACQUIRE,
     LOCKED,
-    FAILED
+    FAILED,
+    CONFIRM
   } state_t;
 
   typedef enum logic [1:0] {
@@ -217,7 +218,11 @@ module hopquad_ctrl #(
   end
 
   // Sequence the loop
+  // The loop controls and error are flip-flops loaded from the next state,
+  // because a gate decode of the 3-bit state pulses for 75 to 150 ps when
+  // several bits change, and a pulse on div_rstb resets divn.
   state_t state;
+  state_t next;
   logic [TIMER_BITS-1:0] timer;
   logic [FAST_BITS-1:0] fast_hold;
   logic measuring;
@@ -233,6 +238,8 @@ module hopquad_ctrl #(
   logic [4:0] outside_run;
   logic lock_q;
   logic lost_seen;
+  logic confirm_count;
+  logic end_band_lock;
 
   assign count = fb_now - window_start;
   assign lost_seen = lost_sync[1] && !lost_ack;
@@ -273,7 +280,14 @@ module hopquad_ctrl #(
       lol <= 1'b0;
       drift <= 1'b0;
       lost_ack <= 1'b0;
+      confirm_count <= 1'b0;
+      end_band_lock <= 1'b0;
+      div_rstb <= 1'b0;
+      preset <= 1'b1;
+      cp_en <= 1'b0;
+      error <= 1'b0;
     end else begin
+      next = state;
       lost_ack <= lost_sync[1];
       timer <= timer + 1'b1;
 
@@ -292,22 +306,24 @@ module hopquad_ctrl #(
       lo_run <= lo ? (lo_run == 5'(PERSIST_CYCLES) ? lo_run : lo_run + 1'b1) : '0;
 
       if (restart) begin
-        state <= START;
+        next = START;
         timer <= '0;
         lock_q <= 1'b0;
+        end_band_lock <= 1'b0;
         fast <= 1'b1;
         fast_hold <= FAST_BITS'(FAST_CYCLES);
       end else if (lost_seen && state != START && state != FAILED) begin
         // A lost reference reads as loss of lock, and a search it interrupted starts over.
         lol <= 1'b1;
         lock_q <= 1'b0;
+        end_band_lock <= 1'b0;
         timer <= '0;
         window_start <= fb_now;
         good_windows <= '0;
         if (state == LOCKED || state == ACQUIRE) begin
-          state <= ACQUIRE;
+          next = ACQUIRE;
         end else begin
-          state <= START;
+          next = START;
           fast <= 1'b1;
           fast_hold <= FAST_BITS'(FAST_CYCLES);
         end
@@ -327,11 +343,11 @@ module hopquad_ctrl #(
                 band <= manual_band;
                 window_start <= fb_now;
                 good_windows <= '0;
-                state <= ACQUIRE;
+                next = ACQUIRE;
               end else begin
                 band <= 3'd4;
                 bit_index <= 2'd2;
-                state <= SEARCH;
+                next = SEARCH;
               end
             end
           end
@@ -351,7 +367,7 @@ module hopquad_ctrl #(
               measuring <= 1'b0;
               if (count > COUNT_BITS'(SEARCH_CYCLES)) band[bit_index] <= 1'b0;
               if (bit_index == 2'd0) begin
-                state <= SETTLE;
+                next = SETTLE;
               end else begin
                 band[bit_index - 1'b1] <= 1'b1;
                 bit_index <= bit_index - 1'b1;
@@ -365,12 +381,13 @@ module hopquad_ctrl #(
               timer <= '0;
               if (hi_run == 5'(PERSIST_CYCLES) && lo_run == '0) begin
                 if (band == 3'd7) begin
-                  state <= FAILED;
+                  confirm_count <= 1'b0;
+                  next = CONFIRM;
                 end else if (stepped && band + 3'd1 == came_from) begin
                   drift <= 1'b1;
                   window_start <= fb_now;
                   good_windows <= '0;
-                  state <= ACQUIRE;
+                  next = ACQUIRE;
                 end else begin
                   came_from <= band;
                   stepped <= 1'b1;
@@ -380,12 +397,13 @@ module hopquad_ctrl #(
                 end
               end else if (lo_run == 5'(PERSIST_CYCLES) && hi_run == '0) begin
                 if (band == 3'd0) begin
-                  state <= FAILED;
+                  confirm_count <= 1'b0;
+                  next = CONFIRM;
                 end else if (stepped && band - 3'd1 == came_from) begin
                   drift <= 1'b1;
                   window_start <= fb_now;
                   good_windows <= '0;
-                  state <= ACQUIRE;
+                  next = ACQUIRE;
                 end else begin
                   came_from <= band;
                   stepped <= 1'b1;
@@ -396,7 +414,7 @@ module hopquad_ctrl #(
               end else begin
                 window_start <= fb_now;
                 good_windows <= '0;
-                state <= ACQUIRE;
+                next = ACQUIRE;
               end
             end
           end
@@ -412,10 +430,14 @@ module hopquad_ctrl #(
                   slip <= 3'sd0;
                   outside_run <= '0;
                   lock_q <= 1'b1;
-                  state <= LOCKED;
+                  end_band_lock <= 1'b0;
+                  next = LOCKED;
                 end else begin
                   good_windows <= good_windows + 1'b1;
                 end
+              end else if (end_band_lock) begin
+                end_band_lock <= 1'b0;
+                next = FAILED;
               end else begin
                 good_windows <= '0;
               end
@@ -431,7 +453,7 @@ module hopquad_ctrl #(
                 lol <= 1'b1;
                 lock_q <= 1'b0;
                 good_windows <= '0;
-                state <= ACQUIRE;
+                next = ACQUIRE;
               end else begin
                 slip <= slip_next;
               end
@@ -445,11 +467,42 @@ module hopquad_ctrl #(
             end
           end
 
+          // settle again at an end band, then take one closed-loop count
+          // A lock point inside the comparator's hysteresis keeps the flag that
+          // the loop's overshoot set, so only a count that misses ends in error.
+          // A target just out of reach can still read one exact count, so the
+          // windows of ACQUIRE that follow must be exact as well.
+          CONFIRM: begin
+            if (!confirm_count && timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
+              timer <= '0;
+              confirm_count <= 1'b1;
+              window_start <= fb_now;
+            end else if (confirm_count && timer == TIMER_BITS'(LOCK_CYCLES - 1)) begin
+              timer <= '0;
+              confirm_count <= 1'b0;
+              window_start <= fb_now;
+              good_windows <= '0;
+              if (count == COUNT_BITS'(LOCK_CYCLES)) begin
+                drift <= 1'b1;
+                end_band_lock <= 1'b1;
+                next = ACQUIRE;
+              end else begin
+                next = FAILED;
+              end
+            end
+          end
+
           FAILED: timer <= '0;
 
-          default: state <= START;
+          default: next = START;
         endcase
       end
+
+      state <= next;
+      div_rstb <= next != START;
+      preset <= next == START || next == SEARCH || next == FAILED;
+      cp_en <= next == SETTLE || next == CONFIRM || next == ACQUIRE || next == LOCKED;
+      error <= next == FAILED;
     end
   end
 
@@ -462,13 +515,9 @@ module hopquad_ctrl #(
     else if (clear) ref_lost <= 1'b0;
   end
 
-  // Drive the loop controls
+  // Flag the sequence's progress
   logic busy;
 
-  assign div_rstb = state != START;
-  assign preset = state == START || state == SEARCH || state == FAILED;
-  assign cp_en = state == SETTLE || state == ACQUIRE || state == LOCKED;
-  assign error = state == FAILED;
   assign busy = state != LOCKED && state != FAILED;
 
   // The feedback-domain flag drops lock while the reference is missing, since
@@ -568,7 +617,7 @@ module hopquad_ctrl #(
   always_comb begin
     case (addr)
       ADDR_CTRL: rdata = {1'b0, manual_band, manual, 1'b0, nsel};
-      ADDR_STATUS: rdata = {2'b00, busy, error, drift, ref_lost, lol, lock_q};
+      ADDR_STATUS: rdata = {2'b00, busy, error, drift, ref_lost || ref_lost_fb, lol, lock};
       ADDR_BAND: rdata = {5'b00000, band};
       ADDR_MONITOR: rdata = {monitor_valid, monitor_value};
       ADDR_ID: rdata = ID_VALUE;

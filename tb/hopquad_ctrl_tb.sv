@@ -6,15 +6,25 @@ module hopquad_ctrl_tb;
 
   localparam real REF_HALF = 10000.0;
   localparam real REF_PERIOD = 20000.0;
-  localparam int CASES = 19;
+  localparam int CASES = 23;
   localparam int OUTPUT_BITS = 29;
   localparam int CALIBRATION_LIMIT = 4000;
   localparam int STARTUP_CYCLES = 1536;
   localparam int FAST_CYCLES = 24;
+  localparam int SEARCH_TRY_CYCLES = 136;
+  localparam int SETTLE_CYCLES = 256;
+  localparam int LOCK_CYCLES = 32;
+  localparam int LOCK_WINDOWS = 4;
+  localparam int PERSIST_CYCLES = 16;
 
   // Case stimulus and its margins
   localparam real TARGET_HZ = 900.0e6;
   localparam real TEMP_C = 27.0;
+  // The end-band case of the review, N = 20 on a 52.75 MHz reference at 125 C,
+  // with band 7 locking HYSTERESIS_ABOVE over the comparator's release point.
+  localparam real END_TARGET_HZ = 1055.0e6;
+  localparam real END_TEMP_C = 125.0;
+  localparam real HYSTERESIS_ABOVE = 0.0044;
   localparam int STEP_BAND = 3;
   localparam real COUNT_MARGIN = 2.0 / 128.0;
   localparam real THRESHOLD_MARGIN = 0.02;
@@ -92,6 +102,9 @@ module hopquad_ctrl_tb;
   real offset_deg;
   logic fast_on_preset;
   logic ring_fast;
+  real ref_half;
+  logic chatter_on;
+  logic chatter_hi;
 
   assign fb = synth_on ? synth_fb : model_fb;
   assign win_hi = win_forced ? forced_hi : model_hi;
@@ -103,8 +116,16 @@ module hopquad_ctrl_tb;
 
   // Force a window gap at gap_band
   always @* begin
-    forced_hi = gap_mode == 1 ? band <= gap_band : gap_mode == 2 ? band < gap_band : 1'b0;
+    forced_hi = gap_mode == 1 ? band <= gap_band : gap_mode == 2 ? band < gap_band : gap_mode == 3 ? chatter_hi : 1'b0;
     forced_lo = gap_mode == 1 ? band > gap_band : gap_mode == 2 ? band >= gap_band : 1'b0;
+  end
+
+  // Chatter win_hi, one reference cycle low in every PERSIST_CYCLES
+  int chatter_count;
+
+  always @(negedge clk_ref) begin
+    chatter_count = chatter_on ? (chatter_count + 1) % PERSIST_CYCLES : 0;
+    chatter_hi = chatter_on && chatter_count != 0;
   end
 
   hopquad_analog analog (
@@ -159,7 +180,7 @@ module hopquad_ctrl_tb;
   initial begin
     clk_ref = 1'b0;
     forever begin
-      #(REF_HALF);
+      #(ref_half);
       clk_ref = ref_running ? !clk_ref : 1'b0;
     end
   end
@@ -260,6 +281,8 @@ module hopquad_ctrl_tb;
     ref_running = 1'b1;
     freq_scale = 1.0;
     temp_c = 27.0;
+    chatter_on = 1'b0;
+    ref_half = REF_HALF;
   endtask
 
   task automatic end_case();
@@ -380,6 +403,10 @@ module hopquad_ctrl_tb;
     return hopquad_model::ring_frequency(which, v, TEMP_C);
   endfunction
 
+  function automatic real hot_ring(input int which, input real v);
+    return hopquad_model::ring_frequency(which, v, END_TEMP_C);
+  endfunction
+
   task automatic derive_stimulus();
     real vmid;
     real window_point;
@@ -397,9 +424,11 @@ module hopquad_ctrl_tb;
     scale_top = TARGET_HZ / ring(7, window_point);
     scale_bottom = TARGET_HZ / ring(0, 0.5 * (vmid + hopquad_model::lo_off));
 
-    // targets that band 7 or band 0 cannot bring inside the window
-    scale_high = (1.0 - UNREACHABLE_MARGIN) * TARGET_HZ / ring(7, hopquad_model::hi_on + THRESHOLD_MARGIN);
-    scale_low = (1.0 + UNREACHABLE_MARGIN) * TARGET_HZ / ring(0, hopquad_model::lo_on - THRESHOLD_MARGIN);
+    // targets that band 7 or band 0 cannot reach at the rails
+    // An end band that reaches the target outside its window locks there and
+    // sets drift, so only a target beyond the supply ends in error.
+    scale_high = (1.0 - UNREACHABLE_MARGIN) * TARGET_HZ / ring(7, hopquad_model::vdd);
+    scale_low = (1.0 + UNREACHABLE_MARGIN) * TARGET_HZ / ring(0, 0.0);
   endtask
 
   // Cases
@@ -505,10 +534,17 @@ module hopquad_ctrl_tb;
   endtask
 
   task automatic case_calibrate();
+    int closed;
     begin_case("calibrate");
     apply_reset();
-    calibrate("N = 18", waited);
-    $display("note: locked on band %0d after %0d cycles, vctrl %.3f V", band, waited, vctrl);
+    searched_band(found, waited);
+    calibrate("N = 18", closed);
+    waited = waited + closed;
+    $display("note: locked on band %0d after %0d cycles, %0d after the loop closed, vctrl %.3f V",
+             band, waited, closed, vctrl);
+    check(closed >= SETTLE_CYCLES + LOCK_WINDOWS * LOCK_CYCLES,
+          $sformatf("lock %0d cycles after the loop closed, sooner than the settle time and %0d windows",
+                    closed, LOCK_WINDOWS));
     read_register(ADDR_STATUS, value);
     check(value == STATUS_LOCK, $sformatf("STATUS reads %h when locked", value));
     read_register(ADDR_BAND, value);
@@ -626,6 +662,14 @@ module hopquad_ctrl_tb;
     end_case();
   endtask
 
+  // Watch the loop controls stay closed
+  logic controls_watched = 1'b0;
+  int controls_moved = 0;
+
+  always @(preset or div_rstb or cp_en)
+    if (controls_watched && (preset !== 1'b0 || div_rstb !== 1'b1 || cp_en !== 1'b1))
+      controls_moved = controls_moved + 1;
+
   task automatic case_ref_stop();
     logic [2:0] held_band;
     begin_case("ref_stop");
@@ -645,7 +689,18 @@ module hopquad_ctrl_tb;
     check(lock === 1'b0, "lock still high 40 feedback cycles after the reference stopped");
     check(edges >= 8 && edges <= 12, $sformatf("lock fell %0d feedback cycles after the stop", edges));
     $display("note: lock fell %0d feedback cycles after the reference stopped", edges);
-    #2000000;
+    controls_watched = 1'b1;
+    controls_moved = 0;
+    #1000000;
+
+    // read STATUS with the reference away, without waiting on its edges
+    addr = ADDR_STATUS;
+    #1000;
+    value = rdata;
+    $display("note: STATUS reads %h and lock %b during the outage", value, lock);
+    check(value[0] === lock && (value & (STATUS_LOCK | STATUS_REF_LOST)) == STATUS_REF_LOST,
+          $sformatf("STATUS reads %h during the outage, lock %b", value, lock));
+    #1000000;
     check(lock === 1'b0, "lock low while the reference is away");
 
     // restart and read the sticky bits
@@ -655,6 +710,10 @@ module hopquad_ctrl_tb;
     check((value & (STATUS_LOCK | STATUS_LOL | STATUS_REF_LOST)) == (STATUS_LOL | STATUS_REF_LOST),
           $sformatf("STATUS reads %h after the reference returns", value));
     calibrate("after the reference returns", waited);
+    controls_watched = 1'b0;
+    check(controls_moved == 0,
+          $sformatf("preset, div_rstb or cp_en left the closed loop %0d times through the loss and relock",
+                    controls_moved));
     check(band == held_band, "band kept through the reference loss");
     write_register(ADDR_CTRL, 8'h81);
     read_register(ADDR_STATUS, value);
@@ -896,11 +955,145 @@ module hopquad_ctrl_tb;
     check(drift === 1'b1, "drift not set with vctrl outside the window");
     check(lock === 1'b1 && lol === 1'b0, "lock lost during the slow ramp");
     check(band == held_band, "band changed while locked");
+
+    // clear, then look for drift low before the next window sets it again
+    write_register(ADDR_CTRL, 8'h81);
+    wait_level(3, 1'b0, LOCK_CYCLES, waited);
+    check(drift === 1'b0, $sformatf("drift still set %0d cycles after clear", waited));
     end_case();
   endtask
 
-  // Run every case
-  logic lag_only;
+
+  // Run fb fast by a steady fraction from reset, with the window forced inside
+  // At 1.5 % the 32-cycle counts read 32 and 33 in turn, at 3.2 % they read 33,
+  // so lock must never rise.
+  task automatic case_fast_fb(input string name, input real error_fraction);
+    int rose;
+    int exact;
+    begin_case(name);
+    win_forced = 1'b1;
+    freq_scale = TARGET_HZ / ring(0, hopquad_model::vmid);
+    apply_reset();
+    synth_period = REF_PERIOD / (1.0 + error_fraction);
+    synth_start = $realtime + 0.25 * REF_PERIOD;
+    synth_on = 1'b1;
+    searched_band(found, waited);
+    check(cp_en === 1'b1, "the loop never closed");
+    check(found == 3'd0, $sformatf("fast feedback: search ends on band %0d", found));
+    rose = 0;
+    repeat (SETTLE_CYCLES + 64 * LOCK_CYCLES) begin
+      @(posedge clk_ref);
+      if (lock !== 1'b0) rose = rose + 1;
+    end
+    check(rose == 0, $sformatf("lock high in %0d cycles with fb %.1f %% fast", rose, 100.0 * error_fraction));
+    check(error === 1'b0 && cp_en === 1'b1, "the loop left ACQUIRE");
+    read_register(ADDR_STATUS, value);
+    check(value == STATUS_BUSY, $sformatf("STATUS reads %h with fb fast", value));
+    end_case();
+  endtask
+
+  // Feedback of exactly 129 counts in each 128-cycle try, one over the threshold
+  task automatic case_count_129();
+    begin_case("count_129");
+    win_forced = 1'b1;
+    freq_scale = TARGET_HZ / ring(0, hopquad_model::vmid);
+    apply_reset();
+    synth_period = REF_PERIOD * 128.0 / 129.0;
+    synth_start = $realtime + 0.25 * REF_PERIOD;
+    synth_on = 1'b1;
+    searched_band(found, waited);
+    check(cp_en === 1'b1, "the loop never closed");
+    check(found == 3'd0, $sformatf("129 counts in every try: search ends on band %0d, expected 0", found));
+    end_case();
+  endtask
+
+  // Chatter win_hi, never high for PERSIST_CYCLES in a row, while the loop closes
+  task automatic case_window_chatter();
+    logic [2:0] searched;
+    int moved;
+    begin_case("window_chatter");
+    apply_reset();
+    searched_band(searched, waited);
+    check(cp_en === 1'b1, "the loop never closed");
+    chatter_on = 1'b1;
+    gap_mode = 3;
+    win_forced = 1'b1;
+    moved = 0;
+    waited = 0;
+    while (lock !== 1'b1 && waited < CALIBRATION_LIMIT) begin
+      @(posedge clk_ref);
+      waited = waited + 1;
+      if (band !== searched) moved = moved + 1;
+    end
+    win_forced = 1'b0;
+    chatter_on = 1'b0;
+    gap_mode = 0;
+    check(lock === 1'b1, "no lock with a chattering window");
+    check(moved == 0, $sformatf("band left %0d for a window that never persisted", searched));
+    check(drift === 1'b0 && error === 1'b0, "drift or error from a chattering window");
+    hold_lock("after the chatter", 256);
+    end_case();
+  endtask
+
+  // Band 7 locks inside the comparator's hysteresis after the loop's overshoot
+  // latched win_hi. The ring is scaled so that band 7 reaches END_TARGET_HZ
+  // HYSTERESIS_ABOVE over the release point, as in the review's ss 125 C run.
+  real overshoot;
+
+  always @(vctrl) if (cp_en === 1'b1 && vctrl > overshoot) overshoot = vctrl;
+
+  task automatic case_band7_hysteresis();
+    real scale;
+    real lock_at;
+    real low, high, middle;
+    int closed;
+    begin_case("band7_hysteresis");
+    scale = END_TARGET_HZ / hot_ring(7, hopquad_model::hi_off + HYSTERESIS_ABOVE);
+    low = 0.0;
+    high = hopquad_model::vdd;
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      if (scale * hot_ring(7, middle) < END_TARGET_HZ) low = middle;
+      else high = middle;
+    end
+    lock_at = 0.5 * (low + high);
+    $display("note: vdd %.3f V, %.0f C, reference %.3f MHz, freq_scale %.5f, band 7 locks at %.4f V, window top %.4f to %.4f V",
+             hopquad_model::vdd, END_TEMP_C, END_TARGET_HZ / 20.0e6, scale, lock_at,
+             hopquad_model::hi_off, hopquad_model::hi_on);
+    check(lock_at > hopquad_model::hi_off && lock_at < hopquad_model::hi_on,
+          "stimulus: band 7 locks inside the comparator's hysteresis");
+    check(scale * hot_ring(7, hopquad_model::vmid) <= END_TARGET_HZ * (1.0 - COUNT_MARGIN),
+          "stimulus: band 7 is within two counts of the target in the search");
+    freq_scale = scale;
+    temp_c = END_TEMP_C;
+    ref_half = 0.5e12 * 20.0 / END_TARGET_HZ;
+
+    // N = 20 by CTRL, which restarts the sequence
+    apply_reset();
+    write_register(ADDR_CTRL, 8'h02);
+    overshoot = 0.0;
+    searched_band(found, waited);
+    check(found == 3'd7, $sformatf("search ends on band %0d, expected 7", found));
+    overshoot = vctrl;
+    calibrate("band 7 in the hysteresis", closed);
+    $display("note: vctrl peaked at %.4f V after the loop closed, locked %0d cycles later at %.4f V, win_hi %b, drift %b",
+             overshoot, closed, vctrl, model_hi, drift);
+    check(overshoot > hopquad_model::hi_on, "stimulus: the overshoot does not set win_hi");
+    check(model_hi === 1'b1, "stimulus: win_hi released before lock");
+    check(band == 3'd7 && error === 1'b0, $sformatf("band %0d, error %b", band, error));
+    check(drift === 1'b1, "drift not set after the end-band count");
+    read_register(ADDR_STATUS, value);
+    check(value == (STATUS_LOCK | STATUS_DRIFT), $sformatf("STATUS reads %h", value));
+    hold_lock("band 7 in the hysteresis", 1024);
+    end_case();
+  endtask
+
+  // Run every case, or the one that +case names
+  string only;
+
+  function automatic logic wanted(input string name);
+    return only == "" || only == name;
+  endfunction
 
   initial begin
     ref_running = 1'b1;
@@ -909,40 +1102,43 @@ module hopquad_ctrl_tb;
     if (!$value$plusargs("model_skew=%f", model_skew)) $fatal(1, "give +model_skew");
     if (!$value$plusargs("model_offset=%f", model_offset)) $fatal(1, "give +model_offset");
     derive_stimulus();
-    lag_only = $test$plusargs("lag_only");
-    $display("plan: %0d cases", lag_only ? 1 : CASES);
+    if (!$value$plusargs("case=%s", only)) only = "";
+    ref_half = REF_HALF;
+    unknown_bits = '0;
+    $display("plan: %0d cases", only == "" ? CASES : 1);
     $display("stimulus: band_up %0d, scale_search %.5f, scale_step %.5f, scale_top %.5f, scale_bottom %.5f",
              band_up, scale_search, scale_step, scale_top, scale_bottom);
     $display("stimulus: scale_high %.5f, scale_low %.5f, model_skew %.3f, model_offset %.3f",
              scale_high, scale_low, model_skew, model_offset);
     $fflush();
 
-    // one case alone, for a parameter file at another supply
-    if (lag_only) begin
-      case_fixed_lag();
-      $display("summary: cases %0d, failures %0d, reset unknowns %0d", cases_run, total_failures, 0);
-      $finish;
-    end
+    if (wanted("reset")) case_reset();
+    if (wanted("registers")) case_registers();
+    if (wanted("calibrate")) case_calibrate();
+    if (wanted("step_up")) case_step_up();
+    if (wanted("unreachable_high")) case_unreachable("unreachable_high", scale_high, 3'd7);
+    if (wanted("unreachable_low")) case_unreachable("unreachable_low", scale_low, 3'd0);
+    if (wanted("band7_target")) case_end_band("band7_target", scale_top, 3'd7);
+    if (wanted("band0_target")) case_end_band("band0_target", scale_bottom, 3'd0);
+    if (wanted("window_gap")) case_window_gap();
+    if (wanted("window_chatter")) case_window_chatter();
+    if (wanted("aligned_fb")) case_aligned_fb();
+    if (wanted("count_129")) case_count_129();
+    if (wanted("fast_fb_1p5")) case_fast_fb("fast_fb_1p5", 0.015);
+    if (wanted("fast_fb_3p2")) case_fast_fb("fast_fb_3p2", 0.032);
+    if (wanted("ref_stop")) case_ref_stop();
+    if (wanted("slip_0p5")) case_slip("slip_0p5", 0.005);
+    if (wanted("slip_1p5")) case_slip("slip_1p5", 0.015);
+    if (wanted("nsel_change")) case_nsel_change();
+    if (wanted("manual_band")) case_manual_band();
+    if (wanted("reset_in_lock")) case_reset_in_lock();
+    if (wanted("monitor")) case_monitor();
+    if (wanted("drift_after_lock")) case_drift_after_lock();
+    if (wanted("fixed_lag")) case_fixed_lag();
 
-    case_reset();
-    case_registers();
-    case_calibrate();
-    case_step_up();
-    case_unreachable("unreachable_high", scale_high, 3'd7);
-    case_unreachable("unreachable_low", scale_low, 3'd0);
-    case_end_band("band7_target", scale_top, 3'd7);
-    case_end_band("band0_target", scale_bottom, 3'd0);
-    case_window_gap();
-    case_aligned_fb();
-    case_ref_stop();
-    case_slip("slip_0p5", 0.005);
-    case_slip("slip_1p5", 0.015);
-    case_nsel_change();
-    case_manual_band();
-    case_reset_in_lock();
-    case_monitor();
-    case_drift_after_lock();
-    case_fixed_lag();
+    // the end-band case runs only when named, with the ss 125 C parameters
+    if (only == "band7_hysteresis") case_band7_hysteresis();
+    if (cases_run == 0) $display("no case named %s", only);
 
     $display("summary: cases %0d, failures %0d, reset unknowns %0d",
              cases_run, total_failures, $countones(unknown_bits));
