@@ -1,6 +1,6 @@
 # control logic
 
-.PHONY: logic logic-synth
+.PHONY: logic logic-synth logic-netlist logic-edits
 
 LOGIC_LIB ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
@@ -10,8 +10,12 @@ logic:
 
 # map onto the kit's cells through the slang front end
 logic-synth:
-	mkdir -p build/logic
-	yosys -q -l build/logic/synth.log -p "read_liberty -lib $(LOGIC_LIB); read_slang rtl/hopquad_ctrl.sv; \
-		synth -top hopquad_ctrl -flatten; dfflibmap -liberty $(LOGIC_LIB); abc -liberty $(LOGIC_LIB); \
-		opt_clean; check -assert; stat -liberty $(LOGIC_LIB)" > /dev/null
-	@grep -E "^ +[0-9]+ +[0-9.E+]+ +cells|Chip area|problems" build/logic/synth.log | tail -3
+	$(PYTHON) -m hopquad.netcheck --liberty $(LOGIC_LIB) --synth-only
+
+# analog outputs from flip-flops, synchronisers and Gray words on the mapped cells
+logic-netlist:
+	$(PYTHON) -m hopquad.netcheck --liberty $(LOGIC_LIB)
+
+# planted edits of the RTL, each against the whole bench or the netlist check
+logic-edits:
+	$(PYTHON) -m hopquad.edits --whole

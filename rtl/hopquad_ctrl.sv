@@ -222,7 +222,6 @@ module hopquad_ctrl #(
   // because a gate decode of the 3-bit state pulses for 75 to 150 ps when
   // several bits change, and a pulse on div_rstb resets divn.
   state_t state;
-  state_t next;
   logic [TIMER_BITS-1:0] timer;
   logic [FAST_BITS-1:0] fast_hold;
   logic measuring;
@@ -259,7 +258,8 @@ module hopquad_ctrl #(
   logic signed [2:0] slip_next;
   assign slip_next = slip + count_error;
 
-  always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+  always_ff @(posedge clk_ref or negedge ref_rst_n) begin : sequencer
+    state_t next;
     if (!ref_rst_n) begin
       state <= START;
       timer <= '0;
