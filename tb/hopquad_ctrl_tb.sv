@@ -6,7 +6,7 @@ module hopquad_ctrl_tb;
 
   localparam real REF_HALF = 10000.0;
   localparam real REF_PERIOD = 20000.0;
-  localparam int CASES = 23;
+  localparam int CASES = 24;
   localparam int OUTPUT_BITS = 29;
   localparam int CALIBRATION_LIMIT = 4000;
   localparam int STARTUP_CYCLES = 1536;
@@ -1040,7 +1040,10 @@ module hopquad_ctrl_tb;
   // HYSTERESIS_ABOVE over the release point, as in the review's ss 125 C run.
   real overshoot;
 
+  real undershoot;
+
   always @(vctrl) if (cp_en === 1'b1 && vctrl > overshoot) overshoot = vctrl;
+  always @(vctrl) if (cp_en === 1'b1 && vctrl < undershoot) undershoot = vctrl;
 
   task automatic case_band7_hysteresis();
     real scale;
@@ -1088,6 +1091,41 @@ module hopquad_ctrl_tb;
     end_case();
   endtask
 
+  // Band 0 locks inside the comparator's hysteresis after the loop's undershoot
+  // latched win_lo, at the nominal corner, with the lock point HYSTERESIS_ABOVE
+  // under the release point.
+  task automatic case_band0_hysteresis();
+    real scale;
+    real lock_at;
+    int closed;
+    begin_case("band0_hysteresis");
+    scale = TARGET_HZ / ring(0, hopquad_model::lo_off - HYSTERESIS_ABOVE);
+    lock_at = lock_point(0, scale);
+    $display("note: vdd %.3f V, freq_scale %.5f, band 0 locks at %.4f V, window bottom %.4f to %.4f V",
+             hopquad_model::vdd, scale, lock_at, hopquad_model::lo_on, hopquad_model::lo_off);
+    check(lock_at > hopquad_model::lo_on && lock_at < hopquad_model::lo_off,
+          "stimulus: band 0 locks inside the comparator's hysteresis");
+    check(scale * ring(1, hopquad_model::vmid) >= TARGET_HZ * (1.0 + COUNT_MARGIN),
+          "stimulus: band 1 is within two counts of the target in the search");
+    freq_scale = scale;
+    apply_reset();
+    undershoot = hopquad_model::vdd;
+    searched_band(found, waited);
+    check(found == 3'd0, $sformatf("search ends on band %0d, expected 0", found));
+    undershoot = vctrl;
+    calibrate("band 0 in the hysteresis", closed);
+    $display("note: vctrl fell to %.4f V after the loop closed, locked %0d cycles later at %.4f V, win_lo %b, drift %b",
+             undershoot, closed, vctrl, model_lo, drift);
+    check(undershoot < hopquad_model::lo_on, "stimulus: the undershoot does not set win_lo");
+    check(model_lo === 1'b1, "stimulus: win_lo released before lock");
+    check(band == 3'd0 && error === 1'b0, $sformatf("band %0d, error %b", band, error));
+    check(drift === 1'b1, "drift not set after the end-band count");
+    read_register(ADDR_STATUS, value);
+    check(value == (STATUS_LOCK | STATUS_DRIFT), $sformatf("STATUS reads %h", value));
+    hold_lock("band 0 in the hysteresis", 1024);
+    end_case();
+  endtask
+
   // Run every case, or the one that +case names
   string only;
 
@@ -1120,6 +1158,7 @@ module hopquad_ctrl_tb;
     if (wanted("unreachable_low")) case_unreachable("unreachable_low", scale_low, 3'd0);
     if (wanted("band7_target")) case_end_band("band7_target", scale_top, 3'd7);
     if (wanted("band0_target")) case_end_band("band0_target", scale_bottom, 3'd0);
+    if (wanted("band0_hysteresis")) case_band0_hysteresis();
     if (wanted("window_gap")) case_window_gap();
     if (wanted("window_chatter")) case_window_chatter();
     if (wanted("aligned_fb")) case_aligned_fb();
