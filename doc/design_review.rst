@@ -317,3 +317,38 @@ The ``iq`` row printed 2.48° at worst on the circuits before the control-path c
      - The ``iq`` bench starts each N at the table's lock point and reruns only an N that is off target, N = 18 and 20 starting moved by the share that N = 16 read, and the monitor is a tap load in the sweep and the ``iq`` deck. Seeding every node of a sweep from one point's operating point saved nothing and was not taken in.
      - The README's CPU table. In the sign-off run of 2d54886 every point but one had ended after 40 minutes and 301 core-minutes; the ff ``jitter`` point hung and the run was stopped (open: ``ci_time_budget``).
 
+
+Review of the loop bench, the model and the logic
+-------------------------------------------------
+
+A review read the loop decks and waveforms of a sign-off run of commit 3e07550, tried edits of the bench code, the RTL and the model on copies, and ran the logic on its synthesised netlist. Rows G1 to G4 are the logic's part. The OpenSTA and ``divn`` figures of G1 and the 11 of 32 edits of G3 are the review's, not rerun here. The fixes are in commits 2346552, 29c2f8d and c70cc03, and every figure of the covering runs is from the RTL around the real-number model or from the Yosys netlist on the kit's typical cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - G1
+     - ``div_rstb``, ``preset`` and ``cp_en`` were gate decodes of the 3-bit state, and LOCKED (100) to ACQUIRE (011) flips every bit. On the Yosys netlist with OpenSTA at the slow corner ``div_rstb`` dropped for about 150 ps (110 at typical, 75 at fast) and ``preset`` pulsed for about 100 ps. A 120 ps low pulse on ``rstb`` at tt reset ``divn`` (÷9) at one of nine clock phases tried, which gave an extra ``fb`` edge and put every later edge 2.22 ns late.
+     - slips the loop
+     - ``cp_en``, ``preset``, ``div_rstb`` and ``error`` are flip-flops loaded from the sequencer's next state, so they change on the same reference edge as before. ``band``, ``fast``, ``nsel`` and the monitor outputs were flip-flops already.
+     - ``make logic-netlist``: every bit of ``band``, ``fast``, ``nsel``, ``cp_en``, ``preset``, ``div_rstb``, ``mon_code``, ``mon_swap`` and ``mon_clk`` is a flip-flop's output through buffers or inverters only (920 cells on commit c70cc03). The planted edit ``decoded_controls`` fails it on ``div_rstb``, ``preset`` and ``cp_en`` (``make logic-edits``, ``tests/test_edits.py``). The bench's existing checks of the loop controls' timing pass unchanged. OpenSTA was not rerun.
+   * - G2
+     - STATUS bit 0 read the registered lock, not the ``lock`` output. With the reference stopped for 2 µs in lock, the ``lock`` pin read 0 while STATUS read 0x01 (lock 1, reference lost 0).
+     - wrong flag
+     - STATUS bit 0 is the ``lock`` output, and bit 2 is the held reference loss or the feedback domain's watchdog flag, so the outage shows while it lasts. The register read needs no reference edge.
+     - ``logic`` case ref_stop reads STATUS 1 µs into a 2 µs outage without waiting on ``clk_ref``: 0x04 with ``lock`` low. The edit ``status_registered_lock`` (the old read) fails it.
+   * - G3
+     - The logic bench passed 11 of 32 edits of the RTL: lock after one window, counts of 31 or 33 taken as exact, good windows not consecutive, ``clear`` keeping ``drift``, a reference loss in lock restarting the search, the window read without its persistence, the search threshold moved by one count, and four clock-crossing edits that RTL simulation cannot see (a binary count in place of Gray, a synchroniser stage removed, ``win_hi`` and ``win_lo`` unsynchronised, the ``fb`` reset released without its synchroniser).
+     - misses faults
+     - New cases fast_fb_1p5, fast_fb_3p2, window_chatter and count_129, and new checks in calibrate (lock no sooner than 384 cycles after the loop closes), drift_after_lock (``clear`` drops ``drift``) and ref_stop (the loop controls hold through the loss and relock, STATUS in the outage). The crossings are checked on the netlist: each synchroniser takes one flip-flop or pin straight into a chain with two stages on one edge, each reset comes from a two-stage synchroniser of its own clock, and each crossing word changes at most one bit a step from reset.
+     - ``make logic-edits`` applies 10 behavioural edits (this branch's own versions of the review's seven, both directions of the threshold, the old STATUS read and the old end-band error) and 5 structural ones to copies. Each behavioural edit fails the whole bench and each structural one the netlist check, and none is missed. ``tests/test_edits.py`` runs each edit against the cases it names, and those cases without it.
+   * - G4
+     - SETTLE read a hysteretic flag that the loop's own overshoot had latched. In a model run at ss and 125 °C with a band 7 target of 1055 MHz (N = 20 on a 52.75 MHz reference), ``vctrl`` rose to 0.782 V, above the trip point of 0.717 V, and settled phase-locked at 0.7004 V, 4 mV above the release point of 0.696 V. ``win_hi`` stayed set and the search ended in ``error`` on a reachable target. The same holds for ``win_lo`` at band 0.
+     - blocks lock
+     - With the flag persisting at band 7 or band 0, the loop settles for another 256 cycles and the logic takes one 32-cycle closed-loop count. An exact count goes on to ACQUIRE and sets ``drift``, and a count that misses, or a window that misses before lock, ends in ``error``. The unreachable cases now aim 15 % beyond the end bands at the rails.
+     - ``logic`` cases band7_hysteresis (``model/ss_125.params`` from the ``model`` bench of the sign-off run of f3842e6, ring scaled by 0.97168 so that band 7 locks 4.4 mV above the release point: peak 0.8249 V, lock at 0.7001 V with ``win_hi`` set, 672 cycles after the loop closed) and band0_hysteresis (nominal parameters: low point 0.4161 V, lock at 0.4611 V with ``win_lo`` set). The edit ``end_band_fails_at_once`` fails both. unreachable_high and unreachable_low still end in ``error``.

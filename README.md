@@ -111,7 +111,7 @@ On the final circuits (the stacked bias references, the larger top band and the 
 
 The `iq` row runs 16 mismatch samples at each corner, with mismatch in every device, and judges quadrature as the serializer sees it: the spacings of the rising edges of `out_i`, `out_q`, `out_ib` and `out_qb` at the switching point of an `sg13g2_inv_8` (input tied to output, in the same sample), averaged over one whole feedback cycle from 8 ns, worst of N = 16, 18 and 20. The bench also prints the differential figure of earlier runs, the duty of each output, and the split of the four spacing errors into the alternating term (the `ck` duty error, which `div2` turns into I against Q) and the rest (each phase's own delay). `make iq-summary OUT=..` prints the worst figures and the spread of both terms over a run's samples. With the duty trim in the duty buffers, `signoff sim signoff/hopquad.toml iq --corner tt,ss,ff` on commit 71849ce (schematic) met the row in all 48 samples: worst 2.01° at tt, 2.45° at ss and 1.70° at ff, all sample 5, against 4.23°, 4.96° and 4.41° before the trim. Over each corner's samples the alternating term was 0.04 ± 0.55°, 0.00 ± 0.67° and 0.07 ± 0.48°, the largest rest term 0.48 ± 0.31°, 0.64 ± 0.39° and 0.34 ± 0.23°, and `ck` duty 50.10 ± 0.31 %, 51.19 ± 0.46 % and 49.72 ± 0.28 % at tt, ss and ff. The ss duty mean reads 51.2 % at half the supply while its alternating term averages 0.00°, because the trim balances the averages of the two clocks and the slow ss edges move the half-supply crossing. The rest term, from `iq_driver` and `div2`, is now the larger part at ss (up to 1.70°). Before the trim, in runs of commit e1d7d5c at tt and ss, 5 of 32 samples were over 3° (tt 14 and 6, ss 14, 6 and 5), with the alternating term the largest part in each, and ss sample 5 read 1.88° on the differential figure and 3.81° at the serializer's edges. Without mismatch `ck` duty is 49.6 to 50.3 % and the error at most 0.11° at every corner (`make iq-nominal`, run on the circuits of commit 9370421).
 
-The `logic` bench runs 20 cases with no failure and no unknown output bit after reset (`failures` = 0, `cases` = 20, `reset_unknowns` = 0; `make logic` on commit dc70de4, with the model parameters refitted to the control-path circuits). The fixed-lag case puts the target 0.85 % below band 1 at `vmid`, so that band 0 locks above its window at 1.2 and 1.14 V and the last search try clears bit 0; with the bypass on `preset` the band freezes on 0, and with the logic's own `fast` flip-flop the read steps to band 1 and locks inside the window. The planted logic fault, a feedback count sampled on the rising edge of `clk_ref`, fails 3 checks of the case with `fb` aligned to `ref`.
+The `logic` bench runs 26 cases with no failure and no unknown output bit after reset (`failures` = 0, `cases` = 26, `reset_unknowns` = 0; `make logic` on commit c70cc03). The testbench runs three times: 24 cases on `model/nominal.params`, the fixed-lag case again on `model/low_supply.params`, and the band 7 hysteresis case on `model/ss_125.params`. That file is the `model` bench's parameter file at ss and 125 °C from the sign-off run of commit f3842e6, copied unchanged, and neither the circuits nor `hopquad/model.py` have changed since. The fixed-lag case puts the target 0.85 % below band 1 at `vmid`, so that band 0 locks above its window at 1.2 and 1.14 V and the last search try clears bit 0; with the bypass on `preset` the band freezes on 0, and with the logic's own `fast` flip-flop the read steps to band 1 and locks inside the window. The planted logic fault, a feedback count sampled on the rising edge of `clk_ref`, fails 2 checks of the case with `fb` aligned to `ref` (`logic_failures` = 2 against 0 without it). That figure comes from `signoff sim signoff/hopquad.toml logic --corner tt` on a copy of commit c70cc03 with the fault's patch applied, because `signoff run --only faults` first runs every bench of the configuration clean.
 
 ### Supply ripple
 
@@ -158,7 +158,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | `make` | Runs the `loop` bench at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about 15 CPU minutes. |
 | `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the open items. This is what `.ci/run` calls, after it installs make, patch and the Python venv module. |
 
-Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
+Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make logic-netlist`, `make logic-edits`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
 
 ### CPU time
 
@@ -198,19 +198,49 @@ The top level adds `band2..0`, `nsel1..0`, `cp_en`, `preset`, `div_rstb`, `mon_c
 
 ## Control logic
 
-`rtl/hopquad_ctrl.sv` runs on `clk_ref` (50 MHz) with an active-low asynchronous reset, and counts `fb` in its own clock domain. After reset it holds `div_rstb` low, `preset` high and `cp_en` low for 1536 reference cycles, which covers the bias's settling after power-up, and holds `fast` high (the ring's fixed-share filter bypassed) in start-up, the search and for 24 cycles after every band change, then searches the band by a binary search of 128-cycle counts of `fb`, closes the loop and reads the window comparator every 256 cycles. Only `win_hi` at band 7 or `win_lo` at band 0 ends in `error`, with `cp_en` low and `preset` high; a window step back to the band it came from ends the search there and sets `drift`. Lock is declared after four consecutive 32-cycle counts of exactly 32, sampled on the falling edge of `clk_ref`. After lock the count differences add up, and loss of lock is declared when the sum reaches ±2. A watchdog in the `fb` domain drops `lock` after 8 `fb` cycles without a reference edge and sets a sticky reference-lost bit. A write to CTRL that changes `nsel` restarts the sequence. Writes in the first two reference cycles after `rst_n` rises are ignored, because the register block sits behind a two-flop reset synchroniser.
+`rtl/hopquad_ctrl.sv` runs on `clk_ref` (50 MHz) with an active-low asynchronous reset, and counts `fb` in its own clock domain. After reset it holds `div_rstb` low, `preset` high and `cp_en` low for 1536 reference cycles, which covers the bias's settling after power-up, and holds `fast` high (the ring's fixed-share filter bypassed) in start-up, the search and for 24 cycles after every band change, then searches the band by a binary search of 128-cycle counts of `fb`, closes the loop and reads the window comparator every 256 cycles. A window step back to the band it came from ends the search there and sets `drift`. When `win_hi` persists at band 7, or `win_lo` at band 0, the loop settles for another 256 cycles and the logic takes one 32-cycle count with the loop closed. An exact count goes on to lock with `drift` set, and any other count, or a window that misses before lock, ends in `error` with `cp_en` low and `preset` high. The count decides because a lock point inside the comparator's hysteresis keeps the flag that the loop's overshoot set when it closed from `vmid`. Lock is declared after four consecutive 32-cycle counts of exactly 32, sampled on the falling edge of `clk_ref`. After lock the count differences add up, and loss of lock is declared when the sum reaches ±2. A watchdog in the `fb` domain drops `lock` after 8 `fb` cycles without a reference edge and sets a sticky reference-lost bit. A write to CTRL that changes `nsel` restarts the sequence. Writes in the first two reference cycles after `rst_n` rises are ignored, because the register block sits behind a two-flop reset synchroniser.
+
+Every output to the analog blocks (`band`, `fast`, `nsel`, `cp_en`, `preset`, `div_rstb`, `mon_code`, `mon_swap` and `mon_clk`) comes from a flip-flop. `cp_en`, `preset`, `div_rstb` and `error` are loaded from the sequencer's next state, so they change on the same reference edge as the state and no gate decode of the state reaches `divn`, the pump or the preset switch.
 
 The monitor reading runs on request: a 6-bit SAR on the ladder code in two passes, `mon_swap` low and then high. `mon_cmp` is 1 when the XOR average is above the ladder with `mon_swap` low, and the logic inverts the swapped pass. Code 0 is 82° and each code 0.25°, and the reading is the mean of the two codes.
 
 | Address | Register | Bits |
 |---|---|---|
 | 0 | CTRL | nsel [1:0] (reset 01), start [2] (reads 0), manual [3], manual band [6:4], clear [7] (reads 0) |
-| 1 | STATUS | lock [0], loss of lock [1], reference lost [2], drift [3], error [4], busy [5] |
+| 1 | STATUS | lock [0] (the `lock` output), loss of lock [1], reference lost [2] (held, and high while the reference is away), drift [3], error [4], busy [5] |
 | 2 | BAND | band [2:0] |
 | 3 | MONITOR | signed error in 0.125° steps [6:0], valid [7]; a write starts a reading |
 | 4 | ID | 0x51 |
 
-`make logic` runs its self-checking testbench around the model in Icarus Verilog, and `make logic-synth` maps it onto the kit's typical standard cells through Yosys (854 cells, 15,674 µm² in a run of `make logic-synth` with the 1536-cycle start-up hold and the `fast` flip-flop at a 16-cycle hold, before it went to 24). The kit's OpenROAD flow has not been run on it yet.
+`make logic` runs its self-checking testbench around the model in Icarus Verilog (`python3 -m hopquad.logic --case NAME` runs one case), and `make logic-synth` maps it onto the kit's typical standard cells through Yosys (920 cells, 16,300 µm² in a run of `make logic-netlist` on commit c70cc03). The kit's OpenROAD flow has not been run on it yet.
+
+`make logic-netlist` maps the RTL again and checks the netlist (`hopquad/netcheck.py`, with the cells' functions from the kit's Liberty file). It passes on commit c70cc03 with these rules.
+
+| Rule | What it reads on the netlist |
+|---|---|
+| Analog outputs | Each bit of the analog outputs above is the output of a flip-flop, through buffers and inverters only. |
+| Synchronisers | A flip-flop that samples the other clock or `win_hi`, `win_lo` or `mon_cmp` takes it straight from one flip-flop or pin, and feeds one flip-flop of its own clock alone, until two stages of the chain share a clock edge. The feedback count's chain is a falling-edge sample and two rising-edge stages. |
+| Resets | Every flip-flop is cleared by a two-stage reset synchroniser of its own clock, and only those stages are cleared by `rst_n`. |
+| Gray words | A word of two or more bits that crosses, stepped from reset in its own clock until it repeats, changes at most one bit a step (the 10-bit feedback count and the 2-bit reference phase). |
+
+`lock` and the STATUS read take the feedback domain's watchdog flag without a synchroniser on purpose, because the reference domain cannot move while the reference is away. The check does not time anything, and OpenSTA has not been run on the new netlist.
+
+`make logic-edits` applies each planted edit in `tests/cases/logic_edits` and `tests/cases/netlist_edits` to a copy of the RTL and expects a failure: the whole bench for each behavioural edit, and the netlist check for each structural one. `tests/test_edits.py` does the same with only the cases that each edit names. On commit c70cc03 `make logic-edits` caught all 15 edits, and some behavioural edits fail more cases than the one named below (the threshold one count higher also fails both fixed-lag cases). The cases added for the review, and the edits they fail, are below.
+
+| Case or check | What it covers | Edit it fails |
+|---|---|---|
+| `fast_fb_1p5` | `fb` 1.5 % fast from reset, so 32-cycle counts read 32 and 33 in turn. Lock must never rise in 2304 cycles after the loop closes. | good windows not consecutive |
+| `fast_fb_3p2` | `fb` 3.2 % fast from reset, counts of 33. Lock must never rise. | 31 or 33 taken as exact |
+| `calibrate` | Lock no sooner than the settle time and four windows after the loop closes (384 cycles, and it locked at 384). | lock after one window |
+| `drift_after_lock` | `clear` drops `drift` before the next window sets it again. | `clear` keeps `drift` |
+| `window_chatter` | `win_hi` high 15 cycles of every 16 while the loop closes. No band step, lock on the searched band. | window read without its persistence |
+| `count_129` | `fb` of exactly 129 counts a try. Every try clears its bit and the search ends on band 0. | threshold one count higher (`aligned_fb`, 128 counts, fails the one a count lower) |
+| `ref_stop` | `preset`, `div_rstb` and `cp_en` hold through a 2 µs outage in lock and the relock, and STATUS read 1 µs into the outage without a reference edge reads 0x04 with `lock` low. | a loss in lock restarting the search, STATUS reading the registered lock |
+| `band7_hysteresis` | ss, 125 °C, N = 20 on a 52.75 MHz reference, 1055 MHz at band 7 locking 4.4 mV above the release point. `vctrl` peaks at 0.8249 V, and the loop locks at 0.7001 V with `win_hi` still set, 672 cycles after it closed, with `drift`. | end band failing without the count |
+| `band0_hysteresis` | The same at band 0 on the nominal parameters: `vctrl` falls to 0.4161 V and locks at 0.4611 V with `win_lo` still set. | end band failing without the count |
+| netlist check | Analog outputs, synchronisers, resets and Gray words as above. | gate decodes of `div_rstb`, `preset` and `cp_en`, a binary count in place of Gray, the count's middle synchroniser stage removed, `win_hi` and `win_lo` unsynchronised, the `fb` reset released without its synchroniser |
+
+On the present circuits band 7 reaches 1055 MHz at about 0.64 V at ss and 125 °C, inside its window, so `band7_hysteresis` scales the ring by `freq_scale` 0.97168 to put the lock point where the review found it on the circuits of commit 3e07550, which had the smaller top band. The unreachable cases now put the target 15 % beyond band 7 at the supply and band 0 at ground, because an end band that reaches the target above or below its window now locks there with `drift`.
 
 ## Benches
 
@@ -223,7 +253,7 @@ The sign-off benches are command benches that `signoff` runs at each corner. Eac
 | `model` | Fits the model at the corner and temperature (oscillator curves at -40, 27 and 125 °C for the bands that N = 16, 18 and 20 reach, the pump's currents and charge offset, the filter, the window) and runs it with the RTL: bandwidth and peaking for each N with the band picked at this temperature end and at the other, calibration from reset, a temperature ramp from -40 to 125 °C and back judged from the phase error, and lock time from a 2 % frequency error. |
 | `jitter` | The ring's impulse sensitivity from 20 charge kicks of 2 fC against an unkicked copy, device noise from `.noise` at 12 frozen states across the ring cycle, and `.noise` of the control path, pump, filter resistor, reference buffer and dividers, combined through the linear loop from 10 kHz to 25 MHz. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. |
 | `iq` | `div2` driven by the transistor ring and its duty buffers, with `divn`, the monitor's tap load (8 fF a tap) and one `sg13g2_inv_8` input plus 20 fF on each output. Each N runs 30 ns from its own operating point, starting at the corner's lock point without mismatch from `benches/iq_points.txt` (written by `make iq-table`), and runs again from the frequency it read, at most twice, while `ck` is more than 1.5 % off target; a corner that the table does not hold searches the band with the sample's own probes. It measures the quadrature error at the loaded outputs over three I cycles after 20 ns. The locked row runs 16 mismatch samples at each corner. |
-| `logic` | The RTL's self-checking testbench around the model in Icarus Verilog (no corner), 20 cases, and a reset run with no initial values that counts unknown output bits. |
+| `logic` | The RTL's self-checking testbench around the model in Icarus Verilog (no corner), 26 cases in three runs (nominal parameters, low supply, and ss at 125 °C), and a reset run with no initial values that counts unknown output bits. |
 
 Block testbenches are plain ngspice decks in `benches/`, run at one corner by `make bench-<block> CORNER=tt|ss|ff` (`cp`, `pfd`, `div2`, `wincomp`, `monitor`, `divn`), which prepend the corner's header and the cells and judge the waveforms in `hopquad/blockbench.py`. `make bench-blocks` runs all six at the three corners. `make bench-bias`, `make bench-biasdc` (the bias block's currents and headroom over supply at -40, 27 and 125 °C) and `make bench-pushing` (the ring's frequency against supply at a fixed band and `vctrl`) run on their own, and their figures are in `doc/design_review.rst`. `make low-rail CORNER=ss` (outside CI) runs band 7 at its window top, 0.62·vdd, through the schematic V-I and bias at both temperature ends, once with the ring and the V-I on vdd and once on a rail 50 mV below it, and fails if either margin above 1000 MHz is under 4 %. `make vi` prints the V-I current and band 3's K/f against `vctrl` at both temperature ends. `benches/loop_behavioural.sp` is the behavioural loop of the first design (`make behavioural`).
 

@@ -343,3 +343,23 @@ With the ring held off balance in the operating point, `ck` and `ckb` sit at the
 
 In the sign-off run of commit 2d54886 the `jitter` point at ff ran its kick transient for over 28 CPU minutes where tt and ss took about 9. Run alone for 3 ns, the same deck went through gmin and source stepping into ngspice's transient start, even with the duty trim's averages held at mid supply and with the `xbias.pb` nodeset. With both rings also held off balance by `.ic`, as the oscillator sweep holds its ring, it found its operating point at once. Both rings are held alike, so the kicked ring and its copy still start in step. The run was stopped, and the change has not had a whole sign-off run yet.
 
+
+## Decoded loop controls pulsed at a state change
+
+`div_rstb`, `preset` and `cp_en` were gate decodes of the sequencer's 3-bit state. LOCKED to ACQUIRE flips all three bits, and on the Yosys netlist OpenSTA showed `div_rstb` low for 75 to 150 ps and `preset` high for about 100 ps, enough to reset `divn` at some clock phases. The three controls and `error` are now flip-flops loaded from the next state, and `make logic-netlist` checks that every output to the analog blocks comes from a flip-flop.
+
+## STATUS showed lock during a reference outage
+
+STATUS bit 0 read the registered lock, which cannot fall while the reference is stopped, so it read 0x01 while the `lock` pin read 0. Bit 0 is now the `lock` output, and the reference-lost bit also reads the feedback domain's watchdog flag, so STATUS reads 0x04 during the outage.
+
+## Band 7 ended in error with its lock point in the hysteresis
+
+Closing the loop from `vmid` overshoots. At ss and 125 °C with band 7 aimed just above the comparator's release point, `vctrl` rose past the trip point and settled in lock 4 mV above the release point, so `win_hi` stayed set and the search ended in `error` on a reachable target. An end band with its flag set now settles again and takes one closed-loop count, and only a count that misses ends in `error`.
+
+## Unreachable cases locked outside the window
+
+With the end-band count, the `unreachable_high` and `unreachable_low` cases locked with `drift` instead of ending in error, because their targets, 15 % beyond the window edges, were within reach of the ring with `vctrl` outside the window. They now aim 15 % beyond band 7 at the supply and band 0 at ground.
+
+## The logic bench let behavioural edits through
+
+The review found 11 of 32 RTL edits that the bench passed, among them lock after one window, inexact counts taken as exact and `clear` keeping `drift`. Cases now run `fb` 1.5 % and 3.2 % fast from reset, 129 counts a try, a chattering window, and check the lock time, `clear`, the loop controls through a reference loss and STATUS during it. The crossing edits, which RTL simulation cannot see, are caught on the synthesised netlist.
