@@ -15,3 +15,7 @@
 | `iq/points_good.txt` | A lock-point table of the quadrature bench for tt and ss, with a comment line, for the table reader. |
 | `iq/points_garbled.txt` | The same table's tt lines with a band written as a word, which the reader must refuse. |
 | `iq/points_missing_n.txt` | The tt lines without N = 18, which the reader must refuse. |
+| `logic_edits/*.patch` | Deliberate test bugs in `rtl/hopquad_ctrl.sv`, each naming the logic bench cases that it must fail. `make logic-edits` and `tests/test_edits.py` apply them to copies. |
+| `netlist_edits/*.patch` | Deliberate test bugs in `rtl/hopquad_ctrl.sv` that RTL simulation cannot see, each naming words of the netlist problems that it must cause. |
+| `netcheck/cells.lib` | An inverter, a buffer, a NAND and a flip-flop with an active-low clear, in the form of the kit's Liberty file, for the netlist check's reader. |
+| `netcheck/small.json` | A Yosys JSON netlist on those cells with a two-stage reset synchroniser, a two-stage synchroniser on `win_hi`, an output from a flip-flop through an inverter and an output from a NAND, which the tests change one connection at a time. |
