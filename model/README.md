@@ -71,7 +71,7 @@ The file is named by the plusarg `+model_params=PATH` and read at time zero. Lin
 | `offset` | vctrl, charge | net pump charge a cycle at zero phase error, positive into `vctrl`, on the line of slope `pump_gain` times Iup through the measured zero-charge point |
 | `curve` | band, temperature, vctrl, frequency | tuning curve points, one line a point |
 
-`nominal.params` is the file for tt, 1.2 V and 27 °C with every band swept over the control range, and `low_supply.params` is the same at 1.14 V. `make model-nominal` writes both (`python3 -m hopquad.model --nominal` and `--low-supply`), and each says so in its first line. Regenerate them after a change to the circuits.
+`nominal.params` is the file for tt, 1.2 V and 27 °C with every band swept over the control range, and `low_supply.params` is the same at 1.14 V. `make model-nominal` writes both (`python3 -m hopquad.model --nominal` and `--low-supply`), and each says so in its first line. Regenerate them after a change to the circuits. `ss_125.params` is the file that the `model` bench wrote at ss and 125 °C in the sign-off run of commit f3842e6, copied unchanged for the logic bench's band 7 hysteresis case. No target writes it, so copy it again from a new sign-off run after a change to the circuits.
 
 The four ring lag values are not measured yet. Every parameter file takes them from `RING_LAG` in `hopquad/model.py`, and a comment line in the file says so. They are the design values of the ring's fixed-share filter: a share of 0.68, an exponent of 0.62 (0.56 to 0.68 was measured in band 3 at ss), 10.4 µs for the 520 kΩ and 20 pF filter, and 60 ns for the bypassed node, which settles in C/gm (41 ns at band 4 and 74 ns at band 0). Replace them when the ring bench measures them.
 
