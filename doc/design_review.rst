@@ -315,7 +315,12 @@ The ``iq`` row printed 2.48° at worst on the circuits before the control-path c
      - CI budget. The sign-off run of commit 83a263c took 121 minutes and 905 core-minutes of bench points, and that of 41cb9c9 78 minutes and 594, against a plan of 75 minutes on 8 cores with about 150 core-minutes to spare for the benches still to come. Each oscillator sweep point spends about half of its CPU finding its operating point.
      - blocks CI
      - The ``iq`` bench starts each N at the table's lock point and reruns only an N that is off target, N = 18 and 20 starting moved by the share that N = 16 read, and the monitor is a tap load in the sweep and the ``iq`` deck. Seeding every node of a sweep from one point's operating point saved nothing and was not taken in.
-     - The README's CPU table. In the sign-off run of 2d54886 every point but one had ended after 40 minutes and 301 core-minutes; the ff ``jitter`` point hung and the run was stopped (open: ``ci_time_budget``).
+     - The README's CPU table. The sign-off run of e4dee02 took 42 minutes and 310 core-minutes of bench points. The kick transient holds both rings off balance, which ended the ff ``jitter`` point's hang in the run of 2d54886.
+   * - P5
+     - ``div2`` false state. With both rings held off balance and ``rstb`` high from the start, ``div2`` at ss and 125 °C ran with ``i`` and ``q`` at the ring's rate and half the swing, and ``divn`` saw no edge, so the ``jitter`` point at ss stopped in the sign-off run of e4dee02.
+     - stops a bench
+     - The kick transient holds the dividers' reset for its first 2 ns, as the logic holds ``div_rstb`` after power-up. The circuit still holds the state once it is in it, and the logic's loss-of-lock path does not reset the dividers.
+     - ``signoff sim signoff/hopquad.toml jitter --corner ss`` on 4eed480 (8.85 ps). No bench shows recovery from the false state after start (open: ``div2_false_state``).
 
 
 Review of the loop bench, the model and the logic

@@ -363,3 +363,7 @@ With the end-band count, the `unreachable_high` and `unreachable_low` cases lock
 ## The logic bench let behavioural edits through
 
 The review found 11 of 32 RTL edits that the bench passed, among them lock after one window, inexact counts taken as exact and `clear` keeping `drift`. Cases now run `fb` 1.5 % and 3.2 % fast from reset, 129 counts a try, a chattering window, and check the lock time, `clear`, the loop controls through a reference loss and STATUS during it. The crossing edits, which RTL simulation cannot see, are caught on the synthesised netlist.
+
+## div2 started in a false state in the ss kick transient
+
+In the sign-off run of commit e4dee02 the `jitter` point at ss stopped at the divider stage with no `ti` edge. With both rings held off balance in the operating point and `rstb` high from the start, `div2` at ss and 125 °C ran in a false state: `i` and `q` followed `ck` at the ring's rate with half the swing (0.62 to 1.18 V and 0 to 0.50 V), for the whole 111 ns, so `divn` saw nothing. The impulse sensitivity itself was read from the rings alone and looked sound. The kick transient now holds the dividers' reset for the first 2 ns, as the logic does after power-up, and `div2` divides from there (`signoff sim signoff/hopquad.toml jitter --corner ss` on commit 4eed480, 8.85 ps). The state holds once entered, and the logic's loss-of-lock path does not reset the dividers, so the circuit keeps this open (`div2_false_state`).
