@@ -28,15 +28,24 @@ TARGET_N = {"tt": 18, "ss": 20, "ff": 16}
 NSEL = {16: (0, 0), 18: (0, 1), 20: (1, 0)}
 
 
+def target_n(setup):
+    """N of the corner, or of the table's corner with its process; a mixed process takes tt's."""
+    if setup.corner in TARGET_N:
+        return TARGET_N[setup.corner]
+    return TARGET_N.get(setup.process, TARGET_N["tt"])
+
+
 class Setup:
     """Corner, run folder, header and cell netlist of one bench run."""
 
     def __init__(self, bench):
-        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        process, vdd, temp, _ = spice.CORNERS[self.corner]
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", vdd))
-        self.temp = float(os.environ.get("SIGNOFF_TEMP", temp))
-        if "SIGNOFF_DIR" in os.environ:
+        found = spice.resolve_corner()
+        self.corner, self.process = found.name, found.process
+        self.vdd, self.temp, self.corner_temp = found.vdd, found.temp, found.corner_temp
+
+        # Resolve the run folder once, because ngspice runs inside it and a relative
+        # SIGNOFF_DIR (as make passes it) would then miss the header written here.
+        if os.environ.get("SIGNOFF_DIR"):
             self.dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         else:
             self.dir = ROOT / "build" / "work" / bench / f"{self.corner}_{self.temp:g}"
@@ -45,14 +54,16 @@ class Setup:
 
         # take the tool's files where it runs us, else write our own
         if "SIGNOFF_HEADER" in os.environ:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            if not os.environ.get("SIGNOFF_NETLIST"):
+                raise FileNotFoundError("SIGNOFF_HEADER is set but SIGNOFF_NETLIST is not")
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
             for path in (self.header, self.netlist):
                 if not path.is_file():
                     raise FileNotFoundError(f"missing {path}")
         else:
             self.header = self.dir / "header.spice"
-            self.header.write_text(spice.header(self.corner, temp=self.temp, vdd=self.vdd))
+            self.header.write_text(spice.header(found))
             self.netlist = self.dir / "cells.spice"
             parts = []
             for files in BLOCK_FILES.values():

@@ -944,11 +944,12 @@ def run_bench(name, corner="tt", temp=None, vdd=None, circuits=None, rundir=None
     """
     if name not in BENCHES:
         raise BenchFailure(f"unknown bench {name!r}, expected one of {', '.join(BENCHES)}")
-    if corner not in spice.CORNERS:
-        raise BenchFailure(f"unknown corner {corner!r}")
-    _, supply, temperature, _ = spice.CORNERS[corner]
-    temp = temperature if temp is None else temp
-    vdd = supply if vdd is None else vdd
+    try:
+        found = spice.resolve_corner(corner)
+    except spice.CornerError as error:
+        raise BenchFailure(str(error)) from None
+    temp = found.temp if temp is None else temp
+    vdd = found.vdd if vdd is None else vdd
     circuits = Path(circuits or ROOT / "circuits").resolve()
     rundir = Path(rundir or ROOT / "build" / "blocks" / f"{name}-{corner}").resolve()
     spice.prepare(rundir)
@@ -956,7 +957,7 @@ def run_bench(name, corner="tt", temp=None, vdd=None, circuits=None, rundir=None
 
     # put the corner and the cells under the deck's title
     if simulate:
-        header, cells = write_inputs(rundir, corner, temp, vdd, circuits)
+        header, cells = write_inputs(rundir, found, temp, vdd, circuits)
         deck = assemble((ROOT / "benches" / f"{name}.sp").read_text(), header, cells)
         log = spice.run(deck, rundir, name)
     else:
@@ -981,7 +982,8 @@ def run_bench(name, corner="tt", temp=None, vdd=None, circuits=None, rundir=None
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m hopquad.blockbench")
     parser.add_argument("bench", nargs="?", choices=BENCHES)
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", default="tt",
+                        help="tt, ss or ff, or any name with SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--circuits", help="folder of circuit files, circuits/ by default")

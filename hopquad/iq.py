@@ -66,8 +66,13 @@ class BenchError(RuntimeError):
 
 
 def mismatch_header(corner, seed, temp=None, vdd=None):
-    """Corner header with the kit's mismatch models and a fixed seed."""
-    process = spice.CORNERS[corner][0]
+    """Corner header with the kit's mismatch models and a fixed seed.
+
+    corner is a spice.Corner or the name of one of spice.CORNERS.
+    """
+    if not isinstance(corner, spice.Corner):
+        corner = spice.resolve_corner(corner, environ={})
+    process = corner.process
     lines = []
     for line in spice.header(corner, temp=temp, vdd=vdd).splitlines():
         if line.startswith(".lib") and line.endswith(f"mos_{process}") and "cornerMOS" in line:
@@ -607,7 +612,8 @@ def write_table(path=POINTS):
              "# change to the ring, the V-I or the bias. A stale table costs the iq bench reruns,",
              "# not its verdict, because every sample runs each N until ck is on target."]
     for corner, (_, vdd, temp, _) in spice.CORNERS.items():
-        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_PROCESS", "SIGNOFF_VDD",
+                    "SIGNOFF_TEMP"):
             os.environ.pop(key, None)
         os.environ["SIGNOFF_CORNER"] = corner
         os.environ["SIGNOFF_DIR"] = str(Path(__file__).resolve().parent.parent / "build" / "work" / "iq"
@@ -752,7 +758,8 @@ def main(argv=()):
     setup.header, setup.netlist = setup.header.resolve(), setup.netlist.resolve()
     seed = os.environ.get("SIGNOFF_SEED")
     if seed is not None and "SIGNOFF_HEADER" not in os.environ:
-        setup.header.write_text(mismatch_header(setup.corner, int(seed), setup.temp, setup.vdd))
+        setup.header.write_text(mismatch_header(spice.resolve_corner(setup.corner), int(seed),
+                                                setup.temp, setup.vdd))
     print(f"iq: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, "
           f"seed {seed or 'none'}, in {setup.dir}", flush=True)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import linear, loop, measure, model, noise_budget, noise_split, oscillator, pump, sensitivity, spice
-from .bench import NSEL, TARGET_N, Setup
+from .bench import NSEL, Setup, target_n
 
 CONTROL_DECK = Path(__file__).resolve().parent.parent / "benches" / "control_noise.sp"
 
@@ -651,7 +651,7 @@ def write_spectra(path, f_carrier, spectra):
 
 def main():
     setup = Setup("jitter")
-    n = TARGET_N[setup.corner]
+    n = target_n(setup)
     target = n * F_REF
     print(f"jitter: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, N = {n}, in {setup.dir}", flush=True)
     lines = sensitivity.ring_lines(setup.netlist)

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import measure, oscillator, spice
-from .bench import NSEL, TARGET_N, Setup
+from .bench import NSEL, Setup, target_n
 
 F_REF = 50e6
 PERIOD = 1 / F_REF
@@ -826,7 +826,7 @@ def main(argv):
     setup = Setup("loop")
     setup.filter_nodes = lpf_nodes(setup.netlist)
     setup.nodesets = {}
-    n = TARGET_N[setup.corner]
+    n = target_n(setup)
     target = n * F_REF
     form = "whole transistor loop" if whole else "settling run and ten-cycle transistor run"
     print(f"loop: {form}, corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, N = {n}, "

@@ -801,7 +801,7 @@ def main(argv):
     setup = Setup("model")
     temp = setup.temp
     ends = ENDS if temp in ENDS else (ENDS[0],)
-    drift = temp == spice.CORNERS[setup.corner][2]
+    drift = temp == setup.corner_temp
     progress(f"corner {setup.corner}, {setup.vdd} V, {temp:g} C, in {setup.dir}")
     failed = []
 
@@ -882,7 +882,7 @@ def main(argv):
 def nominal(vdd=None, path=NOMINAL):
     """Write model/nominal.params from tt at 27 C and the corner's supply, or another
     file at another supply, every band over the control range."""
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         os.environ.pop(key, None)
     os.environ["SIGNOFF_CORNER"] = "tt"
     if vdd is not None:

@@ -1,9 +1,11 @@
 """ngspice runs with the IHP SG13G2 kit."""
 
+import math
 import os
 import re
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
@@ -15,6 +17,12 @@ CORNERS = {
     "ss": ("ss", 1.14, 125, "wcs"),
     "ff": ("ff", 1.26, -40, "bcs"),
 }
+
+# A corner outside the table takes the passives of the table's corner with its
+# process, else the kit's typical ones. The kit's diode has tt, ss and ff only,
+# so another process takes the typical diode.
+PASSIVES = {process: passives for process, _, _, passives in CORNERS.values()}
+DIODE_PROCESSES = ("tt", "ss", "ff")
 
 SPICEINIT = """\
 * written by hopquad.spice
@@ -34,20 +42,88 @@ class SpiceError(RuntimeError):
     pass
 
 
+class CornerError(ValueError):
+    pass
+
+
+class Corner(NamedTuple):
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str
+    corner_temp: float
+
+
+def _number(environ, key):
+    text = environ.get(key)
+    if text is None or not text.strip():
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise CornerError(f"{key} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise CornerError(f"{key} is {text!r}, not a finite number")
+    return value
+
+
+def resolve_corner(name=None, environ=None):
+    """Process, supply, temperature and passives of a corner.
+
+    signoff sets SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP for a corner of any
+    name, and they take precedence. By hand, tt, ss and ff come from CORNERS, and
+    SIGNOFF_VDD or SIGNOFF_TEMP alone moves one of them. corner_temp is the
+    corner's own temperature: the table's for tt, ss and ff, else the run's.
+    """
+    environ = os.environ if environ is None else environ
+    name = name or environ.get("SIGNOFF_CORNER") or "tt"
+    known = CORNERS.get(name)
+    process = (environ.get("SIGNOFF_PROCESS") or "").strip() or None
+    vdd = _number(environ, "SIGNOFF_VDD")
+    temp = _number(environ, "SIGNOFF_TEMP")
+
+    # fill the rest from the table
+    if known:
+        process = process or known[0]
+        vdd = known[1] if vdd is None else vdd
+        temp = known[2] if temp is None else temp
+    missing = [key for key, value in (("SIGNOFF_PROCESS", process), ("SIGNOFF_VDD", vdd),
+                                      ("SIGNOFF_TEMP", temp)) if value is None]
+    if missing:
+        raise CornerError(f"corner {name!r} is not one of {', '.join(CORNERS)}, so "
+                          f"SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP must give it "
+                          f"({', '.join(missing)} not set)")
+    if not re.fullmatch(r"[a-z]+", process):
+        raise CornerError(f"SIGNOFF_PROCESS is {process!r}, not a process name of the kit")
+    if not vdd > 0:
+        raise CornerError(f"corner {name!r} has a supply of {vdd:g} V")
+
+    passives = known[3] if known and process == known[0] else PASSIVES.get(process, "typ")
+    corner_temp = float(known[2]) if known else temp
+    return Corner(name, process, float(vdd), float(temp), passives, corner_temp)
+
+
 def header(corner="tt", temp=None, vdd=None):
-    """Model and parameter lines of one corner, as sign-off writes them."""
-    process, supply, temperature, passives = CORNERS[corner]
-    if temp is None:
-        temp = temperature
-    if vdd is None:
-        vdd = supply
-    lines = [f"* {corner}"]
+    """Model and parameter lines of one corner, as sign-off writes them.
+
+    corner is a Corner or the name of one of CORNERS.
+    """
+    if not isinstance(corner, Corner):
+        if corner not in CORNERS:
+            raise CornerError(f"no corner {corner!r} in the table; give a Corner")
+        corner = resolve_corner(corner, environ={})
+    name, process, passives = corner.name, corner.process, corner.passives
+    temp = corner.temp if temp is None else temp
+    vdd = corner.vdd if vdd is None else vdd
+    diode = process if process in DIODE_PROCESSES else "tt"
+    lines = [f"* {name}"]
     lines.append(f".lib {MODELS}/cornerMOSlv.lib mos_{process}")
     lines.append(f".lib {MODELS}/cornerMOShv.lib mos_{process}")
     lines.append(f".lib {MODELS}/cornerRES.lib res_{passives}")
     lines.append(f".lib {MODELS}/cornerCAP.lib cap_{passives}")
     lines.append(f".lib {MODELS}/cornerHBT.lib hbt_{passives}")
-    lines.append(f".lib {MODELS}/cornerDIO.lib dio_{process}")
+    lines.append(f".lib {MODELS}/cornerDIO.lib dio_{diode}")
     lines.append(f".temp {temp}")
     lines.append(f".param vdd={vdd}")
     return "\n".join(lines) + "\n"
