@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import measure, retry, spice
 from .bench import NSEL, Setup
 
 F_REF = 50e6
@@ -308,11 +308,15 @@ def levels(point, vdd):
 # Start the bias core near its own state, as the oscillator sweep does, and hold one
 # ring node off balance in the operating point, so that the ring starts at once
 # instead of from rounding noise. The sweep's 1 Tohm node shunts are left out,
-# because with them each operating point took about twice as long here.
-BIAS_GATE_DROP = 0.55
+# because with them each operating point took about twice as long here. A point
+# without an operating point retries alone on the sweep's nodeset ladder, with
+# the shunts and without KLU as its second option set, as the sweep's fallback.
+BIAS_GATE_DROP = retry.BIAS_GATE_DROP
+OPTIONS = ".options klu"
+STARTS = retry.ladder((OPTIONS, ".options rshunt=1e12"))
 
 
-def deck(setup, runs, step, name, saves):
+def deck(setup, runs, step, name, saves, gate_drop=BIAS_GATE_DROP, options=OPTIONS):
     """One ngspice process that runs each (band, vctrl, N, stop) point from its own operating point."""
     if not runs:
         raise ValueError("no points to run")
@@ -325,8 +329,8 @@ def deck(setup, runs, step, name, saves):
              f".include {CHAIN}",
              f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f} "
              f"v(xring.ckavg)={0.5 * setup.vdd:.5f} v(xring.ckbavg)={0.5 * setup.vdd:.5f}",
-             f".nodeset v(xbias.pb)={setup.vdd - BIAS_GATE_DROP:.5f}",
-             ".option method=trap", ".options klu", ".save " + " ".join(saves),
+             f".nodeset v(xbias.pb)={setup.vdd - gate_drop:.5f}",
+             ".option method=trap", options, ".save " + " ".join(saves),
              ".control", "set wr_singlescale", "set wr_vecnames"]
 
     # step the sources, then run each point from its own operating point
@@ -342,10 +346,16 @@ def deck(setup, runs, step, name, saves):
 
 def simulate(setup, runs, step, name, saves):
     """Run the points and return their records and the analysis seconds, operating points included."""
-    for index in range(len(runs)):
-        (setup.dir / f"{name}_{index}.txt").unlink(missing_ok=True)
+    def make_deck(indices, run, begin):
+        return deck(setup, [runs[index] for index in indices], step, run, saves, begin.gate_drop,
+                    begin.options)
+
+    def describe(index):
+        band, volts, n, _ = runs[index]
+        return f"N = {n}, band {band} at {volts:.4f} V"
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run(deck(setup, runs, step, name, saves), setup.dir, name)
+    log = retry.run_points(make_deck, setup.dir, name, len(runs), STARTS, describe, "iq")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     stats = measure.run_stats(log)
     process = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

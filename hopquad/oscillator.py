@@ -1,10 +1,8 @@
 """Oscillator runs: the V-I and ring with the loads they see in the loop."""
 
-import re
-
 import numpy as np
 
-from . import measure, spice
+from . import measure, retry, spice
 
 CHAIN = """\
 * bias and oscillator
@@ -80,38 +78,17 @@ def controls(point, vdd):
     return levels
 
 
-# Start the bias core's operating point near its own state, because from a cold
-# guess it fails now and then at xbias.pb (point 31 at tt and -40 C). A nodeset
-# only seeds the first iteration, so the point it lands on is unchanged.
-BIAS_GATE_DROP = 0.55
-
-
 # solver options of a sweep, and the sets a point retries alone with
 # At ss and -40 C a few points (bands 5 and 6 near 0.43 and 0.71 V) find no
 # operating point, NaN at xbias.pb, with KLU and the shunts together, even from a
 # cold start. Each converged with one of the two dropped, so a failed point runs
-# again alone under each set in turn, and the sweep fails if none converges.
+# again alone under each set in turn at every rung of the nodeset ladder.
+BIAS_GATE_DROP = retry.BIAS_GATE_DROP
+GATE_DROPS = retry.GATE_DROPS
 OPTIONS = ".options klu rshunt=1e12"
 FALLBACK_OPTIONS = (".options rshunt=1e12", ".options klu")
-
-# In the sign-off run of commit 830f1cb, band 1 at 0.4332 V (ss, -40 C) found no
-# operating point under any of the three sets. The same deck converged with the
-# xbias.pb nodeset moved by -0.10 V without KLU, or by +0.05 V with KLU alone,
-# while other moves failed, so the retries also walk the nodeset: each gate drop
-# in turn with every option set, the first run's pair left out.
-GATE_DROPS = (0.55, 0.65, 0.45, 0.60, 0.50)
-RETRIES = tuple((drop, options) for drop in GATE_DROPS for options in (OPTIONS,) + FALLBACK_OPTIONS
-                if (drop, options) != (BIAS_GATE_DROP, OPTIONS))
-# When Newton, gmin and source stepping all fail, ngspice runs a transient of
-# about 10 us from zero and keeps its end as the operating point. The ring's
-# fixed-share filter and the bias filters take tens of us, so that state is not
-# a DC solution: at ss and -40 C one point kept vbnf at 0.14 V instead of 0.52 V
-# and its ring never started. Such a point counts as one without an operating
-# point.
-TRANSIENT_OP = re.compile(r"transient op finished successfully", re.I)
-OP_FAILURE = re.compile(r"operating point could not|transient op failed|initial timepoint|"
-                        r"no such vector v\(ck\)|tran simulation\(s\) aborted|"
-                        r"can't get a name for analysis parameter", re.I)
+STARTS = retry.ladder((OPTIONS,) + FALLBACK_OPTIONS)
+RETRIES = STARTS[1:]
 
 
 def deck(setup, points, prefix, header=None, run_ns=RUN_NS, options=OPTIONS, gate_drop=BIAS_GATE_DROP,
@@ -224,51 +201,14 @@ def describe(point):
 
 
 def run_points(setup, points, run, header, run_ns, chain=CHAIN, fields=None):
-    """Run the points in one process, then each whose operating point failed alone.
+    """Run the points in one process, then each whose operating point failed alone
+    under the later starts of STARTS (see hopquad.retry.run_points)."""
+    def make_deck(indices, name, begin):
+        return deck(setup, [points[index] for index in indices], name, header, run_ns, begin.options,
+                    begin.gate_drop, chain, fields)
 
-    Only operating-point failures are retried, under the (gate drop, options)
-    pairs of RETRIES in turn. Any other ngspice error fails at once.
-    """
-    try:
-        log = spice.run(deck(setup, points, run, header, run_ns, chain=chain, fields=fields), setup.dir, run)
-    except spice.SpiceError:
-        log = (setup.dir / f"{run}.log").read_text()
-        other = [line for line in spice.problems(log) if not OP_FAILURE.search(line)]
-        failed = [index for index in range(len(points)) if not (setup.dir / f"{run}_{index}.txt").exists()]
-        if other or not failed:
-            raise
-    else:
-        if not TRANSIENT_OP.search(log):
-            return log
-        # the log does not say which point took it, so every point runs again alone
-        failed = list(range(len(points)))
-        print(f"sweep {run}: a point took its operating point from ngspice's transient start, "
-              f"so all {len(points)} run again alone", flush=True)
-
-    # retry each failed point alone
-    for index in failed:
-        for drop, options in RETRIES:
-            retry = f"{run}_retry{index}"
-            (setup.dir / f"{retry}_0.txt").unlink(missing_ok=True)
-            try:
-                retried = spice.run(deck(setup, [points[index]], retry, header, run_ns, options, drop, chain,
-                                         fields), setup.dir, retry)
-            except spice.SpiceError:
-                retried = (setup.dir / f"{retry}.log").read_text()
-                if any(not OP_FAILURE.search(line) for line in spice.problems(retried)):
-                    raise
-                continue
-            if TRANSIENT_OP.search(retried):
-                continue
-            (setup.dir / f"{retry}_0.txt").replace(setup.dir / f"{run}_{index}.txt")
-            print(f"sweep {run}: {describe(points[index])} found its operating point with "
-                  f"'{options}' and xbias.pb set {drop:.2f} V below vdd, alone", flush=True)
-            break
-        else:
-            raise spice.SpiceError(f"sweep {run}: {describe(points[index])} finds no operating point "
-                                   f"under any of {(OPTIONS,) + FALLBACK_OPTIONS} with xbias.pb "
-                                   f"set {', '.join(f'{d:.2f}' for d in GATE_DROPS)} V below vdd")
-    return log
+    return retry.run_points(make_deck, setup.dir, run, len(points), STARTS,
+                            lambda index: describe(points[index]), "sweep")
 
 
 def sweep(setup, points, name, header=None, chain=CHAIN, fields=None):
