@@ -548,6 +548,20 @@ def check_step(report, name, measured, wanted):
     return True
 
 
+def check_ring_cycles(report, counts, n):
+    """Every fb cycle holds exactly N ring cycles."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        report.fail("no whole fb cycle to count ring cycles in")
+        return False
+    report.figure("transistor_ck_per_fb_min", int(counts.min()), 0)
+    report.figure("transistor_ck_per_fb_max", int(counts.max()), 0)
+    if counts.min() != n or counts.max() != n:
+        report.fail(f"{counts.min()} to {counts.max()} ring cycles in an fb cycle, not {n}")
+        return False
+    return True
+
+
 def judge_lock(report, ref, fb, first_offset, prefix=""):
     lock = report.attempt("lock", lambda: measure.lock_verdict(
         ref, fb, first_offset, bound=OFFSET_BOUND, least_correction=LEAST_CORRECTION))
@@ -743,11 +757,7 @@ def run_short(setup, band, n, vstart, settled_offset, report, probed=None):
     counts = report.attempt("ring cycles", lambda: measure.edges_between(ck, inside))
     if counts is None:
         return 0
-    report.figure("transistor_ck_per_fb_min", int(counts.min()), 0)
-    report.figure("transistor_ck_per_fb_max", int(counts.max()), 0)
-    if counts.min() != n or counts.max() != n:
-        report.fail(f"{counts.min()} to {counts.max()} ring cycles in an fb cycle, not {n}")
-        good = False
+    good = check_ring_cycles(report, counts, n) and good
 
     # applied offset and the correction over the ten cycles
     first = report.attempt("transistor offset", lambda: measure.offset_near(ref, fb, anchor))
