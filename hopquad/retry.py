@@ -68,15 +68,21 @@ def run_points(make_deck, rundir, run, count, starts, describe=None, what="sweep
     describe = describe or (lambda index: f"point {index}")
     if count < 1 or not starts:
         raise ValueError("no points or no starts to run")
-    record = lambda name, index: rundir / f"{name}_{index}.txt"
 
-    # every point together under the first start
+    def record(name, index):
+        return rundir / f"{name}_{index}.txt"
+
+    def failed_log(name):
+        path = rundir / f"{name}.log"
+        return path.read_text() if path.is_file() else ""
+
+    # run every point together under the first start
     for index in range(count):
         record(run, index).unlink(missing_ok=True)
     try:
         log = runner(make_deck(list(range(count)), run, starts[0]), rundir, run)
     except spice.SpiceError:
-        log = (rundir / f"{run}.log").read_text() if (rundir / f"{run}.log").is_file() else ""
+        log = failed_log(run)
         failed = [index for index in range(count) if not record(run, index).exists()]
         if not op_failure(log) or not failed:
             raise
@@ -89,7 +95,7 @@ def run_points(make_deck, rundir, run, count, starts, describe=None, what="sweep
         print(f"{what} {run}: a point took its operating point from ngspice's transient start, "
               f"so all {count} run again alone", flush=True)
 
-    # retry each failed point alone
+    # retry each failed point alone down the ladder
     for index in failed:
         retry = f"{run}_retry{index}"
         for start in starts[1:]:
@@ -98,8 +104,7 @@ def run_points(make_deck, rundir, run, count, starts, describe=None, what="sweep
             try:
                 retried = runner(make_deck([index], retry, start), rundir, retry)
             except spice.SpiceError:
-                path = rundir / f"{retry}.log"
-                if not op_failure(path.read_text() if path.is_file() else ""):
+                if not op_failure(failed_log(retry)):
                     raise
                 print(f"{what} {run}: {describe(index)} found no operating point", flush=True)
                 continue
