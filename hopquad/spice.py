@@ -18,9 +18,11 @@ CORNERS = {
     "ff": ("ff", 1.26, -40, "bcs"),
 }
 
-# A corner outside the table takes the passives of the table's corner with its
-# process, else the kit's typical ones. The kit's diode has tt, ss and ff only,
-# so another process takes the typical diode.
+# signoff also exports each corner's resistor, capacitor and HBT corners. By hand
+# a corner outside the table takes the passives of the table's corner with its
+# process, else the kit's typical ones, as signoff does for a corner that names
+# none. The kit's diode has tt, ss and ff only, so signoff and this header give
+# another process the typical diode.
 PASSIVES = {process: passives for process, _, _, passives in CORNERS.values()}
 DIODE_PROCESSES = ("tt", "ss", "ff")
 
@@ -51,7 +53,9 @@ class Corner(NamedTuple):
     process: str
     vdd: float
     temp: float
-    passives: str
+    res: str
+    cap: str
+    hbt: str
     corner_temp: float
 
 
@@ -74,7 +78,8 @@ def resolve_corner(name=None, environ=None):
     signoff sets SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP for a corner of any
     name, and they take precedence. By hand, tt, ss and ff come from CORNERS, and
     SIGNOFF_VDD or SIGNOFF_TEMP alone moves one of them. corner_temp is the
-    corner's own temperature: the table's for tt, ss and ff, else the run's.
+    corner's own temperature: the table's for tt, ss and ff, else the run's,
+    because signoff exports only the run's temperature.
     """
     environ = os.environ if environ is None else environ
     name = name or environ.get("SIGNOFF_CORNER") or "tt"
@@ -99,9 +104,16 @@ def resolve_corner(name=None, environ=None):
     if not vdd > 0:
         raise CornerError(f"corner {name!r} has a supply of {vdd:g} V")
 
+    # take the passives from signoff, else from the table
     passives = known[3] if known and process == known[0] else PASSIVES.get(process, "typ")
+    sections = []
+    for key in ("SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_HBT"):
+        section = (environ.get(key) or "").strip() or passives
+        if section not in ("typ", "bcs", "wcs"):
+            raise CornerError(f"{key} is {section!r}, not typ, bcs or wcs")
+        sections.append(section)
     corner_temp = float(known[2]) if known else temp
-    return Corner(name, process, float(vdd), float(temp), passives, corner_temp)
+    return Corner(name, process, float(vdd), float(temp), *sections, corner_temp)
 
 
 def header(corner="tt", temp=None, vdd=None):
@@ -113,16 +125,16 @@ def header(corner="tt", temp=None, vdd=None):
         if corner not in CORNERS:
             raise CornerError(f"no corner {corner!r} in the table; give a Corner")
         corner = resolve_corner(corner, environ={})
-    name, process, passives = corner.name, corner.process, corner.passives
+    name, process = corner.name, corner.process
     temp = corner.temp if temp is None else temp
     vdd = corner.vdd if vdd is None else vdd
     diode = process if process in DIODE_PROCESSES else "tt"
     lines = [f"* {name}"]
     lines.append(f".lib {MODELS}/cornerMOSlv.lib mos_{process}")
     lines.append(f".lib {MODELS}/cornerMOShv.lib mos_{process}")
-    lines.append(f".lib {MODELS}/cornerRES.lib res_{passives}")
-    lines.append(f".lib {MODELS}/cornerCAP.lib cap_{passives}")
-    lines.append(f".lib {MODELS}/cornerHBT.lib hbt_{passives}")
+    lines.append(f".lib {MODELS}/cornerRES.lib res_{corner.res}")
+    lines.append(f".lib {MODELS}/cornerCAP.lib cap_{corner.cap}")
+    lines.append(f".lib {MODELS}/cornerHBT.lib hbt_{corner.hbt}")
     lines.append(f".lib {MODELS}/cornerDIO.lib dio_{diode}")
     lines.append(f".temp {temp}")
     lines.append(f".param vdd={vdd}")

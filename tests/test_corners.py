@@ -7,7 +7,8 @@ import pytest
 from hopquad import bench, blockbench, iq, spice
 
 SIGNOFF_KEYS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR",
-                "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED")
+                "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_RES", "SIGNOFF_CAP",
+                "SIGNOFF_HBT")
 
 
 @pytest.fixture
@@ -31,13 +32,24 @@ def header_lines(path):
 def test_exported_values_give_a_corner_of_another_name():
     found = spice.resolve_corner(environ={"SIGNOFF_CORNER": "sf_hot", "SIGNOFF_PROCESS": "sf",
                                           "SIGNOFF_VDD": "1.14", "SIGNOFF_TEMP": "125"})
-    assert found == ("sf_hot", "sf", 1.14, 125.0, "typ", 125.0)
+    assert found == ("sf_hot", "sf", 1.14, 125.0, "typ", "typ", "typ", 125.0)
+
+
+def test_exported_passives_are_taken():
+    found = spice.resolve_corner(environ={"SIGNOFF_CORNER": "sf_hot", "SIGNOFF_PROCESS": "sf",
+                                          "SIGNOFF_VDD": "1.14", "SIGNOFF_TEMP": "125",
+                                          "SIGNOFF_RES": "wcs", "SIGNOFF_CAP": "bcs", "SIGNOFF_HBT": "typ"})
+    assert (found.res, found.cap, found.hbt) == ("wcs", "bcs", "typ")
+    lines = spice.header(found).splitlines()
+    assert any(line.endswith("cornerRES.lib res_wcs") for line in lines)
+    assert any(line.endswith("cornerCAP.lib cap_bcs") for line in lines)
+    assert any(line.endswith("cornerHBT.lib hbt_typ") for line in lines)
 
 
 def test_exported_values_take_precedence_over_the_table():
     found = spice.resolve_corner("ss", environ={"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.2",
                                                 "SIGNOFF_TEMP": "-40"})
-    assert (found.vdd, found.temp, found.passives) == (1.2, -40.0, "wcs")
+    assert (found.vdd, found.temp, found.res) == (1.2, -40.0, "wcs")
     assert found.corner_temp == 125.0
 
 
@@ -46,7 +58,8 @@ def test_exported_values_take_precedence_over_the_table():
                                             ("ff", ("ff", 1.26, -40.0, "bcs"))])
 def test_named_corners_come_from_the_table_by_hand(name, expected):
     found = spice.resolve_corner(name, environ={})
-    assert (found.process, found.vdd, found.temp, found.passives) == expected
+    assert (found.process, found.vdd, found.temp, found.res) == expected
+    assert found.cap == found.hbt == expected[3]
     assert found.corner_temp == expected[2]
 
 
@@ -58,7 +71,7 @@ def test_one_exported_temperature_moves_a_named_corner():
 def test_another_name_takes_the_passives_of_its_process():
     found = spice.resolve_corner("ss_cold", environ={"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.14",
                                                      "SIGNOFF_TEMP": "-40"})
-    assert found.passives == "wcs"
+    assert (found.res, found.cap, found.hbt) == ("wcs", "wcs", "wcs")
     assert found.corner_temp == -40.0
 
 
@@ -73,7 +86,8 @@ def test_another_name_without_its_values_fails_and_names_them(environ, missing):
 
 
 @pytest.mark.parametrize("key, value", [("SIGNOFF_VDD", "high"), ("SIGNOFF_TEMP", "nan"),
-                                        ("SIGNOFF_VDD", "0"), ("SIGNOFF_PROCESS", "sf; rm")])
+                                        ("SIGNOFF_VDD", "0"), ("SIGNOFF_PROCESS", "sf; rm"),
+                                        ("SIGNOFF_RES", "worst")])
 def test_garbled_exported_values_fail(key, value):
     environ = {"SIGNOFF_PROCESS": "sf", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "125", key: value}
     with pytest.raises(spice.CornerError):
