@@ -354,16 +354,38 @@ def simulate(setup, runs, step, name, saves):
         band, volts, n, _ = runs[index]
         return f"N = {n}, band {band} at {volts:.4f} V"
 
+    # Count the analysis of every retry too. A failed run's log may hold no
+    # statistics, and then it counts none.
+    totals = {"runs": 0, "points": 0, "total_s": 0.0, "cpu_s": 0.0}
+
+    def add(stats):
+        totals["runs"] += 1
+        for key in ("points", "total_s", "cpu_s"):
+            totals[key] += stats[key]
+
+    def counted(text, rundir, run):
+        try:
+            log = spice.run(text, rundir, run)
+        except spice.SpiceError:
+            path = Path(rundir) / f"{run}.log"
+            try:
+                add(measure.run_stats(path.read_text() if path.is_file() else ""))
+            except measure.MeasureError:
+                add({"points": 0, "total_s": 0.0, "cpu_s": 0.0})
+            raise
+        add(measure.run_stats(log))
+        return log
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = retry.run_points(make_deck, setup.dir, name, len(runs), STARTS, describe, "iq")
+    retry.run_points(make_deck, setup.dir, name, len(runs), STARTS, describe, "iq", counted)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    stats = measure.run_stats(log)
     process = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"iq: {name}, {len(runs)} runs, {stats['points']} time points, {stats['total_s']:.1f} s of "
-          f"analysis ({stats['cpu_s']:.1f} s transient), {process:.1f} s of process CPU", flush=True)
+    print(f"iq: {name}, {len(runs)} points in {totals['runs']} ngspice runs, {totals['points']} time points, "
+          f"{totals['total_s']:.1f} s of analysis ({totals['cpu_s']:.1f} s transient), {process:.1f} s of "
+          f"process CPU", flush=True)
     records = [record(setup.dir / f"{name}_{index}.txt", saves, stop, step)
                for index, (_, _, _, stop) in enumerate(runs)]
-    return records, stats["total_s"]
+    return records, totals["total_s"]
 
 
 def record(path, saves, stop, step):

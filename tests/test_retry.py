@@ -193,9 +193,10 @@ def test_iq_points_retry_on_the_ladder(tmp_path, monkeypatch):
     monkeypatch.setattr(iq.spice, "run", fake_run)
     monkeypatch.setattr(iq, "record", lambda path, saves, stop, step: path.read_text())
     monkeypatch.setattr(iq.measure, "run_stats", lambda log: {"points": 1, "total_s": 1.0, "cpu_s": 1.0})
-    records, _ = iq.simulate(Setup(), [(3, 0.6, 18, 1e-9)], 20e-12, "probe", ["v(ck)"])
+    records, seconds = iq.simulate(Setup(), [(3, 0.6, 18, 1e-9)], 20e-12, "probe", ["v(ck)"])
     assert [name for name, _, _ in seen] == ["probe", "probe_retry0", "probe_retry0"]
     assert [nodeset for _, nodeset, _ in seen] == [".nodeset v(xbias.pb)=0.65000"] * 2 + [
         ".nodeset v(xbias.pb)=0.60000"]
     assert [options for _, _, options in seen] == [".options klu", ".options rshunt=1e12", ".options klu"]
     assert records == ["time v(ck)\n0 0\n1e-9 1.2\n"]
+    assert seconds == pytest.approx(3.0)
