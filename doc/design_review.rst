@@ -317,3 +317,38 @@ The ``iq`` row printed 2.48° at worst on the circuits before the control-path c
      - The ``iq`` bench starts each N at the table's lock point and reruns only an N that is off target, N = 18 and 20 starting moved by the share that N = 16 read, and the monitor is a tap load in the sweep and the ``iq`` deck. Seeding every node of a sweep from one point's operating point saved nothing and was not taken in.
      - The README's CPU table. In the sign-off run of 2d54886 every point but one had ended after 40 minutes and 301 core-minutes; the ff ``jitter`` point hung and the run was stopped (open: ``ci_time_budget``).
 
+
+Review of the loop bench, the model and the logic
+-------------------------------------------------
+
+A review read the loop decks and waveforms of a fresh sign-off run of commit 3e07550, tried edits of the bench code, the RTL and the model on copies, and ran the logic on its synthesised netlist. Rows T3 to T5 and M4 below cover the bench verdicts, the corners by name, the operating-point retry and the model's run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T3
+     - Of 39 edits of the bench code tried against the 381 tests, these passed unnoticed besides the ten-cycle ones: the ring-count check weakened, the step tolerance and the ``iq`` frequency tolerance ten times wider, ``kf_limits`` returning its minimum and maximum swapped or reading the first band only, ``lock_verdict`` taking the correction as ``abs()``, ``check_currents`` and the monitor error picking the worst by signed value, and ``lock_time_case`` using its fast start alone. The tests fed these verdicts equal values, one band or a single sign, so none of them could tell.
+     - hides an error
+     - Each verdict has a known-answer test with unequal values in both orders: one fb cycle of N ± 1 ring cycles at either end, steps 5.2 ps off on either side, a ring held 1.6 or 2 % off target, three bands of K/f 0.40, 0.50 and 0.60/V in three orders, an offset that grows 55 ps away from zero, a pump mismatch of -7 % against +3.5 %, monitor errors of -0.7° against +0.3°, and lock times of 1.2 and 0.8 µs from the slow and fast starts in both orders. The ring-count check is a function of its own (``loop.check_ring_cycles``). Every verdict read the right answer, so no verdict changed.
+     - ``tests/test_verdicts.py``, and ``tests/test_verdict_edits.py``, which applies each edit of ``tests/cases/verdict_edits`` to a copy of the package and requires the verdict tests to fail there (9 edits, all caught).
+   * - T4
+     - A configuration with one more corner, such as the specification's crossings of process and supply, stopped every bench with ``KeyError``, because ``Setup``, ``model``, ``iq`` and the block benches looked the corner's name up in the table of tt, ss and ff, and the loop and jitter benches took N from a table of the same three names.
+     - blocks a bench
+     - The corner's process, supply, temperature and passive corners come from what signoff exports (``SIGNOFF_PROCESS``, ``SIGNOFF_VDD``, ``SIGNOFF_TEMP``, ``SIGNOFF_RES``, ``SIGNOFF_CAP``, ``SIGNOFF_HBT``), and the table serves the three named corners only when a bench runs by hand. An unknown name without them fails with the names of the missing variables. N follows the table's corner of the same process, and a mixed process takes tt's. For a corner outside the table the ``model`` bench takes the run's temperature as the corner's own, because signoff exports only the run's, so it runs the drift and lock-time rows at each temperature end there.
+     - ``tests/test_corners.py`` (a ``Setup`` at ``sf_hot``, the signoff files at another name, unknown and garbled corners, the block bench's header). RUNS_T4
+   * - T5
+     - At a corner outside CI's three, two ``osc`` points stopped on ``xbias.pb`` with "Timestep too small" at their initial point, while the ``bias`` testbench started cleanly there, and the same points converged with the ``xbias.pb`` nodeset 50 to 150 mV lower. The sweep of that commit did not retry. The retry added since (commit 41cb9c9) walked that nodeset 50 and 100 mV lower but not 150 mV, and the ``iq`` bench still started each point once.
+     - blocks a bench
+     - One retry in ``hopquad/retry.py`` serves the oscillator sweep (and with it the loop's search, the model's curves, the jitter bench's band sweeps, ``vi`` and ``low_rail``) and the ``iq`` bench. A point without an operating point, or with one from ngspice's transient start, runs again alone on a ladder of ``xbias.pb`` nodesets 0.55, 0.60, 0.65, 0.70, 0.50 and 0.45 V below vdd, each with the bench's option sets. Every retry is logged, any other ngspice error fails at once, and the point fails only when every start fails. The loop's own decks, the jitter bench's kick and noise decks and the block benches still start once.
+     - ``tests/test_retry.py`` (a stand-in for ngspice that fails the first tries, a point failing every start, other errors, the transient start, the ``iq`` deck's nodesets), ``tests/test_oscillator.py``. RUNS_T5
+   * - M4
+     - ``make model CORNER=tt TEMP=125`` stopped without ``build/model/tt_125/header.spice``, because ``mk/model.mk`` passed a relative ``SIGNOFF_DIR`` and ngspice starts inside that folder. ``mk/jitter.mk`` and ``mk/iq.mk`` pass relative folders the same way.
+     - blocks a target
+     - ``Setup`` resolves the run folder once, and signoff's header and netlist with it, so every path in a deck is absolute whatever folder make passes. ``mk/model.mk`` passes an absolute folder too (commit 1be300b).
+     - ``tests/test_corners.py`` (a relative folder, with the includes checked from inside it). RUNS_M4

@@ -343,3 +343,19 @@ With the ring held off balance in the operating point, `ck` and `ckb` sit at the
 
 In the sign-off run of commit 2d54886 the `jitter` point at ff ran its kick transient for over 28 CPU minutes where tt and ss took about 9. Run alone for 3 ns, the same deck went through gmin and source stepping into ngspice's transient start, even with the duty trim's averages held at mid supply and with the `xbias.pb` nodeset. With both rings also held off balance by `.ic`, as the oscillator sweep holds its ring, it found its operating point at once. Both rings are held alike, so the kicked ring and its copy still start in step. The run was stopped, and the change has not had a whole sign-off run yet.
 
+
+## Verdict edits passed the tests
+
+A review applied 39 edits of the bench code to a copy and ran the tests. Among those that passed unnoticed were a weakened ring-count check, step and `iq` frequency tolerances ten times wider, `kf_limits` with its ends swapped or reading one band, `lock_verdict` with `abs()`, `check_currents` and the monitor error picking the worst by signed value, and `lock_time_case` running only its fast start. The tests gave these verdicts equal values, one band or one sign, so the edits changed no answer. `tests/test_verdicts.py` now feeds each verdict unequal values in both orders, and `tests/test_verdict_edits.py` applies each edit to a copy of the package and requires those tests to fail. The verdicts themselves were right.
+
+## A corner of another name stopped every bench
+
+A configuration with one more corner stopped each bench with `KeyError`, because the benches looked the corner's name up in the table of tt, ss and ff. They now take process, supply, temperature and the passive corners from the variables that signoff exports, and the table only when run by hand at tt, ss or ff. An unknown name without those variables fails with the names of the missing ones.
+
+## Operating points failed at xbias.pb at a corner outside the three
+
+At a corner outside CI's three, two `osc` points stopped on "Timestep too small" at `xbias.pb` in their initial point, though the `bias` testbench started there and the points converged with the `xbias.pb` nodeset 50 to 150 mV lower. The operating point, not the circuit, failed. A point without an operating point now runs again alone on a ladder of nodesets (50, 100 and 150 mV lower first, then 50 and 100 mV higher), each with the bench's option sets, in the oscillator sweep and the `iq` bench alike, and fails only when every start fails.
+
+## make model missed its own header
+
+`make model CORNER=tt TEMP=125` stopped without `build/model/tt_125/header.spice`, because the folder that make passed was relative and ngspice runs inside it. `Setup` now resolves the run folder and signoff's files once, so every path in a deck is absolute.
