@@ -160,6 +160,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 
 Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
 
+Every bench runs at a corner of any name that a configuration adds, with the process, supply, temperature and passive corners that signoff exports for it. Run by hand, a bench takes `SIGNOFF_CORNER` (tt by default) from the table of tt, ss and ff, and `SIGNOFF_VDD` or `SIGNOFF_TEMP` moves one of those. Any other name needs `SIGNOFF_PROCESS`, `SIGNOFF_VDD` and `SIGNOFF_TEMP` as well, for example `SIGNOFF_CORNER=sf_hot SIGNOFF_PROCESS=sf SIGNOFF_VDD=1.14 SIGNOFF_TEMP=125 python3 -m hopquad.osc`, and without them the bench stops and names the missing ones.
+
 ### CPU time
 
 Minutes a point, from the sign-off run of commit 2d54886 (`bash .ci/run` in a clean clone): the time from each point's start to its last log line, while up to eight points shared the eight cores. Every point but one had ended 40 minutes after the run started, with 301 core-minutes of bench points. The `jitter` point at ff then hung in its kick transient, whose operating point fell into ngspice's transient start, and the run was stopped (see `doc/failures.md`). The kick transient now holds both rings off balance, as the sweep does. A whole sign-off run on that change has not been made yet, so the 75-minute plan with about 150 core-minutes to spare is not yet shown (open: `ci_time_budget`). The sign-off run of commit 41cb9c9 took 78 minutes and 594 core-minutes on the circuits before the bias repair and the duty trim.
@@ -218,11 +220,11 @@ The sign-off benches are command benches that `signoff` runs at each corner. Eac
 
 | Bench | What it runs |
 |---|---|
-| `osc` | All eight bands at five `vctrl` points (0.25 V, 0.38, 0.50 and 0.62·vdd, vdd - 0.25 V), with the ring loaded by `div2` and its tap buffers, and the monitor's XOR inputs as 8 fF on each tap (at tt and 125 °C six points moved by at most 0.008 % against the whole monitor, for about a quarter less CPU). Each point runs a 20 ns transient from its own operating point inside one ngspice process, and the frequency is measured over the last 12 ns; a point whose two half-windows differ by more than 0.05 % runs again for 40 ns and fails if they still differ, and a point with no operating point, or one that ngspice found only by its transient start, runs again alone under other solver options and `xbias.pb` nodesets. It prints the rows, K/f in the window and over the whole range, the margins of band 7's window top above 1000 MHz and band 0's window bottom below 800 MHz, and the drift at a fixed band between -40 and 125 °C. |
+| `osc` | All eight bands at five `vctrl` points (0.25 V, 0.38, 0.50 and 0.62·vdd, vdd - 0.25 V), with the ring loaded by `div2` and its tap buffers, and the monitor's XOR inputs as 8 fF on each tap (at tt and 125 °C six points moved by at most 0.008 % against the whole monitor, for about a quarter less CPU). Each point runs a 20 ns transient from its own operating point inside one ngspice process, and the frequency is measured over the last 12 ns; a point whose two half-windows differ by more than 0.05 % runs again for 40 ns and fails if they still differ, and a point with no operating point, or one that ngspice found only by its transient start, runs again alone under each of its solver options at `xbias.pb` nodesets 0.55, 0.60, 0.65, 0.70, 0.50 and 0.45 V below vdd in turn, and fails only when all of them fail. It prints the rows, K/f in the window and over the whole range, the margins of band 7's window top above 1000 MHz and band 0's window bottom below 800 MHz, and the drift at a fixed band between -40 and 125 °C. |
 | `loop` | The two-run form of the specification. The settling run has the behavioural ring and dividers, fitted at the corner to the bench's own oscillator sweep, with `refbuf`, `pfd`, `cp`, `lpf`, `vi`, `bias` and `wincomp` on transistors; it takes a reference step of 100 ps early, measured at the first pumped edge (the bench fails outside 100 ± 5 ps), and gives lock, static phase error and the transient for the model comparison. Ten reference cycles of the whole transistor loop, started at the settled voltage with 30 ps more offset, must show 10 `fb` edges of exactly N ring cycles, a shrinking error and C1 charged the right way, and give spur and power. `locked` is 1 only when both runs pass. The settling stage (probe, align runs and main run, at one step limit) runs with a 400 ps step limit and then, if ngspice stops on a too small step, with `gmin=1e-15`, then at 200 ps with each option set; it prints the step limit it took. It then runs the model from the same preset and step. N is 18 at tt, 20 at ss and 16 at ff. |
 | `model` | Fits the model at the corner and temperature (oscillator curves at -40, 27 and 125 °C for the bands that N = 16, 18 and 20 reach, the pump's currents and charge offset, the filter, the window) and runs it with the RTL: bandwidth and peaking for each N with the band picked at this temperature end and at the other, calibration from reset, a temperature ramp from -40 to 125 °C and back judged from the phase error, and lock time from a 2 % frequency error. |
 | `jitter` | The ring's impulse sensitivity from 20 charge kicks of 2 fC against an unkicked copy, device noise from `.noise` at 12 frozen states across the ring cycle, and `.noise` of the control path, pump, filter resistor, reference buffer and dividers, combined through the linear loop from 10 kHz to 25 MHz. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. |
-| `iq` | `div2` driven by the transistor ring and its duty buffers, with `divn`, the monitor's tap load (8 fF a tap) and one `sg13g2_inv_8` input plus 20 fF on each output. Each N runs 30 ns from its own operating point, starting at the corner's lock point without mismatch from `benches/iq_points.txt` (written by `make iq-table`), and runs again from the frequency it read, at most twice, while `ck` is more than 1.5 % off target; a corner that the table does not hold searches the band with the sample's own probes. It measures the quadrature error at the loaded outputs over three I cycles after 20 ns. The locked row runs 16 mismatch samples at each corner. |
+| `iq` | `div2` driven by the transistor ring and its duty buffers, with `divn`, the monitor's tap load (8 fF a tap) and one `sg13g2_inv_8` input plus 20 fF on each output. Each N runs 30 ns from its own operating point, starting at the corner's lock point without mismatch from `benches/iq_points.txt` (written by `make iq-table`), and runs again from the frequency it read, at most twice, while `ck` is more than 1.5 % off target; a corner that the table does not hold searches the band with the sample's own probes. A point without an operating point runs again alone on the oscillator sweep's `xbias.pb` nodeset ladder. It measures the quadrature error at the loaded outputs over three I cycles after 20 ns. The locked row runs 16 mismatch samples at each corner. |
 | `logic` | The RTL's self-checking testbench around the model in Icarus Verilog (no corner), 20 cases, and a reset run with no initial values that counts unknown output bits. |
 
 Block testbenches are plain ngspice decks in `benches/`, run at one corner by `make bench-<block> CORNER=tt|ss|ff` (`cp`, `pfd`, `div2`, `wincomp`, `monitor`, `divn`), which prepend the corner's header and the cells and judge the waveforms in `hopquad/blockbench.py`. `make bench-blocks` runs all six at the three corners. `make bench-bias`, `make bench-biasdc` (the bias block's currents and headroom over supply at -40, 27 and 125 °C) and `make bench-pushing` (the ring's frequency against supply at a fixed band and `vctrl`) run on their own, and their figures are in `doc/design_review.rst`. `make low-rail CORNER=ss` (outside CI) runs band 7 at its window top, 0.62·vdd, through the schematic V-I and bias at both temperature ends, once with the ring and the V-I on vdd and once on a rail 50 mV below it, and fails if either margin above 1000 MHz is under 4 %. `make vi` prints the V-I current and band 3's K/f against `vctrl` at both temperature ends. `benches/loop_behavioural.sp` is the behavioural loop of the first design (`make behavioural`).
