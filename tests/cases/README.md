@@ -16,3 +16,4 @@
 | `iq/points_garbled.txt` | The same table's tt lines with a band written as a word, which the reader must refuse. |
 | `iq/points_missing_n.txt` | The tt lines without N = 18, which the reader must refuse. |
 | `verdict_edits/*.patch` | Deliberate edits of the bench verdicts (the ring-count check, the step tolerance, iq's frequency tolerance, `kf_limits`, `lock_verdict`, `check_currents`, the monitor error and `lock_time_case`), each headed by the line `deliberate test bug:`. `tests/test_verdict_edits.py` applies each to a copy of the package in a temporary folder and expects `tests/test_verdicts.py` to fail there. |
+| `crossing_corners.toml` | A configuration that includes `signoff/hopquad.toml` and adds the corners `sf_hot` (sf, 1.14 V, 125 °C) and `fs_cold` (fs, 1.26 V, -40 °C), which the specification's table does not name, for `make crossing BENCH=.. CROSSING=..`. It is not a sign-off configuration. |
