@@ -645,7 +645,7 @@ def write_table(path=POINTS):
              "# not its verdict, because every sample runs each N until ck is on target."]
     for corner, (_, vdd, temp, _) in spice.CORNERS.items():
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_PROCESS", "SIGNOFF_VDD",
-                    "SIGNOFF_TEMP"):
+                    "SIGNOFF_TEMP", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_HBT"):
             os.environ.pop(key, None)
         os.environ["SIGNOFF_CORNER"] = corner
         os.environ["SIGNOFF_DIR"] = str(Path(__file__).resolve().parent.parent / "build" / "work" / "iq"

@@ -882,7 +882,8 @@ def main(argv):
 def nominal(vdd=None, path=NOMINAL):
     """Write model/nominal.params from tt at 27 C and the corner's supply, or another
     file at another supply, every band over the control range."""
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_HBT"):
         os.environ.pop(key, None)
     os.environ["SIGNOFF_CORNER"] = "tt"
     if vdd is not None:
