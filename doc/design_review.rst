@@ -341,12 +341,12 @@ A review read the loop decks and waveforms of a fresh sign-off run of commit 3e0
      - A configuration with one more corner, such as the specification's crossings of process and supply, stopped every bench with ``KeyError``, because ``Setup``, ``model``, ``iq`` and the block benches looked the corner's name up in the table of tt, ss and ff, and the loop and jitter benches took N from a table of the same three names.
      - blocks a bench
      - The corner's process, supply, temperature and passive corners come from what signoff exports (``SIGNOFF_PROCESS``, ``SIGNOFF_VDD``, ``SIGNOFF_TEMP``, ``SIGNOFF_RES``, ``SIGNOFF_CAP``, ``SIGNOFF_HBT``), and the table serves the three named corners only when a bench runs by hand. An unknown name without them fails with the names of the missing variables. N follows the table's corner of the same process, and a mixed process takes tt's. For a corner outside the table the ``model`` bench takes the run's temperature as the corner's own, because signoff exports only the run's, so it runs the drift and lock-time rows at each temperature end there.
-     - ``tests/test_corners.py`` (a ``Setup`` at ``sf_hot``, the signoff files at another name, unknown and garbled corners, the block bench's header). At ``sf_hot`` (sf, 1.14 V, 125 °C, a corner of ``tests/cases/crossing_corners.toml``) on commit 2ec5bf8, schematic: ``signoff sim -j 1 .. osc --corner sf_hot`` met every ``osc`` row at both temperature ends (8 bands, smallest tuning ratio 1.3398, K/f flatness 2.63 % at worst), ``iq`` with 2 mismatch samples met quadrature_error at 1.419° at worst, searching the band since the lock-point table holds no ``sf_hot``, and ``model`` at 125 °C met loop_bandwidth (2.429 to 2.501 MHz), loop_peaking (0.806 dB at most), calibration, drift_lock and lock_time (2.74 to 2.78 µs). ``python3 -m hopquad.blockbench cp --corner sf_hot`` with the three variables set by hand passed. ``make crossing BENCH=.. CROSSING=..`` runs the same.
+     - ``tests/test_corners.py`` (a ``Setup`` at ``sf_hot``, the signoff files at another name, unknown and garbled corners, the block bench's header). At ``sf_hot`` (sf, 1.14 V, 125 °C, a corner of ``tests/cases/crossing_corners.toml``) on commit 2ec5bf8, schematic: ``signoff sim -j 1 .. osc --corner sf_hot`` met every ``osc`` row at both temperature ends (8 bands, smallest tuning ratio 1.3398, K/f flatness 2.63 % at worst), ``iq`` with 2 mismatch samples met quadrature_error at 1.419° at worst, searching the band since the lock-point table holds no ``sf_hot``, and ``model`` at 125 °C met loop_bandwidth (2.429 to 2.501 MHz), loop_peaking (0.806 dB at most), calibration, drift_lock and lock_time (2.74 to 2.78 µs). ``python3 -m hopquad.blockbench cp --corner sf_hot`` with the three variables set by hand passed. ``make crossing BENCH=osc CROSSING=fs_cold`` (fs, 1.26 V, -40 °C) on commit 07c8cdf met every ``osc`` row at both temperature ends as well (smallest tuning ratio 1.3888, K/f flatness 4.6 % at worst).
    * - T5
      - At a corner outside CI's three, two ``osc`` points stopped on ``xbias.pb`` with "Timestep too small" at their initial point, while the ``bias`` testbench started cleanly there, and the same points converged with the ``xbias.pb`` nodeset 50 to 150 mV lower. The sweep of that commit did not retry. The retry added since (commit 41cb9c9) walked that nodeset 50 and 100 mV lower but not 150 mV, and the ``iq`` bench still started each point once.
      - blocks a bench
      - One retry in ``hopquad/retry.py`` serves the oscillator sweep (and with it the loop's search, the model's curves, the jitter bench's band sweeps, ``vi`` and ``low_rail``) and the ``iq`` bench. A point without an operating point, or with one from ngspice's transient start, runs again alone on a ladder of ``xbias.pb`` nodesets 0.55, 0.60, 0.65, 0.70, 0.50 and 0.45 V below vdd, each with the bench's option sets. Every retry is logged, any other ngspice error fails at once, and the point fails only when every start fails. The loop's own decks, the jitter bench's kick and noise decks and the block benches still start once.
-     - ``tests/test_retry.py`` (a stand-in for ngspice that fails the first tries, a point failing every start, other errors, the transient start, the ``iq`` deck's nodesets), ``tests/test_oscillator.py``. In that ``osc`` run at ``sf_hot`` and -40 °C, bands 0 and 7 at 0.25 V stopped on "Timestep too small" at ``xbias.pb`` in their initial point, and each found its operating point alone at the next start (the same nodeset without KLU). Every point at 125 °C and every ``iq`` point started at once.
+     - ``tests/test_retry.py`` (a stand-in for ngspice that fails the first tries, a point failing every start, other errors, the transient start, the ``iq`` deck's nodesets), ``tests/test_oscillator.py``. In that ``osc`` run at ``sf_hot`` and -40 °C, bands 0 and 7 at 0.25 V stopped on "Timestep too small" at ``xbias.pb`` in their initial point, and each found its operating point alone at the next start (the same nodeset without KLU). At ``fs_cold`` and -40 °C band 4 at 1.01 V did the same and started alone at the next start. Every other point of both corners and every ``iq`` point started at once.
    * - M4
      - ``make model CORNER=tt TEMP=125`` stopped without ``build/model/tt_125/header.spice``, because ``mk/model.mk`` passed a relative ``SIGNOFF_DIR`` and ngspice starts inside that folder. ``mk/jitter.mk`` and ``mk/iq.mk`` pass relative folders the same way.
      - blocks a target

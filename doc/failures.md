@@ -354,7 +354,7 @@ A configuration with one more corner stopped each bench with `KeyError`, because
 
 ## Operating points failed at xbias.pb at a corner outside the three
 
-At a corner outside CI's three, two `osc` points stopped on "Timestep too small" at `xbias.pb` in their initial point, though the `bias` testbench started there and the points converged with the `xbias.pb` nodeset 50 to 150 mV lower. The operating point, not the circuit, failed. A point without an operating point now runs again alone on a ladder of nodesets (50, 100 and 150 mV lower first, then 50 and 100 mV higher), each with the bench's option sets, in the oscillator sweep and the `iq` bench alike, and fails only when every start fails. In `osc` at `sf_hot` (sf, 1.14 V) and -40 °C, bands 0 and 7 at 0.25 V stopped the same way and each started alone at the next start, the same nodeset without KLU (`signoff sim` with `tests/cases/crossing_corners.toml`, commit 2ec5bf8).
+At a corner outside CI's three, two `osc` points stopped on "Timestep too small" at `xbias.pb` in their initial point, though the `bias` testbench started there and the points converged with the `xbias.pb` nodeset 50 to 150 mV lower. The operating point, not the circuit, failed. A point without an operating point now runs again alone on a ladder of nodesets (50, 100 and 150 mV lower first, then 50 and 100 mV higher), each with the bench's option sets, in the oscillator sweep and the `iq` bench alike, and fails only when every start fails. In `osc` at `sf_hot` (sf, 1.14 V) and -40 °C, bands 0 and 7 at 0.25 V stopped the same way and each started alone at the next start, the same nodeset without KLU (`signoff sim` with `tests/cases/crossing_corners.toml`, commit 2ec5bf8), and so did band 4 at 1.01 V at `fs_cold` and -40 °C (`make crossing BENCH=osc CROSSING=fs_cold`, commit 07c8cdf).
 
 ## make model missed its own header
 
