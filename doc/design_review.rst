@@ -326,7 +326,7 @@ The ``iq`` row printed 2.48° at worst on the circuits before the control-path c
 Review of the loop bench, the model and the logic
 -------------------------------------------------
 
-A review read the loop decks and waveforms of a sign-off run of commit 3e07550, tried edits of the bench code, the RTL and the model on copies, and ran the logic on its synthesised netlist. Rows G1 to G4 are the logic's part. The OpenSTA and ``divn`` figures of G1 and the 11 of 32 edits of G3 are the review's, not rerun here. The fixes are in commits 2346552, 29c2f8d and c70cc03, and every figure of the covering runs is from the RTL around the real-number model or from the Yosys netlist on the kit's typical cells.
+A review read the loop decks and waveforms of a sign-off run of commit 3e07550, tried edits of the bench code, the RTL and the model on copies, and ran the logic on its synthesised netlist. Rows T3 to T5 and M4 cover the bench verdicts, the corners by name, the operating-point retry and the model's run folder. Rows G1 to G4 are the logic's part. The OpenSTA and ``divn`` figures of G1 and the 11 of 32 edits of G3 are the review's, not rerun here. The logic's fixes are in commits 2346552, 29c2f8d and c70cc03, and every figure of their covering runs is from the RTL around the real-number model or from the Yosys netlist on the kit's typical cells.
 
 .. list-table::
    :header-rows: 1
@@ -337,6 +337,26 @@ A review read the loop decks and waveforms of a sign-off run of commit 3e07550, 
      - Severity
      - Fix
      - Covering test or run
+   * - T3
+     - Of 39 edits of the bench code tried against the 381 tests, these passed unnoticed besides the ten-cycle ones: the ring-count check weakened, the step tolerance and the ``iq`` frequency tolerance ten times wider, ``kf_limits`` returning its minimum and maximum swapped or reading the first band only, ``lock_verdict`` taking the correction as ``abs()``, ``check_currents`` and the monitor error picking the worst by signed value, and ``lock_time_case`` using its fast start alone. The tests fed these verdicts equal values, one band or a single sign, so none of them could tell.
+     - hides an error
+     - Each verdict has a known-answer test with unequal values in both orders: one fb cycle of N ± 1 ring cycles at either end, steps 5.2 ps off on either side, a ring held 1.6 or 2 % off target, three bands of K/f 0.40, 0.50 and 0.60/V in three orders, an offset that grows 55 ps away from zero, a pump mismatch of -7 % against +3.5 %, monitor errors of -0.7° against +0.3°, and lock times of 1.2 and 0.8 µs from the slow and fast starts in both orders. The ring-count check is a function of its own (``loop.check_ring_cycles``). Every verdict read the right answer, so no verdict changed.
+     - ``tests/test_verdicts.py``, and ``tests/test_verdict_edits.py``, which applies each edit of ``tests/cases/verdict_edits`` to a copy of the package and requires the verdict tests to fail there (9 edits, all caught).
+   * - T4
+     - A configuration with one more corner, such as the specification's crossings of process and supply, stopped every bench with ``KeyError``, because ``Setup``, ``model``, ``iq`` and the block benches looked the corner's name up in the table of tt, ss and ff, and the loop and jitter benches took N from a table of the same three names.
+     - blocks a bench
+     - The corner's process, supply, temperature and passive corners come from what signoff exports (``SIGNOFF_PROCESS``, ``SIGNOFF_VDD``, ``SIGNOFF_TEMP``, ``SIGNOFF_RES``, ``SIGNOFF_CAP``, ``SIGNOFF_HBT``), and the table serves the three named corners only when a bench runs by hand. An unknown name without them fails with the names of the missing variables. N follows the table's corner of the same process, and a mixed process takes tt's. For a corner outside the table the ``model`` bench takes the run's temperature as the corner's own, because signoff exports only the run's, so it runs the drift and lock-time rows at each temperature end there.
+     - ``tests/test_corners.py`` (a ``Setup`` at ``sf_hot``, the signoff files at another name, unknown and garbled corners, the block bench's header). At ``sf_hot`` (sf, 1.14 V, 125 °C, a corner of ``tests/cases/crossing_corners.toml``) on commit 2ec5bf8, schematic: ``signoff sim -j 1 .. osc --corner sf_hot`` met every ``osc`` row at both temperature ends (8 bands, smallest tuning ratio 1.3398, K/f flatness 2.63 % at worst), ``iq`` with 2 mismatch samples met quadrature_error at 1.419° at worst, searching the band since the lock-point table holds no ``sf_hot``, and ``model`` at 125 °C met loop_bandwidth (2.429 to 2.501 MHz), loop_peaking (0.806 dB at most), calibration, drift_lock and lock_time (2.74 to 2.78 µs). ``python3 -m hopquad.blockbench cp --corner sf_hot`` with the three variables set by hand passed. ``make crossing BENCH=osc CROSSING=fs_cold`` (fs, 1.26 V, -40 °C) on commit 07c8cdf met every ``osc`` row at both temperature ends as well (smallest tuning ratio 1.3888, K/f flatness 4.6 % at worst).
+   * - T5
+     - At a corner outside CI's three, two ``osc`` points stopped on ``xbias.pb`` with "Timestep too small" at their initial point, while the ``bias`` testbench started cleanly there, and the same points converged with the ``xbias.pb`` nodeset 50 to 150 mV lower. The sweep of that commit did not retry. The retry added since (commit 41cb9c9) walked that nodeset 50 and 100 mV lower but not 150 mV, and the ``iq`` bench still started each point once.
+     - blocks a bench
+     - One retry in ``hopquad/retry.py`` serves the oscillator sweep (and with it the loop's search, the model's curves, the jitter bench's band sweeps, ``vi`` and ``low_rail``) and the ``iq`` bench. A point without an operating point, or with one from ngspice's transient start, runs again alone on a ladder of ``xbias.pb`` nodesets 0.55, 0.60, 0.65, 0.70, 0.50 and 0.45 V below vdd, each with the bench's option sets. Every retry is logged, any other ngspice error fails at once, and the point fails only when every start fails. The loop's own decks, the jitter bench's kick and noise decks and the block benches still start once.
+     - ``tests/test_retry.py`` (a stand-in for ngspice that fails the first tries, a point failing every start, other errors, the transient start, the ``iq`` deck's nodesets), ``tests/test_oscillator.py``. In that ``osc`` run at ``sf_hot`` and -40 °C, bands 0 and 7 at 0.25 V stopped on "Timestep too small" at ``xbias.pb`` in their initial point, and each found its operating point alone at the next start (the same nodeset without KLU). At ``fs_cold`` and -40 °C band 4 at 1.01 V did the same and started alone at the next start. Every other point of both corners and every ``iq`` point started at once.
+   * - M4
+     - ``make model CORNER=tt TEMP=125`` stopped without ``build/model/tt_125/header.spice``, because ``mk/model.mk`` passed a relative ``SIGNOFF_DIR`` and ngspice starts inside that folder. ``mk/jitter.mk`` and ``mk/iq.mk`` pass relative folders the same way.
+     - blocks a target
+     - ``Setup`` resolves the run folder once, and signoff's header and netlist with it, so every path in a deck is absolute whatever folder make passes. ``mk/model.mk`` passes an absolute folder too (commit 1be300b).
+     - ``tests/test_corners.py`` (a relative folder, with the includes checked from inside it). ``make model CORNER=tt TEMP=125`` on commit 2ec5bf8 wrote ``build/model/tt_125/header.spice`` and ran its first ngspice run, the pump currents, through. It was stopped in the second run, and the rest of the bench was not run.
    * - G1
      - ``div_rstb``, ``preset`` and ``cp_en`` were gate decodes of the 3-bit state, and LOCKED (100) to ACQUIRE (011) flips every bit. On the Yosys netlist with OpenSTA at the slow corner ``div_rstb`` dropped for about 150 ps (110 at typical, 75 at fast) and ``preset`` pulsed for about 100 ps. A 120 ps low pulse on ``rstb`` at tt reset ``divn`` (÷9) at one of nine clock phases tried, which gave an extra ``fb`` edge and put every later edge 2.22 ns late.
      - slips the loop

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import measure, retry, spice
 from .bench import NSEL, Setup
 
 F_REF = 50e6
@@ -66,8 +66,13 @@ class BenchError(RuntimeError):
 
 
 def mismatch_header(corner, seed, temp=None, vdd=None):
-    """Corner header with the kit's mismatch models and a fixed seed."""
-    process = spice.CORNERS[corner][0]
+    """Corner header with the kit's mismatch models and a fixed seed.
+
+    corner is a spice.Corner or the name of one of spice.CORNERS.
+    """
+    if not isinstance(corner, spice.Corner):
+        corner = spice.resolve_corner(corner, environ={})
+    process = corner.process
     lines = []
     for line in spice.header(corner, temp=temp, vdd=vdd).splitlines():
         if line.startswith(".lib") and line.endswith(f"mos_{process}") and "cornerMOS" in line:
@@ -303,11 +308,15 @@ def levels(point, vdd):
 # Start the bias core near its own state, as the oscillator sweep does, and hold one
 # ring node off balance in the operating point, so that the ring starts at once
 # instead of from rounding noise. The sweep's 1 Tohm node shunts are left out,
-# because with them each operating point took about twice as long here.
-BIAS_GATE_DROP = 0.55
+# because with them each operating point took about twice as long here. A point
+# without an operating point retries alone on the sweep's nodeset ladder, with
+# the shunts and without KLU as its second option set, as the sweep's fallback.
+BIAS_GATE_DROP = retry.BIAS_GATE_DROP
+OPTIONS = ".options klu"
+STARTS = retry.ladder((OPTIONS, ".options rshunt=1e12"))
 
 
-def deck(setup, runs, step, name, saves):
+def deck(setup, runs, step, name, saves, gate_drop=BIAS_GATE_DROP, options=OPTIONS):
     """One ngspice process that runs each (band, vctrl, N, stop) point from its own operating point."""
     if not runs:
         raise ValueError("no points to run")
@@ -320,8 +329,8 @@ def deck(setup, runs, step, name, saves):
              f".include {CHAIN}",
              f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f} "
              f"v(xring.ckavg)={0.5 * setup.vdd:.5f} v(xring.ckbavg)={0.5 * setup.vdd:.5f}",
-             f".nodeset v(xbias.pb)={setup.vdd - BIAS_GATE_DROP:.5f}",
-             ".option method=trap", ".options klu", ".save " + " ".join(saves),
+             f".nodeset v(xbias.pb)={setup.vdd - gate_drop:.5f}",
+             ".option method=trap", options, ".save " + " ".join(saves),
              ".control", "set wr_singlescale", "set wr_vecnames"]
 
     # step the sources, then run each point from its own operating point
@@ -337,18 +346,46 @@ def deck(setup, runs, step, name, saves):
 
 def simulate(setup, runs, step, name, saves):
     """Run the points and return their records and the analysis seconds, operating points included."""
-    for index in range(len(runs)):
-        (setup.dir / f"{name}_{index}.txt").unlink(missing_ok=True)
+    def make_deck(indices, run, begin):
+        return deck(setup, [runs[index] for index in indices], step, run, saves, begin.gate_drop,
+                    begin.options)
+
+    def describe(index):
+        band, volts, n, _ = runs[index]
+        return f"N = {n}, band {band} at {volts:.4f} V"
+
+    # Count the analysis of every retry too. A failed run's log may hold no
+    # statistics, and then it counts none.
+    totals = {"runs": 0, "points": 0, "total_s": 0.0, "cpu_s": 0.0}
+
+    def add(stats):
+        totals["runs"] += 1
+        for key in ("points", "total_s", "cpu_s"):
+            totals[key] += stats[key]
+
+    def counted(text, rundir, run):
+        try:
+            log = spice.run(text, rundir, run)
+        except spice.SpiceError:
+            path = Path(rundir) / f"{run}.log"
+            try:
+                add(measure.run_stats(path.read_text() if path.is_file() else ""))
+            except measure.MeasureError:
+                add({"points": 0, "total_s": 0.0, "cpu_s": 0.0})
+            raise
+        add(measure.run_stats(log))
+        return log
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run(deck(setup, runs, step, name, saves), setup.dir, name)
+    retry.run_points(make_deck, setup.dir, name, len(runs), STARTS, describe, "iq", counted)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    stats = measure.run_stats(log)
     process = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"iq: {name}, {len(runs)} runs, {stats['points']} time points, {stats['total_s']:.1f} s of "
-          f"analysis ({stats['cpu_s']:.1f} s transient), {process:.1f} s of process CPU", flush=True)
+    print(f"iq: {name}, {len(runs)} points in {totals['runs']} ngspice runs, {totals['points']} time points, "
+          f"{totals['total_s']:.1f} s of analysis ({totals['cpu_s']:.1f} s transient), {process:.1f} s of "
+          f"process CPU", flush=True)
     records = [record(setup.dir / f"{name}_{index}.txt", saves, stop, step)
                for index, (_, _, _, stop) in enumerate(runs)]
-    return records, stats["total_s"]
+    return records, totals["total_s"]
 
 
 def record(path, saves, stop, step):
@@ -607,7 +644,8 @@ def write_table(path=POINTS):
              "# change to the ring, the V-I or the bias. A stale table costs the iq bench reruns,",
              "# not its verdict, because every sample runs each N until ck is on target."]
     for corner, (_, vdd, temp, _) in spice.CORNERS.items():
-        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_PROCESS", "SIGNOFF_VDD",
+                    "SIGNOFF_TEMP", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_HBT"):
             os.environ.pop(key, None)
         os.environ["SIGNOFF_CORNER"] = corner
         os.environ["SIGNOFF_DIR"] = str(Path(__file__).resolve().parent.parent / "build" / "work" / "iq"
@@ -752,7 +790,8 @@ def main(argv=()):
     setup.header, setup.netlist = setup.header.resolve(), setup.netlist.resolve()
     seed = os.environ.get("SIGNOFF_SEED")
     if seed is not None and "SIGNOFF_HEADER" not in os.environ:
-        setup.header.write_text(mismatch_header(setup.corner, int(seed), setup.temp, setup.vdd))
+        setup.header.write_text(mismatch_header(spice.resolve_corner(setup.corner), int(seed),
+                                                setup.temp, setup.vdd))
     print(f"iq: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, "
           f"seed {seed or 'none'}, in {setup.dir}", flush=True)
 

@@ -367,3 +367,19 @@ The review found 11 of 32 RTL edits that the bench passed, among them lock after
 ## div2 started in a false state in the ss kick transient
 
 In the sign-off run of commit e4dee02 the `jitter` point at ss stopped at the divider stage with no `ti` edge. With both rings held off balance in the operating point and `rstb` high from the start, `div2` at ss and 125 °C ran in a false state: `i` and `q` followed `ck` at the ring's rate with half the swing (0.62 to 1.18 V and 0 to 0.50 V), for the whole 111 ns, so `divn` saw nothing. The impulse sensitivity itself was read from the rings alone and looked sound. The kick transient now holds the dividers' reset for the first 2 ns, as the logic does after power-up, and `div2` divides from there (`signoff sim signoff/hopquad.toml jitter --corner ss` on commit 4eed480, 8.85 ps). The state holds once entered, and the logic's loss-of-lock path does not reset the dividers, so the circuit keeps this open (`div2_false_state`).
+
+## Verdict edits passed the tests
+
+A review applied 39 edits of the bench code to a copy and ran the tests. Among those that passed unnoticed were a weakened ring-count check, step and `iq` frequency tolerances ten times wider, `kf_limits` with its ends swapped or reading one band, `lock_verdict` with `abs()`, `check_currents` and the monitor error picking the worst by signed value, and `lock_time_case` running only its fast start. The tests gave these verdicts equal values, one band or one sign, so the edits changed no answer. `tests/test_verdicts.py` now feeds each verdict unequal values in both orders, and `tests/test_verdict_edits.py` applies each edit to a copy of the package and requires those tests to fail. The verdicts themselves were right.
+
+## A corner of another name stopped every bench
+
+A configuration with one more corner stopped each bench with `KeyError`, because the benches looked the corner's name up in the table of tt, ss and ff. They now take process, supply, temperature and the passive corners from the variables that signoff exports, and the table only when run by hand at tt, ss or ff. An unknown name without those variables fails with the names of the missing ones.
+
+## Operating points failed at xbias.pb at a corner outside the three
+
+At a corner outside CI's three, two `osc` points stopped on "Timestep too small" at `xbias.pb` in their initial point, though the `bias` testbench started there and the points converged with the `xbias.pb` nodeset 50 to 150 mV lower. The operating point, not the circuit, failed. A point without an operating point now runs again alone on a ladder of nodesets (50, 100 and 150 mV lower first, then 50 and 100 mV higher), each with the bench's option sets, in the oscillator sweep and the `iq` bench alike, and fails only when every start fails. In `osc` at `sf_hot` (sf, 1.14 V) and -40 °C, bands 0 and 7 at 0.25 V stopped the same way and each started alone at the next start, the same nodeset without KLU (`signoff sim` with `tests/cases/crossing_corners.toml`, commit 2ec5bf8), and so did band 4 at 1.01 V at `fs_cold` and -40 °C (`make crossing BENCH=osc CROSSING=fs_cold`, commit 07c8cdf).
+
+## make model missed its own header
+
+`make model CORNER=tt TEMP=125` stopped without `build/model/tt_125/header.spice`, because the folder that make passed was relative and ngspice runs inside it. `Setup` now resolves the run folder and signoff's files once, so every path in a deck is absolute.

@@ -19,3 +19,5 @@
 | `netlist_edits/*.patch` | Deliberate test bugs in `rtl/hopquad_ctrl.sv` that RTL simulation cannot see, each naming words of the netlist problems that it must cause. |
 | `netcheck/cells.lib` | An inverter, a buffer, a NAND and a flip-flop with an active-low clear, in the form of the kit's Liberty file, for the netlist check's reader. |
 | `netcheck/small.json` | A Yosys JSON netlist on those cells with a two-stage reset synchroniser, a two-stage synchroniser on `win_hi`, an output from a flip-flop through an inverter and an output from a NAND, which the tests change one connection at a time. |
+| `verdict_edits/*.patch` | Deliberate edits of the bench verdicts (the ring-count check, the step tolerance, iq's frequency tolerance, `kf_limits`, `lock_verdict`, `check_currents`, the monitor error and `lock_time_case`), each headed by the line `deliberate test bug:`. `tests/test_verdict_edits.py` applies each to a copy of the package in a temporary folder and expects `tests/test_verdicts.py` to fail there. |
+| `crossing_corners.toml` | A configuration that includes `signoff/hopquad.toml` and adds the corners `sf_hot` (sf, 1.14 V, 125 °C) and `fs_cold` (fs, 1.26 V, -40 °C), which the specification's table does not name, for `make crossing BENCH=.. CROSSING=..`. It is not a sign-off configuration. |
