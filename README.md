@@ -62,21 +62,21 @@ The `loop` bench takes the specification's two-run form at every corner (see Ben
 
 These figures come from the sign-off run of commit 2d54886 (`bash .ci/run` in a clean clone, schematic and model, with the stacked bias references, the larger top band and the duty trim). The trim adds about 1.3 mW to the supply power. With the stacked bias references the ff settling stage stops at the 400 ps step limit and runs at 200 ps (open: `bias_cascode_repair_loop`). Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The static phase error follows the pump's charge offset at zero phase error. The loop's pump-off probes still trim the transistor presets (open: `oscillator_sweep_offset`).
 
-The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run outside CI on commit 1398e24, on the circuits before the control-path change, the bias repair and the duty trim) agrees with the two-run form:
+The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run outside CI on the final circuits: tt on commit 71849ce, ss and ff on commit 986e4b1, whose circuits are the same) agrees with the two-run form:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Locked (5 ps band over 25 cycles, period within 0.01 %) | 1 | 1 | 1 | 1 |
-| Step measured at the first pumped edge (ps) | 100 ± 5 | 99.96 | 99.59 | 100.22 |
-| Static phase error, `fb` leading (ps) | 80 (stretch) | 43.5 | 57.9 | 34.6 |
-| Offset spread over the last 25 cycles (ps) | 5 | 0.62 | 1.11 | 1.82 |
-| Settling within 5 ps of the final offset (µs) | | 0.94 | 1.10 | 1.24 |
-| Reference spur over 20 cycles (dBc) | -35 | -69.0 | -70.3 | -67.8 |
-| Supply power (mW) | 20 at tt | 5.58 | 5.72 | 5.03 |
-| Time points | | 130,153 | 126,521 | 136,095 |
-| CPU minutes of the bench, under a load of about 10 runs on 8 cores | | 39.8 | 39.4 | 42.9 |
+| Step measured at the first pumped edge (ps) | 100 ± 5 | 100.03 | 99.64 | 101.12 |
+| Static phase error, `fb` leading (ps) | 80 (stretch) | 44.8 | 68.3 | 29.1 |
+| Offset spread over the last 25 cycles (ps) | 5 | 2.01 | 0.52 | 0.91 |
+| Settling within 5 ps of the final offset (µs) | | 1.40 | 0.60 | 1.08 |
+| Reference spur over 20 cycles (dBc) | -35 | -74.4 | -71.3 | -82.3 |
+| Supply power (mW) | 20 at tt | 8.11 | 8.06 | 7.42 |
+| Time points | | 128,917 | 126,521 | 135,975 |
+| CPU minutes of the bench, while it shared the machine with about 7 other runs | | 43.6 | 44.5 | 52.1 |
 
-On the final circuits of this tree (the stacked bias references, the larger top band and the duty trim, commit 71849ce), `make loop-whole CORNER=tt` locked with a step of 100.03 ps at the first pumped edge, a static phase error of 44.81 ps, an offset spread of 2.01 ps over the last 25 cycles, settling within 5 ps in 1.40 µs, a spur of -74.4 dBc and 8.11 mW of supply power (128,917 time points, 43.6 CPU minutes while it shared the machine with the sign-off run). The trim adds about 1.3 mW. The table above predates these changes, and ss and ff were not run on them. On the control-path circuits (commit 4c7d995) the same target gave 41.78 ps, 1.56 ps of spread, 1.08 µs, -72.3 dBc and 6.78 mW.
+The duty trim adds about 1.3 mW. On the control-path circuits (commit 4c7d995) the same target at tt gave 41.78 ps, 1.56 ps of spread, 1.08 µs, -72.3 dBc and 6.78 mW.
 
 An earlier run of the same target, with the preset taken from the oscillator sweep without the trim, did not settle within 2.5 µs at any corner (see `doc/failures.md`).
 
