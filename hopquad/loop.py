@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import measure, oscillator, spice
-from .bench import NSEL, TARGET_N, Setup
+from .bench import NSEL, ROOT, TARGET_N, Setup
 
 F_REF = 50e6
 PERIOD = 1 / F_REF
@@ -66,12 +66,27 @@ FB_RESISTANCE = 200
 # must line up (the align runs and the main run) need the same one.
 PRESET_TOLERANCE = 1e-3
 
+# A small step after the 100 ps step has settled shows the loop's gain near
+# lock, which the 100 ps transient hardly sees. It takes the same direction.
+SMALL_STEP = 15e-12
+SMALL_RECORD = 1.5e-6
+SMALL_TOLERANCE = 2e-12
+
+# V-I current curve, read linearly between its points
+VI_STEP = 0.5e-3
+
 # ten-cycle transistor run
 SHORT_CYCLES = 10
 SHORT_OFFSET = 30e-12
 SPUR_CYCLES = 8
-START_RUNS = 3
-START_TOLERANCE = 2e-4
+SHORT_SHARE = 2 / 3
+
+# The ring runs free before the pump starts, and that drift adds to the loop's
+# correction. The tolerance holds it within 0.4 ps a cycle, and the drift that
+# the last start probe's fb period predicts is taken off the correction before
+# it is judged. At 2e-4 a pump-off run at ff drifted 21 ps in ten cycles.
+START_RUNS = 5
+START_TOLERANCE = 2e-5
 
 TOP = """\
 xtop ref_in out_i out_ib out_q out_qb band2 band1 band0 fast nsel1 nsel0 cp_en preset div_rstb
@@ -120,59 +135,9 @@ Vmon_code1 mon_code1 0 0
 Vmon_code0 mon_code0 0 0
 """
 
-SETTLING_TOP = """\
-* bias, reference path, pump and filter as in the top level
-xbias ib_cp ib_vi ib_ring ib_cmp ib_mon vdd 0 bias
-xrefbuf ref_in ref vdd 0 refbuf
-xpfd ref fb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb cp_en preset vmid ib_cp vctrl vdd 0 cp
-xlpf vctrl 0 lpf
-xwin vctrl ib_cmp vmid win_hi win_lo vdd 0 wincomp
-xvi vctrl ib_vi iin vdd 0 vi
-
-* ring bias as the V-I's load
-xdac iin ib_ring band2 band1 band0 vbn ifix vdd 0 band_dac
-xreplica vbn ifix vbnf vbp 0 vdd 0 replica_bias
-Rmon_bias ib_mon vdd 10k
-
-* wire estimates of the top level
-Cw_vctrl vctrl 0 20f
-Cw_iin iin 0 10f
-Cw_ref_top ref 0 10f
-Cw_fb_top fb 0 10f
-Cw_up up 0 5f
-Cw_upb upb 0 5f
-Cw_dn dn 0 5f
-Cw_dnb dnb 0 5f
-XCdec1 vdd 0 cap_cmim w=60e-6 l=60e-6
-XCdec2 vdd 0 cap_cmim w=60e-6 l=60e-6
-XCdec3 vdd 0 cap_cmim w=60e-6 l=60e-6
-XCdec4 vdd 0 cap_cmim w=60e-6 l=60e-6
-
-* behavioural ring and dividers
-* The phase lead of fb is kept in ps over the 50 MHz grid, so the node stays
-* near zero and the time step follows the reference edges, not the ring.
-Bring 0 lead I={ratio} - 1
-Clead lead 0 1p
-Bdivider fbsharp 0 V={half}*(1 + tanh(sin({omega}*(time - {fb_first}) + {omega}*1e-12*v(lead))/{width}))
-Rdivider fbsharp fb {fb_resistance}
-
-* reference through 50 ohm with its pin load
-Vref ref_src 0 PWL({ref_pwl})
-Rref ref_src ref_in 50
-Cpin ref_in 0 0.5p
-Cw_fb fb 0 15f
-Cw_ref ref 0 10f
-
-* supplies and controls
-Vsupply vsupply 0 {vdd}
-Rsupply vsupply vdd 1
-Vband2 band2 0 {band2}
-Vband1 band1 0 {band1}
-Vband0 band0 0 {band0}
-Vcp_en cp_en 0 PWL(0 0 {enable_at} 0 {enable_end} {vdd})
-Vpreset preset 0 0
-"""
+LOOP_CORE = ROOT / "benches" / "loop_core.sp"
+SETTLING_TOP = ROOT / "benches" / "loop_settling.sp"
+VI_DECK = ROOT / "benches" / "loop_vi.sp"
 
 
 @dataclass
@@ -251,6 +216,56 @@ def band_levels(setup, band):
     return {f"band{bit}": setup.vdd * ((band >> bit) & 1) for bit in range(3)}
 
 
+def vi_curve(setup, band, low, high):
+    """Output current of the transistor V-I in A against vctrl from low to high,
+    in the settling run's circuit with the pump off."""
+    # Round the sweep out to whole steps, one beyond the top, so it spans low to high.
+    start = math.floor(low / VI_STEP) * VI_STEP
+    end = (math.ceil(high / VI_STEP) + 1) * VI_STEP
+    values = dict(vdd=setup.vdd, low=f"{start:.5f}", high=f"{end:.5f}", step=f"{VI_STEP:.5f}",
+                  bias_gate=f"{setup.vdd - oscillator.BIAS_GATE_DROP:.5f}", **band_levels(setup, band))
+    deck = "\n".join(["* V-I output current", setup.includes(), LOOP_CORE.read_text().format(**values),
+                      VI_DECK.read_text().format(**values)])
+    spice.run(deck, setup.dir, "vi_current")
+    table = measure.read_table(setup.dir / "vi_current.txt")
+    if "i(vsense)" not in table:
+        raise RuntimeError(f"vi_current.txt has no i(vsense) column: {list(table)}")
+    volts, amps = next(iter(table.values())), table["i(vsense)"]
+    return check_vi_curve(volts, amps, low, high)
+
+
+def check_vi_curve(volts, amps, low, high):
+    """The (volts, amps) curve, failing unless it spans low to high and rises throughout."""
+    volts, amps = np.asarray(volts, dtype=float), np.asarray(amps, dtype=float)
+    if volts.size < 3 or volts[0] > low + 1e-6 or volts[-1] < high - 1e-6:
+        raise RuntimeError(f"V-I curve from {volts[0]:.4f} to {volts[-1]:.4f} V does not span "
+                           f"{low:.4f} to {high:.4f} V")
+    if np.any(amps <= 0) or np.any(np.diff(amps) <= 0):
+        raise RuntimeError("the V-I output current is not positive and rising over the fitted span")
+    return volts, amps
+
+
+def current_points(curve, points):
+    """(uA, Hz) points of the (vctrl, Hz) sweep points, reading the V-I curve at each vctrl."""
+    volts, amps = curve
+    return [(float(np.interp(v, volts, amps)) * 1e6, f) for v, f in points]
+
+
+def current_voltage(curve, microamps):
+    """vctrl at which the V-I gives microamps."""
+    volts, amps = curve
+    if not amps[0] * 1e6 <= microamps <= amps[-1] * 1e6:
+        raise RuntimeError(f"{microamps:.3f} uA is outside the V-I curve's "
+                           f"{amps[0] * 1e6:.3f} to {amps[-1] * 1e6:.3f} uA")
+    return float(np.interp(microamps * 1e-6, amps, volts))
+
+
+def current_slope(curve, volts):
+    """dI/dvctrl of the V-I in uA/V at volts."""
+    grid, amps = curve
+    return float(np.interp(volts, grid, np.gradient(amps, grid))) * 1e6
+
+
 # The monitor's gate nodes float while its clock is held, which leaves the matrix
 # near singular and once stopped the tt probe at xbias.pb. A 1 Tohm shunt on every
 # node cures it and moves no figure.
@@ -321,10 +336,11 @@ def settling_deck(setup, band, n, fit, vstart, ref_rising, enable_at, stop, step
                   fb_edge=FB_EDGE, options=SETTLING_OPTIONS[0]):
     """The loop with the behavioural ring and dividers, preset at vstart.
 
-    fb_edge is the 10 to 90 % rise time of the behavioural fb.
+    fit is the ring's curve against the V-I's output current in uA, and
+    fb_edge the 10 to 90 % rise time of the behavioural fb.
     """
-    volts, coefficients = fit
-    offset = f"(v(vctrl) - {volts:.6f})"
+    centre, coefficients = fit
+    offset = f"(i(vsense)*1e6 - {centre:.6f})"
     log_ratio = (f"{coefficients[0] - math.log(n * F_REF):.8e} {coefficients[1]:+.8e}*{offset}"
                  f" {coefficients[2]:+.8e}*{offset}*{offset}")
     values = dict(
@@ -337,7 +353,8 @@ def settling_deck(setup, band, n, fit, vstart, ref_rising, enable_at, stop, step
     title = "* loop with behavioural ring and dividers"
     preset = {node: vstart for node in setup.filter_nodes}
     preset["lead"] = 0.0
-    lines = [title, setup.includes(), SETTLING_TOP.format(**values)]
+    lines = [title, setup.includes(), LOOP_CORE.read_text().format(**values),
+             SETTLING_TOP.read_text().format(**values)]
     lines += preset_lines(setup, title, preset)
     return "\n".join(lines + tran_lines(step_max, stop, save, options)) + "\n"
 
@@ -621,45 +638,135 @@ def run_whole(setup, band, n, vlock, stop, report):
 
 # Settling run with the behavioural ring and dividers
 
+def small_stepped(stim, cycles, shift):
+    """Reference edges of stim moved early by shift from the edge that meets fb
+    cycles periods after the first pumped edge on."""
+    first = stim.first_stepped + cycles
+    if not (0 < cycles and first < len(stim.rising)):
+        raise ValueError(f"no reference edge {cycles} cycles after the first pumped edge")
+    return [edge - shift if index >= first else edge for index, edge in enumerate(stim.rising)]
+
+
+def pulse_widths(time, wave, level, starts, reach=PERIOD / 4):
+    """Width at level of the pulse that rises within reach of each start time."""
+    rises = measure.edges(time, wave, level, "rise")
+    falls = measure.edges(time, wave, level, "fall")
+    widths = []
+    for start in starts:
+        k = int(np.searchsorted(rises, start - reach))
+        if k >= rises.size or rises[k] > start + reach:
+            raise measure.MeasureError(f"no pulse rises within {reach * 1e9:.0f} ns of {start * 1e9:.3f} ns")
+        j = int(np.searchsorted(falls, rises[k]))
+        if j >= falls.size or falls[j] > rises[k] + reach:
+            raise measure.MeasureError(f"the pulse rising at {rises[k] * 1e9:.3f} ns does not fall")
+        widths.append(falls[j] - rises[k])
+    return np.array(widths)
+
+
+def static_split(time, up, dn, ref, fb, level):
+    """Split of the mean offset t_fb - t_ref over the given edges into the pump's and the PFD's parts.
+
+    An ideal PFD makes up wider than dn by the offset, and an ideal pump
+    delivers no charge when the two are equally wide. The pump's part is
+    the width difference up - dn that the loop settles to, which the pump's
+    switching charge and current mismatch need for zero net charge. The
+    PFD's part is the rest of the offset, the skew of its paths from the
+    ref and fb inputs to its up and dn outputs.
+    """
+    ref = np.asarray(ref, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    if ref.size < 2 or fb.size == 0:
+        raise measure.MeasureError(f"{ref.size} reference and {fb.size} fb edges to split")
+
+    # the fb edge nearest each reference edge
+    fb = fb[np.argmin(np.abs(fb[None, :] - ref[:, None]), axis=1)]
+    offsets = fb - ref
+    if np.any(np.abs(offsets) > PERIOD / 4):
+        raise measure.MeasureError("an fb edge is more than a quarter period from its reference edge")
+    up_widths = pulse_widths(time, up, level, ref)
+    dn_widths = pulse_widths(time, dn, level, fb)
+    offset = float(np.mean(offsets))
+    pump = float(np.mean(up_widths) - np.mean(dn_widths))
+    return {"offset_ps": offset * 1e12, "up_width_ps": float(np.mean(up_widths)) * 1e12,
+            "dn_width_ps": float(np.mean(dn_widths)) * 1e12, "pump_ps": pump * 1e12,
+            "pfd_ps": (offset - pump) * 1e12}
+
+
 def run_settling(setup, band, n, fit, span, vfit, stop, report, fb_edge=FB_EDGE,
                  options=SETTLING_OPTIONS[0], step_limit=SETTLING_STEP):
     def make_deck(rising, enable_at, run_stop, save):
         return settling_deck(setup, band, n, fit, vfit, rising, enable_at, run_stop, step_limit,
                              save, fb_edge, options)
 
-    # main run with the stepped reference
-    stim = aligned(setup, make_deck, STEP, stop, "settling")
+    # main run with the stepped reference, and the small step once the large one has settled
+    stim = aligned(setup, make_deck, STEP, stop + SMALL_RECORD + PERIOD, "settling")
     anchor = stim.first_pumped
-    save = ["v(ref)", "v(fb)", "v(vctrl)", "v(lead)"]
-    deck = make_deck(stim.rising, stim.enable_at, stop, save)
+    cycles = round((stop - anchor) / PERIOD)
+    small_anchor = anchor + cycles * PERIOD
+    run_stop = small_anchor + SMALL_RECORD + PERIOD / 2
+    save = ["v(ref)", "v(fb)", "v(vctrl)", "v(lead)", "i(vsense)", "v(up)", "v(dn)"]
+    deck = make_deck(small_stepped(stim, cycles, SMALL_STEP), stim.enable_at, run_stop, save)
     log = run_preset(setup, deck, "settling")
-    waves, ref, fb, stats = read_run(setup, stop, step_limit, log, "settling run")
+    waves, ref, fb, stats = read_run(setup, run_stop, step_limit, log, "settling run")
+    time = waves["time"]
 
-    # The fitted curve holds near the points it came from, so vctrl must stay there.
-    vctrl = waves["v(vctrl)"][waves["time"] >= anchor]
-    low, high = span
+    # The fitted curve holds near the points it came from, so the V-I current must stay there.
+    after = time >= anchor
+    vctrl = waves["v(vctrl)"][after]
+    current = waves["i(vsense)"][after] * 1e6
     report.figure("settling_vctrl_min", float(vctrl.min()), 4)
     report.figure("settling_vctrl_max", float(vctrl.max()), 4)
-    if vctrl.min() < low or vctrl.max() > high:
-        report.fail(f"vctrl left the fitted span {low:.3f} to {high:.3f} V")
+    report.figure("settling_vi_min_ua", float(current.min()), 3)
+    report.figure("settling_vi_max_ua", float(current.max()), 3)
+    low, high = span
+    if current.min() < low or current.max() > high:
+        report.fail(f"the V-I current left the fitted span {low:.3f} to {high:.3f} uA")
 
-    step = report.attempt("settling step", lambda: measure.offset_near(ref, fb, anchor))
+    # the 100 ps step, on the edges before the small step
+    cut = small_anchor - PERIOD / 2
+    main_ref, main_fb = ref[ref < cut], fb[fb < cut]
+    step = report.attempt("settling step", lambda: measure.offset_near(main_ref, main_fb, anchor))
     if step is None:
         return None
     check_step(report, "step_measured_ps", step, STEP)
-    lock = judge_lock(report, ref, fb, step, "settling_")
+    lock = judge_lock(report, main_ref, main_fb, step, "settling_")
     report.figure("settling_locked", lock["locked"] if lock else 0, 0)
     if not lock:
         return None
     report.figure("static_phase_error_ps", lock["static_phase_error_ps"], 2)
-    times, offsets = settling_figures(report, ref, fb, anchor, lock["offset_mean_ps"] * 1e-12,
-                                      "settling_")
+    final = lock["offset_mean_ps"] * 1e-12
+    times, offsets = settling_figures(report, main_ref, main_fb, anchor, final, "settling_")
 
-    # settled control voltage over the lock window
-    window = waves["time"] >= ref[-26]
+    # settled control voltage and V-I current over the lock window
+    window = (time >= main_ref[-26]) & (time < cut)
     vsettled = float(np.mean(waves["v(vctrl)"][window]))
     report.figure("settling_vctrl", vsettled, 5)
-    return dict(lock=lock, step=step, anchor=anchor, times=times, offsets=offsets, vsettled=vsettled)
+    report.figure("settling_vi_ua", float(np.mean(waves["i(vsense)"][window])) * 1e6, 3)
+
+    # split the static phase error over the lock window
+    split = report.attempt("static phase error split", lambda: static_split(
+        time, waves["v(up)"], waves["v(dn)"], main_ref[-26:-1], main_fb, setup.vdd / 2))
+    if split:
+        report.figure("lock_up_width_ps", split["up_width_ps"], 2)
+        report.figure("lock_dn_width_ps", split["dn_width_ps"], 2)
+        report.figure("static_split_pump_ps", split["pump_ps"], 2)
+        report.figure("static_split_pfd_ps", split["pfd_ps"], 2)
+
+    # small step, taken from the settled offset
+    small = report.attempt("small step", lambda: measure.offset_near(ref, fb, small_anchor) - final)
+    if small is None:
+        return None
+    report.figure("small_step_measured_ps", small * 1e12, 2)
+    if abs(small - SMALL_STEP) > SMALL_TOLERANCE:
+        report.fail(f"the small step is {small * 1e12:.2f} ps, not {SMALL_STEP * 1e12:.0f} "
+                    f"within {SMALL_TOLERANCE * 1e12:.0f} ps")
+    paired, errors = measure.pair_offsets(ref, fb)
+    later = paired >= cut
+    end = report.attempt("small step lock", lambda: measure.lock_figures(ref, fb))
+    if end:
+        report.figure("small_final_offset_ps", end["offset_mean_ps"] - final * 1e12, 2)
+    return dict(lock=lock, step=step, anchor=anchor, times=times, offsets=offsets, vsettled=vsettled,
+                small=small, small_times=paired[later], small_offsets=errors[later] - final)
 
 
 def settle(setup, band, n, fit, span, vfit, stop, report, fb_edge, tries=SETTLING_TRIES,
@@ -687,31 +794,76 @@ def settle(setup, band, n, fit, span, vfit, stop, report, fb_edge, tries=SETTLIN
 
 # Ten reference cycles of the whole transistor loop, started in lock
 
-def start_voltage(setup, band, n, vstart, gain):
-    """Control voltage that puts the transistor fb on the reference period, and its probe.
+def start_voltage(setup, band, n, vstart, gain, runner=None):
+    """Control voltage that puts the transistor fb on the reference period, its probe,
+    and the fb period there.
 
     The fitted curve comes from the oscillator bench, whose frequency can differ
     from the ring's in the loop by more than the lock tolerance, so short runs
-    with the pump off trim the settled voltage, bounded by START_RUNS.
+    with the pump off trim the settled voltage, bounded by START_RUNS. From
+    the second run on, the step takes the gain that the runs themselves show.
+    runner(deck, name) returns the probe's (fb edge, buffer delay) and its fb edges.
     """
+    runner = runner or start_probe
     rising = [RELEASE + k * PERIOD for k in range(4)]
     save = ["v(ref_in)", "v(ref)", "v(fb)"]
+    tried = []
     for attempt in range(START_RUNS):
         deck = loop_deck(setup, band, n, vstart, rising, PROBE_STOP, PROBE_STOP, RING_STEP, save)
-        probed = probe(setup, deck, f"transistor_start{attempt}")
-        waves = measure.read_table(setup.dir / "waves.txt")
-        fb = measure.edges(waves["time"], waves["v(fb)"], setup.vdd / 2, "rise")
+        probed, fb = runner(setup, deck, f"transistor_start{attempt}")
+        if len(fb) < 2:
+            raise RuntimeError(f"transistor_start{attempt} gave {len(fb)} fb edges")
         period = float(fb[-1] - fb[-2])
-        print(f"loop: at {vstart:.6f} V the transistor fb period is {period * 1e9:.5f} ns",
+        print(f"loop: at {vstart:.6f} V the transistor fb period is {period * 1e9:.6f} ns",
               flush=True)
         if abs(period / PERIOD - 1) <= START_TOLERANCE:
-            return vstart, probed
-        vstart += math.log(period / PERIOD) / gain
+            return vstart, probed, period
+        tried.append((vstart, math.log(period / PERIOD)))
+        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
+            slope = (tried[-2][1] - tried[-1][1]) / (tried[-1][0] - tried[-2][0])
+            gain = slope if slope > 0 else gain
+        vstart += tried[-1][1] / gain
     raise RuntimeError(f"transistor fb period not within {START_TOLERANCE:g} of 20 ns "
                        f"after {START_RUNS} runs")
 
 
-def run_short(setup, band, n, vstart, settled_offset, report, probed=None):
+def start_probe(setup, deck, name):
+    probed = probe(setup, deck, name)
+    waves = measure.read_table(setup.dir / "waves.txt")
+    return probed, measure.edges(waves["time"], waves["v(fb)"], setup.vdd / 2, "rise")
+
+
+def ten_cycle_verdict(start_offset, end_offset, settled_offset, drift, c1_change):
+    """Figures and failures of the ten-cycle run, judged with the pump-off drift removed.
+
+    Offsets are t_fb - t_ref at the first pumped edge and ten cycles later,
+    drift is the offset change of the same run with the pump off, and
+    c1_change is the integrator's change over the run. The error to the
+    settled offset must shrink to SHORT_SHARE of its start, and C1 must
+    move the way that shrinks it (up for a lagging fb).
+    """
+    correction = end_offset - start_offset
+    net = correction - drift
+    start_error = start_offset - settled_offset
+    end_error = start_error + net
+    figures = {"correction_ps": correction * 1e12, "drift_ps": drift * 1e12,
+               "net_correction_ps": net * 1e12, "end_error_ps": end_error * 1e12}
+    failures = []
+    if not abs(end_error) <= abs(start_error) * SHORT_SHARE:
+        failures.append(f"the error to lock went from {start_error * 1e12:.2f} to {end_error * 1e12:.2f} ps "
+                        f"in {SHORT_CYCLES} cycles, pump-off drift of {drift * 1e12:.2f} ps removed")
+    if not c1_change * start_error > 0:
+        failures.append(f"C1 moved {c1_change * 1e6:.2f} uV against a start error of "
+                        f"{start_error * 1e12:.2f} ps")
+    return figures, failures
+
+
+def run_short(setup, band, n, vstart, settled_offset, report, probed, period, drift_run=False):
+    """The ten-cycle run from vstart, with the fb period of its start probe.
+
+    drift_run adds the same deck with the pump held off, which checks the
+    drift that the probe's period predicts.
+    """
     def make_deck(rising, enable_at, run_stop, save):
         return loop_deck(setup, band, n, vstart, rising, enable_at, run_stop, RING_STEP, save)
 
@@ -756,8 +908,6 @@ def run_short(setup, band, n, vstart, settled_offset, report, probed=None):
     if first is None or last is None:
         return 0
     check_step(report, "transistor_start_offset_ps", first, wanted)
-    report.figure("transistor_correction_ps", (last - first) * 1e12, 2)
-    report.figure("transistor_end_error_ps", (last - settled_offset) * 1e12, 2)
 
     # Read the pump's net charge on C1 between pump pulses. vctrl itself still
     # carries the last pulse there (R times C2 is 38 ns), which swamps the 0.05 mV
@@ -766,16 +916,16 @@ def run_short(setup, band, n, vstart, settled_offset, report, probed=None):
     vstart_run, vend = np.interp(mids, time, waves[c1])
     report.figure("transistor_c1_change_uv", (vend - vstart_run) * 1e6, 2)
 
-    # The error to the settled offset must shrink, and a lagging fb must charge C1 up.
-    start_error, end_error = first - settled_offset, last - settled_offset
-    if not abs(end_error) <= abs(start_error) * 2 / 3:
-        report.fail(f"the error to lock went from {start_error * 1e12:.2f} to "
-                    f"{end_error * 1e12:.2f} ps in {SHORT_CYCLES} cycles")
-        good = False
-    if not (vend - vstart_run) * start_error > 0:
-        report.fail(f"C1 moved {(vend - vstart_run) * 1e6:.2f} uV against a start error of "
-                    f"{start_error * 1e12:.2f} ps")
-        good = False
+    # judge the correction with the drift of the free-running ring removed
+    drift = SHORT_CYCLES * (period - PERIOD)
+    figures, failures = ten_cycle_verdict(first, last, settled_offset, drift, vend - vstart_run)
+    for name in ("correction_ps", "drift_ps", "net_correction_ps", "end_error_ps"):
+        report.figure(f"transistor_{name}", figures[name], 2)
+    for text in failures:
+        report.fail(text)
+    good = good and not failures
+    if drift_run:
+        pump_off_drift(setup, make_deck, stim, stop, anchor, report)
 
     # Window the spur's FFT, because the carrier phase still moves with the correction
     # and leaks into the sideband bins of an unwindowed span (-48 against -69 dBc at tt).
@@ -793,8 +943,20 @@ def run_short(setup, band, n, vstart, settled_offset, report, probed=None):
     return int(good)
 
 
-def compare_model(setup, band, n, fit, fit_points, vfit, settled, stop, report, fb_edge=FB_EDGE):
-    """Model against the settling run on the same preset and measured step."""
+def pump_off_drift(setup, make_deck, stim, stop, anchor, report):
+    """Offset change over the ten cycles of the ten-cycle deck with the pump held off."""
+    deck = make_deck(stim.rising, stop + PERIOD, stop, ["v(ref)", "v(fb)"])
+    log = run_preset(setup, deck, "transistor_pump_off")
+    _, ref, fb, _ = read_run(setup, stop, RING_STEP, log, "pump-off ten-cycle run")
+    first = report.attempt("pump-off offset", lambda: measure.offset_near(ref, fb, anchor))
+    last = report.attempt("pump-off offset", lambda: measure.offset_near(
+        ref, fb, anchor + SHORT_CYCLES * PERIOD))
+    if first is not None and last is not None:
+        report.figure("transistor_pump_off_drift_ps", (last - first) * 1e12, 2)
+
+
+def compare_model(setup, band, n, fit_points, vfit, settled, stop, report, fb_edge=FB_EDGE):
+    """Model against the settling run on the same preset and measured steps."""
     try:
         from . import model
     except ModuleNotFoundError as exc:
@@ -808,7 +970,7 @@ def compare_model(setup, band, n, fit, fit_points, vfit, settled, stop, report, 
         return
 
     # The reference moved early by the step, which the model takes as a negative delay.
-    print("loop: running the model on the same preset and step", flush=True)
+    print("loop: running the model on the same preset and 100 ps step", flush=True)
     times, offsets = phase_step(setup, band, n, vfit, -settled["step"], stop, curve=fit_points, fb_edge=fb_edge)
 
     # keep both responses for a look at where they part
@@ -818,6 +980,34 @@ def compare_model(setup, band, n, fit, fit_points, vfit, settled, stop, report, 
         settled["times"], settled["offsets"], times, offsets, settled["step"]))
     if share is not None:
         report.figure("model_error_pct", share, 2)
+
+    # The small step starts from each loop's own settled offset and is compared
+    # on the change from it, since the static offsets are compared above.
+    model_final = report.attempt("model settled offset", lambda: settled_offset(offsets))
+    if model_final is None:
+        return
+    report.figure("model_static_offset_ps", model_final * 1e12, 2)
+    small = settled["small"]
+    print(f"loop: running the model on a {small * 1e12:.2f} ps step from its settled offset",
+          flush=True)
+    times, offsets = phase_step(setup, band, n, vfit, -(model_final + small), SMALL_RECORD,
+                                curve=fit_points, fb_edge=fb_edge)
+    offsets = offsets - model_final
+    for name, pair in (("settling_small", (settled["small_times"], settled["small_offsets"])),
+                       ("model_small", (times, offsets))):
+        np.savetxt(setup.dir / f"{name}_offsets.txt", np.column_stack(pair), header="ref_s offset_s")
+    share = report.attempt("small-step model error", lambda: measure.step_difference_pct(
+        settled["small_times"], settled["small_offsets"], times, offsets, small))
+    if share is not None:
+        report.figure("model_error_small_pct", share, 2)
+
+
+def settled_offset(offsets, cycles=25):
+    """Mean of the last offsets of a step response."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < cycles or not np.all(np.isfinite(offsets[-cycles:])):
+        raise measure.MeasureError(f"need {cycles} finite offsets, got {offsets.size}")
+    return float(np.mean(offsets[-cycles:]))
 
 
 def main(argv):
@@ -852,41 +1042,50 @@ def main(argv):
         # and a preset off by the old 0.3 to 0.5 % left the loop slewing C1 at
         # the end of the record.
         fit = fit_curve(curve_points(setup, band, vlock, tried))
-        vpreset, _ = start_voltage(setup, band, n, vlock, fit_gain(fit, vlock))
+        vpreset, _, _ = start_voltage(setup, band, n, vlock, fit_gain(fit, vlock))
         report.figure("whole_preset_trim_mv", (vpreset - vlock) * 1e3, 3)
         run_whole(setup, band, n, vpreset, stop, report)
         report.cpu("whole")
     else:
-        # fit the preset band's curve to the search's own points
+        # fit the preset band's curve against the V-I current at the search's own points
         fit_points = curve_points(setup, band, vlock, tried)
-        fit = fit_curve(fit_points)
-        vfit = fit_voltage(fit, target)
+        curve = vi_curve(setup, band, fit_points[0][0] - FIT_MARGIN, fit_points[-1][0] + FIT_MARGIN)
+        points = current_points(curve, fit_points)
+        for (volts, f), (microamps, _) in zip(fit_points, points):
+            print(f"loop: band {band} at {volts:.4f} V takes {microamps:.3f} uA from the V-I "
+                  f"and runs at {f / 1e6:.3f} MHz", flush=True)
+        fit = fit_curve(points)
+        ifit = fit_voltage(fit, target)
+        vfit = current_voltage(curve, ifit)
+        gain = fit_gain(fit, ifit) * current_slope(curve, vfit)
+        report.figure("fit_vi_ua", ifit, 3)
+        report.figure("fit_kf_per_ua", fit_gain(fit, ifit), 6)
         report.figure("fit_vlock", vfit, 5)
-        report.figure("fit_kf_per_v", fit_gain(fit, vfit), 4)
-        print("loop: the behavioural ring follows the fitted curve of frequency against vctrl "
-              "through the transistor V-I", flush=True)
+        report.figure("fit_kf_per_v", gain, 4)
+        print("loop: the behavioural ring follows the fitted curve of frequency against the "
+              "transistor V-I's output current", flush=True)
 
         # give the behavioural fb the transistor divider's own edge
         fb_edge = fb_rise_time(setup, band, n, vlock)
         report.figure("fb_rise_ps", fb_edge * 1e12, 1)
 
         print("loop: static phase error, step and settling are from the settling run", flush=True)
-        span = (fit_points[0][0] - FIT_MARGIN, fit_points[-1][0] + FIT_MARGIN)
+        span = (curve[1][0] * 1e6, curve[1][-1] * 1e6)
         settled = settle(setup, band, n, fit, span, vfit, stop, report, fb_edge)
         report.cpu("settling")
         short = 0
         if settled:
-            vstart, probed = start_voltage(setup, band, n, settled["vsettled"], fit_gain(fit, vfit))
+            vstart, probed, period = start_voltage(setup, band, n, settled["vsettled"], gain)
             report.figure("transistor_start_trim_mv", (vstart - settled["vsettled"]) * 1e3, 3)
             short = run_short(setup, band, n, vstart, settled["lock"]["offset_mean_ps"] * 1e-12,
-                              report, probed)
+                              report, probed, period, "--drift-run" in argv)
             report.figure("transistor_locked", short, 0)
             report.cpu("transistor")
         # every failure so far voids lock, a step out of tolerance among them
         locked = bool(settled) and settled["lock"]["locked"] and short and not report.failures
         report.figure("locked", int(locked), 0)
         if settled:
-            compare_model(setup, band, n, fit, fit_points, vfit, settled, stop, report, fb_edge)
+            compare_model(setup, band, n, fit_points, vfit, settled, stop, report, fb_edge)
             report.cpu("model")
 
     report.figure("bench_cpu_minutes", child_cpu_minutes() - report.start, 2)

@@ -146,24 +146,30 @@ class FakeSetup:
         return ".include cells.spice"
 
 
-def ring_ratio(deck, vctrl):
+def ring_ratio(deck, amps):
     line = next(line for line in deck.splitlines() if line.startswith("Bring "))
-    expression = line.split("I=", 1)[1].replace("v(vctrl)", repr(vctrl)).replace("^", "**")
+    expression = line.split("I=", 1)[1].replace("i(vsense)", repr(amps)).replace("^", "**")
     return eval(expression, {"exp": np.exp}) + 1
 
 
-def test_settling_ring_follows_the_fit(tmp_path):
+def test_settling_ring_follows_the_fit_against_the_vi_current(tmp_path):
     setup = FakeSetup(tmp_path)
-    fit = loop.fit_curve([(0.60, 864.2e6), (0.6724, 900.04e6), (0.6781, 902.87e6)])
-    volts = loop.fit_voltage(fit, 900e6)
+    fit = loop.fit_curve([(88.0, 864.2e6), (95.5, 900.04e6), (96.1, 902.87e6)])
+    microamps = loop.fit_voltage(fit, 900e6)
     stim = loop.stimulus(50e-9, 0.13e-9, 200e-9, 100e-12)
-    deck = loop.settling_deck(setup, 3, 18, fit, volts, stim.rising, stim.enable_at, 200e-9,
+    deck = loop.settling_deck(setup, 3, 18, fit, 0.6724, stim.rising, stim.enable_at, 200e-9,
                               loop.SETTLING_STEP, ["v(ref)", "v(fb)"])
-    assert ring_ratio(deck, volts) == pytest.approx(1, abs=1e-9)
-    gain = (ring_ratio(deck, volts + 1e-4) - ring_ratio(deck, volts - 1e-4)) / 2e-4
-    assert gain == pytest.approx(loop.fit_gain(fit, volts), rel=1e-3)
-    assert f"v(vctrl)={volts:.6f}" in deck and f"v(xlpf.zero)={volts:.6f}" in deck
+    assert ring_ratio(deck, microamps * 1e-6) == pytest.approx(1, abs=1e-9)
+    gain = (ring_ratio(deck, (microamps + 0.01) * 1e-6) - ring_ratio(deck, (microamps - 0.01) * 1e-6)) / 0.02
+    assert gain == pytest.approx(loop.fit_gain(fit, microamps), rel=1e-3)
+    assert "v(vctrl)=0.672400" in deck and "v(xlpf.zero)=0.672400" in deck
     assert loop.SETTLING_OPTIONS[0] in deck and "tran 400.00p 200.000000n" in deck
+
+    # the V-I drives the ring's load through the sense source the ring reads
+    lines = [line.split() for line in deck.splitlines()]
+    assert ["xvi", "vctrl", "ib_vi", "vi_out", "vdd", "0", "vi"] in lines
+    assert ["Vsense", "iin", "vi_out", "0"] in lines
+    assert "v(vctrl)" not in next(line for line in deck.splitlines() if line.startswith("Bring "))
 
 
 def test_whole_deck_time_step_and_preset(tmp_path):

@@ -15,3 +15,4 @@
 | `iq/points_good.txt` | A lock-point table of the quadrature bench for tt and ss, with a comment line, for the table reader. |
 | `iq/points_garbled.txt` | The same table's tt lines with a band written as a word, which the reader must refuse. |
 | `iq/points_missing_n.txt` | The tt lines without N = 18, which the reader must refuse. |
+| `verdict_edits/loop_*.patch` | Deliberate bugs in the loop bench's ten-cycle verdict and start trim (C1 sign reversed, the two-thirds rule removed, the pump-off drift left in, the start tolerance ten times wider). `tests/test_loop_verdict_edits.py` applies each to a copy of the package and expects the loop verdict tests to fail. Never apply them to the tree. |
