@@ -223,10 +223,21 @@ def vi_curve(setup, band, low, high):
     start = math.floor(low / VI_STEP) * VI_STEP
     end = (math.ceil(high / VI_STEP) + 1) * VI_STEP
     values = dict(vdd=setup.vdd, low=f"{start:.5f}", high=f"{end:.5f}", step=f"{VI_STEP:.5f}",
-                  bias_gate=f"{setup.vdd - oscillator.BIAS_GATE_DROP:.5f}", **band_levels(setup, band))
-    deck = "\n".join(["* V-I output current", setup.includes(), LOOP_CORE.read_text().format(**values),
-                      VI_DECK.read_text().format(**values)])
-    spice.run(deck, setup.dir, "vi_current")
+                  **band_levels(setup, band))
+
+    # walk the bias core's nodeset as the oscillator sweep does, until the first point converges
+    for index, drop in enumerate(oscillator.GATE_DROPS):
+        values["bias_gate"] = f"{setup.vdd - drop:.5f}"
+        deck = "\n".join(["* V-I output current", setup.includes(), LOOP_CORE.read_text().format(**values),
+                          VI_DECK.read_text().format(**values)])
+        try:
+            spice.run(deck, setup.dir, "vi_current")
+            break
+        except spice.SpiceError:
+            if index == len(oscillator.GATE_DROPS) - 1:
+                raise
+            print(f"loop: the V-I current run found no operating point with xbias.pb {drop:.2f} V "
+                  f"below vdd, running it again", flush=True)
     table = measure.read_table(setup.dir / "vi_current.txt")
     if "i(vsense)" not in table:
         raise RuntimeError(f"vi_current.txt has no i(vsense) column: {list(table)}")

@@ -331,3 +331,29 @@ def test_model_comparison_takes_the_small_step_from_each_settled_offset(tmp_path
     expected = np.max(np.abs(np.exp(-0.05 * k) - np.exp(-0.045 * k))) * 100
     assert figures["model_error_small_pct"] == pytest.approx(expected, rel=1e-6)
     assert report.failures == []
+
+
+def test_vi_curve_walks_the_bias_nodeset_after_a_failed_start(tmp_path, monkeypatch):
+    rows = [(v, 90e-6 * math.exp(v - 0.53)) for v in np.arange(0.4795, 0.5810, 0.0005)]
+    decks = []
+    succeed = fake_dc(tmp_path, "v-sweep i(vsense)", rows, decks)
+
+    def run(deck, rundir, name):
+        if not decks:
+            decks.append(deck)
+            raise loop.spice.SpiceError("ngspice failed: no convergence in the operating point")
+        return succeed(deck, rundir, name)
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    loop.vi_curve(DcSetup(tmp_path), 5, 0.4803, 0.5788)
+    assert ".nodeset v(xbias.pb)=0.65000" in decks[0].splitlines()
+    assert ".nodeset v(xbias.pb)=0.55000" in decks[1].splitlines()
+
+
+def test_vi_curve_fails_when_every_nodeset_fails(tmp_path, monkeypatch):
+    def run(deck, rundir, name):
+        raise loop.spice.SpiceError("ngspice failed: no convergence in the operating point")
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    with pytest.raises(loop.spice.SpiceError):
+        loop.vi_curve(DcSetup(tmp_path), 5, 0.4803, 0.5788)
