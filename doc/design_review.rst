@@ -317,3 +317,33 @@ The ``iq`` row printed 2.48° at worst on the circuits before the control-path c
      - The ``iq`` bench starts each N at the table's lock point and reruns only an N that is off target, N = 18 and 20 starting moved by the share that N = 16 read, and the monitor is a tap load in the sweep and the ``iq`` deck. Seeding every node of a sweep from one point's operating point saved nothing and was not taken in.
      - The README's CPU table. In the sign-off run of 2d54886 every point but one had ended after 40 minutes and 301 core-minutes; the ff ``jitter`` point hung and the run was stopped (open: ``ci_time_budget``).
 
+
+Review of the loop bench
+------------------------
+
+A review read the ``loop`` decks and waveforms of a fresh sign-off run of 3e07550 and tried edits of the bench code on copies. The rows below are the loop bench's own findings. The figures of the fixes come from ``signoff sim -j 2 signoff/hopquad.toml loop --corner tt|ss|ff`` on commit 18d0b75, run one corner at a time on the schematic, and from the pump-off check that ``make loop-drift`` runs, on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - The settling run's transistor V-I drove nothing. ``xvi`` fed the band DAC and the replica bias, whose ``vbn`` and ``vbp`` went nowhere, and the behavioural ring read ``v(vctrl)`` directly, while the README and the bench's own message listed ``vi`` among the transistor blocks of that run.
+     - wrong claim
+     - The behavioural ring follows the V-I's output current, read in a 0 V source between the V-I and the band DAC. Its curve is log frequency against that current, fitted to the bench's own sweep points at the corner, with the current at each swept ``vctrl`` from a DC run of the settling circuit with the pump off (``benches/loop_vi.sp``). The run fails when the current leaves the fitted span.
+     - ``tests/test_loop_stimulus.py`` (the ring follows the fit against the sensed current, the sense source is in the deck, ``v(vctrl)`` is not in the ring) and ``tests/test_loop_verdict.py`` (the current curve's reading, span and nodeset walk). At tt the fit gives 0.52936 V and 0.5888/V, against 0.52936 V and 0.5887/V from the fit on ``vctrl``, and the static phase error is 43.34 ps against 43.41 ps.
+   * - T2
+     - The ten-cycle correction was half free-running drift at ff. The start tolerance of 2e-4 of the period let a pump-off ``fb`` drift up to 4 ps a cycle, and a rerun of the ff deck with ``cp_en`` held low moved 21.2 ps of the printed -40.14 ps. The verdict's C1 sign and its two-thirds rule could also be edited away without a failing test.
+     - wrong figure
+     - The start probes trim the preset until the ``fb`` period is within 2e-5 of 20 ns (0.4 ps a cycle), with a secant step from the second probe on and at most five probes. The drift that the last probe's period predicts over the ten cycles is taken off the printed correction, and the two-thirds rule and the C1 sign are judged on the rest. The bench prints the printed correction, the drift, the net correction and the end error.
+     - ``tests/test_loop_verdict.py``: a loop that corrects, drift alone, a reversed pump, a weak correction, an overshoot, drift on either side of the correction and C1 against the error, each with the start error of both signs, and the start trim's tolerance. ``tests/test_loop_verdict_edits.py`` applies four edits to a copy (C1 sign reversed, two-thirds rule removed, drift left in, tolerance ten times wider) and each fails those tests. The pump-off rerun of the ten-cycle deck (``python3 -m hopquad.loop --drift-run``, as ``make loop-drift CORNER=ff`` runs it) drifted -0.41 ps at ff where the probe predicted -3.34 ps.
+   * - T6
+     - In lock at tt ``up`` is about 52 ps wider than ``dn`` although ``fb`` leads by 43 ps, and the README did not say where the static phase error comes from.
+     - missing figure
+     - The settling run measures the ``up`` and ``dn`` widths at mid supply over its lock window and splits the mean offset into the pump's part, the width difference that the pump needs for zero net charge (its switching charge and the mismatch of its currents and switches), and the PFD's part, the skew of its own paths, which is the rest.
+     - ``tests/test_loop_verdict.py`` (known widths and offsets in both orders, the nearest ``fb`` edge, a missing pulse, a pulse that does not end). ``loop`` at tt, ss and ff.

@@ -155,10 +155,10 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the `loop` bench at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about 15 CPU minutes. |
+| `make` | Runs the `loop` bench at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about 25 CPU minutes. |
 | `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the open items. This is what `.ci/run` calls, after it installs make, patch and the Python venv module. |
 
-Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
+Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make loop-drift CORNER=..` (the `loop` bench with a pump-off rerun of its ten-cycle deck, about 30 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
 
 ### CPU time
 
@@ -219,7 +219,7 @@ The sign-off benches are command benches that `signoff` runs at each corner. Eac
 | Bench | What it runs |
 |---|---|
 | `osc` | All eight bands at five `vctrl` points (0.25 V, 0.38, 0.50 and 0.62·vdd, vdd - 0.25 V), with the ring loaded by `div2` and its tap buffers, and the monitor's XOR inputs as 8 fF on each tap (at tt and 125 °C six points moved by at most 0.008 % against the whole monitor, for about a quarter less CPU). Each point runs a 20 ns transient from its own operating point inside one ngspice process, and the frequency is measured over the last 12 ns; a point whose two half-windows differ by more than 0.05 % runs again for 40 ns and fails if they still differ, and a point with no operating point, or one that ngspice found only by its transient start, runs again alone under other solver options and `xbias.pb` nodesets. It prints the rows, K/f in the window and over the whole range, the margins of band 7's window top above 1000 MHz and band 0's window bottom below 800 MHz, and the drift at a fixed band between -40 and 125 °C. |
-| `loop` | The two-run form of the specification. The settling run has the behavioural ring and dividers, fitted at the corner to the bench's own oscillator sweep, with `refbuf`, `pfd`, `cp`, `lpf`, `vi`, `bias` and `wincomp` on transistors; it takes a reference step of 100 ps early, measured at the first pumped edge (the bench fails outside 100 ± 5 ps), and gives lock, static phase error and the transient for the model comparison. Ten reference cycles of the whole transistor loop, started at the settled voltage with 30 ps more offset, must show 10 `fb` edges of exactly N ring cycles, a shrinking error and C1 charged the right way, and give spur and power. `locked` is 1 only when both runs pass. The settling stage (probe, align runs and main run, at one step limit) runs with a 400 ps step limit and then, if ngspice stops on a too small step, with `gmin=1e-15`, then at 200 ps with each option set; it prints the step limit it took. It then runs the model from the same preset and step. N is 18 at tt, 20 at ss and 16 at ff. |
+| `loop` | The two-run form of the specification. The settling run has the behavioural ring and dividers, with `refbuf`, `pfd`, `cp`, `lpf`, `vi`, `bias` and `wincomp` on transistors and the band DAC and replica bias as the V-I's load. The ring follows the V-I's output current, read in a 0 V source, on a curve fitted at the corner to the bench's own oscillator sweep, with the current at each swept `vctrl` from a DC run of the settling circuit with the pump off (`benches/loop_vi.sp`); the run fails when the current leaves the fitted span. It takes a reference step of 100 ps early, measured at the first pumped edge (the bench fails outside 100 ± 5 ps), which gives lock, the static phase error and its split between the pump and the PFD, and the transient for the model comparison, and then a 15 ps step from lock for the small-step comparison. Ten reference cycles of the whole transistor loop, started at the settled voltage with 30 ps more offset once pump-off probes have put the `fb` period within 2e-5 of 20 ns, must show 10 `fb` edges of exactly N ring cycles, an error that shrinks to two thirds once the drift that the last probe predicts is removed, and C1 charged the right way, and give spur and power. `locked` is 1 only when both runs pass. The settling stage (probe, align runs and main run, at one step limit) runs with a 400 ps step limit and then, if ngspice stops on a too small step, with `gmin=1e-15`, then at 200 ps with each option set; it prints the step limit it took. It then runs the model from the same preset on both steps. N is 18 at tt, 20 at ss and 16 at ff. |
 | `model` | Fits the model at the corner and temperature (oscillator curves at -40, 27 and 125 °C for the bands that N = 16, 18 and 20 reach, the pump's currents and charge offset, the filter, the window) and runs it with the RTL: bandwidth and peaking for each N with the band picked at this temperature end and at the other, calibration from reset, a temperature ramp from -40 to 125 °C and back judged from the phase error, and lock time from a 2 % frequency error. |
 | `jitter` | The ring's impulse sensitivity from 20 charge kicks of 2 fC against an unkicked copy, device noise from `.noise` at 12 frozen states across the ring cycle, and `.noise` of the control path, pump, filter resistor, reference buffer and dividers, combined through the linear loop from 10 kHz to 25 MHz. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. |
 | `iq` | `div2` driven by the transistor ring and its duty buffers, with `divn`, the monitor's tap load (8 fF a tap) and one `sg13g2_inv_8` input plus 20 fF on each output. Each N runs 30 ns from its own operating point, starting at the corner's lock point without mismatch from `benches/iq_points.txt` (written by `make iq-table`), and runs again from the frequency it read, at most twice, while `ck` is more than 1.5 % off target; a corner that the table does not hold searches the band with the sample's own probes. It measures the quadrature error at the loaded outputs over three I cycles after 20 ns. The locked row runs 16 mismatch samples at each corner. |

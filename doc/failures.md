@@ -343,3 +343,11 @@ With the ring held off balance in the operating point, `ck` and `ckb` sit at the
 
 In the sign-off run of commit 2d54886 the `jitter` point at ff ran its kick transient for over 28 CPU minutes where tt and ss took about 9. Run alone for 3 ns, the same deck went through gmin and source stepping into ngspice's transient start, even with the duty trim's averages held at mid supply and with the `xbias.pb` nodeset. With both rings also held off balance by `.ic`, as the oscillator sweep holds its ring, it found its operating point at once. Both rings are held alike, so the kicked ring and its copy still start in step. The run was stopped, and the change has not had a whole sign-off run yet.
 
+
+## The settling run's V-I drove nothing
+
+The settling run listed `vi` among its transistor blocks, but the V-I fed only the band DAC and the replica bias, whose outputs went nowhere, and the behavioural ring read `v(vctrl)`. The V-I's own transfer and dynamics were therefore not in that loop. The ring now follows the V-I's output current through a 0 V sense source, on a curve of frequency against that current. The curve pairs the bench's own sweep frequencies with the current at each swept `vctrl` from a DC run of the settling circuit with the pump off. At tt the lock voltage and K/f came out as before (0.52936 V, 0.5888/V) and the static phase error moved from 43.41 to 43.34 ps.
+
+## The ten-cycle correction held the ring's free drift
+
+The ten-cycle run started where a pump-off probe put the transistor `fb` period within 2e-4 of 20 ns, so the ring could drift up to 4 ps a cycle on its own, and the verdict judged that drift as the loop's correction. At ff a rerun with `cp_en` held low moved 21.2 ps of the printed -40.14 ps. The tolerance is now 2e-5, the probes take a secant step and may run five times, and the drift that the last probe's period predicts is taken off before the correction is judged. The prediction is good to a few ps only. At ff a pump-off rerun of the ten-cycle deck drifted -0.41 ps where the probe predicted -3.34 ps, because single `fb` periods in that rerun scatter by up to 0.3 ps with the reference's timing against the ring.
