@@ -341,9 +341,9 @@ A review read the ``loop`` decks and waveforms of a fresh sign-off run of 3e0755
      - The ten-cycle correction was half free-running drift at ff. The start tolerance of 2e-4 of the period let a pump-off ``fb`` drift up to 4 ps a cycle, and a rerun of the ff deck with ``cp_en`` held low moved 21.2 ps of the printed -40.14 ps. The verdict's C1 sign and its two-thirds rule could also be edited away without a failing test.
      - wrong figure
      - The start probes trim the preset until the ``fb`` period is within 2e-5 of 20 ns (0.4 ps a cycle), with a secant step from the second probe on and at most five probes. The drift that the last probe's period predicts over the ten cycles is taken off the printed correction, and the two-thirds rule and the C1 sign are judged on the rest. The bench prints the printed correction, the drift, the net correction and the end error.
-     - ``tests/test_loop_verdict.py``: a loop that corrects, drift alone, a reversed pump, a weak correction, an overshoot, drift on either side of the correction and C1 against the error, each with the start error of both signs, and the start trim's tolerance. ``tests/test_loop_verdict_edits.py`` applies four edits to a copy (C1 sign reversed, two-thirds rule removed, drift left in, tolerance ten times wider) and each fails those tests. The pump-off rerun of the ten-cycle deck (``python3 -m hopquad.loop --drift-run``, as ``make loop-drift CORNER=ff`` runs it) drifted -0.41 ps at ff where the probe predicted -3.34 ps.
+     - ``tests/test_loop_verdict.py``: a loop that corrects, drift alone, a reversed pump, a weak correction, an overshoot, drift on either side of the correction and C1 against the error, each with the start error of both signs, and the start trim's tolerance. ``tests/test_loop_verdict_edits.py`` applies four edits to a copy (C1 sign reversed, two-thirds rule removed, drift left in, tolerance ten times wider) and each fails those tests. The pump-off rerun of the ten-cycle deck (``python3 -m hopquad.loop --drift-run``, as ``make loop-drift CORNER=ff`` runs it) drifted +1.08, -2.75 and -0.41 ps at tt, ss and ff, where the probe predicted +1.12, -1.66 and -3.34 ps. The bench printed net corrections of -29.03, -29.77 and -24.69 ps and end errors of +1.11, -0.34 and +5.62 ps against a bound of 20 ps.
    * - T6
      - In lock at tt ``up`` is about 52 ps wider than ``dn`` although ``fb`` leads by 43 ps, and the README did not say where the static phase error comes from.
      - missing figure
      - The settling run measures the ``up`` and ``dn`` widths at mid supply over its lock window and splits the mean offset into the pump's part, the width difference that the pump needs for zero net charge (its switching charge and the mismatch of its currents and switches), and the PFD's part, the skew of its own paths, which is the rest.
-     - ``tests/test_loop_verdict.py`` (known widths and offsets in both orders, the nearest ``fb`` edge, a missing pulse, a pulse that does not end). ``loop`` at tt, ss and ff.
+     - ``tests/test_loop_verdict.py`` (known widths and offsets in both orders, the nearest ``fb`` edge, a missing pulse, a pulse that does not end). ``loop`` at tt, ss and ff: the pump's part is +52.49, +78.72 and +37.99 ps and the PFD's part -95.85, -139.44 and -68.04 ps, so the PFD's paths make ``fb`` lead and the pump takes back a little over half.

@@ -38,29 +38,49 @@ Between -40 and 125 °C, at the band nearest 900 MHz and a fixed `vctrl` of 0.38
 
 ### Loop
 
-The `loop` bench takes the specification's two-run form at every corner (see Benches). N is 18 at tt, 20 at ss and 16 at ff, and the reference steps 100 ps early at the first pumped edge, so `fb` lags and must catch up.
+The `loop` bench takes the specification's two-run form at every corner (see Benches). N is 18 at tt, 20 at ss and 16 at ff. In the settling run the behavioural ring follows the output current of the transistor V-I, read in a 0 V source between the V-I and the ring's band DAC, so `refbuf`, `pfd`, `cp`, `lpf`, `wincomp`, `bias` and `vi`, with the band DAC and the replica bias as the V-I's load, are all in that loop. The reference steps 100 ps early at the first pumped edge, so `fb` lags and must catch up. About 2.4 µs later, once the loop has settled, it steps 15 ps early again for the model comparison on a small step.
+
+These figures come from `signoff sim -j 2 signoff/hopquad.toml loop --corner tt|ss|ff` on commit 18d0b75, one corner at a time (schematic and model, no sign-off run), beside a few other runs on the machine.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Locked (both runs) | 1 | 1 | 1 | 1 | both |
-| Step measured at the first pumped edge (ps) | 100 ± 5 | 99.97 | 100.20 | 99.98 | settling |
-| Static phase error, `fb` leading (ps) | 80 (stretch) | 43.4 | 60.9 | 30.1 | settling |
-| Offset spread over the last 25 cycles (ps) | 5 | 0.81 | 1.11 | 0.87 | settling |
-| Mean `fb` period (ns) | 20 ± 0.002 | 20.000033 | 20.000043 | 20.000033 | settling |
-| Settling within 5 ps of the final offset (µs) |  | 0.92 | 0.94 | 1.08 | settling |
-| Settling-stage step limit (ps) |  | 400 | 400 | 200 | settling |
+| V-I current at the fitted lock point (µA) |  | 124.64 | 130.03 | 160.46 | settling |
+| K/f at the fitted lock point, through the V-I (1/V) |  | 0.5888 | 0.5506 | 0.4622 | settling |
+| Step measured at the first pumped edge (ps) | 100 ± 5 | 100.15 | 100.21 | 99.93 | settling |
+| Static phase error, `fb` leading (ps) | 80 (stretch) | 43.34 | 60.71 | 30.04 | settling |
+| Offset spread over the last 25 cycles (ps) | 5 | 0.72 | 1.08 | 0.81 | settling |
+| Mean `fb` period (ns) | 20 ± 0.002 | 20.000031 | 20.000042 | 20.000030 | settling |
+| Settling within 5 ps of the final offset (µs) |  | 0.86 | 0.90 | 1.04 | settling |
+| `up` and `dn` widths in lock (ps) |  | 232.19, 179.70 | 321.56, 242.84 | 169.42, 131.44 | settling |
+| Static phase error, the pump's part (ps) |  | +52.49 | +78.72 | +37.99 | settling |
+| Static phase error, the PFD's part (ps) |  | -95.85 | -139.44 | -68.04 | settling |
+| Small step measured from the settled offset (ps) | 15 ± 2 | 15.67 | 15.54 | 15.47 | settling |
+| Settling-stage step limit (ps) |  | 400 | 400 | 400 | settling |
 | `fb` edges in ten cycles | 10 | 10 | 10 | 10 | ten-cycle |
 | Ring cycles in each `fb` cycle | N | 18 | 20 | 16 | ten-cycle |
-| Start offset measured at the first pumped edge (ps) |  | -12.87 | -31.43 | 0.55 | ten-cycle |
-| Correction over ten cycles from a 30 ps larger offset (ps) |  | -44.7 | -31.2 | -18.9 | ten-cycle |
-| C1 change over ten cycles (µV) | same sign as the error | +27.2 | +44.0 | +81.4 | ten-cycle |
-| Preset trim from pump-off runs (mV) |  | -2.16 | -0.98 | -4.58 | ten-cycle |
-| Reference spur (dBc) | -35 | -68.3 | -65.2 | -70.3 | ten-cycle |
+| Preset trim from pump-off probes (mV) |  | -2.47 | -0.99 | -4.42 | ten-cycle |
+| `fb` period of the last probe (ns) | 20 within 2e-5 | 20.000112 | 19.999834 | 19.999666 | ten-cycle |
+| Start offset measured at the first pumped edge (ps) |  | -13.20 | -31.28 | 0.28 | ten-cycle |
+| Correction printed over ten cycles from a 30 ps larger offset (ps) |  | -27.91 | -31.43 | -28.04 | ten-cycle |
+| Pump-off drift over ten cycles that the probe predicts (ps) |  | +1.12 | -1.66 | -3.34 | ten-cycle |
+| Net correction, the drift removed (ps) |  | -29.03 | -29.77 | -24.69 | ten-cycle |
+| Error to the settled offset after ten cycles, the drift removed (ps) | within 2/3 of the start error | +1.11 | -0.34 | +5.62 | ten-cycle |
+| C1 change over ten cycles (µV) | same sign as the error | +53.82 | +44.15 | +63.21 | ten-cycle |
+| Reference spur (dBc) | -35 | -68.83 | -65.27 | -70.72 | ten-cycle |
 | Supply power (mW) | 20 at tt | 8.11 | 8.06 | 7.42 | ten-cycle |
-| Model against the settling run (% of the step) | 20 | 9.31 | 12.61 | 6.65 | model |
-| Bench CPU minutes, under the sign-off run's load |  | 17.9 | 18.4 | 19.3 |  |
+| Model against the settling run, 100 ps step (% of the step) | 20 | 10.19 | 14.98 | 8.34 | model |
+| Model against the settling run, 15 ps step (% of the step) |  | 11.52 | 19.66 | 6.40 | model |
+| Model's static phase error (ps) |  | -49.81 | -70.55 | -33.97 | model |
+| Bench CPU minutes |  | 24.58 | 30.77 | 28.54 |  |
 
-These figures come from the sign-off run of commit 2d54886 (`bash .ci/run` in a clean clone, schematic and model, with the stacked bias references, the larger top band and the duty trim). The trim adds about 1.3 mW to the supply power. With the stacked bias references the ff settling stage stops at the 400 ps step limit and runs at 200 ps (open: `bias_cascode_repair_loop`). Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The static phase error follows the pump's charge offset at zero phase error. The loop's pump-off probes still trim the transistor presets (open: `oscillator_sweep_offset`).
+The ten-cycle run starts where its pump-off probes put the transistor `fb` period within 2e-5 of 20 ns, so the ring on its own drifts at most 0.4 ps a cycle. From the second probe on the trim steps by the gain that the probes show, and it fails after five. tt and ff took three probes and ss two. The drift that the last probe's period predicts over the ten cycles is taken off the printed correction, and what remains of the error to the settled offset must fall to two thirds of its start, with C1 moving the way that shrinks it. `make loop-drift CORNER=..` runs the same bench with the ten-cycle deck once more with `cp_en` held low, as a check outside CI. Its command (`python3 -m hopquad.loop --drift-run`), run directly on the same commit, drifted +1.08, -2.75 and -0.41 ps at tt, ss and ff, where the probe predicted +1.12, -1.66 and -3.34 ps. Single `fb` periods of the ff rerun scatter by up to 0.3 ps, because the reference's edges kick the ring at a phase of their own, so a one-period probe predicts the ten-cycle drift to about 3 ps. That is well inside the 20 ps that the two-thirds rule allows here, and the net corrections of -24.7 to -29.8 ps are the loop's own.
+
+In lock `up` is wider than `dn` although `fb` leads. The settling run measures both pulses at mid supply over its lock window and splits the mean offset into two parts that add up to it. The pump's part is the width difference `up` - `dn` that the pump needs for zero net charge in a cycle (its switching charge and the mismatch of its currents and switches), +52.5 ps at tt, which alone would make `fb` lag. The PFD's part is the rest, the skew of the PFD's own paths from `ref` and `fb` to `up` and `dn`, which makes `up` come out 95.9 ps wider than the skew at its inputs: -95.9 ps at tt. So the static phase error comes from the PFD's paths, and the pump takes back about half of it. The split is taken at the PFD outputs' mid-supply crossings, so the pump's part also holds the switch drivers' thresholds.
+
+The small step starts from the settled offset of each loop, and the two are compared on the change from that offset, because the 100 ps comparison already holds the static offsets (the model settles at -49.81 ps at tt against the settling run's -43.34 ps). `model_error_small_pct` is printed only. The locked row `model_agreement` is the 100 ps step.
+
+Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). In the sign-off run of commit 2d54886 the ff settling stage stopped at the 400 ps step limit and ran at 200 ps with the stacked bias references (open: `bias_cascode_repair_loop`). In these runs it ran through at 400 ps at every corner, and why is not known. The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The loop's pump-off probes still trim the transistor presets (open: `oscillator_sweep_offset`).
 
 The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run outside CI on commit 1398e24, on the circuits before the control-path change, the bias repair and the duty trim) agrees with the two-run form:
 

@@ -350,4 +350,4 @@ The settling run listed `vi` among its transistor blocks, but the V-I fed only t
 
 ## The ten-cycle correction held the ring's free drift
 
-The ten-cycle run started where a pump-off probe put the transistor `fb` period within 2e-4 of 20 ns, so the ring could drift up to 4 ps a cycle on its own, and the verdict judged that drift as the loop's correction. At ff a rerun with `cp_en` held low moved 21.2 ps of the printed -40.14 ps. The tolerance is now 2e-5, the probes take a secant step and may run five times, and the drift that the last probe's period predicts is taken off before the correction is judged. The prediction is good to a few ps only. At ff a pump-off rerun of the ten-cycle deck drifted -0.41 ps where the probe predicted -3.34 ps, because single `fb` periods in that rerun scatter by up to 0.3 ps with the reference's timing against the ring.
+The ten-cycle run started where a pump-off probe put the transistor `fb` period within 2e-4 of 20 ns, so the ring could drift up to 4 ps a cycle on its own, and the verdict judged that drift as the loop's correction. At ff a rerun with `cp_en` held low moved 21.2 ps of the printed -40.14 ps. The tolerance is now 2e-5, the probes take a secant step and may run five times, and the drift that the last probe's period predicts is taken off before the correction is judged. The prediction is good to a few ps only. A pump-off rerun of the ten-cycle deck (`make loop-drift`'s command) drifted +1.08, -2.75 and -0.41 ps at tt, ss and ff where the probe predicted +1.12, -1.66 and -3.34 ps, because single `fb` periods scatter by up to 0.3 ps with the reference's timing against the ring. The net corrections are -29.0, -29.8 and -24.7 ps.
