@@ -38,29 +38,49 @@ Between -40 and 125 °C, at a fixed band and a fixed `vctrl` of 0.38, 0.50 and 0
 
 ### Loop
 
-The `loop` bench takes the specification's two-run form at every corner (see Benches). N is 18 at tt, 20 at ss and 16 at ff, and the reference steps 100 ps early at the first pumped edge, so `fb` lags and must catch up.
+The `loop` bench takes the specification's two-run form at every corner (see Benches). N is 18 at tt, 20 at ss and 16 at ff. In the settling run the behavioural ring follows the output current of the transistor V-I, read in a 0 V source between the V-I and the ring's band DAC, so `refbuf`, `pfd`, `cp`, `lpf`, `wincomp`, `bias` and `vi`, with the band DAC and the replica bias as the V-I's load, are all in that loop. The reference steps 100 ps early at the first pumped edge, so `fb` lags and must catch up. About 2.4 µs later, once the loop has settled, it steps 15 ps early again for the model comparison on a small step.
+
+These figures come from `signoff sim -j 2 signoff/hopquad.toml loop --corner tt|ss|ff` on commit 18d0b75, one corner at a time (schematic and model, no sign-off run), beside a few other runs on the machine.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Locked (both runs) | 1 | 1 | 1 | 1 | both |
-| Step measured at the first pumped edge (ps) | 100 ± 5 | 99.97 | 100.20 | 99.98 | settling |
-| Static phase error, `fb` leading (ps) | 80 (stretch) | 43.4 | 60.9 | 30.1 | settling |
-| Offset spread over the last 25 cycles (ps) | 5 | 0.81 | 1.11 | 0.87 | settling |
-| Mean `fb` period (ns) | 20 ± 0.002 | 20.000033 | 20.000043 | 20.000033 | settling |
-| Settling within 5 ps of the final offset (µs) |  | 0.92 | 0.94 | 1.08 | settling |
-| Settling-stage step limit (ps) |  | 400 | 400 | 200 | settling |
+| V-I current at the fitted lock point (µA) |  | 124.64 | 130.03 | 160.46 | settling |
+| K/f at the fitted lock point, through the V-I (1/V) |  | 0.5888 | 0.5506 | 0.4622 | settling |
+| Step measured at the first pumped edge (ps) | 100 ± 5 | 100.15 | 100.21 | 99.93 | settling |
+| Static phase error, `fb` leading (ps) | 80 (stretch) | 43.34 | 60.71 | 30.04 | settling |
+| Offset spread over the last 25 cycles (ps) | 5 | 0.72 | 1.08 | 0.81 | settling |
+| Mean `fb` period (ns) | 20 ± 0.002 | 20.000031 | 20.000042 | 20.000030 | settling |
+| Settling within 5 ps of the final offset (µs) |  | 0.86 | 0.90 | 1.04 | settling |
+| `up` and `dn` widths in lock (ps) |  | 232.19, 179.70 | 321.56, 242.84 | 169.42, 131.44 | settling |
+| Static phase error, the pump's part (ps) |  | +52.49 | +78.72 | +37.99 | settling |
+| Static phase error, the PFD's part (ps) |  | -95.85 | -139.44 | -68.04 | settling |
+| Small step measured from the settled offset (ps) | 15 ± 2 | 15.67 | 15.54 | 15.47 | settling |
+| Settling-stage step limit (ps) |  | 400 | 400 | 400 | settling |
 | `fb` edges in ten cycles | 10 | 10 | 10 | 10 | ten-cycle |
 | Ring cycles in each `fb` cycle | N | 18 | 20 | 16 | ten-cycle |
-| Start offset measured at the first pumped edge (ps) |  | -12.87 | -31.43 | 0.55 | ten-cycle |
-| Correction over ten cycles from a 30 ps larger offset (ps) |  | -44.7 | -31.2 | -18.9 | ten-cycle |
-| C1 change over ten cycles (µV) | same sign as the error | +27.2 | +44.0 | +81.4 | ten-cycle |
-| Preset trim from pump-off runs (mV) |  | -2.16 | -0.98 | -4.58 | ten-cycle |
-| Reference spur (dBc) | -35 | -68.3 | -65.2 | -70.3 | ten-cycle |
+| Preset trim from pump-off probes (mV) |  | -2.47 | -0.99 | -4.42 | ten-cycle |
+| `fb` period of the last probe (ns) | 20 within 2e-5 | 20.000112 | 19.999834 | 19.999666 | ten-cycle |
+| Start offset measured at the first pumped edge (ps) |  | -13.20 | -31.28 | 0.28 | ten-cycle |
+| Correction printed over ten cycles from a 30 ps larger offset (ps) |  | -27.91 | -31.43 | -28.04 | ten-cycle |
+| Pump-off drift over ten cycles that the probe predicts (ps) |  | +1.12 | -1.66 | -3.34 | ten-cycle |
+| Net correction, the drift removed (ps) |  | -29.03 | -29.77 | -24.69 | ten-cycle |
+| Error to the settled offset after ten cycles, the drift removed (ps) | within 2/3 of the start error | +1.11 | -0.34 | +5.62 | ten-cycle |
+| C1 change over ten cycles (µV) | same sign as the error | +53.82 | +44.15 | +63.21 | ten-cycle |
+| Reference spur (dBc) | -35 | -68.83 | -65.27 | -70.72 | ten-cycle |
 | Supply power (mW) | 20 at tt | 8.11 | 8.06 | 7.42 | ten-cycle |
-| Model against the settling run (% of the step) | 20 | 9.31 | 12.61 | 6.65 | model |
-| Bench CPU minutes, under the sign-off run's load |  | 17.9 | 18.4 | 19.3 |  |
+| Model against the settling run, 100 ps step (% of the step) | 20 | 10.19 | 14.98 | 8.34 | model |
+| Model against the settling run, 15 ps step (% of the step) |  | 11.52 | 19.66 | 6.40 | model |
+| Model's static phase error (ps) |  | -49.81 | -70.55 | -33.97 | model |
+| Bench CPU minutes |  | 24.58 | 30.77 | 28.54 |  |
 
-These figures come from the sign-off run of commit 2d54886 (`bash .ci/run` in a clean clone, schematic and model, with the stacked bias references, the larger top band and the duty trim). The trim adds about 1.3 mW to the supply power. With the stacked bias references the ff settling stage stops at the 400 ps step limit and runs at 200 ps (open: `bias_cascode_repair_loop`). Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The static phase error follows the pump's charge offset at zero phase error. The loop's pump-off probes still trim the transistor presets (open: `oscillator_sweep_offset`).
+The ten-cycle run starts where its pump-off probes put the transistor `fb` period within 2e-5 of 20 ns, so the ring on its own drifts at most 0.4 ps a cycle. From the second probe on the trim steps by the gain that the probes show, and it fails after five. tt and ff took three probes and ss two. The drift that the last probe's period predicts over the ten cycles is taken off the printed correction, and what remains of the error to the settled offset must fall to two thirds of its start, with C1 moving the way that shrinks it. `make loop-drift CORNER=..` runs the same bench with the ten-cycle deck once more with `cp_en` held low, as a check outside CI. Its command (`python3 -m hopquad.loop --drift-run`), run directly on the same commit, drifted +1.08, -2.75 and -0.41 ps at tt, ss and ff, where the probe predicted +1.12, -1.66 and -3.34 ps. Single `fb` periods of the ff rerun scatter by up to 0.3 ps, because the reference's edges kick the ring at a phase of their own, so a one-period probe predicts the ten-cycle drift to about 3 ps. That is well inside the 20 ps that the two-thirds rule allows here, and the net corrections of -24.7 to -29.8 ps are the loop's own.
+
+In lock `up` is wider than `dn` although `fb` leads. The settling run measures both pulses at mid supply over its lock window and splits the mean offset into two parts that add up to it. The pump's part is the width difference `up` - `dn` that the pump needs for zero net charge in a cycle (its switching charge and the mismatch of its currents and switches), +52.5 ps at tt, which alone would make `fb` lag. The PFD's part is the rest, the skew of the PFD's own paths from `ref` and `fb` to `up` and `dn`, which makes `up` come out 95.9 ps wider than the skew at its inputs: -95.9 ps at tt. So the static phase error comes from the PFD's paths, and the pump takes back about half of it. The split is taken at the PFD outputs' mid-supply crossings, so the pump's part also holds the switch drivers' thresholds.
+
+The small step starts from the settled offset of each loop, and the two are compared on the change from that offset, because the 100 ps comparison already holds the static offsets (the model settles at -49.81 ps at tt against the settling run's -43.34 ps). `model_error_small_pct` is printed only. The locked row `model_agreement` is the 100 ps step.
+
+Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). In the sign-off run of commit 2d54886 the ff settling stage stopped at the 400 ps step limit and ran at 200 ps with the stacked bias references (open: `bias_cascode_repair_loop`). In these runs it ran through at 400 ps at every corner, and why is not known. The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The loop's pump-off probes still trim the transistor presets (open: `oscillator_sweep_offset`).
 
 The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run outside CI on the final circuits: tt on commit 71849ce, ss and ff on commit 986e4b1, whose circuits are the same) agrees with the two-run form:
 
@@ -166,10 +186,10 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the `loop` bench at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about 15 CPU minutes. |
+| `make` | Runs the `loop` bench at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about 25 CPU minutes. |
 | `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the open items. This is what `.ci/run` calls, after it installs make, patch and the Python venv module. |
 
-Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make logic-netlist`, `make logic-edits`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
+Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make loop-drift CORNER=..` (the `loop` bench with a pump-off rerun of its ten-cycle deck, about 30 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make logic-netlist`, `make logic-edits`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
 
 Every bench runs at a corner of any name that a configuration adds, with the process, supply, temperature and passive corners that signoff exports for it. Run by hand, a bench takes `SIGNOFF_CORNER` (tt by default) from the table of tt, ss and ff, and `SIGNOFF_VDD` or `SIGNOFF_TEMP` moves one of those. Any other name needs `SIGNOFF_PROCESS`, `SIGNOFF_VDD` and `SIGNOFF_TEMP` as well, for example `SIGNOFF_CORNER=sf_hot SIGNOFF_PROCESS=sf SIGNOFF_VDD=1.14 SIGNOFF_TEMP=125 python3 -m hopquad.osc`, and without them the bench stops and names the missing ones.
 
@@ -262,7 +282,7 @@ The sign-off benches are command benches that `signoff` runs at each corner. Eac
 | Bench | What it runs |
 |---|---|
 | `osc` | All eight bands at five `vctrl` points (0.25 V, 0.38, 0.50 and 0.62·vdd, vdd - 0.25 V), with the ring loaded by `div2` and its tap buffers, and the monitor's XOR inputs as 8 fF on each tap (at tt and 125 °C six points moved by at most 0.008 % against the whole monitor, for about a quarter less CPU). Each point runs a 20 ns transient from its own operating point inside one ngspice process, and the frequency is measured over the last 12 ns; a point whose two half-windows differ by more than 0.05 % runs again for 40 ns and fails if they still differ, and a point with no operating point, or one that ngspice found only by its transient start, runs again alone under each of its solver options at `xbias.pb` nodesets 0.55, 0.60, 0.65, 0.70, 0.50 and 0.45 V below vdd in turn, and fails only when all of them fail. It prints the rows, K/f in the window and over the whole range, the margins of band 7's window top above 1000 MHz and band 0's window bottom below 800 MHz, and the drift at a fixed band between -40 and 125 °C. |
-| `loop` | The two-run form of the specification. The settling run has the behavioural ring and dividers, fitted at the corner to the bench's own oscillator sweep, with `refbuf`, `pfd`, `cp`, `lpf`, `vi`, `bias` and `wincomp` on transistors; it takes a reference step of 100 ps early, measured at the first pumped edge (the bench fails outside 100 ± 5 ps), and gives lock, static phase error and the transient for the model comparison. Ten reference cycles of the whole transistor loop, started at the settled voltage with 30 ps more offset, must show 10 `fb` edges of exactly N ring cycles, a shrinking error and C1 charged the right way, and give spur and power. `locked` is 1 only when both runs pass. The settling stage (probe, align runs and main run, at one step limit) runs with a 400 ps step limit and then, if ngspice stops on a too small step, with `gmin=1e-15`, then at 200 ps with each option set; it prints the step limit it took. It then runs the model from the same preset and step. N is 18 at tt, 20 at ss and 16 at ff. |
+| `loop` | The two-run form of the specification. The settling run has the behavioural ring and dividers, with `refbuf`, `pfd`, `cp`, `lpf`, `vi`, `bias` and `wincomp` on transistors and the band DAC and replica bias as the V-I's load. The ring follows the V-I's output current, read in a 0 V source, on a curve fitted at the corner to the bench's own oscillator sweep, with the current at each swept `vctrl` from a DC run of the settling circuit with the pump off (`benches/loop_vi.sp`); the run fails when the current leaves the fitted span. It takes a reference step of 100 ps early, measured at the first pumped edge (the bench fails outside 100 ± 5 ps), which gives lock, the static phase error and its split between the pump and the PFD, and the transient for the model comparison, and then a 15 ps step from lock for the small-step comparison. Ten reference cycles of the whole transistor loop, started at the settled voltage with 30 ps more offset once pump-off probes have put the `fb` period within 2e-5 of 20 ns, must show 10 `fb` edges of exactly N ring cycles, an error that shrinks to two thirds once the drift that the last probe predicts is removed, and C1 charged the right way, and give spur and power. `locked` is 1 only when both runs pass. The settling stage (probe, align runs and main run, at one step limit) runs with a 400 ps step limit and then, if ngspice stops on a too small step, with `gmin=1e-15`, then at 200 ps with each option set; it prints the step limit it took. It then runs the model from the same preset on both steps. N is 18 at tt, 20 at ss and 16 at ff. |
 | `model` | Fits the model at the corner and temperature (oscillator curves at -40, 27 and 125 °C for the bands that N = 16, 18 and 20 reach, the pump's currents and charge offset, the filter, the window) and runs it with the RTL: bandwidth and peaking for each N with the band picked at this temperature end and at the other, calibration from reset, a temperature ramp from -40 to 125 °C and back judged from the phase error, and lock time from a 2 % frequency error. |
 | `jitter` | The ring's impulse sensitivity from 20 charge kicks of 2 fC against an unkicked copy, device noise from `.noise` at 12 frozen states across the ring cycle, and `.noise` of the control path, pump, filter resistor, reference buffer and dividers, combined through the linear loop from 10 kHz to 25 MHz. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. |
 | `iq` | `div2` driven by the transistor ring and its duty buffers, with `divn`, the monitor's tap load (8 fF a tap) and one `sg13g2_inv_8` input plus 20 fF on each output. Each N runs 30 ns from its own operating point, starting at the corner's lock point without mismatch from `benches/iq_points.txt` (written by `make iq-table`), and runs again from the frequency it read, at most twice, while `ck` is more than 1.5 % off target; a corner that the table does not hold searches the band with the sample's own probes. A point without an operating point runs again alone on the oscillator sweep's `xbias.pb` nodeset ladder. It measures the quadrature error at the loaded outputs over three I cycles after 20 ns. The locked row runs 16 mismatch samples at each corner. |

@@ -383,3 +383,11 @@ At a corner outside CI's three, two `osc` points stopped on "Timestep too small"
 ## make model missed its own header
 
 `make model CORNER=tt TEMP=125` stopped without `build/model/tt_125/header.spice`, because the folder that make passed was relative and ngspice runs inside it. `Setup` now resolves the run folder and signoff's files once, so every path in a deck is absolute.
+
+## The settling run's V-I drove nothing
+
+The settling run listed `vi` among its transistor blocks, but the V-I fed only the band DAC and the replica bias, whose outputs went nowhere, and the behavioural ring read `v(vctrl)`. The V-I's own transfer and dynamics were therefore not in that loop. The ring now follows the V-I's output current through a 0 V sense source, on a curve of frequency against that current. The curve pairs the bench's own sweep frequencies with the current at each swept `vctrl` from a DC run of the settling circuit with the pump off. At tt the lock voltage and K/f came out as before (0.52936 V, 0.5888/V) and the static phase error moved from 43.41 to 43.34 ps.
+
+## The ten-cycle correction held the ring's free drift
+
+The ten-cycle run started where a pump-off probe put the transistor `fb` period within 2e-4 of 20 ns, so the ring could drift up to 4 ps a cycle on its own, and the verdict judged that drift as the loop's correction. At ff a rerun with `cp_en` held low moved 21.2 ps of the printed -40.14 ps. The tolerance is now 2e-5, the probes take a secant step and may run five times, and the drift that the last probe's period predicts is taken off before the correction is judged. The prediction is good to a few ps only. A pump-off rerun of the ten-cycle deck (`make loop-drift`'s command) drifted +1.08, -2.75 and -0.41 ps at tt, ss and ff where the probe predicted +1.12, -1.66 and -3.34 ps, because single `fb` periods scatter by up to 0.3 ps with the reference's timing against the ring. The net corrections are -29.0, -29.8 and -24.7 ps.
