@@ -28,13 +28,28 @@ NOMINAL = ROOT / "model" / "nominal.params"
 LOW_SUPPLY = ROOT / "model" / "low_supply.params"
 LOW_VDD = 1.14
 
-SCALARS = ("vdd", "pfd_reset", "pump_gain", "filter_r", "filter_c1", "filter_c2", "preset_r", "vmid",
+SCALARS = ("vdd", "pfd_reset", "skew_vctrl", "filter_r", "filter_c1", "filter_c2", "preset_r", "vmid",
            "hi_on", "hi_off", "lo_on", "lo_off", "fixed_share", "ring_exponent", "fixed_tau_slow", "fixed_tau_fast")
 OPTIONAL = ("monitor_skew_deg", "monitor_offset_deg")
 
 # skews of the pump's gain run, as shares of its DC offset, and their least spread
 GAIN_SHARES = (0.6, 0.8)
 GAIN_SPAN = 10e-12
+
+# The pump's charge table spans these skews around its estimated zero-charge
+# point, which sat at 0.85 of the DC offset at tt, and so holds the 100 ps and
+# the 10 to 20 ps steps from lock and their overshoot. The model goes on with
+# the DC currents beyond the table, where acquisition takes the skew.
+TABLE_SKEWS = tuple(d * 1e-12 for d in (-150, -100, -65, -40, -25, -12, 0, 12, 25, 40, 65, 100, 150))
+BALANCE_SHARE = 0.85
+STEP_SPAN = 100e-12
+
+# Each table skew holds two cycles and counts the second, after three settling
+# levels at the first skew. At tt the charge of the first cycle after a skew
+# change came within 1e-5 fC of the later ones, while the replica took three
+# cycles to settle from the run's start.
+TABLE_HOLD = 2
+TABLE_SETTLE = 3
 
 # Design values of the ring's fixed-share lag, until a ring bench measures them.
 # The share is the fixed half's part of a cell tail at the tt lock point, and the
@@ -87,6 +102,8 @@ def write_params(path, params, title):
         lines.append(f"pump {v:.6g} {up:.9g} {down:.9g}")
     for v, q in params["offset"]:
         lines.append(f"offset {v:.6g} {q:.9g}")
+    for skew, q in params["skew"]:
+        lines.append(f"skew {skew:.6e} {q:.9g}")
     for (band, temp), points in sorted(params["curves"].items(), key=lambda item: (item[0][1], item[0][0])):
         for v, f in points:
             lines.append(f"curve {band} {temp:g} {v:.6g} {f:.9g}")
@@ -100,9 +117,9 @@ def read_params(path):
         text = path.read_text()
     except OSError as exc:
         raise ModelError(f"{path}: cannot read ({exc.strerror})") from None
-    params = {"pump": [], "offset": [], "curves": {}}
+    params = {"pump": [], "offset": [], "skew": [], "curves": {}}
     sizes = {key: 1 for key in SCALARS + OPTIONAL}
-    sizes.update({"pump": 3, "offset": 2, "curve": 4})
+    sizes.update({"pump": 3, "offset": 2, "skew": 2, "curve": 4})
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
@@ -122,6 +139,8 @@ def read_params(path):
             params["pump"].append(tuple(numbers))
         elif key == "offset":
             params["offset"].append(tuple(numbers))
+        elif key == "skew":
+            params["skew"].append(tuple(numbers))
         elif key == "curve":
             band = int(numbers[0])
             if band != numbers[0] or not 0 <= band < 8:
@@ -138,12 +157,16 @@ def read_params(path):
         raise ModelError(f"{path}: no {', '.join(missing)}")
     if len(params["pump"]) < 2 or not params["offset"] or not params["curves"]:
         raise ModelError(f"{path}: needs two pump points, an offset point and a tuning curve")
-    tables = [("pump", params["pump"]), ("offset", params["offset"])]
+    tables = [("pump", params["pump"]), ("offset", params["offset"]), ("skew", params["skew"])]
     tables += [(f"band {band} at {temp:g} C", points) for (band, temp), points in params["curves"].items()]
     for name, rows in tables:
         volts = [row[0] for row in rows]
         if any(b <= a for a, b in zip(volts, volts[1:])):
-            raise ModelError(f"{path}: {name} points must rise in vctrl")
+            raise ModelError(f"{path}: {name} points must rise in {'skew' if name == 'skew' else 'vctrl'}")
+    try:
+        pump.skew_table([{"skew": skew, "charge": q} for skew, q in params["skew"]])
+    except pump.PumpError as exc:
+        raise ModelError(f"{path}: skew table: {exc}") from None
     return params
 
 
@@ -231,12 +254,30 @@ def curves_from(found, temp):
 
 # Block measurements
 
-def block_params(setup, offset_levels, report=True, fb_edge=FB_EDGE, step_span=None):
+def table_gain(params, low, high):
+    """Mean slope of the skew table from skew low to high, over the DC up current at skew_vctrl."""
+    volts, up, down = zip(*params["pump"])
+    level = params["skew_vctrl"]
+    current_up, current_down = (float(np.interp(level, volts, values)) for values in (up, down))
+    charge = lambda skew: pump.table_charge(params["skew"], skew, current_up, current_down)
+    return (charge(high) - charge(low)) / (high - low) / current_up
+
+
+def pump_gains(params):
+    """Zero-charge skew and the table's gains: local there, local at zero skew, and
+    the mean over STEP_SPAN above the zero-charge point."""
+    balance = pump.table_crossing(params["skew"])
+    half = GAIN_SPAN / 2
+    return {"balance": balance, "local": table_gain(params, balance - half, balance + half),
+            "zero_skew": table_gain(params, -half, half), "step": table_gain(params, balance, balance + STEP_SPAN)}
+
+
+def block_params(setup, offset_levels, report=True, fb_edge=FB_EDGE):
     """Pump, filter, window and preset values at the corner and the run's temperature.
 
     The pump runs drive fb with the divider's rise time fb_edge in s. The pump
-    gain is the local one at the zero-charge point, or with step_span in s the
-    mean over that span above it.
+    is the table of its net charge against skew at the middle offset level,
+    with the charge at zero skew at each level.
     """
     show = print if report else (lambda text: None)
     progress("pump currents")
@@ -255,37 +296,37 @@ def block_params(setup, offset_levels, report=True, fb_edge=FB_EDGE, step_span=N
                  f"ref-to-fb skew {row['skew'] * 1e12:.2f} ps")
     reset = float(np.mean([(row["up_width"] + row["dn_width"]) / 2 for row in offsets]))
 
-    # The loop settles where the net charge is zero, not at zero skew, and the
-    # switches deliver 1.3 to 1.7 times their DC current per ps there. The DC
-    # current puts that point too far out, so the two skews sit at 0.6 and 0.8
-    # of it, which bracketed it at ss.
-    progress("pump gain around its zero-charge point")
+    # measure the charge table around the estimated zero-charge point
     middle = offsets[len(offsets) // 2]
-    skews = sorted(-middle["offset"] * share for share in GAIN_SHARES)
-    if skews[1] - skews[0] < GAIN_SPAN:
-        skews = [skews[0] - GAIN_SPAN / 2, skews[1] + GAIN_SPAN / 2]
-    if step_span:
-        skews.append(sum(skews) / 2 + step_span)
-    charges = pump.skew_charges(setup, middle["vctrl"], skews, fb_edge=fb_edge, delay=delay)
-    measured = [row["skew"] for row in charges[:2]], [row["charge"] for row in charges[:2]]
-    current = up_at(middle["vctrl"])
-    balance = pump.zero_charge_skew(*measured)
+    level = middle["vctrl"]
+    centre = -BALANCE_SHARE * middle["offset"]
+    progress(f"pump charge against skew at {level:.3f} V, {len(TABLE_SKEWS)} skews around "
+             f"{centre * 1e12:.1f} ps")
+    rows = pump.skew_charges(setup, level, [centre + skew for skew in TABLE_SKEWS], fb_edge=fb_edge, delay=delay,
+                             hold=TABLE_HOLD, counted=1, settle=TABLE_SETTLE)
+    table = pump.skew_table(rows)
+    for skew, charge in table:
+        progress(f"skew {skew * 1e12:+8.2f} ps: {charge * 1e15:+.4f} fC")
 
-    # The gain falls to about the DC current where up is the longer pulse, so a
-    # large step takes the mean gain from the zero-charge point to its far end.
-    if step_span:
-        far = charges[2]
-        gain = pump.pulsed_gain([balance, far["skew"]], [0.0, far["charge"]], current)
-    else:
-        gain = pump.pulsed_gain(*measured, current)
-    show(f"pump_gain = {gain:.4f}")
-    show(f"pump_balance_ps = {balance * 1e12:.2f}")
-
-    # Shift the charges at zero phase error onto the line through the
-    # zero-charge point, so the model settles where the pump does.
-    shift = -gain * current * balance - middle["charge"]
+    # Move the charges at zero skew by one amount, so that the middle level's
+    # equals the table's at zero skew and a cycle at that level carries the
+    # table's charge.
+    at_zero = pump.table_charge(table, 0.0, up_at(level), float(np.interp(level, volts, down)))
+    shift = at_zero - middle["charge"]
     for row in offsets:
         row["charge"] += shift
+
+    params = {"vdd": setup.vdd, "pfd_reset": reset, "skew_vctrl": level, "skew": table, "pump": pump_rows,
+              "offset": [(row["vctrl"], row["charge"]) for row in offsets]}
+    gains = pump_gains(params)
+    params["pump_gain"] = gains["local"]
+    show(f"pump_gain = {gains['local']:.4f}")
+    show(f"pump_gain_zero_skew = {gains['zero_skew']:.4f}")
+    show(f"pump_gain_step_100ps = {gains['step']:.4f}")
+    show(f"pump_balance_ps = {gains['balance'] * 1e12:.2f}")
+    progress(f"pump gain {gains['local']:.4f} at the zero-charge point, {gains['zero_skew']:.4f} at zero skew, "
+             f"{gains['step']:.4f} over {STEP_SPAN * 1e12:.0f} ps above the zero-charge point, "
+             f"at {setup.temp:g} C")
 
     progress("filter and control node")
     lpf = pump.filter_values(setup, 0.5 * setup.vdd)
@@ -296,9 +337,7 @@ def block_params(setup, offset_levels, report=True, fb_edge=FB_EDGE, step_span=N
     progress("window and preset")
     window = pump.window(setup)
     preset = pump.preset(setup)
-    params = {"vdd": setup.vdd, "pfd_reset": reset, "pump_gain": gain, "filter_r": lpf["r"], "filter_c1": lpf["c1"],
-              "filter_c2": lpf["c2"], "pump": pump_rows,
-              "offset": [(row["vctrl"], row["charge"]) for row in offsets]}
+    params.update({"filter_r": lpf["r"], "filter_c1": lpf["c1"], "filter_c2": lpf["c2"]})
     params.update(window)
     params.update(preset)
     params.update(RING_LAG)
@@ -587,6 +626,20 @@ def lock_point(curves, band, temp, n):
     return curve_voltage(points, n * F_REF)
 
 
+def curve_gain(points, v, dv=1e-3):
+    """K/f in 1/V of a tuning curve at v, as the model interpolates it."""
+    return math.log(curve_frequency(points, v + dv) / curve_frequency(points, v - dv)) / (2 * dv)
+
+
+def table_cover(params, offsets, name):
+    """Say whether the skews of a run stay inside the pump's skew table."""
+    low, high = params["skew"][0][0], params["skew"][-1][0]
+    least, most = float(np.min(offsets)), float(np.max(offsets))
+    where = "inside" if low <= least and most <= high else "beyond"
+    progress(f"{name}: skews {least * 1e12:.1f} to {most * 1e12:.1f} ps, {where} the table's "
+             f"{low * 1e12:.1f} to {high * 1e12:.1f} ps")
+
+
 def bandwidth_case(runner, curves, band, n, temp, name):
     vlock = lock_point(curves, band, temp, n)
     times, offsets, stepped = stepped_run(runner, band, n, vlock, temp, SMALL_STEP, SETTLE, RECORD, name)
@@ -594,6 +647,7 @@ def bandwidth_case(runner, curves, band, n, temp, name):
     if slips:
         raise ModelError(f"{name}: {slips} cycle slips in the bandwidth run")
     start = stepped - 20
+    table_cover(runner.params, offsets[start:], name)
     transfer = step_transfer(offsets[start:], SMALL_STEP, 20)
     bandwidth, peaking = bandwidth_peaking(transfer)
     return vlock, bandwidth, peaking
@@ -611,13 +665,18 @@ def lock_time_case(runner, curves, band, n, temp, name):
     return worst
 
 
+# block fits of phase_step within one bench run, by run folder, corner and preset
+FITTED = {}
+
+
 def phase_step(setup, band, n, vlock, step_s, stop_s, curve=None, fb_edge=FB_EDGE):
     """Model response to a reference phase step, for the loop bench's comparison.
 
     Fits the model at setup's corner and temperature (the preset band's curve
-    near vlock unless curve gives (vctrl, Hz) points, the pump's currents and
-    its charge at zero phase error and its gain over the step at vlock with fb
-    rising in fb_edge, the filter, window and preset),
+    near vlock unless curve gives (vctrl, Hz) points, the pump's currents, its
+    charge at zero phase error and its charge table against skew at vlock with
+    fb rising in fb_edge, the filter, window and preset), the same pump model
+    for every step,
     presets C1 and C2 to vlock, lines the reference up with fb, and delays
     the reference by step_s from its first pumped edge on. Returns the ref
     times (0 at the first stepped edge) and the offsets t_fb - t_ref at each
@@ -626,7 +685,15 @@ def phase_step(setup, band, n, vlock, step_s, stop_s, curve=None, fb_edge=FB_EDG
     # work in a folder of its own inside the caller's
     own = copy.copy(setup)
     own.dir = spice.prepare(setup.dir / "model_step")
-    params = block_params(own, [round(vlock, 5)], report=False, fb_edge=fb_edge, step_span=abs(step_s))
+
+    # Fit the blocks once for all steps from one preset, so that a second step
+    # costs the loop bench no block runs and both steps see one pump model.
+    key = (str(own.dir), setup.corner, setup.vdd, setup.temp, round(vlock, 5), fb_edge)
+    if key not in FITTED:
+        FITTED[key] = block_params(own, [round(vlock, 5)], report=False, fb_edge=fb_edge)
+    else:
+        progress("the blocks of this preset are fitted already")
+    params = copy.deepcopy(FITTED[key])
     if curve is None:
         points = [(band, round(vlock + dv, 5)) for dv in (-0.05, 0.0, 0.05)]
         found = sweep(own, own.temp, points, "curve")
@@ -638,9 +705,11 @@ def phase_step(setup, band, n, vlock, step_s, stop_s, curve=None, fb_edge=FB_EDG
     title = (f"hopquad model parameters, written by hopquad.model.phase_step at {setup.corner}, "
              f"{setup.vdd:g} V, {setup.temp:g} C")
     runner = Runner(own.dir, params, title)
-    times, offsets, _ = stepped_run(runner, band, n, vlock, own.temp, step_s, 0.0, stop_s, "step")
+    name = f"step_{'late' if step_s > 0 else 'early'}_{abs(step_s) * 1e12:.0f}ps"
+    times, offsets, _ = stepped_run(runner, band, n, vlock, own.temp, step_s, 0.0, stop_s, name)
     times = times - step_s
     keep = times <= stop_s
+    table_cover(params, offsets[keep], name)
     return times[keep], offsets[keep]
 
 
@@ -793,7 +862,81 @@ def drift_row(runner, store, n):
     print(f"drift_locked = {held}")
 
 
+def read_step_case(path):
+    """A settling run of the loop bench: its preset, step, fb edge, curve points and offsets."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise ModelError(f"{path}: cannot read ({exc.strerror})") from None
+    case = {"curve": [], "offsets": []}
+    scalars = {"band": int, "n": int, "vlock": float, "step_ps": float, "fb_edge_ps": float, "stop_us": float}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        key, values = words[0], words[1:]
+        try:
+            if key == "corner" and len(values) == 1:
+                case["corner"] = values[0]
+            elif key in scalars and len(values) == 1:
+                case[key] = scalars[key](values[0])
+            elif key == "curve" and len(values) == 2:
+                case["curve"].append((float(values[0]), float(values[1])))
+            elif key == "offset" and len(values) == 2:
+                case["offsets"].append((float(values[0]), float(values[1])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise ModelError(f"{path}:{number}: garbled line {line.strip()!r}") from None
+    missing = [key for key in ["corner", *scalars] if key not in case]
+    if missing or len(case["curve"]) < 2 or len(case["offsets"]) < 50:
+        raise ModelError(f"{path}: needs {', '.join(missing) or 'two curve points and 50 offsets'}")
+    case["offsets"] = np.array(case["offsets"])
+    return case
+
+
+def settled_shape(times, offsets, step, tail=25):
+    """Offsets less their settled value over the last tail cycles, as shares of the step."""
+    offsets = np.asarray(offsets, dtype=float)
+    return np.asarray(times, dtype=float), (offsets - np.mean(offsets[-tail:])) / step
+
+
+def compare_case(path, small_step=SMALL_STEP * 1.5):
+    """Model against a committed settling run on its 100 ps step, and the model's own
+    response to a small step from the same preset, both with one pump model."""
+    case = read_step_case(path)
+    setup = Setup("model")
+    if setup.corner != case["corner"]:
+        raise ModelError(f"{path} is a run at {case['corner']}, this one is at {setup.corner}")
+    step = case["step_ps"] * 1e-12
+    stop = case["stop_us"] * 1e-6
+    progress(f"model against {path.name}: band {case['band']}, N = {case['n']}, preset {case['vlock']:.5f} V, "
+             f"reference {case['step_ps']:.2f} ps early")
+    arguments = (setup, case["band"], case["n"], case["vlock"])
+    options = {"curve": case["curve"], "fb_edge": case["fb_edge_ps"] * 1e-12}
+    times, offsets = phase_step(*arguments, -step, stop, **options)
+    measured = case["offsets"]
+    error = measure.step_difference_pct(measured[:, 0], measured[:, 1], times, offsets, step)
+    print(f"case_model_error_pct = {error:.2f}")
+
+    # The small step runs the same fitted pump, so the two model responses differ
+    # only by the pump's charge against skew.
+    small_times, small_offsets = phase_step(*arguments, -small_step, stop, **options)
+    large = settled_shape(times, offsets, step)
+    small = settled_shape(small_times, small_offsets, small_step)
+    start = [int(np.searchsorted(large[0], -PERIOD / 4)), int(np.searchsorted(small[0], -PERIOD / 4))]
+    count = min(large[1].size - start[0], small[1].size - start[1])
+    difference = np.max(np.abs(large[1][start[0]:start[0] + count] - small[1][start[1]:start[1] + count]))
+    progress(f"model's {small_step * 1e12:.0f} ps step against its {step * 1e12:.0f} ps step, each as a share "
+             f"of its own step, over {count} cycles")
+    print(f"case_step_shape_pct = {difference * 100:.2f}")
+    return 0
+
+
 def main(argv):
+    if "--compare" in argv:
+        return compare_case(Path(argv[argv.index("--compare") + 1]))
     if "--nominal" in argv:
         return nominal()
     if "--low-supply" in argv:
@@ -850,7 +993,10 @@ def main(argv):
                 except (ModelError, measure.MeasureError) as exc:
                     failed.append(f"bandwidth, N = {n}, band picked at {source:g} C: {exc}")
                     continue
-                progress(f"N = {n} at {temp:g} C, band {band} picked at {source:g} C, vctrl {vlock:.4f} V")
+                kf = curve_gain(params["curves"][(band, temp)], vlock)
+                progress(f"N = {n} at {temp:g} C, band {band} picked at {source:g} C, vctrl {vlock:.4f} V, "
+                         f"K/f {kf:.4f}/V, pump gain {params['pump_gain']:.4f}")
+                print(f"kf_per_v = {kf:.4f}")
                 print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
                 print(f"peaking_db = {peaking:.3f}")
 

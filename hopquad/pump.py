@@ -254,10 +254,11 @@ def pulse_widths(time, wave, level, start, stop):
     return np.array(widths)
 
 
-def _pump_run(setup, rising, skews, control, stop, save, header, name, fb_edge=None, delay=0.0):
+def _pump_run(setup, rising, skews, control, stop, save, header, name, fb_edge=None, delay=0.0,
+              hold=HOLD_CYCLES):
     """Run the detector and pump on the given reference edges and return the checked record."""
     body = OFFSET.format(bias=BIAS, ref_pwl=clock_pwl(rising, setup.vdd, stop),
-                         fb=feedback(setup, rising, skews, stop, fb_edge, delay), half=setup.vdd / 2,
+                         fb=feedback(setup, rising, skews, stop, fb_edge, delay, hold=hold), half=setup.vdd / 2,
                          control=control, vdd=setup.vdd)
     body += ".option method=trap\n"
     lines = [f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p",
@@ -269,11 +270,12 @@ def _pump_run(setup, rising, skews, control, stop, save, header, name, fb_edge=N
     return waves
 
 
-def _offset_run(setup, levels, skews, save, header, name, fb_edge, delay):
+def _offset_run(setup, levels, skews, save, header, name, fb_edge, delay, hold=HOLD_CYCLES,
+                counted=COUNTED_CYCLES):
     """Run the offset schedule with one fb skew a level, and return its windows and waves."""
-    rising, control, windows = offset_schedule(levels)
+    rising, control, windows = offset_schedule(levels, hold=hold, counted=counted)
     stop = windows[-1][1] + PERIOD / 4
-    return windows, _pump_run(setup, rising, skews, control, stop, save, header, name, fb_edge, delay)
+    return windows, _pump_run(setup, rising, skews, control, stop, save, header, name, fb_edge, delay, hold)
 
 
 def charge_offset(setup, levels, up_current, header=None, name="pump_offset", fb_edge=None, delay=0.0):
@@ -313,16 +315,21 @@ def charge_offset(setup, levels, up_current, header=None, name="pump_offset", fb
     return results
 
 
-def skew_charges(setup, level, skews, header=None, name="pump_skews", fb_edge=None, delay=0.0):
+def skew_charges(setup, level, skews, header=None, name="pump_skews", fb_edge=None, delay=0.0,
+                 hold=HOLD_CYCLES, counted=COUNTED_CYCLES, settle=0):
     """Net pump charge a cycle at one vctrl level for each applied fb-minus-ref skew.
 
-    Each skew holds for the same cycles as a level of charge_offset, and the
-    skew that counts is the one measured at the detector's inputs. Returns a
-    list of dicts with the measured skew in s and the charge in C a cycle
-    (positive into vctrl).
+    Each skew holds for hold cycles, as a level of charge_offset does unless
+    told otherwise, after settle more levels at the first skew, and the skew
+    that counts is the one measured at the detector's inputs. Returns a list
+    of dicts with the measured skew in s and the charge in C a cycle (positive
+    into vctrl), one for each of skews.
     """
+    if settle < 0 or not skews:
+        raise PumpError("need skews and no negative count of settling levels")
+    skews = [skews[0]] * settle + list(skews)
     windows, waves = _offset_run(setup, [level] * len(skews), skews, ["v(ref)", "v(fb)", "i(vctrl)"],
-                                 header, name, fb_edge, delay)
+                                 header, name, fb_edge, delay, hold, counted)
     time = waves["time"]
 
     half = setup.vdd / 2
@@ -338,7 +345,7 @@ def skew_charges(setup, level, skews, header=None, name="pump_skews", fb_edge=No
         cycles = (end - start) / PERIOD
         results.append({"skew": float(np.mean(partners - ref)),
                         "charge": charge(time, waves["i(vctrl)"], start, end) / cycles})
-    return results
+    return results[settle:]
 
 
 def _skew_charge_arrays(skews, charges):
@@ -369,6 +376,48 @@ def zero_charge_skew(skews, charges):
     if slope <= 0:
         raise PumpError("net charge does not rise with skew")
     return float(-intercept / slope)
+
+
+def skew_table(rows):
+    """(skew, charge) points of skew_charges rows, in rising skew.
+
+    The net charge must rise with skew over the whole table and the table must
+    span zero skew, because the model takes the zero-error charge there.
+    """
+    if len(rows) < 2:
+        raise PumpError(f"a skew table needs two or more points, got {len(rows)}")
+    table = sorted((float(row["skew"]), float(row["charge"])) for row in rows)
+    skews, charges = _skew_charge_arrays(*zip(*table))
+    if np.any(np.diff(skews) <= 0):
+        raise PumpError("two table points share one skew")
+    if np.any(np.diff(charges) <= 0):
+        falls = int(np.flatnonzero(np.diff(charges) <= 0)[0])
+        raise PumpError(f"net charge does not rise with skew between {skews[falls] * 1e12:.1f} and "
+                        f"{skews[falls + 1] * 1e12:.1f} ps")
+    if not skews[0] < 0 < skews[-1]:
+        raise PumpError(f"skew table from {skews[0] * 1e12:.1f} to {skews[-1] * 1e12:.1f} ps does not span zero")
+    return table
+
+
+def table_charge(table, skew, up_current, down_current):
+    """Net charge a cycle at skew from a skew table, extended beyond its ends
+    with the DC up current above and the DC down current below."""
+    skews, charges = np.array(table, dtype=float).T
+    if skew > skews[-1]:
+        return float(charges[-1] + up_current * (skew - skews[-1]))
+    if skew < skews[0]:
+        return float(charges[0] + down_current * (skew - skews[0]))
+    return float(np.interp(skew, skews, charges))
+
+
+def table_crossing(table):
+    """Skew in s where the table's charge crosses zero, by linear interpolation."""
+    skews, charges = np.array(table, dtype=float).T
+    if not charges[0] < 0 < charges[-1]:
+        raise PumpError(f"net charge runs from {charges[0]:g} to {charges[-1]:g} C and does not cross zero")
+    above = int(np.flatnonzero(charges > 0)[0])
+    (s0, q0), (s1, q1) = table[above - 1], table[above]
+    return float(s0 - q0 * (s1 - s0) / (q1 - q0))
 
 
 def fit_filter(freqs, impedance, taus=None):

@@ -1,6 +1,6 @@
 # real-number model
 
-.PHONY: model model-nominal model-test
+.PHONY: model model-nominal model-test model-compare
 
 # model bench at one corner and temperature, for example make model CORNER=ss TEMP=-40
 CORNER ?= tt
@@ -16,3 +16,7 @@ model-nominal:
 
 model-test:
 	$(PYTHON) -m pytest -q tests/test_model.py tests/test_pump.py
+
+# model against the committed tt settling run of the loop bench, on its 100 ps step and a 15 ps step
+model-compare:
+	env -u TEMP SIGNOFF_CORNER=tt SIGNOFF_DIR=$(CURDIR)/build/model/compare_tt $(PYTHON) -m hopquad.model --compare tests/cases/loop/settling_tt.txt

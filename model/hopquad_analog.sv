@@ -12,17 +12,19 @@ package hopquad_model;
   // block values, SI units
   real vdd;
   real pfd_reset;
-  real pump_gain;
+  real skew_vctrl;
   real filter_r, filter_c1, filter_c2;
   real preset_r, vmid;
   real hi_on, hi_off, lo_on, lo_off;
   real monitor_skew_deg, monitor_offset_deg;
   real fixed_share, ring_exponent, fixed_tau_slow, fixed_tau_fast;
 
-  // pump currents and net charge at zero phase error against vctrl
-  int pump_count, offset_count;
+  // pump currents and net charge at zero phase error against vctrl, and net
+  // charge against the ref-to-fb skew at skew_vctrl
+  int pump_count, offset_count, skew_count;
   real pump_v[TABLE], pump_up[TABLE], pump_down[TABLE];
   real offset_v[TABLE], offset_q[TABLE];
+  real skew_s[TABLE], skew_q[TABLE];
 
   // tuning curve of each band at each fitted temperature
   int temp_count;
@@ -66,7 +68,7 @@ package hopquad_model;
       if ($sscanf(line, "%s", key) != 1 || key.len() == 0 || key[0] == "#") continue;
       if (key == "vdd") begin fields = $sscanf(line, "%s %f", key, vdd); seen[0] = 1; end
       else if (key == "pfd_reset") begin fields = $sscanf(line, "%s %f", key, pfd_reset); seen[1] = 1; end
-      else if (key == "pump_gain") begin fields = $sscanf(line, "%s %f", key, pump_gain); seen[11] = 1; end
+      else if (key == "skew_vctrl") begin fields = $sscanf(line, "%s %f", key, skew_vctrl); seen[11] = 1; end
       else if (key == "filter_r") begin fields = $sscanf(line, "%s %f", key, filter_r); seen[2] = 1; end
       else if (key == "filter_c1") begin fields = $sscanf(line, "%s %f", key, filter_c1); seen[3] = 1; end
       else if (key == "filter_c2") begin fields = $sscanf(line, "%s %f", key, filter_c2); seen[4] = 1; end
@@ -97,6 +99,13 @@ package hopquad_model;
         offset_q[offset_count] = b;
         offset_count++;
       end
+      else if (key == "skew") begin
+        fields = $sscanf(line, "%s %f %f", key, a, b) - 1;
+        if (skew_count == TABLE) $fatal(1, "hopquad_model: over %0d skew points", TABLE);
+        skew_s[skew_count] = a;
+        skew_q[skew_count] = b;
+        skew_count++;
+      end
       else if (key == "curve") begin
         fields = $sscanf(line, "%s %d %f %f %f", key, band, a, b, c) - 3;
         if (band < 0 || band >= BANDS) $fatal(1, "hopquad_model: line %0d: no band %0d", line_number, band);
@@ -116,7 +125,7 @@ package hopquad_model;
     // check what was read
     require(seen[0], "vdd");
     require(seen[1], "pfd_reset");
-    require(seen[11], "pump_gain");
+    require(seen[11], "skew_vctrl");
     require(seen[2] && seen[3] && seen[4], "filter values");
     require(seen[5] && seen[6], "preset values");
     require(seen[7] && seen[8] && seen[9] && seen[10], "window thresholds");
@@ -126,6 +135,9 @@ package hopquad_model;
       $fatal(1, "hopquad_model: ring lag values out of range");
     require(pump_count >= 2, "pump table");
     require(offset_count >= 1, "offset table");
+    require(skew_count >= 2, "skew table");
+    if (skew_s[0] >= 0.0 || skew_s[skew_count - 1] <= 0.0)
+      $fatal(1, "hopquad_model: skew table does not span zero skew");
     require(temp_count >= 1, "tuning curve");
     check_rising();
     order_temperatures();
@@ -149,6 +161,9 @@ package hopquad_model;
       if (pump_v[k] <= pump_v[k - 1]) $fatal(1, "hopquad_model: pump points must rise in vctrl");
     for (int k = 1; k < offset_count; k++)
       if (offset_v[k] <= offset_v[k - 1]) $fatal(1, "hopquad_model: offset points must rise in vctrl");
+    for (int k = 1; k < skew_count; k++)
+      if (skew_s[k] <= skew_s[k - 1] || skew_q[k] <= skew_q[k - 1])
+        $fatal(1, "hopquad_model: skew points must rise in skew and in charge");
     for (int band = 0; band < BANDS; band++)
       for (int t = 0; t < temp_count; t++)
         for (int k = 1; k < curve_count[band][t]; k++)
@@ -156,28 +171,73 @@ package hopquad_model;
             $fatal(1, "hopquad_model: band %0d curve points must rise in vctrl", band);
   endfunction
 
-  // Pump currents hold their end values outside the table
+  // Pump currents hold their end values outside the table and never reverse
   function automatic real pump_current(real v, bit down);
     int k;
-    real share;
-    if (v <= pump_v[0]) return down ? pump_down[0] : pump_up[0];
-    if (v >= pump_v[pump_count - 1]) return down ? pump_down[pump_count - 1] : pump_up[pump_count - 1];
-    k = 1;
-    while (pump_v[k] < v) k++;
-    share = (v - pump_v[k - 1]) / (pump_v[k] - pump_v[k - 1]);
-    if (down) return pump_down[k - 1] + share * (pump_down[k] - pump_down[k - 1]);
-    return pump_up[k - 1] + share * (pump_up[k] - pump_up[k - 1]);
+    real share, found;
+    if (v <= pump_v[0]) found = down ? pump_down[0] : pump_up[0];
+    else if (v >= pump_v[pump_count - 1]) found = down ? pump_down[pump_count - 1] : pump_up[pump_count - 1];
+    else begin
+      k = 1;
+      while (pump_v[k] < v) k++;
+      share = (v - pump_v[k - 1]) / (pump_v[k] - pump_v[k - 1]);
+      if (down) found = pump_down[k - 1] + share * (pump_down[k] - pump_down[k - 1]);
+      else found = pump_up[k - 1] + share * (pump_up[k] - pump_up[k - 1]);
+    end
+    return found > 0.0 ? found : 0.0;
   endfunction
 
+  // Share of a charge measured at v_from that the pump still delivers at v,
+  // from the up current for a positive charge and the down current for a
+  // negative one. It falls to zero at the rail that the charge drives toward.
+  function automatic real compliance(real v, real v_from, real charge);
+    real reference;
+    reference = pump_current(v_from, charge < 0.0);
+    if (reference <= 0.0) return 0.0;
+    return pump_current(v, charge < 0.0) / reference;
+  endfunction
+
+  // Net charge a cycle at zero skew, scaled with the pump currents outside the
+  // span where it was measured
   function automatic real zero_error_charge(real v);
     int k;
     real share;
-    if (offset_count == 1 || v <= offset_v[0]) return offset_q[0];
-    if (v >= offset_v[offset_count - 1]) return offset_q[offset_count - 1];
+    if (v <= offset_v[0]) return offset_q[0] * compliance(v, offset_v[0], offset_q[0]);
+    if (v >= offset_v[offset_count - 1])
+      return offset_q[offset_count - 1] * compliance(v, offset_v[offset_count - 1], offset_q[offset_count - 1]);
     k = 1;
     while (offset_v[k] < v) k++;
     share = (v - offset_v[k - 1]) / (offset_v[k] - offset_v[k - 1]);
     return offset_q[k - 1] + share * (offset_q[k] - offset_q[k - 1]);
+  endfunction
+
+  // Net charge a cycle against skew at skew_vctrl. Beyond the table the charge
+  // goes on with the DC current of the longer pulse, which the pump's
+  // gain falls to once one pulse clearly outlasts the other.
+  function automatic real skew_charge(real skew);
+    int k;
+    real share;
+    if (skew >= skew_s[skew_count - 1])
+      return skew_q[skew_count - 1] + pump_current(skew_vctrl, 0) * (skew - skew_s[skew_count - 1]);
+    if (skew <= skew_s[0]) return skew_q[0] + pump_current(skew_vctrl, 1) * (skew - skew_s[0]);
+    k = 1;
+    while (skew_s[k] < skew) k++;
+    share = (skew - skew_s[k - 1]) / (skew_s[k] - skew_s[k - 1]);
+    return skew_q[k - 1] + share * (skew_q[k] - skew_q[k - 1]);
+  endfunction
+
+  // Net charge of one cycle at skew (t_fb - t_ref) and vctrl: the charge at
+  // zero skew, and the table's change from zero skew scaled with the current
+  // of the longer pulse
+  function automatic real cycle_charge(real skew, real v);
+    real change;
+    change = skew_charge(skew) - skew_charge(0.0);
+    return zero_error_charge(v) + change * compliance(v, skew_vctrl, change);
+  endfunction
+
+  // Charge of the longer pulse alone at the DC current
+  function automatic real pulse_charge(real skew, real v);
+    return skew >= 0.0 ? pump_current(v, 0) * skew : pump_current(v, 1) * skew;
   endfunction
 
   // Interpolate log frequency, because K/f rather than K is nearly constant.
@@ -275,15 +335,32 @@ module hopquad_pump (
 
   initial current = 0.0;
 
-  // Over the overlap of up and dn the pump delivers the net charge measured at
-  // zero phase error, which holds its switching charge and mismatch, and
-  // outside it the measured up or down current times the pulsed gain. A change
-  // of vctrl updates the current too, so a long pulse meets the pump's
-  // compliance at the rails.
+  real up_rose, dn_rose, skew;
+  logic up_was, dn_was;
+
+  initial begin
+    up_rose = 0.0;
+    dn_rose = 0.0;
+    skew = 0.0;
+    up_was = 1'b0;
+    dn_was = 1'b0;
+  end
+
+  // While up or dn is high alone the pump delivers its DC current at vctrl.
+  // Once both are high the skew of the cycle is known, and the overlap
+  // delivers the rest of the cycle's charge from the skew table, so a cycle at
+  // steady vctrl carries the table's charge whatever its skew. A change of
+  // vctrl updates the current too, so a long pulse meets the pump's compliance
+  // at the rails.
   always @(up or dn or enable or vctrl) begin
+    if (up && !up_was) up_rose = $realtime;
+    if (dn && !dn_was) dn_rose = $realtime;
+    up_was = up;
+    dn_was = dn;
+    if (up && dn) skew = (dn_rose - up_rose) * 1e-12;
     if (!enable) current = 0.0;
-    else if (up && dn) current = zero_error_charge(vctrl) / pfd_reset;
-    else current = pump_gain * ((up ? pump_current(vctrl, 0) : 0.0) - (dn ? pump_current(vctrl, 1) : 0.0));
+    else if (up && dn) current = (cycle_charge(skew, vctrl) - pulse_charge(skew, vctrl)) / pfd_reset;
+    else current = (up ? pump_current(vctrl, 0) : 0.0) - (dn ? pump_current(vctrl, 1) : 0.0);
   end
 endmodule
 

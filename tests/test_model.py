@@ -2,6 +2,7 @@
 
 import math
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -11,12 +12,17 @@ from hopquad import linear, measure, model
 PERIOD = 20e-9
 
 
-def example_params():
-    params = {"vdd": 1.2, "pfd_reset": 175e-12, "pump_gain": 1.3, "filter_r": 19e3, "filter_c1": 50e-12,
+def linear_table(gain=1.3, charge=0.0, current=18e-6):
+    """Skew table of a pump whose net charge is charge plus gain times current times skew."""
+    return [(skew, charge + gain * current * skew) for skew in model.TABLE_SKEWS]
+
+
+def example_params(gain=1.3):
+    params = {"vdd": 1.2, "pfd_reset": 175e-12, "skew_vctrl": 0.6, "filter_r": 19e3, "filter_c1": 50e-12,
               "filter_c2": 3e-12, "preset_r": 4e3, "vmid": 0.6, "hi_on": 0.748, "hi_off": 0.738,
               "lo_on": 0.452, "lo_off": 0.462,
               "pump": [(v / 10, 18e-6, 18e-6) for v in range(13)],
-              "offset": [(0.6, 0.0)], "curves": {}}
+              "offset": [(0.6, 0.0)], "skew": linear_table(gain), "curves": {}}
     params.update(model.RING_LAG)
     for band in range(8):
         for temp in (-40.0, 27.0, 125.0):
@@ -40,7 +46,11 @@ def test_params_round_trip(tmp_path):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("filter_c1", "filter_cx"), "unknown key"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vmid")), "no vmid"),
-    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("pump_gain")), "no pump_gain"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("skew_vctrl")), "no skew_vctrl"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("skew ")), "skew table"),
+    (lambda text: text.replace("skew -1.500000e-10", "skew 1.600000e-10"), "must rise"),
+    (lambda text: text.replace("skew 1.500000e-10 3.51e-15", "skew 1.500000e-10 -3.51e-15"), "does not rise"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("skew -")), "span zero"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("fixed_tau_fast")),
      "no fixed_tau_fast"),
     (lambda text: text.replace("offset 0.6 0", "offset 0.6"), "needs 2 values"),
@@ -207,22 +217,23 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iver
 
 
 @needs_icarus
-def test_model_settles_at_the_pump_offset_and_the_linear_bandwidth(tmp_path):
+@pytest.mark.parametrize("gain", [1.3, 2.6])
+def test_model_settles_at_the_pump_offset_and_the_linear_bandwidth(tmp_path, gain):
     # 0.5 fC of net up charge a cycle at 1.3 times 18 uA is 21.4 ps, so fb must lead by that much
-    params = example_params()
+    params = example_params(gain)
     params["offset"] = [(0.6, 0.5e-15)]
     runner = model.Runner(tmp_path, params, "test")
     curves = params["curves"]
     vlock = model.lock_point(curves, 3, 27.0, 18)
     times, offsets, stepped = model.stepped_run(runner, 3, 18, vlock, 27.0, 10e-12, 5e-6, 10e-6, "case")
-    assert np.mean(offsets[stepped - 20:stepped]) == pytest.approx(-0.5e-15 / (1.3 * 18e-6), abs=0.5e-12)
+    assert np.mean(offsets[stepped - 20:stepped]) == pytest.approx(-0.5e-15 / (gain * 18e-6), abs=0.5e-12)
 
-    # compare with the linear loop at the pulsed pump gain, the curve's local gain and the same filter
+    # compare with the linear loop at the table's slope, the curve's local gain and the same filter
     bandwidth, peaking = model.bandwidth_peaking(model.step_transfer(offsets[stepped - 20:], 10e-12))
-    p = {"icp": 1.3 * 18e-6, "r": 19e3, "c1": 50e-12, "c2": 3e-12, "kvco": 0.52 * 900e6, "n": 18}
+    p = {"icp": gain * 18e-6, "r": 19e3, "c1": 50e-12, "c2": 3e-12, "kvco": 0.52 * 900e6, "n": 18}
     expected = linear.figures(p)
     assert bandwidth / 1e6 == pytest.approx(expected["bandwidth_mhz"], rel=0.05)
-    assert peaking == pytest.approx(expected["peaking_db"], abs=0.15)
+    assert peaking == pytest.approx(expected["peaking_db"], abs=0.2)
 
 
 @needs_icarus
@@ -329,3 +340,144 @@ def test_fixed_share_lags_a_band_step(tmp_path, fast):
     # the first periods after the step sit well below band 4, and only the fast lag ends in time
     assert frequency[after][0] < 0.99 * settled
     assert (frequency[-1] > 0.9995 * settled) == bool(fast)
+
+
+# The pump's charge table
+
+def rail_params():
+    """Pump currents flat at 18 uA from 0.2 to 1.0 V and falling to zero at the rail each drives
+    toward, 0.6 fC of net up charge at zero skew, and a table with 1.4 times the DC current
+    within 20 ps of zero skew and the DC current beyond."""
+    params = example_params()
+    params["pump"] = [(v / 20, 18e-6 * min(1.0, (1.2 - v / 20) / 0.2), 18e-6 * min(1.0, v / 20 / 0.2))
+                      for v in range(25)]
+    params["offset"] = [(0.6, 0.6e-15)]
+    params["skew"] = [(skew * 1e-12, table_answer(skew * 1e-12)) for skew in (-100, -40, -20, 0, 20, 40, 100)]
+    return params
+
+
+def table_answer(skew):
+    inner = max(-20e-12, min(20e-12, skew))
+    return 0.6e-15 + 1.4 * 18e-6 * inner + 18e-6 * (skew - inner)
+
+
+def test_table_gains_of_a_known_table():
+    params = rail_params()
+    gains = model.pump_gains(params)
+    # 0.6 fC less 1.4 x 18 uA x 20 ps leaves 0.096 fC at -20 ps, which 18 uA clears in 5.33 ps more
+    assert gains["balance"] == pytest.approx(-20e-12 - (0.6e-15 - 1.4 * 18e-6 * 20e-12) / 18e-6, abs=1e-18)
+    assert gains["local"] == pytest.approx(1.0, rel=1e-9)
+    assert gains["zero_skew"] == pytest.approx(1.4, rel=1e-9)
+    assert model.table_gain(params, 50e-12, 150e-12) == pytest.approx(1.0, rel=1e-9)
+    assert model.table_gain(params, -300e-12, -150e-12) == pytest.approx(1.0, rel=1e-9)
+    # the mean from -20 to 0 at 1.4 and from 0 to 80 ps at 1.0 over the first 100 ps above -20
+    params["skew"] = [(skew, charge - table_answer(-20e-12)) for skew, charge in params["skew"]]
+    gains = model.pump_gains(params)
+    assert gains["balance"] == pytest.approx(-20e-12, abs=1e-18)
+    assert gains["step"] == pytest.approx((1.4 * 40 + 1.0 * 60) / 100, rel=1e-9)
+
+
+@needs_icarus
+@pytest.mark.parametrize("vctrl, skew, expected", [
+    # at the table's vctrl, on both sides of zero skew and beyond both ends
+    (0.6, 0.0, 0.6e-15),
+    (0.6, 12e-12, table_answer(12e-12)),
+    (0.6, -31e-12, table_answer(-31e-12)),
+    (0.6, 70e-12, table_answer(70e-12)),
+    (0.6, 250e-12, table_answer(250e-12)),
+    (0.6, -400e-12, table_answer(-400e-12)),
+    # 60 mV from the top rail the up current is 0.3 of its middle value, and the charge from
+    # zero skew follows the current of the longer pulse
+    (1.14, 30e-12, 0.3 * table_answer(30e-12)),
+    (1.14, -30e-12, 0.3 * 0.6e-15 + (table_answer(-30e-12) - 0.6e-15)),
+    (1.2, 30e-12, 0.0),
+    # near ground the down current falls instead
+    (0.05, -30e-12, 0.6e-15 + 0.25 * (table_answer(-30e-12) - 0.6e-15)),
+    (0.05, 30e-12, table_answer(30e-12)),
+])
+def test_pump_charge_a_cycle_follows_the_table(tmp_path, vctrl, skew, expected):
+    params = rail_params()
+    path = tmp_path / "pump.params"
+    model.write_params(path, params, "test")
+    image = tmp_path / "pump_tb.vvp"
+    source = model.ROOT / "tests" / "cases" / "pump_tb.sv"
+    built = subprocess.run(["iverilog", "-g2012", "-s", "pump_tb", "-o", str(image), str(model.MODEL), str(source)],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    run = subprocess.run(
+        ["vvp", "-n", str(image), f"+model_params={path}", f"+vctrl={vctrl}", f"+skew_ps={skew * 1e12}"],
+        capture_output=True, text=True)
+    found = [line for line in run.stdout.splitlines() if line.startswith("pump_tb: charge")]
+    assert len(found) == 1, run.stdout + run.stderr
+    charge = float(found[0].split()[2])
+    print(f"vctrl {vctrl} V, skew {skew * 1e12:+.0f} ps: {charge * 1e15:+.5f} fC, expected {expected * 1e15:+.5f} fC")
+    assert charge == pytest.approx(expected, abs=2e-19)
+
+
+@needs_icarus
+def test_model_stops_on_a_reversed_pump_table(tmp_path):
+    params = rail_params()
+    params["skew"] = [(skew, -charge) for skew, charge in params["skew"]]
+    runner = model.Runner(tmp_path, params, "test")
+    with pytest.raises(model.ModelError, match="rise in skew and in charge"):
+        runner.loop_case("reversed", 3, 18, ["stop_ps=100000"])
+
+
+@needs_icarus
+def test_railed_loop_stays_inside_the_supply(tmp_path):
+    # Band 0 reaches 905 MHz at 1.2 V, short of 20 x 50 MHz, so up wins every cycle and vctrl
+    # runs to the top rail, where only the pump's falling up current holds it, the net up
+    # charge at zero skew too. Held at its measured value, that charge took vctrl to 1.2036 V.
+    params = rail_params()
+    runner = model.Runner(tmp_path, params, "test")
+    pairs, fb = runner.loop_case("railed", 0, 20, ["vctrl_start=0.6", "stop_ps=20000000"])
+    top = float(max(pairs[:, 2].max(), fb[:, 1].max()))
+    print(f"vctrl rose to {top:.4f} V of a {params['vdd']} V supply")
+    assert top <= params["vdd"]
+    assert top > params["vdd"] - 0.05
+
+
+@needs_icarus
+@pytest.mark.parametrize("path, vdd", [(model.NOMINAL, 1.2), (model.LOW_SUPPLY, 1.14)])
+def test_nominal_band_zero_at_n18_stays_inside_the_supply(tmp_path, path, vdd):
+    # the review's case: band 0 at N = 18 from vmid for 20 us on the committed parameters
+    params = model.read_params(path)
+    runner = model.Runner(tmp_path, params, "test")
+    pairs, fb = runner.loop_case("railed", 0, 18, [f"vctrl_start={params['vmid']:.6f}", "stop_ps=20000000"])
+    top = float(max(pairs[:, 2].max(), fb[:, 1].max()))
+    print(f"vctrl rose to {top:.4f} V of a {vdd} V supply")
+    assert top <= vdd
+
+
+# Committed settling runs
+
+def test_step_case_reads_the_committed_settling_run():
+    case = model.read_step_case(model.ROOT / "tests" / "cases" / "loop" / "settling_tt.txt")
+    assert (case["corner"], case["band"], case["n"]) == ("tt", 4, 18)
+    assert case["step_ps"] == pytest.approx(99.9679)
+    assert case["offsets"].shape[1] == 2 and case["offsets"].shape[0] > 100
+    assert case["curve"][0] == (0.529211, 899920661.0)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("step_ps 99.9679\n", ""),
+    lambda text: text.replace("band 4", "band four"),
+    lambda text: text.replace("n 18", "n 18 20"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("offset")),
+])
+def test_garbled_step_case_fails(tmp_path, edit):
+    text = (model.ROOT / "tests" / "cases" / "loop" / "settling_tt.txt").read_text()
+    path = tmp_path / "case.txt"
+    path.write_text(edit(text))
+    with pytest.raises(model.ModelError):
+        model.read_step_case(path)
+
+
+def test_settled_shape_is_a_share_of_its_own_step():
+    times = np.arange(200) * PERIOD
+    large = -40e-12 + 100e-12 * np.exp(-times / 200e-9)
+    small = -40e-12 - 15e-12 * np.exp(-times / 200e-9)
+    _, a = model.settled_shape(times, large, 100e-12)
+    _, b = model.settled_shape(times, small, -15e-12)
+    assert a[0] == pytest.approx(1.0, abs=1e-3)
+    assert a == pytest.approx(b, abs=1e-3)

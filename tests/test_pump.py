@@ -173,3 +173,60 @@ def test_window_without_a_switch_fails():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(pump.PumpError):
         pump.thresholds(time, time, np.zeros_like(time), 0.6)
+
+
+# Charge table against skew
+
+def rows(skews, charges):
+    return [{"skew": skew, "charge": charge} for skew, charge in zip(skews, charges)]
+
+
+def test_skew_table_sorts_and_keeps_a_rising_table():
+    table = pump.skew_table(rows([20e-12, -40e-12, 0.0], [0.9e-15, -0.5e-15, 0.3e-15]))
+    assert table == [(-40e-12, -0.5e-15), (0.0, 0.3e-15), (20e-12, 0.9e-15)]
+
+
+@pytest.mark.parametrize("skews, charges, message", [
+    ([-40e-12, 0.0, 20e-12], [0.5e-15, 0.3e-15, 0.9e-15], "does not rise"),
+    ([-40e-12, 0.0, 20e-12], [0.9e-15, 0.3e-15, -0.5e-15], "does not rise"),
+    ([-40e-12, -20e-12, -5e-12], [-0.5e-15, 0.1e-15, 0.3e-15], "span zero"),
+    ([5e-12, 20e-12], [0.1e-15, 0.3e-15], "span zero"),
+    ([-40e-12, -40e-12, 20e-12], [-0.5e-15, -0.4e-15, 0.3e-15], "share one skew"),
+    ([-40e-12], [-0.5e-15], "two or more"),
+    ([-40e-12, float("nan"), 20e-12], [-0.5e-15, 0.0, 0.3e-15], "not usable"),
+])
+def test_garbled_or_reversed_skew_table_fails(skews, charges, message):
+    with pytest.raises(pump.PumpError, match=message):
+        pump.skew_table(rows(skews, charges))
+
+
+def test_table_charge_goes_on_with_the_dc_current_of_the_longer_pulse():
+    table = [(-40e-12, -0.5e-15), (0.0, 0.3e-15), (20e-12, 0.9e-15)]
+    assert pump.table_charge(table, 10e-12, 18e-6, 12e-6) == pytest.approx(0.6e-15)
+    assert pump.table_charge(table, -20e-12, 18e-6, 12e-6) == pytest.approx(-0.1e-15)
+    # up current above the table, down current below, not the other way round
+    assert pump.table_charge(table, 120e-12, 18e-6, 12e-6) == pytest.approx(0.9e-15 + 18e-6 * 100e-12)
+    assert pump.table_charge(table, -140e-12, 18e-6, 12e-6) == pytest.approx(-0.5e-15 - 12e-6 * 100e-12)
+
+
+def test_table_crossing_of_a_known_table():
+    table = [(-40e-12, -0.5e-15), (0.0, 0.3e-15), (20e-12, 0.9e-15)]
+    assert pump.table_crossing(table) == pytest.approx(-15e-12, abs=1e-18)
+    with pytest.raises(pump.PumpError):
+        pump.table_crossing([(-40e-12, 0.1e-15), (20e-12, 0.9e-15)])
+
+
+def test_two_cycle_levels_count_an_edge_after_their_own_skew_change():
+    rising, _, windows = pump.offset_schedule([0.6] * 3, hold=2, counted=1)
+    text = pump.feedback(Supply, rising, [-50e-12, 10e-12, 90e-12], 140e-9, edge=130e-12, hold=2)
+    lead = next(line for line in text.splitlines() if line.startswith("Vlead"))
+    values = lead[lead.index("(") + 1:lead.rindex(")")].split()
+    changes = [float(word[:-1]) * 1e-9 for word in values[2::2][1::2]]
+    edges = np.array(rising)
+    for index, (start, end) in enumerate(windows):
+        counted = edges[(edges > start) & (edges < end)]
+        assert counted.size == 1
+        if index:
+            assert counted[0] > changes[index - 1] + 20e-9 - 1e-12
+        if index < len(changes):
+            assert counted[0] < changes[index]
