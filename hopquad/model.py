@@ -705,7 +705,7 @@ def phase_step(setup, band, n, vlock, step_s, stop_s, curve=None, fb_edge=FB_EDG
     title = (f"hopquad model parameters, written by hopquad.model.phase_step at {setup.corner}, "
              f"{setup.vdd:g} V, {setup.temp:g} C")
     runner = Runner(own.dir, params, title)
-    name = f"step_{'late' if step_s > 0 else 'early'}_{abs(step_s) * 1e12:.0f}ps"
+    name = f"step_{'late' if step_s >= 0 else 'early'}_{abs(step_s) * 1e12:.0f}ps"
     times, offsets, _ = stepped_run(runner, band, n, vlock, own.temp, step_s, 0.0, stop_s, name)
     times = times - step_s
     keep = times <= stop_s
@@ -896,10 +896,12 @@ def read_step_case(path):
     return case
 
 
-def settled_shape(times, offsets, step, tail=25):
-    """Offsets less their settled value over the last tail cycles, as shares of the step."""
-    offsets = np.asarray(offsets, dtype=float)
-    return np.asarray(times, dtype=float), (offsets - np.mean(offsets[-tail:])) / step
+def step_share(times, offsets, base_times, base_offsets, step):
+    """Offsets less those of an unstepped run on the same grid, as shares of the step."""
+    count = min(len(offsets), len(base_offsets))
+    if count < 50 or np.max(np.abs(np.asarray(times[:count]) - np.asarray(base_times[:count]))) > PERIOD / 4:
+        raise ModelError("the stepped and unstepped runs do not share 50 cycles on one grid")
+    return (np.asarray(offsets[:count], dtype=float) - np.asarray(base_offsets[:count], dtype=float)) / step
 
 
 def compare_case(path, small_step=SMALL_STEP * 1.5):
@@ -920,14 +922,15 @@ def compare_case(path, small_step=SMALL_STEP * 1.5):
     error = measure.step_difference_pct(measured[:, 0], measured[:, 1], times, offsets, step)
     print(f"case_model_error_pct = {error:.2f}")
 
-    # The small step runs the same fitted pump, so the two model responses differ
-    # only by the pump's charge against skew.
+    # The run starts with ref lined up with fb, so it also settles to the static
+    # phase error. Take that out with an unstepped run before the two steps are
+    # compared, each as a share of its own step.
     small_times, small_offsets = phase_step(*arguments, -small_step, stop, **options)
-    large = settled_shape(times, offsets, step)
-    small = settled_shape(small_times, small_offsets, small_step)
-    start = [int(np.searchsorted(large[0], -PERIOD / 4)), int(np.searchsorted(small[0], -PERIOD / 4))]
-    count = min(large[1].size - start[0], small[1].size - start[1])
-    difference = np.max(np.abs(large[1][start[0]:start[0] + count] - small[1][start[1]:start[1] + count]))
+    base_times, base_offsets = phase_step(*arguments, 0.0, stop, **options)
+    large = step_share(times, offsets, base_times, base_offsets, step)
+    small = step_share(small_times, small_offsets, base_times, base_offsets, small_step)
+    count = min(large.size, small.size)
+    difference = float(np.max(np.abs(large[:count] - small[:count])))
     progress(f"model's {small_step * 1e12:.0f} ps step against its {step * 1e12:.0f} ps step, each as a share "
              f"of its own step, over {count} cycles")
     print(f"case_step_shape_pct = {difference * 100:.2f}")

@@ -473,11 +473,15 @@ def test_garbled_step_case_fails(tmp_path, edit):
         model.read_step_case(path)
 
 
-def test_settled_shape_is_a_share_of_its_own_step():
+def test_step_share_takes_out_the_unstepped_run():
     times = np.arange(200) * PERIOD
-    large = -40e-12 + 100e-12 * np.exp(-times / 200e-9)
-    small = -40e-12 - 15e-12 * np.exp(-times / 200e-9)
-    _, a = model.settled_shape(times, large, 100e-12)
-    _, b = model.settled_shape(times, small, -15e-12)
-    assert a[0] == pytest.approx(1.0, abs=1e-3)
-    assert a == pytest.approx(b, abs=1e-3)
+    base = -40e-12 * (1 - np.exp(-times / 300e-9))
+    large = base + 100e-12 * np.exp(-times / 200e-9)
+    small = base - 15e-12 * np.exp(-times / 200e-9)
+    a = model.step_share(times, large, times, base, 100e-12)
+    b = model.step_share(times, small, times, base, -15e-12)
+    assert a[0] == pytest.approx(1.0) and a == pytest.approx(b, abs=1e-12)
+    with pytest.raises(model.ModelError):
+        model.step_share(times[:40], large[:40], times[:40], base[:40], 100e-12)
+    with pytest.raises(model.ModelError):
+        model.step_share(times, large, times + PERIOD / 2, base, 100e-12)

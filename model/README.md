@@ -94,4 +94,4 @@ The four ring lag values are not measured yet. Every parameter file takes them f
 
 The pump runs drive `fb` as the loop bench's behavioural divider does, with a 130 ps rise time unless the caller gives the one it measured, because the pump's zero-charge point follows the `fb` edge (about 30 ps further out at ss on the divider's edge than on a squared one). The pump's net charge a cycle is measured at zero skew at each offset level, and at 15 skews from 150 ps below to 150 ps above 0.7 of minus its DC offset at the middle level, which is the skew table. The bench prints the table's gain (its slope over the DC up current) at the zero-charge point (`pump_gain`), at zero skew (`pump_gain_zero_skew`) and as the mean over 100 ps above the zero-charge point (`pump_gain_step_100ps`), and the K/f at the lock point of each bandwidth case (`kf_per_v`).
 
-For a comparison with the transistor loop, `hopquad.model.phase_step(setup, band, n, vlock, step_s, stop_s, curve=None, fb_edge=...)` fits the model at the setup's corner with the same pump table for any step, presets C1 and C2 to `vlock`, lines the reference up with `fb`, delays the reference by `step_s` from the first pumped edge on, and returns the reference times (zero at the first stepped edge) and the offsets t_fb − t_ref up to `stop_s`. Within one bench run it fits the blocks once for each preset, so a second step from the same preset costs no block runs. `make model-compare` runs it against the committed tt settling run in `tests/cases/loop/settling_tt.txt` on the 100 ps step and on a 15 ps step, and prints the model error on the 100 ps step (`case_model_error_pct`) and the largest difference of the two model responses, each as a share of its own step (`case_step_shape_pct`).
+For a comparison with the transistor loop, `hopquad.model.phase_step(setup, band, n, vlock, step_s, stop_s, curve=None, fb_edge=...)` fits the model at the setup's corner with the same pump table for any step, presets C1 and C2 to `vlock`, lines the reference up with `fb`, delays the reference by `step_s` from the first pumped edge on, and returns the reference times (zero at the first stepped edge) and the offsets t_fb − t_ref up to `stop_s`. Within one bench run it fits the blocks once for each preset, so a second step from the same preset costs no block runs. `make model-compare` runs it against the committed tt settling run in `tests/cases/loop/settling_tt.txt` on the 100 ps step and on a 15 ps step, and prints the model error on the 100 ps step (`case_model_error_pct`) and the largest difference of the two model responses, each less an unstepped run from the same preset and as a share of its own step (`case_step_shape_pct`).
