@@ -317,3 +317,33 @@ The ``iq`` row printed 2.48° at worst on the circuits before the control-path c
      - The ``iq`` bench starts each N at the table's lock point and reruns only an N that is off target, N = 18 and 20 starting moved by the share that N = 16 read, and the monitor is a tap load in the sweep and the ``iq`` deck. Seeding every node of a sweep from one point's operating point saved nothing and was not taken in.
      - The README's CPU table. In the sign-off run of 2d54886 every point but one had ended after 40 minutes and 301 core-minutes; the ff ``jitter`` point hung and the run was stopped (open: ``ci_time_budget``).
 
+
+Review of the loop bench, the model and the logic
+-------------------------------------------------
+
+A review read the loop decks and waveforms of a fresh sign-off run of 3e07550, tried edits of the bench code, the RTL and the model on copies, and ran the logic on its synthesised netlist. Rows M1 to M3 are its findings on the model. The fixes are in the model and its bench, and every figure below is from the model fitted to schematic block runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - M1
+     - The model rows took the pump gain at the zero-charge point (1.381 at tt and 27 °C), the loop comparison the gain averaged over 100 ps above it (1.153). On the model alone the two gains moved the bandwidth from 1.963 to 2.275 MHz, but their 100 ps step transients differed by 2.53 % of the step, so ``model_error_pct`` could not see a 17 % gain error, and the lowest bandwidth row rested on a gain that no transistor run confirmed.
+     - wrong figure
+     - One pump model for every row. The bench measures the pump's net charge a cycle at 13 skews from about 150 ps below to 150 ps above its zero-charge point, with the divider's ``fb`` edge, and the model takes each cycle's charge from that cycle's skew in the table, with the zero-error charge at zero skew. Beyond the table the charge goes on linearly with the DC currents. ``phase_step`` uses the same table for any step, and fits the blocks once for each preset.
+     - ``tests/test_model.py``: a cycle's charge against known tables on both sides of zero skew, beyond both ends and near both rails; the model's bandwidth at table slopes of 1.3 and 2.6 against the linear loop; a reversed table stops the model. The bench prints whether each step run stays inside the table. ``signoff sim -j 2 signoff/hopquad.toml model --corner tt,ss,ff`` on commit 545a581: bandwidth 1.515 to 2.482 MHz and peaking at most 0.993 dB at both temperature ends. ``make model-compare`` on commit 81e4b6e against the committed tt settling run: 7.52 % of the 100 ps step (9.31 % with the old mean gain), and the model's own 15 ps and 100 ps responses differ by 8.30 % of their steps. The transistor loop on a small step is the loop bench's to add.
+   * - M2
+     - The README gave the pump gain at 27 °C (1.31 at tt, from the block testbench with a squared ``fb``), while the model measured 1.415 at 125 °C, so a linear check from the README's figures read the tt 125 °C bandwidth 10 to 12 % low. The K/f that each model point used was not printed.
+     - wrong figure
+     - The bench prints the table's gain at the zero-charge point (``pump_gain``), at zero skew and over 100 ps above the zero-charge point at each temperature end, and the K/f at the lock point of each bandwidth case (``kf_per_v``).
+     - ``signoff sim -j 2 signoff/hopquad.toml model --corner tt,ss,ff`` on commit 545a581: at the zero-charge point 1.344 and 1.401 at tt (-40 and 125 °C), 1.331 and 1.404 at ss, 1.366 and 1.361 at ff; over 100 ps 1.130 to 1.239; K/f at the bandwidth points 0.365 to 0.590/V, the lowest at 125 °C on the band picked at -40 °C above the window. The README's model and ``cp`` sections give them.
+   * - M3
+     - When ``vctrl`` railed, the zero-error charge had no compliance limit. Band 0 at N = 18 took ``vctrl`` to 1.2079 V at 20 µs, and the supply assertion fired 46,000 times. On the earlier ``model/nominal.params`` the same case reached 1.2082 V at 20 µs and 1.2721 V at 100 µs.
+     - wrong figure
+     - Outside the span of its measured points, the zero-skew charge is scaled by the pump's table current (up for a positive charge, down for a negative one) over its value at the end point, and the charge from zero skew by the current of the longer pulse over its value at the table's ``vctrl``. Both fall to zero at the rail that they drive toward.
+     - ``tests/test_model.py``: band 0 at N = 18 for 20 µs on ``nominal.params`` and ``low_supply.params`` stays within the supply (1.2000 and 1.1400 V), and a railed loop on a known pump, which reached 1.2036 V with the zero-skew charge held, stays within it.

@@ -82,17 +82,24 @@ An earlier run of the same target, with the preset taken from the oscillator swe
 
 ### Model
 
-From `model` at each corner and temperature end, in the sign-off run of commit c52b8da (`bash .ci/run` in a clean clone, model). Bandwidth and peaking are for N = 16, 18 and 20, with the band picked at that temperature end and with the band picked at the other end.
+From `model` at each corner and temperature end (`signoff sim -j 2 signoff/hopquad.toml model --corner tt,ss,ff` on commit 545a581, model fitted to schematic block runs). Bandwidth and peaking are for N = 16, 18 and 20, with the band picked at that temperature end and with the band picked at the other end. Every row takes the pump from one table of its net charge a cycle against the ref-to-fb skew, measured at that temperature end with the divider's `fb` edge (see `model/README.md`). The pump gains are the table's slope over the DC up current.
 
 | Figure | Limit | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
 |---|---|---|---|---|---|---|---|
-| Bandwidth, N = 16, band picked here and at the other end (MHz) | 1.4 to 2.8 | 2.075, 2.075 | 2.475, 2.475 | 2.065, 2.065 | 2.448, 2.448 | 2.280, 2.280 | 2.337, 2.337 |
-| Bandwidth, N = 18 (MHz) | 1.4 to 2.8 | 2.061, 2.061 | 2.449, 2.449 | 2.034, 2.227 | 2.354, 2.396 | 2.112, 2.112 | 2.425, 2.425 |
-| Bandwidth, N = 20 (MHz) | 1.4 to 2.8 | 2.051, 2.177 | 2.440, 1.763 | 2.024, 2.196 | 2.144, 1.617 | 2.090, 2.090 | 2.413, 2.413 |
-| Largest peaking (dB) | 1.5 | 0.890 | 0.959 | 0.799 | 0.897 | 1.004 | 0.923 |
+| Bandwidth, N = 16, band picked here and at the other end (MHz) | 1.4 to 2.8 | 2.265, 2.265 | 2.482, 2.482 | 2.151, 2.151 | 2.464, 2.464 | 2.388, 2.388 | 2.388, 2.388 |
+| Bandwidth, N = 18 (MHz) | 1.4 to 2.8 | 2.239, 2.239 | 2.457, 2.457 | 2.128, 2.128 | 2.408, 2.408 | 2.302, 2.302 | 2.358, 2.358 |
+| Bandwidth, N = 20 (MHz) | 1.4 to 2.8 | 2.207, 2.243 | 2.430, 1.658 | 2.085, 2.186 | 2.311, 1.515 | 2.269, 2.294 | 2.382, 2.341 |
+| Largest peaking (dB) | 1.5 | 0.860 | 0.993 | 0.795 | 0.940 | 0.964 | 0.903 |
 | Calibrated for N = 16, 18 and 20 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| Pump gain at the zero-charge point |  | 1.344 | 1.401 | 1.331 | 1.404 | 1.366 | 1.361 |
+| Pump gain at zero skew |  | 1.074 | 1.193 | 1.116 | 1.243 | 1.133 | 1.158 |
+| Mean pump gain over 100 ps above the zero-charge point |  | 1.130 | 1.215 | 1.150 | 1.239 | 1.136 | 1.199 |
+| Zero-charge skew, `fb` leading (ps) |  | 45.95 | 46.95 | 55.14 | 54.20 | 38.74 | 43.44 |
+| K/f at the bandwidth points (1/V) |  | 0.528 to 0.539 | 0.375 to 0.550 | 0.551 to 0.575 | 0.365 to 0.590 | 0.497 to 0.518 | 0.507 to 0.510 |
 
-The lowest bandwidth, 1.617 MHz, is N = 20 at ss and 125 °C on band 6, picked at -40 °C, where drift has carried `vctrl` to 0.761 V, above the window. At each corner's own temperature the temperature ramp from -40 to 125 °C and back holds lock for every N with no cycle slip (`drift_locked` = 1 at tt, ss and ff, largest phase error 57 to 133 ps against a 1 ns bound), and the stretch lock time from a 2 % frequency error is 2.76 to 2.84 µs at tt, 3.34 to 3.46 µs at ss (against 3 µs) and 2.20 to 2.22 µs at ff.
+The lowest bandwidth, 1.515 MHz, is N = 20 at ss and 125 °C on band 6, picked at -40 °C, where drift has carried `vctrl` to 0.752 V, above the window, and K/f there is 0.365/V. At tt the same case gives 1.658 MHz on band 4 at 0.768 V and 0.375/V. These are the lowest K/f values that a model point uses at 125 °C. At ff the band picked at -40 °C stays inside the window, and K/f at 125 °C is 0.507 to 0.510/V. The `osc` table's whole-range K/f at 125 °C (down to 0.299, 0.290 and 0.291/V at tt, ss and ff) is the lowest slope of any swept point over the whole control range, and no model point sits there. Each bandwidth run stays inside the pump's skew table, which the bench prints. At each corner's own temperature the temperature ramp from -40 to 125 °C and back holds lock for every N with no cycle slip (`drift_locked` = 1 at tt, and at ss and ff in their 125 and -40 °C points, largest phase error 48 to 131 ps against a 1 ns bound), and the stretch lock time from a 2 % frequency error is 2.80 to 2.88 µs at tt, 3.42 to 3.68 µs at ss (against 3 µs) and 2.22 to 2.24 µs at ff.
+
+The gain at the zero-charge point sets the small-step bandwidth, and the mean over 100 ps is 12 to 17 % lower, so one gain cannot serve both the model rows and the 100 ps comparison. `make model-compare` runs the model with its table against the committed tt settling run of the `loop` bench (`tests/cases/loop/settling_tt.txt`, from `signoff sim signoff/hopquad.toml loop --corner tt` on commit 71849ce, schematic, whose circuits and bench match 2d54886) on commit 81e4b6e. On the 100 ps step the model is within 7.52 % of the step (`case_model_error_pct`), against 9.31 % with the earlier model's mean gain over the step in that run. From the same preset the model's 15 ps and 100 ps responses, each less an unstepped run and as a share of its own step, differ by up to 8.30 % (`case_step_shape_pct`), which is the pump's charge table at work. No transistor run on a small step has been compared yet.
 
 ### Jitter, quadrature and logic
 
@@ -146,6 +153,8 @@ From the block testbenches (`make bench-<block> CORNER=<corner>`, schematic). Th
 | `divn` upset states that fail to return within one count | 0 of 69 | 0 of 69 | 0 of 69 |
 
 The pump has no dead zone at any corner: its net charge rises through zero in every 5 ps step, although the shortest reset pulse is 110 ps at ff.
+
+The `cp` gain row above comes from the block testbench at 27 °C. The `model` bench measures the pump's net charge against skew with the divider's `fb` edge at each temperature end, and the model takes every row from that table (see Model). Its gain at the zero-charge point is 1.344 at -40 °C and 1.401 at 125 °C at tt, 1.331 and 1.404 at ss, and 1.366 and 1.361 at ff, in times the DC up current. The mean gain over 100 ps above that point is lower, 1.130 and 1.215 at tt, 1.150 and 1.239 at ss, and 1.136 and 1.199 at ff, because the gain falls toward the DC current once one pulse clearly outlasts the other (same runs as the Model table).
 
 The `bias` testbench (`make bench-bias CORNER=..`, or `python3 -m hopquad.blockbench bias --corner .. --temp ..` for the other temperature end) compares the operating point at full supply with a power-up from zero supply in 1 µs. At tt, ss and ff, each at -40 and 125 °C, every output current ends within 0.04 % of its operating point, so the core starts into the same state. The filtered `ib_ring` comes within 1 % of its final value 11.9 to 15.7 µs after the ramp starts at tt and ff, and 17.5 to 18.8 µs at ss. The logic holds the preset for 1536 reference cycles (30.7 µs) after `rst_n`, so `rst_n` can be released with the supply.
 

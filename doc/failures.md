@@ -343,3 +343,11 @@ With the ring held off balance in the operating point, `ck` and `ckb` sit at the
 
 In the sign-off run of commit 2d54886 the `jitter` point at ff ran its kick transient for over 28 CPU minutes where tt and ss took about 9. Run alone for 3 ns, the same deck went through gmin and source stepping into ngspice's transient start, even with the duty trim's averages held at mid supply and with the `xbias.pb` nodeset. With both rings also held off balance by `.ic`, as the oscillator sweep holds its ring, it found its operating point at once. Both rings are held alike, so the kicked ring and its copy still start in step. The run was stopped, and the change has not had a whole sign-off run yet.
 
+
+## The model's pump gain depended on the step
+
+The model took the pump as its DC current times one gain: for the model rows the gain at the zero-charge point (1.381 at tt and 27 °C), for the loop comparison the mean over the 100 ps step (1.153). The two gains moved the model's bandwidth by 16 %, while their 100 ps transients differed by only 2.53 % of the step, so the comparison with the transistor loop could not tell which gain was right. The pump's net charge a cycle is larger than the DC current gives near lock and falls to the DC slope once one pulse outlasts the other. The model now takes each cycle's charge from a table of charge against skew, measured at 13 skews around the zero-charge point, and every row and every step use that one table.
+
+## The zero-error charge pushed vctrl past the supply
+
+With band 0 at N = 18 the loop rails, and the model's pump still delivered its measured net charge at zero skew (0.88 fC a cycle at tt) at any `vctrl`, so `vctrl` ran to 1.2082 V at 20 µs and 1.2721 V at 100 µs on the earlier `model/nominal.params`. Outside its measured span that charge now follows the pump's up or down current, as the charge from zero skew does, and both fall to zero at the rail they drive toward. The same case now ends at 1.2000 V.
