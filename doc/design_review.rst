@@ -326,7 +326,7 @@ The ``iq`` row printed 2.48° at worst on the circuits before the control-path c
 Review of the loop bench, the model and the logic
 -------------------------------------------------
 
-A review read the loop decks and waveforms of a sign-off run of commit 3e07550, tried edits of the bench code, the RTL and the model on copies, and ran the logic on its synthesised netlist. Rows T3 to T5 and M4 cover the bench verdicts, the corners by name, the operating-point retry and the model's run folder. Rows G1 to G4 are the logic's part. The OpenSTA and ``divn`` figures of G1 and the 11 of 32 edits of G3 are the review's, not rerun here. The logic's fixes are in commits 2346552, 29c2f8d and c70cc03, and every figure of their covering runs is from the RTL around the real-number model or from the Yosys netlist on the kit's typical cells. Rows T1, T2 and T6 are the loop bench's own findings, and their fixes' figures come from ``signoff sim -j 2 signoff/hopquad.toml loop --corner tt|ss|ff`` on commit 18d0b75, run one corner at a time on the schematic, and from the pump-off check that ``make loop-drift`` runs on the same commit.
+A review read the loop decks and waveforms of a sign-off run of commit 3e07550, tried edits of the bench code, the RTL and the model on copies, and ran the logic on its synthesised netlist. Rows T3 to T5 and M4 cover the bench verdicts, the corners by name, the operating-point retry and the model's run folder. Rows G1 to G4 are the logic's part. The OpenSTA and ``divn`` figures of G1 and the 11 of 32 edits of G3 are the review's, not rerun here. The logic's fixes are in commits 2346552, 29c2f8d and c70cc03, and every figure of their covering runs is from the RTL around the real-number model or from the Yosys netlist on the kit's typical cells. Rows T1, T2 and T6 are the loop bench's own findings, and their fixes' figures come from ``signoff sim -j 2 signoff/hopquad.toml loop --corner tt|ss|ff`` on commit 18d0b75, run one corner at a time on the schematic, and from the pump-off check that ``make loop-drift`` runs on the same commit. Rows M1 to M3 are the findings on the model, and their figures are from the model fitted to schematic block runs. Their labels repeat those of the first loop's review, whose M1 is the start-up hold.
 
 .. list-table::
    :header-rows: 1
@@ -391,4 +391,19 @@ A review read the loop decks and waveforms of a sign-off run of commit 3e07550, 
      - SETTLE read a hysteretic flag that the loop's own overshoot had latched. In a model run at ss and 125 °C with a band 7 target of 1055 MHz (N = 20 on a 52.75 MHz reference), ``vctrl`` rose to 0.782 V, above the trip point of 0.717 V, and settled phase-locked at 0.7004 V, 4 mV above the release point of 0.696 V. ``win_hi`` stayed set and the search ended in ``error`` on a reachable target. The same holds for ``win_lo`` at band 0.
      - blocks lock
      - With the flag persisting at band 7 or band 0, the loop settles for another 256 cycles and the logic takes one 32-cycle closed-loop count. An exact count goes on to ACQUIRE and sets ``drift``, and a count that misses, or a window that misses before lock, ends in ``error``. The unreachable cases now aim 15 % beyond the end bands at the rails.
-     - ``logic`` cases band7_hysteresis (``model/ss_125.params`` from the ``model`` bench of the sign-off run of f3842e6, ring scaled by 0.97168 so that band 7 locks 4.4 mV above the release point: peak 0.8249 V, lock at 0.7001 V with ``win_hi`` set, 672 cycles after the loop closed) and band0_hysteresis (nominal parameters: low point 0.4161 V, lock at 0.4611 V with ``win_lo`` set). The edit ``end_band_fails_at_once`` fails both. unreachable_high and unreachable_low still end in ``error``.
+     - ``logic`` cases band7_hysteresis (``model/ss_125.params`` from the ``model`` bench of ``signoff sim`` on 545a581, ring scaled by 0.97168 so that band 7 locks 4.4 mV above the release point: peak 0.7742 V, lock at 0.7002 V with ``win_hi`` set, 672 cycles after the loop closed) and band0_hysteresis (nominal parameters: low point 0.4161 V, lock at 0.4611 V with ``win_lo`` set). The edit ``end_band_fails_at_once`` fails both. unreachable_high and unreachable_low still end in ``error``.
+   * - M1
+     - The model rows took the pump gain at the zero-charge point (1.381 at tt and 27 °C), the loop comparison the gain averaged over 100 ps above it (1.153). On the model alone the two gains moved the bandwidth from 1.963 to 2.275 MHz, but their 100 ps step transients differed by 2.53 % of the step, so ``model_error_pct`` could not see a 17 % gain error, and the lowest bandwidth row rested on a gain that no transistor run confirmed.
+     - wrong figure
+     - One pump model for every row. The bench measures the pump's net charge a cycle at 13 skews from about 150 ps below to 150 ps above its zero-charge point, with the divider's ``fb`` edge, and the model takes each cycle's charge from that cycle's skew in the table, with the zero-error charge at zero skew. Beyond the table the charge goes on linearly with the DC currents. ``phase_step`` uses the same table for any step, and fits the blocks once for each preset.
+     - ``tests/test_model.py``: a cycle's charge against known tables on both sides of zero skew, beyond both ends and near both rails; the model's bandwidth at table slopes of 1.3 and 2.6 against the linear loop; a reversed table stops the model. The bench prints whether each step run stays inside the table. ``signoff sim -j 2 signoff/hopquad.toml model --corner tt,ss,ff`` on commit 545a581: bandwidth 1.515 to 2.482 MHz and peaking at most 0.993 dB at both temperature ends. ``make model-compare`` on commit 81e4b6e against the committed tt settling run: 7.52 % of the 100 ps step (9.31 % with the old mean gain), and the model's own 15 ps and 100 ps responses differ by 8.30 % of their steps. The transistor loop on a small step is the loop bench's to add.
+   * - M2
+     - The README gave the pump gain at 27 °C (1.31 at tt, from the block testbench with a squared ``fb``), while the model measured 1.415 at 125 °C, so a linear check from the README's figures read the tt 125 °C bandwidth 10 to 12 % low. The K/f that each model point used was not printed.
+     - wrong figure
+     - The bench prints the table's gain at the zero-charge point (``pump_gain``), at zero skew and over 100 ps above the zero-charge point at each temperature end, and the K/f at the lock point of each bandwidth case (``kf_per_v``).
+     - ``signoff sim -j 2 signoff/hopquad.toml model --corner tt,ss,ff`` on commit 545a581: at the zero-charge point 1.344 and 1.401 at tt (-40 and 125 °C), 1.331 and 1.404 at ss, 1.366 and 1.361 at ff; over 100 ps 1.130 to 1.239; K/f at the bandwidth points 0.365 to 0.590/V, the lowest at 125 °C on the band picked at -40 °C above the window. The README's model and ``cp`` sections give them.
+   * - M3
+     - When ``vctrl`` railed, the zero-error charge had no compliance limit. Band 0 at N = 18 took ``vctrl`` to 1.2079 V at 20 µs, and the supply assertion fired 46,000 times. On the earlier ``model/nominal.params`` the same case reached 1.2082 V at 20 µs and 1.2721 V at 100 µs.
+     - wrong figure
+     - Outside the span of its measured points, the zero-skew charge is scaled by the pump's table current (up for a positive charge, down for a negative one) over its value at the end point, and the charge from zero skew by the current of the longer pulse over its value at the table's ``vctrl``. Both fall to zero at the rail that they drive toward.
+     - ``tests/test_model.py``: band 0 at N = 18 for 20 µs on ``nominal.params`` and ``low_supply.params`` stays within the supply (1.2000 and 1.1400 V), and a railed loop on a known pump, which reached 1.2036 V with the zero-skew charge held, stays within it.

@@ -391,3 +391,11 @@ The settling run listed `vi` among its transistor blocks, but the V-I fed only t
 ## The ten-cycle correction held the ring's free drift
 
 The ten-cycle run started where a pump-off probe put the transistor `fb` period within 2e-4 of 20 ns, so the ring could drift up to 4 ps a cycle on its own, and the verdict judged that drift as the loop's correction. At ff a rerun with `cp_en` held low moved 21.2 ps of the printed -40.14 ps. The tolerance is now 2e-5, the probes take a secant step and may run five times, and the drift that the last probe's period predicts is taken off before the correction is judged. The prediction is good to a few ps only. A pump-off rerun of the ten-cycle deck (`make loop-drift`'s command) drifted +1.08, -2.75 and -0.41 ps at tt, ss and ff where the probe predicted +1.12, -1.66 and -3.34 ps, because single `fb` periods scatter by up to 0.3 ps with the reference's timing against the ring. The net corrections are -29.0, -29.8 and -24.7 ps.
+
+## The model's pump gain depended on the step
+
+The model took the pump as its DC current times one gain: for the model rows the gain at the zero-charge point (1.381 at tt and 27 °C), for the loop comparison the mean over the 100 ps step (1.153). The two gains moved the model's bandwidth by 16 %, while their 100 ps transients differed by only 2.53 % of the step, so the comparison with the transistor loop could not tell which gain was right. The pump's net charge a cycle is larger than the DC current gives near lock and falls to the DC slope once one pulse outlasts the other. The model now takes each cycle's charge from a table of charge against skew, measured at 13 skews around the zero-charge point, and every row and every step use that one table.
+
+## The zero-error charge pushed vctrl past the supply
+
+With band 0 at N = 18 the loop rails, and the model's pump still delivered its measured net charge at zero skew (0.88 fC a cycle at tt) at any `vctrl`, so `vctrl` ran to 1.2082 V at 20 µs and 1.2721 V at 100 µs on the earlier `model/nominal.params`. Outside its measured span that charge now follows the pump's up or down current, as the charge from zero skew does, and both fall to zero at the rail they drive toward. The same case now ends at 1.2000 V.
