@@ -80,7 +80,7 @@ In lock `up` is wider than `dn` although `fb` leads. The settling run measures b
 
 The small step starts from the settled offset of each loop, and the two are compared on the change from that offset, because the 100 ps comparison already holds the static offsets (the model settles at -49.81 ps at tt against the settling run's -43.34 ps). `model_error_small_pct` is printed only. The locked row `model_agreement` is the 100 ps step.
 
-Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). In the sign-off run of commit 2d54886 the ff settling stage stopped at the 400 ps step limit and ran at 200 ps with the stacked bias references (open: `bias_cascode_repair_loop`). In these runs it ran through at 400 ps at every corner, and why is not known. The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp` and the model's phase detector carries the gain measured around the pump's zero-charge point. The loop's pump-off probes still trim the transistor presets (open: `oscillator_sweep_offset`).
+Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). In the sign-off run of commit 2d54886 the ff settling stage stopped at the 400 ps step limit and ran at 200 ps with the stacked bias references (open: `bias_cascode_repair_loop`). In these runs it ran through at 400 ps at every corner, and why is not known. The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp`, and the model takes each cycle's charge from the pump's measured table of charge against skew (see Model). The loop's pump-off probes still trim the transistor presets (open: `oscillator_sweep_offset`).
 
 The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run outside CI on the final circuits: tt on commit 71849ce, ss and ff on commit 986e4b1, whose circuits are the same) agrees with the two-run form:
 
@@ -167,7 +167,7 @@ The fixed share's 1.04 MΩ and 20 pF filter takes the bias out above a few kHz, 
 
 ### Blocks
 
-From the block testbenches (`make bench-<block> CORNER=<corner>`, schematic). The `cp` rows come from runs on commit 1398e24, where the pump copies run at 0.8 of `ib_cp`. The `pfd` runs predate the last bias change, which left `ib_cp` and `ib_cmp` unchanged.
+From the block testbenches (`make bench-<block> CORNER=<corner>`, schematic). The `cp` rows come from runs on commit 1398e24, where the pump copies run at 0.8 of `ib_cp`, and the last bias change left `ib_cp` unchanged. The `pfd`, `div2`, `wincomp`, `monitor` and `divn` rows come from runs on commit 986e4b1, on the final circuits.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -179,7 +179,7 @@ From the block testbenches (`make bench-<block> CORNER=<corner>`, schematic). Th
 | `pfd` shortest pulse in the sweep (ps) | 147 | 196 | 110 |
 | `div2` duty of `i` and `out_i` (%) | 49.78, 50.01 | 49.84, 50.23 | 50.12, 50.41 |
 | `div2` I/Q error at the outputs, 50 % clocks (°) | 0.004 | 0.007 | 0.003 |
-| `wincomp` hysteresis, hi and lo (mV) | 12.2, 14.0 | 12.7, 15.1 | 11.4, 11.2 |
+| `wincomp` hysteresis, hi and lo (mV) | 12.2, 14.0 | 12.8, 15.1 | 11.5, 11.2 |
 | `monitor` largest reading error, skews -6 to +6° (°) | 0.14 | 0.39 | 0.39 |
 | `divn` upset states that fail to return within one count | 0 of 69 | 0 of 69 | 0 of 69 |
 
@@ -292,7 +292,7 @@ The sign-off benches are command benches that `signoff` runs at each corner. Eac
 |---|---|
 | `osc` | All eight bands at five `vctrl` points (0.25 V, 0.38, 0.50 and 0.62·vdd, vdd - 0.25 V), with the ring loaded by `div2` and its tap buffers, and the monitor's XOR inputs as 8 fF on each tap (at tt and 125 °C six points moved by at most 0.008 % against the whole monitor, for about a quarter less CPU). Each point runs a 20 ns transient from its own operating point inside one ngspice process, and the frequency is measured over the last 12 ns; a point whose two half-windows differ by more than 0.05 % runs again for 40 ns and fails if they still differ, and a point with no operating point, or one that ngspice found only by its transient start, runs again alone under each of its solver options at `xbias.pb` nodesets 0.55, 0.60, 0.65, 0.70, 0.50 and 0.45 V below vdd in turn, and fails only when all of them fail. It prints the rows, K/f in the window and over the whole range, the margins of band 7's window top above 1000 MHz and band 0's window bottom below 800 MHz, and the drift at a fixed band between -40 and 125 °C. |
 | `loop` | The two-run form of the specification. The settling run has the behavioural ring and dividers, with `refbuf`, `pfd`, `cp`, `lpf`, `vi`, `bias` and `wincomp` on transistors and the band DAC and replica bias as the V-I's load. The ring follows the V-I's output current, read in a 0 V source, on a curve fitted at the corner to the bench's own oscillator sweep, with the current at each swept `vctrl` from a DC run of the settling circuit with the pump off (`benches/loop_vi.sp`); the run fails when the current leaves the fitted span. It takes a reference step of 100 ps early, measured at the first pumped edge (the bench fails outside 100 ± 5 ps), which gives lock, the static phase error and its split between the pump and the PFD, and the transient for the model comparison, and then a 15 ps step from lock for the small-step comparison. Ten reference cycles of the whole transistor loop, started at the settled voltage with 30 ps more offset once pump-off probes have put the `fb` period within 2e-5 of 20 ns, must show 10 `fb` edges of exactly N ring cycles, an error that shrinks to two thirds once the drift that the last probe predicts is removed, and C1 charged the right way, and give spur and power. `locked` is 1 only when both runs pass. The settling stage (probe, align runs and main run, at one step limit) runs with a 400 ps step limit and then, if ngspice stops on a too small step, with `gmin=1e-15`, then at 200 ps with each option set; it prints the step limit it took. It then runs the model from the same preset on both steps. N is 18 at tt, 20 at ss and 16 at ff. |
-| `model` | Fits the model at the corner and temperature (oscillator curves at -40, 27 and 125 °C for the bands that N = 16, 18 and 20 reach, the pump's currents and charge offset, the filter, the window) and runs it with the RTL: bandwidth and peaking for each N with the band picked at this temperature end and at the other, calibration from reset, a temperature ramp from -40 to 125 °C and back judged from the phase error, and lock time from a 2 % frequency error. |
+| `model` | Fits the model at the corner and temperature (oscillator curves at -40, 27 and 125 °C for the bands that N = 16, 18 and 20 reach, the pump's currents and its table of net charge a cycle against skew, the filter, the window) and runs it with the RTL: bandwidth and peaking for each N with the band picked at this temperature end and at the other, calibration from reset, a temperature ramp from -40 to 125 °C and back judged from the phase error, and lock time from a 2 % frequency error. |
 | `jitter` | The ring's impulse sensitivity from 20 charge kicks of 2 fC against an unkicked copy, device noise from `.noise` at 12 frozen states across the ring cycle, and `.noise` of the control path, pump, filter resistor, reference buffer and dividers, combined through the linear loop from 10 kHz to 25 MHz. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. |
 | `iq` | `div2` driven by the transistor ring and its duty buffers, with `divn`, the monitor's tap load (8 fF a tap) and one `sg13g2_inv_8` input plus 20 fF on each output. Each N runs 30 ns from its own operating point, starting at the corner's lock point without mismatch from `benches/iq_points.txt` (written by `make iq-table`), and runs again from the frequency it read, at most twice, while `ck` is more than 1.5 % off target; a corner that the table does not hold searches the band with the sample's own probes. A point without an operating point runs again alone on the oscillator sweep's `xbias.pb` nodeset ladder. It measures the quadrature error at the loaded outputs over three I cycles after 20 ns. The locked row runs 16 mismatch samples at each corner. |
 | `logic` | The RTL's self-checking testbench around the model in Icarus Verilog (no corner), 26 cases in three runs (nominal parameters, low supply, and ss at 125 °C), and a reset run with no initial values that counts unknown output bits. |
