@@ -407,3 +407,8 @@ A review read the loop decks and waveforms of a sign-off run of commit 3e07550, 
      - wrong figure
      - Outside the span of its measured points, the zero-skew charge is scaled by the pump's table current (up for a positive charge, down for a negative one) over its value at the end point, and the charge from zero skew by the current of the longer pulse over its value at the table's ``vctrl``. Both fall to zero at the rail that they drive toward.
      - ``tests/test_model.py``: band 0 at N = 18 for 20 µs on ``nominal.params`` and ``low_supply.params`` stays within the supply (1.2000 and 1.1400 V), and a railed loop on a known pump, which reached 1.2036 V with the zero-skew charge held, stays within it.
+   * - C1
+     - ``.ci/run`` installed pytest and numpy with ``pip`` into whatever ``python3`` it found. On a system Python that is externally managed, ``pip`` refused and CI stopped before any test.
+     - blocks CI
+     - The Makefile builds ``build/venv`` with pytest and numpy on its first run and puts it first on ``PATH`` for every target, so the benches that signoff starts as ``python3`` find numpy there. ``.ci/run`` installs ``make``, ``patch`` and ``python3-venv`` with apt when it runs as root, and calls no ``pip`` of its own (commit 2f0cbb4).
+     - ``make test`` in a clean clone of commit 17cdf90 with an empty HOME and the system's Python 3.13, which is externally managed, first on ``PATH``: the venv was built and 853 tests passed. ``bash .ci/run`` in a clean clone with an empty HOME, the last on commit 38a75f0, with the pyenv Python that this machine puts first.
