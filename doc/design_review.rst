@@ -214,7 +214,7 @@ Not run for this review: mismatch in the bias block, supply ripple at a frequenc
    * - B6
      - Headroom hot. ``vcasn`` carries half of its current from the core and rises 48 to 72 mV from -40 to 125 °C, while the ``ib_ring`` diode gate ``nr`` falls 63 to 75 mV. The diode-side cascodes XMRC and XMZC and the core-sink cascode XMRK then fall below vdss at 125 °C at every corner, and at ff already at 27 °C (XMRC by 105 mV at ss, 145 mV at tt and 182 mV at ff, at 125 °C), and the sink XMRS by 23 to 47 mV. The copies read high. ``ib_ring`` is 1.0 to 2.8 % above its diode branch and ``ib_vi`` 0.8 to 2.4 %, and the sink carries 0.97 to 0.99 of its share. At ff and 125 °C this takes about a quarter of the designed 12 % turn of ``ib_ring`` away. The ``osc`` drift figures already contain the effect.
      - degrades margin
-     - Each NMOS reference (``nm``, ``nz``, ``nr``, ``ncp``) is a diode under a cascode diode of the outputs' size, and each output cascode takes its own reference's gate, so the mains' drains follow their own diode gate at any temperature. ``vcasn`` now feeds only the core's cascode. The vdd/R copies XMRR, XMZR and XMCQ have one or two more fingers for their lower drain voltage. Every copy is within 0.3 % of its reference at every corner and temperature end. With it the ff loop's settling stage stops at the 400 ps step limit and runs at 200 ps, which its step ladder takes (open: ``bias_cascode_repair_loop``).
+     - Each NMOS reference (``nm``, ``nz``, ``nr``, ``ncp``) is a diode under a cascode diode of the outputs' size, and each output cascode takes its own reference's gate, so the mains' drains follow their own diode gate at any temperature. ``vcasn`` now feeds only the core's cascode. The vdd/R copies XMRR, XMZR and XMCQ have one or two more fingers for their lower drain voltage. Every copy is within 0.3 % of its reference at every corner and temperature end. With it the ff loop's settling stage stopped at the 400 ps step limit and ran at 200 ps, which its step ladder took, until the settling ring followed the V-I's current. It now runs at 400 ps at every corner (sign-off run of 38a75f0), and the cause of the earlier stop is not found.
      - ``make bench-biasdc CORNER=tt|ss|ff`` at -40, 27 and 125 °C (ring, vi, cp and sink ratios, with ``cp_copy_ratio`` now judged), ``make bench-bias`` at every corner and both temperature ends, ``signoff sim signoff/hopquad.toml loop --corner ff`` and ``--corner ss`` (locked), and ``osc`` at tt, ss and ff. Before the repair ``make bench-biasdc CORNER=ff`` failed at 125 °C (``ring_copy_ratio`` 1.028, ``vi_copy_ratio`` 1.024, ``sink_ratio`` 0.970).
    * - B7
      - Start-up and the filter. The ``bias`` testbench powers the block up from zero supply at each corner and both temperature ends, ss at 1.14 V included. Every output ends within 0.04 % of its operating point, so the core starts into the right state, and ``ib_ring`` comes within 1 % 11.9 to 15.7 µs after the ramp starts at tt and ff and 17.5 to 18.8 µs at ss. The filter's time constant is 1.95 µs nominal and about 2.4 µs with both passives at their high corner, so by arithmetic the filter alone needs 9 to 11 µs to come within 1 %, most of that time. The logic holds the preset for 384 reference cycles (7.68 µs) after ``rst_n``, and nothing on chip delays ``rst_n`` after power-up. The README asks you to wait 25 µs, but a host that releases ``rst_n`` with the supply lets the band search run while ``ib_ring`` is still settling, and the band it picks can be one band off until the window read moves it. That case was not simulated.
@@ -315,12 +315,12 @@ The ``iq`` row printed 2.48° at worst on the circuits before the control-path c
      - CI budget. The sign-off run of commit 83a263c took 121 minutes and 905 core-minutes of bench points, and that of 41cb9c9 78 minutes and 594, against a plan of 75 minutes on 8 cores with about 150 core-minutes to spare for the benches still to come. Each oscillator sweep point spends about half of its CPU finding its operating point.
      - blocks CI
      - The ``iq`` bench starts each N at the table's lock point and reruns only an N that is off target, N = 18 and 20 starting moved by the share that N = 16 read, and the monitor is a tap load in the sweep and the ``iq`` deck. Seeding every node of a sweep from one point's operating point saved nothing and was not taken in.
-     - The README's CPU table. The sign-off run of e4dee02 took 42 minutes and 310 core-minutes of bench points. The kick transient holds both rings off balance, which ended the ff ``jitter`` point's hang in the run of 2d54886.
+     - The README's CPU table. The sign-off run of 38a75f0 took 49 minutes and 362 core-minutes of bench points, with the longer ``loop`` and ``model`` benches of the review of the loop bench. The kick transient holds both rings off balance, which ended the ff ``jitter`` point's hang in the run of 2d54886.
    * - P5
      - ``div2`` false state. With both rings held off balance and ``rstb`` high from the start, ``div2`` at ss and 125 °C ran with ``i`` and ``q`` at the ring's rate and half the swing, and ``divn`` saw no edge, so the ``jitter`` point at ss stopped in the sign-off run of e4dee02.
      - stops a bench
      - The kick transient holds the dividers' reset for its first 2 ns, as the logic holds ``div_rstb`` after power-up. The circuit still holds the state once it is in it, and the logic's loss-of-lock path does not reset the dividers.
-     - ``signoff sim signoff/hopquad.toml jitter --corner ss`` on 4eed480 (8.85 ps). No bench shows recovery from the false state after start (open: ``div2_false_state``).
+     - ``signoff sim signoff/hopquad.toml jitter --corner ss`` on 4eed480, and the sign-off run of 38a75f0 (8.85 ps at ss). No bench shows recovery from the false state after start (open: ``div2_false_state``).
 
 
 Review of the loop bench, the model and the logic

@@ -16,11 +16,11 @@ bias ─ ib_cp, ib_vi, ib_ring, ib_cmp, ib_mon                       monitor ◀
 
 ## Results
 
-The transistor figures are from the schematic: transistor netlists with junction areas and the wire loads estimated from the floorplan of the drawn cell, no layout. The model figures are from the real-number model fitted at each corner to schematic block runs. Each table names its run. Most come from `signoff run signoff/hopquad.toml` in a clean clone (`bash .ci/run`) of commit e4dee02, which reprints every figure of the run of 2d54886 on the same circuits, and whose times the CPU table gives.
+The transistor figures are from the schematic: transistor netlists with junction areas and the wire loads estimated from the floorplan of the drawn cell, no layout. The model figures are from the real-number model fitted at each corner to schematic block runs. Each table names its run. Most come from `signoff run signoff/hopquad.toml` in a clean clone (`bash .ci/run`) of commit 38a75f0, whose times the CPU table gives.
 
 ### Oscillator
 
-From `osc` at each corner and both temperature ends, in the sign-off run of commit e4dee02 (`bash .ci/run` in a clean clone, the same figures as the run of 2d54886; schematic with the floorplan's wire loads, the stacked bias references, the larger top band and the duty trim).
+From `osc` at each corner and both temperature ends, in the sign-off run of commit 38a75f0 (`bash .ci/run` in a clean clone, the same figures as the runs of 2d54886 and e4dee02; schematic with the floorplan's wire loads, the stacked bias references, the larger top band and the duty trim).
 
 | Figure | Limit | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
 |---|---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Between -40 and 125 °C, at a fixed band and a fixed `vctrl` of 0.38, 0.50 and 0
 
 The `loop` bench takes the specification's two-run form at every corner (see Benches). N is 18 at tt, 20 at ss and 16 at ff. In the settling run the behavioural ring follows the output current of the transistor V-I, read in a 0 V source between the V-I and the ring's band DAC, so `refbuf`, `pfd`, `cp`, `lpf`, `wincomp`, `bias` and `vi`, with the band DAC and the replica bias as the V-I's load, are all in that loop. The reference steps 100 ps early at the first pumped edge, so `fb` lags and must catch up. About 2.4 µs later, once the loop has settled, it steps 15 ps early again for the model comparison on a small step.
 
-These figures come from `signoff sim -j 2 signoff/hopquad.toml loop --corner tt|ss|ff` on commit 18d0b75, one corner at a time (schematic and model, no sign-off run), beside a few other runs on the machine.
+These figures come from the sign-off run of commit 38a75f0 (`bash .ci/run` in a clean clone, schematic and model). Its transistor figures are those of `signoff sim -j 2 signoff/hopquad.toml loop --corner tt|ss|ff` on commit 18d0b75, and its model rows take the pump's charge table.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -69,18 +69,18 @@ These figures come from `signoff sim -j 2 signoff/hopquad.toml loop --corner tt|
 | C1 change over ten cycles (µV) | same sign as the error | +53.82 | +44.15 | +63.21 | ten-cycle |
 | Reference spur (dBc) | -35 | -68.83 | -65.27 | -70.72 | ten-cycle |
 | Supply power (mW) | 20 at tt | 8.11 | 8.06 | 7.42 | ten-cycle |
-| Model against the settling run, 100 ps step (% of the step) | 20 | 10.19 | 14.98 | 8.34 | model |
-| Model against the settling run, 15 ps step (% of the step) |  | 11.52 | 19.66 | 6.40 | model |
-| Model's static phase error (ps) |  | -49.81 | -70.55 | -33.97 | model |
-| Bench CPU minutes |  | 24.58 | 30.77 | 28.54 |  |
+| Model against the settling run, 100 ps step (% of the step) | 20 | 7.77 | 12.26 | 8.12 | model |
+| Model against the settling run, 15 ps step (% of the step) |  | 8.45 | 15.20 | 4.66 | model |
+| Model's static phase error (ps) |  | -49.70 | -70.34 | -33.92 | model |
+| Bench CPU minutes, under the sign-off run's load |  | 25.85 | 25.82 | 25.96 |  |
 
 The ten-cycle run starts where its pump-off probes put the transistor `fb` period within 2e-5 of 20 ns, so the ring on its own drifts at most 0.4 ps a cycle. From the second probe on the trim steps by the gain that the probes show, and it fails after five. tt and ff took three probes and ss two. The drift that the last probe's period predicts over the ten cycles is taken off the printed correction, and what remains of the error to the settled offset must fall to two thirds of its start, with C1 moving the way that shrinks it. `make loop-drift CORNER=..` runs the same bench with the ten-cycle deck once more with `cp_en` held low, as a check outside CI. Its command (`python3 -m hopquad.loop --drift-run`), run directly on the same commit, drifted +1.08, -2.75 and -0.41 ps at tt, ss and ff, where the probe predicted +1.12, -1.66 and -3.34 ps. Single `fb` periods of the ff rerun scatter by up to 0.3 ps, because the reference's edges kick the ring at a phase of their own, so a one-period probe predicts the ten-cycle drift to about 3 ps. That is well inside the 20 ps that the two-thirds rule allows here, and the net corrections of -24.7 to -29.8 ps are the loop's own.
 
 In lock `up` is wider than `dn` although `fb` leads. The settling run measures both pulses at mid supply over its lock window and splits the mean offset into two parts that add up to it. The pump's part is the width difference `up` - `dn` that the pump needs for zero net charge in a cycle (its switching charge and the mismatch of its currents and switches), +52.5 ps at tt, which alone would make `fb` lag. The PFD's part is the rest, the skew of the PFD's own paths from `ref` and `fb` to `up` and `dn`, which makes `up` come out 95.9 ps wider than the skew at its inputs: -95.9 ps at tt. So the static phase error comes from the PFD's paths, and the pump takes back about half of it. The split is taken at the PFD outputs' mid-supply crossings, so the pump's part also holds the switch drivers' thresholds.
 
-The small step starts from the settled offset of each loop, and the two are compared on the change from that offset, because the 100 ps comparison already holds the static offsets (the model settles at -49.81 ps at tt against the settling run's -43.34 ps). `model_error_small_pct` is printed only. The locked row `model_agreement` is the 100 ps step.
+The small step starts from the settled offset of each loop, and the two are compared on the change from that offset, because the 100 ps comparison already holds the static offsets (the model settles at -49.70 ps at tt against the settling run's -43.34 ps). `model_error_small_pct` is printed only. The locked row `model_agreement` is the 100 ps step.
 
-Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). In the sign-off run of commit 2d54886 the ff settling stage stopped at the 400 ps step limit and ran at 200 ps with the stacked bias references (open: `bias_cascode_repair_loop`). In these runs it ran through at 400 ps at every corner, and why is not known. The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp`, and the model takes each cycle's charge from the pump's measured table of charge against skew (see Model). The loop's pump-off probes still trim the transistor presets (open: `oscillator_sweep_offset`).
+Every loop run starts from the first good operating point of its deck as a nodeset and fails when its initial solution misses the `.ic` preset by more than 1 mV. Before that, a pump-off probe at ff lost its preset to ngspice's pseudo-transient start and the ten-cycle run could not start there (see `doc/failures.md`). In the sign-off run of commit 2d54886 the ff settling stage stopped at the 400 ps step limit and ran at 200 ps with the stacked bias references. Since the behavioural ring follows the V-I's current it runs through at 400 ps at every corner (sign-off run of 38a75f0), and why the earlier deck stopped is not known. The pump's switches deliver 1.3 to 1.4 times their DC current per unit of phase error near lock, so the pump copies run at 0.8 of `ib_cp`, and the model takes each cycle's charge from the pump's measured table of charge against skew (see Model). The loop's pump-off probes still trim the transistor presets (open: `oscillator_sweep_offset`).
 
 The whole transistor loop (`make loop-whole CORNER=..`, every block on transistors, 2.5 µs from the trimmed preset with the same 100 ps step, run outside CI on the final circuits: tt on commit 71849ce, ss and ff on commit 986e4b1, whose circuits are the same) agrees with the two-run form:
 
@@ -102,7 +102,7 @@ An earlier run of the same target, with the preset taken from the oscillator swe
 
 ### Model
 
-From `model` at each corner and temperature end (`signoff sim -j 2 signoff/hopquad.toml model --corner tt,ss,ff` on commit 545a581, model fitted to schematic block runs). Bandwidth and peaking are for N = 16, 18 and 20, with the band picked at that temperature end and with the band picked at the other end. Every row takes the pump from one table of its net charge a cycle against the ref-to-fb skew, measured at that temperature end with the divider's `fb` edge (see `model/README.md`). The pump gains are the table's slope over the DC up current.
+From `model` at each corner and temperature end (the sign-off run of commit 38a75f0, which reprints `signoff sim -j 2 signoff/hopquad.toml model --corner tt,ss,ff` on commit 545a581, model fitted to schematic block runs). Bandwidth and peaking are for N = 16, 18 and 20, with the band picked at that temperature end and with the band picked at the other end. Every row takes the pump from one table of its net charge a cycle against the ref-to-fb skew, measured at that temperature end with the divider's `fb` edge (see `model/README.md`). The pump gains are the table's slope over the DC up current.
 
 | Figure | Limit | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
 |---|---|---|---|---|---|---|---|
@@ -123,13 +123,13 @@ The gain at the zero-charge point sets the small-step bandwidth, and the mean ov
 
 ### Jitter, quadrature and logic
 
-Random jitter is an estimate from `.noise` at frozen states of the ring and the ring's impulse sensitivity, combined through the linear loop from 10 kHz to 25 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The control path's noise is taken on the sensitivity-weighted sum of the ring's bias lines (`vbn`, `vbnf`, `vbp`), and the loop carries the pump's measured pulsed gain. The tt and ff columns are the `jitter` bench of the sign-off run of commit e4dee02 (`bash .ci/run` in a clean clone, schematic). In that run the ss point stopped, because `div2` started in a false state in the kick transient (see `doc/failures.md`), and the ss column is `signoff sim signoff/hopquad.toml jitter --corner ss` on commit 4eed480, where the kick transient releases the dividers' reset at 2 ns.
+Random jitter is an estimate from `.noise` at frozen states of the ring and the ring's impulse sensitivity, combined through the linear loop from 10 kHz to 25 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The control path's noise is taken on the sensitivity-weighted sum of the ring's bias lines (`vbn`, `vbnf`, `vbp`), and the loop carries the pump's measured pulsed gain. The figures are the `jitter` bench of the sign-off run of commit 38a75f0 (`bash .ci/run` in a clean clone, schematic), where the kick transient releases the dividers' reset at 2 ns. In the run of e4dee02, without that release, the ss point stopped because `div2` started in a false state (see `doc/failures.md`).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Random jitter, estimate (ps rms) | 12 | 8.67 | 8.85 | 8.81 |
+| Random jitter, estimate (ps rms) | 12 | 8.66 | 8.85 | 8.80 |
 | of it: control path | | 7.14 | 7.51 | 7.04 |
-| of it: ring devices | | 4.64 | 4.20 | 5.15 |
+| of it: ring devices | | 4.63 | 4.20 | 5.14 |
 | of it: filter resistor | | 1.48 | 1.90 | 1.11 |
 | of it: pump | | 0.69 | 0.84 | 0.54 |
 | Phase noise at 1 MHz (dBc/Hz, estimate) | | -94.0 | -92.5 | -95.2 |
@@ -145,7 +145,7 @@ The control share splits by block as below, in ps of each corner's control share
 | `ib_ring` filter and output | 0.51 (0.5 %) | 0.32 (0.2 %) | 0.62 (0.8 %) |
 | Band DAC fixed side | 0.42 (0.3 %) | 0.29 (0.1 %) | 0.51 (0.5 %) |
 
-The largest single devices at tt are the V-I sum mirrors `XMPS` and `XMPO` (2.11 and 2.07 ps), the DAC's `iin` diode `XP1` (2.03) and the replica diode `XN1` (2.01). On the circuits before the control-path change the same bench gave 25.6 ps at tt, 14.3 ps of the control share from the band DAC's fixed side. `doc/plots/phase_noise.png` is drawn from the tt point of the run of e4dee02 (`python3 doc/plots/phase_noise.py build/signoff/hopquad/spec/jitter/tt/phase_noise.txt doc/plots/phase_noise.png`, with matplotlib).
+The largest single devices at tt are the V-I sum mirrors `XMPS` and `XMPO` (2.11 and 2.07 ps), the DAC's `iin` diode `XP1` (2.03) and the replica diode `XN1` (2.01). On the circuits before the control-path change the same bench gave 25.6 ps at tt, 14.3 ps of the control share from the band DAC's fixed side. `doc/plots/phase_noise.png` is drawn from the tt point of the same run (`python3 doc/plots/phase_noise.py build/signoff/hopquad/spec/jitter/tt/phase_noise.txt doc/plots/phase_noise.png`, with matplotlib).
 
 The `iq` row runs 16 mismatch samples at each corner, with mismatch in every device, and judges quadrature as the serializer sees it: the spacings of the rising edges of `out_i`, `out_q`, `out_ib` and `out_qb` at the switching point of an `sg13g2_inv_8` (input tied to output, in the same sample), averaged over one whole feedback cycle from 8 ns, worst of N = 16, 18 and 20. The bench also prints the differential figure of earlier runs, the duty of each output, and the split of the four spacing errors into the alternating term (the `ck` duty error, which `div2` turns into I against Q) and the rest (each phase's own delay). `make iq-summary OUT=..` prints the worst figures and the spread of both terms over a run's samples. With the duty trim in the duty buffers, `signoff sim signoff/hopquad.toml iq --corner tt,ss,ff` on commit 71849ce (schematic) met the row in all 48 samples: worst 2.01° at tt, 2.45° at ss and 1.70° at ff, all sample 5, against 4.23°, 4.96° and 4.41° before the trim. Over each corner's samples the alternating term was 0.04 ± 0.55°, 0.00 ± 0.67° and 0.07 ± 0.48°, the largest rest term 0.48 ± 0.31°, 0.64 ± 0.39° and 0.34 ± 0.23°, and `ck` duty 50.10 ± 0.31 %, 51.19 ± 0.46 % and 49.72 ± 0.28 % at tt, ss and ff. The ss duty mean reads 51.2 % at half the supply while its alternating term averages 0.00°, because the trim balances the averages of the two clocks and the slow ss edges move the half-supply crossing. The rest term, from `iq_driver` and `div2`, is now the larger part at ss (up to 1.70°). Before the trim, in runs of commit e1d7d5c at tt and ss, 5 of 32 samples were over 3° (tt 14 and 6, ss 14, 6 and 5), with the alternating term the largest part in each, and ss sample 5 read 1.88° on the differential figure and 3.81° at the serializer's edges. Without mismatch the error is at most 0.07° at tt, 0.13° at ss and 0.12° at ff, and `ck` duty is 49.9 to 50.1 %, 50.7 to 51.5 % and 49.6 to 49.7 % (`make iq-nominal` on commit 4eed480, the circuits of e4dee02).
 
@@ -204,17 +204,17 @@ Every bench runs at a corner of any name that a configuration adds, with the pro
 
 ### CPU time
 
-Minutes a point, from the sign-off run of commit e4dee02 (`bash .ci/run` in a clean clone): the time from each point's start to its last log line, while up to eight points shared the eight cores. `bash .ci/run` took 42 minutes from start to end, with 310 core-minutes of bench points, which leaves about 290 core-minutes of the 75-minute plan on 8 cores for the benches still to come. The `jitter` points start last and form the run's tail, and the one at ss stopped near its end in that run (see the jitter section), after the whole of its CPU time. The sign-off run of commit 41cb9c9 took 78 minutes and 594 core-minutes on the circuits before the bias repair and the duty trim.
+Minutes a point, from the sign-off run of commit 38a75f0 (`bash .ci/run` in a clean clone): the time from each point's start to its last log line, while up to eight points shared the eight cores. `bash .ci/run` took 49 minutes from start to end, with 362 core-minutes of bench points, which leaves about 240 core-minutes of the 75-minute plan on 8 cores for the benches still to come. The `jitter` points start last and form the run's tail. The sign-off run of commit 41cb9c9 took 78 minutes and 594 core-minutes on the circuits before the bias repair and the duty trim.
 
 | Bench | Points | Minutes a point, wall on one core under the run's load | Core-minutes in all |
 |---|---|---|---|
-| `loop` | 3 | 17.6 to 19.2 | 55 |
-| `jitter` | 3 | 16.8 to 17.3 | 51 |
-| `model` | 9 | 9.7 to 15.9 | 111 |
-| `osc` | 6 | 5.4 to 7.1 | 37 |
-| `iq` | 48 | 0.9 to 1.6 | 54 |
-| `logic` | 1 | 1.1 | 1 |
-| `loop-whole` (not in CI) | 1 | 43.6 CPU minutes at tt on the final circuits, beside the sign-off run | |
+| `loop` | 3 | 26.1 to 26.3 | 79 |
+| `model` | 9 | 11.6 to 20.2 | 139 |
+| `jitter` | 3 | 13.8 to 14.1 | 42 |
+| `osc` | 6 | 7.4 to 9.4 | 50 |
+| `iq` | 48 | 0.8 to 1.7 | 52 |
+| `logic` | 1 | 1.4 | 1 |
+| `loop-whole` (not in CI) | 1 | 43.6, 44.5 and 52.1 CPU minutes at tt, ss and ff on the final circuits, beside other runs | |
 
 ## Blocks
 

@@ -321,7 +321,7 @@ At ss and -40 °C, band 5 at 0.433 V found no DC solution, so ngspice fell back 
 
 ## The ff settling stage stops at 400 ps with the stacked bias
 
-With the stacked references the ff loop's settling probe stops at 9.82 ns on a too-small step at `xbias.pb` under both option sets at the 400 ps step limit, and runs through at 200 ps, which the step ladder takes. The old bias runs through, and so does the new one with only the `ib_cp` reference stack reverted. Capacitors on `ncpcas`, `pb`, `vcasn` or `ib_cp`, or a filter on the gate of XC_ib_cp, did not help. The cause is not found.
+With the stacked references the ff loop's settling probe stops at 9.82 ns on a too-small step at `xbias.pb` under both option sets at the 400 ps step limit, and runs through at 200 ps, which the step ladder takes. The old bias runs through, and so does the new one with only the `ib_cp` reference stack reverted. Capacitors on `ncpcas`, `pb`, `vcasn` or `ib_cp`, or a filter on the gate of XC_ib_cp, did not help. The cause is not found. Since the settling run's behavioural ring follows the transistor V-I's current, the ff settling stage runs through at 400 ps (sign-off run of commit 38a75f0), so the step ladder no longer steps in there.
 
 ## Band 7 on a lowered ring rail
 
