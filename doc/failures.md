@@ -399,3 +399,7 @@ The model took the pump as its DC current times one gain: for the model rows the
 ## The zero-error charge pushed vctrl past the supply
 
 With band 0 at N = 18 the loop rails, and the model's pump still delivered its measured net charge at zero skew (0.88 fC a cycle at tt) at any `vctrl`, so `vctrl` ran to 1.2082 V at 20 µs and 1.2721 V at 100 µs on the earlier `model/nominal.params`. Outside its measured span that charge now follows the pump's up or down current, as the charge from zero skew does, and both fall to zero at the rail they drive toward. The same case now ends at 1.2000 V.
+
+## The jitter bench stopped at a corner outside the three
+
+`make crossing BENCH=jitter CROSSING=sf_hot` found its lock point (band 4 at 0.591 V) and then stopped in the ring's line-sensitivity deck, whose transient operating point failed at `xbias.pb` with "Timestep too small". The nodeset retry ladder serves the oscillator sweep and the `iq` bench, but the jitter bench's own decks, the sensitivity decks and the ripple decks still start once. It stays open (`jitter_op_retry`).
