@@ -110,13 +110,18 @@ def write_params(path, params, title):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def read_text(path):
+    """A file's text, failing with the model's error when it cannot be read."""
+    try:
+        return Path(path).read_text()
+    except OSError as exc:
+        raise ModelError(f"{path}: cannot read ({exc.strerror})") from None
+
+
 def read_params(path):
     """Read a parameter file, failing on anything missing, unknown or garbled."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as exc:
-        raise ModelError(f"{path}: cannot read ({exc.strerror})") from None
+    text = read_text(path)
     params = {"pump": [], "offset": [], "skew": [], "curves": {}}
     sizes = {key: 1 for key in SCALARS + OPTIONAL}
     sizes.update({"pump": 3, "offset": 2, "skew": 2, "curve": 4})
@@ -865,10 +870,7 @@ def drift_row(runner, store, n):
 def read_step_case(path):
     """A settling run of the loop bench: its preset, step, fb edge, curve points and offsets."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as exc:
-        raise ModelError(f"{path}: cannot read ({exc.strerror})") from None
+    text = read_text(path)
     case = {"curve": [], "offsets": []}
     scalars = {"band": int, "n": int, "vlock": float, "step_ps": float, "fb_edge_ps": float, "stop_us": float}
     for number, line in enumerate(text.splitlines(), 1):
