@@ -9,6 +9,10 @@
 * bias lines weighted by the ring's gain to each, so the outputs are in Hz
 {weights}
 
+* bias-core seed and solver options of this start
+{nodesets}
+{options}
+
 .control
 set sqrnoise
 set filetype=ascii

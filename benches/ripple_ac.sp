@@ -29,7 +29,7 @@ Vband0 band0 0 {band0}
 {holds}
 
 .nodeset v(xbias.pb)={bias_gate}
-.options rshunt=1e12
+{options}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -33,7 +33,7 @@ Vrstb rstb 0 {vdd}
 .ic v(xring.a)={vdd} v(xring.ab)={half} v(xring.ckavg)={half} v(xring.ckbavg)={half}
 .nodeset v(xbias.pb)={bias_gate}
 .option method=trap
-.options klu rshunt=1e12
+{options}
 .save {saves}
 .control
 set wr_singlescale

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import linear, loop, measure, model, noise_budget, noise_split, oscillator, pump, sensitivity, spice
+from . import linear, loop, measure, model, noise_budget, noise_split, oscillator, pump, retry, sensitivity, spice
 from .bench import NSEL, Setup, target_n
 
 CONTROL_DECK = Path(__file__).resolve().parent.parent / "benches" / "control_noise.sp"
@@ -36,6 +36,13 @@ FIT_HIGHEST = 1e9
 SPECTRUM = np.geomspace(1e3, 1e9, 601)
 PD_CYCLES = 3
 PD_STEP = 5e-12
+
+# Every deck with a bias core seeds xbias.pb as the oscillator sweep does and,
+# when its operating point fails, runs again whole down the sweep's ladder of
+# nodesets, here with ngspice's default solver options first, since the decks
+# ran on them at tt, ss and ff. At sf_hot the line-sensitivity deck stopped on
+# "Transient op failed" at xbias.pb before any deck here had a retry.
+STARTS = retry.ladder(("", ".options rshunt=1e12", ".options klu"))
 
 
 # Every copy of the oscillator carries its own bias, supply and loads, so a kick
@@ -147,7 +154,8 @@ def kick_pwl(starts, charge=KICK_CHARGE, rise=KICK_RISE, flat=KICK_FLAT):
     return " ".join(words)
 
 
-def isf_deck(setup, band, n, vlock, period, starts, stop, step, extra=(), nodes=RING_CORE + ("vbn", "vbp")):
+def isf_deck(setup, band, n, vlock, period, starts, stop, step, extra=(), nodes=RING_CORE + ("vbn", "vbp"),
+             start=STARTS[0]):
     # Reset the dividers while the rings start, as the logic does. From the held
     # operating point div2 at ss and 125 C otherwise ran in a false state, with i
     # and ib alike at the ring's rate and half the swing, and divn saw no edge.
@@ -167,6 +175,7 @@ def isf_deck(setup, band, n, vlock, period, starts, stop, step, extra=(), nodes=
     save = ["v(xring.a)", "v(xring.ab)", "v(xring_ref.a)", "v(ti_ref)", "v(fb_ref)"]
     save += [f"v(xring_ref.{node})" for node in nodes if node != "a"]
     save += [f"v({node})" for node in extra if f"v({node})" not in save]
+    lines += [start.nodesets(setup.vdd, ("xbias", "xbias_ref")), start.options]
     lines += [".option method=trap", ".save " + " ".join(save), ".control", "set wr_singlescale",
               "set wr_vecnames", f"tran {step * 1e12:.4f}p {stop * 1e9:.4f}n 0 {step * 1e12:.4f}p",
               "wrdata isf.txt " + " ".join(save), "rusage all", "quit", ".endc", ".end"]
@@ -178,7 +187,8 @@ def run_isf(setup, band, n, vlock, f_lock, kicks=KICKS, name="isf", extra=(), no
     step = period / STEPS_PER_CYCLE
     starts = kick_times(period, SETTLE_NS * 1e-9, kicks)
     stop = starts[-1] + (CYCLES_PER_KICK + 0.5) * period
-    log = spice.run(isf_deck(setup, band, n, vlock, period, starts, stop, step, extra, nodes), setup.dir, name)
+    log = retry.run_deck(lambda begin: isf_deck(setup, band, n, vlock, period, starts, stop, step, extra, nodes, begin),
+                         setup.dir, name, STARTS, "jitter", ("isf.txt",))
     waves = measure.read_table(setup.dir / "isf.txt")
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"sensitivity run ended at {waves['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
@@ -220,7 +230,7 @@ def noise_header(setup, band, n):
     return "\n".join([setup.includes(), controls(setup, band, n)])
 
 
-def ring_noise_deck(setup, band, n, vlock, states):
+def ring_noise_deck(setup, band, n, vlock, states, start=STARTS[0]):
     """Short-circuit noise currents into a, into ab and into both, at each frozen state.
 
     The ring nodes and its bias lines are held by sources at their values from the
@@ -234,6 +244,7 @@ def ring_noise_deck(setup, band, n, vlock, states):
     for node in states[0]:
         lines.append(f"Vhold_{node} xring.{node} 0 {states[0][node]:.6f}")
     lines += trim_holds(setup)
+    lines += [start.nodesets(setup.vdd), start.options]
     lines += ["Hsense_node sense_node 0 Vhold_a 1", "Hsense_comp sense_comp 0 Vhold_ab 1",
               "Hsense_half sense_half 0 Vhold_a 1", "Hsense_both sense_both sense_half Vhold_ab 1",
               ".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames"]
@@ -273,7 +284,7 @@ def weight_sources(output, gains):
     return lines
 
 
-def control_noise_deck(setup, band, n, vlock, state, gains):
+def control_noise_deck(setup, band, n, vlock, state, gains, start=STARTS[0]):
     """Noise of the V-I, bias and band current on the bias lines, weighted by the ring's gain to each.
 
     The ring nodes are held at one state, so the lines see the ring's load but
@@ -290,7 +301,7 @@ def control_noise_deck(setup, band, n, vlock, state, gains):
         chain=CHAIN.format(suffix="", vdd=setup.vdd, vctrl=f"{vlock:.5f}"),
         holds="\n".join([f"Vhold_{node} xring.{node} 0 {state[node]:.6f}" for node in RING_CORE]
                          + trim_holds(setup)),
-        weights="\n".join(weights), sweep=NOISE_SWEEP)
+        weights="\n".join(weights), sweep=NOISE_SWEEP, nodesets=start.nodesets(setup.vdd), options=start.options)
 
 
 PUMP = """\
@@ -318,9 +329,10 @@ Iprobe 0 free 0 ac 1
 """
 
 
-def pump_noise_deck(setup, vlock):
+def pump_noise_deck(setup, vlock, start=STARTS[0]):
     lines = ["* pump and filter noise", setup.includes(),
              PUMP.format(vdd=setup.vdd, vmid=0.5 * setup.vdd, vlock=f"{vlock:.5f}"),
+             start.nodesets(setup.vdd), start.options,
              ".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
              f"noise v(sense) Vmid {NOISE_SWEEP}", "wrdata pump.txt noise1.onoise_spectrum",
              f"noise v(free) Iprobe {NOISE_SWEEP}", "wrdata filter.txt noise3.onoise_spectrum",
@@ -513,13 +525,17 @@ def phase_detector_run(setup, vlock, saves):
     """Pump pulse widths at zero phase error and the waveforms of the edge stages."""
     rising = [2e-9 + k / F_REF for k in range(PD_CYCLES)]
     stop = PD_CYCLES / F_REF
-    deck = ["* phase detector at zero phase error", setup.includes(),
-            PHASE_DETECTOR.format(pwl=loop.reference_pwl(rising, setup.vdd, stop), vdd=setup.vdd,
-                                  vmid=0.5 * setup.vdd, vlock=f"{vlock:.5f}"),
-            ".option method=trap", ".save " + " ".join(saves), ".control", "set wr_singlescale",
-            "set wr_vecnames", f"tran {PD_STEP * 1e12:.1f}p {stop * 1e9:.3f}n 0 {PD_STEP * 1e12:.1f}p",
-            "wrdata pd.txt " + " ".join(saves), "rusage all", "quit", ".endc", ".end"]
-    log = spice.run("\n".join(deck) + "\n", setup.dir, "pd")
+
+    def deck(start):
+        lines = ["* phase detector at zero phase error", setup.includes(),
+                 PHASE_DETECTOR.format(pwl=loop.reference_pwl(rising, setup.vdd, stop), vdd=setup.vdd,
+                                       vmid=0.5 * setup.vdd, vlock=f"{vlock:.5f}"),
+                 start.nodesets(setup.vdd), start.options,
+                 ".option method=trap", ".save " + " ".join(saves), ".control", "set wr_singlescale",
+                 "set wr_vecnames", f"tran {PD_STEP * 1e12:.1f}p {stop * 1e9:.3f}n 0 {PD_STEP * 1e12:.1f}p",
+                 "wrdata pd.txt " + " ".join(saves), "rusage all", "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    log = retry.run_deck(deck, setup.dir, "pd", STARTS, "jitter", ("pd.txt",))
     return measure.read_table(setup.dir / "pd.txt"), measure.run_stats(log)
 
 
@@ -717,7 +733,9 @@ def main():
     # measure ring noise at frozen states across the cycle
     noise_phases = (np.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES
     states = ring_states(waves, rising[rising < starts[0]], noise_phases, nodes)
-    spice.run(ring_noise_deck(setup, band, n, vlock, states), setup.dir, "ring_noise")
+    retry.run_deck(lambda begin: ring_noise_deck(setup, band, n, vlock, states, begin), setup.dir, "ring_noise",
+                   STARTS, "jitter", [f"ring_{index}_{output}.txt" for index in range(NOISE_PHASES)
+                                      for output in ("node", "comp", "both")])
     white = np.zeros((NOISE_PHASES, 3))
     flicker = np.zeros((NOISE_PHASES, 3))
     for index in range(NOISE_PHASES):
@@ -731,7 +749,9 @@ def main():
     cpu["ring"], mark = cpu_seconds() - mark, cpu_seconds()
 
     # measure control path noise on the lines weighted by their gains
-    spice.run(control_noise_deck(setup, band, n, vlock, states[0], record.gains), setup.dir, "control_noise")
+    retry.run_deck(lambda begin: control_noise_deck(setup, band, n, vlock, states[0], record.gains, begin),
+                   setup.dir, "control_noise", STARTS, "jitter",
+                   ("control_devices.raw", "control_vbp_held.txt", "control_vbn.txt"))
     raw = noise_split.read_raw(setup.dir / "control_devices.raw")
     control_freqs, control_total, devices = noise_split.device_spectra(*raw, "control_devices.raw")
     referred = raw[1][:, raw[0].index("inoise_spectrum")]
@@ -751,7 +771,8 @@ def main():
     cpu["pump_gain"], mark = cpu_seconds() - mark, cpu_seconds()
 
     # measure pump and filter noise
-    spice.run(pump_noise_deck(setup, vlock), setup.dir, "pump_noise")
+    retry.run_deck(lambda begin: pump_noise_deck(setup, vlock, begin), setup.dir, "pump_noise", STARTS, "jitter",
+                   ("pump.txt", "filter.txt"))
     pump_white, pump_flicker = fit_below(*read_spectrum(setup.dir / "pump.txt", "onoise_spectrum"))
     print(f"pump_white_current_pa = {math.sqrt(max(pump_white, 0.0)) * 1e12:.3f}")
     resistor = on_grid(*read_spectrum(setup.dir / "filter.txt", "onoise_spectrum"))

@@ -27,7 +27,7 @@ GATE_DROPS = (0.55, 0.60, 0.65, 0.70, 0.50, 0.45)
 # point.
 TRANSIENT_OP = re.compile(r"transient op finished successfully", re.I)
 OP_FAILURE = re.compile(r"operating point could not|transient op failed|initial timepoint|"
-                        r"no such vector v\(ck\)|tran simulation\(s\) aborted|"
+                        r"no such vector v\(ck\)|simulation\(s\) aborted|"
                         r"can't get a name for analysis parameter", re.I)
 
 
@@ -36,7 +36,12 @@ class Start(NamedTuple):
     options: str
 
     def describe(self):
-        return f"xbias.pb set {self.gate_drop:.2f} V below vdd and '{self.options}'"
+        options = f"'{self.options}'" if self.options else "ngspice's default options"
+        return f"xbias.pb set {self.gate_drop:.2f} V below vdd and {options}"
+
+    def nodesets(self, vdd, biases=("xbias",)):
+        """The .nodeset line of this start for each bias core named."""
+        return ".nodeset " + " ".join(f"v({bias}.pb)={vdd - self.gate_drop:.5f}" for bias in biases)
 
 
 def ladder(options, drops=GATE_DROPS):
@@ -120,3 +125,38 @@ def run_points(make_deck, rundir, run, count, starts, describe=None, what="sweep
             raise spice.SpiceError(f"{what} {run}: {describe(index)} finds no operating point "
                                    f"under any of {len(starts)} starts ({tried})")
     return log
+
+
+def run_deck(make_deck, rundir, run, starts, what="deck", outputs=(), runner=None):
+    """Run one deck under starts[0], and again whole under each later start
+    while its operating point fails.
+
+    make_deck(start) gives the deck text. Only operating-point failures and
+    ngspice's transient start move down the ladder; any other ngspice error
+    fails at once, and a deck that fails under every start fails the run. The
+    files in outputs (in rundir) are removed before each try, so none is left
+    from an earlier one. Returns the log of the run that converged.
+    """
+    rundir = Path(rundir)
+    runner = runner or spice.run
+    if not starts:
+        raise ValueError("no starts to run")
+    for position, start in enumerate(starts):
+        for name in outputs:
+            (rundir / name).unlink(missing_ok=True)
+        try:
+            log = runner(make_deck(start), rundir, run)
+        except spice.SpiceError:
+            path = rundir / f"{run}.log"
+            if not op_failure(path.read_text() if path.is_file() else ""):
+                raise
+            print(f"{what} {run}: no operating point with {start.describe()}", flush=True)
+            continue
+        if TRANSIENT_OP.search(log):
+            print(f"{what} {run}: took ngspice's transient start with {start.describe()}", flush=True)
+            continue
+        if position:
+            print(f"{what} {run}: found its operating point with {start.describe()}", flush=True)
+        return log
+    tried = "; ".join(start.describe() for start in starts)
+    raise spice.SpiceError(f"{what} {run}: no operating point under any of {len(starts)} starts ({tried})")

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import jitter, linear, measure, model, oscillator, spice
+from . import jitter, linear, measure, model, oscillator, retry, spice
 from .bench import ROOT, Setup
 from .sensitivity import line_gains, ring_lines
 
@@ -179,23 +179,29 @@ def mos_rail(part):
 
 # Decks
 
+# The running decks start as the oscillator sweep does and the frozen-state AC
+# deck on its own options; each runs again whole down the sweep's ladder of
+# bias-core nodesets when its operating point fails.
+RUN_STARTS = oscillator.STARTS
+AC_STARTS = retry.ladder((".options rshunt=1e12", ".options klu rshunt=1e12", ".options klu"))
+
 def point_values(setup, band, vctrl):
     values = oscillator.controls((band, vctrl), setup.vdd)
     return {key: f"{level:.5f}" for key, level in values.items()}
 
 
 def run_deck(setup, band, vctrl, saves, stop, name, ripple=0.0, frequency=1e6, delay=CHECK_DELAY,
-             header=None):
+             header=None, start=RUN_STARTS[0]):
     """Running ring with bias, V-I and ring on one rail, a sine of ripple volts on it."""
     step = oscillator.STEP_PS
     return RUN_DECK.read_text().format(
         includes=setup.includes(header), vdd=f"{setup.vdd:.5f}", half=f"{0.5 * setup.vdd:.5f}",
-        bias_gate=f"{setup.vdd - oscillator.BIAS_GATE_DROP:.5f}", ripple=f"{ripple:.6f}",
+        bias_gate=f"{setup.vdd - start.gate_drop:.5f}", options=start.options, ripple=f"{ripple:.6f}",
         frequency=f"{frequency:.6e}", delay=f"{delay:.6e}", saves=" ".join(saves), step=f"{step:g}",
         stop=f"{stop * 1e9:.4f}", name=name, **point_values(setup, band, vctrl))
 
 
-def ac_deck(setup, band, vctrl, split, supplies, lines, states, header=None):
+def ac_deck(setup, band, vctrl, split, supplies, lines, states, header=None, start=AC_STARTS[0]):
     """Frozen-state AC runs, one for each state and each supply that carries a part."""
     sources = [f"Vsup_{supply} vsup_{supply} 0 {setup.vdd:.5f} ac 0" for supply in SUPPLIES]
     holds = [f"Vhold_{node} xring.{node} 0 {level:.6f}" for node, level in states[0].items()]
@@ -214,7 +220,7 @@ def ac_deck(setup, band, vctrl, split, supplies, lines, states, header=None):
         includes=setup.includes(header), split_ring=split,
         ring_supplies=" ".join(f"vsup_{supply}" for supply in RING_SUPPLIES), vdd=f"{setup.vdd:.5f}",
         supplies="\n".join(sources), holds="\n".join(holds),
-        bias_gate=f"{setup.vdd - oscillator.BIAS_GATE_DROP:.5f}", runs="\n".join(runs),
+        bias_gate=f"{setup.vdd - start.gate_drop:.5f}", options=start.options, runs="\n".join(runs),
         **point_values(setup, band, vctrl))
 
 
@@ -385,8 +391,8 @@ def check_run(setup, band, vctrl, signals, frequency, periods, name):
     """Pushing in Hz/V of the running ring, from a sine of RIPPLE_V on its rail."""
     saves = [f"v(xring.{signals[0]})", f"v(xring.{signals[1]})"]
     stop = CHECK_DELAY + periods / frequency + 2e-9
-    (setup.dir / f"{name}.txt").unlink(missing_ok=True)
-    spice.run(run_deck(setup, band, vctrl, saves, stop, name, RIPPLE_V, frequency), setup.dir, name)
+    retry.run_deck(lambda start: run_deck(setup, band, vctrl, saves, stop, name, RIPPLE_V, frequency, start=start),
+                   setup.dir, name, RUN_STARTS, "ripple", (f"{name}.txt",))
     table = measure.read_table(setup.dir / f"{name}.txt")
     if table["time"][-1] < stop * (1 - 1e-6):
         raise measure.MeasureError(f"{name} ends at {table['time'][-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
@@ -429,8 +435,8 @@ def main(argv=None):
     # freeze the running ring at states across its cycle
     mark = cpu_seconds()
     saves = [f"v(xring.{node})" for node in signals + lines]
-    (setup.dir / "states.txt").unlink(missing_ok=True)
-    spice.run(run_deck(setup, band, vlock, saves, oscillator.RUN_NS * 1e-9, "states"), setup.dir, "states")
+    retry.run_deck(lambda start: run_deck(setup, band, vlock, saves, oscillator.RUN_NS * 1e-9, "states", start=start),
+                   setup.dir, "states", RUN_STARTS, "ripple", ("states.txt",))
     table = measure.read_table(setup.dir / "states.txt")
     states = frozen_states(table, signals)
     window = table["time"] >= (oscillator.RUN_NS - oscillator.MEASURE_NS) * 1e-9
@@ -444,10 +450,9 @@ def main(argv=None):
 
     # find the transfer from each supply to the lines at each state
     supplies = ring_supplies + ["vi", "bias"]
-    for index in range(len(states)):
-        for supply in supplies:
-            (setup.dir / f"ac_{index}_{supply}.txt").unlink(missing_ok=True)
-    spice.run(ac_deck(setup, band, vlock, split, supplies, lines, states), setup.dir, "transfer")
+    outputs = [f"ac_{index}_{supply}.txt" for index in range(len(states)) for supply in supplies]
+    retry.run_deck(lambda start: ac_deck(setup, band, vlock, split, supplies, lines, states, start=start),
+                   setup.dir, "transfer", AC_STARTS, "ripple", outputs)
     cpu["transfer"] = cpu_seconds() - mark
     transfers = {name: {} for name in POINTS}
     for supply in supplies:

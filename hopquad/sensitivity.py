@@ -7,13 +7,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, oscillator, spice
+from . import measure, oscillator, retry, spice
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "sensitivity.sp"
 RING_LINES = ("vbn", "vbnf", "vbp")
 NEEDED_LINES = ("vbn", "vbp")
 SUPPLY = "vdd"
 STEP_V = 2e-3
+
+# The decks start as the oscillator sweep does and walk its ladder of bias-core
+# nodesets and solver options when the operating point fails, as one did at
+# sf_hot (xbias.pb, "Transient op failed").
+STARTS = oscillator.STARTS
 
 
 def ring_lines(netlist, cell="ring"):
@@ -92,26 +97,26 @@ def tran_line():
     return f"tran {oscillator.STEP_PS:g}p {oscillator.RUN_NS:g}n 0 {oscillator.STEP_PS:g}p"
 
 
-def deck(setup, band, vctrl, holds, runs, saves, header=None):
-    """The sensitivity deck with its held lines and its list of runs."""
+def deck(setup, band, vctrl, holds, runs, saves, header=None, start=STARTS[0]):
+    """The sensitivity deck with its held lines and its list of runs, from one start of the ladder."""
     values = oscillator.controls((band, vctrl), setup.vdd)
     hold_lines = [f"Vhold_{line} xring.{line} 0 {level:.6f}" for line, level in holds.items()]
     return DECK.read_text().format(
         includes=setup.includes(header), vdd=f"{setup.vdd:.5f}", half=f"{0.5 * setup.vdd:.5f}",
-        bias_gate=f"{setup.vdd - oscillator.BIAS_GATE_DROP:.5f}",
+        bias_gate=f"{setup.vdd - start.gate_drop:.5f}", options=start.options,
         control=f"{values['control']:.5f}", band2=f"{values['band2']:.5f}",
         band1=f"{values['band1']:.5f}", band0=f"{values['band0']:.5f}",
         holds="\n".join(hold_lines) or "* none", saves=" ".join(saves), runs="\n".join(runs))
 
 
-def free_deck(setup, band, vctrl, held, name, header=None):
+def free_deck(setup, band, vctrl, held, name, header=None, start=STARTS[0]):
     """One run with every line free, saving the lines for their mean levels."""
     saves = ["v(ck)"] + [f"v(xring.{line})" for line in held]
     runs = [tran_line(), f"wrdata {name}_free.txt {' '.join(saves)}", "echo lines free done"]
-    return deck(setup, band, vctrl, {}, runs, saves, header)
+    return deck(setup, band, vctrl, {}, runs, saves, header, start)
 
 
-def held_deck(setup, band, vctrl, levels, lines, step, name, header=None):
+def held_deck(setup, band, vctrl, levels, lines, step, name, header=None, start=STARTS[0]):
     """Runs with every line held at its level, then each asked line stepped down and up."""
     runs = [tran_line(), f"wrdata {name}_held.txt v(ck)", "echo lines held done"]
     for line in lines:
@@ -121,7 +126,7 @@ def held_deck(setup, band, vctrl, levels, lines, step, name, header=None):
             runs += [f"alter {source} dc = {level + sign * step:.6f}", tran_line(),
                      f"wrdata {name}_{line}_{side}.txt v(ck)", f"echo {line} {side} done"]
         runs.append(f"alter {source} dc = {level:.6f}")
-    return deck(setup, band, vctrl, levels, runs, ["v(ck)"], header)
+    return deck(setup, band, vctrl, levels, runs, ["v(ck)"], header, start)
 
 
 def read_run(path, vdd, saves=()):
@@ -180,17 +185,16 @@ def measure_lines(setup, band, vctrl, lines, step=STEP_V, name="lines", header=N
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # find the mean level of every line with the ring running free
-    free = setup.dir / f"{name}_free.txt"
-    free.unlink(missing_ok=True)
-    spice.run(free_deck(setup, band, vctrl, held, name, header), setup.dir, f"{name}_free")
-    f_free, means = read_run(free, setup.vdd, [f"v(xring.{line})" for line in held])
+    free = f"{name}_free.txt"
+    retry.run_deck(lambda start: free_deck(setup, band, vctrl, held, name, header, start), setup.dir,
+                   f"{name}_free", STARTS, "sensitivity", (free,))
+    f_free, means = read_run(setup.dir / free, setup.vdd, [f"v(xring.{line})" for line in held])
     levels = {line: means[f"v(xring.{line})"] for line in held}
 
     # hold them there and step each asked line both ways
     names = [f"{name}_held"] + [f"{name}_{line}_{side}" for line in lines for side in ("down", "up")]
-    for run in names:
-        (setup.dir / f"{run}.txt").unlink(missing_ok=True)
-    spice.run(held_deck(setup, band, vctrl, levels, lines, step, name, header), setup.dir, f"{name}_held")
+    retry.run_deck(lambda start: held_deck(setup, band, vctrl, levels, lines, step, name, header, start),
+                   setup.dir, f"{name}_held", STARTS, "sensitivity", [f"{run}.txt" for run in names])
     f_held, _ = read_run(setup.dir / f"{name}_held.txt", setup.vdd)
     runs = {line: tuple(read_run(setup.dir / f"{name}_{line}_{side}.txt", setup.vdd)[0]
                         for side in ("down", "up")) for line in lines}

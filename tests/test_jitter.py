@@ -473,3 +473,29 @@ def test_controls_release_the_dividers_when_asked():
     assert "Vrstb rstb 0 1.14\n" in held
     assert "Vrstb rstb 0 PWL(0 0 2n 0 2.05n 1.14)\n" in released
     assert "Vband2 band2 0 1.14" in released and "Vband1 band1 0 0.0" in released
+
+
+def test_every_bias_core_deck_carries_its_start():
+    print("each deck with a bias core seeds it and takes the start's options")
+    start = jitter.STARTS[5]
+    assert start.gate_drop == pytest.approx(0.60) and start.options == ".options klu"
+    state = {node: 0.5 for node in jitter.RING_CORE + ("vbn", "vbp")}
+    decks = {
+        "isf": jitter.isf_deck(FakeSetup(), 4, 18, 0.5221, 1.1e-9, [30e-9], 40e-9, 5e-12, start=start),
+        "ring": jitter.ring_noise_deck(FakeSetup(), 4, 18, 0.5221, [state], start=start),
+        "control": jitter.control_noise_deck(FakeSetup(), 4, 18, 0.5221, state, {"vbn": 3.2e9, "vbp": -1.85e9},
+                                             start=start),
+        "pump": jitter.pump_noise_deck(FakeSetup(), 0.5221, start=start),
+    }
+    for name, text in decks.items():
+        lines = text.splitlines()
+        assert ".options klu" in lines, name
+        assert any(line.startswith(".nodeset v(xbias.pb)=0.60000") for line in lines), name
+    assert ".nodeset v(xbias.pb)=0.60000 v(xbias_ref.pb)=0.60000" in decks["isf"].splitlines()
+
+
+def test_first_start_keeps_the_default_solver_options():
+    print("the first start adds the seed and no solver option")
+    first = jitter.pump_noise_deck(FakeSetup(), 0.5221).splitlines()
+    assert ".nodeset v(xbias.pb)=0.65000" in first
+    assert not any(line.startswith(".options") for line in first)

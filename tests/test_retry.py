@@ -200,3 +200,68 @@ def test_iq_points_retry_on_the_ladder(tmp_path, monkeypatch):
     assert [options for _, _, options in seen] == [".options klu", ".options rshunt=1e12", ".options klu"]
     assert records == ["time v(ck)\n0 0\n1e-9 1.2\n"]
     assert seconds == pytest.approx(3.0)
+
+
+# one deck run whole down the ladder
+
+class DeckRunner:
+    """Fails as ngspice does while the deck's start is in fails; writes out.txt otherwise."""
+
+    def __init__(self, fails=(), error=OP_LINES, transient=()):
+        self.fails, self.error, self.transient = set(fails), error, set(transient)
+        self.calls = []
+
+    def __call__(self, text, rundir, name):
+        drop, options = text.split()
+        start = retry.Start(float(drop), options)
+        self.calls.append(start)
+        if start in self.fails:
+            (rundir / f"{name}.log").write_text(self.error)
+            raise spice.SpiceError(f"ngspice failed on {name}.sp")
+        (rundir / "out.txt").write_text(f"{drop}\n")
+        return ("Note: Transient op finished successfully\n" if start in self.transient else "") + f"ran {drop}\n"
+
+
+def run_one(tmp_path, runner):
+    return retry.run_deck(lambda start: f"{start.gate_drop:.2f} {start.options}", tmp_path, "deck", STARTS,
+                          outputs=("out.txt",), runner=runner)
+
+
+def test_deck_walks_the_ladder_until_a_start_converges(tmp_path, capsys):
+    runner = DeckRunner({STARTS[0], STARTS[1]})
+    assert run_one(tmp_path, runner) == "ran 0.60\n"
+    assert runner.calls == list(STARTS[:3])
+    assert "found its operating point with xbias.pb set 0.60 V below vdd and 'A'" in capsys.readouterr().out
+
+
+def test_deck_that_takes_the_transient_start_runs_again(tmp_path):
+    runner = DeckRunner(transient={STARTS[0]})
+    assert run_one(tmp_path, runner) == "ran 0.55\n"
+    assert runner.calls == list(STARTS[:2])
+
+
+def test_deck_failing_every_start_fails_and_leaves_no_output(tmp_path):
+    (tmp_path / "out.txt").write_text("stale\n")
+    runner = DeckRunner(set(STARTS))
+    with pytest.raises(spice.SpiceError, match=f"any of {len(STARTS)} starts"):
+        run_one(tmp_path, runner)
+    assert len(runner.calls) == len(STARTS)
+    assert not (tmp_path / "out.txt").exists()
+
+
+def test_deck_with_another_error_is_not_retried(tmp_path):
+    runner = DeckRunner({STARTS[0]}, error="Error: unknown subckt: ring\n")
+    with pytest.raises(spice.SpiceError):
+        run_one(tmp_path, runner)
+    assert runner.calls == [STARTS[0]]
+
+
+def test_deck_needs_starts(tmp_path):
+    with pytest.raises(ValueError):
+        retry.run_deck(lambda start: "", tmp_path, "deck", (), runner=DeckRunner())
+
+
+def test_start_names_default_options_and_each_bias_core():
+    start = retry.Start(0.60, "")
+    assert "ngspice's default options" in start.describe()
+    assert start.nodesets(1.2, ("xbias", "xbias_ref")) == ".nodeset v(xbias.pb)=0.60000 v(xbias_ref.pb)=0.60000"

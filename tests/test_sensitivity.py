@@ -201,3 +201,38 @@ def test_measure_lines_fails_when_a_run_writes_nothing(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: "")
     with pytest.raises(measure.MeasureError):
         sensitivity.measure_lines(FakeSetup(tmp_path), 4, 0.5221, ["vbn"])
+
+
+def test_failed_operating_point_runs_the_deck_again_down_the_ladder(tmp_path, monkeypatch):
+    print("a deck whose operating point fails runs again whole with the next start")
+    inner = fake_run(GAINS)
+    starts = []
+
+    def run(deck, rundir, name="run", timeout=None):
+        nodeset = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
+        options = next(line for line in deck.splitlines() if line.startswith(".options"))
+        starts.append((name, nodeset, options))
+        if name == "lines_free" and len([s for s in starts if s[0] == name]) == 1:
+            (Path(rundir) / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise spice.SpiceError("ngspice failed")
+        return inner(deck, rundir, name, timeout)
+    monkeypatch.setattr(spice, "run", run)
+    found = sensitivity.measure_lines(FakeSetup(tmp_path), 4, 0.5221, ["vbn", "vbp"])
+    assert found.gains["vbn"] == pytest.approx(GAINS["vbn"], rel=2e-3)
+    assert starts == [("lines_free", ".nodeset v(xbias.pb)=0.65000", ".options klu rshunt=1e12"),
+                      ("lines_free", ".nodeset v(xbias.pb)=0.65000", ".options rshunt=1e12"),
+                      ("lines_held", ".nodeset v(xbias.pb)=0.65000", ".options klu rshunt=1e12")]
+
+
+def test_an_error_other_than_the_operating_point_is_not_retried(tmp_path, monkeypatch):
+    print("an unknown subcircuit fails at once")
+    calls = []
+
+    def run(deck, rundir, name="run", timeout=None):
+        calls.append(name)
+        (Path(rundir) / f"{name}.log").write_text("Error: unknown subckt: xring\n")
+        raise spice.SpiceError("ngspice failed")
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SpiceError):
+        sensitivity.measure_lines(FakeSetup(tmp_path), 4, 0.5221, ["vbn"])
+    assert calls == ["lines_free"]
