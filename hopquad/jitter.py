@@ -44,6 +44,13 @@ PD_STEP = 5e-12
 # "Transient op failed" at xbias.pb before any deck here had a retry.
 STARTS = retry.ladder(("", ".options rshunt=1e12", ".options klu"))
 
+# An edge stage's block runs with its other ports on the shunts first. At
+# sf_hot divn's DC sweep found no operating point that way (xe.clk_mid, with
+# clk floating), so a stage that fails runs again with those ports tied to
+# ground, then to vdd, through a resistor too weak to load a driven port.
+EDGE_TIES = (None, "0", "vdd")
+TIE_OHMS = 100e3
+
 
 # Every copy of the oscillator carries its own bias, supply and loads, so a kick
 # in one copy reaches the other through nothing.
@@ -445,29 +452,58 @@ def edge_stages(netlist):
     return stages
 
 
-def edge_harness(setup, stage):
+def edge_harness(setup, stage, tie=None):
     """The stage's block with its input held, its other ports on their own nodes.
 
     Only the inverter between the held input and its output matters, so the
-    other ports are left to the shunt conductance.
+    other ports are left to the shunt conductance, or tied through TIE_OHMS to
+    ground or vdd when tie is "0" or "vdd".
     """
     ports = block_ports(setup.netlist, stage["block"])
     nodes = ["0" if p == "vss" else p if p == "vdd" else f"e_{p}" for p in ports]
     node = (lambda name: f"e_{name}" if name in ports else f"xe.{name}")
     stage["hold"], stage["probe"] = node(stage["input"]), node(stage["output"])
-    return "\n".join([setup.includes(), f"Vsupply vdd 0 {setup.vdd}", ".option rshunt=1e12",
-                      f"xe {' '.join(nodes)} {stage['block']}",
-                      f"Cload e_{stage['port']} 0 {stage['load']}",
-                      f"Vhold {stage['hold']} 0 {{hold}} ac 1"])
+    lines = [setup.includes(), f"Vsupply vdd 0 {setup.vdd}", ".option rshunt=1e12",
+             f"xe {' '.join(nodes)} {stage['block']}",
+             f"Cload e_{stage['port']} 0 {stage['load']}",
+             f"Vhold {stage['hold']} 0 {{hold}} ac 1"]
+    if tie is not None:
+        if tie not in ("0", "vdd"):
+            raise ValueError(f"a port ties to 0 or vdd, not {tie}")
+        free = [p for p in ports if p not in ("vdd", "vss", stage["port"]) and f"e_{p}" != stage["hold"]]
+        lines += [f"Rtie_{p} e_{p} {tie} {TIE_OHMS:g}" for p in free]
+    return "\n".join(lines)
+
+
+def edge_run(setup, stage, name, deck, output):
+    """Run an edge deck with the stage's tie, or find the first tie of EDGE_TIES whose operating point holds."""
+    ties = [stage["tie"]] if "tie" in stage else EDGE_TIES
+    for tie in ties:
+        (setup.dir / output).unlink(missing_ok=True)
+        try:
+            spice.run(deck(edge_harness(setup, stage, tie)), setup.dir, name)
+        except spice.SpiceError:
+            log = setup.dir / f"{name}.log"
+            if not retry.op_failure(log.read_text() if log.is_file() else ""):
+                raise
+            print(f"jitter: {stage['block']}.{stage['output']} found no operating point with its other "
+                  f"ports {'on the shunts' if tie is None else 'tied to ' + tie}", flush=True)
+            continue
+        if tie is not None and "tie" not in stage:
+            print(f"jitter: {stage['block']}.{stage['output']} runs with its other ports tied to {tie}", flush=True)
+        stage["tie"] = tie
+        return
+    raise spice.SpiceError(f"{name}: {stage['block']}.{stage['output']} finds no operating point with any tie")
 
 
 def switching_point(setup, stage, name):
     """Input voltage that puts the stage's output at vdd/2, from a DC sweep."""
-    harness = edge_harness(setup, stage).format(hold=setup.vdd / 2)
-    lines = ["* edge stage, switching point", harness, ".control", "set wr_singlescale", "set wr_vecnames",
-             f"dc Vhold 0 {setup.vdd} 5m", f"wrdata {name}.txt v({stage['probe']})",
-             "quit", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", setup.dir, name)
+    def deck(harness):
+        lines = ["* edge stage, switching point", harness.format(hold=setup.vdd / 2), ".control",
+                 "set wr_singlescale", "set wr_vecnames", f"dc Vhold 0 {setup.vdd} 5m",
+                 f"wrdata {name}.txt v({stage['probe']})", "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    edge_run(setup, stage, name, deck, f"{name}.txt")
     table = measure.read_table(setup.dir / f"{name}.txt")
     sweep, out = table[list(table)[0]], table[f"v({stage['probe']})"]
     level = setup.vdd / 2
@@ -481,11 +517,13 @@ def switching_point(setup, stage, name):
 
 def edge_noise(setup, stage, name):
     """Output noise density of the stage with its input held at the switching point."""
-    harness = edge_harness(setup, stage).format(hold=f"{stage['trip']:.6f}")
-    lines = ["* edge stage, output noise", harness, ".control", "set sqrnoise", "set wr_singlescale",
-             "set wr_vecnames", f"noise v({stage['probe']}) Vhold {NOISE_SWEEP}",
-             f"wrdata {name}.txt noise1.onoise_spectrum", "quit", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", setup.dir, name)
+    def deck(harness):
+        lines = ["* edge stage, output noise", harness.format(hold=f"{stage['trip']:.6f}"), ".control",
+                 "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
+                 f"noise v({stage['probe']}) Vhold {NOISE_SWEEP}",
+                 f"wrdata {name}.txt noise1.onoise_spectrum", "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    edge_run(setup, stage, name, deck, f"{name}.txt")
     return read_spectrum(setup.dir / f"{name}.txt", "onoise_spectrum")
 
 

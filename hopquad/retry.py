@@ -27,8 +27,11 @@ GATE_DROPS = (0.55, 0.60, 0.65, 0.70, 0.50, 0.45)
 # point.
 TRANSIENT_OP = re.compile(r"transient op finished successfully", re.I)
 OP_FAILURE = re.compile(r"operating point could not|transient op failed|initial timepoint|"
-                        r"no such vector v\(ck\)|simulation\(s\) aborted|"
+                        r"dc:\s+timestep too small|simulation\(s\) aborted|"
                         r"can't get a name for analysis parameter", re.I)
+
+# A run that stops on its operating point then misses the vectors it writes.
+MISSING_VECTOR = re.compile(r"no such vector", re.I)
 
 
 class Start(NamedTuple):
@@ -54,7 +57,8 @@ def ladder(options, drops=GATE_DROPS):
 def op_failure(log):
     """True when a failed run's problems are all operating-point failures."""
     found = spice.problems(log)
-    return bool(found) and all(OP_FAILURE.search(line) for line in found)
+    causes = [line for line in found if OP_FAILURE.search(line)]
+    return bool(causes) and all(OP_FAILURE.search(line) or MISSING_VECTOR.search(line) for line in found)
 
 
 def run_points(make_deck, rundir, run, count, starts, describe=None, what="sweep", runner=None):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from hopquad import jitter, linear, measure, noise_budget
+from hopquad import jitter, linear, measure, noise_budget, spice
 
 PERIOD = 1.1e-9
 
@@ -499,3 +499,70 @@ def test_first_start_keeps_the_default_solver_options():
     first = jitter.pump_noise_deck(FakeSetup(), 0.5221).splitlines()
     assert ".nodeset v(xbias.pb)=0.65000" in first
     assert not any(line.startswith(".options") for line in first)
+
+
+class EdgeSetup:
+    vdd = 1.2
+
+    def __init__(self, folder):
+        self.dir = folder
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(NETLIST)
+
+    def includes(self, header=None):
+        return ".include header.spice"
+
+
+def edge_stage():
+    return {"group": "divider", "block": "chain", "port": "y", "load": "25f", "input": "m", "output": "y"}
+
+
+def test_edge_harness_ties_only_the_free_ports(tmp_path):
+    print("ties reach every port but the supplies, the loaded port and the held node")
+    setup = EdgeSetup(tmp_path)
+    free = jitter.edge_harness(setup, edge_stage())
+    assert "Rtie" not in free
+    tied = jitter.edge_harness(setup, edge_stage(), "vdd").splitlines()
+    assert [line for line in tied if line.startswith("Rtie")] == ["Rtie_a e_a vdd 100000"]
+    with pytest.raises(ValueError):
+        jitter.edge_harness(setup, edge_stage(), "vss")
+
+
+def test_edge_run_walks_the_ties_and_keeps_the_one_found(tmp_path, monkeypatch):
+    print("an edge stage without an operating point runs again tied, and its noise run keeps that tie")
+    setup = EdgeSetup(tmp_path)
+    seen = []
+
+    def run(text, rundir, name):
+        tie = next((line.split()[2] for line in text.splitlines() if line.startswith("Rtie")), None)
+        seen.append((name, tie))
+        if tie is None:
+            (rundir / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n"
+                                                "dc simulation(s) aborted\nError: no such vector v(e_y)\n")
+            raise spice.SpiceError("ngspice failed")
+        return ""
+    monkeypatch.setattr(jitter.spice, "run", run)
+    stage = edge_stage()
+    jitter.edge_run(setup, stage, "trip0", lambda harness: harness, "trip0.txt")
+    jitter.edge_run(setup, stage, "edge0", lambda harness: harness, "edge0.txt")
+    assert seen == [("trip0", None), ("trip0", "0"), ("edge0", "0")]
+    assert stage["tie"] == "0"
+
+
+def test_edge_run_fails_on_other_errors_and_when_every_tie_fails(tmp_path, monkeypatch):
+    print("an unknown subcircuit fails at once, and a stage with no operating point at all fails")
+    setup = EdgeSetup(tmp_path)
+    calls = []
+
+    def run(text, rundir, name, error):
+        calls.append(name)
+        (rundir / f"{name}.log").write_text(error)
+        raise spice.SpiceError("ngspice failed")
+    monkeypatch.setattr(jitter.spice, "run", lambda *a: run(*a, "Error: unknown subckt: chain\n"))
+    with pytest.raises(spice.SpiceError):
+        jitter.edge_run(setup, edge_stage(), "trip0", lambda harness: harness, "trip0.txt")
+    assert calls == ["trip0"]
+    monkeypatch.setattr(jitter.spice, "run", lambda *a: run(*a, "Error: Transient op failed, timestep too small\n"))
+    with pytest.raises(spice.SpiceError, match="any tie"):
+        jitter.edge_run(setup, edge_stage(), "trip0", lambda harness: harness, "trip0.txt")
+    assert calls[1:] == ["trip0"] * len(jitter.EDGE_TIES)

@@ -265,3 +265,9 @@ def test_start_names_default_options_and_each_bias_core():
     start = retry.Start(0.60, "")
     assert "ngspice's default options" in start.describe()
     assert start.nodesets(1.2, ("xbias", "xbias_ref")) == ".nodeset v(xbias.pb)=0.60000 v(xbias_ref.pb)=0.60000"
+
+
+def test_missing_vector_alone_is_not_an_operating_point_failure():
+    assert not retry.op_failure("Error: no such vector v(e_fb)\n")
+    assert retry.op_failure("doAnalyses: DC:  Timestep too small;  vhold = 0: trouble with node \"xe.clk_mid\"\n"
+                            "dc simulation(s) aborted\nError: no such vector v(e_fb)\n")
