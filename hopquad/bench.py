@@ -88,3 +88,33 @@ class Setup:
             lines.append(f".include {ROOT / 'circuits' / 'hopquad.sp'}")
         lines.append(f".include {spice.STDCELL}")
         return "\n".join(lines)
+
+
+def subcircuits(netlist):
+    """Names of the subcircuits a netlist defines, in lower case."""
+    names = set()
+    for line in Path(netlist).read_text().lower().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0] == ".subckt":
+            names.add(words[1])
+    return names
+
+
+def with_schematics(setup, blocks):
+    """Add the schematic of each block the run's netlist lacks, from circuits/.
+
+    A configuration that judges one cell hands a netlist of that cell alone, so
+    the blocks around it come from their schematics. Returns the blocks added.
+    """
+    present = subcircuits(setup.netlist)
+    added = [block for block in blocks if block not in present]
+    parts = [setup.netlist.read_text()]
+    for block in added:
+        parts += [(ROOT / "circuits" / name).read_text() for name in BLOCK_FILES[block]]
+    combined = setup.dir / "cells_with_schematics.spice"
+    combined.write_text("\n".join(parts))
+    setup.netlist = combined
+    missing = [block for block in blocks if block not in subcircuits(combined)]
+    if missing:
+        raise RuntimeError(f"no subcircuit {', '.join(missing)} in {combined}")
+    return added

@@ -1,0 +1,39 @@
+"""Drawn ring bench: eight bands of the ring alone over the control range."""
+
+import sys
+
+from . import bandplan, oscillator, osc
+from .bench import Setup, with_schematics
+
+# The ring is this configuration's one cell, so the V-I, the bias and the divider
+# that loads ck and ckb come from their schematics.
+AROUND = ("bias", "vi", "div2")
+
+
+def main():
+    setup = Setup("ringosc")
+    added = with_schematics(setup, AROUND)
+    volts = osc.control_points(setup.vdd)
+    print(f"ringosc: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, in {setup.dir}", flush=True)
+    print(f"ringosc: ring from {setup.netlist.name}, schematics of {', '.join(added) or 'none'} added", flush=True)
+
+    # sweep every band over the control range
+    points = [(band, v) for band in range(8) for v in volts]
+    freqs, _ = oscillator.sweep(setup, points, "sweep")
+    found = dict(zip(points, freqs))
+    curves = {band: (volts, [found[(band, v)] for v in volts]) for band in range(8)}
+    for band, (_, f) in curves.items():
+        print(f"band {band}: " + " ".join(f"{x / 1e6:7.1f}" for x in f) + " MHz", flush=True)
+
+    # band plan figures
+    good = {b: c for b, c in curves.items() if bandplan.tunes(*c)}
+    spans = bandplan.ranges(curves)
+    print(f"bands = {len(good)}")
+    print(f"coverage_pct = {bandplan.coverage_pct([spans[b] for b in good], 800e6, 1000e6):.2f}")
+    print(f"tuning_ratio_min = {bandplan.tuning_ratio_min(curves):.4f}")
+    print(f"overlap_min_pct = {bandplan.overlap_min_pct(curves):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
