@@ -365,8 +365,8 @@ A review read the loop decks and waveforms of a sign-off run of commit 3e07550, 
    * - T5
      - At a corner outside CI's three, two ``osc`` points stopped on ``xbias.pb`` with "Timestep too small" at their initial point, while the ``bias`` testbench started cleanly there, and the same points converged with the ``xbias.pb`` nodeset 50 to 150 mV lower. The sweep of that commit did not retry. The retry added since (commit 41cb9c9) walked that nodeset 50 and 100 mV lower but not 150 mV, and the ``iq`` bench still started each point once.
      - blocks a bench
-     - One retry in ``hopquad/retry.py`` serves the oscillator sweep (and with it the loop's search, the model's curves, the jitter bench's band sweeps, ``vi`` and ``low_rail``) and the ``iq`` bench. A point without an operating point, or with one from ngspice's transient start, runs again alone on a ladder of ``xbias.pb`` nodesets 0.55, 0.60, 0.65, 0.70, 0.50 and 0.45 V below vdd, each with the bench's option sets. Every retry is logged, any other ngspice error fails at once, and the point fails only when every start fails. The loop's own decks, the jitter bench's kick and noise decks and the block benches still start once.
-     - ``tests/test_retry.py`` (a stand-in for ngspice that fails the first tries, a point failing every start, other errors, the transient start, the ``iq`` deck's nodesets), ``tests/test_oscillator.py``. In that ``osc`` run at ``sf_hot`` and -40 °C, bands 0 and 7 at 0.25 V stopped on "Timestep too small" at ``xbias.pb`` in their initial point, and each found its operating point alone at the next start (the same nodeset without KLU). At ``fs_cold`` and -40 °C band 4 at 1.01 V did the same and started alone at the next start. Every other point of both corners and every ``iq`` point started at once.
+     - One retry in ``hopquad/retry.py`` serves the oscillator sweep (and with it the loop's search, the model's curves, the jitter bench's band sweeps, ``vi`` and ``low_rail``) and the ``iq`` bench. A point without an operating point, or with one from ngspice's transient start, runs again alone on a ladder of ``xbias.pb`` nodesets 0.55, 0.60, 0.65, 0.70, 0.50 and 0.45 V below vdd, each with the bench's option sets. Every retry is logged, any other ngspice error fails at once, and the point fails only when every start fails. The jitter bench's kick, noise, pump and phase-detector decks, the sensitivity decks and the ripple decks run again whole down the same ladder (``retry.run_deck``), and the jitter bench's edge stages run again with their block's other ports tied to ground or vdd. The loop's own decks and the block benches still start once.
+     - ``tests/test_retry.py`` (a stand-in for ngspice that fails the first tries, a point failing every start, other errors, the transient start, the ``iq`` deck's nodesets), ``tests/test_oscillator.py``. In that ``osc`` run at ``sf_hot`` and -40 °C, bands 0 and 7 at 0.25 V stopped on "Timestep too small" at ``xbias.pb`` in their initial point, and each found its operating point alone at the next start (the same nodeset without KLU). At ``fs_cold`` and -40 °C band 4 at 1.01 V did the same and started alone at the next start. Every other point of both corners and every ``iq`` point started at once. ``make crossing BENCH=jitter CROSSING=sf_hot`` on commit 4eda02e retried the sensitivity deck once (no KLU) and ``divn``'s output stage once (ports tied to ground), and met ``random_jitter`` at 9.02 ps.
    * - M4
      - ``make model CORNER=tt TEMP=125`` stopped without ``build/model/tt_125/header.spice``, because ``mk/model.mk`` passed a relative ``SIGNOFF_DIR`` and ngspice starts inside that folder. ``mk/jitter.mk`` and ``mk/iq.mk`` pass relative folders the same way.
      - blocks a target
