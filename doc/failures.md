@@ -404,4 +404,4 @@ With band 0 at N = 18 the loop rails, and the model's pump still delivered its m
 
 `make crossing BENCH=jitter CROSSING=sf_hot` found its lock point (band 4 at 0.591 V) and then stopped in the ring's line-sensitivity deck, whose transient operating point failed at `xbias.pb` with "Timestep too small". The nodeset retry ladder serves the oscillator sweep and the `iq` bench, but the jitter bench's own decks, the sensitivity decks and the ripple decks still started once.
 
-Every deck of those benches with a bias core now seeds `xbias.pb` and, when its operating point fails, runs again whole down the oscillator sweep's nodeset ladder (`retry.run_deck`). The rerun at `sf_hot` then passed the sensitivity deck at the second start, without KLU, and stopped in the DC sweep of `divn`'s output stage, whose harness left `clk` floating on the shunts (trouble at `xbias`-free node `xe.clk_mid`). An edge stage without an operating point now runs again with its block's other ports tied to ground, then to vdd, through 100 kΩ. The third run at `sf_hot` went through with `divn` tied to ground, and random jitter was 9.02 ps (schematic). At tt the figure is unchanged, 8.66 ps, because every deck there converges at its first start.
+Every deck of those benches with a bias core now seeds `xbias.pb` and, when its operating point fails, runs again whole down the oscillator sweep's nodeset ladder (`retry.run_deck`). The rerun at `sf_hot` then passed the sensitivity deck at the second start, without KLU, and stopped in the DC sweep of `divn`'s output stage, whose harness left `clk` floating on the shunts (ngspice named node `xe.clk_mid`). An edge stage without an operating point now runs again with its block's other ports tied to ground, then to vdd, through 100 kΩ. The third run at `sf_hot` went through with `divn` tied to ground, and random jitter was 9.02 ps (schematic). At tt the figure is unchanged, 8.66 ps, because every deck there converges at its first start.
