@@ -109,7 +109,9 @@ def shapes_of(instance, layout, name):
     cell = layout.cell(instance.cell_index)
     iterator = cell.begin_shapes_rec(index)
     while not iterator.at_end():
-        found.append(iterator.shape().dbox.transformed(iterator.dtrans()).transformed(instance.dcplx_trans))
+        shape = iterator.shape()
+        if not shape.is_text():
+            found.append(shape.dbbox().transformed(iterator.dtrans()).transformed(instance.dcplx_trans))
         iterator.next()
     return found
 
