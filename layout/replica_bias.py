@@ -29,7 +29,7 @@ RES_PITCH = 2.0
 RES_SEGMENTS = 20
 RES_LENGTH = 2000.0 / RES_SEGMENTS
 
-# decoupling: filter array on the left, vbp and vbn plates at the right edge
+# filter array on the left, vbn and vbp plates at the right edge
 CF_SIZE = 58.0
 CF_GAP = 1.0
 CF_ORIGIN = 1.0
@@ -153,6 +153,11 @@ def draw_taps(layout, cell):
     for x in range(2, int(WIDTH) - 4, 8):
         lay.stack(layout, cell, "Metal1", "Metal3", x, 1.1, x + 2.0, 1.9)
 
+    # tap the substrate beside the replica tails
+    for x in (77.8, 108.6):
+        lay.device(layout, cell, "ptap1", x, 2.5, w="1u", l="11.5u")
+        lay.box(layout, cell, "Metal1", x, 1.5, x + 1.0, 14.0)
+
     # tap the two n-wells under the vdd rail
     for left, right in ((3.0, 7.6), (91.5, 108.7)):
         lay.device(layout, cell, "ntap1", left + 0.3, HEIGHT - 2.0, w=f"{right - left - 0.6:.2f}u", l="1u")
@@ -167,14 +172,14 @@ def draw_rails(layout, cell):
 
 
 def draw_switches(layout, cell):
-    # fixed diode and bypass switches, NMOS
+    # place the fixed diode and the NMOS switches
     xn4 = mos(layout, cell, "nmos", 1.5, NMOS_Y, 4.0, 0.5, 1, "top")
     xni = mos(layout, cell, "nmos", 3.8, NMOS_Y, 0.74, 0.13, 1, "top")
     xns = mos(layout, cell, "nmos", 6.0, NMOS_Y, 4.0, 0.13, 1, "top")
     tie(layout, cell, xn4, NMOS_Y - 0.4)
     tie(layout, cell, xni, NMOS_Y - 0.4)
 
-    # diode ifix
+    # tie the ifix diode
     drain = xn4["stripes"][1].center().x
     bus(layout, cell, xn4["stripes"][1:2], NMOS_Y + 2.0)
     y_gate = xn4["gate"].center().y
@@ -183,7 +188,7 @@ def draw_switches(layout, cell):
     up(layout, cell, drain, y_gate)
     horizontal(layout, cell, y_gate, drain, X_IFIX)
 
-    # switch drive
+    # wire the inverter NMOS
     y_fastb = NMOS_Y + 0.37
     bus(layout, cell, xni["stripes"][1:2], y_fastb)
     up(layout, cell, xni["stripes"][1].center().x, y_fastb)
@@ -193,7 +198,7 @@ def draw_switches(layout, cell):
     up(layout, cell, xni["gate"].center().x, y_fast)
     horizontal(layout, cell, y_fast, xni["gate"].center().x, X_FAST)
 
-    # NMOS switch, vbnf to ifix
+    # wire the NMOS switch
     y_source, y_drain = NMOS_Y + 2.2, NMOS_Y + 3.2
     for stripe, y, x_net in ((xns["stripes"][0], y_source, X_VBNF), (xns["stripes"][1], y_drain, X_IFIX)):
         bus(layout, cell, [stripe], y)
@@ -203,7 +208,7 @@ def draw_switches(layout, cell):
     lay.box(layout, cell, "Metal1", gate.left, gate.bottom, X_FAST + 0.2, gate.top)
     gate_via(layout, cell, xns, X_FAST)
 
-    # inverter PMOS and PMOS switch
+    # place and wire the PMOS pair
     xpi = mos(layout, cell, "pmos", 3.8, PMOS_TOP - 1.12, 1.12, 0.13, 1, "bottom")
     xps = mos(layout, cell, "pmos", 6.0, PMOS_TOP - 4.0, 4.0, 0.13, 1, "bottom")
     tie(layout, cell, xpi, PMOS_TOP + 0.4)
@@ -226,7 +231,7 @@ def draw_switches(layout, cell):
     lay.box(layout, cell, "Metal1", gate.left, gate.bottom, X_FASTB + 0.2, gate.top)
     gate_via(layout, cell, xps, X_FASTB)
 
-    # left column verticals
+    # run the left column verticals
     taps = {
         X_FAST: [y_fast, y_fast_top, Y_FAST + 0.6],
         X_FASTB: [y_fastb, y_fastb_top],
@@ -242,7 +247,7 @@ def draw_switches(layout, cell):
 
 
 def draw_filter(layout, cell):
-    # meander of series rppd segments
+    # fold the rppd segments in series
     for index in range(RES_SEGMENTS):
         lay.device(layout, cell, "rppd", RES_X + index * RES_PITCH, RES_Y,
                     w="0.5u", l=f"{RES_LENGTH:g}u", b="0")
@@ -253,13 +258,13 @@ def draw_filter(layout, cell):
         else:
             lay.box(layout, cell, "Metal1", left + 0.02, RES_Y - 0.43, left + RES_PITCH + 0.48, RES_Y - 0.13)
 
-    # ifix end to the left column
+    # take the ifix end left
     y_head = RES_Y - 0.28
     lay.box(layout, cell, "Metal1", RES_X - 0.6, RES_Y - 0.43, RES_X + 0.48, RES_Y - 0.13)
     lay.stack(layout, cell, "Metal1", "Metal3", RES_X - 0.7, y_head - 0.2, RES_X - 0.3, y_head + 0.2)
     horizontal(layout, cell, y_head, RES_X - 0.5, X_IFIX)
 
-    # vbnf end to the trunk
+    # take the vbnf end up to the trunk
     last = RES_X + (RES_SEGMENTS - 1) * RES_PITCH
     x_end = last + 2.0
     lay.box(layout, cell, "Metal1", last + 0.02, RES_Y - 0.43, x_end + 0.2, RES_Y - 0.13)
@@ -269,7 +274,7 @@ def draw_filter(layout, cell):
 
 
 def draw_replica(layout, cell):
-    # tails, fixed half then tuning half, and the vbn diode
+    # place the tails and the vbn diode
     xn5 = mos(layout, cell, "nmos", 80.0, NMOS_Y, 32.0, 0.5, 8, "top")
     xn2 = mos(layout, cell, "nmos", 90.0, NMOS_Y, 32.0, 0.5, 8, "top")
     xn1 = mos(layout, cell, "nmos", 100.0, NMOS_Y, 32.0, 0.5, 8, "top")
@@ -279,7 +284,7 @@ def draw_replica(layout, cell):
     rtail = bus(layout, cell, xn5["stripes"][1::2] + xn2["stripes"][1::2], y_mid)
     bus(layout, cell, xn1["stripes"][1::2], y_mid)
 
-    # vbn gates and diode
+    # join the vbn gates
     lay.box(layout, cell, "Metal1", xn2["gate"].left, xn2["gate"].bottom, xn1["gate"].right, xn2["gate"].top)
     x_diode = xn1["stripes"][7].center().x
     y_gate = xn1["gate"].center().y
@@ -289,20 +294,20 @@ def draw_replica(layout, cell):
     horizontal(layout, cell, Y_VBN + ISLAND / 2, x_diode, ISLAND_X + 0.5)
     lay.box(layout, cell, "Metal3", x_diode - 0.2, y_gate - 0.15, x_diode + 0.2, Y_VBN + ISLAND / 2)
 
-    # vbnf gate up to the trunk
+    # take the vbnf gate up to the trunk
     x_fixed = xn5["gate"].left + 0.6
     gate_via(layout, cell, xn5, x_fixed)
     vertical(layout, cell, x_fixed, y_gate, Y_VBNF + ISLAND / 2)
     up(layout, cell, x_fixed, Y_VBNF + ISLAND / 2)
 
-    # input device held on
+    # place the input device
     xn3 = mos(layout, cell, "nmos", 91.0, 10.0, 16.0, 0.26, 8, "top")
     source = bus(layout, cell, xn3["stripes"][0::2], 10.5)
     drain = bus(layout, cell, xn3["stripes"][1::2], 11.5)
     x_tail = xn3["stripes"][6].center().x
     vertical(layout, cell, x_tail, y_mid, source.center().y)
 
-    # input gate to vdd
+    # hold its gate at vdd
     x_vdd = 90.3
     gate = xn3["gate"]
     lay.box(layout, cell, "Metal1", x_vdd - 0.2, gate.bottom, gate.right, gate.top)
@@ -310,7 +315,7 @@ def draw_replica(layout, cell):
     vertical(layout, cell, x_vdd, gate.center().y, HEIGHT - RAIL / 2)
     up(layout, cell, x_vdd, HEIGHT - RAIL / 2)
 
-    # loads, diode and bias halves
+    # place the loads
     xp1 = mos(layout, cell, "pmos", 92.0, PMOS_TOP - 5.6, 44.8, 0.55, 8, "bottom")
     xp2 = mos(layout, cell, "pmos", 100.5, PMOS_TOP - 5.6, 44.8, 0.55, 8, "bottom")
     for device in (xp1, xp2):
@@ -319,7 +324,7 @@ def draw_replica(layout, cell):
     bus(layout, cell, xp1["stripes"][1::2] + xp2["stripes"][1::2], y_load)
     lay.box(layout, cell, "Metal1", xp1["gate"].left, xp1["gate"].bottom, xp2["gate"].right, xp1["gate"].top)
 
-    # vbp from the replica drain to the loads
+    # join vbp from the drain to the loads
     x_vbp = 93.0
     vertical(layout, cell, x_vbp, drain.center().y, y_load)
     gate_via(layout, cell, xp1, x_vbp)
@@ -329,7 +334,7 @@ def draw_replica(layout, cell):
 
 
 def draw_capacitors(layout, cell):
-    # fixed-share filter, four plates in a square
+    # place the four filter plates
     for column in range(2):
         for row in range(2):
             x = CF_ORIGIN + column * (CF_SIZE + CF_GAP)
@@ -337,7 +342,8 @@ def draw_capacitors(layout, cell):
             lay.device(layout, cell, "cmim", x, y, w=f"{CF_SIZE:g}u", l=f"{CF_SIZE:g}u")
     far = CF_ORIGIN + 2 * CF_SIZE + CF_GAP
 
-    # join the top plates across the gaps, since TopMetal1 may not leave a 1 um slot
+    # Fill the 1 um gaps between the top plates, since TopMetal1 may not leave
+    # a slot narrower than 1.64 um.
     lay.box(layout, cell, "TopMetal1", CF_ORIGIN + 0.02, CF_ORIGIN + 0.02, far - 0.02, far - 0.02)
     lay.box(layout, cell, "Metal5", CF_ORIGIN - 0.6, CF_ORIGIN - 0.6, far + 0.6, far + 0.6)
     rail_stack(layout, cell, 60.0, 0.5, 70.0, 2.5)
@@ -345,7 +351,7 @@ def draw_capacitors(layout, cell):
     lay.box(layout, cell, "TopMetal1", far - 5.0, Y_VBNF, x_island + ISLAND, Y_VBNF + ISLAND)
     island(layout, cell, x_island, Y_VBNF)
 
-    # vbn and vbp decoupling
+    # place the vbn and vbp plates
     vbn_y = CF_ORIGIN
     vbp_y = HEIGHT - 1.0 - CD_SIZE
     for y, island_y in ((vbn_y, Y_VBN), (vbp_y, Y_VBP)):
@@ -365,7 +371,7 @@ def draw(layout):
     draw_replica(layout, cell)
     draw_capacitors(layout, cell)
 
-    # vbnf trunk and the pins
+    # draw the vbnf trunk and the pins
     horizontal(layout, cell, Y_VBNF + ISLAND / 2, X_VBNF, WIDTH - 0.2)
     pins = {
         "vbn": lay.box(layout, cell, "Metal3", PIN_X, Y_VBN, WIDTH, Y_VBN + ISLAND),
