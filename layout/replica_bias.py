@@ -41,7 +41,12 @@ PIN_X = ISLAND_X + ISLAND
 
 Y_VBN = 8.0
 Y_VBNF = 61.0
-Y_VBP = 103.2
+Y_VBP = 38.0
+
+# replica loads right above the input device, as in the delay cell
+LOAD_Y = 14.0
+LOAD_TAP_Y = 20.6
+VBP_CAP_Y = 28.0
 Y_FAST = 29.5
 Y_IFIX = 39.5
 
@@ -155,15 +160,21 @@ def draw_taps(layout, cell):
 
     # tap the substrate beside the replica tails
     for x in (77.8, 108.6):
-        lay.device(layout, cell, "ptap1", x, 2.5, w="1u", l="11.5u")
-        lay.box(layout, cell, "Metal1", x, 1.5, x + 1.0, 14.0)
+        lay.device(layout, cell, "ptap1", x, 2.5, w="1u", l="9.5u")
+        lay.box(layout, cell, "Metal1", x, 1.5, x + 1.0, 12.5)
 
-    # tap the two n-wells under the vdd rail
-    for left, right in ((3.0, 7.6), (91.5, 108.7)):
-        lay.device(layout, cell, "ntap1", left + 0.3, HEIGHT - 2.0, w=f"{right - left - 0.6:.2f}u", l="1u")
-        lay.box(layout, cell, "NWell", left, PMOS_TOP - 6.3, right, HEIGHT - 0.7)
-        lay.box(layout, cell, "Metal1", left + 0.2, PMOS_TOP + 0.4, right - 0.2, HEIGHT - 1.1)
-        lay.stack(layout, cell, "Metal1", "Metal3", left + 0.5, HEIGHT - 1.9, right - 0.5, HEIGHT - 1.1)
+    # tap the switches' n-well under the vdd rail
+    left, right = 3.0, 7.6
+    lay.device(layout, cell, "ntap1", left + 0.3, HEIGHT - 2.0, w=f"{right - left - 0.6:.2f}u", l="1u")
+    lay.box(layout, cell, "NWell", left, PMOS_TOP - 6.3, right, HEIGHT - 0.7)
+    lay.box(layout, cell, "Metal1", left + 0.2, PMOS_TOP + 0.4, right - 0.2, HEIGHT - 1.1)
+    lay.stack(layout, cell, "Metal1", "Metal3", left + 0.5, HEIGHT - 1.9, right - 0.5, HEIGHT - 1.1)
+
+    # tap the loads' n-well above the loads
+    left, right = 91.5, 108.7
+    lay.device(layout, cell, "ntap1", left + 0.3, LOAD_TAP_Y, w=f"{right - left - 0.6:.2f}u", l="1u")
+    lay.box(layout, cell, "NWell", left, LOAD_Y - 0.6, right, LOAD_TAP_Y + 1.3)
+    lay.box(layout, cell, "Metal1", 89.9, LOAD_Y + 6.0, right - 0.2, LOAD_TAP_Y + 1.05)
 
 
 def draw_rails(layout, cell):
@@ -312,21 +323,22 @@ def draw_replica(layout, cell):
     gate = xn3["gate"]
     lay.box(layout, cell, "Metal1", x_vdd - 0.2, gate.bottom, gate.right, gate.top)
     gate_via(layout, cell, xn3, x_vdd)
-    vertical(layout, cell, x_vdd, gate.center().y, HEIGHT - RAIL / 2)
-    up(layout, cell, x_vdd, HEIGHT - RAIL / 2)
+    lay.wire(layout, cell, "Metal2", [(x_vdd, gate.center().y), (x_vdd, HEIGHT - RAIL / 2)], 0.8)
+    lay.vias(layout, cell, "Via2", x_vdd - 0.4, HEIGHT - RAIL + 0.2, x_vdd + 0.4, HEIGHT - 0.2)
 
     # place the loads
-    xp1 = mos(layout, cell, "pmos", 92.0, PMOS_TOP - 5.6, 44.8, 0.55, 8, "bottom")
-    xp2 = mos(layout, cell, "pmos", 100.5, PMOS_TOP - 5.6, 44.8, 0.55, 8, "bottom")
+    xp1 = mos(layout, cell, "pmos", 92.0, LOAD_Y, 44.8, 0.55, 8, "bottom")
+    xp2 = mos(layout, cell, "pmos", 100.5, LOAD_Y, 44.8, 0.55, 8, "bottom")
     for device in (xp1, xp2):
-        tie(layout, cell, device, PMOS_TOP + 0.4)
-    y_load = PMOS_TOP - 2.8
+        tie(layout, cell, device, LOAD_Y + 6.0)
+    lay.vias(layout, cell, "Via1", x_vdd - 0.4, LOAD_Y + 6.05, x_vdd + 0.4, LOAD_TAP_Y + 1.0)
+    y_load = LOAD_Y + 2.8
     bus(layout, cell, xp1["stripes"][1::2] + xp2["stripes"][1::2], y_load)
     lay.box(layout, cell, "Metal1", xp1["gate"].left, xp1["gate"].bottom, xp2["gate"].right, xp1["gate"].top)
 
     # join vbp from the drain to the loads
     x_vbp = 93.0
-    vertical(layout, cell, x_vbp, drain.center().y, y_load)
+    vertical(layout, cell, x_vbp, drain.center().y, Y_VBP + ISLAND / 2)
     gate_via(layout, cell, xp1, x_vbp)
     up(layout, cell, x_vbp, Y_VBP + ISLAND / 2)
     horizontal(layout, cell, Y_VBP + ISLAND / 2, x_vbp, ISLAND_X + 0.5)
@@ -353,13 +365,16 @@ def draw_capacitors(layout, cell):
 
     # place the vbn and vbp plates
     vbn_y = CF_ORIGIN
-    vbp_y = HEIGHT - 1.0 - CD_SIZE
+    vbp_y = VBP_CAP_Y
     for y, island_y in ((vbn_y, Y_VBN), (vbp_y, Y_VBP)):
         lay.device(layout, cell, "cmim", CD_X, y, w=f"{CD_SIZE:g}u", l=f"{CD_SIZE:g}u")
         lay.box(layout, cell, "TopMetal1", CD_X + CD_SIZE - 5.0, island_y, ISLAND_X + ISLAND, island_y + ISLAND)
         island(layout, cell, ISLAND_X, island_y)
     rail_stack(layout, cell, 125.0, 0.5, 140.0, 2.5)
-    rail_stack(layout, cell, 125.0, HEIGHT - 2.5, 140.0, HEIGHT - 0.5)
+
+    # carry the vbp plate's vdd bottom plate up to the vdd rail on Metal5
+    lay.box(layout, cell, "Metal5", 136.0, vbp_y + CD_SIZE, CD_X + CD_SIZE + 0.6, HEIGHT - 0.4)
+    rail_stack(layout, cell, 137.0, HEIGHT - 2.5, 144.0, HEIGHT - 0.5)
 
 
 def draw(layout):
