@@ -128,40 +128,36 @@ def fixed_slots(devices):
     return [(None, device) for device in row]
 
 
-# Tuning array: legs in rows of the unit finger, a slice of the diode in each row's middle
+# Tuning array: each leg spread over every row, mirrored about a diode slice in the row's middle
+def row_shares(count):
+    shares = [count // ARRAY_ROWS] * ARRAY_ROWS
+    extra = count % ARRAY_ROWS
+    middle = ARRAY_ROWS // 2
+    rows = [middle] if extra % 2 else []
+    for step in range(1, middle + 1):
+        rows += [middle - step, middle + step]
+    for row in rows[:extra]:
+        shares[row] += 1
+    return shares
+
+
 def array_rows():
-    stream = []
-    for leg, count in enumerate(LEG_FINGERS):
-        stream += [leg] * count
-    halves = 2 * ARRAY_ROWS
-    sizes = [len(stream) // halves + (1 if index < len(stream) % halves else 0) for index in range(halves)]
-    diode = [DIODE_FINGERS // ARRAY_ROWS + (1 if index < DIODE_FINGERS % ARRAY_ROWS else 0) for index in range(ARRAY_ROWS)]
+    shares = [row_shares(count) for count in LEG_FINGERS]
+    diode = row_shares(DIODE_FINGERS)
     rows = []
-    start = 0
     for row in range(ARRAY_ROWS):
-        pieces = []
-        for side in range(2):
-            chunk = stream[start:start + sizes[2 * row + side]]
-            start += sizes[2 * row + side]
-            part = []
-            for leg in chunk:
-                if part and part[-1][0] == leg:
-                    part[-1][1] += 1
-                else:
-                    part.append([leg, 1])
-            pieces.append(part)
-            if side == 0:
-                pieces.append([["diode", diode[row]]])
-        slots = [(None, dummy(f"array{row}_left", UNIT, 1.0))]
-        for part in pieces:
-            for leg, count in part:
-                if leg == "diode":
-                    device = Device(f"XP1_{row}", "p", "iin", "iin", "vdd", count * UNIT, 1.0, count)
-                else:
-                    device = Device(f"XP3{leg}_{row}", "p", "itune", f"gin{leg}", "vdd", count * UNIT, 1.0, count)
-                slots.append((None, device))
-        slots.append((None, dummy(f"array{row}_right", UNIT, 1.0)))
-        rows.append(slots)
+        left, right = [], []
+        for leg in range(len(LEG_FINGERS)):
+            count = shares[leg][row]
+            first = count // 2 + (count % 2 if (row + leg) % 2 == 0 else 0)
+            if first:
+                left.append(Device(f"XP3{leg}_{row}_left", "p", "itune", f"gin{leg}", "vdd", first * UNIT, 1.0, first))
+            if count - first:
+                right.insert(0, Device(f"XP3{leg}_{row}_right", "p", "itune", f"gin{leg}", "vdd",
+                                       (count - first) * UNIT, 1.0, count - first))
+        middle = Device(f"XP1_{row}", "p", "iin", "iin", "vdd", diode[row] * UNIT, 1.0, diode[row])
+        devices = [dummy(f"array{row}_left", UNIT, 1.0)] + left + [middle] + right + [dummy(f"array{row}_right", UNIT, 1.0)]
+        rows.append([(None, device) for device in devices])
     return rows
 
 
