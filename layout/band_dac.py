@@ -1,7 +1,6 @@
 """Band DAC"""
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
