@@ -131,11 +131,11 @@ def rows():
 CENTRE = WIDTH / 2
 VERTICALS = {"tail": CENTRE, "ttail": CENTRE + 4.6, "left": CENTRE - 3.0, "right": CENTRE + 3.0,
              "mid": CENTRE - 1.6, "mirror": CENTRE + 1.6,
-             "mate": WIDTH - 3.8, "own": WIDTH - 2.5, "out": WIDTH - 1.2}
-RIGHT_LIMIT = WIDTH - 4.5
+             "mate": WIDTH - 4.6, "own": WIDTH - 3.3, "out": WIDTH - 2.0}
+RIGHT_LIMIT = WIDTH - 5.3
 
 # pins reached from a gate track at the left edge, staggered so that neighbours keep their space
-LEFT_PINS = {"vbn": 0.2, "trimb": 0.2, "trim": 1.6, "inp": 0.2, "inn": 1.6}
+LEFT_PINS = {"vbn": 1.8, "trimb": 1.8, "trim": 3.2, "inp": 1.8, "inn": 3.2}
 
 
 def via_pad(layout, cell, via, x, y):
@@ -151,6 +151,24 @@ def via_pad(layout, cell, via, x, y):
     upper = drawing.METALS[drawing.VIAS.index(via) + 1]
     drawing.box(layout, cell, lower, x - below[0], y - below[1], x + below[0], y + below[1])
     drawing.box(layout, cell, upper, x - above[0], y - above[1], x + above[0], y + above[1])
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def via_column(layout, cell, x1, x2, y1, y2):
+    """Via1 and Via2 in one column on the 5 nm grid, with Metal1 to Metal3 over the box."""
+    size = drawing.VIA_SIZE["Via1"]
+    step = size + drawing.VIA_SPACE["Via1"]
+    x = snap((x1 + x2 - size) / 2)
+    y = snap(y1 + 0.1)
+    while y + size <= y2 - 0.1:
+        for via in ("Via1", "Via2"):
+            drawing.box(layout, cell, via, x, y, x + size, y + size)
+        y = snap(y + step)
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        drawing.box(layout, cell, metal, x1, y1, x2, y2)
 
 
 def place_row(layout, cell, row, y0):
@@ -272,6 +290,19 @@ def draw(layout):
         drawing.stack(layout, cell, "Metal1", "Metal3", COLUMN[0] + 0.2, bottom + 0.08,
                       WIDTH - COLUMN[0] - 0.2, bottom + TAP_HEIGHT - 0.08)
 
+    # strap both tap columns up to Metal3, the NMOS part to vss and the PMOS part to vdd
+    last_ptap = [y for y, kind in strips if kind == "ptap1"][-1]
+    parts = ((0, strips[0][0] + TAP_HEIGHT, last_ptap + TAP_HEIGHT - 0.08),
+             (height, well_bottom + 0.38, strips[-1][0]))
+    for rail_end, bottom, top in parts:
+        for left in (COLUMN[0], WIDTH - COLUMN[1]):
+            via_column(layout, cell, left + 0.16, left + 0.84, bottom, top)
+            drawing.box(layout, cell, "Metal3", left + 0.16, min(rail_end, bottom), left + 0.84, max(rail_end, top))
+
+            # close the notch against the strip's own stack on Metal2
+            end = bottom if rail_end < bottom else top
+            drawing.box(layout, cell, "Metal2", left + 0.16, end - 0.2, left + 0.84, end + 0.2)
+
     # draw tracks, Metal3 columns and left-edge pins
     spans = {}
     pins = {"vss": vss, "vdd": vdd}
@@ -288,7 +319,8 @@ def draw(layout):
                     left = LEFT_PINS[net]
                     # run both tracks of a pair to the edge, so their wire loads match
                     xs.append(min(LEFT_PINS.values()))
-                    drawing.vias(layout, cell, "Via2", left, ty - 0.1, left + PIN, ty + 0.1)
+                    for x in (left + 0.25, left + 0.66):
+                        via_pad(layout, cell, "Via2", x, ty)
                     pins[net] = drawing.box(layout, cell, "Metal3", left, ty - PIN / 2, left + PIN, ty + PIN / 2)
                 drawing.box(layout, cell, "Metal2", min(xs) - PAD_HALF, ty - 0.1, max(xs) + PAD_HALF, ty + 0.1)
         if row["bus"]:
