@@ -107,10 +107,12 @@ def draw_cell(layout, name=NAME):
     tail_top = tail_y + 4.0
     vbn_y = tail_top + 0.40 + GAP + BUS / 2
     vbnf_y = vbn_y + 1.4
-    pair_outp = vbnf_y + pitch
-    pair_outn = pair_outp + pitch
-    pair_tail = pair_outn + pitch
-    pair_y = pair_tail + BUS / 2 + GAP
+    # The tail bus sits between the output buses so that both couple to it alike, and the
+    # outp bus keeps 1 um more from vbnf.
+    pair_outp = vbnf_y + pitch + 1.0
+    pair_tail = pair_outp + pitch
+    pair_outn = pair_tail + pitch
+    pair_y = pair_outn + BUS / 2 + GAP
     pair_top = pair_y + 2.0
     inp_y = pair_top + 0.40 + GAP + BUS / 2
     inn_y = inp_y + 1.4
@@ -226,10 +228,16 @@ def draw_cell(layout, name=NAME):
     # pins: inputs and bias on the left, outputs on the straps at the inputs' heights
     pins = {"vss": vss, "vdd": vdd}
     for net, x, y in (("inn", INN_X, inn_y), ("inp", INN_X + 2 * OFFSET, inp_y), ("vbn", INN_X, vbn_y),
-                      ("vbnf", INN_X, vbnf_y), ("vbp", INN_X, vbp_y)):
+                      ("vbnf", INN_X, vbnf_y)):
         box = drawing.box(layout, cell, "Metal3", x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2)
         drawing.vias(layout, cell, "Via2", x - PIN / 2, y - BUS / 2, x + PIN / 2, y + BUS / 2)
         pins[net] = box
+
+    # raise the vbp pin over the loads, away from the input tracks
+    raised = (load_y + load_top) / 2
+    drawing.box(layout, cell, "Metal3", INN_X - PIN / 2, vbp_y - PIN / 2, INN_X + PIN / 2, raised + PIN / 2)
+    drawing.vias(layout, cell, "Via2", INN_X - PIN / 2, vbp_y - BUS / 2, INN_X + PIN / 2, vbp_y + BUS / 2)
+    pins["vbp"] = pya.DBox(INN_X - PIN / 2, raised - PIN / 2, INN_X + PIN / 2, raised + PIN / 2)
     pins["outn"] = pya.DBox(straps["outn"].left, inn_y - PIN / 2, straps["outn"].right, inn_y + PIN / 2)
     pins["outp"] = pya.DBox(straps["outp"].left, inp_y - PIN / 2, straps["outp"].right, inp_y + PIN / 2)
     return cell, pins

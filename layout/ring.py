@@ -144,18 +144,18 @@ def draw_ring(layout):
     gap1, width1 = slots(x, 2, joint=True)
     x_bias = x + width1
     x = x_bias + bias_cell.dbbox().width()
-    gap2, width2 = slots(x, 5, joint=True)
+    gap2, width2 = slots(x, 6, joint=True)
     joint2 = x + MARGIN
     x_cells = [x + width2 + index * (stage_width + CELL_GAP) for index in range(3)]
     x = x_cells[2] + stage_width
-    gap3, width3 = slots(x, 5, joint=True)
+    gap3, width3 = slots(x, 6, joint=True)
     joint3 = x + MARGIN
     x_buffer = x + width3
     x = x_buffer + buffer_width
     gap4, width4 = slots(x, 4)
     x_bufferb = x + width4
     x = x_bufferb + buffer_width
-    gap5, width5 = slots(x, 5)
+    gap5, width5 = slots(x, 6)
     x_rc = x + width5
 
     dac = place(top, dac_cell, dac_pins, 0)
@@ -192,7 +192,7 @@ def draw_ring(layout):
     # channel above the cells and buffers
     channel = max(cell_rail.top, buffer_rail.top) + 0.5 + WIRE
     y_a, y_ab = channel, channel + 1.2
-    y_avg, y_bavg, y_ck, y_ckb = (channel + 2.6 + index * PITCH for index in range(4))
+    y_avg, y_bavg, y_ck, y_ckb = (channel + 4.2 + index * PITCH for index in range(4))
 
     # band DAC ports and the replica's fast line
     for net in ("iin", "ibias", "band2", "band1", "band0"):
@@ -224,7 +224,8 @@ def draw_ring(layout):
             path(layout, top, "Metal4", [start, end])
 
     # bias lines through the cells from the replica
-    x_vbn, x_vbnf, x_vbp, x_ab_left, x_a_left = gap2
+    # one slot kept empty between vbp and the ab return
+    x_vbn, x_vbnf, x_vbp, x_ab_left, x_a_left = gap2[:3] + gap2[4:]
     for net, x_gap in (("vbn", x_vbn), ("vbnf", x_vbnf), ("vbp", x_vbp)):
         ends = [land(layout, top, cell[net]) for cell in cells]
         source = land(layout, top, bias[net])
@@ -265,10 +266,17 @@ def draw_ring(layout):
     path(layout, top, "Metal4", [ab_out, (x_ab_right, ab_out[1])])
     vertical(layout, top, x_a_right, [a_out[1], left["inp"][1], y_a])
     vertical(layout, top, x_ab_right, [ab_out[1], left["inn"][1], y_ab])
-    path(layout, top, "Metal4", [(x_a_left, y_a), (x_a_far, y_a)])
-    path(layout, top, "Metal4", [(x_ab_left, y_ab), (x_ab_far, y_ab)])
-    vertical(layout, top, x_a_left, [a_in[1], y_a])
-    vertical(layout, top, x_ab_left, [ab_in[1], y_ab])
+    # Return just above the cells' vdd, and reach the far buffer through the channel, which
+    # clears the taller buffers. Equal length needs the ab return 1.2 um above the a return.
+    y_return = cell_rail.top + 2.0 + LAND / 2
+    vertical(layout, top, x_a_right, [y_return])
+    vertical(layout, top, x_ab_right, [y_return + 1.2])
+    path(layout, top, "Metal4", [(x_a_left, y_return), (x_a_right, y_return)])
+    path(layout, top, "Metal4", [(x_ab_left, y_return + 1.2), (x_ab_right, y_return + 1.2)])
+    path(layout, top, "Metal4", [(x_a_right, y_a), (x_a_far, y_a)])
+    path(layout, top, "Metal4", [(x_ab_right, y_ab), (x_ab_far, y_ab)])
+    vertical(layout, top, x_a_left, [a_in[1], y_return])
+    vertical(layout, top, x_ab_left, [ab_in[1], y_return + 1.2])
     path(layout, top, "Metal4", [(x_a_left, a_in[1]), a_in])
     path(layout, top, "Metal4", [(x_ab_left, ab_in[1]), ab_in])
 
@@ -305,8 +313,9 @@ def draw_ring(layout):
     drawing.label(layout, top, "Metal4", "ckb", *out_b)
 
     # duty RC, mirrored: XCA XRA | XRB XCB
-    x_avg_left, x_bavg_left = gap3[4], gap3[3]
-    x_avg_right, x_bavg_right = gap5[3], gap5[4]
+    # one slot kept empty between ab and the averages in both gaps
+    x_avg_left, x_bavg_left = gap3[5], gap3[4]
+    x_avg_right, x_bavg_right = gap5[4], gap5[5]
     y_link = max(right["inn"][1], left["inn"][1]) + 3.0
     x_ca, x_ra = x_rc + 0.6, x_rc + 13.0
     x_rb, x_cb = x_ra + 4.0, x_ra + 6.4
