@@ -192,7 +192,8 @@ def draw_ring(layout):
     # channel above the cells and buffers
     channel = max(cell_rail.top, buffer_rail.top) + 0.5 + WIRE
     y_a, y_ab = channel, channel + 1.2
-    y_avg, y_bavg, y_ck, y_ckb = (channel + 4.2 + index * PITCH for index in range(4))
+    y_avg, y_bavg = channel + 4.2, channel + 4.2 + PITCH
+    y_ck, y_ckb = y_bavg + 3.0, y_bavg + 3.0 + PITCH
 
     # band DAC ports and the replica's fast line
     for net in ("iin", "ibias", "band2", "band1", "band0"):
