@@ -165,7 +165,7 @@ def draw_ring(layout):
     bufferb = place(top, buffer_cell, buffer_pins, x_bufferb, mirror=True)
     blocks = [dac, bias] + cells + [buffer, bufferb]
 
-    # vss on Metal4 under every block's rail
+    # vss on Metal4 along every block's bottom rail
     right_end = x_rc + 32.0
     vss = drawing.box(layout, top, "Metal4", 0, VSS_BOTTOM, right_end, SUPPLY)
     for block in blocks:
@@ -352,8 +352,8 @@ def draw_ring(layout):
     path(layout, top, "Metal4", [plate_b, (plate_b[0], y_blink)])
 
     # supply ports
-    drawing.label(layout, top, "Metal4", "vss", (vss.left + vss.right) / 2, vss.center().y)
     drawing.label(layout, top, "Metal4", "vdd", cell_rail.center().x, cell_rail.center().y)
+    drawing.label(layout, top, "Metal4", "vss", (vss.left + vss.right) / 2, vss.center().y)
     return top
 
 
