@@ -40,10 +40,10 @@ linear:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# tests, then every sign-off configuration whole, side by side
+# tests and the ring's layout, then every sign-off configuration whole, side by side
 # Each line of a run carries its configuration's name, and the exit code of each
 # run is kept, so one failing configuration fails the target.
-check: test
+check: test layout
 	@set -o pipefail; pids=""; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

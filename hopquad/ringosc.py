@@ -2,7 +2,7 @@
 
 import sys
 
-from . import bandplan, oscillator, osc
+from . import bandplan, oscillator
 from .bench import Setup, with_schematics
 
 # The ring is this configuration's one cell, so the V-I, the bias and the divider
@@ -10,10 +10,15 @@ from .bench import Setup, with_schematics
 AROUND = ("bias", "vi", "div2")
 
 
+def control_points(vdd):
+    """Both ends of the control range and its middle, which show a band's span and that it tunes."""
+    return [0.25, round(0.5 * vdd, 5), round(vdd - 0.25, 5)]
+
+
 def main():
     setup = Setup("ringosc")
     added = with_schematics(setup, AROUND)
-    volts = osc.control_points(setup.vdd)
+    volts = control_points(setup.vdd)
     print(f"ringosc: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, in {setup.dir}", flush=True)
     print(f"ringosc: ring from {setup.netlist.name}, schematics of {', '.join(added) or 'none'} added", flush=True)
 
@@ -25,13 +30,11 @@ def main():
     for band, (_, f) in curves.items():
         print(f"band {band}: " + " ".join(f"{x / 1e6:7.1f}" for x in f) + " MHz", flush=True)
 
-    # band plan figures
+    # coverage of the bands that tune
     good = {b: c for b, c in curves.items() if bandplan.tunes(*c)}
     spans = bandplan.ranges(curves)
     print(f"bands = {len(good)}")
     print(f"coverage_pct = {bandplan.coverage_pct([spans[b] for b in good], 800e6, 1000e6):.2f}")
-    print(f"tuning_ratio_min = {bandplan.tuning_ratio_min(curves):.4f}")
-    print(f"overlap_min_pct = {bandplan.overlap_min_pct(curves):.2f}")
     return 0
 
 

@@ -6,8 +6,15 @@ RING_BLOCKS := layout/draw.py layout/band_dac.py layout/replica_bias.py layout/d
 
 .PHONY: layout layout-plot
 
-# ring GDS from the kit's PCells
-layout: build/gds/ring.gds
+# ring GDS from the kit's PCells, and the schematic that LVS compares it with
+layout: build/gds/ring.gds build/lvs/ring.sp
+
+# Drop the estimated wire loads, because LVS refuses ideal capacitors and the
+# drawn ring carries its own wiring. hopquad.toml still simulates them.
+build/lvs/ring.sp: circuits/ring.sp
+	mkdir -p $(dir $@)
+	sed '/^C[wc]_/d' $< > $@
+	@! grep -qi '^c' $@ || { echo "layout: $@ still holds a capacitor line"; exit 1; }
 
 build/gds/ring.gds: layout/ring.py $(RING_BLOCKS)
 	@test -d "$(KLAYOUT_PATH)" || { echo "layout: no kit KLayout folder at $(KLAYOUT_PATH), set PDK_ROOT"; exit 1; }

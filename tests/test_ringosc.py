@@ -35,3 +35,10 @@ def test_an_unknown_block_fails(tmp_path):
     setup = FolderSetup(tmp_path, RING_ONLY)
     with pytest.raises(KeyError):
         bench.with_schematics(setup, ("nokit_block",))
+
+
+def test_control_points_span_the_range_and_its_middle():
+    print("three points: 0.25 V, mid supply, 0.25 V below vdd")
+    from hopquad import ringosc
+    assert ringosc.control_points(1.2) == [0.25, 0.6, 0.95]
+    assert ringosc.control_points(1.14) == [0.25, 0.57, 0.89]

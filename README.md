@@ -2,7 +2,7 @@
 
 hopquad is a quadrature transmit-clock PLL in IHP SG13G2 for the quarter-rate serializer of a 1.6 to 2.0 Gb/s serial-link transmitter. A 50 MHz reference, fed through 50 Ω, is multiplied by N = 16, 18 or 20 in a three-stage differential ring that runs at 800 to 1000 MHz in one of eight bands. A master-slave divide-by-2 gives differential I and Q clocks at 400, 450 or 500 MHz, and a TSPC divide-by-8/9/10 closes the loop. Between the loop filter and the ring sits a current-pumping V-I converter: segments switch in extra current where the ring's tuning curve flattens, and a band DAC multiplies that current by one gain per band, so the oscillator gain, as a fraction of frequency, is nearly the same in every band and at both temperature ends. A monitor reads the I/Q quadrature error by XOR averaging against an rppd ladder, and the control logic `hopquad_ctrl` starts the loop, searches the band, detects lock and runs the monitor.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd and cap_cmim. The logic is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog blocks closes the loop around it. The ring is not drawn yet, so every transistor figure below is from the schematic with estimated wire loads.
+Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd and cap_cmim. The logic is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog blocks closes the loop around it. The ring is drawn (see Layout), but every transistor figure below is still from its schematic with estimated wire loads, because the extracted ring runs about 10 % slower and is not back in the loop yet.
 
 ```
 ref_in ─50Ω─ refbuf ─ref─┐                           ┌─ div2 ─ i,ib,q,qb ─ iq_driver ─ out_i/ib/q/qb
@@ -191,14 +191,14 @@ The `bias` testbench (`make bench-bias CORNER=..`, or `python3 -m hopquad.blockb
 
 ## Running it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, Icarus Verilog 13, Python 3 with numpy 2 and pytest, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`. On its first run `make` builds a virtual environment in `build/venv` with pytest and numpy 2, and puts it first on `PATH` for every target and bench, so an externally managed system Python serves as well. The plot scripts in `doc/plots/` need matplotlib, which CI does not install.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, Icarus Verilog 13, KLayout 0.30 (with the kit's KLayout folder for its PCells), Python 3 with numpy 2 and pytest, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`. On its first run `make` builds a virtual environment in `build/venv` with pytest and numpy 2, and puts it first on `PATH` for every target and bench, so an externally managed system Python serves as well. The plot scripts in `doc/plots/` need matplotlib, which CI does not install.
 
 | Command | What it does |
 |---|---|
 | `make` | Runs the `loop` bench at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about 25 CPU minutes. |
-| `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the open items. This is what `.ci/run` calls, after it installs make, patch and the Python venv module. |
+| `make check` | Runs the unit tests and `make layout`, then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the open items. This is what `.ci/run` calls, after it installs make, patch and the Python venv module. |
 
-Other targets: `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make loop-drift CORNER=..` (the `loop` bench with a pump-off rerun of its ten-cycle deck, about 30 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make logic-netlist`, `make logic-edits`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
+Other targets: `make layout` (the ring's GDS and the schematic that LVS reads, which `make check` builds first), `make layout-plot`, `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make loop-drift CORNER=..` (the `loop` bench with a pump-off rerun of its ten-cycle deck, about 30 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make logic-netlist`, `make logic-edits`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
 
 Every bench runs at a corner of any name that a configuration adds, with the process, supply, temperature and passive corners that signoff exports for it. Run by hand, a bench takes `SIGNOFF_CORNER` (tt by default) from the table of tt, ss and ff, and `SIGNOFF_VDD` or `SIGNOFF_TEMP` moves one of those. Any other name needs `SIGNOFF_PROCESS`, `SIGNOFF_VDD` and `SIGNOFF_TEMP` as well, for example `SIGNOFF_CORNER=sf_hot SIGNOFF_PROCESS=sf SIGNOFF_VDD=1.14 SIGNOFF_TEMP=125 python3 -m hopquad.osc`, and without them the bench stops and names the missing ones. At `sf_hot` (sf, 1.14 V, 125 °C), `make crossing` ran `osc`, `iq`, `model` and `loop` through with every row met, and `jitter` also ran through once its decks retried failed operating points, with 9.02 ps of random jitter (`make crossing BENCH=jitter CROSSING=sf_hot` on commit 4eda02e, schematic).
 
@@ -214,7 +214,28 @@ Minutes a point, from the sign-off run of commit 38a75f0 (`bash .ci/run` in a cl
 | `osc` | 6 | 7.4 to 9.4 | 50 |
 | `iq` | 48 | 0.8 to 1.7 | 52 |
 | `logic` | 1 | 1.4 | 1 |
+| `ringosc` (signoff/ring.toml, extracted ring) | 6 | about 6 to 7, six points side by side in `signoff sim -j 6` beside no other run | about 40 |
 | `loop-whole` (not in CI) | 1 | 43.6, 44.5 and 52.1 CPU minutes at tt, ss and ff on the final circuits, beside other runs | |
+
+## Layout
+
+The ring cell, with its band DAC, replica bias, three delay cells, two duty buffers and the duty averages, is drawn in KLayout from the kit's PCells. `make layout` runs `layout/ring.py`, which places the blocks drawn by `layout/band_dac.py`, `layout/replica_bias.py`, `layout/delay_cell.py` and `layout/duty_buffer.py` and draws every wire, via and port label of the top. It writes `build/gds/ring.gds` and `build/lvs/ring.sp`, the ring's schematic without its estimated wire loads, which LVS compares with the layout. `make layout-plot` redraws `doc/plots/ring_layout.png` from the GDS.
+
+The cell is 576.56 by 153.84 µm (88,698 µm², `ring.area_um2` of the LVS check). The blocks stand in one row: the band DAC (160.4 by 149.3 µm, its tuning legs and the `iin` diode on one 4.56 µm by 1 µm PMOS finger, each leg spread over all seven rows around the diode), the replica bias (149.2 by 119.4 µm, its size set by the four 58 µm filter MIMs over the 2000 µm rppd meander), the three delay cells (40 by 28.6 µm each, the input pair common-centroid with dummies), the two duty buffers (30 by 43.4 µm, mirrored so that their outputs face, every matched pair and mirror common-centroid with dummies) and the duty RC. The blocks wire on Metal1 to Metal3, the top routes on Metal3 and Metal4, and both supplies run on 4 to 5 µm of Metal4.
+
+`signoff run signoff/ring.toml` finds no DRC error in the kit's deck and an LVS match (218 devices and 10 ports), and its `layout_uncrossed` fault, which draws the last stage uncrossed, fails LVS. Magic's capacitance-only extraction gives 4349 fF of wiring. `circuits/ring.sp` compares each ring node's extracted wiring with the estimate it carries: 33.5 to 33.9 fF on `b` and `c` against 9 fF, and 77 to 78.5 fF on `a` and `ab` against 15.6 fF, 29 fF of it between the two returns from the third cell to the first. The stages are therefore not loaded alike (open: `ring_layout`).
+
+The `ringosc` bench of that configuration sweeps the extracted ring alone over eight bands at 0.25 V, mid supply and vdd - 0.25 V, through the schematic V-I, bias and `div2`. On the layout of commit a1290e2 (`signoff sim -j 6 signoff/ring.toml ringosc`), extracted:
+
+| Corner and temperature | Band 0 | Band 7 | Coverage of 800 to 1000 MHz |
+|---|---|---|---|
+| tt, 125 °C | 488.2 to 699.7 MHz | 904.7 to 1237.3 MHz | 100 % |
+| ff, -40 °C | 601.4 to 876.6 MHz | 1200.3 to 1683.8 MHz | 100 % |
+| ff, 125 °C | 592.7 to 845.0 MHz | 1056.9 MHz, then 488.3 MHz at vdd - 0.25 V | 100 % from seven bands |
+| tt, -40 °C | 474.9 to 579.9 MHz, stopped at vdd - 0.25 V | 994.2 to 1393.9 MHz | 100 % from seven bands |
+| ss, -40 and 125 °C | | | not measured: a point ran only 3 full cycles in its window |
+
+At tt and 125 °C the extracted ring runs about 10 % below its schematic (band 4 at mid supply 822.5 against 916.6 MHz). Many points needed the operating-point retry ladder. The ring goes back into the loop once it runs at its schematic speed again (open: `ring:spec:ring_coverage`, `ring_layout`).
 
 ## Blocks
 
@@ -301,4 +322,4 @@ Block testbenches are plain ngspice decks in `benches/`, run at one corner by `m
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with a plain reason and its best figure, and CI prints it. The ring is not drawn yet (`signoff/ring.toml` holds its configuration, open until then), the monitor bench, the logic's OpenROAD flow, three of the four planted faults, the crossing runs and the datasheet are still to come, and the quadrature error is over its limit in 4 of 48 mismatch samples. `doc/design_review.rst` keeps the review of the plan, of the first loop and of the bias change, and `doc/failures.md` the design failures met so far, with their causes and fixes.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with a plain reason and its best figure, and CI prints it. The drawn ring is not back in the loop yet (see Layout), the monitor bench, the logic's OpenROAD flow, two of the four planted faults, the crossing runs and the datasheet are still to come, and the quadrature error is over its limit in 4 of 48 mismatch samples. `doc/design_review.rst` keeps the review of the plan, of the first loop and of the bias change, and `doc/failures.md` the design failures met so far, with their causes and fixes.

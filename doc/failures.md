@@ -405,3 +405,19 @@ With band 0 at N = 18 the loop rails, and the model's pump still delivered its m
 `make crossing BENCH=jitter CROSSING=sf_hot` found its lock point (band 4 at 0.591 V) and then stopped in the ring's line-sensitivity deck, whose transient operating point failed at `xbias.pb` with "Timestep too small". The nodeset retry ladder serves the oscillator sweep and the `iq` bench, but the jitter bench's own decks, the sensitivity decks and the ripple decks still started once.
 
 Every deck of those benches with a bias core now seeds `xbias.pb` and, when its operating point fails, runs again whole down the oscillator sweep's nodeset ladder (`retry.run_deck`). The rerun at `sf_hot` then passed the sensitivity deck at the second start, without KLU, and stopped in the DC sweep of `divn`'s output stage, whose harness left `clk` floating on the shunts (ngspice named node `xe.clk_mid`). An edge stage without an operating point now runs again with its block's other ports tied to ground, then to vdd, through 100 kΩ. The third run at `sf_hot` went through with `divn` tied to ground, and random jitter was 9.02 ps (schematic). At tt the figure is unchanged, 8.66 ps, because every deck there converges at its first start.
+
+## The ring's layout
+
+These were met while drawing the ring and its blocks, each found by `signoff run` with `--only drc,lvs` on the block alone or on the ring.
+
+- **Off-grid shapes.** The band DAC's first run failed the 5 nm grid on every layer, and the duty buffer's via columns were off it too, because positions were float sums such as the 4.566 µm finger height, and `draw.vias` centres its array and rounds to 1 nm. Each block now snaps its anchors and long via columns to the grid.
+- **pSD gaps.** The kit's PMOS extends pSD 0.18 µm past its diffusion, so PMOS devices 0.6 µm apart, and tap columns 0.24 µm from the tap strips, left pSD gaps under 0.31 µm (pSD.b). The DAC draws one pSD box over each PMOS row, the duty buffer spaces separate devices 0.7 µm and joins each tap column to its strips with pSD.
+- **Minimum metal area.** Lone via landings on gate contacts and short bands were under the minimum area (M1.d, M2.d). The landings are larger now.
+- **Overlapping tap PCells.** Where a tap column overlapped a rail's tap, their contacts merged into bars (CntB.a, CntB.b, M1.c1). The taps are kept apart and joined on Metal1.
+- **nBuLay notches.** Every `ntap1` draws nBuLay 0.24 µm around its diffusion, so a well-tap column ending 1.1 µm below the rail's tap left an NBL.b notch, and NMOS diffusion must stay 1 µm from it. Columns stop 2.1 µm short, and the duty buffer's well strip sits 1 µm above its last substrate strip.
+- **Gate contacts on the outer fingers.** The poly bar that joins the delay cell's fingers stopped at the outer fingers, which left 0.05 µm of poly around their contacts (Cnt.d). The bar runs 0.1 µm further.
+- **MIM plates.** The 25 µm `cmim` draws its TopMetal1 about 0.5 µm inside the plate, so a strap started 0.1 µm inside left a slot under TM1.b and an open top plate in LVS; straps start 5 µm inside. Four 58 µm filter plates 1 µm apart left TopMetal1 slots too narrow, so one TopMetal1 box covers all four top plates, which are all `vbnf`. A plate's Metal5 and TopMetal1 reach Metal3 only through Metal4, so the replica bias has six small Metal4 landings, against the rule that a block leaves Metal4 to the top; the ring keeps its own Metal4 off them.
+- **Vias on vias.** The replica's rails carry their own Via3, and the ring's via array on the same rail at another pitch overlapped them (V3.a, V3.b, 248 each). The ring places vias only where a pin has none of the block's Metal4.
+- **Unequal outputs.** At first extraction `outn` sat next to the tail bus and `outp` next to `vbnf`, and the `a` return ran 0.55 µm above the cells' vdd, so the phases of a stage differed by up to 6 fF. The tail bus now runs between the outputs and the returns run 2 µm above vdd, which leaves 33.5 against 33.9 fF.
+- **Fixed-line legs from one finger.** The band DAC's `ibias`-side legs (XP2, XP40 to XP47) have widths that no finger of 0.35 µm or more divides within LVS's 1 %, so they keep the schematic's own finger widths, in one row with XP2 in the middle.
+- **The extracted ring is slow and unequal.** The extracted ring runs about 10 % below its schematic at tt and 125 °C, and at ss a sweep point ran only three full cycles in its window, so `ring_coverage` is not measured there. The returns `a` and `ab` from the third cell to the first carry 77 to 78.5 fF of wiring, 29 fF of it between them, against 33.5 fF on `b` and `c` and the 9 to 15.6 fF that the schematic estimated. It stays open (`ring_layout`, `ring:spec:ring_coverage`): the ring needs equal and shorter stage wiring, and the speed it lost, before it goes back into the loop.
