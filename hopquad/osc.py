@@ -13,18 +13,23 @@ def control_points(vdd):
     return [0.25] + [round(share * vdd, 5) for share in WINDOW] + [round(vdd - 0.25, 5)]
 
 
-def main():
-    setup = Setup("osc")
-    volts = control_points(setup.vdd)
-    print(f"osc: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, in {setup.dir}", flush=True)
-
-    # sweep every band over the control range
+def band_curves(setup, volts):
+    """Frequency of every band at each control voltage, printed a band a line."""
     points = [(band, v) for band in range(8) for v in volts]
     freqs, _ = oscillator.sweep(setup, points, "sweep")
     found = dict(zip(points, freqs))
     curves = {band: (volts, [found[(band, v)] for v in volts]) for band in range(8)}
     for band, (_, f) in curves.items():
         print(f"band {band}: " + " ".join(f"{x / 1e6:7.1f}" for x in f) + " MHz", flush=True)
+    return curves
+
+
+def main():
+    setup = Setup("osc")
+    volts = control_points(setup.vdd)
+    print(f"osc: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, in {setup.dir}", flush=True)
+
+    curves = band_curves(setup, volts)
 
     # band plan figures over the whole control range
     good = {b: c for b, c in curves.items() if bandplan.tunes(*c)}

@@ -2,8 +2,9 @@
 
 import sys
 
-from . import bandplan, oscillator
+from . import bandplan
 from .bench import Setup, with_schematics
+from .osc import band_curves
 
 # The ring is this configuration's one cell, so the V-I, the bias and the divider
 # that loads ck and ckb come from their schematics.
@@ -22,13 +23,7 @@ def main():
     print(f"ringosc: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, in {setup.dir}", flush=True)
     print(f"ringosc: ring from {setup.netlist.name}, schematics of {', '.join(added) or 'none'} added", flush=True)
 
-    # sweep every band over the control range
-    points = [(band, v) for band in range(8) for v in volts]
-    freqs, _ = oscillator.sweep(setup, points, "sweep")
-    found = dict(zip(points, freqs))
-    curves = {band: (volts, [found[(band, v)] for v in volts]) for band in range(8)}
-    for band, (_, f) in curves.items():
-        print(f"band {band}: " + " ".join(f"{x / 1e6:7.1f}" for x in f) + " MHz", flush=True)
+    curves = band_curves(setup, volts)
 
     # coverage of the bands that tune
     good = {b: c for b, c in curves.items() if bandplan.tunes(*c)}
