@@ -26,19 +26,12 @@ INN_X = 2.0
 TAP_X = 0.4
 
 
-def unique(boxes):
-    seen = {}
-    for item in boxes:
-        seen[(round(item.left, 3), round(item.bottom, 3), round(item.right, 3), round(item.top, 3))] = item
-    return [seen[key] for key in sorted(seen)]
-
-
 def mos(layout, cell, kind, x, y, w, l, ng, gate_side):
     """One transistor with its Activ's lower-left corner at (x, y) and its gates joined by a contacted poly bar."""
     instance = drawing.device(layout, cell, kind, x, y, w=w, l=l, ng=ng)
     active = max(drawing.shapes_of(instance, layout, "Activ"), key=lambda item: item.area())
-    strips = [item for item in unique(drawing.shapes_of(instance, layout, "Metal1")) if item.height() > active.height() - 0.01]
-    fingers = unique(drawing.shapes_of(instance, layout, "GatPoly"))
+    strips = [item for item in drawing.unique(drawing.shapes_of(instance, layout, "Metal1")) if item.height() > active.height() - 0.01]
+    fingers = drawing.unique(drawing.shapes_of(instance, layout, "GatPoly"))
     sign = 1 if gate_side == "top" else -1
     edge = active.top if sign > 0 else active.bottom
 

@@ -116,6 +116,14 @@ def shapes_of(instance, layout, name):
     return found
 
 
+def unique(boxes):
+    """Boxes with duplicates dropped, in order of their corners."""
+    seen = {}
+    for item in boxes:
+        seen[(round(item.left, 3), round(item.bottom, 3), round(item.right, 3), round(item.top, 3))] = item
+    return [seen[key] for key in sorted(seen)]
+
+
 def label(layout, cell, metal, name, x, y, size=0.5):
     """A port: pin shape and text on a metal, at a point inside that metal's drawn shape."""
     half = WIDTH_MIN[metal] / 2

@@ -51,19 +51,12 @@ Y_FAST = 29.5
 Y_IFIX = 39.5
 
 
-def unique(boxes):
-    seen = {}
-    for found in boxes:
-        seen[(round(found.left, 3), round(found.bottom, 3), round(found.right, 3), round(found.top, 3))] = found
-    return [seen[key] for key in sorted(seen)]
-
-
 def mos(layout, cell, kind, x, y, w, l, ng, gate_side):
     """One multi-finger transistor with its gates joined by a contacted poly strap."""
     model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
     instance = lay.device(layout, cell, kind, x, y, model=model, w=f"{w}u", l=f"{l}u", ng=str(ng))
-    stripes = unique(lay.shapes_of(instance, layout, "Metal1"))
-    gates = unique(lay.shapes_of(instance, layout, "GatPoly"))
+    stripes = lay.unique(lay.shapes_of(instance, layout, "Metal1"))
+    gates = lay.unique(lay.shapes_of(instance, layout, "GatPoly"))
     active = max(lay.shapes_of(instance, layout, "Activ"), key=lambda found: found.area())
 
     # join the gates
