@@ -204,17 +204,17 @@ Every bench runs at a corner of any name that a configuration adds, with the pro
 
 ### CPU time
 
-Minutes a point, from the sign-off run of commit 38a75f0 (`bash .ci/run` in a clean clone): the time from each point's start to its last log line, while up to eight points shared the eight cores. `bash .ci/run` took 49 minutes from start to end, with 362 core-minutes of bench points, which leaves about 240 core-minutes of the 75-minute plan on 8 cores for the benches still to come. The `jitter` points start last and form the run's tail. The sign-off run of commit 41cb9c9 took 78 minutes and 594 core-minutes on the circuits before the bias repair and the duty trim.
+Minutes a point, from the sign-off run of commit ad128a1 (`bash .ci/run` in a clean clone with an empty HOME): the time from each point's start to its last log line. `make check` runs both configurations side by side, and each `signoff run` starts a point on every core, so up to sixteen points shared the eight cores. The run took 82 minutes, over the 75-minute plan (open: `ci_time_budget`). The `ringosc` points on the extracted ring (about 1300 transistor fingers) took 35 to 75 minutes, and the one at tt and -40 °C, slowed by its operating-point retries, stopped at its 75-minute limit. The hopquad points ran about twice as long as in the run of commit 38a75f0 (49 minutes, 362 core-minutes), which had the cores to itself.
 
 | Bench | Points | Minutes a point, wall on one core under the run's load | Core-minutes in all |
 |---|---|---|---|
-| `loop` | 3 | 26.1 to 26.3 | 79 |
-| `model` | 9 | 11.6 to 20.2 | 139 |
-| `jitter` | 3 | 13.8 to 14.1 | 42 |
-| `osc` | 6 | 7.4 to 9.4 | 50 |
-| `iq` | 48 | 0.8 to 1.7 | 52 |
-| `logic` | 1 | 1.4 | 1 |
-| `ringosc` (signoff/ring.toml, extracted ring) | 6 | about 6 to 7, six points side by side in `signoff sim -j 6` beside no other run | about 40 |
+| `loop` | 3 | 46.6 to 51.4 | 145 |
+| `model` | 9 | 21.8 to 38.1 | 257 |
+| `jitter` | 3 | 21.8 to 21.9 | 65 |
+| `osc` | 6 | 10.9 to 14.9 | 75 |
+| `iq` | 48 | 1.0 to 1.7 | 62 |
+| `logic` | 1 | 1.5 | 1 |
+| `ringosc` (signoff/ring.toml, extracted ring) | 6 | 35.3 to 74.7 | 328 |
 | `loop-whole` (not in CI) | 1 | 43.6, 44.5 and 52.1 CPU minutes at tt, ss and ff on the final circuits, beside other runs | |
 
 ## Layout
