@@ -235,7 +235,7 @@ The `ringosc` bench of that configuration sweeps the extracted ring alone over e
 | tt, -40 °C | 474.9 to 579.9 MHz, stopped at vdd - 0.25 V | 994.2 to 1393.9 MHz | 100 % from seven bands |
 | ss, -40 and 125 °C | | | not measured: a point ran only 3 full cycles in its window |
 
-At tt and 125 °C the extracted ring runs about 10 % below its schematic (band 4 at mid supply 822.5 against 916.6 MHz). Many points needed the operating-point retry ladder. The ring goes back into the loop once it runs at its schematic speed again (open: `ring:spec:ring_coverage`, `ring_layout`).
+At tt and 125 °C the extracted ring runs about 10 % below its schematic (band 4 at mid supply 822.5 against 916.6 MHz). Many points needed the operating-point retry ladder. In the sign-off run of commit ad128a1, with both configurations sharing the cores, the tt and -40 °C point reached its 75-minute limit and ss again gave no value. The ring goes back into the loop once it runs at its schematic speed again (open: `ring:spec:ring_coverage`, `ring_layout`).
 
 ## Blocks
 
