@@ -86,7 +86,7 @@ Before design work the plan was checked against the specification and the locked
 Review of the first loop
 ------------------------
 
-The first transistor loop, its benches and its figures were read again, and the blocks under suspicion were simulated alone at one corner. Findings L1 to L9 come from that reading, F1 to F3 from a further reading of the changed plan, and N1 and M1 were found while the benches below were built.
+The first transistor loop, its benches and its figures were read again, and the blocks under suspicion were simulated alone at one corner. Findings L1 to L9 come from that reading, F1 to F3 from a further reading of the changed plan, and N1 and H1 were found while the benches below were built.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +162,7 @@ The first transistor loop, its benches and its figures were read again, and the 
      - misses random_jitter
      - RC filters (520 kΩ rppd, 3.75 pF cap_cmim) on the gate of the ``ib_ring`` output mirror and on the V-I mirror gates, and wider band gate switches. A filter behind the band switches was tried and dropped, because their off-state leakage through its resistor moved ``vbn`` by 84 mV at ff and 125 °C. Devices on the tuning path set the rest.
      - ``jitter`` at tt, ss and ff (listed).
-   * - M1
+   * - H1
      - The 64-cycle start-up is about one time constant of the preset path, so the first search count sees ``vctrl`` 6 to 49 mV below ``vmid`` and a target just below a band's ``vmid`` frequency costs one window step.
      - degrades margin
      - The start-up holds the preset for 384 cycles, about six time constants at tt. The first count now starts 0.24 to 0.38 mV below ``vmid`` at tt and 1.09 to 2.38 mV below at ss.
@@ -326,7 +326,7 @@ The ``iq`` row printed 2.48° at worst on the circuits before the control-path c
 Review of the loop bench, the model and the logic
 -------------------------------------------------
 
-A review read the loop decks and waveforms of a sign-off run of commit 3e07550, tried edits of the bench code, the RTL and the model on copies, and ran the logic on its synthesised netlist. Rows T3 to T5 and M4 cover the bench verdicts, the corners by name, the operating-point retry and the model's run folder. Rows G1 to G4 are the logic's part. The OpenSTA and ``divn`` figures of G1 and the 11 of 32 edits of G3 are the review's, not rerun here. The logic's fixes are in commits 2346552, 29c2f8d and c70cc03, and every figure of their covering runs is from the RTL around the real-number model or from the Yosys netlist on the kit's typical cells. Rows T1, T2 and T6 are the loop bench's own findings, and their fixes' figures come from ``signoff sim -j 2 signoff/hopquad.toml loop --corner tt|ss|ff`` on commit 18d0b75, run one corner at a time on the schematic, and from the pump-off check that ``make loop-drift`` runs on the same commit. Rows M1 to M3 are the findings on the model, and their figures are from the model fitted to schematic block runs. Their labels repeat those of the first loop's review, whose M1 is the start-up hold.
+A review read the loop decks and waveforms of a sign-off run of commit 3e07550, tried edits of the bench code, the RTL and the model on copies, and ran the logic on its synthesised netlist. Rows T3 to T5 and M4 cover the bench verdicts, the corners by name, the operating-point retry and the model's run folder. Rows G1 to G4 are the logic's part. The OpenSTA and ``divn`` figures of G1 and the 11 of 32 edits of G3 are the review's, not rerun here. The logic's fixes are in commits 2346552, 29c2f8d and c70cc03, and every figure of their covering runs is from the RTL around the real-number model or from the Yosys netlist on the kit's typical cells. Rows T1, T2 and T6 are the loop bench's own findings, and their fixes' figures come from ``signoff sim -j 2 signoff/hopquad.toml loop --corner tt|ss|ff`` on commit 18d0b75, run one corner at a time on the schematic, and from the pump-off check that ``make loop-drift`` runs on the same commit. Rows M1 to M3 are the findings on the model, and their figures are from the model fitted to schematic block runs.
 
 .. list-table::
    :header-rows: 1

@@ -322,4 +322,4 @@ Block testbenches are plain ngspice decks in `benches/`, run at one corner by `m
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with a plain reason and its best figure, and CI prints it. The drawn ring is not back in the loop yet (see Layout), the monitor bench, the logic's OpenROAD flow, two of the four planted faults, the crossing runs and the datasheet are still to come, and the quadrature error is over its limit in 4 of 48 mismatch samples. `doc/design_review.rst` keeps the review of the plan, of the first loop and of the bias change, and `doc/failures.md` the design failures met so far, with their causes and fixes.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with a plain reason and its best figure, and CI prints it. The drawn ring is not back in the loop yet (see Layout), the monitor bench, the logic's OpenROAD flow, two of the four planted faults, the crossing runs and the datasheet are still to come. `doc/design_review.rst` keeps the review of the plan, of the first loop and of the bias change, and `doc/failures.md` the design failures met so far, with their causes and fixes.
