@@ -40,6 +40,11 @@ linear:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# cores of each configuration in make check, together no more than the machine's eight
+# The ring's points run one at a time beside hopquad's, whose long points start first.
+CORES_hopquad := 7
+CORES_ring := 1
+
 # tests and the ring's layout, then every sign-off configuration whole, side by side
 # Each line of a run carries its configuration's name, and the exit code of each
 # run is kept, so one failing configuration fails the target.
@@ -47,8 +52,10 @@ check: test layout
 	@set -o pipefail; pids=""; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		echo "== signoff run $$config"; \
-		( $(SIGNOFF) run $$config 2>&1 | sed -u "s/^/[$$name] /" ) & pids="$$pids $$!"; \
+		cores=$$(case $$name in hopquad) echo $(CORES_hopquad);; ring) echo $(CORES_ring);; \
+			*) echo "no core share for $$name" >&2; exit 1;; esac) || exit 1; \
+		echo "== signoff run -j $$cores $$config"; \
+		( $(SIGNOFF) run -j $$cores $$config 2>&1 | sed -u "s/^/[$$name] /" ) & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
