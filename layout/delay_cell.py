@@ -19,6 +19,7 @@ PAD = 0.29
 RAIL = 2.0
 STRAP = 1.0
 PIN = 1.0
+DRAIN_CLEAR = 1.5
 
 # outputs sit this far either side of the cell's axis
 OFFSET = 2.0
@@ -114,7 +115,9 @@ def draw_cell(layout, name=NAME):
     load_y = gate_out_y + BUS / 2 + GAP + 0.40
     load_top = load_y + 5.6
     load_drain = load_top + GAP + BUS / 2
-    vdd_bottom = load_drain + BUS / 2 + GAP
+    # Keep the drain buses 1.5 um below the vdd rail, since at the 0.3 um gap their
+    # side coupling to the rail's Metal2 was the largest share of each output's wiring.
+    vdd_bottom = load_drain + BUS / 2 + DRAIN_CLEAR
     height = vdd_bottom + RAIL
 
     # supply rails with their taps

@@ -28,8 +28,14 @@ SUPPLY = 2.0
 JOINT = 3.0
 VSS_BOTTOM = -2.5
 
-# gaps between the delay cells, which hold no verticals
+# stack of cells and buffers: gaps, cell 2's shift left of cell 1, the buffers' middle
 CELL_GAP = 2.0
+ROW_GAP = 2.5
+STAGE_SHIFT = 18.0
+PAIR_OFFSET = 14.0
+BUFFER_GAP = 6.0
+RC_MARGIN = 2.0
+STRAP = 3.0
 
 # duty RC
 RESISTOR = {"w": "1u", "l": "19u", "b": "0"}
@@ -75,12 +81,17 @@ def vertical(layout, top, x, ys):
         jog(layout, top, x, y)
 
 
-def place(top, cell, pins, x, mirror=False):
-    width = cell.dbbox().right
-    if mirror:
-        transform = pya.DCplxTrans(1.0, 180, True, x + width, 0)
+def place(top, cell, pins, x, y=0.0, mirror=False, flip=False):
+    """Place a block with its lower-left corner at (x, y), mirrored left to right or flipped upside down."""
+    width, height = cell.dbbox().right, cell.dbbox().top
+    if mirror and flip:
+        transform = pya.DCplxTrans(1.0, 180, False, x + width, y + height)
+    elif mirror:
+        transform = pya.DCplxTrans(1.0, 180, True, x + width, y)
+    elif flip:
+        transform = pya.DCplxTrans(1.0, 0, True, x, y + height)
     else:
-        transform = pya.DCplxTrans(1.0, 0, False, x, 0)
+        transform = pya.DCplxTrans(1.0, 0, False, x, y)
     top.insert(pya.DCellInstArray(cell.cell_index(), transform))
     placed = {net: box.transformed(transform) for net, box in pins.items()}
     placed["outline"] = cell.dbbox().transformed(transform)
@@ -110,14 +121,14 @@ def resistor(layout, top, x, y):
     return ends[0], ends[-1]
 
 
-def capacitor(layout, top, x, y):
-    """A cap_cmim with its MIM's lower-left corner at (x, y), bottom plate tied down to the vss Metal4."""
+def capacitor(layout, top, x, y, vss_bottom):
+    """A cap_cmim with its MIM's lower-left corner at (x, y), bottom plate tied down to the vss Metal4 below."""
     drawing.device(layout, top, "cmim", x, y, **CAPACITOR)
     size = 10.0
 
     # join the bottom plate to vss below the MIM
-    drawing.box(layout, top, "Metal5", x - 0.6, VSS_BOTTOM + 0.5, x + size + 0.6, y)
-    drawing.vias(layout, top, "Via4", x - 0.6, VSS_BOTTOM + 0.5, x + size + 0.6, y - 2.0)
+    drawing.box(layout, top, "Metal5", x - 0.6, vss_bottom + 0.5, x + size + 0.6, y)
+    drawing.vias(layout, top, "Via4", x - 0.6, vss_bottom + 0.5, x + size + 0.6, y - 2.0)
 
     # carry the top plate up on TopMetal1 to an island of Metal5
     middle = x + size / 2
@@ -126,6 +137,35 @@ def capacitor(layout, top, x, y):
     drawing.box(layout, top, "TopVia1", middle - 0.21, island[1] + 0.49, middle + 0.21, island[1] + 0.91)
     drawing.vias(layout, top, "Via4", *island)
     return middle, (island[1] + island[3]) / 2
+
+
+def hop(layout, top, x, y):
+    """Via4 between a Metal4 wire and a Metal5 vertical."""
+    drawing.vias(layout, top, "Via4", x - LAND / 2, y - LAND / 2, x + LAND / 2, y + LAND / 2)
+
+
+def riser(layout, top, x, ys):
+    """A Metal5 vertical with a Via4 at each height it meets; close heights share one array."""
+    seg(layout, top, "Metal5", (x, min(ys)), (x, max(ys)))
+    groups = []
+    for y in sorted(ys):
+        if groups and y - groups[-1][-1] < LAND + 0.3:
+            groups[-1].append(y)
+        else:
+            groups.append([y])
+    for group in groups:
+        drawing.vias(layout, top, "Via4", x - LAND / 2, group[0] - LAND / 2, x + LAND / 2, group[-1] + LAND / 2)
+
+
+def link(layout, top, start, end, track):
+    """Pin to pin: up or down on Metal5 to a Metal4 track, along it, and on Metal5 to the other pin."""
+    riser(layout, top, start[0], [start[1], track])
+    path(layout, top, "Metal4", [(start[0], track), (end[0], track)])
+    riser(layout, top, end[0], [track, end[1]])
+
+
+def supply_box(layout, top, left, right, bottom, top_edge):
+    return drawing.box(layout, top, "Metal4", left, bottom, right, top_edge)
 
 
 def draw_ring(layout):
@@ -137,63 +177,83 @@ def draw_ring(layout):
     stage_cell, stage_pins = delay_cell.draw(layout)
     buffer_cell, buffer_pins = duty_buffer.draw(layout)
     stage_width = stage_cell.dbbox().width()
+    stage_height = stage_cell.dbbox().height()
     buffer_width = buffer_cell.dbbox().width()
 
-    # gaps and their verticals, left to right
+    # band DAC and replica bias in a row from the left
     x = dac_cell.dbbox().width()
     gap1, width1 = slots(x, 2, joint=True)
     x_bias = x + width1
     x = x_bias + bias_cell.dbbox().width()
-    gap2, width2 = slots(x, 6, joint=True)
     joint2 = x + MARGIN
-    x_cells = [x + width2 + index * (stage_width + CELL_GAP) for index in range(3)]
-    x = x_cells[2] + stage_width
-    gap3, width3 = slots(x, 6, joint=True)
-    joint3 = x + MARGIN
-    x_buffer = x + width3
-    x = x_buffer + buffer_width
-    gap4, width4 = slots(x, 4)
-    x_bufferb = x + width4
-    x = x_bufferb + buffer_width
-    gap5, width5 = slots(x, 6)
-    x_rc = x + width5
+    x_feed = [joint2 + JOINT + MARGIN + LAND / 2 + index * PITCH for index in range(3)]
+
+    # stack: cell 2 at the bottom, cells 3 and 1 flipped above it, the duty buffers on top
+    # Cell 3 is mirrored, so that its outputs face cell 1's inputs and the last stage
+    # crosses inside the cells; the crossing of the ring is in the b wires instead.
+    reach = PAIR_OFFSET + BUFFER_GAP / 2 + buffer_width + RC_MARGIN + 14.0 + MARGIN
+    x_one = x_feed[-1] + LAND / 2 + MARGIN + reach
+    x_three = x_one - CELL_GAP - stage_width
+    x_two = x_one - STAGE_SHIFT
+    y_two = 0.0
+    y_row = stage_height + ROW_GAP
+    y_buffers = y_row + stage_height + ROW_GAP
+    middle = x_one - PAIR_OFFSET
+    x_bufferb = middle - BUFFER_GAP / 2 - buffer_width
+    x_buffer = middle + BUFFER_GAP / 2
 
     dac = place(top, dac_cell, dac_pins, 0)
     bias = place(top, bias_cell, bias_pins, x_bias)
-    cells = [place(top, stage_cell, stage_pins, position) for position in x_cells]
-    buffer = place(top, buffer_cell, buffer_pins, x_buffer)
-    bufferb = place(top, buffer_cell, buffer_pins, x_bufferb, mirror=True)
-    blocks = [dac, bias] + cells + [buffer, bufferb]
+    cell2 = place(top, stage_cell, stage_pins, x_two, y_two, mirror=True)
+    cell3 = place(top, stage_cell, stage_pins, x_three, y_row, mirror=True, flip=True)
+    cell1 = place(top, stage_cell, stage_pins, x_one, y_row, flip=True)
+    buffer = place(top, buffer_cell, buffer_pins, x_buffer, y_buffers)
+    bufferb = place(top, buffer_cell, buffer_pins, x_bufferb, y_buffers, mirror=True)
+    cells = [cell1, cell2, cell3]
 
-    # vss on Metal4 along every block's bottom rail
-    right_end = x_rc + 32.0
-    vss = drawing.box(layout, top, "Metal4", 0, VSS_BOTTOM, right_end, SUPPLY)
-    for block in blocks:
+    # duty RC outside the buffers, XRA and XCA right, XRB and XCB left
+    x_ra = buffer["outline"].right + RC_MARGIN
+    x_ca = x_ra + 3.0
+    x_rb = bufferb["outline"].left - RC_MARGIN - 1.0
+    x_cb = x_rb - 3.0 - 10.0
+    stack_left = x_cb - MARGIN
+    stack_right = max(cell1["outline"].right, x_ca + 10.6) + MARGIN
+    x_vss_strap, x_vdd_strap = stack_right + 0.5, stack_right + 0.5 + STRAP + MARGIN
+    right_end = x_vdd_strap + STRAP
+
+    # vss on Metal4 along the bottom rails, and between cells 3 and 1 and the buffers
+    vss = supply_box(layout, top, 0, right_end, VSS_BOTTOM, SUPPLY)
+    for block in (dac, bias, cell2):
+        land(layout, top, block["vss"], block)
+    vss_upper = supply_box(layout, top, stack_left, right_end, cell1["vss"].bottom, buffer["vss"].top)
+    for block in (cell3, cell1, buffer, bufferb):
         land(layout, top, block["vss"], block)
 
-    # vdd on Metal4 over each rail, joined by Metal3 in the gaps where heights step
-    rails = []
-    for block in blocks:
+    # vdd on Metal4 between cell 2 and cells 3 and 1, and over the buffers' rails
+    vdd_lower = supply_box(layout, top, cell3["outline"].left, right_end, cell2["vdd"].bottom, cell1["vdd"].top)
+    vdd_upper = supply_box(layout, top, joint2, right_end, buffer["vdd"].bottom, buffer["vdd"].top + SUPPLY)
+    for block in (cell2, cell3, cell1, buffer, bufferb):
         land(layout, top, block["vdd"], block)
-        rail = block["vdd"]
-        rails.append(pya.DBox(block["outline"].left, rail.bottom, block["outline"].right, rail.top + SUPPLY))
-    dac_rail, bias_rail, cell_rail, buffer_rail = rails[0], rails[1], rails[2], rails[5]
-    dac_rail = pya.DBox(dac["vdd"].left, dac_rail.bottom, gap1[0] - LAND / 2 - MARGIN, dac_rail.top)
-    bias_rail = pya.DBox(dac_rail.right - JOINT, bias_rail.bottom, bias_rail.right + MARGIN + JOINT, bias_rail.top)
-    cell_rail = pya.DBox(joint2, cell_rail.bottom, joint3 + JOINT, cell_rail.top)
-    buffer_rail = pya.DBox(joint3, buffer_rail.bottom, bufferb["outline"].right, buffer_rail.top)
-    for rail in (dac_rail, bias_rail, cell_rail, buffer_rail):
+
+    # straps on Metal5 at the right end join the stack's supplies
+    drawing.box(layout, top, "Metal5", x_vss_strap, VSS_BOTTOM, x_vss_strap + STRAP, vss_upper.top)
+    drawing.box(layout, top, "Metal5", x_vdd_strap, vdd_lower.bottom, x_vdd_strap + STRAP, vdd_upper.top)
+    for box in (vss, vss_upper):
+        drawing.vias(layout, top, "Via4", x_vss_strap, box.bottom, x_vss_strap + STRAP, box.top)
+    for box in (vdd_lower, vdd_upper):
+        drawing.vias(layout, top, "Via4", x_vdd_strap, box.bottom, x_vdd_strap + STRAP, box.top)
+
+    # vdd rails of the DAC and the replica, joined by Metal3 where heights step
+    for block in (dac, bias):
+        land(layout, top, block["vdd"], block)
+    dac_rail = pya.DBox(dac["vdd"].left, dac["vdd"].bottom, gap1[0] - LAND / 2 - MARGIN, dac["vdd"].top + SUPPLY)
+    bias_rail = pya.DBox(dac_rail.right - JOINT, bias["vdd"].bottom, joint2 + JOINT, bias["vdd"].top + SUPPLY)
+    for rail in (dac_rail, bias_rail):
         drawing.box(layout, top, "Metal4", rail.left, rail.bottom, rail.right, rail.top)
     low, high = sorted((dac_rail, bias_rail), key=lambda item: item.top)
     supply_joint(layout, top, dac_rail.right - JOINT, low, high)
-    supply_joint(layout, top, joint2, cell_rail, bias_rail)
-    supply_joint(layout, top, joint3, cell_rail, buffer_rail)
-
-    # channel above the cells and buffers
-    channel = max(cell_rail.top, buffer_rail.top) + 0.5 + WIRE
-    y_a, y_ab = channel, channel + 1.2
-    y_avg, y_bavg = channel + 4.2, channel + 4.2 + PITCH
-    y_ck, y_ckb = y_bavg + 3.0, y_bavg + 3.0 + PITCH
+    low, high = sorted((vdd_upper, bias_rail), key=lambda item: item.top)
+    supply_joint(layout, top, joint2, low, high)
 
     # band DAC ports and the replica's fast line
     for net in ("iin", "ibias", "band2", "band1", "band0"):
@@ -217,142 +277,95 @@ def draw_ring(layout):
     vertical(layout, top, x_ifix, [start[1], end[1]])
     path(layout, top, "Metal4", [(x_ifix, end[1]), end])
 
-    # stage wires, equal for both phases
-    for this, following in zip(cells, cells[1:]):
-        for output, input_ in (("outp", "inp"), ("outn", "inn")):
-            start = land(layout, top, this[output])
-            end = land(layout, top, following[input_])
-            path(layout, top, "Metal4", [start, end])
+    # cell pins
+    pin = {}
+    for index, cell in zip((1, 2, 3), cells):
+        for net in ("inp", "inn", "outp", "outn", "vbn", "vbnf", "vbp"):
+            pin[net, index] = land(layout, top, cell[net])
 
-    # bias lines through the cells from the replica
-    # one slot kept empty between vbp and the ab return
-    x_vbn, x_vbnf, x_vbp, x_ab_left, x_a_left = gap2[:3] + gap2[4:]
-    for net, x_gap in (("vbn", x_vbn), ("vbnf", x_vbnf), ("vbp", x_vbp)):
-        ends = [land(layout, top, cell[net]) for cell in cells]
+    # bias lines from the replica up the feeds, then across to each cell's pins
+    for net, x_line in (("vbn", x_feed[0]), ("vbp", x_feed[1]), ("vbnf", x_feed[2])):
         source = land(layout, top, bias[net])
-        path(layout, top, "Metal4", [source, (x_gap, source[1])])
-        vertical(layout, top, x_gap, [source[1], ends[0][1]])
-        stop = ends[-1][0] if net != "vbnf" else gap5[0]
-        path(layout, top, "Metal4", [(x_gap, ends[0][1]), (stop, ends[0][1])])
+        path(layout, top, "Metal4", [source, (x_line, source[1])])
+        heights = [source[1]] + [pin[net, index][1] for index in (2, 3)]
+        riser(layout, top, x_line, heights)
+        path(layout, top, "Metal4", [(x_line, pin[net, 2][1]), pin[net, 2]])
+        path(layout, top, "Metal4", [(x_line, pin[net, 3][1]), pin[net, 1]])
 
-    # buffer pins with their escapes on Metal4
-    def escapes(block):
-        """Where each of a buffer's edge pins leaves it, at a height free of the other pins."""
-        outer = {net: land(layout, top, block[net]) for net in ("inp", "inn", "vbn", "trim", "trimb")}
-        rise = max(block["inp"].top, block["inn"].top) + 1.25
-        drop = min(block["trim"].bottom, block["trimb"].bottom) - 0.8
-        path(layout, top, "Metal4", [outer["inn"], (outer["inn"][0], rise)])
-        path(layout, top, "Metal4", [outer["trimb"], (outer["trimb"][0], drop)])
-        path(layout, top, "Metal4", [outer["trim"], (outer["trim"][0], drop - PITCH)])
-        return {"inp": outer["inp"], "inn": (outer["inn"][0], rise), "vbn": outer["vbn"],
-                "trimb": (outer["trimb"][0], drop), "trim": (outer["trim"][0], drop - PITCH)}
+    # b: cell 1 down to cell 2, crossed between the rows
+    low = cell1["vdd"].top + 0.5 + LAND / 2 + 3.0
+    y_bb = low
+    y_b = y_bb + 2 * PITCH
+    link(layout, top, pin["outp", 1], pin["inp", 2], y_b)
+    link(layout, top, pin["outn", 1], pin["inn", 2], y_bb)
 
-    left = escapes(buffer)
-    right = escapes(bufferb)
+    # c: cell 2 up to cell 3, tracks below cell 2's pins
+    y_c = min(pin["outp", 2][1], pin["outn", 2][1]) - LAND - 0.5
+    y_cb = y_c - 2 * PITCH
+    link(layout, top, pin["outp", 2], pin["inp", 3], y_c)
+    link(layout, top, pin["outn", 2], pin["inn", 3], y_cb)
 
-    # vbnf down to both buffers' tails
-    for escape, x_gap in ((left["vbn"], gap3[0]), (right["vbn"], gap5[0])):
-        y_line = cells[0]["vbnf"].center().y
-        path(layout, top, "Metal4", [escape, (x_gap, escape[1])])
-        vertical(layout, top, x_gap, [escape[1], y_line])
+    # a and ab: cell 3 to cell 1, a above the pins and ab below them
+    y_a = max(pin["inp", 1][1], pin["inn", 1][1]) + LAND + 0.5 + 2 * PITCH
+    y_ab = y_b + 1.0
+    link(layout, top, pin["outn", 3], pin["inp", 1], y_a)
+    link(layout, top, pin["outp", 3], pin["inn", 1], y_ab)
 
-    # last stage crossed back to the first, both return wires of one length
-    x_a_right, x_ab_right = gap3[1], gap3[2]
-    a_out = land(layout, top, cells[2]["outn"])
-    ab_out = land(layout, top, cells[2]["outp"])
-    a_in = land(layout, top, cells[0]["inp"])
-    ab_in = land(layout, top, cells[0]["inn"])
-    x_a_far, x_ab_far = gap5[1], gap5[2]
-    path(layout, top, "Metal4", [a_out, (x_a_right, a_out[1])])
-    path(layout, top, "Metal4", [ab_out, (x_ab_right, ab_out[1])])
-    vertical(layout, top, x_a_right, [a_out[1], left["inp"][1], y_a])
-    vertical(layout, top, x_ab_right, [ab_out[1], left["inn"][1], y_ab])
-    # Return just above the cells' vdd, and reach the far buffer through the channel, which
-    # clears the taller buffers. Equal length needs the ab return 1.2 um above the a return.
-    y_return = cell_rail.top + 2.0 + LAND / 2
-    vertical(layout, top, x_a_right, [y_return])
-    vertical(layout, top, x_ab_right, [y_return + 1.2])
-    path(layout, top, "Metal4", [(x_a_left, y_return), (x_a_right, y_return)])
-    path(layout, top, "Metal4", [(x_ab_left, y_return + 1.2), (x_ab_right, y_return + 1.2)])
-    path(layout, top, "Metal4", [(x_a_right, y_a), (x_a_far, y_a)])
-    path(layout, top, "Metal4", [(x_ab_right, y_ab), (x_ab_far, y_ab)])
-    vertical(layout, top, x_a_left, [a_in[1], y_return])
-    vertical(layout, top, x_ab_left, [ab_in[1], y_return + 1.2])
-    path(layout, top, "Metal4", [(x_a_left, a_in[1]), a_in])
-    path(layout, top, "Metal4", [(x_ab_left, ab_in[1]), ab_in])
+    # buffer pins landed, inputs escaping on Metal4 to heights free of each other
+    ends = {}
+    for name, block in (("left", bufferb), ("right", buffer)):
+        for net in ("inp", "inn", "vbn", "trim", "trimb", "own", "mate", "out"):
+            ends[name, net] = land(layout, top, block[net])
+    rise = max(buffer["inp"].top, buffer["inn"].top) + 1.25
+    x_trunk_ab, x_trunk_a = middle - 2 * PITCH, middle + 2 * PITCH
 
-    # a and ab into both buffers
-    path(layout, top, "Metal4", [left["inp"], (x_a_right, left["inp"][1])])
-    path(layout, top, "Metal4", [left["inn"], (x_ab_right, left["inn"][1])])
-    path(layout, top, "Metal4", [right["inn"], (x_a_far, right["inn"][1])])
-    path(layout, top, "Metal4", [right["inp"], (x_ab_far, right["inp"][1])])
-    vertical(layout, top, x_a_far, [right["inn"][1], y_a])
-    vertical(layout, top, x_ab_far, [right["inp"][1], y_ab])
+    # a and ab up the middle to both buffers' inputs
+    left_inn, right_inn = ends["left", "inn"], ends["right", "inn"]
+    path(layout, top, "Metal4", [left_inn, (left_inn[0], rise), (x_trunk_a, rise)])
+    path(layout, top, "Metal4", [right_inn, (right_inn[0], rise + 2 * PITCH), (x_trunk_ab, rise + 2 * PITCH)])
+    path(layout, top, "Metal4", [ends["right", "inp"], (x_trunk_a, ends["right", "inp"][1])])
+    path(layout, top, "Metal4", [ends["left", "inp"], (x_trunk_ab, ends["left", "inp"][1])])
+    riser(layout, top, x_trunk_a, [y_a, ends["right", "inp"][1], rise])
+    riser(layout, top, x_trunk_ab, [y_ab, ends["left", "inp"][1], rise + 2 * PITCH])
 
-    # cross-coupled outputs between the buffers
-    x_ck, x_ckpre, x_ckbpre, x_ckb = gap4
-    own = land(layout, top, buffer["own"])
-    mate = land(layout, top, buffer["mate"])
-    own_b = land(layout, top, bufferb["own"])
-    mate_b = land(layout, top, bufferb["mate"])
-    low = min(buffer["mate"].bottom, buffer["out"].bottom) - 1.2
-    path(layout, top, "Metal4", [own, (x_ckpre, own[1])])
-    path(layout, top, "Metal4", [mate_b, (mate_b[0], low - PITCH), (x_ckpre, low - PITCH)])
-    vertical(layout, top, x_ckpre, [own[1], low - PITCH])
-    path(layout, top, "Metal4", [own_b, (x_ckbpre, own_b[1])])
-    path(layout, top, "Metal4", [mate, (mate[0], low), (x_ckbpre, low)])
-    vertical(layout, top, x_ckbpre, [own_b[1], low])
+    # vbnf from cell 1's line up to both buffers' tails
+    x_tail = x_trunk_a + 2.2
+    y_tail = ends["right", "vbn"][1]
+    riser(layout, top, x_tail, [pin["vbnf", 1][1], y_tail])
+    path(layout, top, "Metal4", [ends["left", "vbn"], ends["right", "vbn"]])
 
-    # clock outputs up into the channel
-    out = land(layout, top, buffer["out"])
-    out_b = land(layout, top, bufferb["out"])
-    path(layout, top, "Metal4", [out, (x_ck, out[1])])
-    path(layout, top, "Metal4", [out_b, (x_ckb, out_b[1])])
-    vertical(layout, top, x_ck, [out[1], y_ck])
-    vertical(layout, top, x_ckb, [out_b[1], y_ckb])
-    drawing.label(layout, top, "Metal4", "ck", *out)
-    drawing.label(layout, top, "Metal4", "ckb", *out_b)
+    # averages: ckavg on the upper track to the right RC, ckbavg on the lower one to the left
+    drop = min(buffer["trim"].bottom, buffer["trimb"].bottom) - 1.2
+    y_avg, y_bavg = drop, drop - 2 * PITCH
+    path(layout, top, "Metal4", [ends["left", "trimb"], (ends["left", "trimb"][0], y_avg)])
+    path(layout, top, "Metal4", [ends["right", "trim"], (ends["right", "trim"][0], y_avg)])
+    path(layout, top, "Metal4", [ends["left", "trim"], (ends["left", "trim"][0], y_bavg)])
+    x_jog = ends["right", "trimb"][0]
+    hop(layout, top, *ends["right", "trimb"])
+    riser(layout, top, x_jog, [y_bavg, ends["right", "trimb"][1]])
 
-    # duty RC, mirrored: XCA XRA | XRB XCB
-    # one slot kept empty between ab and the averages in both gaps
-    x_avg_left, x_bavg_left = gap3[5], gap3[4]
-    x_avg_right, x_bavg_right = gap5[4], gap5[5]
-    y_link = max(right["inn"][1], left["inn"][1]) + 3.0
-    x_ca, x_ra = x_rc + 0.6, x_rc + 13.0
-    x_rb, x_cb = x_ra + 4.0, x_ra + 6.4
-    resistor_a = resistor(layout, top, x_ra, y_link)
-    resistor_b = resistor(layout, top, x_rb, y_link + PITCH)
-    plate_a = capacitor(layout, top, x_ca, 6.0)
-    plate_b = capacitor(layout, top, x_cb, 6.0)
-    for (low_end, high_end), x_r, y_end, y_clock, x_clock in (
-            (resistor_a, x_ra, y_link, y_ck, x_ck), (resistor_b, x_rb, y_link + PITCH, y_ckb, x_ckb)):
+    # cross-coupled outputs over the buffers, on tracks far apart
+    y_ckpre = max(buffer["own"].top, buffer["mate"].top) + 2.0
+    y_ckbpre = buffer["vdd"].bottom - 1.2
+    path(layout, top, "Metal4", [ends["right", "own"], (ends["right", "own"][0], y_ckpre),
+                                 (ends["left", "mate"][0], y_ckpre), ends["left", "mate"]])
+    link(layout, top, ends["left", "own"], ends["right", "mate"], y_ckbpre)
+
+    # clock outputs through the RC to the averages
+    for out, x_r, x_c, y_end, x_avg_from in ((ends["right", "out"], x_ra, x_ca, y_avg, ends["left", "trimb"][0]),
+                                            (ends["left", "out"], x_rb, x_cb, y_bavg, ends["right", "trimb"][0])):
+        low_end, high_end = resistor(layout, top, x_r, y_end)
         drawing.stack(layout, top, "Metal1", "Metal4", low_end.left, low_end.bottom, low_end.right, low_end.top)
-        drawing.stack(layout, top, "Metal1", "Metal3", high_end.left, high_end.bottom, high_end.right, high_end.top)
-        middle = high_end.center().x
-        vertical(layout, top, middle, [high_end.center().y, y_clock])
-        path(layout, top, "Metal4", [(x_clock, y_clock), (middle, y_clock)])
-
-    # ckavg: XRA, XCA, the left buffer's trim and the right one's trimb
-    path(layout, top, "Metal4", [left["trim"], (x_avg_left, left["trim"][1])])
-    vertical(layout, top, x_avg_left, [left["trim"][1], y_avg])
-    path(layout, top, "Metal4", [(x_avg_left, y_avg), (x_avg_right, y_avg)])
-    path(layout, top, "Metal4", [right["trimb"], (x_avg_right, right["trimb"][1])])
-    vertical(layout, top, x_avg_right, [right["trimb"][1], y_link, y_avg])
-    path(layout, top, "Metal4", [(x_avg_right, y_link), (resistor_a[0].center().x, y_link)])
-    path(layout, top, "Metal4", [plate_a, (plate_a[0], y_link)])
-
-    # ckbavg: XRB, XCB, the left buffer's trimb and the right one's trim
-    y_blink = y_link + PITCH
-    path(layout, top, "Metal4", [left["trimb"], (x_bavg_left, left["trimb"][1])])
-    vertical(layout, top, x_bavg_left, [left["trimb"][1], y_bavg])
-    path(layout, top, "Metal4", [(x_bavg_left, y_bavg), (x_bavg_right, y_bavg)])
-    path(layout, top, "Metal4", [right["trim"], (x_bavg_right, right["trim"][1])])
-    vertical(layout, top, x_bavg_right, [right["trim"][1], y_blink, y_bavg])
-    path(layout, top, "Metal4", [(x_bavg_right, y_blink), (plate_b[0], y_blink)])
-    path(layout, top, "Metal4", [plate_b, (plate_b[0], y_blink)])
+        drawing.stack(layout, top, "Metal1", "Metal4", high_end.left, high_end.bottom, high_end.right, high_end.top)
+        x_high = high_end.center().x
+        path(layout, top, "Metal4", [out, (x_high, out[1]), (x_high, high_end.center().y)])
+        plate = capacitor(layout, top, x_c, buffer["vss"].top + 4.0, vss_upper.bottom)
+        path(layout, top, "Metal4", [plate, (plate[0], y_end), (x_avg_from, y_end)])
+    drawing.label(layout, top, "Metal4", "ck", *ends["right", "out"])
+    drawing.label(layout, top, "Metal4", "ckb", *ends["left", "out"])
 
     # supply ports
-    drawing.label(layout, top, "Metal4", "vdd", cell_rail.center().x, cell_rail.center().y)
+    drawing.label(layout, top, "Metal4", "vdd", vdd_lower.center().x, vdd_lower.center().y)
     drawing.label(layout, top, "Metal4", "vss", (vss.left + vss.right) / 2, vss.center().y)
     return top
 
