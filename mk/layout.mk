@@ -4,7 +4,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 RING_BLOCKS := layout/draw.py layout/band_dac.py layout/replica_bias.py layout/delay_cell.py layout/duty_buffer.py
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot ring-wiring
 
 # ring GDS from the kit's PCells, and the schematic that LVS compares it with
 layout: build/gds/ring.gds build/lvs/ring.sp
@@ -25,3 +25,8 @@ build/gds/ring.gds: layout/ring.py $(RING_BLOCKS)
 # picture of the drawn ring for the docs
 layout-plot: build/gds/ring.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r doc/plots/ring_layout.py
+
+# each ring node's extracted wiring, in total, to its pair and to the rails
+ring-wiring: build/gds/ring.gds build/lvs/ring.sp
+	$(SIGNOFF) extract signoff/ring.toml ring
+	$(PYTHON) layout/wiring.py build/extracted/ring.spice
