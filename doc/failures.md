@@ -421,3 +421,11 @@ These were met while drawing the ring and its blocks, each found by `signoff run
 - **Unequal outputs.** At first extraction `outn` sat next to the tail bus and `outp` next to `vbnf`, and the `a` return ran 0.55 µm above the cells' vdd, so the phases of a stage differed by up to 6 fF. The tail bus now runs between the outputs and the returns run 2 µm above vdd, which leaves 33.5 against 33.9 fF.
 - **Fixed-line legs from one finger.** The band DAC's `ibias`-side legs (XP2, XP40 to XP47) have widths that no finger of 0.35 µm or more divides within LVS's 1 %, so they keep the schematic's own finger widths, in one row with XP2 in the middle.
 - **The extracted ring is slow and unequal.** The extracted ring runs about 10 % below its schematic at tt and 125 °C, and at ss a sweep point ran only three full cycles in its window, so `ring_coverage` is not measured there. The returns `a` and `ab` from the third cell to the first carry 77 to 78.5 fF of wiring, 29 fF of it between them, against 33.5 fF on `b` and `c` and the 9 to 15.6 fF that the schematic estimated. It stays open (`ring_layout`, `ring:spec:ring_coverage`): the ring needs equal and shorter stage wiring, and the speed it lost, before it goes back into the loop.
+
+## The ring's stacked floorplan
+
+These were met while redrawing the ring in rows, with cell 2 under cells 3 and 1 and the duty buffers above them, and each was found by `signoff run signoff/ring.toml --only drc,lvs,pex` or by `make ring-wiring`.
+
+- **Merged Via4 arrays.** The `vbp` feed met the replica's pin at 38.85 µm and the flipped cells' pin at 39.32 µm, and the two Via4 arrays overlapped into vias of the wrong size (V4.a, 2). A Metal5 vertical now puts one array over heights closer than a landing and 0.3 µm.
+- **`a` and `ab` heavier than the other nodes.** With every stage wire at 30 to 50 µm, `a` and `ab` still carried 44.9 and 47.1 fF against 31.8 to 33.6 fF on `b` and `c`, 46 % apart, because they also climb about 35 µm to both buffers' inputs and take the buffers' input wiring. Moving their tracks and trunks apart changed their coupling by less than 0.5 fF. `b` and `c` now carry Metal4 trim fingers beside cells 1 and 2, which brings the six nodes within 8.7 % and costs about 4 % of speed (903.3 to 864.8 MHz on band 4 at mid supply, tt and 27 °C, extracted).
+- **`ckpre` and `ckbpre` still coupled.** Their tracks over the buffers now run 6.9 µm apart, but the coupling between them went from 6.8 to 6.9 fF, so the top's wiring holds little of it. The rest lies in the duty buffers' own pins and wiring, which were not measured on their own.
