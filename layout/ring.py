@@ -17,7 +17,7 @@ NAME = "ring"
 PORTS = ("iin", "ibias", "band2", "band1", "band0", "fast", "ck", "ckb", "vdd", "vss")
 TARGET = "build/gds/ring.gds"
 
-# signal wires on Metal3 and Metal4, their Via3 landings and the slot pitch in a gap
+# signal wires, their via landings and the slot pitch in a gap
 WIRE = 0.5
 LAND = 1.0
 PITCH = 1.4
@@ -28,7 +28,7 @@ SUPPLY = 2.0
 JOINT = 3.0
 VSS_BOTTOM = -2.5
 
-# stack of cells and buffers: gaps, cell 2's shift left of cell 1, the buffers' middle
+# rows of the stack, cell 2's shift left of cell 1 and the buffers' middle
 CELL_GAP = 2.0
 ROW_GAP = 2.5
 STAGE_SHIFT = 18.0
@@ -37,8 +37,9 @@ BUFFER_GAP = 6.0
 RC_MARGIN = 2.0
 STRAP = 3.0
 
-# load trim: Metal4 fingers that bring b and c to the wiring of a and ab, which
-# also reach both duty buffers' inputs; fingers of each node
+# load trim fingers
+# The fingers bring b and c to the wiring of a and ab, which also reach both duty
+# buffers' inputs. TRIM gives each node's finger count.
 COMB_FINGER = 0.3
 COMB_SPACE = 0.3
 COMB_SPINE = 0.5
@@ -181,6 +182,9 @@ def comb(layout, top, left, right, low, high, fingers, supply):
     The node's spine runs up the left edge and the supply's up the right edge, on to the
     box's edge at supply (a height above or below the span).
     """
+    need = (2 * fingers + 1) * (COMB_FINGER + COMB_SPACE) + COMB_SPACE
+    if need > high - low + 1e-6:
+        raise ValueError(f"{fingers} fingers need {need:.2f} um, the span has {high - low:.2f} um")
     drawing.box(layout, top, "Metal4", left, low, left + COMB_SPINE, high)
     drawing.box(layout, top, "Metal4", right - COMB_SPINE, min(low, supply), right, max(high, supply))
     y = low + COMB_SPACE
@@ -190,8 +194,6 @@ def comb(layout, top, left, right, low, high, fingers, supply):
         else:
             drawing.box(layout, top, "Metal4", left + COMB_SPINE + COMB_SPACE, y, right, y + COMB_FINGER)
         y += COMB_FINGER + COMB_SPACE
-    if y > high + 1e-6:
-        raise ValueError(f"{fingers} fingers need {y - low:.2f} um, the span has {high - low:.2f} um")
 
 
 def draw_ring(layout):
@@ -319,8 +321,7 @@ def draw_ring(layout):
         path(layout, top, "Metal4", [(x_line, pin[net, 3][1]), pin[net, 1]])
 
     # b: cell 1 down to cell 2, crossed between the rows
-    low = cell1["vdd"].top + 0.5 + LAND / 2 + 3.0
-    y_bb = low
+    y_bb = cell1["vdd"].top + 0.5 + LAND / 2 + 3.0
     y_b = y_bb + 2 * PITCH
     link(layout, top, pin["outp", 1], pin["inp", 2], y_b)
     link(layout, top, pin["outn", 1], pin["inn", 2], y_bb)
