@@ -42,18 +42,18 @@ XCB ckbavg vss cap_cmim w=10u l=10u $ as XCA
 *   vbn, vbnf 200 um    16 fF
 *   vbp       150 um    12 fF
 * The drawn cell (layout/ring.py) carries more. Its capacitance-only extraction
-* (make ring-wiring, layout of commit 0b8cdbe) gives each node's wiring in total,
-* to its pair and to the rails, against the estimate above. The trim fingers on
-* b and c bring them to the wiring of a and ab, which also reach both buffers.
+* (make ring-wiring, layout of commit LAYOUTCOMMIT) gives each node's wiring in
+* total, to its pair and to the rails, against the estimate above. a and ab also
+* climb to both buffers' inputs and take the buffers' input wiring.
 *   node           estimate   extracted     to its pair   to vdd, vss
-*   a, ab          15.6 fF    45.0, 46.4    9.8 fF        11.2, 9.4 and 11.2, 10.8
-*   b, bb          9 fF       43.4, 44.0    3.8 fF        23.0, 4.9 and 12.4, 15.3
-*   c, cb          9 fF       47.0, 47.2    4.3 fF        23.6, 6.2 and 12.3, 16.7
+*   a, ab          15.6 fF    44.9, 46.3    9.8 fF        11.2, 9.3 and 11.2, 10.8
+*   b, bb          9 fF       31.8, 31.9    3.4 fF        12.4, 4.7 and 12.4, 4.3
+*   c, cb          9 fF       32.9, 33.5    3.4 fF        12.3, 4.8 and 12.3, 4.6
 *   ck, ckb        12 fF      5.7, 5.6      0.0 fF        1.2, 1.9 and 1.1, 1.9
 *   ckpre, ckbpre  -          21.6, 25.1    6.9 fF        5.6, 4.8 and 9.0, 4.4
-*   vbn            16 fF      533.0         -             121.5, 94.6
-*   vbnf           16 fF      173.6         -             4.0, 119.9
-*   vbp            12 fF      103.7         -             49.3, 24.2
+*   vbn            16 fF      532.9         -             121.5, 94.6
+*   vbnf           16 fF      173.3         -             4.0, 120.2
+*   vbp            12 fF      103.3         -             49.2, 24.1
 * These loads stay until the extracted ring replaces this schematic in
 * hopquad.toml, and make layout drops them from the copy that LVS compares.
 Cw_a a vss 10.4f

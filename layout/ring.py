@@ -37,14 +37,6 @@ BUFFER_GAP = 6.0
 RC_MARGIN = 2.0
 STRAP = 3.0
 
-# load trim fingers
-# The fingers bring b and c to the wiring of a and ab, which also reach both duty
-# buffers' inputs. TRIM gives each node's finger count.
-COMB_FINGER = 0.3
-COMB_SPACE = 0.3
-COMB_SPINE = 0.5
-TRIM = {"b": 2, "bb": 2, "c": 2, "cb": 2}
-
 # duty RC
 RESISTOR = {"w": "1u", "l": "19u", "b": "0"}
 CAPACITOR = {"w": "10u", "l": "10u"}
@@ -174,26 +166,6 @@ def link(layout, top, start, end, track):
 
 def supply_box(layout, top, left, right, bottom, top_edge):
     return drawing.box(layout, top, "Metal4", left, bottom, right, top_edge)
-
-
-def comb(layout, top, left, right, low, high, fingers, supply):
-    """Metal4 fingers of a node between fingers tied to a supply box, from the bottom of the span up.
-
-    The node's spine runs up the left edge and the supply's up the right edge, on to the
-    box's edge at supply (a height above or below the span).
-    """
-    need = (2 * fingers + 1) * (COMB_FINGER + COMB_SPACE) + COMB_SPACE
-    if need > high - low + 1e-6:
-        raise ValueError(f"{fingers} fingers need {need:.2f} um, the span has {high - low:.2f} um")
-    drawing.box(layout, top, "Metal4", left, low, left + COMB_SPINE, high)
-    drawing.box(layout, top, "Metal4", right - COMB_SPINE, min(low, supply), right, max(high, supply))
-    y = low + COMB_SPACE
-    for index in range(2 * fingers + 1):
-        if index % 2:
-            drawing.box(layout, top, "Metal4", left, y, right - COMB_SPINE - COMB_SPACE, y + COMB_FINGER)
-        else:
-            drawing.box(layout, top, "Metal4", left + COMB_SPINE + COMB_SPACE, y, right, y + COMB_FINGER)
-        y += COMB_FINGER + COMB_SPACE
 
 
 def draw_ring(layout):
@@ -337,22 +309,6 @@ def draw_ring(layout):
     y_a = y_ab + 2 * PITCH
     link(layout, top, pin["outn", 3], pin["inp", 1], y_a)
     link(layout, top, pin["outp", 3], pin["inn", 1], y_ab)
-
-    # load trim of c and cb beside cell 2, cb's fingers to vss and c's to vdd
-    trim_left, trim_right = cell2["outline"].right, stack_right - MARGIN
-    path(layout, top, "Metal4", [(pin["outp", 2][0], y_c), (trim_left, y_c)])
-    path(layout, top, "Metal4", [(pin["outn", 2][0], y_cb), (trim_left, y_cb)])
-    comb(layout, top, trim_left, trim_right, vss.top + 0.5, y_cb + 1.3, TRIM["cb"], vss.top)
-    comb(layout, top, trim_left, trim_right, y_c - 0.7, vdd_lower.bottom - 0.5, TRIM["c"], vdd_lower.bottom)
-
-    # load trim of b and bb over cell 1, b's fingers to vdd and bb's to vss
-    trim_left = pin["outp", 1][0] + LAND / 2 + 1.0
-    y_entry = y_ab + 0.5
-    path(layout, top, "Metal4", [(pin["outp", 1][0], y_b), (trim_left, y_b)])
-    riser(layout, top, pin["outn", 1][0], [pin["outn", 1][1], y_entry])
-    path(layout, top, "Metal4", [(pin["outn", 1][0], y_entry), (trim_left, y_entry)])
-    comb(layout, top, trim_left, trim_right, vdd_lower.top + 0.5, y_entry - 1.5, TRIM["b"], vdd_lower.top)
-    comb(layout, top, trim_left, trim_right, y_entry - 1.0, vss_upper.bottom - 0.5, TRIM["bb"], vss_upper.bottom)
 
     # buffer pins landed, inputs escaping on Metal4 to heights free of each other
     ends = {}

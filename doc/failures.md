@@ -427,5 +427,5 @@ These were met while drawing the ring and its blocks, each found by `signoff run
 These were met while redrawing the ring in rows, with cell 2 under cells 3 and 1 and the duty buffers above them, and each was found by `signoff run signoff/ring.toml --only drc,lvs,pex` or by `make ring-wiring`.
 
 - **Merged Via4 arrays.** The `vbp` feed met the replica's pin at 38.85 µm and the flipped cells' pin at 39.32 µm, and the two Via4 arrays overlapped into vias of the wrong size (V4.a, 2). A Metal5 vertical now puts one array over heights closer than a landing and 0.3 µm.
-- **`a` and `ab` heavier than the other nodes.** With every stage wire at 30 to 50 µm, `a` and `ab` still carried 44.9 and 47.1 fF against 31.8 to 33.6 fF on `b` and `c`, 46 % apart, because they also climb about 35 µm to both buffers' inputs and take the buffers' input wiring. Moving their tracks and trunks apart changed their coupling by less than 1 fF. `b` and `c` now carry Metal4 trim fingers beside cells 1 and 2, which brings the six nodes within 8.7 % and costs about 4 % of speed: band 4 at mid supply, tt and 27 °C, ran at 903.3 MHz extracted from the layout of commit cb0359b and at 864.8 MHz from that of commit 0b8cdbe, with the trim.
+- **`a` and `ab` heavier than the other nodes.** With every stage wire at 30 to 50 µm, `a` and `ab` still carry 44.9 and 46.3 fF against 31.8 to 33.5 fF on `b` and `c`, 45 % apart, because they also climb about 35 µm to both buffers' inputs and take the buffers' input wiring. Moving their tracks and trunks apart changed their coupling by less than 1 fF. Metal4 trim fingers on `b` and `c` brought the six nodes within 8.7 % but cost about 4 % of speed (band 4 at mid supply, tt and 27 °C, extracted: 903.3 MHz without the fingers on commit cb0359b, 864.8 MHz with them on 0b8cdbe), so the fingers were taken out again and the spread stays open until the buffers' inputs sit beside cell 3.
 - **`ckpre` and `ckbpre` still coupled.** Their tracks over the buffers now run 6.9 µm apart, but the coupling between them went from 6.8 to 6.9 fF, so the top's wiring holds little of it. The rest lies in the duty buffers' own pins and wiring, which were not measured on their own.
