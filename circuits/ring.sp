@@ -42,7 +42,7 @@ XCB ckbavg vss cap_cmim w=10u l=10u $ as XCA
 *   vbn, vbnf 200 um    16 fF
 *   vbp       150 um    12 fF
 * The drawn cell (layout/ring.py) carries more. Its capacitance-only extraction
-* (make ring-wiring, layout of commit LAYOUTCOMMIT) gives each node's wiring in
+* (make ring-wiring, layout of commit a8855fc) gives each node's wiring in
 * total, to its pair and to the rails, against the estimate above. a and ab also
 * climb to both buffers' inputs and take the buffers' input wiring.
 *   node           estimate   extracted     to its pair   to vdd, vss
