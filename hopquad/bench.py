@@ -3,7 +3,7 @@
 import os
 from pathlib import Path
 
-from . import spice
+from . import netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -70,6 +70,17 @@ class Setup:
                 for name in files:
                     parts.append((ROOT / "circuits" / name).read_text())
             self.netlist.write_text("\n".join(parts))
+
+        # Merge equal MOS fingers into one instance with m, because Magic writes one
+        # instance a finger and the extracted ring then runs about four times slower.
+        merged = self.dir / "cells_merged.spice"
+        before, after = netlist.merge_file(self.netlist, merged)
+        print(f"{bench}: {before} MOS devices in {self.netlist.name}, {after} after merging equal fingers",
+              flush=True)
+        if after < before:
+            self.netlist = merged
+        else:
+            merged.unlink()
 
     def header_at(self, temp):
         """The header with another die temperature, for drift runs."""

@@ -22,3 +22,5 @@
 | `verdict_edits/*.patch` | Deliberate edits of the bench verdicts (the ring-count check, the step tolerance, iq's frequency tolerance, `kf_limits`, `lock_verdict`, `check_currents`, the monitor error and `lock_time_case`), each headed by the line `deliberate test bug:`. `tests/test_verdict_edits.py` applies each to a copy of the package in a temporary folder and expects `tests/test_verdicts.py` to fail there. |
 | `crossing_corners.toml` | A configuration that includes `signoff/hopquad.toml` and adds the corners `sf_hot` (sf, 1.14 V, 125 °C) and `fs_cold` (fs, 1.26 V, -40 °C), which the specification's table does not name, for `make crossing BENCH=.. CROSSING=..`. It is not a sign-off configuration. |
 | `verdict_edits/loop_*.patch` | Deliberate bugs in the loop bench's ten-cycle verdict and start trim (C1 sign reversed, the two-thirds rule removed, the pump-off drift left in, the start tolerance ten times wider). `tests/test_loop_verdict_edits.py` applies each to a copy of the package and expects the loop verdict tests to fail. Never apply them to the tree. |
+| `netlist/fingers.spice` | A cell of kit MOS fingers written in the shape of Magic's extraction: five equal fingers on one drain (one of them with drain and source swapped together with their areas, one already carrying `m=2`), a single finger on its own drain, fingers that differ from these in one node or one parameter each, a finger swapped without its areas, equal PMOS fingers, a `cap_cmim` and a resistor, for the finger merge. |
+| `netlist/fingers_dc.sp` | One DC operating point of `fingers.spice` that prints the current of the five-finger group and of the single finger. `tests/test_netlist.py` runs it with the tt header of `hopquad.spice` after its title, on the cell as written and merged. |
