@@ -1,0 +1,13 @@
+# extracted ring and its frequency split by convention and wiring
+
+.PHONY: ring-split
+
+# Magic's netlist of the drawn ring
+build/extracted/ring.spice: build/gds/ring.gds build/lvs/ring.sp
+	$(SIGNOFF) extract signoff/ring.toml ring
+	@test -s $@ || { echo "ring-split: $@ was not written"; exit 1; }
+
+# band 4 at mid supply: schematic, schematic finger by finger, extraction
+# RING_SPLIT_FLAGS=--unmerged also times the extraction without the finger merge.
+ring-split: build/extracted/ring.spice
+	SIGNOFF_CORNER=tt $(PYTHON) -m hopquad.ring_split --extracted $< $(RING_SPLIT_FLAGS)
