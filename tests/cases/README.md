@@ -24,3 +24,6 @@
 | `verdict_edits/loop_*.patch` | Deliberate bugs in the loop bench's ten-cycle verdict and start trim (C1 sign reversed, the two-thirds rule removed, the pump-off drift left in, the start tolerance ten times wider). `tests/test_loop_verdict_edits.py` applies each to a copy of the package and expects the loop verdict tests to fail. Never apply them to the tree. |
 | `netlist/fingers.spice` | A cell of kit MOS fingers written in the shape of Magic's extraction: five equal fingers on one drain (one of them with drain and source swapped together with their areas, one already carrying `m=2`), a single finger on its own drain, fingers that differ from these in one node or one parameter each, a finger swapped without its areas, equal PMOS fingers, a `cap_cmim` and a resistor, for the finger merge. |
 | `netlist/fingers_dc.sp` | One DC operating point of `fingers.spice` that prints the current of the five-finger group and of the single finger. `tests/test_netlist.py` runs it with the tt header of `hopquad.spice` after its title, on the cell as written and merged. |
+| `wiring/ring_small.spice` | A ring cell in the shape of Magic's capacitance-only extraction, with a few MOS fingers and wiring capacitors of known values on the ring nodes, their pairs, the rails and the bias lines, for `layout/wiring.py`. |
+| `wiring/ring_garbled.spice` | The same cell with a capacitor line whose value does not parse, which the wiring report must refuse. |
+| `wiring/ring_no_bias.spice` | The same cell without the bias lines, which the wiring report must name as missing. |
