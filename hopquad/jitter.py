@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import linear, loop, measure, model, noise_budget, noise_split, oscillator, pump, retry, sensitivity, spice
-from .bench import NSEL, Setup, target_n
+from .bench import NSEL, Setup, target_n, with_schematics
 
 CONTROL_DECK = Path(__file__).resolve().parent.parent / "benches" / "control_noise.sp"
 
@@ -30,6 +30,7 @@ RING_TOLERANCE = 1e-2
 NOISE_PHASES = 12
 RING_CORE = ("a", "ab", "b", "bb", "c", "cb")
 TOP_DEVICES = 8
+RESISTOR_LISTED = 0.02
 SPLIT_TOLERANCE = 1e-3
 NOISE_SWEEP = "dec 10 1k 10g"
 FIT_HIGHEST = 1e9
@@ -82,6 +83,11 @@ TAP_LOADS = """\
 xdivn_ref ti_ref nsel1 nsel0 rstb fb_ref vdd_tap 0 divn
 xmon_ref ti_ref tib_ref tq_ref tqb_ref 0 0 vdd_tap 0 0 0 0 0 cmp_ref ib_mon_ref vdd_tap 0 monitor
 Cw_fb_ref fb_ref 0 25f
+xiq_driver_ref i_ref ib_ref q_ref qb_ref out_i_ref out_ib_ref out_q_ref out_qb_ref vdd_tap 0 iq_driver
+Cout_i_ref out_i_ref 0 42f
+Cout_ib_ref out_ib_ref 0 42f
+Cout_q_ref out_q_ref 0 42f
+Cout_qb_ref out_qb_ref 0 42f
 Vsupply_tap vsupply_tap 0 {vdd}
 Rsupply_tap vsupply_tap vdd_tap 1
 """
@@ -393,7 +399,11 @@ EDGE_PATHS = (
     ("pump", "pfd", "dn", "5f"),
     ("divider", "div2", "ti", "25f"),
     ("divider", "divn", "fb", "25f"),
+    ("output", "iq_driver", "out_i", "42f"),
 )
+
+# Stages whose waveforms come from the reference copy of the kick transient
+COPY_GROUPS = ("divider", "output")
 
 
 def block_ports(netlist, block):
@@ -505,14 +515,8 @@ def switching_point(setup, stage, name):
         return "\n".join(lines) + "\n"
     edge_run(setup, stage, name, deck, f"{name}.txt")
     table = measure.read_table(setup.dir / f"{name}.txt")
-    sweep, out = table[list(table)[0]], table[f"v({stage['probe']})"]
-    level = setup.vdd / 2
-    crossing = np.flatnonzero(np.diff(np.sign(out - level)) != 0)
-    if crossing.size != 1:
-        raise RuntimeError(f"{stage['block']}.{stage['output']} crosses vdd/2 {crossing.size} times "
-                           f"in its DC sweep")
-    k = crossing[0]
-    return float(sweep[k] + (level - out[k]) * (sweep[k + 1] - sweep[k]) / (out[k + 1] - out[k]))
+    return crossing_point(table[list(table)[0]], table[f"v({stage['probe']})"], setup.vdd / 2,
+                          f"{stage['block']}.{stage['output']}")
 
 
 def edge_noise(setup, stage, name):
@@ -643,6 +647,62 @@ def stage_jitter(stage, slope, vdd):
     return sigma_v / slope
 
 
+# Edge jitter of the duty buffers with their trim
+
+DUTY_SPAN = 0.4
+DUTY_STEP = 1e-3
+
+
+def duty_deck(setup, band, n, vlock, state, common, analysis, start=STARTS[0]):
+    """The ring at one frozen state with a swept differentially against ab about their common level.
+
+    Every other ring node and bias line is held, and the trim's averages sit at
+    mid supply, so the noise at ck is that of the two duty buffers, their trim
+    pairs and the averaging resistors alone.
+    """
+    lines = ["* duty buffers at their switching point", noise_header(setup, band, n),
+             CHAIN.format(suffix="", vdd=setup.vdd, vctrl=f"{vlock:.5f}")]
+    for node in state:
+        if node not in ("a", "ab"):
+            lines.append(f"Vhold_{node} xring.{node} 0 {state[node]:.6f}")
+    lines += [f"Vhold_a xring.a 0 {{hold}} ac 1", f"Vcommon common2 0 {2 * common:.6f}",
+              "Ehold_ab xring.ab common2 xring.a 0 -1"]
+    lines += trim_holds(setup)
+    lines += [start.nodesets(setup.vdd), start.options, ".control", "set sqrnoise", "set wr_singlescale",
+              "set wr_vecnames"] + analysis + ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def duty_stage(setup, band, n, vlock, state, name="duty"):
+    """Switching point and output noise at ck of the duty buffers, as an edge stage."""
+    common = 0.5 * (state["a"] + state["ab"])
+    low, high = max(common - DUTY_SPAN, 0.0), min(common + DUTY_SPAN, setup.vdd)
+    sweep = [f"dc Vhold_a {low:.5f} {high:.5f} {DUTY_STEP:g}", f"wrdata {name}_dc.txt v(ck)"]
+    retry.run_deck(lambda begin: duty_deck(setup, band, n, vlock, state, common, sweep, begin).replace(
+        "{hold}", f"{common:.6f}"), setup.dir, f"{name}_dc", STARTS, "jitter", (f"{name}_dc.txt",))
+    table = measure.read_table(setup.dir / f"{name}_dc.txt")
+    trip = crossing_point(table[list(table)[0]], table["v(ck)"], setup.vdd / 2, "ck of the duty buffers")
+    analysis = [f"noise v(ck) Vhold_a {NOISE_SWEEP}", f"wrdata {name}_noise.txt noise1.onoise_spectrum"]
+    retry.run_deck(lambda begin: duty_deck(setup, band, n, vlock, state, common, analysis, begin).replace(
+        "{hold}", f"{trip:.6f}"), setup.dir, f"{name}_noise", STARTS, "jitter", (f"{name}_noise.txt",))
+    freqs, density = read_spectrum(setup.dir / f"{name}_noise.txt", "onoise_spectrum")
+    return {"group": "output", "block": "duty_buffer", "port": "ck", "input": "a", "output": "ck",
+            "trip": trip, "common": common, "freqs": freqs, "density": density}
+
+
+def crossing_point(sweep, out, level, what):
+    """The one sweep value where out crosses level, interpolated."""
+    sweep, out = np.asarray(sweep, dtype=float), np.asarray(out, dtype=float)
+    if sweep.size < 2 or sweep.shape != out.shape or not np.all(np.isfinite(out)):
+        raise measure.MeasureError(f"{what}: no usable sweep")
+    above = out >= level
+    crossing = np.flatnonzero(above[:-1] != above[1:])
+    if crossing.size != 1:
+        raise RuntimeError(f"{what} crosses {level:g} V {crossing.size} times in its DC sweep")
+    k = crossing[0]
+    return float(sweep[k] + (level - out[k]) * (sweep[k + 1] - sweep[k]) / (out[k + 1] - out[k]))
+
+
 # Budget
 
 def cpu_seconds():
@@ -698,6 +758,24 @@ def control_split(freqs, total, devices, f_lock, p, blocks=noise_split.BLOCKS):
     return share, blocks_rj, devices_rj
 
 
+def class_split(freqs, total, devices, classes, f_lock, p):
+    """rms jitter of each source class and of each resistor group, as shares of the control share."""
+    density, by_class = noise_split.split_on_grid(freqs, total, noise_split.by_class(devices, classes), SPECTRUM)
+    _, by_resistor = noise_split.split_on_grid(freqs, total, noise_split.by_resistor(devices, classes), SPECTRUM)
+    timing = lambda hz: noise_budget.from_frequency(SPECTRUM, hz, f_lock)
+    share = oscillator_rj(timing(density), p)
+    classes_rj = {name: oscillator_rj(timing(part), p) for name, part in by_class.items()}
+    resistors_rj = {name: oscillator_rj(timing(part), p) for name, part in by_resistor.items()}
+    added = math.sqrt(sum(value ** 2 for value in classes_rj.values()))
+    if abs(added / share - 1) > SPLIT_TOLERANCE:
+        raise RuntimeError(f"classes add up to {added * 1e12:.3f} ps, the control share is {share * 1e12:.3f} ps")
+    resistive = math.sqrt(sum(classes_rj[name] ** 2 for name in noise_split.CLASSES[1:]))
+    listed = math.sqrt(sum(value ** 2 for value in resistors_rj.values()))
+    if abs(listed - resistive) > SPLIT_TOLERANCE * share:
+        raise RuntimeError(f"resistors add up to {listed * 1e12:.3f} ps, their classes to {resistive * 1e12:.3f} ps")
+    return classes_rj, resistors_rj
+
+
 def write_spectra(path, f_carrier, spectra):
     names = list(spectra)
     total = np.sum([spectra[name] for name in names], axis=0)
@@ -714,6 +792,9 @@ def main():
     n = target_n(setup)
     target = n * F_REF
     print(f"jitter: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, N = {n}, in {setup.dir}", flush=True)
+    added = with_schematics(setup, ["iq_driver"])
+    if added:
+        print(f"jitter: {', '.join(added)} taken from circuits/, because the run's netlist lacks it", flush=True)
     lines = sensitivity.ring_lines(setup.netlist)
     print(f"jitter: the ring's bias lines are {', '.join(lines)}", flush=True)
     cpu = {}
@@ -742,14 +823,14 @@ def main():
     deck = isf_deck(setup, band, n, vlock, 1 / f_lock, kick_times(1 / f_lock, SETTLE_NS * 1e-9), 1e-9, 1e-12)
     divider_nodes = {}
     for stage in stages:
-        if stage["group"] == "divider":
+        if stage["group"] in COPY_GROUPS:
             line = instance_line(deck, f"x{stage['block']}_ref")
             divider_nodes[id(stage)] = top_node(line, block_ports(setup.netlist, stage["block"]), stage["output"])
     print(f"jitter: {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC into xring.a, "
           f"{STEPS_PER_CYCLE} steps a cycle", flush=True)
     nodes = RING_CORE + lines
-    waves, starts, period, stats = run_isf(setup, band, n, vlock, f_lock, extra=sorted(set(divider_nodes.values())),
-                                           nodes=nodes)
+    extra = sorted(set(divider_nodes.values()) | {"ck_ref"})
+    waves, starts, period, stats = run_isf(setup, band, n, vlock, f_lock, extra=extra, nodes=nodes)
     cpu["isf"] = stats["cpu_s"]
     phases, isf_values, spreads, capacitance, swing, rising = measure_isf(setup, waves, starts, period)
     before = rising[rising < starts[0]][-9:]
@@ -780,10 +861,17 @@ def main():
         for column, output in enumerate(("node", "comp", "both")):
             spectrum = read_spectrum(setup.dir / f"ring_{index}_{output}.txt", "onoise_spectrum")
             white[index, column], flicker[index, column] = fit_below(*spectrum)
-    s_white, s_flicker = noise_budget.ring_frequency_noise(phases, isf_values, noise_phases, white, flicker)
-    corner_hz = s_flicker / s_white if s_white > 0 else float("inf")
+    s_white, _ = noise_budget.ring_frequency_noise(phases, isf_values, noise_phases, white, flicker)
+    terms = noise_budget.ring_flicker(phases, isf_values, noise_phases, flicker)
+    s_flicker = terms["estimate"]
+    if not s_white > 0:
+        raise RuntimeError("the ring's white frequency noise is zero or negative")
     print(f"ring_white_current_pa = {math.sqrt(float(np.mean(white[:, 0]))) * 1e12:.3f}")
-    print(f"ring_flicker_corner_khz = {corner_hz / 1e3:.2f}", flush=True)
+    print(f"ring_flicker_corner_khz = {s_flicker / s_white / 1e3:.2f}")
+    print(f"ring_flicker_corner_signed_khz = {terms['signed'] / s_white / 1e3:.2f}")
+    print(f"ring_flicker_corner_independent_khz = {terms['independent'] / s_white / 1e3:.2f}")
+    print("jitter: the estimate takes the correlated part of each side's flicker with the sign of the "
+          "cross term and the rest as a source of its own", flush=True)
     cpu["ring"], mark = cpu_seconds() - mark, cpu_seconds()
 
     # measure control path noise on the lines weighted by their gains
@@ -834,9 +922,17 @@ def main():
     print(f"pump_pulse_up_ps = {np.mean(width_up) * 1e12:.1f}")
     print(f"pump_pulse_dn_ps = {np.mean(width_dn) * 1e12:.1f}", flush=True)
 
-    sigma = {"reference": 0.0, "pump": 0.0, "divider": 0.0}
-    for stage in stages:
-        if stage["group"] == "divider":
+    # measure the duty buffers at their switching point
+    duty_pair = duty_stage(setup, band, n, vlock, states[0])
+    print(f"jitter: duty buffers switch at a = {duty_pair['trip']:.4f} V about {duty_pair['common']:.4f} V",
+          flush=True)
+
+    sigma = {"reference": 0.0, "pump": 0.0, "divider": 0.0, "output": 0.0}
+    for stage in stages + [duty_pair]:
+        if stage is duty_pair:
+            table, node = waves, "ck_ref"
+            events = measure.edges(table["time"], table["v(ck_ref)"], level, "rise")
+        elif stage["group"] in COPY_GROUPS:
             table, node = waves, divider_nodes[id(stage)]
             events = measure.edges(table["time"], table[f"v({stage['port']}_ref)"], level, "rise")
         else:
@@ -863,6 +959,7 @@ def main():
         "resistor": ("oscillator", noise_budget.from_control(SPECTRUM, resistor, kvco, f_lock)),
         "reference": ("reference", noise_budget.from_edges(sigma["reference"], F_REF) * np.ones_like(SPECTRUM)),
         "divider": ("reference", noise_budget.from_edges(sigma["divider"], F_REF) * np.ones_like(SPECTRUM)),
+        "output": ("output", noise_budget.from_edges(sigma["output"], f_lock / 2) * np.ones_like(SPECTRUM)),
     }
     spectra = noise_budget.combine(SPECTRUM, sources, p)
     total = np.sum(list(spectra.values()), axis=0)
@@ -883,6 +980,17 @@ def main():
               f"({100 * (value / share) ** 2:.1f} % of its variance)")
     for name, value in sorted(by_device.items(), key=lambda item: -item[1])[:TOP_DEVICES]:
         print(f"jitter: control share by device, {name} ({noise_split.block_of(name)}) {value * 1e12:.2f} ps")
+    classes_rj, resistors_rj = class_split(control_freqs, control_total, devices,
+                                           noise_split.device_classes(raw[0]), f_lock, p)
+    for name, value in classes_rj.items():
+        print(f"jitter: control share by source class, {name} {value * 1e12:.2f} ps "
+              f"({100 * (value / share) ** 2:.1f} % of its variance)")
+    resistive = math.sqrt(sum(classes_rj[name] ** 2 for name in noise_split.CLASSES[1:]))
+    print(f"rj_control_resistors_ps = {resistive * 1e12:.3f}")
+    for name, value in sorted(resistors_rj.items(), key=lambda item: -item[1]):
+        if value >= RESISTOR_LISTED * share or name in dict(noise_split.RESISTORS):
+            print(f"jitter: control share by resistor, {name} {value * 1e12:.2f} ps "
+                  f"({100 * (value / share) ** 2:.1f} % of its variance)")
     at_1mhz = float(np.interp(math.log(1e6), np.log(SPECTRUM), total))
     print(f"phase_noise_1mhz_dbc = {noise_budget.single_sideband_dbc(at_1mhz, f_lock):.2f}")
     cpu["rest"] = cpu_seconds() - mark

@@ -189,6 +189,42 @@ def ring_frequency_noise(isf_phases, isf_values, noise_phases, white, flicker, c
     return s_white, s_flicker
 
 
+def ring_flicker(isf_phases, isf_values, noise_phases, flicker, cells=3):
+    """Flicker coefficients of the ring's angular frequency noise, three ways, in (rad/s)^2.
+
+    flicker holds the B of each phase as in ring_frequency_noise. "signed" is
+    that function's form, one source per cell whose two sides move together with
+    the sign of the cross term. "independent" takes the current into each node as
+    a source of its own and adds the two in power. "estimate" splits each side by
+    the correlation that the cross term shows: the correlated part moves both
+    sides as in "signed", and the rest is added in power as in "independent".
+    """
+    flicker = np.atleast_2d(_finite("flicker densities", flicker))
+    noise_phases = _finite("noise phases", noise_phases)
+    if flicker.shape != (noise_phases.size, 3):
+        raise BudgetError("noise densities need three columns, one row per phase")
+    g_node = periodic_interp(isf_phases, isf_values, noise_phases)
+    g_comp = periodic_interp(isf_phases, isf_values, noise_phases + 0.5)
+    node = np.sqrt(np.clip(flicker[:, 0], 0, None))
+    comp = np.sqrt(np.clip(flicker[:, 1], 0, None))
+    cross = (flicker[:, 2] - flicker[:, 0] - flicker[:, 1]) / 2
+    product = node * comp
+    rho = np.divide(cross, product, out=np.zeros_like(cross), where=product > 0)
+    rho = np.clip(rho, -1.0, 1.0)
+
+    # move both sides together, or each on its own
+    together = g_node * node + np.sign(cross) * g_comp * comp
+    signed = cells * float(np.mean(together)) ** 2
+    independent = cells * (float(np.mean(g_node * node)) ** 2 + float(np.mean(g_comp * comp)) ** 2)
+
+    # split each side by its correlation
+    common = np.sqrt(np.abs(rho)) * (g_node * node + np.sign(rho) * g_comp * comp)
+    rest = np.sqrt(1 - np.abs(rho))
+    estimate = cells * (float(np.mean(common)) ** 2 + float(np.mean(rest * g_node * node)) ** 2
+                        + float(np.mean(rest * g_comp * comp)) ** 2)
+    return {"signed": signed, "independent": independent, "estimate": estimate}
+
+
 # Source spectra as output timing noise, one-sided, in s^2/Hz
 
 def from_angular(freqs, s_omega, f_carrier):
@@ -259,13 +295,15 @@ def combine(freqs, sources, p):
     """Output timing noise of each source through its own path of the loop.
 
     sources maps a name to (path, density), where path is "reference" for
-    sources at the phase detector input and "oscillator" for those at the ring.
+    sources at the phase detector input, "oscillator" for those at the ring and
+    "output" for those after the loop, which reach the output unfiltered.
     """
     ref_gain, osc_gain = transfers(freqs, p)
+    gains = {"reference": ref_gain, "oscillator": osc_gain, "output": np.ones_like(ref_gain)}
     result = {}
     for name, (path, density) in sources.items():
-        if path not in ("reference", "oscillator"):
+        if path not in gains:
             raise BudgetError(f"{name}: unknown path {path!r}")
         density = _finite(name, np.broadcast_to(density, np.shape(freqs)))
-        result[name] = density * (ref_gain if path == "reference" else osc_gain)
+        result[name] = density * gains[path]
     return result

@@ -160,3 +160,79 @@ def split_on_grid(freqs, total, parts, grid):
         share = np.broadcast_to(np.asarray(density, dtype=float), freqs.shape) / total
         result[name] = resampled * np.interp(log_grid, np.log(freqs), share)
     return resampled, result
+
+
+# Source classes and the resistors by name
+
+CLASSES = ("MOS", "rppd resistors", "MIM series and plain resistors")
+
+# Resistors as instance path patterns, first match wins. A resistor outside them is
+# listed by its own path.
+RESISTORS = (
+    ("V-I tap string", ("xvi.xrt?",)),
+    ("V-I bias filter", ("xvi.xrf",)),
+    ("vbnf filter", ("xring.xbias.xrf",)),
+    ("ib_ring filter", ("xbias.xrfr",)),
+    ("V-I tail cascode bias", ("xvi.xrk",)),
+    ("V-I step widths", ("xvi.xrd?",)),
+)
+
+
+def part_class(name):
+    """Source class of one output noise part, from the element that ngspice names in it."""
+    if not name.startswith("onoise_") or name == "onoise_spectrum":
+        raise ValueError(f"{name} is not an output noise part")
+    body = name[len("onoise_"):]
+    kind, dot, rest = body.partition(".")
+    if not dot:
+        if body[:1] == "r":
+            return CLASSES[2]
+        raise ValueError(f"{name}: no class for element {body!r}")
+    leaf = rest.split(".")[-1]
+    if kind == "n" and "mos" in leaf:
+        return CLASSES[0]
+    if kind == "n" and leaf.startswith("nr"):
+        return CLASSES[1]
+    if kind == "r":
+        return CLASSES[2]
+    raise ValueError(f"{name}: no class for element kind {kind!r} with {leaf!r}")
+
+
+def device_classes(names):
+    """Source class of each device that device_paths names, from its parts."""
+    columns = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    result = {}
+    for name, device in zip(columns, device_paths(columns)):
+        if device is None:
+            continue
+        kind = part_class(name)
+        if result.setdefault(device, kind) != kind:
+            raise ValueError(f"{device} has parts of two classes, {result[device]} and {kind}")
+    return result
+
+
+def by_class(devices, classes):
+    """Spectra summed by source class, every class present."""
+    result = {name: 0.0 for name in CLASSES}
+    for device, density in devices.items():
+        if device not in classes:
+            raise ValueError(f"{device} has no source class")
+        result[classes[device]] = result[classes[device]] + np.asarray(density, dtype=float)
+    return result
+
+
+def resistor_of(device, groups=RESISTORS):
+    for name, patterns in groups:
+        if any(fnmatch.fnmatchcase(device, pattern) for pattern in patterns):
+            return name
+    return device
+
+
+def by_resistor(devices, classes, groups=RESISTORS):
+    """Spectra of the resistors summed by named group, the rest by path, every group present."""
+    result = {name: 0.0 for name, _ in groups}
+    for device, density in devices.items():
+        if classes.get(device) in CLASSES[1:]:
+            name = resistor_of(device, groups)
+            result[name] = result.get(name, 0.0) + np.asarray(density, dtype=float)
+    return result

@@ -151,6 +151,70 @@ def test_ring_flicker_follows_the_mean_sensitivity():
         noise_budget.ring_frequency_noise(phases, g, phases, rows[:, :2], rows[:, :2])
 
 
+def flicker_rows(node, comp, both, points):
+    return np.tile([node, comp, both], (points, 1))
+
+
+def test_ring_flicker_three_ways_on_known_correlations():
+    print("ring flicker signed, independent and split by correlation")
+    phases, g = cycle()
+    g = 1 + g
+    level = 4e-18
+
+    # independent sides: the estimate adds them in power
+    terms = noise_budget.ring_flicker(phases, g, phases, flicker_rows(level, level, 2 * level, phases.size))
+    assert terms["independent"] == pytest.approx(6 * level, rel=1e-3)
+    assert terms["estimate"] == pytest.approx(6 * level, rel=1e-3)
+    assert terms["signed"] == pytest.approx(3 * level, rel=1e-3)
+
+    # opposed sides cancel, alike sides add in amplitude
+    terms = noise_budget.ring_flicker(phases, g, phases, flicker_rows(level, level, 0.0, phases.size))
+    assert terms["signed"] == pytest.approx(0.0, abs=1e-6 * level)
+    assert terms["estimate"] == pytest.approx(0.0, abs=1e-6 * level)
+    assert terms["independent"] == pytest.approx(6 * level, rel=1e-3)
+    terms = noise_budget.ring_flicker(phases, g, phases, flicker_rows(level, level, 4 * level, phases.size))
+    assert terms["estimate"] == pytest.approx(12 * level, rel=1e-3)
+
+    # a quarter opposed: that quarter of the sides' power cancels
+    terms = noise_budget.ring_flicker(phases, g, phases, flicker_rows(level, level, 1.5 * level, phases.size))
+    assert terms["estimate"] == pytest.approx(4.5 * level, rel=1e-3)
+
+
+def test_ring_flicker_unequal_sides_in_both_orders():
+    print("ring flicker with one side four times the other, both ways round")
+    phases, g = cycle()
+    g = 1 + g
+    level = 1e-18
+    one = noise_budget.ring_flicker(phases, g, phases, flicker_rows(level, 4 * level, 5 * level, phases.size))
+    other = noise_budget.ring_flicker(phases, g, phases, flicker_rows(4 * level, level, 5 * level, phases.size))
+    assert one["independent"] == pytest.approx(15 * level, rel=1e-3)
+    assert other["estimate"] == pytest.approx(one["estimate"], rel=1e-9)
+
+
+def test_ring_flicker_garbled_input_fails():
+    print("missing columns and non-numbers fail")
+    phases, g = cycle()
+    rows = flicker_rows(1e-18, 1e-18, 2e-18, phases.size)
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.ring_flicker(phases, g, phases, rows[:, :2])
+    rows[3, 1] = np.nan
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.ring_flicker(phases, g, phases, rows)
+
+
+def test_crossing_point_known_and_garbled():
+    print("one crossing interpolated, two or none fail")
+    sweep = np.linspace(0.0, 1.2, 121)
+    assert jitter.crossing_point(sweep, 1.2 - sweep * 2, 0.6, "falling") == pytest.approx(0.3, abs=1e-9)
+    assert jitter.crossing_point(sweep, sweep * 3, 0.6, "rising") == pytest.approx(0.2, abs=1e-9)
+    with pytest.raises(RuntimeError):
+        jitter.crossing_point(sweep, np.cos(8 * sweep), 0.0, "twice")
+    with pytest.raises(RuntimeError):
+        jitter.crossing_point(sweep, sweep + 1.0, 0.6, "never")
+    with pytest.raises(measure.MeasureError):
+        jitter.crossing_point(sweep, np.full(sweep.shape, np.nan), 0.6, "garbled")
+
+
 # Conversions and integration
 
 def test_integrate_white_and_falling_densities():
@@ -233,6 +297,10 @@ def test_combine_takes_each_path():
     assert result["osc"] == pytest.approx(oscillator)
     with pytest.raises(noise_budget.BudgetError):
         noise_budget.combine(freqs, {"x": ("nowhere", 1.0)}, p)
+
+    # the output path passes unfiltered
+    result = noise_budget.combine(freqs, {"out": ("output", 3.0)}, p)
+    assert result["out"] == pytest.approx([3.0, 3.0])
 
 
 def test_loop_parameters_use_the_plan_filter():
@@ -566,3 +634,24 @@ def test_edge_run_fails_on_other_errors_and_when_every_tie_fails(tmp_path, monke
     with pytest.raises(spice.SpiceError, match="any tie"):
         jitter.edge_run(setup, edge_stage(), "trip0", lambda harness: harness, "trip0.txt")
     assert calls[1:] == ["trip0"] * len(jitter.EDGE_TIES)
+
+
+def test_duty_deck_sweeps_a_against_ab_and_holds_the_rest():
+    print("duty deck: a held by the swept source, ab its mirror about the common level, the rest held")
+    state = {node: 0.1 * k for k, node in enumerate(jitter.RING_CORE + ("vbn", "vbnf", "vbp"))}
+    start = jitter.STARTS[5]
+    text = jitter.duty_deck(FakeSetup(), 4, 18, 0.5221, state, 0.85, ["op"], start)
+    lines = text.splitlines()
+    assert "Vhold_a xring.a 0 {hold} ac 1" in lines
+    assert "Vcommon common2 0 1.700000" in lines and "Ehold_ab xring.ab common2 xring.a 0 -1" in lines
+    assert "Vhold_vbnf xring.vbnf 0 0.700000" in lines and "Vhold_b xring.b 0 0.200000" in lines
+    assert not any(line.startswith("Vhold_ab ") for line in lines)
+    assert "Vhold_ckavg xring.ckavg 0 0.600000" in lines
+    assert ".options klu" in lines and ".nodeset v(xbias.pb)=0.60000" in lines
+
+
+def test_output_stages_of_the_schematic():
+    print("the output path's inverters in iq_driver")
+    netlist = jitter.Path(__file__).resolve().parent.parent / "circuits" / "iq_driver.sp"
+    assert jitter.inverter_chain(netlist, "iq_driver", "out_i") == ["i", "drive_i", "out_i"]
+    assert ("output", "iq_driver", "out_i", "42f") in jitter.EDGE_PATHS

@@ -145,3 +145,53 @@ def test_a_quadrupled_device_doubles_its_block():
     _, louder, _ = jitter.control_split(freqs, total, devices, F_LOCK, loop())
     assert louder["V-I"] == pytest.approx(2 * blocks["V-I"], rel=1e-6)
     assert louder["bias core"] == blocks["bias core"]
+
+
+# Source classes and resistors
+
+def test_parts_of_a_real_noise_run_fall_in_their_classes():
+    print("classes of the noise_parts.sp devices")
+    names, _ = noise_split.read_raw(noise_raw())
+    assert noise_split.device_classes(names) == {"xm1": "MOS", "xr1": "rppd resistors",
+                                                 "xc1": "MIM series and plain resistors",
+                                                 "r2": "MIM series and plain resistors"}
+
+
+@pytest.mark.parametrize("name", ["onoise_q.xhbt.q1", "onoise_n.xd1.dnwell", "onoise_spectrum", "inoise_x", "onoise_"])
+def test_parts_of_no_known_class_fail(name):
+    print(f"{name} has no class")
+    with pytest.raises(ValueError):
+        noise_split.part_class(name)
+
+
+def test_resistors_are_named_by_group_or_path():
+    print("tap string, filters and a stray resistor")
+    classes = {"xvi.xrt0": "rppd resistors", "xvi.xrt6": "rppd resistors", "xring.xbias.xrf": "rppd resistors",
+               "xbias.xrs": "rppd resistors", "xvi.xmno": "MOS"}
+    devices = {name: np.array([1.0, 2.0]) for name in classes}
+    groups = noise_split.by_resistor(devices, classes)
+    assert groups["V-I tap string"] == pytest.approx([2.0, 4.0])
+    assert groups["vbnf filter"] == pytest.approx([1.0, 2.0])
+    assert groups["xbias.xrs"] == pytest.approx([1.0, 2.0])
+    assert groups["V-I bias filter"] == 0.0
+    assert "xvi.xmno" not in groups
+    with pytest.raises(ValueError):
+        noise_split.by_class(devices, {"xvi.xrt0": "rppd resistors"})
+
+
+def test_classes_add_up_and_a_louder_resistor_doubles():
+    print("class shares add up to the control share, four times a resistor doubles its line")
+    freqs, total, devices = spectra()
+    classes = {device: "MOS" for device in devices}
+    classes["xbias.xrfr"] = "rppd resistors"
+    share, _, by_device = jitter.control_split(freqs, total, devices, F_LOCK, loop())
+    by_class, resistors = jitter.class_split(freqs, total, devices, classes, F_LOCK, loop())
+    assert math.sqrt(sum(value ** 2 for value in by_class.values())) == pytest.approx(share, rel=1e-4)
+    assert by_class["rppd resistors"] == pytest.approx(by_device["xbias.xrfr"], rel=1e-12)
+    assert resistors["ib_ring filter"] == pytest.approx(by_device["xbias.xrfr"], rel=1e-12)
+    assert by_class["MIM series and plain resistors"] < 1e-9 * share
+    devices["xbias.xrfr"] = 4 * devices["xbias.xrfr"]
+    total = np.sum(list(devices.values()), axis=0)
+    louder, _ = jitter.class_split(freqs, total, devices, classes, F_LOCK, loop())
+    assert louder["rppd resistors"] == pytest.approx(2 * by_class["rppd resistors"], rel=1e-6)
+    assert louder["MOS"] == pytest.approx(by_class["MOS"], rel=1e-6)
