@@ -123,33 +123,79 @@ The gain at the zero-charge point sets the small-step bandwidth, and the mean ov
 
 ### Jitter, quadrature and logic
 
-Random jitter is an estimate from `.noise` at frozen states of the ring and the ring's impulse sensitivity, combined through the linear loop from 10 kHz to 25 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The control path's noise is taken on the sensitivity-weighted sum of the ring's bias lines (`vbn`, `vbnf`, `vbp`), and the loop carries the pump's measured pulsed gain. The figures are the `jitter` bench of the sign-off run of commit 38a75f0 (`bash .ci/run` in a clean clone, schematic), where the kick transient releases the dividers' reset at 2 ns. In the run of e4dee02, without that release, the ss point stopped because `div2` started in a false state (see `doc/failures.md`).
+Random jitter is an estimate from `.noise` at frozen states of the ring and the ring's impulse sensitivity, combined through the linear loop from 10 kHz to 25 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The control path's noise is taken on the sensitivity-weighted sum of the ring's bias lines (`vbn`, `vbnf`, `vbp`), and the loop carries the pump's measured pulsed gain. The tt column comes from `signoff sim -j 1 signoff/hopquad.toml jitter --corner tt` on commit 63fa6c7 (schematic), with the V-I's tap string at four times its current. ss and ff were not run again, so their columns, and the second tt column, are the `jitter` bench of the sign-off run of commit 38a75f0 (`bash .ci/run` in a clean clone, schematic), whose kick transient releases the dividers' reset at 2 ns. In the run of e4dee02, without that release, the ss point stopped because `div2` started in a false state (see `doc/failures.md`).
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Random jitter, estimate (ps rms) | 12 | 8.66 | 8.85 | 8.80 |
-| of it: control path | | 7.14 | 7.51 | 7.04 |
-| of it: ring devices | | 4.63 | 4.20 | 5.14 |
-| of it: filter resistor | | 1.48 | 1.90 | 1.11 |
-| of it: pump | | 0.69 | 0.84 | 0.54 |
-| Phase noise at 1 MHz (dBc/Hz, estimate) | | -94.0 | -92.5 | -95.2 |
+| Figure | Limit | tt, 63fa6c7 | tt, 38a75f0 | ss, 38a75f0 | ff, 38a75f0 |
+|---|---|---|---|---|---|
+| Random jitter, estimate (ps rms) | 12 | 8.35 | 8.66 | 8.85 | 8.80 |
+| of it: control path | | 6.73 | 7.14 | 7.51 | 7.04 |
+| of it: ring devices | | 4.65 | 4.63 | 4.20 | 5.14 |
+| of it: filter resistor | | 1.48 | 1.48 | 1.90 | 1.11 |
+| of it: pump | | 0.69 | 0.69 | 0.84 | 0.54 |
+| of it: dividers | | 0.10 | | | |
+| of it: output path | | 0.07 | | | |
+| of it: reference buffer | | 0.07 | | | |
+| Ring flicker corner (kHz) | | 9.74 | 0.01 | | |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | | -94.4 | -94.0 | -92.5 | -95.2 |
 
-The control share splits by block as below, in ps of each corner's control share, with the share of its variance (same runs).
+The ring's flicker reaches the phase through the cycle mean of its sensitivity. At each frozen state the bench reads the noise current into `a`, into `ab` and into both together, and the cross term gives the correlation of the two sides' flicker. The correlated part moves both sides with the sign of the cross term, and the rest of each side counts as a source of its own, added in power. At tt this puts the flicker corner at 9.74 kHz (`ring_flicker_corner_khz`). The run of 38a75f0 took each cell's flicker as wholly correlated, so the two loads' flicker cancelled to a corner of 0.01 kHz, and the new run prints that form too (`ring_flicker_corner_signed_khz`, 0.01 kHz) along with both loads as wholly independent sources (`ring_flicker_corner_independent_khz`, 11.63 kHz). The ring's share moves only from 4.63 to 4.65 ps, because the corner sits at the band's lower edge, where the loop's high-pass takes most of it.
 
-| Block | tt | ss | ff |
+The output path adds 208 fs rms to each output edge: 144 fs from the duty buffers with their trim, and 127 and 82 fs from the two inverters of `iq_driver` to `out_i` (`edge_output_fs`). The duty buffers are taken as one stage in the frozen ring, with `a` swept against `ab` about their common level, every other ring node and bias line held, and the trim's averages at mid supply, so the noise at `ck` comes from both buffers, their trim pairs and the averaging resistors. Each `iq_driver` inverter is taken on its own, as the divider's are, and every slope comes from the reference copy of the kick transient, which now drives `iq_driver` with 42 fF on each output. This noise comes after the loop, so it reaches the output unfiltered, as white timing noise on each edge at the output rate, and gives 0.07 ps in the band. `div2`'s master latch is not in the line, because a clocked stage has no DC switching point for this method. Only its tap buffers are counted, in the divider line.
+
+The control share splits by block as below, in ps of each corner's control share, with the share of its variance.
+
+| Block | tt, 63fa6c7 | ss, 38a75f0 | ff, 38a75f0 |
 |---|---|---|---|
-| V-I | 5.41 (57 %) | 6.15 (67 %) | 4.99 (50 %) |
-| Replica and tuning diodes | 3.45 (23 %) | 2.93 (15 %) | 3.90 (31 %) |
-| Band DAC `iin` side | 2.94 (17 %) | 3.00 (16 %) | 2.84 (16 %) |
-| Bias core | 0.83 (1 %) | 0.86 (1 %) | 0.89 (2 %) |
-| `ib_ring` filter and output | 0.51 (0.5 %) | 0.32 (0.2 %) | 0.62 (0.8 %) |
-| Band DAC fixed side | 0.42 (0.3 %) | 0.29 (0.1 %) | 0.51 (0.5 %) |
+| V-I | 4.87 (52 %) | 6.15 (67 %) | 4.99 (50 %) |
+| Replica and tuning diodes | 3.45 (26 %) | 2.93 (15 %) | 3.90 (31 %) |
+| Band DAC `iin` side | 2.93 (19 %) | 3.00 (16 %) | 2.84 (16 %) |
+| Bias core | 0.83 (1.5 %) | 0.86 (1 %) | 0.89 (2 %) |
+| `ib_ring` filter and output | 0.51 (0.6 %) | 0.32 (0.2 %) | 0.62 (0.8 %) |
+| Band DAC fixed side | 0.42 (0.4 %) | 0.29 (0.1 %) | 0.51 (0.5 %) |
 
-The largest single devices at tt are the V-I sum mirrors `XMPS` and `XMPO` (2.11 and 2.07 ps), the DAC's `iin` diode `XP1` (2.03) and the replica diode `XN1` (2.01). On the circuits before the control-path change the same bench gave 25.6 ps at tt, 14.3 ps of the control share from the band DAC's fixed side. `doc/plots/phase_noise.png` is drawn from the tt point of the same run (`python3 doc/plots/phase_noise.py build/signoff/hopquad/spec/jitter/tt/phase_noise.txt doc/plots/phase_noise.png`, with matplotlib).
+The same share splits by source class and, for the resistors, by name (tt, commit 63fa6c7). The bench prints every named resistor group and any other resistor above 2 % of the control share.
+
+| Source | ps | Share of the variance |
+|---|---|---|
+| MOS devices | 6.25 | 86.2 % |
+| rppd resistors | 2.50 | 13.8 % |
+| of them: V-I bias filter (`xvi.xrf`) | 1.47 | 4.8 % |
+| of them: V-I tap string (`xvi.xrt0` to `xrt6`) | 1.36 | 4.1 % |
+| of them: `vbnf` filter (`xring.xbias.xrf`) | 1.20 | 3.2 % |
+| of them: V-I step widths (`xvi.xrd0` to `xrd5`) | 0.71 | 1.1 % |
+| of them: `ib_ring` filter (`xbias.xrfr`) | 0.49 | 0.5 % |
+| of them: V-I tail cascode bias (`xvi.xrk`) | 0.03 | 0.0 % |
+| MIM series and plain resistors | 0.05 | 0.0 % |
+
+The tap string sets the vdd-ratio thresholds of the V-I's pumping segments. Each of its resistors is now four of its former self in parallel (`m=4`), so every ratio stays exact and the string's thermal noise falls to a quarter in power, for 15 µA more from the supply (about 18 µW at tt). The V-I bench at tt (`SIGNOFF_CORNER=tt python3 -m hopquad.vi_bench`, the tt step of `make vi`, schematic) before the change (commit d675927) and after it (commit c7830b6) gives the same curve: over 0.25 to 0.95 V of `vctrl` in 10 mV steps `iout` moved by at most 0.39 nA (0.0003 %) at 125 °C and 0.12 nA at -40 °C, and band 3's K/f range moved by at most 0.0004/V.
+
+The largest single devices at tt are the V-I sum mirrors `XMPS` and `XMPO` (2.11 and 2.07 ps), the DAC's `iin` diode `XP1` (2.03) and the replica diode `XN1` (2.01). On the circuits before the control-path change the same bench gave 25.6 ps at tt, 14.3 ps of the control share from the band DAC's fixed side. `doc/plots/phase_noise.png` is drawn from the tt run of commit 63fa6c7 (`python3 doc/plots/phase_noise.py build/signoff/jitter_tt/spec/jitter/tt/phase_noise.txt doc/plots/phase_noise.png`, with matplotlib, where that run was given `--out build/signoff/jitter_tt`).
 
 The `iq` row runs 16 mismatch samples at each corner, with mismatch in every device, and judges quadrature as the serializer sees it: the spacings of the rising edges of `out_i`, `out_q`, `out_ib` and `out_qb` at the switching point of an `sg13g2_inv_8` (input tied to output, in the same sample), averaged over one whole feedback cycle from 8 ns, worst of N = 16, 18 and 20. The bench also prints the differential figure of earlier runs, the duty of each output, and the split of the four spacing errors into the alternating term (the `ck` duty error, which `div2` turns into I against Q) and the rest (each phase's own delay). `make iq-summary OUT=..` prints the worst figures and the spread of both terms over a run's samples. With the duty trim in the duty buffers, `signoff sim signoff/hopquad.toml iq --corner tt,ss,ff` on commit 71849ce (schematic) met the row in all 48 samples: worst 2.01° at tt, 2.45° at ss and 1.70° at ff, all sample 5, against 4.23°, 4.96° and 4.41° before the trim. Over each corner's samples the alternating term was 0.04 ± 0.55°, 0.00 ± 0.67° and 0.07 ± 0.48°, the largest rest term 0.48 ± 0.31°, 0.64 ± 0.39° and 0.34 ± 0.23°, and `ck` duty 50.10 ± 0.31 %, 51.19 ± 0.46 % and 49.72 ± 0.28 % at tt, ss and ff. The ss duty mean reads 51.2 % at half the supply while its alternating term averages 0.00°, because the trim balances the averages of the two clocks and the slow ss edges move the half-supply crossing. The rest term, from `iq_driver` and `div2`, is now the larger part at ss (up to 1.70°). Before the trim, in runs of commit e1d7d5c at tt and ss, 5 of 32 samples were over 3° (tt 14 and 6, ss 14, 6 and 5), with the alternating term the largest part in each, and ss sample 5 read 1.88° on the differential figure and 3.81° at the serializer's edges. Without mismatch the error is at most 0.07° at tt, 0.13° at ss and 0.12° at ff, and `ck` duty is 49.9 to 50.1 %, 50.7 to 51.5 % and 49.6 to 49.7 % (`make iq-nominal` on commit 4eed480, the circuits of e4dee02).
 
 The `logic` bench runs 26 cases with no failure and no unknown output bit after reset (`failures` = 0, `cases` = 26, `reset_unknowns` = 0; `make logic` on commit c70cc03, and again with the pump's charge table on the merge of both changes). The testbench runs three times: 24 cases on `model/nominal.params`, the fixed-lag case again on `model/low_supply.params`, and the band 7 hysteresis case on `model/ss_125.params`. That file is the parameter file that the `model` bench wrote at ss and 125 °C in `signoff sim signoff/hopquad.toml model --corner ss` on commit 545a581, with the pump's charge table, copied unchanged, and the circuits have not changed since. The fixed-lag case puts the target 0.85 % below band 1 at `vmid`, so that band 0 locks above its window at 1.2 and 1.14 V and the last search try clears bit 0; with the bypass on `preset` the band freezes on 0, and with the logic's own `fast` flip-flop the read steps to band 1 and locks inside the window. The planted logic fault, a feedback count sampled on the rising edge of `clk_ref`, fails 2 checks of the case with `fb` aligned to `ref` (`logic_failures` = 2 against 0 without it). That figure comes from `signoff sim signoff/hopquad.toml logic --corner tt` on a copy of commit c70cc03 with the fault's patch applied, because `signoff run --only faults` first runs every bench of the configuration clean.
+
+### Supply power by block
+
+`make power-split CORNER=tt` runs `benches/power_split.sp`, a copy of the top level in which every block takes its supply through its own 0 V source, and the ring takes four: band DAC, replica bias, delay cells, and duty buffers with their trim. `tests/test_power.py` fails when the copy differs from `circuits/hopquad.sp` or `circuits/ring.sp`. The pump is off and `preset` holds `vctrl` at `vmid` on band 4 with N = 18, the dividers are released at 2 ns, and a 50 MHz reference drives `ref_in` through 50 Ω. Each current is averaged from 100 to 160 ns, and the run fails when the blocks do not add up to the supply within 0.1 %. On commit 63fa6c7 at tt (schematic, about 7 CPU minutes) the ring ran at 936.9 MHz and `fb` at 52.05 MHz, about 4 % above the lock point, so the switching blocks read a few percent high.
+
+| Block | Power (mW) | Share (%) |
+|---|---|---|
+| Duty buffers with their trim | 3.956 | 47.2 |
+| Delay cells | 2.033 | 24.3 |
+| Replica bias | 0.692 | 8.3 |
+| Band DAC | 0.524 | 6.3 |
+| `vi` | 0.349 | 4.2 |
+| `bias` | 0.187 | 2.2 |
+| `div2` | 0.184 | 2.2 |
+| `wincomp` | 0.110 | 1.3 |
+| `cp` | 0.100 | 1.2 |
+| `iq_driver` | 0.083 | 1.0 |
+| `monitor` | 0.077 | 0.9 |
+| `divn` | 0.063 | 0.8 |
+| `pfd` | 0.013 | 0.2 |
+| `refbuf` | 0.002 | 0.0 |
+| Total | 8.372 | 100 |
 
 ### Supply ripple
 
