@@ -45,16 +45,16 @@ XRK vcasn nk vss rppd w=0.5u l=100.9u b=0 $ sets the tail drain voltage
 XMNK nk nk vss vss sg13_lv_nmos w=5u l=4u ng=5 ad=1.14e-12 as=1.06e-12 pd=8.28e-06 ps=8.12e-06 $ same density as the tails
 
 * vdd-ratio taps on one rppd string, about 20 uA
-* Every string resistor is four of its first-design self in parallel, so each
+* Every string resistor is four times its first-design width, so each
 * tap keeps its ratio exactly and its thermal noise, which the pumping pairs
 * pass to the ring, falls to a quarter in power.
-XRT0 tap16 vss vss rppd w=0.5u l=74.44u b=0 m=4 $ 0.16 of vdd, four in parallel for a quarter of the tap noise power
-XRT1 tap28 tap16 vss rppd w=0.5u l=55.83u b=0 m=4 $ 0.12 of vdd, four in parallel for a quarter of the tap noise power
-XRT2 tap40 tap28 vss rppd w=0.5u l=55.83u b=0 m=4 $ 0.12 of vdd, four in parallel for a quarter of the tap noise power
-XRT3 tap52 tap40 vss rppd w=0.5u l=55.83u b=0 m=4 $ 0.12 of vdd, four in parallel for a quarter of the tap noise power
-XRT4 tap64 tap52 vss rppd w=0.5u l=55.83u b=0 m=4 $ 0.12 of vdd, four in parallel for a quarter of the tap noise power
-XRT5 tap77 tap64 vss rppd w=0.5u l=60.48u b=0 m=4 $ 0.13 of vdd, four in parallel for a quarter of the tap noise power
-XRT6 vdd tap77 vss rppd w=0.5u l=107.00u b=0 m=4 $ 0.23 of vdd, four in parallel for a quarter of the tap noise power
+XRT0 tap16 vss vss rppd w=2u l=74.44u b=0 $ 0.16 of vdd, four times the first width for a quarter of the tap noise power
+XRT1 tap28 tap16 vss rppd w=2u l=55.83u b=0 $ 0.12 of vdd, four times the first width for a quarter of the tap noise power
+XRT2 tap40 tap28 vss rppd w=2u l=55.83u b=0 $ 0.12 of vdd, four times the first width for a quarter of the tap noise power
+XRT3 tap52 tap40 vss rppd w=2u l=55.83u b=0 $ 0.12 of vdd, four times the first width for a quarter of the tap noise power
+XRT4 tap64 tap52 vss rppd w=2u l=55.83u b=0 $ 0.12 of vdd, four times the first width for a quarter of the tap noise power
+XRT5 tap77 tap64 vss rppd w=2u l=60.48u b=0 $ 0.13 of vdd, four times the first width for a quarter of the tap noise power
+XRT6 vdd tap77 vss rppd w=2u l=107.00u b=0 $ 0.23 of vdd, four times the first width for a quarter of the tap noise power
 
 * plow, step at 0.16 vdd, 22.4 uA
 XT0A plow_a ibias_f vdd vdd sg13_lv_pmos w=20u l=2u ng=20 ad=3.8000e-12 as=4.1000e-12 pd=2.7600e-05 ps=3.0200e-05 $ half tail
