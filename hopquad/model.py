@@ -45,11 +45,21 @@ BALANCE_SHARE = 0.85
 STEP_SPAN = 100e-12
 
 # Each table skew holds two cycles and counts the second, after three settling
-# levels at the first skew. At tt the charge of the first cycle after a skew
-# change came within 1e-5 fC of the later ones, while the replica took three
-# cycles to settle from the run's start.
+# levels at the first skew, because the replica took three cycles to settle
+# from the run's start.
 TABLE_HOLD = 2
 TABLE_SETTLE = 3
+
+# Shorter pump runs for this bench's own fit. The table counts the first cycle
+# after each skew change, one cycle a skew, after five settling cycles. At tt
+# and -40 C that cycle read at most 1e-3 fC (0.06 %) from the second, after the
+# table's largest change of 50 ps. The offset level holds six cycles and counts
+# the last three, which read within 5e-5 fC of the later ones. The squarer's
+# delay was the same at each of three edges to 1e-7 ps, so one edge gives it.
+# The loop and ripple benches keep the longer runs of their recorded figures.
+LONG_RUNS = {"delay_cycles": 3, "offset_hold": pump.HOLD_CYCLES, "table_hold": TABLE_HOLD,
+             "table_settle": TABLE_SETTLE}
+SHORT_RUNS = {"delay_cycles": 1, "offset_hold": 6, "table_hold": 1, "table_settle": 6}
 
 # Design values of the ring's fixed-share lag, until a ring bench measures them.
 # The share is the fixed half's part of a cell tail at the tt lock point, and the
@@ -277,12 +287,13 @@ def pump_gains(params):
             "zero_skew": table_gain(params, -half, half), "step": table_gain(params, balance, balance + STEP_SPAN)}
 
 
-def block_params(setup, offset_levels, report=True, fb_edge=FB_EDGE):
+def block_params(setup, offset_levels, report=True, fb_edge=FB_EDGE, runs=LONG_RUNS):
     """Pump, filter, window and preset values at the corner and the run's temperature.
 
-    The pump runs drive fb with the divider's rise time fb_edge in s. The pump
-    is the table of its net charge against skew at the middle offset level,
-    with the charge at zero skew at each level.
+    The pump runs drive fb with the divider's rise time fb_edge in s and take
+    their lengths from runs (LONG_RUNS or SHORT_RUNS). The pump is the table
+    of its net charge against skew at the middle offset level, with the charge
+    at zero skew at each level.
     """
     show = print if report else (lambda text: None)
     progress("pump currents")
@@ -293,8 +304,9 @@ def block_params(setup, offset_levels, report=True, fb_edge=FB_EDGE):
     # The zero-charge point follows the fb edge. On the divider's slow edge it
     # sat about 30 ps further out at ss than on a squared one.
     progress(f"pump charge at zero phase error, fb rising in {fb_edge * 1e12:.0f} ps")
-    delay = pump.reference_delay(setup)
-    offsets = pump.charge_offset(setup, offset_levels, up_at, fb_edge=fb_edge, delay=delay)
+    delay = pump.reference_delay(setup, cycles=runs["delay_cycles"])
+    offsets = pump.charge_offset(setup, offset_levels, up_at, fb_edge=fb_edge, delay=delay,
+                                 hold=runs["offset_hold"])
     for row in offsets:
         show(f"pump_offset_{round(row['vctrl'] * 1000):04d}mv_ps = {row['offset'] * 1e12:.2f}")
         progress(f"at {row['vctrl']:.3f} V: up {row['up_width'] * 1e12:.1f} ps, dn {row['dn_width'] * 1e12:.1f} ps, "
@@ -308,7 +320,7 @@ def block_params(setup, offset_levels, report=True, fb_edge=FB_EDGE):
     progress(f"pump charge against skew at {level:.3f} V, {len(TABLE_SKEWS)} skews around "
              f"{centre * 1e12:.1f} ps")
     rows = pump.skew_charges(setup, level, [centre + skew for skew in TABLE_SKEWS], fb_edge=fb_edge, delay=delay,
-                             hold=TABLE_HOLD, counted=1, settle=TABLE_SETTLE)
+                             hold=runs["table_hold"], counted=1, settle=runs["table_settle"])
     table = pump.skew_table(rows)
     for skew, charge in table:
         progress(f"skew {skew * 1e12:+8.2f} ps: {charge * 1e15:+.4f} fC")
@@ -957,7 +969,7 @@ def main(argv):
     # The pump's charge at zero phase error moves by a few ps over the window,
     # which no row here sees, so one level keeps the run short.
     volts = control_points(setup.vdd)
-    params = block_params(setup, [volts[2]])
+    params = block_params(setup, [volts[2]], runs=SHORT_RUNS)
     store = gather_curves(setup, ends, temp, drift, params["hi_on"])
     params["curves"] = store.curves()
     title = f"hopquad model parameters, written by hopquad.model at {setup.corner}, {setup.vdd:g} V, {temp:g} C"

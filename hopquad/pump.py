@@ -154,7 +154,7 @@ def currents(setup, step=0.02, header=None, name="pump_currents"):
     return volts, up, down
 
 
-def offset_schedule(levels, period=PERIOD, hold=HOLD_CYCLES, counted=COUNTED_CYCLES):
+def offset_schedule(levels, period=PERIOD, hold=HOLD_CYCLES, counted=COUNTED_CYCLES, stepped=True):
     """Reference rising edges, the vctrl PWL text and the counted window of each level.
 
     The first edge comes one period in and each level lasts hold cycles. The
@@ -162,9 +162,15 @@ def offset_schedule(levels, period=PERIOD, hold=HOLD_CYCLES, counted=COUNTED_CYC
     rising edge, away from the pulses, and end a cycle before the next level,
     because the step of vctrl charges the node through the source. The pump's
     replica loop takes about three cycles to settle after a step.
+
+    With stepped false every level holds one vctrl, so a level may count all
+    its cycles. With one cycle a level, the first level's window then holds no
+    reference edge and can only serve for settling.
     """
-    if not levels or hold <= counted or counted < 1:
+    if not levels or counted < 1 or hold < counted or (hold == counted and stepped):
         raise PumpError("need levels and more held cycles than counted ones")
+    if not stepped and len(set(levels)) > 1:
+        raise PumpError("levels of an unstepped schedule must be equal")
     rising = [period * (1 + k) for k in range(hold * len(levels) + 1)]
     windows, control = [], []
     for index, level in enumerate(levels):
@@ -271,14 +277,15 @@ def _pump_run(setup, rising, skews, control, stop, save, header, name, fb_edge=N
 
 
 def _offset_run(setup, levels, skews, save, header, name, fb_edge, delay, hold=HOLD_CYCLES,
-                counted=COUNTED_CYCLES):
+                counted=COUNTED_CYCLES, stepped=True):
     """Run the offset schedule with one fb skew a level, and return its windows and waves."""
-    rising, control, windows = offset_schedule(levels, hold=hold, counted=counted)
+    rising, control, windows = offset_schedule(levels, hold=hold, counted=counted, stepped=stepped)
     stop = windows[-1][1] + PERIOD / 4
     return windows, _pump_run(setup, rising, skews, control, stop, save, header, name, fb_edge, delay, hold)
 
 
-def charge_offset(setup, levels, up_current, header=None, name="pump_offset", fb_edge=None, delay=0.0):
+def charge_offset(setup, levels, up_current, header=None, name="pump_offset", fb_edge=None, delay=0.0,
+                  hold=HOLD_CYCLES):
     """Net pump charge a cycle at zero phase error, at each vctrl level.
 
     Returns a list of dicts with the level, the charge in C (positive into
@@ -287,7 +294,7 @@ def charge_offset(setup, levels, up_current, header=None, name="pump_offset", fb
     removed from the charge with the up current.
     """
     windows, waves = _offset_run(setup, levels, [0.0] * len(levels), ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vctrl)"],
-                                 header, name, fb_edge, delay)
+                                 header, name, fb_edge, delay, hold)
     time = waves["time"]
 
     half = setup.vdd / 2
@@ -321,22 +328,26 @@ def skew_charges(setup, level, skews, header=None, name="pump_skews", fb_edge=No
 
     Each skew holds for hold cycles, as a level of charge_offset does unless
     told otherwise, after settle more levels at the first skew, and the skew
-    that counts is the one measured at the detector's inputs. Returns a list
-    of dicts with the measured skew in s and the charge in C a cycle (positive
+    that counts is the one measured at the detector's inputs. vctrl never
+    steps, so a skew may count every cycle it holds, and with one cycle a skew
+    the count is the first edge after the skew's change. Returns a list of
+    dicts with the measured skew in s and the charge in C a cycle (positive
     into vctrl), one for each of skews.
     """
     if settle < 0 or not skews:
         raise PumpError("need skews and no negative count of settling levels")
+    if hold == 1 and settle < 1:
+        raise PumpError("one cycle a skew needs a settling level, because the first level holds no edge")
     skews = [skews[0]] * settle + list(skews)
     windows, waves = _offset_run(setup, [level] * len(skews), skews, ["v(ref)", "v(fb)", "i(vctrl)"],
-                                 header, name, fb_edge, delay, hold, counted)
+                                 header, name, fb_edge, delay, hold, counted, stepped=False)
     time = waves["time"]
 
     half = setup.vdd / 2
     ref_all = measure.edges(time, waves["v(ref)"], half, "rise")
     fb_all = measure.edges(time, waves["v(fb)"], half, "rise")
     results = []
-    for skew, (start, end) in zip(skews, windows):
+    for skew, (start, end) in zip(skews[settle:], windows[settle:]):
         ref = ref_all[(ref_all > start) & (ref_all < end)]
         fb = fb_all[(fb_all > start - PERIOD / 4) & (fb_all < end + PERIOD / 4)]
         if ref.size == 0 or fb.size < ref.size:
@@ -345,7 +356,7 @@ def skew_charges(setup, level, skews, header=None, name="pump_skews", fb_edge=No
         cycles = (end - start) / PERIOD
         results.append({"skew": float(np.mean(partners - ref)),
                         "charge": charge(time, waves["i(vctrl)"], start, end) / cycles})
-    return results[settle:]
+    return results
 
 
 def _skew_charge_arrays(skews, charges):

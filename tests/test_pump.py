@@ -230,3 +230,39 @@ def test_two_cycle_levels_count_an_edge_after_their_own_skew_change():
             assert counted[0] > changes[index - 1] + 20e-9 - 1e-12
         if index < len(changes):
             assert counted[0] < changes[index]
+
+
+def test_one_cycle_levels_count_the_first_edge_after_their_own_skew_change():
+    print("one-cycle skew levels on an unstepped schedule")
+    rising, control, windows = pump.offset_schedule([0.6] * 4, hold=1, counted=1, stepped=False)
+    text = pump.feedback(Supply, rising, [-50e-12, 10e-12, 90e-12, 30e-12], 100e-9, edge=130e-12, hold=1)
+    lead = next(line for line in text.splitlines() if line.startswith("Vlead"))
+    values = lead[lead.index("(") + 1:lead.rindex(")")].split()
+    changes = [float(word[:-1]) * 1e-9 for word in values[2::2][1::2]]
+    assert set(control.split()[1::2]) == {"0.60000"}
+    edges = np.array(rising)
+
+    # the first level holds no edge, so it can only settle
+    assert edges[(edges > windows[0][0]) & (edges < windows[0][1])].size == 0
+    for index, (start, end) in enumerate(windows[1:], 1):
+        counted = edges[(edges > start) & (edges < end)]
+        assert counted.size == 1
+        assert changes[index - 1] < counted[0] < changes[index - 1] + 20e-9
+        if index < len(changes):
+            assert counted[0] < changes[index]
+
+
+def test_unstepped_schedule_needs_one_level_and_stepped_one_more_cycle():
+    print("schedule guards")
+    with pytest.raises(pump.PumpError):
+        pump.offset_schedule([0.5, 0.6], hold=1, counted=1, stepped=False)
+    with pytest.raises(pump.PumpError):
+        pump.offset_schedule([0.6, 0.6], hold=1, counted=1)
+    with pytest.raises(pump.PumpError):
+        pump.offset_schedule([0.6, 0.6], hold=1, counted=2, stepped=False)
+
+
+def test_one_cycle_skews_without_a_settling_level_fail():
+    print("one-cycle skews with no settling level")
+    with pytest.raises(pump.PumpError):
+        pump.skew_charges(Supply, 0.6, [-10e-12, 10e-12], hold=1, counted=1, settle=0)
