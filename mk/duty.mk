@@ -1,0 +1,15 @@
+# duty buffer runs
+
+.PHONY: duty-trim duty-start
+
+# trim loop gain and ck duty from offset steps behind XRA, schematic
+duty-trim:
+	$(PYTHON) -m hopquad.duty trim --corner $(CORNER)
+
+# band 7 on the extracted ring from both rails of ckavg and from mid supply, ss and 125 C
+build/extracted/ring.spice: build/gds/ring.gds build/lvs/ring.sp circuits/duty_buffer.sp
+	$(SIGNOFF) extract signoff/ring.toml ring
+	@test -s $@ || { echo "duty-start: $@ was not written"; exit 1; }
+
+duty-start: build/extracted/ring.spice
+	$(PYTHON) -m hopquad.duty start --corner ss
