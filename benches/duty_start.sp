@@ -31,8 +31,8 @@ Vband1 band1 0 {vdd}
 Vband0 band0 0 {vdd}
 Vrstb rstb 0 {vdd}
 
-* ring kicked off balance, the trim averages where the run puts them
-.ic v(xring.a)={vdd} v(xring.ab)={0.5*vdd} v(xring.ckavg)={ckavg_start} v(xring.ckbavg)={ckbavg_start}
+* ring kicked off balance and the trim averages, each where the run puts them
+.ic v(xring.a)={a_start} v(xring.ab)={ab_start} v(xring.ckavg)={ckavg_start} v(xring.ckbavg)={ckbavg_start}
 .nodeset v(xbias.pb)={vdd-0.55}
 .option method=trap
 .options klu rshunt=1e12

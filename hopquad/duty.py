@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import iq, measure, spice
+from . import iq, measure, oscillator, retry, spice
 from .bench import BLOCK_FILES, ROOT
 
 TRIM_DECK = ROOT / "benches" / "duty_trim.sp"
@@ -47,11 +47,22 @@ def stepped_ring(text):
     return "\n".join(lines) + "\n"
 
 
-def deck(text, header, cells, params):
-    """A bench deck with the corner, the cells and its parameters below its title line."""
+def deck(text, header, cells, params, start=None, vdd=None):
+    """A bench deck with the corner, the cells and its parameters below its title line.
+
+    A start replaces the deck's xbias.pb nodeset and its solver options.
+    """
     lines = text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise DutyError("deck has no title line")
+    if start is not None:
+        seeds = [k for k, line in enumerate(lines) if line.lower().startswith(".nodeset v(xbias.pb)")]
+        options = [k for k, line in enumerate(lines) if line.lower().startswith(".options ")]
+        if len(seeds) != 1 or len(options) != 1:
+            raise DutyError(f"deck has {len(seeds)} xbias.pb nodesets and {len(options)} .options lines, "
+                            f"expected one each")
+        lines[seeds[0]] = start.nodesets(vdd)
+        lines[options[0]] = start.options
     values = " ".join(f"{name}={value:.6g}" for name, value in params.items())
     top = [lines[0], f".include {header}", f".include {cells}"]
     if values:
@@ -195,7 +206,9 @@ def run_trim(corner, rundir):
     runs, cpu = {}, 0.0
     for step in (-STEP_V, 0.0, STEP_V):
         name = f"trim_{round(1e3 * step):+d}mv"
-        log = spice.run(deck(TRIM_DECK.read_text(), header, cells, {"step": step}), rundir, name)
+        text = TRIM_DECK.read_text()
+        log = retry.run_deck(lambda start: deck(text, header, cells, {"step": step}, start, found.vdd),
+                             rundir, name, oscillator.STARTS, "duty-trim", ("trim.txt",))
         cpu += measure.run_stats(log)["cpu_s"]
         table = rundir / f"{name}.txt"
         (rundir / "trim.txt").replace(table)
@@ -217,16 +230,21 @@ def run_start(corner, rundir, netlist=EXTRACTED):
     cells = write_cells(rundir, [netlist, *circuit_files(AROUND)])
     vdd = found.vdd
     controls = sorted({*START_CONTROLS, round(vdd - 0.25, 5)})
-    starts = {"low": (0.0, vdd), "high": (vdd, 0.0), "mid": (vdd / 2, vdd / 2)}
+    # Kick the ring toward the clock state that rail averages hold, because against
+    # it the operating point fails and ngspice's transient start ran for many minutes.
+    starts = {"low": (vdd, vdd / 2, 0.0, vdd), "high": (vdd / 2, vdd, vdd, 0.0), "mid": (vdd, vdd / 2, vdd / 2, vdd / 2)}
     print(f"duty-start: corner {corner}, {vdd} V, {found.temp:g} C, band 7 at "
           f"{', '.join(f'{volts:g}' for volts in controls)} V, ring from {netlist}, in {rundir}", flush=True)
 
     points, cpu = {}, 0.0
     for control in controls:
-        for start, (average, average_b) in starts.items():
+        for start, (node_a, node_ab, average, average_b) in starts.items():
             name = f"start_{round(1000 * control):d}mv_{start}"
-            params = {"control": control, "ckavg_start": average, "ckbavg_start": average_b}
-            log = spice.run(deck(START_DECK.read_text(), header, cells, params), rundir, name)
+            params = {"control": control, "a_start": node_a, "ab_start": node_ab,
+                      "ckavg_start": average, "ckbavg_start": average_b}
+            text = START_DECK.read_text()
+            log = retry.run_deck(lambda start: deck(text, header, cells, params, start, vdd),
+                                 rundir, name, oscillator.STARTS, "duty-start", ("start.txt",))
             cpu += measure.run_stats(log)["cpu_s"]
             table = rundir / f"{name}.txt"
             (rundir / "start.txt").replace(table)
