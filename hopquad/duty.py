@@ -47,7 +47,7 @@ def stepped_ring(text):
     return "\n".join(lines) + "\n"
 
 
-def deck(text, header, cells, params, start=None, vdd=None):
+def deck(text, header, cells, params, start=None):
     """A bench deck with the corner, the cells and its parameters below its title line.
 
     A start replaces the deck's xbias.pb nodeset and its solver options.
@@ -61,7 +61,9 @@ def deck(text, header, cells, params, start=None, vdd=None):
         if len(seeds) != 1 or len(options) != 1:
             raise DutyError(f"deck has {len(seeds)} xbias.pb nodesets and {len(options)} .options lines, "
                             f"expected one each")
-        lines[seeds[0]] = start.nodesets(vdd)
+        # Keep the seed as an expression of vdd: on the extracted ring at ss the same
+        # seed written as a number (0.59 V) lost the operating point from a rail start.
+        lines[seeds[0]] = f".nodeset v(xbias.pb)={{vdd-{start.gate_drop:.2f}}}"
         lines[options[0]] = start.options
     values = " ".join(f"{name}={value:.6g}" for name, value in params.items())
     top = [lines[0], f".include {header}", f".include {cells}"]
@@ -207,7 +209,7 @@ def run_trim(corner, rundir):
     for step in (-STEP_V, 0.0, STEP_V):
         name = f"trim_{round(1e3 * step):+d}mv"
         text = TRIM_DECK.read_text()
-        log = retry.run_deck(lambda start: deck(text, header, cells, {"step": step}, start, found.vdd),
+        log = retry.run_deck(lambda start: deck(text, header, cells, {"step": step}, start),
                              rundir, name, oscillator.STARTS, "duty-trim", ("trim.txt",))
         cpu += measure.run_stats(log)["cpu_s"]
         table = rundir / f"{name}.txt"
@@ -243,7 +245,7 @@ def run_start(corner, rundir, netlist=EXTRACTED):
             params = {"control": control, "a_start": node_a, "ab_start": node_ab,
                       "ckavg_start": average, "ckbavg_start": average_b}
             text = START_DECK.read_text()
-            log = retry.run_deck(lambda start: deck(text, header, cells, params, start, vdd),
+            log = retry.run_deck(lambda start: deck(text, header, cells, params, start),
                                  rundir, name, oscillator.STARTS, "duty-start", ("start.txt",))
             cpu += measure.run_stats(log)["cpu_s"]
             table = rundir / f"{name}.txt"

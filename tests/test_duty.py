@@ -139,12 +139,12 @@ def test_start_verdict_catches_a_third_in_either_start():
 def test_deck_puts_the_corner_and_the_start_in():
     text = "* bench\nx1 a b c\n.nodeset v(xbias.pb)={vdd-0.55}\n.options klu rshunt=1e12\n.end\n"
     start = retry.Start(0.6, ".options klu")
-    found = duty.deck(text, "h.spice", "c.spice", {"step": 0.06}, start, 1.2)
+    found = duty.deck(text, "h.spice", "c.spice", {"step": 0.06}, start)
     lines = found.splitlines()
     assert lines[:4] == ["* bench", ".include h.spice", ".include c.spice", ".param step=0.06"]
-    assert ".nodeset v(xbias.pb)=0.60000" in lines
+    assert ".nodeset v(xbias.pb)={vdd-0.60}" in lines
     assert ".options klu" in lines and ".options klu rshunt=1e12" not in lines
     with pytest.raises(duty.DutyError):
-        duty.deck(text.replace(".nodeset v(xbias.pb)={vdd-0.55}\n", ""), "h", "c", {}, start, 1.2)
+        duty.deck(text.replace(".nodeset v(xbias.pb)={vdd-0.55}\n", ""), "h", "c", {}, start)
     with pytest.raises(duty.DutyError):
         duty.deck("x1 a b c\n", "h", "c", {})
