@@ -424,10 +424,10 @@ These were met while drawing the ring and its blocks, each found by `signoff run
 
 ## The drawn duty buffers ran at a third of the ring
 
-At ss and 125 °C the extracted ring in band 7 ran at 1009.5 to 1009.9 MHz at 0.85 V and 1017.8 to 1018.1 MHz at 0.89 V (vdd - 0.25 V), while `ck` ran at exactly a third, 336.5 to 336.6 and 339.3 to 339.4 MHz, from both rails of `ckavg` and from mid supply (`make duty-start` on commit 96092df, extracted ring with the schematic bias, V-I and `div2`). The cross pair between the buffers (XN8 and XP8, 2.96 and 4.48 µm) was 0.74 of the first inverter, so the two pairs formed a latch that the first inverters could flip only on every third edge of `mid` at that speed. The pair is now 0.35 of the first inverter (1.4 and 2.12 µm, four fingers each), and the same run on the circuits and layout of commit 6d0ddb9 reads `ck` within 0.06 % of the ring at all six points (1009.7 to 1010.0 MHz at 0.85 V, 1017.9 to 1018.2 MHz at 0.89 V). The weaker pair averages less of the two outputs' edges, so the schematic's `ck` duty moved from 49.96, 50.43 and 49.65 % to 50.53, 51.48 and 49.91 % at tt, ss and ff (band 3 at mid supply, the zero-step run of `make duty-trim`), and the trim's loop gain from 2.37, 2.24 and 2.75 to 2.35, 2.07 and 2.79. At ff the new zero-step run failed the bench's own settling check, its two half windows 0.054 % apart against 0.05 %.
+At ss and 125 °C the extracted ring in band 7 ran at 1009.5 to 1009.9 MHz at 0.85 V and 1017.8 to 1018.1 MHz at 0.89 V (vdd - 0.25 V), while `ck` ran at exactly a third, 336.5 to 336.6 and 339.3 to 339.4 MHz, from both rails of `ckavg` and from mid supply (`make duty-start` on commit 96092df, extracted ring with the schematic bias, V-I and `div2`). The cross pair between the buffers (XN8 and XP8, 2.96 and 4.48 µm) was 0.74 of the first inverter, so the two pairs formed a latch that the first inverters could flip only on every third edge of `mid` at that speed. The pair is now 0.35 of the first inverter (1.4 and 2.12 µm, four fingers each), and the same run on the circuits and layout of commit 6d0ddb9 reads `ck` within 0.06 % of the ring at all six points (1009.7 to 1010.0 MHz at 0.85 V, 1017.9 to 1018.2 MHz at 0.89 V). The weaker pair averages less of the two outputs' edges, so the schematic's `ck` duty moved from 49.96, 50.43 and 49.65 % to 50.53, 51.48 and 49.91 % at tt, ss and ff (band 3 at mid supply, the zero-step run of `make duty-trim`, on the circuits of commits 96092df and 6d0ddb9), and the trim's loop gain from 2.37, 2.24 and 2.74 to 2.35, 2.07 and 2.79. At ff the new zero-step run failed the bench's own settling check, its two half windows 0.054 % apart against 0.05 %.
 
 The narrower fingers left the drain strips of the drawn pair under the minimum Metal1 area (M1.d) and, at 0.3 µm, too close to the gate contacts (M1.b). The fingers are 0.35 and 0.53 µm, and a drain strip of a finger under 0.6 µm runs below its diffusion.
 
 ## The start runs lost their operating point
 
-Two faults stopped the first start runs on the extracted ring at ss. With the ring kicked against the clock state that rail averages hold (`ckavg` at vdd, `a` above `ab`), the operating point failed and ngspice's transient start ran for more than 18 CPU minutes before it was stopped. The ring is now kicked toward that state (`a` below `ab` when `ckavg` starts at vdd). The same deck with the `xbias.pb` nodeset written as 0.59 V instead of `{vdd-0.55}` also lost its operating point from the low rail, although both are the same value, and why is not known. The duty runs keep the seed as an expression of vdd. At ff and -40 °C the duty-trim deck, with the seed written as a number, found no operating point with KLU and the 1 TΩ shunts together, so it now walks the oscillator sweep's ladder of starts, where that run took KLU alone.
+Two faults stopped the first start runs on the extracted ring at ss. With the ring kicked against the clock state that rail averages hold (`ckavg` at vdd, `a` above `ab`), the operating point failed and ngspice's transient start ran for more than 18 CPU minutes before it was stopped. The ring is now kicked toward that state (`a` below `ab` when `ckavg` starts at vdd). The same deck with the `xbias.pb` nodeset written as 0.59 V instead of `{vdd-0.55}` also lost its operating point from the low rail, although both are the same value, and why is not known. The duty runs keep the seed as an expression of vdd. At ff and -40 °C the duty-trim deck found no operating point with KLU and the 1 TΩ shunts together in its -60 mV run on the old buffer, so it walks the oscillator sweep's ladder of starts, and the next start converged.
