@@ -97,6 +97,13 @@ def run_points(make_deck, rundir, run, count, starts, describe=None, what="sweep
             raise
         print(f"{what} {run}: {len(failed)} of {count} points found no operating point with "
               f"{starts[0].describe()}: " + ", ".join(describe(index) for index in failed), flush=True)
+
+        # A point before the failed one may have written its record from the
+        # transient start, and the log does not say which, so all run again.
+        if TRANSIENT_OP.search(log):
+            failed = list(range(count))
+            print(f"{what} {run}: the same run took ngspice's transient start, so all {count} "
+                  f"points run again alone", flush=True)
     else:
         if not TRANSIENT_OP.search(log):
             return log

@@ -151,6 +151,23 @@ def test_transient_start_reruns_every_point_alone(tmp_path):
         ("sweep_retry1", STARTS[1])]
 
 
+def test_failed_run_with_a_transient_start_reruns_the_points_that_wrote_records(tmp_path, capsys):
+    print("point 2 fails and the same run logs a transient start, so 0 and 1 run again too")
+    runner = FakeRunner({(2, STARTS[0])}, transient={("sweep", STARTS[0])})
+    run(tmp_path, runner)
+    assert [(name, points, start) for name, points, start in runner.calls] == [
+        ("sweep", [0, 1, 2], STARTS[0]), ("sweep_retry0", [0], STARTS[1]),
+        ("sweep_retry1", [1], STARTS[1]), ("sweep_retry2", [2], STARTS[1])]
+    assert "took ngspice's transient start, so all 3 points run again alone" in capsys.readouterr().out
+
+
+def test_transient_start_in_every_retry_fails_the_point_that_wrote_a_record(tmp_path):
+    transient = {("sweep", STARTS[0])} | {("sweep_retry0", start) for start in STARTS}
+    runner = FakeRunner({(1, STARTS[0])}, transient=transient)
+    with pytest.raises(spice.SpiceError, match="point 0 finds no operating point"):
+        run(tmp_path, runner, count=2)
+
+
 def test_clean_run_returns_its_log_without_retries(tmp_path):
     runner = FakeRunner()
     assert run(tmp_path, runner) == "rusage all\n"
