@@ -435,3 +435,72 @@ def step_difference_pct(times_a, offsets_a, times_b, offsets_b, step, period=20e
     if np.max(np.abs(time_a - time_b)) > period / 4:
         raise MeasureError("the two responses are not on the same reference grid")
     return float(np.max(np.abs(a - b)) / abs(step) * 100)
+
+
+# A ring of three differential stages holds a rising zero crossing of a - ab once
+# a cycle. The band keeps rounding noise on a stopped ring from counting as cycles.
+CYCLE_HYSTERESIS = 0.05
+
+
+def cycle_times(t, v, level, hysteresis, start, stop):
+    """Times between start and stop where v rises past level + hysteresis, each
+    after v has been below level - hysteresis, so one cycle counts once."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"time and value shapes differ: {t.shape} and {v.shape}")
+    if hysteresis <= 0:
+        raise MeasureError(f"hysteresis must be positive, not {hysteresis}")
+    if stop <= start:
+        raise MeasureError(f"window {start:.3e} to {stop:.3e} s is empty")
+    if t[0] > start or t[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"record from {t[0]:.3e} to {t[-1]:.3e} s does not hold "
+                           f"the window {start:.3e} to {stop:.3e} s")
+    inside = (t >= start) & (t <= stop)
+    t, v = t[inside], v[inside]
+    high = level + hysteresis
+
+    # mark the samples past either threshold and keep each low-to-high change
+    state = np.where(v >= high, 1, np.where(v <= level - hysteresis, -1, 0))
+    marked = np.flatnonzero(state)
+    if marked.size < 2:
+        return np.zeros(0)
+    rising = marked[1:][(state[marked[1:]] == 1) & (state[marked[:-1]] == -1)]
+
+    # interpolate the crossing of the upper threshold
+    fraction = (high - v[rising - 1]) / (v[rising] - v[rising - 1])
+    return t[rising - 1] + fraction * (t[rising] - t[rising - 1])
+
+
+def _rate(times):
+    return (times.size - 1) / (times[-1] - times[0]) if times.size >= 2 else 0.0
+
+
+def clock_against_ring(waves, vdd, start, stop, clock="v(ck)", ring=("v(xring.a)", "v(xring.ab)"),
+                       tolerance=1):
+    """Cycles of the clock and of the ring's differential node pair over one window.
+
+    waves is a wrdata table (read_table). Returns the two counts and rates in Hz,
+    and raises when a trace is missing or the counts differ by more than
+    tolerance cycles, as when the duty buffers hold the clock at a fraction of
+    the ring's rate.
+    """
+    missing = [name for name in (clock, *ring) if name not in waves]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} in the record, so the clock can't be "
+                           f"checked against the ring")
+    band = CYCLE_HYSTERESIS * vdd
+    clock_edges = cycle_times(waves["time"], waves[clock], 0.5 * vdd, band, start, stop)
+    positive, negative = (np.asarray(waves[name], float) for name in ring)
+    if positive.shape != negative.shape:
+        raise MeasureError(f"{ring[0]} and {ring[1]} shapes differ: {positive.shape} and {negative.shape}")
+    differential = positive - negative
+    ring_edges = cycle_times(waves["time"], differential, 0.0, band, start, stop)
+    found = {"clock_cycles": int(clock_edges.size), "ring_cycles": int(ring_edges.size),
+             "clock_hz": _rate(clock_edges), "ring_hz": _rate(ring_edges)}
+    if abs(found["clock_cycles"] - found["ring_cycles"]) > tolerance:
+        raise MeasureError(f"{clock} runs {found['clock_cycles']} cycles at {found['clock_hz'] / 1e6:.1f} MHz "
+                           f"and the ring {found['ring_cycles']} at {found['ring_hz'] / 1e6:.1f} MHz on "
+                           f"{ring[0]} - {ring[1]} between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
+                           f"more than {tolerance} apart")
+    return found

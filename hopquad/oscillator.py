@@ -62,8 +62,22 @@ LONG_RUN_NS = 40.0
 MEASURE_NS = 12.0
 SETTLED_TOLERANCE = 5e-4
 
+# A point with fewer than four cycles in its window also runs at the long length,
+# measured from the same 8 ns on, because the extracted ring at ss ran band 0 at
+# 0.25 V with only three cycles in the last 12 ns.
+SLOW_MEASURE_NS = LONG_RUN_NS - (RUN_NS - MEASURE_NS)
+
+# ck is checked against the ring's own cycles on a - ab, because the duty
+# buffers can hold ck at a third of the ring's rate (extracted ring, ss, 125 C).
+RING_NODES = ("v(xring.a)", "v(xring.ab)")
+SAVES = ("v(ck)",) + RING_NODES
+
 
 class UnsettledError(measure.MeasureError):
+    pass
+
+
+class ShortWindowError(measure.MeasureError):
     pass
 
 
@@ -92,11 +106,12 @@ RETRIES = STARTS[1:]
 
 
 def deck(setup, points, prefix, header=None, run_ns=RUN_NS, options=OPTIONS, gate_drop=BIAS_GATE_DROP,
-         chain=CHAIN, fields=None):
+         chain=CHAIN, fields=None, averages=(0.5, 0.5)):
     """One ngspice run with a transient of run_ns for each (band, vctrl) point.
 
     chain is the circuit text around the ring, with the source levels and any
-    fields of its own as format fields.
+    fields of its own as format fields. averages are the starting levels of the
+    duty trim's ckavg and ckbavg, as shares of vdd.
     """
     if not points:
         raise ValueError("no points to sweep")
@@ -104,13 +119,15 @@ def deck(setup, points, prefix, header=None, run_ns=RUN_NS, options=OPTIONS, gat
     values = {name: f"{level:.5f}" for name, level in first.items()}
     values["vdd"] = setup.vdd
     values.update(fields or {})
-    # Hold the duty trim's averages at mid supply, because with the ring held
-    # the clocks sit at the rails and the trim's loop then stops the operating point.
+    # Hold the duty trim's averages, at mid supply unless a start from a rail is
+    # wanted, because with the ring held the clocks sit at the rails and the
+    # trim's loop then stops the operating point.
+    ckavg, ckbavg = (share * setup.vdd for share in averages)
     lines = ["* oscillator sweep", setup.includes(header), chain.format(**values),
              f".ic v(xring.a)={setup.vdd:.5f} v(xring.ab)={0.5 * setup.vdd:.5f} "
-             f"v(xring.ckavg)={0.5 * setup.vdd:.5f} v(xring.ckbavg)={0.5 * setup.vdd:.5f}",
+             f"v(xring.ckavg)={ckavg:.5f} v(xring.ckbavg)={ckbavg:.5f}",
              f".nodeset v(xbias.pb)={setup.vdd - gate_drop:.5f}",
-             ".option method=trap", options, ".save v(ck)", ".control",
+             ".option method=trap", options, ".save " + " ".join(SAVES), ".control",
              "set wr_singlescale", "set wr_vecnames"]
 
     # step the sources, then run each point from its own operating point
@@ -118,7 +135,7 @@ def deck(setup, points, prefix, header=None, run_ns=RUN_NS, options=OPTIONS, gat
         for name, level in controls(point, setup.vdd).items():
             lines.append(f"alter v{name} dc = {level:.5f}")
         lines.append(f"tran {STEP_PS:g}p {run_ns:g}n 0 {STEP_PS:g}p")
-        lines.append(f"wrdata {prefix}_{index}.txt v(ck)")
+        lines.append(f"wrdata {prefix}_{index}.txt " + " ".join(SAVES))
         lines.append(f"echo point {index} band {point[0]} vctrl {point[1]:.5f} done")
     lines += ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -171,8 +188,8 @@ def settled_frequency(time, ck, vdd, start, stop, tolerance=SETTLED_TOLERANCE):
     cycles = len(rising) - 1
     half = cycles // 2
     if half < 2:
-        raise measure.MeasureError(f"{max(cycles, 0)} cycles of full swing in the window, "
-                                   f"need 4 to compare its halves")
+        raise ShortWindowError(f"{max(cycles, 0)} cycles of full swing in the window, "
+                               f"need 4 to compare its halves")
     first = half / (rising[half] - rising[0])
     second = half / (rising[-1] - rising[-1 - half])
     difference = second / first - 1
@@ -182,63 +199,89 @@ def settled_frequency(time, ck, vdd, start, stop, tolerance=SETTLED_TOLERANCE):
     return cycles / (rising[-1] - rising[0]), difference
 
 
-def read_points(setup, points, name, run_ns):
-    """Settled frequencies of a run's points, and the (index, message) of each that is not."""
+def read_points(setup, points, name, run_ns, measure_ns=MEASURE_NS, report_clocks=False):
+    """Settled frequencies of a run's points, with the (index, message) of each that
+    is unsettled and of each with too few cycles in its window.
+
+    Every point's ck must follow the ring's own cycles over the window, or the
+    run fails. With report_clocks each point's two rates are printed.
+    """
     stop = run_ns * 1e-9
-    found, unsettled = {}, {}
-    for index in range(len(points)):
+    start = stop - measure_ns * 1e-9
+    found, unsettled, short = {}, {}, {}
+    for index, point in enumerate(points):
         table = measure.read_table(setup.dir / f"{name}_{index}.txt")
         try:
-            found[index] = settled_frequency(table["time"], table["v(ck)"], setup.vdd,
-                                             stop - MEASURE_NS * 1e-9, stop)
+            clocks = measure.clock_against_ring(table, setup.vdd, start, stop, ring=RING_NODES)
+        except measure.MeasureError as exc:
+            raise measure.MeasureError(f"{name}, {describe(point)}: {exc}") from None
+        if report_clocks:
+            print(f"sweep {name}: {describe(point)}, ring {clocks['ring_hz'] / 1e6:.1f} MHz and ck "
+                  f"{clocks['clock_hz'] / 1e6:.1f} MHz ({clocks['ring_cycles']} and "
+                  f"{clocks['clock_cycles']} cycles from {start * 1e9:g} to {stop * 1e9:g} ns)", flush=True)
+        try:
+            found[index] = settled_frequency(table["time"], table["v(ck)"], setup.vdd, start, stop)
         except UnsettledError as exc:
             unsettled[index] = str(exc)
-    return found, unsettled
+        except ShortWindowError as exc:
+            short[index] = str(exc)
+    return found, unsettled, short
 
 
 def describe(point):
     return f"band {point[0]} at {point[1]:.5f} V"
 
 
-def run_points(setup, points, run, header, run_ns, chain=CHAIN, fields=None):
+def run_points(setup, points, run, header, run_ns, chain=CHAIN, fields=None, averages=(0.5, 0.5)):
     """Run the points in one process, then each whose operating point failed alone
     under the later starts of STARTS (see hopquad.retry.run_points)."""
     def make_deck(indices, name, begin):
         return deck(setup, [points[index] for index in indices], name, header, run_ns, begin.options,
-                    begin.gate_drop, chain, fields)
+                    begin.gate_drop, chain, fields, averages)
 
     return retry.run_points(make_deck, setup.dir, run, len(points), STARTS,
                             lambda index: describe(points[index]), "sweep")
 
 
-def sweep(setup, points, name, header=None, chain=CHAIN, fields=None):
+def sweep(setup, points, name, header=None, chain=CHAIN, fields=None, averages=(0.5, 0.5),
+          report_clocks=False):
     """Settled frequencies in Hz of the (band, vctrl) points, in order.
 
     Points run for RUN_NS, and those whose half windows disagree run again for
-    LONG_RUN_NS. A point still unsettled then fails the sweep.
+    LONG_RUN_NS, as do those with too few cycles in the window, which are then
+    measured over SLOW_MEASURE_NS. A point still unsettled or short of cycles
+    then fails the sweep. averages and report_clocks go to deck and read_points.
     """
-    runs = [(name, list(range(len(points))), RUN_NS)]
+    runs = [(name, list(range(len(points))), RUN_NS, MEASURE_NS)]
     found, log = {}, ""
     while runs:
-        run, indices, run_ns = runs.pop(0)
+        run, indices, run_ns, measure_ns = runs.pop(0)
         subset = [points[index] for index in indices]
         for index in range(len(subset)):
             (setup.dir / f"{run}_{index}.txt").unlink(missing_ok=True)
-        log = run_points(setup, subset, run, header, run_ns, chain, fields)
-        read, unsettled = read_points(setup, subset, run, run_ns)
+        log = run_points(setup, subset, run, header, run_ns, chain, fields, averages)
+        read, unsettled, short = read_points(setup, subset, run, run_ns, measure_ns, report_clocks)
         found.update({indices[index]: value for index, value in read.items()})
-        if not unsettled:
+        if not unsettled and not short:
             continue
+
+        # run the late and the slow points again at the long length
         if run_ns < LONG_RUN_NS:
-            late = [indices[index] for index in sorted(unsettled)]
-            print(f"sweep {name}: {len(late)} of {len(subset)} points unsettled at {run_ns:g} ns, "
-                  f"running them for {LONG_RUN_NS:g} ns: " + ", ".join(describe(points[k]) for k in late),
-                  flush=True)
-            runs.append((f"{name}_long", late, LONG_RUN_NS))
+            for late, what, suffix, window in ((unsettled, "unsettled", "long", MEASURE_NS),
+                                               (short, "short of cycles", "slow", SLOW_MEASURE_NS)):
+                if not late:
+                    continue
+                again = [indices[index] for index in sorted(late)]
+                print(f"sweep {name}: {len(again)} of {len(subset)} points {what} at {run_ns:g} ns, "
+                      f"running them for {LONG_RUN_NS:g} ns and measuring the last {window:g} ns: "
+                      + ", ".join(describe(points[k]) for k in again), flush=True)
+                runs.append((f"{name}_{suffix}", again, LONG_RUN_NS, window))
             continue
         lines = [f"point {indices[index]} ({describe(subset[index])}): {message}"
-                 for index, message in sorted(unsettled.items())]
-        raise UnsettledError(f"sweep {name}: the ring has not settled after {run_ns:g} ns\n" + "\n".join(lines))
+                 for index, message in sorted({**unsettled, **short}.items())]
+        error = UnsettledError if unsettled else ShortWindowError
+        raise error(f"sweep {name}: the ring has not settled or shows too few cycles after "
+                    f"{run_ns:g} ns, measured over its last {measure_ns:g} ns\n" + "\n".join(lines))
 
     # report the settling margin
     spread = max(range(len(points)), key=lambda k: abs(found[k][1]))

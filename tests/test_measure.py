@@ -11,7 +11,7 @@ from hopquad.measure import (MeasureError, check_record, edges, edges_between, f
                              lock_figures, lock_verdict, offset_near, pair_offsets, read_table,
                              run_stats, settling_time, spur_dbc, spur_dbc_hann, step_difference_pct,
                              supply_power_mw, initial_solution)
-from hopquad import spice
+from hopquad import measure, spice
 
 CASES = Path(__file__).parent / "cases"
 LOG = CASES / "rc_wrdata.log"
@@ -611,3 +611,78 @@ def test_initial_solution_empty_table():
     end = text.index("No. of Data Rows")
     with pytest.raises(MeasureError):
         initial_solution(text[:start] + "\n" + text[end:])
+
+
+# ck counted against the ring's own cycles
+
+def ring_waves(ring_hz, clock_hz, stop=20e-9, vdd=1.2, step=5e-12):
+    """ck at clock_hz between the rails, and a, ab swinging 0.3 V about 0.6 V at ring_hz."""
+    time = np.arange(0, stop + step / 2, step)
+    ring = 0.3 * np.sin(2 * np.pi * ring_hz * time)
+    ck = vdd * np.clip(0.5 + np.sin(2 * np.pi * clock_hz * time), 0.0, 1.0)
+    return {"time": time, "v(ck)": ck, "v(xring.a)": 0.6 + ring, "v(xring.ab)": 0.6 - ring}
+
+
+def test_clock_at_the_ring_rate_passes_with_both_rates():
+    found = measure.clock_against_ring(ring_waves(900e6, 900e6), 1.2, 8e-9, 20e-9)
+    assert found["ring_cycles"] == found["clock_cycles"] == 10
+    assert found["ring_hz"] == pytest.approx(900e6, rel=1e-4)
+    assert found["clock_hz"] == pytest.approx(900e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("ring_hz, clock_hz", [(1017.6e6, 339.2e6), (1017.6e6, 508.8e6), (339.2e6, 1017.6e6)])
+def test_clock_at_a_fraction_or_a_multiple_of_the_ring_fails_and_names_both(ring_hz, clock_hz):
+    with pytest.raises(measure.MeasureError, match=rf"at {clock_hz / 1e6:.1f} MHz and the ring \d+ at "
+                                                   rf"{ring_hz / 1e6:.1f} MHz"):
+        measure.clock_against_ring(ring_waves(ring_hz, clock_hz), 1.2, 8e-9, 20e-9)
+
+
+def test_one_cycle_apart_passes_and_two_fail():
+    # from 8 to 20 ns a clock at 1 GHz counts 11 cycles, a ring at 1041.7 MHz 12 and at 1125 MHz 13
+    found = measure.clock_against_ring(ring_waves(1041.7e6, 1000e6), 1.2, 8e-9, 20e-9)
+    assert (found["clock_cycles"], found["ring_cycles"]) == (11, 12)
+    with pytest.raises(measure.MeasureError, match="11 cycles at 1000.0 MHz and the ring 13 at 1125.0 MHz"):
+        measure.clock_against_ring(ring_waves(1125e6, 1000e6), 1.2, 8e-9, 20e-9)
+
+
+def test_ring_running_under_a_stopped_clock_fails():
+    waves = ring_waves(900e6, 900e6)
+    waves["v(ck)"] = np.full_like(waves["time"], 1.2)
+    with pytest.raises(measure.MeasureError, match="0 cycles at 0.0 MHz"):
+        measure.clock_against_ring(waves, 1.2, 8e-9, 20e-9)
+
+
+def test_stopped_ring_and_clock_agree_and_noise_does_not_count():
+    waves = ring_waves(900e6, 900e6)
+    quiet = 0.6 + 0.02 * np.sin(2 * np.pi * 5e9 * waves["time"])
+    waves.update({"v(ck)": quiet, "v(xring.a)": quiet, "v(xring.ab)": np.full_like(quiet, 0.6)})
+    found = measure.clock_against_ring(waves, 1.2, 8e-9, 20e-9)
+    assert found["clock_cycles"] == found["ring_cycles"] == 0
+
+
+@pytest.mark.parametrize("name", ["v(xring.a)", "v(xring.ab)", "v(ck)"])
+def test_missing_trace_fails(name):
+    waves = ring_waves(900e6, 900e6)
+    del waves[name]
+    with pytest.raises(measure.MeasureError, match=rf"no v\({name[2:-1]}\)"):
+        measure.clock_against_ring(waves, 1.2, 8e-9, 20e-9)
+
+
+def test_garbled_or_short_record_fails():
+    waves = ring_waves(900e6, 900e6)
+    waves["v(xring.a)"] = waves["v(xring.a)"][:-3]
+    with pytest.raises(measure.MeasureError, match="shapes differ"):
+        measure.clock_against_ring(waves, 1.2, 8e-9, 20e-9)
+    with pytest.raises(measure.MeasureError, match="does not hold"):
+        measure.clock_against_ring(ring_waves(900e6, 900e6, stop=15e-9), 1.2, 8e-9, 20e-9)
+
+
+def test_cycle_times_count_a_swapped_edge_once_a_cycle():
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = np.sin(2 * np.pi * 1e9 * time)
+    rising = measure.cycle_times(time, wave, 0.0, 0.05, 0.0, 10e-9 - 1e-12)
+    falling = measure.cycle_times(time, -wave, 0.0, 0.05, 0.0, 10e-9 - 1e-12)
+    # the first rise has no low before it in the window
+    assert (rising.size, falling.size) == (9, 10)
+    assert rising[0] == pytest.approx(1.008e-9, abs=2e-12)
+    assert np.all(np.abs(falling[1:] - rising - 0.5e-9) < 2e-12)

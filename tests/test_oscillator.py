@@ -67,7 +67,7 @@ def test_deck_runs_each_point_once_in_order():
         assert alters["vband2"] == pytest.approx(1.2 * (band >> 2 & 1))
         assert alters["vband1"] == pytest.approx(1.2 * (band >> 1 & 1))
         assert alters["vband0"] == pytest.approx(1.2 * (band & 1))
-        assert text[at + 1] == f"wrdata sweep_{index}.txt v(ck)"
+        assert text[at + 1] == f"wrdata sweep_{index}.txt v(ck) v(xring.a) v(xring.ab)"
 
 
 def test_deck_without_points_fails():
@@ -135,6 +135,13 @@ def test_too_few_cycles_fail_rather_than_read_zero():
 
 # the sweep's reruns and failures, on tables written in place of ngspice
 
+def write_table(path, time, ck, ring=None, vdd=1.2):
+    """wrdata table of ck and the ring's a and ab, the ring at ck's rate unless ring is given."""
+    ring = ck if ring is None else ring
+    rows = "\n".join(f"{t:.6e} {v:.6e} {a:.6e} {vdd - a:.6e}" for t, v, a in zip(time, ck, ring))
+    path.write_text("time v(ck) v(xring.a) v(xring.ab)\n" + rows + "\n")
+
+
 class TableSetup(FakeSetup):
     def __init__(self, folder):
         self.dir = folder
@@ -151,8 +158,7 @@ def fake_ngspice(monkeypatch, speeds, calls):
         calls.append((name, run_ns, points))
         for index, volts in enumerate(points):
             time, ck = clock(speeds[(volts, run_ns)], run_ns * 1e-9, step=5e-12)
-            rows = "\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(time, ck))
-            (folder / f"{name}_{index}.txt").write_text("time v(ck)\n" + rows + "\n")
+            write_table(folder / f"{name}_{index}.txt", time, ck)
         return "rusage all\n"
     monkeypatch.setattr(oscillator.spice, "run", run)
 
@@ -216,8 +222,7 @@ def flaky_ngspice(monkeypatch, fails, calls, error=OP_LINES, nodesets=None):
                 failed = True
                 continue
             time, ck = clock([900e6 * volts / 0.4], 30e-9, step=5e-12)
-            rows = "\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(time, ck))
-            (folder / f"{name}_{index}.txt").write_text("time v(ck)\n" + rows + "\n")
+            write_table(folder / f"{name}_{index}.txt", time, ck)
         log = error if failed else "rusage all\n"
         (folder / f"{name}.log").write_text(log)
         if failed:
@@ -288,8 +293,7 @@ def transient_start_ngspice(monkeypatch, calls, starts):
         calls.append((name, options, points))
         for index, volts in enumerate(points):
             time, ck = clock([900e6 * volts / 0.4], 30e-9, step=5e-12)
-            rows = "\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(time, ck))
-            (folder / f"{name}_{index}.txt").write_text("time v(ck)\n" + rows + "\n")
+            write_table(folder / f"{name}_{index}.txt", time, ck)
         log = (TRANSIENT_START if (name, options) in starts else "") + "rusage all\n"
         (folder / f"{name}.log").write_text(log)
         return log
@@ -322,3 +326,67 @@ def test_point_that_only_finds_the_transient_start_fails(tmp_path, monkeypatch):
     transient_start_ngspice(monkeypatch, calls, starts)
     with pytest.raises(oscillator.spice.SpiceError, match="band 5 at 0.40000 V finds no operating point"):
         oscillator.sweep(TableSetup(tmp_path), [(5, 0.4)], "sweep")
+
+
+# slow points and ck against the ring
+
+def test_point_short_of_cycles_runs_long_and_is_measured_from_8_ns(tmp_path, monkeypatch, capsys):
+    print("a 300 MHz point has three cycles in 12 ns, so it runs 40 ns and reads 8 to 40 ns")
+    calls = []
+    fake_ngspice(monkeypatch, {(0.4, 20.0): [900e6], (0.25, 20.0): [300e6], (0.25, 40.0): [300e6]}, calls)
+    freqs, _ = oscillator.sweep(TableSetup(tmp_path), [(1, 0.4), (0, 0.25)], "sweep")
+    assert [call[:3] for call in calls] == [("sweep", 20.0, [0.4, 0.25]), ("sweep_slow", 40.0, [0.25])]
+    assert freqs == [pytest.approx(900e6, rel=5e-5), pytest.approx(300e6, rel=5e-5)]
+    assert "short of cycles at 20 ns, running them for 40 ns and measuring the last 32 ns" in capsys.readouterr().out
+
+
+def test_point_still_short_of_cycles_at_the_long_length_fails_clearly(tmp_path, monkeypatch):
+    calls = []
+    fake_ngspice(monkeypatch, {(0.25, 20.0): [100e6], (0.25, 40.0): [100e6]}, calls)
+    with pytest.raises(oscillator.ShortWindowError, match=r"band 0 at 0.25000 V\): \d cycles of full swing"):
+        oscillator.sweep(TableSetup(tmp_path), [(0, 0.25)], "sweep")
+    assert len(calls) == 2
+
+
+def ring_and_clock_ngspice(monkeypatch, ring_hz, ck_hz):
+    def run(text, folder, name):
+        time, ring = clock([ring_hz], 20e-9, step=5e-12)
+        _, ck = clock([ck_hz], 20e-9, step=5e-12)
+        write_table(folder / f"{name}_0.txt", time, ck, ring)
+        return "rusage all\n"
+    monkeypatch.setattr(oscillator.spice, "run", run)
+
+
+@pytest.mark.parametrize("ck_hz", [1017.6e6 / 3, 1017.6e6 / 2])
+def test_sweep_fails_when_ck_runs_below_the_ring_and_names_both(tmp_path, monkeypatch, ck_hz):
+    ring_and_clock_ngspice(monkeypatch, 1017.6e6, ck_hz)
+    with pytest.raises(measure.MeasureError, match=rf"band 7 at 0.89000 V.* at {ck_hz / 1e6:.1f} MHz.* at 1017\.6 MHz"):
+        oscillator.sweep(TableSetup(tmp_path), [(7, 0.89)], "sweep")
+
+
+def test_sweep_reports_ring_and_ck_when_asked(tmp_path, monkeypatch, capsys):
+    ring_and_clock_ngspice(monkeypatch, 1017.6e6, 1017.6e6)
+    (freq,), _ = oscillator.sweep(TableSetup(tmp_path), [(7, 0.89)], "rail", report_clocks=True)
+    assert freq == pytest.approx(1017.6e6, rel=5e-5)
+    assert "band 7 at 0.89000 V, ring 1017.6 MHz and ck 1017.6 MHz" in capsys.readouterr().out
+
+
+def test_sweep_fails_on_a_record_without_the_ring(tmp_path, monkeypatch):
+    def run(text, folder, name):
+        time, ck = clock([900e6], 20e-9, step=5e-12)
+        rows = "\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(time, ck))
+        (folder / f"{name}_0.txt").write_text("time v(ck)\n" + rows + "\n")
+        return "rusage all\n"
+    monkeypatch.setattr(oscillator.spice, "run", run)
+    with pytest.raises(measure.MeasureError, match=r"no v\(xring.a\), v\(xring.ab\)"):
+        oscillator.sweep(TableSetup(tmp_path), [(1, 0.4)], "sweep")
+
+
+@pytest.mark.parametrize("averages, levels", [((0.5, 0.5), "0.60000 0.60000"), ((0.0, 1.0), "0.00000 1.20000"),
+                                              ((1.0, 0.0), "1.20000 0.00000")])
+def test_deck_starts_the_averages_where_asked(averages, levels):
+    text = oscillator.deck(FakeSetup(), [(7, 0.95)], "rail", averages=averages)
+    ic = next(line for line in text.splitlines() if line.startswith(".ic"))
+    ckavg, ckbavg = levels.split()
+    assert f"v(xring.ckavg)={ckavg} v(xring.ckbavg)={ckbavg}" in ic
+    assert ".save v(ck) v(xring.a) v(xring.ab)" in text.splitlines()

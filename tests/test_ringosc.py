@@ -37,8 +37,53 @@ def test_an_unknown_block_fails(tmp_path):
         bench.with_schematics(setup, ("nokit_block",))
 
 
-def test_control_points_span_the_range_and_its_middle():
-    print("three points: 0.25 V, mid supply, 0.25 V below vdd")
+def test_control_points_are_the_two_ends_of_the_range():
+    print("two points: 0.25 V and 0.25 V below vdd")
     from hopquad import ringosc
-    assert ringosc.control_points(1.2) == [0.25, 0.6, 0.95]
-    assert ringosc.control_points(1.14) == [0.25, 0.57, 0.89]
+    assert ringosc.control_points(1.2) == [0.25, 0.95]
+    assert ringosc.control_points(1.14) == [0.25, 0.89]
+
+
+def test_two_points_a_band_still_give_tuning_and_coverage():
+    from hopquad import bandplan
+    curves = {0: ([0.25, 0.95], [600e6, 850e6]), 1: ([0.25, 0.95], [820e6, 1050e6]),
+              2: ([0.25, 0.95], [900e6, 0.0])}
+    assert bandplan.tunes(*curves[0]) and bandplan.tunes(*curves[1])
+    assert not bandplan.tunes(*curves[2])
+    assert not bandplan.tunes([0.25, 0.95], [900e6, 880e6])
+    spans = bandplan.ranges(curves)
+    assert bandplan.coverage_pct([spans[0], spans[1]], 800e6, 1000e6) == pytest.approx(100.0)
+    assert bandplan.coverage_pct([spans[0]], 800e6, 1000e6) == pytest.approx(25.0)
+
+
+class RailSetup:
+    vdd = 1.2
+
+
+def fake_rail_sweep(monkeypatch, fail, calls):
+    from hopquad import measure, ringosc
+
+    def sweep(setup, points, name, averages, report_clocks):
+        calls.append((name, points, averages, report_clocks))
+        if name in fail:
+            raise measure.MeasureError(f"{name}: v(ck) runs 4 cycles at 339.2 MHz and the ring 12 at 1017.6 MHz")
+        return [1017.6e6], ""
+    monkeypatch.setattr(ringosc.oscillator, "sweep", sweep)
+    return ringosc
+
+
+def test_rail_starts_run_the_top_band_from_each_rail(monkeypatch, capsys):
+    calls = []
+    ringosc = fake_rail_sweep(monkeypatch, set(), calls)
+    assert ringosc.rail_starts(RailSetup(), 0.95)
+    assert calls == [("ckavg_low", [(7, 0.95)], (0.0, 1.0), True), ("ckavg_high", [(7, 0.95)], (1.0, 0.0), True)]
+    assert "ckavg_high: ck settles at 1017.6 MHz" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("fail", ["ckavg_low", "ckavg_high"])
+def test_a_rail_start_with_ck_off_the_ring_fails_and_prints_both(monkeypatch, capsys, fail):
+    calls = []
+    ringosc = fake_rail_sweep(monkeypatch, {fail}, calls)
+    assert not ringosc.rail_starts(RailSetup(), 0.95)
+    assert len(calls) == 2
+    assert "339.2 MHz and the ring 12 at 1017.6 MHz" in capsys.readouterr().out
