@@ -51,7 +51,11 @@ TABLE_TOLERANCE = 0.002
 CHAIN = Path(__file__).resolve().parent.parent / "benches" / "iq.sp"
 SOURCES = ("control", "band2", "band1", "band0", "nsel1", "nsel0")
 
-WAVES = ["v(ck)", "v(ckb)", "v(out_i)", "v(out_ib)", "v(out_q)", "v(out_qb)", "v(threshold)"]
+# Every run counts the ring's own cycles on a - ab beside ck, because the duty
+# buffers can hold ck at a third of the ring's rate (extracted ring, ss, 125 C).
+RING = ("v(xring.a)", "v(xring.ab)")
+PROBE_WAVES = ["v(ck)", *RING]
+WAVES = ["v(ck)", "v(ckb)", "v(out_i)", "v(out_ib)", "v(out_q)", "v(out_qb)", "v(threshold)", *RING]
 
 # serializer phases in sampling order, 0, 90, 180 and 270 degrees
 SERIALIZER = ("v(out_i)", "v(out_q)", "v(out_ib)", "v(out_qb)")
@@ -407,6 +411,7 @@ def probe_frequencies(records, points, vdd):
         try:
             freqs.append(frequency(waves["time"], waves["v(ck)"], vdd / 2, PROBE_SETTLE,
                                    probe_stop(), PROBE_PERIODS))
+            measure.clock_against_ring(waves, vdd, PROBE_SETTLE, probe_stop(), ring=RING)
         except measure.MeasureError as exc:
             raise BenchError(f"band {band} at {volts:.3f} V gives no frequency: {exc}") from None
     return freqs
@@ -416,7 +421,7 @@ def probe(setup, points, name):
     """Frequencies of ck at the (band, vctrl, N) points, each from its own operating point."""
     runs = [(band, volts, n, probe_stop()) for band, volts, n in points]
     try:
-        records, cpu = simulate(setup, runs, PROBE_STEP, name, ["v(ck)"])
+        records, cpu = simulate(setup, runs, PROBE_STEP, name, PROBE_WAVES)
     except measure.MeasureError as exc:
         raise BenchError(f"{name} probe: {exc}") from None
     return probe_frequencies(records, points, setup.vdd), cpu
@@ -482,6 +487,10 @@ def measure_point(waves, point, vdd):
     missing = [name for name in SERIALIZER if name not in waves]
     if missing:
         raise measure.MeasureError(f"no {', '.join(missing)} in the record")
+    try:
+        measure.clock_against_ring(waves, vdd, start, stop, ring=RING)
+    except measure.MeasureError as exc:
+        raise measure.MeasureError(f"N = {n}, band {band} at {volts:.4f} V: {exc}") from None
     level = threshold(waves, vdd, start, stop)
     found = serializer_figures(t, [waves[name] for name in SERIALIZER], level, start, stop,
                                measured_cycles(n))

@@ -576,6 +576,23 @@ def check_step(report, name, measured, wanted):
     return True
 
 
+# ck is checked against the ring's own cycles on a - ab, because the duty buffers
+# can hold ck at a third of the ring's rate (extracted ring, ss, 125 C).
+RING_NODES = ("v(xtop.xring.a)", "v(xtop.xring.ab)")
+
+
+def check_ck_against_ring(report, waves, vdd, start, stop, what):
+    """Cycles of ck and of the ring over one window; a difference of more than one fails."""
+    found = report.attempt(f"{what}, ck against the ring", lambda: measure.clock_against_ring(
+        waves, vdd, start, stop, clock="v(xtop.ck)", ring=RING_NODES))
+    if found is None:
+        return False
+    print(f"loop: {what}: ck {found['clock_hz'] / 1e6:.3f} MHz and the ring {found['ring_hz'] / 1e6:.3f} MHz "
+          f"on a - ab, {found['clock_cycles']} and {found['ring_cycles']} cycles from "
+          f"{start * 1e9:.1f} to {stop * 1e9:.1f} ns", flush=True)
+    return True
+
+
 def check_ring_cycles(report, counts, n):
     """Every fb cycle holds exactly N ring cycles."""
     counts = np.asarray(counts)
@@ -630,7 +647,7 @@ def run_whole(setup, band, n, vlock, stop, report):
     # main run with the stepped reference
     stim = aligned(setup, make_deck, STEP, stop, "whole")
     anchor = stim.first_pumped
-    save = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(xtop.vctrl)", "v(vdd)", "i(vsupply)"]
+    save = ["v(ref)", "v(fb)", "v(xtop.ck)", *RING_NODES, "v(xtop.vctrl)", "v(vdd)", "i(vsupply)"]
     deck = make_deck(stim.rising, stim.enable_at, stop, save)
     log = run_preset(setup, deck, "loop")
     waves, ref, fb, stats = read_run(setup, stop, RING_STEP, log, "whole loop")
@@ -648,6 +665,7 @@ def run_whole(setup, band, n, vlock, stop, report):
         settling_figures(report, ref, fb, anchor, lock["offset_mean_ps"] * 1e-12)
 
     # spur and power over the last 20 cycles
+    check_ck_against_ring(report, waves, setup.vdd, time[-1] - 20 * PERIOD, time[-1], "whole loop")
     spur = report.attempt("spur", lambda: measure.spur_dbc(time, waves["v(xtop.ck)"], F_REF, 20))
     if spur:
         report.figure("spur_dbc", spur["spur_dbc"], 2)
@@ -902,7 +920,7 @@ def run_short(setup, band, n, vstart, settled_offset, report, probed, period, dr
     if len(integrator) != 1:
         raise RuntimeError(f"no single C1 node among the filter nodes {setup.filter_nodes}")
     c1 = f"v(xtop.{integrator[0]})"
-    save = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(xtop.vctrl)", c1, "v(vdd)", "i(vsupply)"]
+    save = ["v(ref)", "v(fb)", "v(xtop.ck)", *RING_NODES, "v(xtop.vctrl)", c1, "v(vdd)", "i(vsupply)"]
     deck = make_deck(stim.rising, stim.enable_at, stop, save)
     log = run_preset(setup, deck, "transistor")
     waves, ref, fb, stats = read_run(setup, stop, RING_STEP, log, "ten-cycle transistor run")
@@ -921,6 +939,7 @@ def run_short(setup, band, n, vstart, settled_offset, report, probed, period, dr
     if counts is None:
         return 0
     good = check_ring_cycles(report, counts, n) and good
+    good = check_ck_against_ring(report, waves, setup.vdd, anchor - PERIOD / 2, stop, "ten-cycle run") and good
 
     # applied offset and the correction over the ten cycles
     first = report.attempt("transistor offset", lambda: measure.offset_near(ref, fb, anchor))

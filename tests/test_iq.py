@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from hopquad import iq
-from hopquad.measure import MeasureError
+from hopquad.measure import MeasureError, edges
 
 PERIOD = 2e-9
 STOP = 20e-9
@@ -368,7 +368,7 @@ def probe_record(freq, phase=0.0, swing=HIGH, step=40e-12, seed=5):
     t = np.concatenate(([0.0], np.cumsum(steps)))
     t = np.append(t[t < stop], stop)
     v = clock(t, phase, period=1 / freq, rise=60e-12) * swing / HIGH
-    return {"time": t, "v(ck)": v}
+    return {"time": t, "v(ck)": v, "v(xring.a)": v, "v(xring.ab)": HIGH - v}
 
 
 @pytest.mark.parametrize("phase", [0.0, 97.0, 211.0, 333.0])
@@ -448,7 +448,8 @@ def measured_record(n, skew, duty=0.5, scale=1.0):
     q = clock(t, 90.0 + skew, period=2 / f, rise=40e-12)
     ck = clock(t, 0.0, duty, period=1 / f, rise=30e-12)
     return {"time": t, "v(ck)": ck, "v(ckb)": HIGH - ck, "v(out_i)": i, "v(out_ib)": HIGH - i,
-            "v(out_q)": q, "v(out_qb)": HIGH - q, "v(threshold)": np.full_like(t, 0.5 * HIGH)}
+            "v(out_q)": q, "v(out_qb)": HIGH - q, "v(threshold)": np.full_like(t, 0.5 * HIGH),
+            "v(xring.a)": ck, "v(xring.ab)": HIGH - ck}
 
 
 @pytest.mark.parametrize("n", iq.DIVIDES)
@@ -816,3 +817,52 @@ def test_a_sample_without_a_frequency_or_an_edge_fails_with_its_reason(monkeypat
     monkeypatch.setattr(iq, "run", fail)
     assert iq.main([]) == 1
     assert f"iq: sample fails: {error}" in capsys.readouterr().out
+
+
+# ck against the ring's own cycles
+
+def with_ring(waves, ratio):
+    """The record with a and ab at ratio times ck's rate."""
+    t = waves["time"]
+    ck = waves["v(ck)"]
+    rising = edges(t, ck, HIGH / 2, "rise")
+    ring = clock(t, 0.0, period=(rising[-1] - rising[-2]) / ratio, rise=30e-12)
+    return dict(waves, **{"v(xring.a)": ring, "v(xring.ab)": HIGH - ring})
+
+
+@pytest.mark.parametrize("ratio", [3, 2, 0.5])
+def test_probe_with_ck_off_the_ring_fails_and_names_both(ratio):
+    print(f"ring at {ratio} times ck in a probe")
+    record = with_ring(probe_record(500e6), ratio)
+    with pytest.raises(iq.BenchError, match=r"band 0 at 0\.570 V gives no frequency: .*at 500\.\d MHz and "
+                                            r"the ring \d+ at") as caught:
+        iq.probe_frequencies([record], [(0, 0.57, 16)], HIGH)
+    ring = float(str(caught.value).split("the ring ")[1].split()[2])
+    assert ring == pytest.approx(500 * ratio, rel=0.01)
+
+
+def test_probe_without_the_ring_fails():
+    record = probe_record(900e6)
+    del record["v(xring.ab)"]
+    with pytest.raises(iq.BenchError, match=r"no v\(xring.ab\)"):
+        iq.probe_frequencies([record], [(0, 0.57, 16)], HIGH)
+
+
+@pytest.mark.parametrize("ratio", [3, 2, 0.5])
+def test_measured_run_with_ck_off_the_ring_fails_and_names_both(ratio):
+    waves = with_ring(measured_record(18, 1.0), ratio)
+    with pytest.raises(MeasureError, match=rf"N = 18, band 3 at 0\.6000 V: .* at 900\.\d MHz and the ring"):
+        iq.measure_point(waves, (3, 0.6, 18), HIGH)
+
+
+@pytest.mark.parametrize("name", ["v(xring.a)", "v(xring.ab)"])
+def test_measured_run_without_the_ring_fails(name):
+    waves = measured_record(18, 1.0)
+    del waves[name]
+    with pytest.raises(MeasureError, match="no v\\(xring"):
+        iq.measure_point(waves, (3, 0.6, 18), HIGH)
+
+
+def test_every_run_saves_the_ring_beside_ck():
+    assert {"v(ck)", "v(xring.a)", "v(xring.ab)"} <= set(iq.WAVES) & set(iq.PROBE_WAVES)
+    assert set(iq.RING) <= set(iq.WAVES) and set(iq.RING) <= set(iq.PROBE_WAVES)

@@ -358,3 +358,36 @@ def test_vi_curve_fails_when_every_nodeset_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.spice, "run", run)
     with pytest.raises(loop.spice.SpiceError):
         loop.vi_curve(DcSetup(tmp_path), 5, 0.4803, 0.5788)
+
+
+# ck against the ring in the transistor runs
+
+def loop_waves(ring_hz, ck_hz, stop=60e-9, step=5e-12, vdd=1.2):
+    time = np.arange(0, stop + step / 2, step)
+    ring = np.clip(0.5 + np.sin(2 * np.pi * ring_hz * time), 0, 1)
+    ck = vdd * np.clip(0.5 + np.sin(2 * np.pi * ck_hz * time), 0, 1)
+    return {"time": time, "v(xtop.ck)": ck, "v(xtop.xring.a)": vdd * ring, "v(xtop.xring.ab)": vdd * (1 - ring)}
+
+
+def test_loop_ck_at_the_ring_rate_passes(capsys):
+    report = loop.Report()
+    assert loop.check_ck_against_ring(report, loop_waves(900e6, 900e6), 1.2, 20e-9, 60e-9, "ten-cycle run")
+    assert not report.failures
+    assert "ten-cycle run: ck 900.000 MHz and the ring 900.000 MHz" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("ring_hz, ck_hz", [(1017.6e6, 339.2e6), (1017.6e6, 508.8e6), (450e6, 900e6)])
+def test_loop_ck_off_the_ring_fails_and_names_both(ring_hz, ck_hz):
+    report = loop.Report()
+    assert not loop.check_ck_against_ring(report, loop_waves(ring_hz, ck_hz), 1.2, 20e-9, 60e-9, "whole loop")
+    assert len(report.failures) == 1
+    assert f"at {ck_hz / 1e6:.1f} MHz and the ring" in report.failures[0]
+    assert "whole loop, ck against the ring" in report.failures[0]
+
+
+def test_loop_run_without_the_ring_fails():
+    report = loop.Report()
+    waves = loop_waves(900e6, 900e6)
+    del waves["v(xtop.xring.a)"]
+    assert not loop.check_ck_against_ring(report, waves, 1.2, 20e-9, 60e-9, "whole loop")
+    assert "no v(xtop.xring.a)" in report.failures[0]
