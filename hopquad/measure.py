@@ -472,6 +472,10 @@ def cycle_times(t, v, level, hysteresis, start, stop):
     return t[rising - 1] + fraction * (t[rising] - t[rising - 1])
 
 
+class ClockMismatchError(MeasureError):
+    pass
+
+
 def _rate(times):
     return (times.size - 1) / (times[-1] - times[0]) if times.size >= 2 else 0.0
 
@@ -499,7 +503,7 @@ def clock_against_ring(waves, vdd, start, stop, clock="v(ck)", ring=("v(xring.a)
     found = {"clock_cycles": int(clock_edges.size), "ring_cycles": int(ring_edges.size),
              "clock_hz": _rate(clock_edges), "ring_hz": _rate(ring_edges)}
     if abs(found["clock_cycles"] - found["ring_cycles"]) > tolerance:
-        raise MeasureError(f"{clock} runs {found['clock_cycles']} cycles at {found['clock_hz'] / 1e6:.1f} MHz "
+        raise ClockMismatchError(f"{clock} runs {found['clock_cycles']} cycles at {found['clock_hz'] / 1e6:.1f} MHz "
                            f"and the ring {found['ring_cycles']} at {found['ring_hz'] / 1e6:.1f} MHz on "
                            f"{ring[0]} - {ring[1]} between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
                            f"more than {tolerance} apart")

@@ -81,6 +81,10 @@ class ShortWindowError(measure.MeasureError):
     pass
 
 
+class ClockError(measure.MeasureError):
+    pass
+
+
 def controls(point, vdd):
     """Source levels of one (band, vctrl) point."""
     band, volts = point
@@ -204,15 +208,19 @@ def read_points(setup, points, name, run_ns, measure_ns=MEASURE_NS, report_clock
     is unsettled and of each with too few cycles in its window.
 
     Every point's ck must follow the ring's own cycles over the window, or the
-    run fails. With report_clocks each point's two rates are printed.
+    run fails with a ClockError that names each point that does not, once all
+    are read. With report_clocks each point's two rates are printed.
     """
     stop = run_ns * 1e-9
     start = stop - measure_ns * 1e-9
-    found, unsettled, short = {}, {}, {}
+    found, unsettled, short, off_ring = {}, {}, {}, []
     for index, point in enumerate(points):
         table = measure.read_table(setup.dir / f"{name}_{index}.txt")
         try:
             clocks = measure.clock_against_ring(table, setup.vdd, start, stop, ring=RING_NODES)
+        except measure.ClockMismatchError as exc:
+            off_ring.append(f"{name}, {describe(point)}: {exc}")
+            continue
         except measure.MeasureError as exc:
             raise measure.MeasureError(f"{name}, {describe(point)}: {exc}") from None
         if report_clocks:
@@ -225,6 +233,8 @@ def read_points(setup, points, name, run_ns, measure_ns=MEASURE_NS, report_clock
             unsettled[index] = str(exc)
         except ShortWindowError as exc:
             short[index] = str(exc)
+    if off_ring:
+        raise ClockError("ck does not follow the ring\n" + "\n".join(off_ring))
     return found, unsettled, short
 
 

@@ -48,19 +48,29 @@ def main():
     print(f"ringosc: corner {setup.corner}, {setup.vdd} V, {setup.temp:g} C, in {setup.dir}", flush=True)
     print(f"ringosc: ring from {setup.netlist.name}, schematics of {', '.join(added) or 'none'} added", flush=True)
 
-    curves = band_curves(setup, volts)
+    # Run the rail starts even when a point of the sweep has ck off the ring,
+    # so that the run shows both. Such a sweep gives no coverage, because its
+    # frequencies are read on ck.
+    try:
+        curves = band_curves(setup, volts)
+    except oscillator.ClockError as exc:
+        print(f"ringosc: {exc}", flush=True)
+        curves = None
 
     # coverage of the bands that tune
-    good = {b: c for b, c in curves.items() if bandplan.tunes(*c)}
-    spans = bandplan.ranges(curves)
-    print(f"bands = {len(good)}")
-    print(f"coverage_pct = {bandplan.coverage_pct([spans[b] for b in good], 800e6, 1000e6):.2f}")
+    if curves is not None:
+        good = {b: c for b, c in curves.items() if bandplan.tunes(*c)}
+        spans = bandplan.ranges(curves)
+        print(f"bands = {len(good)}")
+        print(f"coverage_pct = {bandplan.coverage_pct([spans[b] for b in good], 800e6, 1000e6):.2f}")
 
     # duty trim started from its rails
-    if not rail_starts(setup, volts[-1]):
+    followed = rail_starts(setup, volts[-1])
+    if not followed:
         print("ringosc: ck does not follow the ring from a rail start of the duty trim", flush=True)
-        return 1
-    return 0
+    if curves is None:
+        print("ringosc: no coverage, because ck does not follow the ring in the sweep", flush=True)
+    return 0 if followed and curves is not None else 1
 
 
 if __name__ == "__main__":

@@ -390,3 +390,20 @@ def test_deck_starts_the_averages_where_asked(averages, levels):
     ckavg, ckbavg = levels.split()
     assert f"v(xring.ckavg)={ckavg} v(xring.ckbavg)={ckbavg}" in ic
     assert ".save v(ck) v(xring.a) v(xring.ab)" in text.splitlines()
+
+
+def test_sweep_names_every_point_off_the_ring_once_all_are_read(tmp_path, monkeypatch):
+    def run(text, folder, name):
+        for index, ratio in enumerate((1, 3, 1, 2)):
+            time, ring = clock([1017.6e6], 20e-9, step=5e-12)
+            _, ck = clock([1017.6e6 / ratio], 20e-9, step=5e-12)
+            write_table(folder / f"{name}_{index}.txt", time, ck, ring)
+        return "rusage all\n"
+    monkeypatch.setattr(oscillator.spice, "run", run)
+    points = [(7, 0.25), (7, 0.89), (6, 0.25), (6, 0.89)]
+    with pytest.raises(oscillator.ClockError) as caught:
+        oscillator.sweep(TableSetup(tmp_path), points, "sweep")
+    lines = str(caught.value).splitlines()[1:]
+    assert len(lines) == 2
+    assert "band 7 at 0.89000 V" in lines[0] and "at 339.2 MHz" in lines[0]
+    assert "band 6 at 0.89000 V" in lines[1] and "at 508.8 MHz" in lines[1]

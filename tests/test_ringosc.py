@@ -87,3 +87,31 @@ def test_a_rail_start_with_ck_off_the_ring_fails_and_prints_both(monkeypatch, ca
     assert not ringosc.rail_starts(RailSetup(), 0.95)
     assert len(calls) == 2
     assert "339.2 MHz and the ring 12 at 1017.6 MHz" in capsys.readouterr().out
+
+
+class MainSetup(RailSetup):
+    corner, temp, dir = "ss", 125.0, "build"
+
+    class netlist:
+        name = "cells.spice"
+
+
+@pytest.mark.parametrize("sweep_follows, rails_follow, status", [
+    (True, True, 0), (False, True, 1), (True, False, 1), (False, False, 1)])
+def test_main_runs_the_rail_starts_and_fails_on_either_miss(monkeypatch, capsys, sweep_follows, rails_follow,
+                                                           status):
+    from hopquad import ringosc
+
+    def curves(setup, volts):
+        if not sweep_follows:
+            raise ringosc.oscillator.ClockError("ck does not follow the ring\nsweep, band 7 at 0.89000 V: ...")
+        return {band: (volts, [600e6 + 60e6 * band, 800e6 + 60e6 * band]) for band in range(8)}
+    rails = []
+    monkeypatch.setattr(ringosc, "Setup", lambda name: MainSetup())
+    monkeypatch.setattr(ringosc, "with_schematics", lambda setup, blocks: list(blocks))
+    monkeypatch.setattr(ringosc, "band_curves", curves)
+    monkeypatch.setattr(ringosc, "rail_starts", lambda setup, volts: rails.append(volts) or rails_follow)
+    assert ringosc.main() == status
+    assert rails == [0.95]
+    out = capsys.readouterr().out
+    assert ("coverage_pct = 100.00" in out) == sweep_follows
