@@ -309,7 +309,7 @@ The ``iq`` row printed 2.48° at worst on the circuits before the control-path c
    * - P4
      - Duty budget. ``ck`` duty σ was 0.81 to 0.90 % over 16 samples a corner, 1.8° of alternating I/Q spacing error for each 1 %, and the single-ended rising-edge spacings read 4.23°, 4.96° and 4.41° at tt, ss and ff (sample 14). Runs with mismatch in one group at a time (tt, N = 18, eight seeds) put most of it in the duty buffers: input pair 0.51 %, P mirrors 0.27 %, delay cells 0.26 %, N4 and N5 0.16 %, output inverters 0.12 %. The input pair loads the ring nodes, and tripling the devices off the ring nodes alone left about 0.62 %.
      - misses quadrature_error
-     - A trim pair in each duty buffer steers current between its branches from 5 kΩ and 150 fF RC averages of ``ck`` and ``ckb``, so the duty closes on the trim pair's offset. Nothing is added to the ring nodes ``a`` and ``ab``, band 7's window top at ss and 125 °C moves by -0.08 %, and the trim costs about 1.3 mW. The benches hold both averages at mid supply in the operating point, because with the ring held the trim's loop stopped it in 4 of 24 samples.
+     - A trim pair in each duty buffer steers current between its branches from 5 kΩ and 150 fF RC averages of ``ck`` and ``ckb``, so the duty error falls by the trim loop's gain, 2.1 to 2.8 at tt, ss and ff (``make duty-trim``), not to the trim pair's offset. Nothing is added to the ring nodes ``a`` and ``ab``, band 7's window top at ss and 125 °C moves by -0.08 %, and the trim costs about 1.3 mW. The benches hold both averages at mid supply in the operating point, because with the ring held the trim's loop stopped it in 4 of 24 samples.
      - ``iq`` at tt, ss and ff (48 samples), read on the single-ended rising edges at the ``sg13g2_inv_8`` threshold: worst 2.01°, 2.54° and 1.75°, with ``ck`` duty σ 0.30, 0.43 and 0.29 % (``signoff sim`` on the duty-trim circuits). The sign-off run covers it at every corner.
    * - P3
      - CI budget. The sign-off run of commit 83a263c took 121 minutes and 905 core-minutes of bench points, and that of 41cb9c9 78 minutes and 594, against a plan of 75 minutes on 8 cores with about 150 core-minutes to spare for the benches still to come. Each oscillator sweep point spends about half of its CPU finding its operating point.

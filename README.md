@@ -244,7 +244,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | `make` | Runs the `loop` bench at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about 25 CPU minutes. |
 | `make check` | Runs the unit tests and `make layout`, then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the open items. This is what `.ci/run` calls, after it installs make, patch and the Python venv module. |
 
-Other targets: `make layout` (the ring's GDS and the schematic that LVS reads, which `make check` builds first), `make layout-plot`, `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make loop-drift CORNER=..` (the `loop` bench with a pump-off rerun of its ten-cycle deck, about 30 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make logic-netlist`, `make logic-edits`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural` and `make linear`.
+Other targets: `make layout` (the ring's GDS and the schematic that LVS reads, which `make check` builds first), `make layout-plot`, `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make loop-drift CORNER=..` (the `loop` bench with a pump-off rerun of its ten-cycle deck, about 30 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make logic-netlist`, `make logic-edits`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural`, `make linear`, `make ring-wiring` (the drawn ring's extracted wiring by node), `make ring-split` (the extracted ring against its schematic, split by convention and wiring), `make duty-trim CORNER=..` (the duty trim's loop gain), `make duty-start` (the extracted ring at ss and 125 °C from each rail of the duty averages) and `make power-split CORNER=..`.
 
 Every bench runs at a corner of any name that a configuration adds, with the process, supply, temperature and passive corners that signoff exports for it. Run by hand, a bench takes `SIGNOFF_CORNER` (tt by default) from the table of tt, ss and ff, and `SIGNOFF_VDD` or `SIGNOFF_TEMP` moves one of those. Any other name needs `SIGNOFF_PROCESS`, `SIGNOFF_VDD` and `SIGNOFF_TEMP` as well, for example `SIGNOFF_CORNER=sf_hot SIGNOFF_PROCESS=sf SIGNOFF_VDD=1.14 SIGNOFF_TEMP=125 python3 -m hopquad.osc`, and without them the bench stops and names the missing ones. At `sf_hot` (sf, 1.14 V, 125 °C), `make crossing` ran `osc`, `iq`, `model` and `loop` through with every row met, and `jitter` also ran through once its decks retried failed operating points, with 9.02 ps of random jitter (`make crossing BENCH=jitter CROSSING=sf_hot` on commit 4eda02e, schematic).
 
@@ -294,7 +294,7 @@ Each block is one subcircuit in `circuits/`, with the reason for each size besid
 | `cp` | `up upb dn dnb en preset vmid ibias vctrl vdd vss` | Current-steering pump at 0.8 of `ib_cp` (14.4 µA DC, about 18 µA per unit of phase error near lock) with a unity-gain dummy branch, a replica that sets the down current, a preset gate to `vmid`, and an enable. |
 | `lpf` | `vctrl vss` | 19 kΩ rppd in series with 50 pF, and 2.0 pF in parallel, of cap_cmim. |
 | `vi` | `vctrl ibias iout vdd vss` | V-I converter: PMOS and NMOS input pairs and pumping segments at 0.16 to 0.77·vdd, 0.12·vdd apart, each a degenerated pair against its own vdd-ratio tap, so the input thresholds cancel. Its bias mirrors take their gates through a 520 kΩ and 3.75 pF filter. |
-| `ring` | `iin ibias band2 band1 band0 fast ck ckb vdd vss` | `band_dac` (eight one-hot legs with gains of 0.761 to 1.884 in steps of about 16 %, and 2.35 for band 7, selected on their gates; the tuning share from `iin` and the fixed share from `ibias` each have their own diode, and the fixed line `vbnf` sits behind a filter that `fast` bypasses), `replica_bias`, three symmetric-load `delay_cell`s and two cross-coupled `duty_buffer`s sized for mismatch. A trim pair in each duty buffer compares RC averages of `ck` and `ckb` (5 kΩ and about 0.7 pF), so the duty error of `ck` closes on the trim pair's offset. The wire loads come from the floorplan of the drawn cell, which `ring.sp` states. |
+| `ring` | `iin ibias band2 band1 band0 fast ck ckb vdd vss` | `band_dac` (eight one-hot legs with gains of 0.761 to 1.884 in steps of about 16 %, and 2.35 for band 7, selected on their gates; the tuning share from `iin` and the fixed share from `ibias` each have their own diode, and the fixed line `vbnf` sits behind a filter that `fast` bypasses), `replica_bias`, three symmetric-load `delay_cell`s and two cross-coupled `duty_buffer`s sized for mismatch. A trim pair in each duty buffer compares RC averages of `ck` and `ckb` (5 kΩ and about 0.7 pF), which takes the duty error of `ck` down by a loop gain of 2.1 to 2.8 (`make duty-trim`), so about a third to a half of a raw duty error remains. The wire loads come from the floorplan of the drawn cell, which `ring.sp` states. |
 | `div2` | `ck ckb rstb i ib q qb ti tib tq tqb vdd vss` | Master-slave C2MOS divide-by-2, with one identical tap buffer on each phase. |
 | `iq_driver` | `i ib q qb out_i out_ib out_q out_qb vdd vss` | Four matched inverter chains into the serializer inputs. |
 | `divn` | `clk nsel1 nsel0 rstb fb vdd vss` | TSPC Johnson counter dividing by 8, 9 or 10 (`nsel` 00, 01, 10; 11 gives 10). It leaves every illegal state within one count. |
