@@ -412,3 +412,78 @@ A review read the loop decks and waveforms of a sign-off run of commit 3e07550, 
      - blocks CI
      - The Makefile builds ``build/venv`` with pytest and numpy on its first run and puts it first on ``PATH`` for every target, so the benches that signoff starts as ``python3`` find numpy there. ``.ci/run`` installs ``make``, ``patch`` and ``python3-venv`` with apt when it runs as root, and calls no ``pip`` of its own (commit 2f0cbb4).
      - ``make test`` in a clean clone of commit 17cdf90 with an empty HOME and the system's Python 3.13, which is externally managed, first on ``PATH``: the venv was built and 853 tests passed. ``bash .ci/run`` in a clean clone with an empty HOME, the last on commit 38a75f0, with the pyenv Python that this machine puts first.
+
+Review of the drawn ring
+------------------------
+
+A review built the ring with ``make layout``, extracted it, ran one ring point (band 4, mid supply, tt) on the schematic, the extracted netlist and the extracted netlist with its fingers merged, ran the slow corner's band edges on the extracted ring, stepped the duty trim, split the supply by block, reran the jitter bench at tt, and timed a clean clone's ``.ci/run``. Its findings are below. The figures of the fixes come from the commits named in each row, on the extracted ring where the row says so and otherwise on the schematic. The ring is not back in ``signoff/hopquad.toml`` yet, so rows X4 and V5 and part of X3 stay open and are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - X1
+     - The crossed return made ``a`` and ``ab`` 332 µm long, 78.5 and 77.0 fF each with 29 fF between them, against 33.5 fF on ``b`` and ``c``. ``b``'s drain bus ran 0.3 µm from vdd. The extracted ring ran 9.8 % below its schematic at band 4, mid supply and tt.
+     - loses range
+     - The cells stand in rows, cell 2 under cells 3 and 1 with cell 3 mirrored, so the crossing sits inside the cells and every stage wire is 30 to 48 µm. True and complement tracks are 2.8 µm or more apart, the drain buses 1.5 µm from vdd, and the cell is 438.46 by 153.84 µm. ``a`` and ``ab`` still climb about 35 µm to both duty buffers, so they carry 44.9 and 46.3 fF against 31.8 to 33.5 fF. Trim fingers on ``b`` and ``c`` brought all six within 8.7 % but cost 4 % of speed, so they were taken out, and the spread stays open.
+     - ``make ring-wiring`` (extracted wiring by node, the table in ``circuits/ring.sp``), ``signoff run signoff/ring.toml`` (DRC, LVS and the uncrossed-stage fault), ``make ring-split``: 903.37 MHz extracted against 933.18 MHz schematic.
+   * - X2
+     - Magic writes one device a finger, and the kit's model gives each a whole device's outer fringe and the post-layout length, so the 10 % mixed convention and wiring. A merge that ignored junction areas and orientation made up mismatch.
+     - wrong figure
+     - ``hopquad.netlist.merge`` merges only fingers equal in every node and parameter, drain and source in one order with their areas and perimeters swapped with them, into one instance with ``m``. ``Setup`` applies it to every netlist that a bench reads (1298 devices of the extracted ring become 313).
+     - ``tests/test_netlist.py`` (every node's junction area and perimeter unchanged, a DC group carrying five times one finger's current, fingers differing in one node or parameter kept apart, garbled input). One extracted point ran 3.4 times faster, and moved by 0.005 %.
+   * - V3
+     - The merge must keep every node's junction area, or the extracted ring's mismatch and capacitance are made up.
+     - wrong figure
+     - As X2. Equal devices of the schematic merge too (``XP1`` and ``XP2`` of the replica bias into ``m`` = 2), which has the same mean and the mismatch of the summed area.
+     - ``tests/test_netlist.py``.
+   * - V4
+     - No run split the extracted ring's speed into convention and wiring.
+     - missing figure
+     - ``make ring-split`` runs band 4 at mid supply at tt on the schematic, on the schematic written finger by finger at ``pre_layout=0`` with its estimated wiring, and on the merged extraction.
+     - On the new floorplan the convention makes the ring 5.63 % faster and the wiring 8.82 % slower, -3.19 % in all. On the one-row floorplan the wiring cost 15.47 %.
+   * - X3
+     - At ss and 125 °C the extracted duty buffers held ``ck`` at a third of the ring (ring 1017.6 MHz, ``ck`` 339.2 MHz), because the cross pair between the buffers could hold a state of its own. No bench compared ``ck`` with the ring.
+     - wrong clock
+     - The cross pair is 0.35 of the first inverter (``XN8`` 1.4 µm, ``XP8`` 2.12 µm), which costs +0.57, +1.05 and +0.26 % of ``ck`` duty at tt, ss and ff. ``osc``, ``ringosc``, ``iq`` and ``loop`` count the ring's cycles on ``a`` - ``ab`` beside ``ck`` and fail when the two differ by more than one. ``ringosc`` starts band 7 at vdd - 0.25 V from each rail of the duty averages.
+     - ``make duty-start``: at ss and 125 °C, band 7 at 0.85 and 0.89 V, ``ck`` follows the ring (1010.0 to 1018.8 MHz) from both rails and from mid supply, where before it ran at a third. ``tests/test_oscillator.py``. On the new floorplan ``ringosc`` finds a second limit: at ss and 125 °C band 7 at 0.89 V runs the ring at 1085 MHz and ``ck`` stops, and at ff and 125 °C at 1.01 V (1548 MHz) ``ck`` skips cycles. The buffers' speed at the top of band 7 is open.
+   * - X4
+     - Extracted, band 7's window top at ss fell to 966.6 MHz at 125 °C, under the plan's 1040 MHz.
+     - loses range
+     - Not done. On the new floorplan band 7 at 0.89 V reaches 1085 MHz at ss and 125 °C on the ring's own cycles, which X3's buffer limit keeps from ``ck``.
+     - ``ringosc`` at ss (listed).
+   * - X5
+     - At ss a point with 3 full cycles in the 12 ns window raised an error that the reader did not catch, and a point found only through ngspice's transient start gave a figure.
+     - blocks a bench
+     - A point with too few cycles runs again at the long length, as an unsettled one does, and fails with its count if still short. A sweep run that took the transient start reruns every point alone, and a point that only the transient start finds fails. ``ringosc`` runs each band's two ends, 16 points a temperature end, and the two rail starts.
+     - ``tests/test_oscillator.py``, ``tests/test_retry.py``, ``tests/test_ringosc.py``.
+   * - X6
+     - ``make check`` took 82 minutes with both configurations starting a point on every core.
+     - blocks CI
+     - ``make check`` gives hopquad seven cores and the ring one, so no more points run than there are cores. The ``model`` bench's pump table counts one cycle a skew after its settling cycles, which saves about 12 % of its CPU with every figure within 0.002 MHz, 0.001 dB and 0.01 ps at tt.
+     - The README's CPU table, from the clean-clone run named there.
+   * - V2
+     - With the monitor bench, the ring's configuration and the faults, the budget reaches about 512 core-minutes.
+     - blocks CI
+     - As X6. The monitor bench is not built yet.
+     - The README's CPU table.
+   * - K1
+     - The duty trim's loop gain is about 2, while the comment and row P4 said the loop closes on the trim pair's offset.
+     - wrong claim
+     - ``make duty-trim CORNER=..`` steps 60 mV behind ``XRA`` and prints the applied step and the loop gain. The comments and P4 give the measured gain.
+     - ``make duty-trim`` on the new buffer: loop gain 2.35, 2.07 and 2.79 from the duty at tt, ss and ff (2.21, 2.12 and 2.52 from the averages). At ff the zero-step run misses the deck's settling check by 0.004 %.
+   * - K2
+     - The jitter split named devices only, the ring's flicker entered through a signed cross term that cancelled it, and the output path and the power by block were not given.
+     - missing figure
+     - The split lists source classes and resistors, the ring's flicker takes each load's share by the correlation that the cross term shows, the output path (duty buffers, ``iq_driver``, ``div2``'s tap buffers) has its own line, and ``make power-split`` gives the supply by block. The V-I tap string runs at four times its current, each resistor four times as wide.
+     - ``jitter`` at tt on commit 63fa6c7: 8.35 ps, control path 6.73 ps, flicker corner 9.74 kHz, output path 0.07 ps (schematic, an estimate from sensitivities and device noise). ``div2``'s latch is not in the output line (listed). ``make power-split CORNER=tt``: 8.37 mW, 3.96 of it in the duty buffers.
+   * - V5
+     - The route from the ring to ``div2`` (8 fF to ground and 4 fF between ``ck`` and ``ckb``) is carried only in ``ring.sp``, which a drawn block must not keep.
+     - wrong load
+     - Not done, with the ring's return to ``hopquad.toml``.
+     - Listed.
