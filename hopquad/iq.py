@@ -341,7 +341,8 @@ def deck(setup, runs, step, name, saves, gate_drop=BIAS_GATE_DROP, options=OPTIO
     for index, (band, volts, n, stop) in enumerate(runs):
         for key, level in levels((band, volts, n), setup.vdd).items():
             lines.append(f"alter v{key} dc = {level:.5f}")
-        lines.append(f"tran {step * 1e12:.1f}p {stop * 1e9:.4f}n 0 {step * 1e12:.1f}p")
+        # Round the end up, so the record holds the whole measured window.
+        lines.append(f"tran {step * 1e12:.1f}p {math.ceil(stop * 1e13) / 1e4:.4f}n 0 {step * 1e12:.1f}p")
         lines.append(f"wrdata {name}_{index}.txt " + " ".join(saves))
         lines.append(f"echo point {index} band {band} vctrl {volts:.5f} N {n} done")
     lines += ["rusage all", "quit", ".endc", ".end"]

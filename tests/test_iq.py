@@ -866,3 +866,12 @@ def test_measured_run_without_the_ring_fails(name):
 def test_every_run_saves_the_ring_beside_ck():
     assert {"v(ck)", "v(xring.a)", "v(xring.ab)"} <= set(iq.WAVES) & set(iq.PROBE_WAVES)
     assert set(iq.RING) <= set(iq.WAVES) and set(iq.RING) <= set(iq.PROBE_WAVES)
+
+
+def test_deck_runs_past_the_end_of_every_measured_window():
+    for n in (16, 18, 20):
+        start, stop = iq.measure_span(n)
+        text = iq.deck(FakeSetup(), [(3, 0.6, n, stop)], 20e-12, "quadrature", iq.WAVES)
+        tran = [line for line in text.splitlines() if line.startswith("tran ")][0]
+        end = float(tran.split()[2].rstrip("n")) * 1e-9
+        assert stop <= end < stop + 1e-13
