@@ -2,7 +2,7 @@
 
 hopquad is a quadrature transmit-clock PLL in IHP SG13G2 for the quarter-rate serializer of a 1.6 to 2.0 Gb/s serial-link transmitter. A 50 MHz reference, fed through 50 Ω, is multiplied by N = 16, 18 or 20 in a three-stage differential ring that runs at 800 to 1000 MHz in one of eight bands. A master-slave divide-by-2 gives differential I and Q clocks at 400, 450 or 500 MHz, and a TSPC divide-by-8/9/10 closes the loop. Between the loop filter and the ring sits a current-pumping V-I converter: segments switch in extra current where the ring's tuning curve flattens, and a band DAC multiplies that current by one gain per band, so the oscillator gain, as a fraction of frequency, is nearly the same in every band and at both temperature ends. A monitor reads the I/Q quadrature error by XOR averaging against an rppd ladder, and the control logic `hopquad_ctrl` starts the loop, searches the band, detects lock and runs the monitor.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd and cap_cmim. The logic is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog blocks closes the loop around it. The ring is drawn (see Layout), but every transistor figure below is still from its schematic with estimated wire loads, because the extracted ring runs about 10 % slower and is not back in the loop yet.
+Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd and cap_cmim. The logic is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog blocks closes the loop around it. The ring is drawn (see Layout), but every transistor figure below is still from its schematic with estimated wire loads, because the extracted ring is not back in the loop yet.
 
 ```
 ref_in ─50Ω─ refbuf ─ref─┐                           ┌─ div2 ─ i,ib,q,qb ─ iq_driver ─ out_i/ib/q/qb
@@ -267,21 +267,24 @@ Minutes a point, from the sign-off run of commit ad128a1 (`bash .ci/run` in a cl
 
 The ring cell, with its band DAC, replica bias, three delay cells, two duty buffers and the duty averages, is drawn in KLayout from the kit's PCells. `make layout` runs `layout/ring.py`, which places the blocks drawn by `layout/band_dac.py`, `layout/replica_bias.py`, `layout/delay_cell.py` and `layout/duty_buffer.py` and draws every wire, via and port label of the top. It writes `build/gds/ring.gds` and `build/lvs/ring.sp`, the ring's schematic without its estimated wire loads, which LVS compares with the layout. `make layout-plot` redraws `doc/plots/ring_layout.png` from the GDS.
 
-The cell is 576.56 by 153.84 µm (88,698 µm², `ring.area_um2` of the LVS check). The blocks stand in one row: the band DAC (160.4 by 149.3 µm, its tuning legs and the `iin` diode on one 4.56 µm by 1 µm PMOS finger, each leg spread over all seven rows around the diode), the replica bias (149.2 by 119.4 µm, its size set by the four 58 µm filter MIMs over the 2000 µm rppd meander), the three delay cells (40 by 28.6 µm each, the input pair common-centroid with dummies), the two duty buffers (30 by 43.4 µm, mirrored so that their outputs face, every matched pair and mirror common-centroid with dummies) and the duty RC. The blocks wire on Metal1 to Metal3, the top routes on Metal3 and Metal4, and both supplies run on 4 to 5 µm of Metal4.
+The cell is 438.46 by 153.84 µm (67,453 µm², `ring.area_um2` of the LVS check). The band DAC (160.4 by 149.3 µm, its tuning legs and the `iin` diode on one 4.56 µm by 1 µm PMOS finger, each leg spread over all seven rows around the diode) and the replica bias (149.2 by 119.4 µm, its size set by the four 58 µm filter MIMs over the 2000 µm rppd meander) stand at the left. The three delay cells (40 by 29.84 µm each, the input pair common-centroid with dummies, the drain buses 1.5 µm from vdd) stand in rows at the right: cell 2 in the bottom row, cells 3 and 1 above it sharing its vdd, with cell 3 mirrored so that the crossed stage turns inside the cells. The two duty buffers (30 by 43.4 µm, mirrored so that their inputs face, every matched pair and mirror common-centroid with dummies) sit above cells 3 and 1 with the duty RC beside them. Every stage wire is 30 to 48 µm long, true and complement tracks run 2.8 µm or more apart, the blocks wire on Metal1 to Metal3, the top routes on Metal4 and Metal5, and both supplies run on wide Metal4 joined by Metal5 straps.
 
-`signoff run signoff/ring.toml` finds no DRC error in the kit's deck and an LVS match (218 devices and 10 ports), and its `layout_uncrossed` fault, which draws the last stage uncrossed, fails LVS. Magic's capacitance-only extraction gives 4349 fF of wiring. `circuits/ring.sp` compares each ring node's extracted wiring with the estimate it carries: 33.5 to 33.9 fF on `b` and `c` against 9 fF, and 77 to 78.5 fF on `a` and `ab` against 15.6 fF, 29 fF of it between the two returns from the third cell to the first. The stages are therefore not loaded alike (open: `ring_layout`).
+`signoff run signoff/ring.toml` finds no DRC error in the kit's deck and an LVS match (10 ports), and its `layout_uncrossed` fault, which draws the last stage uncrossed, fails LVS. `make ring-wiring` prints each node's extracted wiring, which `circuits/ring.sp` compares with the estimate it carries: 31.8 to 33.5 fF on `b` and `c` and 44.9 and 46.3 fF on `a` and `ab`, which also climb about 35 µm to both duty buffers' inputs. Metal4 trim fingers on `b` and `c` brought the six within 8.7 %, but cost 4 % of the ring's speed, so they were taken out and the spread stays open (`ring_layout`).
 
-The `ringosc` bench of that configuration sweeps the extracted ring alone over eight bands at 0.25 V, mid supply and vdd - 0.25 V, through the schematic V-I, bias and `div2`. On the layout of commit a1290e2 (`signoff sim -j 6 signoff/ring.toml ringosc`), extracted:
+Every bench that reads `$SIGNOFF_NETLIST` merges MOS fingers that are equal in every node and parameter into one instance with `m`, drain and source in one order with their areas (`hopquad/netlist.py`), so the extracted ring's 1298 fingers run as 313 devices with every node's junction area unchanged. `make ring-split` compares the extracted ring with its schematic at band 4, mid supply, tt and 27 °C, and splits the difference into the model's finger convention (each finger gets a whole device's outer fringe and the post-layout length) and the wiring. On the layout of commit defe102 the schematic runs at 933.18 MHz, the schematic written finger by finger at `pre_layout=0` with its estimated wiring at 985.67 MHz and the merged extraction at 903.37 MHz: the convention makes the ring 5.63 % faster and the wiring 8.82 % slower, -3.19 % in all. On the one-row floorplan before it the wiring cost 15.47 % and the extraction ran at 841.35 MHz.
 
-| Corner and temperature | Band 0 | Band 7 | Coverage of 800 to 1000 MHz |
-|---|---|---|---|
-| tt, 125 °C | 488.2 to 699.7 MHz | 904.7 to 1237.3 MHz | 100 % |
-| ff, -40 °C | 601.4 to 876.6 MHz | 1200.3 to 1683.8 MHz | 100 % |
-| ff, 125 °C | 592.7 to 845.0 MHz | 1056.9 MHz, then 488.3 MHz at vdd - 0.25 V | 100 % from seven bands |
-| tt, -40 °C | 474.9 to 579.9 MHz, stopped at vdd - 0.25 V | 994.2 to 1393.9 MHz | 100 % from seven bands |
-| ss, -40 and 125 °C | | | not measured: a point ran only 3 full cycles in its window |
+The `ringosc` bench of that configuration runs the extracted ring alone, through the schematic V-I, bias and `div2`, at each band's two ends (0.25 V and vdd - 0.25 V) and starts band 7 at vdd - 0.25 V once from each rail of the duty averages. It reads the ring's frequency on `ck` and counts the ring's own cycles on `a` - `ab` beside it, and fails when the two differ by more than one cycle. From `signoff sim -j 6 signoff/ring.toml ringosc --corner tt,ss,ff` on commit 18394ff (extracted, fingers merged, about 5 to 13 CPU minutes a point):
 
-At tt and 125 °C the extracted ring runs about 10 % below its schematic (band 4 at mid supply 822.5 against 916.6 MHz). Many points needed the operating-point retry ladder. In the sign-off run of commit ad128a1, with both configurations sharing the cores, the tt and -40 °C point reached its 75-minute limit and ss again gave no value. The ring goes back into the loop once it runs at its schematic speed again (open: `ring:spec:ring_coverage`, `ring_layout`).
+| Corner and temperature | Band 0 | Band 7 | Coverage of 800 to 1000 MHz | Rail starts |
+|---|---|---|---|---|
+| tt, -40 °C | 514.7 to 750.6 MHz | 1069.8 to 1493.1 MHz | 100 % | `ck` follows from both |
+| tt, 125 °C | 523.6 to 747.8 MHz | 964.9 to 1317.1 MHz | 100 % | from `ckavg` at 0, `ck` stops by 28 ns (ring 1314 MHz) |
+| ss, -40 °C | 401.4 to 584.5 MHz | 875.5 to 1207.5 MHz | 100 % | `ck` follows from `ckavg` at 0; the other start was stopped in its retries |
+| ss, 125 °C | | band 7 at 0.89 V: ring 1085 MHz, `ck` stops | none | `ck` stops |
+| ff, -40 °C | 649.0 to 942.4 MHz | 1284.7 to 1793.5 MHz | 100 % | `ck` follows from both |
+| ff, 125 °C | | band 7 at 1.01 V: ring 1548 MHz, `ck` skips cycles | none | `ck` skips cycles |
+
+So at 125 °C the extracted duty buffers stop following the ring at the top of band 7, 1085 MHz at ss, while the schematic buffers follow up to 1611 MHz at ff and 125 °C in `osc`. That limit and band 7's margin over 1000 MHz at ss hold the extracted ring out of `signoff/hopquad.toml` for now (open: `ring:spec:ring_coverage`, `ring_layout`). The duty buffers' cross pair is 0.35 of their first inverter, so it no longer holds `ck` at a third of the ring: `make duty-start` runs the extracted ring at ss and 125 °C in band 7 at 0.85 and 0.89 V from each rail of the averages and from mid supply, and `ck` follows at 1010.0 to 1018.8 MHz in all six, where the cross pair of twice the width held it at 336.5 to 339.4 MHz.
 
 ## Blocks
 
