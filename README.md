@@ -271,7 +271,7 @@ The cell is 438.46 by 153.84 µm (67,453 µm², `ring.area_um2` of the LVS check
 
 `signoff run signoff/ring.toml` finds no DRC error in the kit's deck and an LVS match (10 ports), and its `layout_uncrossed` fault, which draws the last stage uncrossed, fails LVS. `make ring-wiring` prints each node's extracted wiring, which `circuits/ring.sp` compares with the estimate it carries: 31.8 to 33.5 fF on `b` and `c` and 44.9 and 46.3 fF on `a` and `ab`, which also climb about 35 µm to both duty buffers' inputs. Metal4 trim fingers on `b` and `c` brought the six within 8.7 %, but cost 4 % of the ring's speed, so they were taken out and the spread stays open (`ring_layout`).
 
-Every bench that reads `$SIGNOFF_NETLIST` merges MOS fingers that are equal in every node and parameter into one instance with `m`, drain and source in one order with their areas (`hopquad/netlist.py`), so the extracted ring's 1298 fingers run as 313 devices with every node's junction area unchanged. `make ring-split` compares the extracted ring with its schematic at band 4, mid supply, tt and 27 °C, and splits the difference into the model's finger convention (each finger gets a whole device's outer fringe and the post-layout length) and the wiring. On the layout of commit defe102 the schematic runs at 933.18 MHz, the schematic written finger by finger at `pre_layout=0` with its estimated wiring at 985.67 MHz and the merged extraction at 903.37 MHz: the convention makes the ring 5.63 % faster and the wiring 8.82 % slower, -3.19 % in all. On the one-row floorplan before it the wiring cost 15.47 % and the extraction ran at 841.35 MHz.
+Every bench that reads `$SIGNOFF_NETLIST` merges MOS fingers that are equal in every node and parameter into one instance with `m`, drain and source in one order with their areas (`hopquad/netlist.py`), so the extracted ring's 1298 fingers run as 313 devices with every node's junction area unchanged. `make ring-split` compares the extracted ring with its schematic at band 4, mid supply, tt and 27 °C, and splits the difference into the model's finger convention (each finger gets a whole device's outer fringe and the post-layout length) and the wiring. On commit 18394ff the schematic runs at 933.18 MHz, the schematic written finger by finger at `pre_layout=0` with its estimated wiring at 985.67 MHz and the merged extraction at 903.37 MHz: the convention makes the ring 5.63 % faster and the wiring 8.82 % slower, -3.19 % in all. On the one-row floorplan before it the wiring cost 15.47 % and the extraction ran at 841.35 MHz.
 
 The `ringosc` bench of that configuration runs the extracted ring alone, through the schematic V-I, bias and `div2`, at each band's two ends (0.25 V and vdd - 0.25 V) and starts band 7 at vdd - 0.25 V once from each rail of the duty averages. It reads the ring's frequency on `ck` and counts the ring's own cycles on `a` - `ab` beside it, and fails when the two differ by more than one cycle. From `signoff sim -j 6 signoff/ring.toml ringosc --corner tt,ss,ff` on commit 18394ff (extracted, fingers merged, about 5 to 13 CPU minutes a point):
 
