@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import iq, measure, oscillator, retry, spice
+from . import blockbench, iq, measure, oscillator, retry, spice
 from .bench import BLOCK_FILES, ROOT
 
 TRIM_DECK = ROOT / "benches" / "duty_trim.sp"
@@ -277,12 +277,7 @@ def main(argv):
     except (DutyError, spice.SpiceError, spice.CornerError, measure.MeasureError, OSError) as error:
         print(f"duty-{args.run}: FAIL: {error}", flush=True)
         return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.4f}")
-    for failure in failures:
-        print(f"duty-{args.run}: FAIL: {failure}")
-    print(f"duty-{args.run}: {'FAIL' if failures else 'PASS'} at {args.corner}")
-    return 1 if failures else 0
+    return blockbench.report(f"duty-{args.run}", args.corner, figures, failures, ".4f")
 
 
 if __name__ == "__main__":

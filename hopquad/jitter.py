@@ -740,35 +740,33 @@ def oscillator_rj(density, p):
     return noise_budget.integrate(SPECTRUM, density * osc_gain)
 
 
-def control_split(freqs, total, devices, f_lock, p, blocks=noise_split.BLOCKS):
-    """Control share in s, and the rms jitter of each block and each device in it.
+def shares(freqs, total, groups, details, f_lock, p, what):
+    """Control share in s, and the rms jitter of each group and of each detail.
 
-    Each part keeps its share of the total at every frequency, so the block
+    Each part keeps its share of the total at every frequency, so the group
     variances add up to the control share.
     """
-    density, by_block = noise_split.split_on_grid(freqs, total, noise_split.by_block(devices, blocks), SPECTRUM)
-    _, by_device = noise_split.split_on_grid(freqs, total, devices, SPECTRUM)
+    density, by_group = noise_split.split_on_grid(freqs, total, groups, SPECTRUM)
+    _, by_detail = noise_split.split_on_grid(freqs, total, details, SPECTRUM)
     timing = lambda hz: noise_budget.from_frequency(SPECTRUM, hz, f_lock)
     share = oscillator_rj(timing(density), p)
-    blocks_rj = {name: oscillator_rj(timing(part), p) for name, part in by_block.items()}
-    devices_rj = {name: oscillator_rj(timing(part), p) for name, part in by_device.items()}
-    added = math.sqrt(sum(value ** 2 for value in blocks_rj.values()))
+    groups_rj = {name: oscillator_rj(timing(part), p) for name, part in by_group.items()}
+    details_rj = {name: oscillator_rj(timing(part), p) for name, part in by_detail.items()}
+    added = math.sqrt(sum(value ** 2 for value in groups_rj.values()))
     if abs(added / share - 1) > SPLIT_TOLERANCE:
-        raise RuntimeError(f"blocks add up to {added * 1e12:.3f} ps, the control share is {share * 1e12:.3f} ps")
-    return share, blocks_rj, devices_rj
+        raise RuntimeError(f"{what} add up to {added * 1e12:.3f} ps, the control share is {share * 1e12:.3f} ps")
+    return share, groups_rj, details_rj
+
+
+def control_split(freqs, total, devices, f_lock, p, blocks=noise_split.BLOCKS):
+    """Control share in s, and the rms jitter of each block and each device in it."""
+    return shares(freqs, total, noise_split.by_block(devices, blocks), devices, f_lock, p, "blocks")
 
 
 def class_split(freqs, total, devices, classes, f_lock, p):
     """rms jitter of each source class and of each resistor group, as shares of the control share."""
-    density, by_class = noise_split.split_on_grid(freqs, total, noise_split.by_class(devices, classes), SPECTRUM)
-    _, by_resistor = noise_split.split_on_grid(freqs, total, noise_split.by_resistor(devices, classes), SPECTRUM)
-    timing = lambda hz: noise_budget.from_frequency(SPECTRUM, hz, f_lock)
-    share = oscillator_rj(timing(density), p)
-    classes_rj = {name: oscillator_rj(timing(part), p) for name, part in by_class.items()}
-    resistors_rj = {name: oscillator_rj(timing(part), p) for name, part in by_resistor.items()}
-    added = math.sqrt(sum(value ** 2 for value in classes_rj.values()))
-    if abs(added / share - 1) > SPLIT_TOLERANCE:
-        raise RuntimeError(f"classes add up to {added * 1e12:.3f} ps, the control share is {share * 1e12:.3f} ps")
+    share, classes_rj, resistors_rj = shares(freqs, total, noise_split.by_class(devices, classes),
+                                             noise_split.by_resistor(devices, classes), f_lock, p, "classes")
     resistive = math.sqrt(sum(classes_rj[name] ** 2 for name in noise_split.CLASSES[1:]))
     listed = math.sqrt(sum(value ** 2 for value in resistors_rj.values()))
     if abs(listed - resistive) > SPLIT_TOLERANCE * share:
