@@ -171,7 +171,7 @@ The tap string sets the vdd-ratio thresholds of the V-I's pumping segments. Each
 
 The largest single devices at tt are the V-I sum mirrors `XMPS` and `XMPO` (2.11 and 2.07 ps), the DAC's `iin` diode `XP1` (2.03) and the replica diode `XN1` (2.01). On the circuits before the control-path change the same bench gave 25.6 ps at tt, 14.3 ps of the control share from the band DAC's fixed side. `doc/plots/phase_noise.png` is drawn from the tt run of commit 63fa6c7 (`python3 doc/plots/phase_noise.py build/signoff/jitter_tt/spec/jitter/tt/phase_noise.txt doc/plots/phase_noise.png`, with matplotlib, where that run was given `--out build/signoff/jitter_tt`).
 
-The `iq` row runs 16 mismatch samples at each corner, with mismatch in every device, and judges quadrature as the serializer sees it: the spacings of the rising edges of `out_i`, `out_q`, `out_ib` and `out_qb` at the switching point of an `sg13g2_inv_8` (input tied to output, in the same sample), averaged over one whole feedback cycle from 8 ns, worst of N = 16, 18 and 20. The bench also prints the differential figure of earlier runs, the duty of each output, and the split of the four spacing errors into the alternating term (the `ck` duty error, which `div2` turns into I against Q) and the rest (each phase's own delay). `make iq-summary OUT=..` prints the worst figures and the spread of both terms over a run's samples. With the duty trim in the duty buffers, `signoff sim signoff/hopquad.toml iq --corner tt,ss,ff` on commit 71849ce (schematic) met the row in all 48 samples: worst 2.01° at tt, 2.45° at ss and 1.70° at ff, all sample 5, against 4.23°, 4.96° and 4.41° before the trim. Over each corner's samples the alternating term was 0.04 ± 0.55°, 0.00 ± 0.67° and 0.07 ± 0.48°, the largest rest term 0.48 ± 0.31°, 0.64 ± 0.39° and 0.34 ± 0.23°, and `ck` duty 50.10 ± 0.31 %, 51.19 ± 0.46 % and 49.72 ± 0.28 % at tt, ss and ff. The ss duty mean reads 51.2 % at half the supply while its alternating term averages 0.00°, because the trim balances the averages of the two clocks and the slow ss edges move the half-supply crossing. The rest term, from `iq_driver` and `div2`, is now the larger part at ss (up to 1.70°). Before the trim, in runs of commit e1d7d5c at tt and ss, 5 of 32 samples were over 3° (tt 14 and 6, ss 14, 6 and 5), with the alternating term the largest part in each, and ss sample 5 read 1.88° on the differential figure and 3.81° at the serializer's edges. Without mismatch the error is at most 0.07° at tt, 0.13° at ss and 0.12° at ff, and `ck` duty is 49.9 to 50.1 %, 50.7 to 51.5 % and 49.6 to 49.7 % (`make iq-nominal` on commit 4eed480, the circuits of e4dee02).
+The `iq` row runs 16 mismatch samples at each corner, with mismatch in every device, and judges quadrature as the serializer sees it: the spacings of the rising edges of `out_i`, `out_q`, `out_ib` and `out_qb` at the switching point of an `sg13g2_inv_8` (input tied to output, in the same sample), averaged over one whole feedback cycle from 8 ns, worst of N = 16, 18 and 20. The bench also prints the differential figure of earlier runs, the duty of each output, and the split of the four spacing errors into the alternating term (the `ck` duty error, which `div2` turns into I against Q) and the rest (each phase's own delay). `make iq-summary OUT=..` prints the worst figures and the spread of both terms over a run's samples. With the duty trim in the duty buffers, `signoff sim signoff/hopquad.toml iq --corner tt,ss,ff` on commit 71849ce (schematic) met the row in all 48 samples: worst 2.01° at tt, 2.45° at ss and 1.70° at ff, all sample 5, against 4.23°, 4.96° and 4.41° before the trim. Over each corner's samples the alternating term was 0.04 ± 0.55°, 0.00 ± 0.67° and 0.07 ± 0.48°, the largest rest term 0.48 ± 0.31°, 0.64 ± 0.39° and 0.34 ± 0.23°, and `ck` duty 50.10 ± 0.31 %, 51.19 ± 0.46 % and 49.72 ± 0.28 % at tt, ss and ff. The ss duty mean reads 51.2 % at half the supply while its alternating term averages 0.00°, because the trim balances the averages of the two clocks and the slow ss edges move the half-supply crossing. The rest term, from `iq_driver` and `div2`, is now the larger part at ss (up to 1.70°). Before the trim, in runs of commit e1d7d5c at tt and ss, 5 of 32 samples were over 3° (tt 14 and 6, ss 14, 6 and 5), with the alternating term the largest part in each, and ss sample 5 read 1.88° on the differential figure and 3.81° at the serializer's edges. After the duty buffers' cross pair was narrowed to 0.35 of their first inverter, `signoff sim -j 4 signoff/hopquad.toml iq --corner tt,ss,ff` on commit 853e002 (schematic) met the row in all 48 samples again: worst 1.78° at tt, 2.25° at ss and 1.42° at ff, 50.3 CPU minutes in all. Without mismatch the error is at most 0.07° at tt, 0.13° at ss and 0.12° at ff, and `ck` duty is 49.9 to 50.1 %, 50.7 to 51.5 % and 49.6 to 49.7 % (`make iq-nominal` on commit 4eed480, the circuits of e4dee02).
 
 The `logic` bench runs 26 cases with no failure and no unknown output bit after reset (`failures` = 0, `cases` = 26, `reset_unknowns` = 0; `make logic` on commit c70cc03, and again with the pump's charge table on the merge of both changes). The testbench runs three times: 24 cases on `model/nominal.params`, the fixed-lag case again on `model/low_supply.params`, and the band 7 hysteresis case on `model/ss_125.params`. That file is the parameter file that the `model` bench wrote at ss and 125 °C in `signoff sim signoff/hopquad.toml model --corner ss` on commit 545a581, with the pump's charge table, copied unchanged, and the circuits have not changed since. The fixed-lag case puts the target 0.85 % below band 1 at `vmid`, so that band 0 locks above its window at 1.2 and 1.14 V and the last search try clears bit 0; with the bypass on `preset` the band freezes on 0, and with the logic's own `fast` flip-flop the read steps to band 1 and locks inside the window. The planted logic fault, a feedback count sampled on the rising edge of `clk_ref`, fails 2 checks of the case with `fb` aligned to `ref` (`logic_failures` = 2 against 0 without it). That figure comes from `signoff sim signoff/hopquad.toml logic --corner tt` on a copy of commit c70cc03 with the fault's patch applied, because `signoff run --only faults` first runs every bench of the configuration clean.
 
