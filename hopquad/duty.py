@@ -1,12 +1,13 @@
 """Duty buffer runs"""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import iq, measure, oscillator, retry, spice
+from . import iq, measure, netlist, oscillator, retry, spice
 from .bench import BLOCK_FILES, ROOT
 
 TRIM_DECK = ROOT / "benches" / "duty_trim.sp"
@@ -222,21 +223,30 @@ def run_trim(corner, rundir):
     return figures, failures
 
 
-def run_start(corner, rundir, netlist=EXTRACTED):
-    found = spice.resolve_corner(corner)
-    if not Path(netlist).is_file():
-        raise DutyError(f"no extracted ring at {netlist}; run make layout and signoff extract signoff/ring.toml ring")
+def run_start(corner, rundir, source=EXTRACTED, temp=None):
+    environ = dict(os.environ, SIGNOFF_TEMP=f"{temp:g}") if temp is not None else None
+    found = spice.resolve_corner(corner, environ)
+    if not Path(source).is_file():
+        raise DutyError(f"no extracted ring at {source}; run make layout and signoff extract signoff/ring.toml ring")
     rundir = spice.prepare(rundir)
     header = rundir / "header.spice"
     header.write_text(spice.header(found))
-    cells = write_cells(rundir, [netlist, *circuit_files(AROUND)])
+
+    # merge equal fingers, as the ringosc bench does
+    merged = rundir / "ring_merged.spice"
+    before, after = netlist.merge_file(source, merged)
+    cells = write_cells(rundir, [merged, *circuit_files(AROUND)])
     vdd = found.vdd
     controls = sorted({*START_CONTROLS, round(vdd - 0.25, 5)})
     # Kick the ring toward the clock state that rail averages hold, because against
-    # it the operating point fails and ngspice's transient start ran for many minutes.
-    starts = {"low": (vdd, vdd / 2, 0.0, vdd), "high": (vdd / 2, vdd, vdd, 0.0), "mid": (vdd, vdd / 2, vdd / 2, vdd / 2)}
+    # it the operating point can fail and ngspice's transient start ran for many
+    # minutes. Also start once against it, as ringosc does, because from there a
+    # trial buffer with N5 at 9:8 fell into the third state that the others missed.
+    starts = {"low": (vdd, vdd / 2, 0.0, vdd), "high": (vdd / 2, vdd, vdd, 0.0), "mid": (vdd, vdd / 2, vdd / 2, vdd / 2),
+              "against": (vdd, vdd / 2, vdd, 0.0)}
     print(f"duty-start: corner {corner}, {vdd} V, {found.temp:g} C, band 7 at "
-          f"{', '.join(f'{volts:g}' for volts in controls)} V, ring from {netlist}, in {rundir}", flush=True)
+          f"{', '.join(f'{volts:g}' for volts in controls)} V, ring from {source} ({before} MOS "
+          f"merged to {after}), in {rundir}", flush=True)
 
     points, cpu = {}, 0.0
     for control in controls:
@@ -254,7 +264,7 @@ def run_start(corner, rundir, netlist=EXTRACTED):
             ring = rate(waves["time"], waves["v(xring.a)"], *START_WINDOW, least_swing=0.1)
             clock = rate(waves["time"], waves["v(ck)"], *START_WINDOW, least_swing=0.8 * vdd)
             points[(control, start)] = (ring, clock)
-            print(f"duty-start: {control:g} V from ckavg {average:g} V, ckbavg {average_b:g} V: "
+            print(f"duty-start: {control:g} V from {start}, ckavg {average:g} V, ckbavg {average_b:g} V: "
                   f"ring {ring / 1e6:.1f} MHz, ck {clock / 1e6:.1f} MHz", flush=True)
     figures, failures = start_verdict(points)
     figures["cpu_minutes"] = cpu / 60
@@ -265,16 +275,19 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m hopquad.duty")
     parser.add_argument("run", choices=("trim", "start"))
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="temperature of the start runs, the corner's own by default")
     parser.add_argument("--dir", help="run folder, build/duty/RUN-CORNER by default")
     parser.add_argument("--netlist", default=str(EXTRACTED), help="ring netlist of the start runs")
     args = parser.parse_args(argv)
-    rundir = Path(args.dir or ROOT / "build" / "duty" / f"{args.run}-{args.corner}").resolve()
+    suffix = f"-{args.temp:g}" if args.temp is not None else ""
+    rundir = Path(args.dir or ROOT / "build" / "duty" / f"{args.run}-{args.corner}{suffix}").resolve()
     try:
         if args.run == "trim":
             figures, failures = run_trim(args.corner, rundir)
         else:
-            figures, failures = run_start(args.corner, rundir, Path(args.netlist).resolve())
-    except (DutyError, spice.SpiceError, spice.CornerError, measure.MeasureError, OSError) as error:
+            figures, failures = run_start(args.corner, rundir, Path(args.netlist).resolve(), args.temp)
+    except (DutyError, netlist.NetlistError, spice.SpiceError, spice.CornerError, measure.MeasureError,
+            OSError) as error:
         print(f"duty-{args.run}: FAIL: {error}", flush=True)
         return 1
     for key, value in figures.items():

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from hopquad import duty, measure, retry
+from hopquad import duty, measure, netlist, retry
 
 RING = """\
 * ring
@@ -148,3 +148,15 @@ def test_deck_puts_the_corner_and_the_start_in():
         duty.deck(text.replace(".nodeset v(xbias.pb)={vdd-0.55}\n", ""), "h", "c", {}, start)
     with pytest.raises(duty.DutyError):
         duty.deck("x1 a b c\n", "h", "c", {})
+
+
+def test_start_runs_fail_on_a_missing_or_garbled_ring(tmp_path):
+    with pytest.raises(duty.DutyError):
+        duty.run_start("tt", tmp_path / "missing", tmp_path / "none.spice")
+    garbled = tmp_path / "ring.spice"
+    garbled.write_text(".subckt ring a b vss\nX1 a b vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n")
+    with pytest.raises(netlist.NetlistError):
+        duty.run_start("tt", tmp_path / "garbled", garbled, temp=125)
+    header = (tmp_path / "garbled" / "header.spice").read_text().splitlines()
+    temps = [float(line.split()[1]) for line in header if line.startswith(".temp ")]
+    assert temps == [125.0]
