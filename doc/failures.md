@@ -439,3 +439,28 @@ The narrower fingers left the drain strips of the drawn pair under the minimum M
 ## The start runs lost their operating point
 
 Two faults stopped the first start runs on the extracted ring at ss. With the ring kicked against the clock state that rail averages hold (`ckavg` at vdd, `a` above `ab`), the operating point failed and ngspice's transient start ran for more than 18 CPU minutes before it was stopped. The ring is now kicked toward that state (`a` below `ab` when `ckavg` starts at vdd). The same deck with the `xbias.pb` nodeset written as 0.59 V instead of `{vdd-0.55}` also lost its operating point from the low rail, although both are the same value, and why is not known. The duty runs keep the seed as an expression of vdd. At ff and -40 °C the duty-trim deck found no operating point with KLU and the 1 TΩ shunts together in its -60 mV run on the old buffer, so it walks the oscillator sweep's ladder of starts, and the next start converged.
+
+## The drawn duty buffers stop at the top of band 7 when hot
+
+This is open. On the stacked ring the `ringosc` bench finds `ck` stopping in band 7 at 125 °C once the duty trim has settled: at ss and 0.89 V the ring runs at 1085 MHz and `ck` runs 13 cycles from 8 to 20 ns but none from 28 to 40 ns, at tt and 0.95 V (1314 MHz) it stops from one rail of the averages, and at ff and 1.01 V (1548 MHz) it runs 2 to 6 cycles in 12 ns.
+
+The extracted ring of commit 6437659 at ss, 125 °C and 0.89 V, started from `ckavg` at 0 and run for 60 ns (the `duty-start` deck with the buffers' inner nodes saved), shows where it happens. The input pair moves `left` and `right` by only 0.08 V. `mid` swings 0.53 to 0.94 V at 8 ns, 0.64 to 0.91 V at 28 ns and 0.68 to 0.91 V from 48 ns on, and `ckpre` follows with less and less swing (0 to 0.84 V, then 0.01 to 0.57 V), so `ck` stays between 0.98 and 1.14 V from 40 ns on. `ckavg` and `ckbavg` rise together from 0.72 to 1.10 V, within 5 mV of each other, so the trim, which steers on their difference, has nothing to correct. The other buffer stops the same way, and both clocks sit high. At tt and 125 °C (0.95 V, 1314 MHz) the same run stops by 48 ns.
+
+The likely cause is the pole of the N4 diode. Above it N5 passes about the mean of the right branch's current while P3 follows the left branch edge by edge, and through the square law the mean of P3's current is the larger. `mid` has no DC level of its own, so it rises until P3 leaves saturation. Both buffers err the same way, which the difference of the averages can't see. The runs below support this but do not prove it, and why `mid` creeps up over some 40 ns was not examined.
+
+Each variant below was run with the same deck on an edited copy of the finger-merged extracted netlist, so no make target reproduces it. The 9:8 row with N7 at 3.6 µm was drawn and extracted, and the others change only the netlist.
+
+| Variant | ss, 125 °C, from `ckavg` at 0 | ss, 125 °C, against the ring | ss, -40 °C, against the ring |
+|---|---|---|---|
+| As drawn | stops, `mid` 0.68 to 0.91 V | not run | not run |
+| N5 9:8 against N4 | follows, `ckavg` 0.588 V | not run | not run |
+| N5 9:8, N7 3.6 µm | follows | a third (361.3 MHz) | a third (401.6 MHz) |
+| N5 10:8 against N4 | a third (361.6 MHz) | not run | not run |
+| N5 17:16, N7 3.6 µm | not run | a third (361.3 MHz) | not run |
+| 40 kΩ from `own` to `mid` | follows, `ckavg` 0.736 V | not run | not run |
+| N5 9:8, N7 3.6 µm, trim tail halved | not run | follows | not run |
+| N4 and N5 at 0.5 µm length | follows, `ckavg` 0.615 V | follows | follows |
+
+"Against the ring" is the start that `ringosc` uses for a rail of the averages (`a` at vdd, `ab` at vdd/2, `ckavg` at vdd, `ckbavg` at 0). The first `duty-start` runs kicked the ring the other way and missed the third state of the 9:8 mirror, which `signoff sim -j 2 --out build/sim_ringosc signoff/ring.toml ringosc --corner ss` found at both temperature ends. `duty-start` now also starts against the ring, merges the extracted fingers, and runs tt and ff at 125 °C as well as ss.
+
+None of these is in the circuit. The drawn 9:8 mirror with N7 at 3.6 µm followed from the other three starts of `duty-start` at ss, tt and ff at 125 °C (up to 1548.5 MHz), with `ck` duties of 49.71, 50.43 and 49.14 % and trim gains of 2.65, 2.47 and 2.90 from `duty-trim`, but it takes the third state from the fourth. The shorter mirror follows from every start that was run, but it lowers the trim's loop gain at ss to 1.93 (`duty-trim` on a schematic copy: duties 49.98, 50.53 and 49.58 % and gains 2.13, 1.93 and 2.54 at tt, ss and ff, against 50.53, 51.48 and 49.91 % and 2.35, 2.07 and 2.80 on commit 6437659), and its shorter, lower-overdrive N4 and N5 match worse, so the quadrature error must be measured again with mismatch before it is taken. The trim's loop gain and its pull toward the third state both grow with the trim's tail, so the two must be traded there.
