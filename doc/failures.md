@@ -444,7 +444,7 @@ Two faults stopped the first start runs on the extracted ring at ss. With the ri
 
 This is open. On the stacked ring the `ringosc` bench finds `ck` stopping in band 7 at 125 °C once the duty trim has settled: at ss and 0.89 V the ring runs at 1085 MHz and `ck` runs 13 cycles from 8 to 20 ns but none from 28 to 40 ns, at tt and 0.95 V (1314 MHz) it stops from one rail of the averages, and at ff and 1.01 V (1548 MHz) it runs 2 to 6 cycles in 12 ns.
 
-The extracted ring of commit 6437659 at ss, 125 °C and 0.89 V, started from `ckavg` at 0 and run for 60 ns (the `duty-start` deck with the buffers' inner nodes saved), shows where it happens. The input pair moves `left` and `right` by only 0.08 V. `mid` swings 0.53 to 0.94 V at 8 ns, 0.64 to 0.91 V at 28 ns and 0.68 to 0.91 V from 48 ns on, and `ckpre` follows with less and less swing (0 to 0.84 V, then 0.01 to 0.57 V), so `ck` stays between 0.98 and 1.14 V from 40 ns on. `ckavg` and `ckbavg` rise together from 0.72 to 1.10 V, within 5 mV of each other, so the trim, which steers on their difference, has nothing to correct. The other buffer stops the same way, and both clocks sit high. At tt and 125 °C (0.95 V, 1314 MHz) the same run stops by 48 ns.
+The extracted ring of commit 6437659 at ss, 125 °C and 0.89 V, started from `ckavg` at 0 and run for 60 ns (the `duty-start` deck with the buffers' inner nodes saved), shows where it happens. The input pair moves `left` and `right` by only 0.08 V. `mid` swings 0.53 to 0.94 V at 8 ns, 0.64 to 0.91 V at 28 ns and 0.68 to 0.91 V from 48 ns on, and `ckpre` follows with less and less swing (0 to 0.84 V, then 0.01 to 0.57 V), so `ck` stays between 0.98 and 1.14 V from 40 ns on. `ckavg` and `ckbavg` rise together from 0.72 to 1.10 V, within 5 mV of each other, so the trim, which steers on their difference, has nothing to correct. The other buffer stops the same way, and both clocks sit high. At tt and 125 °C (0.95 V, 1314 MHz) the same run stops by 48 ns. `make duty-start` on commit 044b3b5 (the circuits and layout of 6437659) reads no `ck` cycle from 40 to 60 ns at any of its 32 points, from all four starts, at 0.85 V and 0.89 V at ss (1075.7 to 1085.4 MHz), at 0.85 to 0.95 V at tt (1282.2 to 1314.1 MHz) and at 0.85 to 1.01 V at ff (1485.5 to 1549.4 MHz), all at 125 °C. It took 3.3, 5.4 and 5.0 CPU minutes at ss, tt and ff.
 
 The likely cause is the pole of the N4 diode. Above it N5 passes about the mean of the right branch's current while P3 follows the left branch edge by edge, and through the square law the mean of P3's current is the larger. `mid` has no DC level of its own, so it rises until P3 leaves saturation. Both buffers err the same way, which the difference of the averages can't see. The runs below support this but do not prove it, and why `mid` creeps up over some 40 ns was not examined.
 
