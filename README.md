@@ -244,7 +244,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 | `make` | Runs the `loop` bench at the typical corner (`signoff sim signoff/hopquad.toml loop --corner tt`) and prints its figures. It takes about 25 CPU minutes. |
 | `make check` | Runs the unit tests and `make layout`, then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the open items. This is what `.ci/run` calls, after it installs make, patch and the Python venv module. |
 
-Other targets: `make layout` (the ring's GDS and the schematic that LVS reads, which `make check` builds first), `make layout-plot`, `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make loop-drift CORNER=..` (the `loop` bench with a pump-off rerun of its ten-cycle deck, about 30 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make logic-netlist`, `make logic-edits`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural`, `make linear`, `make ring-wiring` (the drawn ring's extracted wiring by node), `make ring-split` (the extracted ring against its schematic, split by convention and wiring), `make duty-trim CORNER=..` (the duty trim's loop gain), `make duty-start` (the extracted ring at ss and 125 °C from each rail of the duty averages) and `make power-split CORNER=..`.
+Other targets: `make layout` (the ring's GDS and the schematic that LVS reads, which `make check` builds first), `make layout-plot`, `make osc` (`osc` at tt), `make osc-corners`, `make loop-whole CORNER=tt|ss|ff` (the whole transistor loop, about 45 CPU minutes), `make loop-drift CORNER=..` (the `loop` bench with a pump-off rerun of its ten-cycle deck, about 30 CPU minutes), `make model CORNER=.. TEMP=..`, `make model-nominal` (rewrites `model/nominal.params` after a circuit change), `make iq-table` (rewrites `benches/iq_points.txt` after a change to the ring, the V-I or the bias), `make ripple CORNER=..` and `make ripple-check CORNER=..`, `make jitter` and `make jitter-corners`, `make iq`, `make logic`, `make logic-synth`, `make logic-netlist`, `make logic-edits`, `make vi`, `make bench-<block> CORNER=..`, `make behavioural`, `make linear`, `make ring-wiring` (the drawn ring's extracted wiring by node), `make ring-split` (the extracted ring against its schematic, split by convention and wiring), `make duty-trim CORNER=..` (the duty trim's loop gain), `make duty-start` (the extracted ring in band 7 at 125 °C at ss, tt and ff, from each rail of the duty averages, from mid supply and against the ring) and `make power-split CORNER=..`.
 
 Every bench runs at a corner of any name that a configuration adds, with the process, supply, temperature and passive corners that signoff exports for it. Run by hand, a bench takes `SIGNOFF_CORNER` (tt by default) from the table of tt, ss and ff, and `SIGNOFF_VDD` or `SIGNOFF_TEMP` moves one of those. Any other name needs `SIGNOFF_PROCESS`, `SIGNOFF_VDD` and `SIGNOFF_TEMP` as well, for example `SIGNOFF_CORNER=sf_hot SIGNOFF_PROCESS=sf SIGNOFF_VDD=1.14 SIGNOFF_TEMP=125 python3 -m hopquad.osc`, and without them the bench stops and names the missing ones. At `sf_hot` (sf, 1.14 V, 125 °C), `make crossing` ran `osc`, `iq`, `model` and `loop` through with every row met, and `jitter` also ran through once its decks retried failed operating points, with 9.02 ps of random jitter (`make crossing BENCH=jitter CROSSING=sf_hot` on commit 4eda02e, schematic).
 
@@ -284,7 +284,7 @@ The `ringosc` bench of that configuration runs the extracted ring alone, through
 | ff, -40 °C | 649.0 to 942.4 MHz | 1284.7 to 1793.5 MHz | 100 % | `ck` follows from both |
 | ff, 125 °C | | band 7 at 1.01 V: ring 1548 MHz, `ck` skips cycles | none | `ck` skips cycles |
 
-So at 125 °C the extracted duty buffers stop following the ring at the top of band 7, 1085 MHz at ss, while the schematic buffers follow up to 1611 MHz at ff and 125 °C in `osc`. That limit and band 7's margin over 1000 MHz at ss hold the extracted ring out of `signoff/hopquad.toml` for now (open: `ring:spec:ring_coverage`, `ring_layout`). The duty buffers' cross pair is 0.35 of their first inverter, so it no longer holds `ck` at a third of the ring: `make duty-start` runs the extracted ring at ss and 125 °C in band 7 at 0.85 and 0.89 V from each rail of the averages and from mid supply, and `ck` follows at 1010.0 to 1018.8 MHz in all six, where the cross pair of twice the width held it at 336.5 to 339.4 MHz.
+So at 125 °C the extracted duty buffers stop following the ring at the top of band 7, 1085 MHz at ss, while the schematic buffers follow up to 1611 MHz at ff and 125 °C in `osc`. That limit and band 7's margin over 1000 MHz at ss hold the extracted ring out of `signoff/hopquad.toml` for now (open: `ring:spec:ring_coverage`, `ring_layout`). The duty buffers' cross pair is 0.35 of their first inverter, so it no longer holds `ck` at a third of the ring by itself. On the one-row floorplan (the circuits of commit 6d0ddb9, extracted) `make duty-start` ran band 7 at ss and 125 °C at 0.85 and 0.89 V, where the ring ran at 1010.0 to 1018.2 MHz, and `ck` followed from each rail of the averages and from mid supply, where the cross pair of twice the width held it at 336.5 to 339.4 MHz. On the stacked floorplan the same points run the ring at 1075.7 to 1085.4 MHz, and `make duty-start` on commit 044b3b5 reads no `ck` cycle from 40 to 60 ns at any of its points at ss, tt (1282 to 1314 MHz) and ff (1486 to 1549 MHz). There `left` and `right` swing 0.08 V, `mid` rises until the pull-up copy leaves saturation, and `ckavg` and `ckbavg` rise together, so the trim sees no difference to correct (see `doc/failures.md`). A larger pull-down copy with a smaller output stage followed from the rails but fell into the one-third state when started against the ring, and a shorter mirror took the trim's loop gain at ss below 2, so neither went in.
 
 ## Blocks
 
