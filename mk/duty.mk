@@ -7,10 +7,6 @@ duty-trim:
 	$(PYTHON) -m hopquad.duty trim --corner $(CORNER)
 
 # band 7 on the extracted ring from both rails of ckavg, against the ring and from mid supply, at 125 C
-build/extracted/ring.spice: build/gds/ring.gds build/lvs/ring.sp circuits/duty_buffer.sp
-	$(SIGNOFF) extract signoff/ring.toml ring
-	@test -s $@ || { echo "duty-start: $@ was not written"; exit 1; }
-
 duty-start: build/extracted/ring.spice
 	$(PYTHON) -m hopquad.duty start --corner ss
 	$(PYTHON) -m hopquad.duty start --corner tt --temp 125

@@ -26,7 +26,11 @@ build/gds/ring.gds: layout/ring.py $(RING_BLOCKS)
 layout-plot: build/gds/ring.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r doc/plots/ring_layout.py
 
-# each ring node's extracted wiring, in total, to its pair and to the rails
-ring-wiring: build/gds/ring.gds build/lvs/ring.sp
+# Magic's netlist of the drawn ring, which LVS matches against the schematics
+build/extracted/ring.spice: build/gds/ring.gds build/lvs/ring.sp $(wildcard circuits/*.sp)
 	$(SIGNOFF) extract signoff/ring.toml ring
-	$(PYTHON) layout/wiring.py build/extracted/ring.spice
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+# each ring node's extracted wiring, in total, to its pair and to the rails
+ring-wiring: build/extracted/ring.spice
+	$(PYTHON) layout/wiring.py $<

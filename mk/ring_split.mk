@@ -2,11 +2,6 @@
 
 .PHONY: ring-split
 
-# Magic's netlist of the drawn ring
-build/extracted/ring.spice: build/gds/ring.gds build/lvs/ring.sp
-	$(SIGNOFF) extract signoff/ring.toml ring
-	@test -s $@ || { echo "ring-split: $@ was not written"; exit 1; }
-
 # band 4 at mid supply: schematic, schematic finger by finger, extraction
 # RING_SPLIT_FLAGS=--unmerged also times the extraction without the finger merge.
 ring-split: build/extracted/ring.spice
