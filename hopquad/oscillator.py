@@ -73,6 +73,9 @@ RING_NODES = ("v(xring.a)", "v(xring.ab)")
 SAVES = ("v(ck)",) + RING_NODES
 
 
+TRANSIENT_START = "optran 1 1 1 100p 2n 0"
+
+
 class UnsettledError(measure.MeasureError):
     pass
 
@@ -133,6 +136,12 @@ def deck(setup, points, prefix, header=None, run_ns=RUN_NS, options=OPTIONS, gat
              f".nodeset v(xbias.pb)={setup.vdd - gate_drop:.5f}",
              ".option method=trap", options, ".save " + " ".join(SAVES), ".control",
              "set wr_singlescale", "set wr_vecnames"]
+
+    # Cut ngspice's transient start to 2 ns in a start from a rail, because the
+    # retry ladder rejects such a start anyway, and its default 10 us of an
+    # oscillating ring ran over 30 CPU minutes at ss and -40 C.
+    if tuple(averages) != (0.5, 0.5):
+        lines.append(TRANSIENT_START)
 
     # step the sources, then run each point from its own operating point
     for index, point in enumerate(points):

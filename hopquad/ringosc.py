@@ -2,7 +2,7 @@
 
 import sys
 
-from . import bandplan, measure, oscillator
+from . import bandplan, measure, oscillator, spice
 from .bench import Setup, with_schematics
 from .osc import band_curves
 
@@ -33,7 +33,7 @@ def rail_starts(setup, volts):
         try:
             (freq,), _ = oscillator.sweep(setup, [(RAIL_BAND, volts)], name, averages=averages,
                                           report_clocks=True)
-        except measure.MeasureError as exc:
+        except (measure.MeasureError, spice.SpiceError) as exc:
             print(f"ringosc: {name}: {exc}", flush=True)
             good = False
             continue

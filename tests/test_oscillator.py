@@ -407,3 +407,11 @@ def test_sweep_names_every_point_off_the_ring_once_all_are_read(tmp_path, monkey
     assert len(lines) == 2
     assert "band 7 at 0.89000 V" in lines[0] and "at 339.2 MHz" in lines[0]
     assert "band 6 at 0.89000 V" in lines[1] and "at 508.8 MHz" in lines[1]
+
+
+@pytest.mark.parametrize("averages, cut", [((0.5, 0.5), False), ((0.0, 1.0), True), ((1.0, 0.0), True)])
+def test_deck_cuts_the_transient_start_only_in_a_rail_start(averages, cut):
+    lines = oscillator.deck(FakeSetup(), [(7, 0.95)], "rail", averages=averages).splitlines()
+    assert (oscillator.TRANSIENT_START in lines) == cut
+    if cut:
+        assert lines.index(oscillator.TRANSIENT_START) < next(k for k, line in enumerate(lines) if line.startswith("tran "))
