@@ -284,7 +284,7 @@ The `ringosc` bench of that configuration runs the extracted ring alone, through
 | ff, -40 °C | 649.0 to 942.4 MHz | 1284.7 to 1793.5 MHz | 100 % | `ck` follows from both |
 | ff, 125 °C | | band 7 at 1.01 V: ring 1548 MHz, `ck` skips cycles | none | `ck` skips cycles |
 
-The ss and -40 °C rail start from `ckavg` at vdd took ngspice's transient start at each rung of the retry ladder, and its default 10 µs of an oscillating ring ran for over 30 CPU minutes a try, so the rail starts now cut that start to 2 ns, which the ladder rejects at once (`signoff sim -j 1 --at temp=-40 signoff/ring.toml ringosc --corner ss` on the next commit found the point at the fourth rung in 13 minutes). So at 125 °C the extracted duty buffers stop following the ring at the top of band 7, 1085 MHz at ss, and at ss and -40 °C a start from one rail still gives a third of the ring, while the schematic buffers follow up to 1611 MHz at ff and 125 °C in `osc`. That limit and band 7's margin over 1000 MHz at ss hold the extracted ring out of `signoff/hopquad.toml` for now (open: `ring:spec:ring_coverage`, `ring_layout`). The duty buffers' cross pair is 0.35 of their first inverter, so it no longer holds `ck` at a third of the ring by itself. On the one-row floorplan (the circuits of commit 6d0ddb9, extracted) `make duty-start` ran band 7 at ss and 125 °C at 0.85 and 0.89 V, where the ring ran at 1010.0 to 1018.2 MHz, and `ck` followed from each rail of the averages and from mid supply, where the cross pair of twice the width held it at 336.5 to 339.4 MHz. On the stacked floorplan the same points run the ring at 1075.7 to 1085.4 MHz, and `make duty-start` on commit 044b3b5 reads no `ck` cycle from 40 to 60 ns at any of its points at ss, tt (1282 to 1314 MHz) and ff (1486 to 1549 MHz). There `left` and `right` swing 0.08 V, `mid` rises until the pull-up copy leaves saturation, and `ckavg` and `ckbavg` rise together, so the trim sees no difference to correct (see `doc/failures.md`). A larger pull-down copy with a smaller output stage followed from the rails but fell into the one-third state when started against the ring, and a shorter mirror took the trim's loop gain at ss below 2, so neither went in.
+The ss and -40 °C rail start from `ckavg` at vdd took ngspice's transient start at each rung of the retry ladder, and its default 10 µs of an oscillating ring ran for over 30 CPU minutes a try, so the rail starts now cut that start to 2 ns, which the ladder rejects at once (`signoff sim -j 1 --at temp=-40 signoff/ring.toml ringosc --corner ss` on the next commit found the point at the fourth rung in 13 minutes). So at 125 °C the extracted duty buffers stop following the ring at the top of band 7, 1085 MHz at ss, and at ss and -40 °C a start from one rail still gives a third of the ring, while the schematic buffers follow up to 1611 MHz at ff and 125 °C in `osc`. That limit and band 7's margin over 1000 MHz at ss hold the extracted ring out of `signoff/hopquad.toml` for now (open: `ring:spec:ring_coverage`, `ring_layout`). The duty buffers' cross pair is 0.35 of their first inverter, half its earlier width. On the one-row floorplan (the circuits of commit 6d0ddb9, extracted) `make duty-start` ran band 7 at ss and 125 °C at 0.85 and 0.89 V, where the ring ran at 1010.0 to 1018.2 MHz, and `ck` followed from each rail of the averages and from mid supply, where the cross pair of twice the width held it at 336.5 to 339.4 MHz. On the stacked floorplan the same points run the ring at 1075.7 to 1085.4 MHz, and `make duty-start` on commit 044b3b5 reads no `ck` cycle from 40 to 60 ns at any of its points at ss, tt (1282 to 1314 MHz) and ff (1486 to 1549 MHz). There `left` and `right` swing 0.08 V, `mid` rises until the pull-up copy leaves saturation, and `ckavg` and `ckbavg` rise together, so the trim sees no difference to correct (see `doc/failures.md`). A larger pull-down copy with a smaller output stage followed from the rails but fell into the one-third state when started against the ring, and a shorter mirror took the trim's loop gain at ss below 2, so neither went in.
 
 ## Blocks
 
