@@ -20,19 +20,18 @@ XN4 mirror mirror vss vss sg13_lv_nmos w=8u l=0.78u ng=8 ad=1.5200e-12 as=1.8200
 XN5 mid mirror vss vss sg13_lv_nmos w=8u l=0.78u ng=8 ad=1.5200e-12 as=1.8200e-12 pd=1.1040e-05 ps=1.3640e-05 $ pull-down, 1:1 with N4
 
 * output inverters
-XN6 own mid vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=7.6000e-13 as=1.0600e-12 pd=5.5200e-06 ps=8.1200e-06 $ short to keep mid light
-XP6 own mid vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.1400e-12 as=1.5900e-12 pd=7.5200e-06 ps=1.1120e-05 $ short to keep mid light
+XN6 own mid vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=7.6000e-13 as=1.0600e-12 pd=5.5200e-06 ps=8.1200e-06 $ about 4/3 of the cross pair, short to keep mid light
+XP6 own mid vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.1400e-12 as=1.5900e-12 pd=7.5200e-06 ps=1.1120e-05 $ about 4/3 of the cross pair, short to keep mid light
 XN7 out own vss vss sg13_lv_nmos w=5.4u l=0.13u ng=4 ad=1.0260e-12 as=1.4310e-12 pd=6.9200e-06 ps=1.0220e-05 $ width trims fall against rise into 35 fF for 50 % duty
 XP7 out own vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.1400e-12 as=1.5900e-12 pd=7.5200e-06 ps=1.1120e-05 $ drives the clock input and wire, 35 fF, with fast edges
 
 * half of the cross-coupled pair with the other buffer
-* Couple own to the other buffer so ck and ckb switch together. This cancels part
-* of the extra mirror delay of the pull-down path, which alone skews duty by about 2 %.
-* The pair is sized to average the edges only, at 0.35 of the first inverter, so
-* that it can't hold own against mid. At 0.74 the two pairs formed a latch that
-* the drawn buffers at ss and 125 C left only on every third ring edge.
-XN8 own mate vss vss sg13_lv_nmos w=1.4u l=0.13u ng=4 ad=2.6600e-13 as=3.7100e-13 pd=2.9200e-06 ps=4.2200e-06 $ 0.35 of XN6
-XP8 own mate vdd vdd sg13_lv_pmos w=2.12u l=0.13u ng=4 ad=4.0280e-13 as=5.6180e-13 pd=3.6400e-06 ps=5.3000e-06 $ 0.35 of XP6
+* Couple own to the other buffer so ck and ckb switch together. This cancels the
+* extra mirror delay of the pull-down path, which alone skews duty by about 2 %.
+* A pair at 0.35 of the first inverter, which can't hold own against mid, made
+* the ten-cycle loop run at ss and 125 C stop correcting, so this stays.
+XN8 own mate vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=5.6240e-13 as=7.8440e-13 pd=4.4800e-06 ps=6.5600e-06 $ weaker than the first inverter, so it only averages the edges
+XP8 own mate vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=8.5120e-13 as=1.1872e-12 pd=6.0000e-06 ps=8.8400e-06 $ weaker than the first inverter, so it only averages the edges
 
 * duty trim
 * A pair driven by the averages of the two outputs steers current between the

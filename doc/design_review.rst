@@ -450,7 +450,7 @@ A review built the ring with ``make layout``, extracted it, ran one ring point (
    * - X3
      - At ss and 125 °C the extracted duty buffers held ``ck`` at a third of the ring (ring 1017.6 MHz, ``ck`` 339.2 MHz), because the cross pair between the buffers could hold a state of its own. No bench compared ``ck`` with the ring.
      - wrong clock
-     - The cross pair is 0.35 of the first inverter (``XN8`` 1.4 µm, ``XP8`` 2.12 µm), which costs +0.57, +1.05 and +0.26 % of ``ck`` duty at tt, ss and ff. ``osc``, ``ringosc``, ``iq`` and ``loop`` count the ring's cycles on ``a`` - ``ab`` beside ``ck`` and fail when the two differ by more than one. ``ringosc`` starts band 7 at vdd - 0.25 V from each rail of the duty averages.
+     - A cross pair at 0.35 of the first inverter (``XN8`` 1.4 µm, ``XP8`` 2.12 µm) was tried, at a cost of +0.57, +1.05 and +0.26 % of ``ck`` duty at tt, ss and ff, and taken back, because with it the ``loop`` bench's ten-cycle run at ss stopped correcting (+1.32 ps against -29.76 ps). ``osc``, ``ringosc``, ``iq`` and ``loop`` count the ring's cycles on ``a`` - ``ab`` beside ``ck`` and fail when the two differ by more than one. ``ringosc`` starts band 7 at vdd - 0.25 V from each rail of the duty averages.
      - ``make duty-start``: at ss and 125 °C, band 7 at 0.85 and 0.89 V, ``ck`` follows the ring (1010.0 to 1018.8 MHz) from both rails and from mid supply, where before it ran at a third. ``tests/test_oscillator.py``. On the new floorplan ``ringosc`` finds a second limit: at ss and 125 °C band 7 at 0.89 V runs the ring at 1085 MHz and ``ck`` stops, and at ff and 125 °C at 1.01 V (1548 MHz) ``ck`` skips cycles. There ``mid`` rises until the pull-up copy leaves saturation while ``ckavg`` and ``ckbavg`` rise together, so the trim sees no difference to correct; ``make duty-start`` on commit 044b3b5 reads no ``ck`` cycle at 125 °C at ss, tt and ff. At ss and -40 °C the start from ``ckavg`` at vdd still gives ``ck`` at a third of the ring (401.5 against 1205.3 MHz). The buffers' speed at the top of band 7 and that start are open.
    * - X4
      - Extracted, band 7's window top at ss fell to 966.6 MHz at 125 °C, under the plan's 1040 MHz.

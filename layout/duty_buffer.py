@@ -25,7 +25,6 @@ HEAD = (0.15, 0.45)
 HEAD_CONTACT = (0.22, 0.38)
 GATE_TRACK_RISE = 0.75
 ROW_GAP = 0.4
-DRAIN_STRIP = 0.6
 
 # outline and the columns of taps at both ends
 WIDTH = 30.0
@@ -117,11 +116,11 @@ def rows():
          "pieces": matched(mirror, "vss"), "align": "center"},
         {"name": "ninv", "bulk": "vss", "bus": None, "activ": ["own", "out"], "gate": ["mid", "mate", "own"],
          "pieces": [mos("nmos", 0.13, 1.0, ["own"] * 2, ["mid"] * 2, "vss"),
-                    mos("nmos", 0.13, 0.35, ["own"] * 2, ["mate"] * 2, "vss"),
+                    mos("nmos", 0.13, 0.74, ["own"] * 2, ["mate"] * 2, "vss"),
                     mos("nmos", 0.13, 1.35, ["out"] * 2, ["own"] * 2, "vss")], "align": "right"},
         {"name": "pinv", "bulk": "vdd", "bus": None, "activ": ["own", "out"], "gate": ["mid", "mate", "own"],
          "pieces": [mos("pmos", 0.13, 1.5, ["own"] * 2, ["mid"] * 2, "vdd"),
-                    mos("pmos", 0.13, 0.53, ["own"] * 2, ["mate"] * 2, "vdd"),
+                    mos("pmos", 0.13, 1.12, ["own"] * 2, ["mate"] * 2, "vdd"),
                     mos("pmos", 0.13, 1.5, ["out"] * 2, ["own"] * 2, "vdd")], "align": "right"},
         {"name": "pmirror", "bulk": "vdd", "bus": None, "activ": ["left", "right", "mid", "mirror"],
          "gate": ["left", "right"], "pieces": matched(pmirror, "vdd"), "align": "center"},
@@ -210,9 +209,6 @@ def place_row(layout, cell, row, y0):
                 box("Metal1", sx - STRIP_HALF, BUS[0], sx + STRIP_HALF, 0)
                 bus.append(sx)
             elif net in activ:
-                # run a short finger's drain strip below its diffusion, for the minimum Metal1 area
-                if finger < DRAIN_STRIP:
-                    box("Metal1", sx - STRIP_HALF, finger - DRAIN_STRIP, sx + STRIP_HALF, finger)
                 via_pad(layout, cell, "Via1", sx, y0 + activ[net])
                 reach[net].append(sx)
             else:

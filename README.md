@@ -171,7 +171,7 @@ The tap string sets the vdd-ratio thresholds of the V-I's pumping segments. Each
 
 The largest single devices at tt are the V-I sum mirrors `XMPS` and `XMPO` (2.11 and 2.07 ps), the DAC's `iin` diode `XP1` (2.03) and the replica diode `XN1` (2.01). On the circuits before the control-path change the same bench gave 25.6 ps at tt, 14.3 ps of the control share from the band DAC's fixed side. `doc/plots/phase_noise.png` is drawn from the tt run of commit 63fa6c7 (`python3 doc/plots/phase_noise.py build/signoff/jitter_tt/spec/jitter/tt/phase_noise.txt doc/plots/phase_noise.png`, with matplotlib, where that run was given `--out build/signoff/jitter_tt`).
 
-The `iq` row runs 16 mismatch samples at each corner, with mismatch in every device, and judges quadrature as the serializer sees it: the spacings of the rising edges of `out_i`, `out_q`, `out_ib` and `out_qb` at the switching point of an `sg13g2_inv_8` (input tied to output, in the same sample), averaged over one whole feedback cycle from 8 ns, worst of N = 16, 18 and 20. The bench also prints the differential figure of earlier runs, the duty of each output, and the split of the four spacing errors into the alternating term (the `ck` duty error, which `div2` turns into I against Q) and the rest (each phase's own delay). `make iq-summary OUT=..` prints the worst figures and the spread of both terms over a run's samples. With the duty trim in the duty buffers, `signoff sim signoff/hopquad.toml iq --corner tt,ss,ff` on commit 71849ce (schematic) met the row in all 48 samples: worst 2.01° at tt, 2.45° at ss and 1.70° at ff, all sample 5, against 4.23°, 4.96° and 4.41° before the trim. Over each corner's samples the alternating term was 0.04 ± 0.55°, 0.00 ± 0.67° and 0.07 ± 0.48°, the largest rest term 0.48 ± 0.31°, 0.64 ± 0.39° and 0.34 ± 0.23°, and `ck` duty 50.10 ± 0.31 %, 51.19 ± 0.46 % and 49.72 ± 0.28 % at tt, ss and ff. The ss duty mean reads 51.2 % at half the supply while its alternating term averages 0.00°, because the trim balances the averages of the two clocks and the slow ss edges move the half-supply crossing. The rest term, from `iq_driver` and `div2`, is now the larger part at ss (up to 1.70°). Before the trim, in runs of commit e1d7d5c at tt and ss, 5 of 32 samples were over 3° (tt 14 and 6, ss 14, 6 and 5), with the alternating term the largest part in each, and ss sample 5 read 1.88° on the differential figure and 3.81° at the serializer's edges. After the duty buffers' cross pair was narrowed to 0.35 of their first inverter, `signoff sim -j 4 signoff/hopquad.toml iq --corner tt,ss,ff` on commit 853e002 (schematic) met the row in all 48 samples again: worst 1.78° at tt, 2.25° at ss and 1.42° at ff, 50.3 CPU minutes in all. Without mismatch the error is at most 0.07° at tt, 0.13° at ss and 0.12° at ff, and `ck` duty is 49.9 to 50.1 %, 50.7 to 51.5 % and 49.6 to 49.7 % (`make iq-nominal` on commit 4eed480, the circuits of e4dee02).
+The `iq` row runs 16 mismatch samples at each corner, with mismatch in every device, and judges quadrature as the serializer sees it: the spacings of the rising edges of `out_i`, `out_q`, `out_ib` and `out_qb` at the switching point of an `sg13g2_inv_8` (input tied to output, in the same sample), averaged over one whole feedback cycle from 8 ns, worst of N = 16, 18 and 20. The bench also prints the differential figure of earlier runs, the duty of each output, and the split of the four spacing errors into the alternating term (the `ck` duty error, which `div2` turns into I against Q) and the rest (each phase's own delay). `make iq-summary OUT=..` prints the worst figures and the spread of both terms over a run's samples. With the duty trim in the duty buffers, `signoff sim signoff/hopquad.toml iq --corner tt,ss,ff` on commit 71849ce (schematic) met the row in all 48 samples: worst 2.01° at tt, 2.45° at ss and 1.70° at ff, all sample 5, against 4.23°, 4.96° and 4.41° before the trim. Over each corner's samples the alternating term was 0.04 ± 0.55°, 0.00 ± 0.67° and 0.07 ± 0.48°, the largest rest term 0.48 ± 0.31°, 0.64 ± 0.39° and 0.34 ± 0.23°, and `ck` duty 50.10 ± 0.31 %, 51.19 ± 0.46 % and 49.72 ± 0.28 % at tt, ss and ff. The ss duty mean reads 51.2 % at half the supply while its alternating term averages 0.00°, because the trim balances the averages of the two clocks and the slow ss edges move the half-supply crossing. The rest term, from `iq_driver` and `div2`, is now the larger part at ss (up to 1.70°). Before the trim, in runs of commit e1d7d5c at tt and ss, 5 of 32 samples were over 3° (tt 14 and 6, ss 14, 6 and 5), with the alternating term the largest part in each, and ss sample 5 read 1.88° on the differential figure and 3.81° at the serializer's edges. With the duty buffers' cross pair narrowed to 0.35 of their first inverter (since taken back, see Layout), `signoff sim -j 4 signoff/hopquad.toml iq --corner tt,ss,ff` on commit 853e002 (schematic) met the row in all 48 samples again: worst 1.78° at tt, 2.25° at ss and 1.42° at ff, 50.3 CPU minutes in all. Without mismatch the error is at most 0.07° at tt, 0.13° at ss and 0.12° at ff, and `ck` duty is 49.9 to 50.1 %, 50.7 to 51.5 % and 49.6 to 49.7 % (`make iq-nominal` on commit 4eed480, the circuits of e4dee02).
 
 The `logic` bench runs 26 cases with no failure and no unknown output bit after reset (`failures` = 0, `cases` = 26, `reset_unknowns` = 0; `make logic` on commit c70cc03, and again with the pump's charge table on the merge of both changes). The testbench runs three times: 24 cases on `model/nominal.params`, the fixed-lag case again on `model/low_supply.params`, and the band 7 hysteresis case on `model/ss_125.params`. That file is the parameter file that the `model` bench wrote at ss and 125 °C in `signoff sim signoff/hopquad.toml model --corner ss` on commit 545a581, with the pump's charge table, copied unchanged, and the circuits have not changed since. The fixed-lag case puts the target 0.85 % below band 1 at `vmid`, so that band 0 locks above its window at 1.2 and 1.14 V and the last search try clears bit 0; with the bypass on `preset` the band freezes on 0, and with the logic's own `fast` flip-flop the read steps to band 1 and locks inside the window. The planted logic fault, a feedback count sampled on the rising edge of `clk_ref`, fails 2 checks of the case with `fb` aligned to `ref` (`logic_failures` = 2 against 0 without it). That figure comes from `signoff sim signoff/hopquad.toml logic --corner tt` on a copy of commit c70cc03 with the fault's patch applied, because `signoff run --only faults` first runs every bench of the configuration clean.
 
@@ -273,7 +273,7 @@ The cell is 438.46 by 153.84 µm (67,453 µm², `ring.area_um2` of the LVS check
 
 Every bench that reads `$SIGNOFF_NETLIST` merges MOS fingers that are equal in every node and parameter into one instance with `m`, drain and source in one order with their areas (`hopquad/netlist.py`), so the extracted ring's 1298 fingers run as 313 devices with every node's junction area unchanged. `make ring-split` compares the extracted ring with its schematic at band 4, mid supply, tt and 27 °C, and splits the difference into the model's finger convention (each finger gets a whole device's outer fringe and the post-layout length) and the wiring. On commit 18394ff the schematic runs at 933.18 MHz, the schematic written finger by finger at `pre_layout=0` with its estimated wiring at 985.67 MHz and the merged extraction at 903.37 MHz: the convention makes the ring 5.63 % faster and the wiring 8.82 % slower, -3.19 % in all. On the one-row floorplan before it the wiring cost 15.47 % and the extraction ran at 841.35 MHz.
 
-The `ringosc` bench of that configuration runs the extracted ring alone, through the schematic V-I, bias and `div2`, at each band's two ends (0.25 V and vdd - 0.25 V) and starts band 7 at vdd - 0.25 V once from each rail of the duty averages. It reads the ring's frequency on `ck` and counts the ring's own cycles on `a` - `ab` beside it, and fails when the two differ by more than one cycle. From `signoff sim -j 6 signoff/ring.toml ringosc --corner tt,ss,ff` on commit 18394ff (extracted, fingers merged, about 5 to 13 CPU minutes a point):
+The `ringosc` bench of that configuration runs the extracted ring alone, through the schematic V-I, bias and `div2`, at each band's two ends (0.25 V and vdd - 0.25 V) and starts band 7 at vdd - 0.25 V once from each rail of the duty averages. It reads the ring's frequency on `ck` and counts the ring's own cycles on `a` - `ab` beside it, and fails when the two differ by more than one cycle. From `signoff sim -j 6 signoff/ring.toml ringosc --corner tt,ss,ff` on commit 18394ff, whose duty buffers had the narrowed cross pair (extracted, fingers merged, about 5 to 13 CPU minutes a point):
 
 | Corner and temperature | Band 0 | Band 7 | Coverage of 800 to 1000 MHz | Rail starts |
 |---|---|---|---|---|
@@ -284,7 +284,7 @@ The `ringosc` bench of that configuration runs the extracted ring alone, through
 | ff, -40 °C | 649.0 to 942.4 MHz | 1284.7 to 1793.5 MHz | 100 % | `ck` follows from both |
 | ff, 125 °C | | band 7 at 1.01 V: ring 1548 MHz, `ck` skips cycles | none | `ck` skips cycles |
 
-The ss and -40 °C rail start from `ckavg` at vdd took ngspice's transient start at each rung of the retry ladder, and its default 10 µs of an oscillating ring ran for over 30 CPU minutes a try, so the rail starts now cut that start to 2 ns, which the ladder rejects at once (`signoff sim -j 1 --at temp=-40 signoff/ring.toml ringosc --corner ss` on the next commit found the point at the fourth rung in 13 minutes). So at 125 °C the extracted duty buffers stop following the ring at the top of band 7, 1085 MHz at ss, and at ss and -40 °C a start from one rail still gives a third of the ring, while the schematic buffers follow up to 1611 MHz at ff and 125 °C in `osc`. That limit and band 7's margin over 1000 MHz at ss hold the extracted ring out of `signoff/hopquad.toml` for now (open: `ring:spec:ring_coverage`, `ring_layout`). The duty buffers' cross pair is 0.35 of their first inverter, half its earlier width. On the one-row floorplan (the circuits of commit 6d0ddb9, extracted) `make duty-start` ran band 7 at ss and 125 °C at 0.85 and 0.89 V, where the ring ran at 1010.0 to 1018.2 MHz, and `ck` followed from each rail of the averages and from mid supply, where the cross pair of twice the width held it at 336.5 to 339.4 MHz. On the stacked floorplan the same points run the ring at 1075.7 to 1085.4 MHz, and `make duty-start` on commit 044b3b5 reads no `ck` cycle from 40 to 60 ns at any of its points at ss, tt (1282 to 1314 MHz) and ff (1486 to 1549 MHz). There `left` and `right` swing 0.08 V, `mid` rises until the pull-up copy leaves saturation, and `ckavg` and `ckbavg` rise together, so the trim sees no difference to correct (see `doc/failures.md`). A larger pull-down copy with a smaller output stage followed from the rails but fell into the one-third state when started against the ring, and a shorter mirror took the trim's loop gain at ss below 2, so neither went in.
+The ss and -40 °C rail start from `ckavg` at vdd took ngspice's transient start at each rung of the retry ladder, and its default 10 µs of an oscillating ring ran for over 30 CPU minutes a try, so the rail starts now cut that start to 2 ns, which the ladder rejects at once (`signoff sim -j 1 --at temp=-40 signoff/ring.toml ringosc --corner ss` on the next commit found the point at the fourth rung in 13 minutes). So at 125 °C the extracted duty buffers stop following the ring at the top of band 7, 1085 MHz at ss, and at ss and -40 °C a start from one rail still gives a third of the ring, while the schematic buffers follow up to 1611 MHz at ff and 125 °C in `osc`. That limit and band 7's margin over 1000 MHz at ss hold the extracted ring out of `signoff/hopquad.toml` for now (open: `ring:spec:ring_coverage`, `ring_layout`). A cross pair narrowed to 0.35 of the first inverter, half its width, was tried. On the one-row floorplan (the circuits of commit 6d0ddb9, extracted) `make duty-start` ran band 7 at ss and 125 °C at 0.85 and 0.89 V, where the ring ran at 1010.0 to 1018.2 MHz, and `ck` followed from each rail of the averages and from mid supply, where the cross pair of twice the width held it at 336.5 to 339.4 MHz. On the stacked floorplan the same points run the ring at 1075.7 to 1085.4 MHz, and `make duty-start` on commit 044b3b5 reads no `ck` cycle from 40 to 60 ns at any of its points at ss, tt (1282 to 1314 MHz) and ff (1486 to 1549 MHz). There `left` and `right` swing 0.08 V, `mid` rises until the pull-up copy leaves saturation, and `ckavg` and `ckbavg` rise together, so the trim sees no difference to correct (see `doc/failures.md`). A larger pull-down copy with a smaller output stage followed from the rails but fell into the one-third state when started against the ring, and a shorter mirror took the trim's loop gain at ss below 2, so neither went in. The narrowed pair itself was taken back: with it the `loop` bench's ten-cycle run at ss stopped correcting (+1.32 ps against -29.76 ps with the pair as drawn, `signoff sim signoff/hopquad.toml loop --corner ss`, schematic), although its `ck` counted the ring's cycles exactly, so the ss and -40 °C result above and the table's 125 °C rows are from the narrowed pair, and the one-third state is open again on the drawn buffers (`ring:spec:ring_coverage`).
 
 ## Blocks
 

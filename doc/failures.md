@@ -464,3 +464,7 @@ Each variant below was run with the same deck on an edited copy of the finger-me
 "Against the ring" is the start that `ringosc` uses for a rail of the averages (`a` at vdd, `ab` at vdd/2, `ckavg` at vdd, `ckbavg` at 0). The first `duty-start` runs kicked the ring the other way and missed the third state of the 9:8 mirror, which `signoff sim -j 2 --out build/sim_ringosc signoff/ring.toml ringosc --corner ss` found at both temperature ends. `duty-start` now also starts against the ring, merges the extracted fingers, and runs tt and ff at 125 °C as well as ss.
 
 None of these is in the circuit. The drawn 9:8 mirror with N7 at 3.6 µm followed from the other three starts of `duty-start` at ss, tt and ff at 125 °C (up to 1548.5 MHz), with `ck` duties of 49.71, 50.43 and 49.14 % and trim gains of 2.65, 2.47 and 2.90 from `duty-trim`, but it takes the third state from the fourth. The shorter mirror follows from every start that was run, but it lowers the trim's loop gain at ss to 1.93 (`duty-trim` on a schematic copy: duties 49.98, 50.53 and 49.58 % and gains 2.13, 1.93 and 2.54 at tt, ss and ff, against 50.53, 51.48 and 49.91 % and 2.35, 2.07 and 2.80 on commit 6437659), and its shorter, lower-overdrive N4 and N5 match worse, so the quadrature error must be measured again with mismatch before it is taken. The trim's loop gain and its pull toward the third state both grow with the trim's tail, so the two must be traded there.
+
+## The narrowed cross pair stopped the loop's correction at ss
+
+With the duty buffers' cross pair at 0.35 of the first inverter, the `loop` bench's ten-cycle transistor run at ss and 125 °C (N = 20, ring at 1000 MHz) corrected +1.32 ps where it must correct about -30 ps, so `lock_corners`, `reference_spur` and `model_agreement` at ss had no value in the clean-clone run of commit 554eb8d. `ck` still counted the ring's 220 cycles exactly. Runs of the same bench at ss on copies of the tree located the cause: with the V-I's old tap string the run still failed (+0.92 ps), and with the old cross pair it corrected -29.76 ps. The likely mechanism is the one the drawn buffers show when hot, a slow creep of the buffer's delay as `mid` and the averages move, which the one-period drift probe does not see, but this was not measured. The pair was taken back to its drawn width, and the one-third state that it removed is open again.
