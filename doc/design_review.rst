@@ -476,7 +476,7 @@ A review built the ring with ``make layout``, extracted it, ran one ring point (
      - The duty trim's loop gain is about 2, while the comment and row P4 said the loop closes on the trim pair's offset.
      - wrong claim
      - ``make duty-trim CORNER=..`` steps 60 mV behind ``XRA`` and prints the applied step and the loop gain. The comments and P4 give the measured gain.
-     - ``make duty-trim`` on the new buffer: loop gain 2.35, 2.07 and 2.79 from the duty at tt, ss and ff (2.21, 2.12 and 2.52 from the averages). At ff the zero-step run misses the deck's settling check by 0.004 %.
+     - ``make duty-trim`` on the buffer as drawn (commit 96092df): loop gain 2.37, 2.24 and 2.74 from the duty at tt, ss and ff (2.27, 2.25 and 2.62 from the averages), with ``ck`` duty 49.96, 50.43 and 49.65 %.
    * - K2
      - The jitter split named devices only, the ring's flicker entered through a signed cross term that cancelled it, and the output path and the power by block were not given.
      - missing figure
