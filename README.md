@@ -250,18 +250,18 @@ Every bench runs at a corner of any name that a configuration adds, with the pro
 
 ### CPU time
 
-Minutes a point, from the sign-off run of commit ad128a1 (`bash .ci/run` in a clean clone with an empty HOME): the time from each point's start to its last log line. `make check` runs both configurations side by side, and each `signoff run` starts a point on every core, so up to sixteen points shared the eight cores. The run took 82 minutes, over the 75-minute plan (open: `ci_time_budget`). The `ringosc` points on the extracted ring (about 1300 transistor fingers) took 35 to 75 minutes, and the one at tt and -40 °C, slowed by its operating-point retries, stopped at its 75-minute limit. The hopquad points ran about twice as long as in the run of commit 38a75f0 (49 minutes, 362 core-minutes), which had the cores to itself.
+Minutes a point, from the sign-off run of commit 554eb8d (`bash .ci/run` in a clean clone with an empty HOME): the time from each point's start to its last log line. `make check` gives hopquad seven cores and the ring one, so no more points run than there are cores. The hopquad run took 55 minutes (50 of them its benches) and 347 core-minutes. In that run the ss `loop` point failed its ten-cycle correction on the narrowed cross pair of the duty buffers, since taken back (see Layout), and the `ringosc` point at ss and -40 °C spent over 37 minutes in one retry of a rail start in ngspice's transient start, so the run was stopped before the ring's configuration ended. The rail starts now cut that start to 2 ns, and the same point then ran in 13 minutes alone. `make check` within 60 minutes is therefore not yet shown (open: `ci_time_budget`).
 
 | Bench | Points | Minutes a point, wall on one core under the run's load | Core-minutes in all |
 |---|---|---|---|
-| `loop` | 3 | 46.6 to 51.4 | 145 |
-| `model` | 9 | 21.8 to 38.1 | 257 |
-| `jitter` | 3 | 21.8 to 21.9 | 65 |
-| `osc` | 6 | 10.9 to 14.9 | 75 |
-| `iq` | 48 | 1.0 to 1.7 | 62 |
-| `logic` | 1 | 1.5 | 1 |
-| `ringosc` (signoff/ring.toml, extracted ring) | 6 | 35.3 to 74.7 | 328 |
-| `loop-whole` (not in CI) | 1 | 43.6, 44.5 and 52.1 CPU minutes at tt, ss and ff on the final circuits, beside other runs | |
+| `loop` | 3 | 22.0 to 27.9 | 73 |
+| `model` | 9 | 10.8 to 17.9 | 122 |
+| `jitter` | 3 | 16.0 to 17.2 | 50 |
+| `osc` | 6 | 6.1 to 9.1 | 42 |
+| `iq` | 48 | 0.9 to 1.9 | 59 |
+| `logic` | 1 | 1.4 | 1 |
+| `ringosc` (signoff/ring.toml, extracted ring, fingers merged) | 6 | 4 to 5 at tt and at ss and 125 °C; ss and -40 °C stopped after 37 minutes in the run, 13 alone with the cut transient start | about 40 to 60 expected |
+| `loop-whole` (not in CI) | 1 | 43.6, 44.5 and 52.1 CPU minutes at tt, ss and ff on earlier circuits, beside other runs | |
 
 ## Layout
 
