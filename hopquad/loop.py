@@ -38,10 +38,12 @@ RING_STEP = 20e-12
 # control-path change both sets stopped at the first fb edge with a 400 ps step
 # limit and both ran through with 200 ps, so the whole settling stage (probe,
 # align runs, main run) reruns on the next (step, options) pair of the ladder,
-# and every run of one stage shares its step.
+# and every run of one stage shares its step. In the clean-clone run of commit
+# 81d54ec the ff probe stopped at 20 ns on all four pairs and ran through with a
+# 100 ps limit, so that step closes the ladder.
 SETTLING_STEP = PERIOD / 50
 SETTLING_OPTIONS = ("reltol=2e-4 trtol=2", "reltol=2e-4 trtol=2 gmin=1e-15")
-SETTLING_TRIES = tuple((step, options) for step in (SETTLING_STEP, SETTLING_STEP / 2)
+SETTLING_TRIES = tuple((step, options) for step in (SETTLING_STEP, SETTLING_STEP / 2, SETTLING_STEP / 4)
                        for options in SETTLING_OPTIONS)
 
 # The reference edges of the probe move the ring's phase by tens of ps, so short

@@ -328,3 +328,11 @@ def test_settling_ladder_raises_other_failures_at_once():
 def test_settling_ladder_keeps_one_step_for_each_pair():
     steps = [step for step, _ in loop.SETTLING_TRIES]
     assert steps == sorted(steps, reverse=True) and steps[-1] == pytest.approx(loop.SETTLING_STEP / 2)
+
+
+def test_settling_ladder_ends_on_a_quarter_step_after_four_pairs_stop():
+    runs = _Runs(failing=4)
+    settled, _ = _settle(runs)
+    assert runs.calls == list(loop.SETTLING_TRIES[:5])
+    assert settled["step_limit"] == pytest.approx(loop.SETTLING_STEP / 4)
+    assert settled["options"] == loop.SETTLING_OPTIONS[0]
