@@ -327,7 +327,7 @@ def test_settling_ladder_raises_other_failures_at_once():
 
 def test_settling_ladder_keeps_one_step_for_each_pair():
     steps = [step for step, _ in loop.SETTLING_TRIES]
-    assert steps == sorted(steps, reverse=True) and steps[-1] == pytest.approx(loop.SETTLING_STEP / 2)
+    assert steps == sorted(steps, reverse=True) and steps[-1] == pytest.approx(loop.SETTLING_STEP / 4)
 
 
 def test_settling_ladder_ends_on_a_quarter_step_after_four_pairs_stop():
