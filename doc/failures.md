@@ -468,3 +468,7 @@ None of these is in the circuit. The drawn 9:8 mirror with N7 at 3.6 µm followe
 ## The narrowed cross pair stopped the loop's correction at ss
 
 With the duty buffers' cross pair at 0.35 of the first inverter, the `loop` bench's ten-cycle transistor run at ss and 125 °C (N = 20, ring at 1000 MHz) corrected +1.32 ps where it must correct about -30 ps, so `lock_corners`, `reference_spur` and `model_agreement` at ss had no value in the clean-clone run of commit 554eb8d. `ck` still counted the ring's 220 cycles exactly. Runs of the same bench at ss on copies of the tree located the cause: with the V-I's old tap string the run still failed (+0.92 ps), and with the old cross pair it corrected -29.76 ps. The likely mechanism is the one the drawn buffers show when hot, a slow creep of the buffer's delay as `mid` and the averages move, which the one-period drift probe does not see, but this was not measured. The pair was taken back to its drawn width, and the one-third state that it removed is open again.
+
+## The ff settling probe stopped on every pair of the ladder
+
+In the clean-clone run of commit 81d54ec the `loop` bench's settling probe at ff stopped with "Timestep too small" at `xbias.pb`, 19.9 ns in, at the first `fb` edge, under both option sets at 400 and at 200 ps. The same probe deck, run by hand, ran through with a 100 ps limit, without KLU, or with a 1e11 Ω shunt, and it still stopped without the finger merge, so the merge is not its cause. The run of 554eb8d had passed the same stage, and its circuits differed only in the duty buffers' cross pair, which changes the behavioural ring's fit. The ladder now ends on a 100 ps limit with both option sets.
