@@ -296,11 +296,12 @@ def _settle(runs, tries=loop.SETTLING_TRIES):
     return settled, report
 
 
-def test_settling_ladder_halves_the_step_after_both_option_sets_stop():
-    runs = _Runs(failing=2)
+@pytest.mark.parametrize("failing, divisor", [(2, 2), (4, 4)])
+def test_settling_ladder_steps_down_after_both_option_sets_stop(failing, divisor):
+    runs = _Runs(failing=failing)
     settled, _ = _settle(runs)
-    assert runs.calls == list(loop.SETTLING_TRIES[:3])
-    assert settled["step_limit"] == pytest.approx(loop.SETTLING_STEP / 2)
+    assert runs.calls == list(loop.SETTLING_TRIES[:failing + 1])
+    assert settled["step_limit"] == pytest.approx(loop.SETTLING_STEP / divisor)
     assert settled["options"] == loop.SETTLING_OPTIONS[0]
 
 
@@ -328,11 +329,3 @@ def test_settling_ladder_raises_other_failures_at_once():
 def test_settling_ladder_keeps_one_step_for_each_pair():
     steps = [step for step, _ in loop.SETTLING_TRIES]
     assert steps == sorted(steps, reverse=True) and steps[-1] == pytest.approx(loop.SETTLING_STEP / 4)
-
-
-def test_settling_ladder_ends_on_a_quarter_step_after_four_pairs_stop():
-    runs = _Runs(failing=4)
-    settled, _ = _settle(runs)
-    assert runs.calls == list(loop.SETTLING_TRIES[:5])
-    assert settled["step_limit"] == pytest.approx(loop.SETTLING_STEP / 4)
-    assert settled["options"] == loop.SETTLING_OPTIONS[0]
