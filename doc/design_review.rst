@@ -55,7 +55,7 @@ Before design work the plan was checked against the specification and the locked
    * - R9
      - A stopped reference left ``lock`` high while ``dn`` drove ``vctrl`` to its floor.
      - wrong flag, hang
-     - A watchdog in the ``fb`` domain forces ``lock`` low after 8 ``fb`` cycles without a ``ref`` toggle and sets a sticky reference-lost bit.
+     - A watchdog in the ``fb`` domain forces ``lock`` low once it has counted 8 ``fb`` cycles after its synchroniser last saw a ``ref`` toggle, which is a few ``fb`` cycles more than 8 after the last ``ref`` edge (the README's control-logic section gives the count), and sets a sticky reference-lost bit.
      - ``logic`` case ref_stop: ``lock`` falls within 8 to 12 ``fb`` cycles, loss of lock and reference lost read back, and the loop relocks on the same band.
    * - S1
      - After lock, a loop railed 1.5 % slow averages 31.5 ``fb`` edges in each 32-cycle count, reads 31 or 32, and never differs by 2, so loss of lock is never declared although a cycle slips every 67 cycles. At 0.5 % error lock can even be declared between slips.

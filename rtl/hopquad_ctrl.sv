@@ -127,7 +127,7 @@ module hopquad_ctrl #(
       ref_phase_last <= ref_phase_sync;
       lost_ack_sync <= {lost_ack_sync[0], lost_ack};
 
-      // count feedback cycles since the last reference change
+      // count feedback cycles since the synchronised reference phase last changed
       if (ref_phase_sync != ref_phase_last) watchdog_count <= '0;
       else if (watchdog_count < 4'(WATCHDOG_CYCLES)) watchdog_count <= watchdog_count + 1'b1;
 

@@ -310,7 +310,7 @@ The top level adds `band2..0`, `nsel1..0`, `cp_en`, `preset`, `div_rstb`, `mon_c
 
 ## Control logic
 
-`rtl/hopquad_ctrl.sv` runs on `clk_ref` (50 MHz) with an active-low asynchronous reset, and counts `fb` in its own clock domain. After reset it holds `div_rstb` low, `preset` high and `cp_en` low for 1536 reference cycles, which covers the bias's settling after power-up, and holds `fast` high (the ring's fixed-share filter bypassed) in start-up, the search and for 24 cycles after every band change, then searches the band by a binary search of 128-cycle counts of `fb`, closes the loop and reads the window comparator every 256 cycles. A window step back to the band it came from ends the search there and sets `drift`. When `win_hi` persists at band 7, or `win_lo` at band 0, the loop settles for another 256 cycles and the logic takes one 32-cycle count with the loop closed. An exact count goes on to lock with `drift` set, and any other count, or a window that misses before lock, ends in `error` with `cp_en` low and `preset` high. The count decides because a lock point inside the comparator's hysteresis keeps the flag that the loop's overshoot set when it closed from `vmid`. Lock is declared after four consecutive 32-cycle counts of exactly 32, sampled on the falling edge of `clk_ref`. After lock the count differences add up, and loss of lock is declared when the sum reaches ±2. A watchdog in the `fb` domain drops `lock` after 8 `fb` cycles without a reference edge and sets a sticky reference-lost bit. A write to CTRL that changes `nsel` restarts the sequence. Writes in the first two reference cycles after `rst_n` rises are ignored, because the register block sits behind a two-flop reset synchroniser.
+`rtl/hopquad_ctrl.sv` runs on `clk_ref` (50 MHz) with an active-low asynchronous reset, and counts `fb` in its own clock domain. After reset it holds `div_rstb` low, `preset` high and `cp_en` low for 1536 reference cycles, which covers the bias's settling after power-up, and holds `fast` high (the ring's fixed-share filter bypassed) in start-up, the search and for 24 cycles after every band change, then searches the band by a binary search of 128-cycle counts of `fb`, closes the loop and reads the window comparator every 256 cycles. A window step back to the band it came from ends the search there and sets `drift`. When `win_hi` persists at band 7, or `win_lo` at band 0, the loop settles for another 256 cycles and the logic takes one 32-cycle count with the loop closed. An exact count goes on to lock with `drift` set, and any other count, or a window that misses before lock, ends in `error` with `cp_en` low and `preset` high. The count decides because a lock point inside the comparator's hysteresis keeps the flag that the loop's overshoot set when it closed from `vmid`. Lock is declared after four consecutive 32-cycle counts of exactly 32, sampled on the falling edge of `clk_ref`. After lock the count differences add up, and loss of lock is declared when the sum reaches ±2. A watchdog in the `fb` domain sets a sticky reference-lost bit and drops `lock` once it has counted 8 `fb` cycles in which its two-flop synchroniser and change detector have seen no reference edge. Those three flops come before the count, so `lock` falls on the eleventh `fb` edge after the one that meets the last reference edge, not the eighth. With the reference away the pump only pulls `vctrl` down, so `fb` slows and those eleven cycles last longer than eleven reference periods. No requirement sets this latency, and no bench reads it as a time. A write to CTRL that changes `nsel` restarts the sequence. Writes in the first two reference cycles after `rst_n` rises are ignored, because the register block sits behind a two-flop reset synchroniser.
 
 Every output to the analog blocks (`band`, `fast`, `nsel`, `cp_en`, `preset`, `div_rstb`, `mon_code`, `mon_swap` and `mon_clk`) comes from a flip-flop. `cp_en`, `preset`, `div_rstb` and `error` are loaded from the sequencer's next state, so they change on the same reference edge as the state and no gate decode of the state reaches `divn`, the pump or the preset switch.
 
